@@ -1,0 +1,1 @@
+"""SPICE deck templates (*.sp with ${placeholders}) and their renderer."""

@@ -1,0 +1,1 @@
+"""Running ngspice: run folders named by deck hash, result parsing, a process pool."""
