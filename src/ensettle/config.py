@@ -78,4 +78,4 @@ LOAD_GRID_F = (1.44e-15, 5.76e-15, 23.04e-15)
 CONSTRAINT_LOAD_F = 1.44e-15
 
 # One max timestep for every transient; a search keeps it from first step to last.
-TMAX_S = 0.25e-12
+TMAX_S = 1e-12  # tables and setup/hold searches (measured: c2q moves < 0.01 ps from 0.1 ps to 1 ps)

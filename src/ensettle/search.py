@@ -71,10 +71,14 @@ def bisect_boundary(
     max_iter: int,
     check_ordering: bool = True,
     stop_on_ordering: bool = True,
+    ordering_above_s: float = float("-inf"),
 ) -> SearchResult:
     """Find where `evaluate` turns from passing to failing between pass_x_s and fail_x_s.
 
     The bracket is checked first: pass_x_s must pass and fail_x_s must fail, or SearchError.
+    The ordering check compares passing values above `ordering_above_s` only: far from the boundary
+    clock-to-Q is flat (and may dip slightly before it grows), so ordering means something only once
+    the value has left its undisturbed level.
     """
     if not (tmax_s > 0 and resolution_s > 0 and max_iter > 0):
         raise SearchError("tmax_s, resolution_s and max_iter must be positive")
@@ -97,7 +101,7 @@ def bisect_boundary(
         raise SearchError(f"bracket: the failing end {fail_x_s:.6e} s passes (value {lo.value_s})")
 
     p_x, f_x = pass_x_s, fail_x_s
-    last_pass_value = hi.value_s
+    last_pass_value = None
     violations: list[tuple[float, float]] = []
     reason = "iterations"
     floor = None
@@ -116,6 +120,7 @@ def bisect_boundary(
                 check_ordering
                 and last_pass_value is not None
                 and p.value_s is not None
+                and p.value_s > ordering_above_s
                 and p.value_s <= last_pass_value
             ):
                 violations.append((mid, width_before))
@@ -124,7 +129,7 @@ def bisect_boundary(
                     floor = width_before
                     break
             p_x = mid
-            if p.value_s is not None:
+            if p.value_s is not None and p.value_s > ordering_above_s:
                 last_pass_value = p.value_s
         else:
             f_x = mid

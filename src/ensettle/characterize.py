@@ -1,0 +1,180 @@
+"""The main job: characterize the cell list on both netlist kinds and build the Liberty models.
+
+Every procedure yields small independent tasks; one process pool runs them all; the results are
+merged into `liberty.model` objects afterwards (one library per netlist kind and pushout setting).
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any, Callable
+
+import numpy as np
+
+from . import config
+from .bench import COMB_PINS, FLOP_PINS, Context, make_context
+from .liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin, Table,
+                            TimingArc)
+from .procedures.clk_to_q import C2QPoint, c2q_task, c2q_tasks
+from .procedures.comb_delay import CombPoint, comb_task, comb_tasks
+from .procedures.constraint import ConstraintPoint, constraint_task, constraint_tasks
+from .procedures.pin_cap import PinCap, pin_cap_task, pin_cap_tasks
+from .sim.pool import pmap
+
+
+def _call(item: tuple[Callable[[Any], Any], Any]) -> Any:
+    fn, args = item
+    return fn(args)
+
+
+@dataclass
+class KindResults:
+    """Everything measured on one netlist kind."""
+
+    kind: str
+    c2q: list[C2QPoint] = field(default_factory=list)
+    comb: list[CombPoint] = field(default_factory=list)
+    caps: list[PinCap] = field(default_factory=list)
+    constraints: list[ConstraintPoint] = field(default_factory=list)
+    meta: dict[str, Any] = field(default_factory=dict)  # cell -> MetaResult (procedures/meta_cell)
+    cpu_s: dict[str, float] = field(default_factory=dict)  # arc class -> CPU-seconds
+    runs: dict[str, int] = field(default_factory=dict)  # arc class -> ngspice runs
+
+
+def characterize_kind(ctx: Context, cells: tuple[str, ...], n_workers: int | None = None,
+                      with_meta: bool = True) -> KindResults:
+    items: list[tuple[str, tuple[Callable, Any]]] = []
+    for cell in cells:
+        if cell in FLOP_PINS:
+            items += [("clk_to_q", (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
+            for po in config.PUSHOUT_SETTINGS.values():
+                items += [("setup_hold", (constraint_task, a)) for a in constraint_tasks(ctx, cell, po)]
+        if cell in COMB_PINS:
+            items += [("combinational", (comb_task, a)) for a in comb_tasks(ctx, cell)]
+        items += [("pin_capacitance", (pin_cap_task, a)) for a in pin_cap_tasks(ctx, cell)]
+    if with_meta:
+        items += [("metastability", (_meta_task, (ctx, cell))) for cell in cells if cell in FLOP_PINS]
+    results = pmap(_call, [it for _, it in items], n_workers)
+    out = KindResults(ctx.kind)
+    for (klass, _), res in zip(items, results):
+        out.cpu_s[klass] = out.cpu_s.get(klass, 0.0) + getattr(res, "cpu_s", 0.0)
+        runs = len(res.search.probes) + 1 if isinstance(res, ConstraintPoint) else getattr(res, "runs", 1)
+        out.runs[klass] = out.runs.get(klass, 0) + runs
+        if isinstance(res, C2QPoint):
+            out.c2q.append(res)
+        elif isinstance(res, CombPoint):
+            out.comb.append(res)
+        elif isinstance(res, PinCap):
+            out.caps.append(res)
+        elif isinstance(res, ConstraintPoint):
+            out.constraints.append(res)
+        else:
+            out.meta[res.cell] = res
+    return out
+
+
+def _meta_task(args: tuple[Context, str]):
+    from .procedures.meta_cell import run_meta
+
+    return run_meta(*args)
+
+
+# -- Liberty models ------------------------------------------------------------------------------
+def _grid(points, key_1: str, key_2: str, value: str, idx_1, idx_2, select=lambda p: True) -> np.ndarray:
+    vals = np.full((len(idx_1), len(idx_2)), np.nan)
+    for p in points:
+        if not select(p):
+            continue
+        i, j = idx_1.index(getattr(p, key_1)), idx_2.index(getattr(p, key_2))
+        vals[i, j] = getattr(p, value)
+    if np.isnan(vals).any():
+        raise RuntimeError(f"table {value}: {int(np.isnan(vals).sum())} grid points were not measured")
+    return vals
+
+
+def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> Cell:
+    pins = FLOP_PINS[cell]
+    sl, ld = tuple(config.SLEW_GRID_S), tuple(config.LOAD_GRID_F)
+    c2q = [p for p in res.c2q if p.cell == cell]
+    tables = {}
+    for rising, edge in ((True, "rise"), (False, "fall")):
+        sel = (lambda r: lambda p: p.out_rising == r)(rising)
+        tables[f"cell_{edge}"] = Table(DELAY_VARS, sl, ld, _grid(c2q, "clk_slew_s", "load_f", "c2q_s", sl, ld, sel))
+        tables[f"{edge}_transition"] = Table(DELAY_VARS, sl, ld,
+                                             _grid(c2q, "clk_slew_s", "load_f", "transition_s", sl, ld, sel))
+    q_arc = TimingArc(pins["clock"], "rising_edge", "non_unate", tables)
+    cons = [p for p in res.constraints if p.cell == cell and p.pushout == pushout]
+    d_arcs = []
+    for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        t = {}
+        for rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
+            sel = (lambda k, r: lambda p: p.kind == k and p.d_rising == r)(kind, rising)
+            t[name] = Table(CONSTRAINT_VARS, sl, sl, _grid(cons, "d_slew_s", "clk_slew_s", "value_s", sl, sl, sel))
+        d_arcs.append(TimingArc(pins["clock"], ttype, None, t))
+    caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
+    meta = res.meta.get(cell)
+    return Cell(
+        name=cell,
+        area_um2=area_um2,
+        pins=[
+            Pin(pins["clock"], "input", caps[pins["clock"]], clock=True),
+            Pin(pins["data"], "input", caps[pins["data"]], timings=d_arcs),
+            Pin(pins["out"], "output", function="IQN", max_capacitance_f=max(config.LOAD_GRID_F),
+                timings=[q_arc]),
+        ],
+        ff=FlipFlop("IQN", "IQNN", pins["clock"], "!" + pins["data"]),
+        tau_s=getattr(meta, "tau_s", None),
+        t0_s=getattr(meta, "t0_s", None),
+        meta_note=getattr(meta, "note", None),
+    )
+
+
+def comb_cell(cell: str, res: KindResults, area_um2: float) -> Cell:
+    pins = COMB_PINS[cell]
+    sl, ld = tuple(config.SLEW_GRID_S), tuple(config.LOAD_GRID_F)
+    pts = [p for p in res.comb if p.cell == cell]
+    tables = {name: Table(DELAY_VARS, sl, ld, _grid(pts, "in_slew_s", "load_f", f"{name}_s", sl, ld))
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    sense = "negative_unate" if pins["inverting"] else "positive_unate"
+    caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
+    return Cell(
+        name=cell,
+        area_um2=area_um2,
+        pins=[
+            Pin(pins["in"], "input", caps[pins["in"]]),
+            Pin(pins["out"], "output", function=("!" if pins["inverting"] else "") + pins["in"],
+                max_capacitance_f=max(config.LOAD_GRID_F),
+                timings=[TimingArc(pins["in"], "combinational", sense, tables)]),
+        ],
+    )
+
+
+def library_name(kind: str, po_name: str, corner: str = "TT") -> str:
+    return f"ensettle_asap7_{config.FLAVOUR}_{corner}_{kind}_{po_name}"
+
+
+def build_libraries(ctx: Context, res: KindResults, cells: tuple[str, ...], areas: dict[str, float]) -> dict[str, Library]:
+    libs = {}
+    for po_name, po in config.PUSHOUT_SETTINGS.items():
+        out_cells = []
+        for cell in cells:
+            if cell in FLOP_PINS:
+                out_cells.append(flop_cell(cell, res, po, areas[cell]))
+            elif cell in COMB_PINS:
+                out_cells.append(comb_cell(cell, res, areas[cell]))
+            else:
+                raise KeyError(f"no procedure knows cell {cell}")
+        libs[po_name] = Library(
+            name=library_name(res.kind, po_name, ctx.corner.name),
+            header=ctx.header,
+            netlist_kind=res.kind,
+            pushout=po_name,
+            corner=ctx.corner.name,
+            cells=out_cells,
+            comment=(f"Ensettle: measured with ngspice on the kit's {'extracted' if res.kind == 'pex' else 'plain'} "
+                     f"netlists, {ctx.corner.name} {ctx.corner.temp_c:g} C {ctx.corner.vdd_v:g} V, "
+                     f"setup/hold by {po * 100:g}% clock-to-Q pushout"),
+        )
+    return libs
