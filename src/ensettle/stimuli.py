@@ -45,7 +45,9 @@ class Waveform:
         return pts
 
     def pwl(self, vdd_v: float, slew_fraction: float) -> str:
-        return " ".join(f"{t:.9e} {v:.6g}" for t, v in self.points(vdd_v, slew_fraction))
+        # Times carry 17 significant digits, enough for any double to round-trip: a metastability
+        # search moves D by 1e-20 s at t ~ 3e-10 s, finer than 10 digits (1e-19 s there) can say.
+        return " ".join(f"{t:.16e} {v:.6g}" for t, v in self.points(vdd_v, slew_fraction))
 
     def final_high(self) -> bool:
         return self.ramps[-1].rising if self.ramps else self.initial_high
