@@ -223,21 +223,29 @@ def _header_text(path: Path) -> str:
 
 
 def read_liberty_header(path: Path) -> LibertyHeader:
-    lib = parse_liberty(_header_text(path))
+    return header_from_group(parse_liberty(_header_text(path)), source=path.name)
+
+
+def header_from_group(lib, source: str) -> LibertyHeader:
+    """The header values of an already parsed `library` group (liberty-parser Group)."""
 
     def num(key: str) -> float:
         value = lib[key]
         if value is None:
-            raise KitError(f"{path.name}: header has no {key}")
+            raise KitError(f"{source}: header has no {key}")
         return float(value)
 
     def unit(key: str, base: str) -> float:
+        if lib[key] is None:
+            raise KitError(f"{source}: header has no {key}")
         return parse_unit(str(lib[key]).strip('"'), base)
 
     cap = lib["capacitive_load_unit"]
+    if cap is None:
+        raise KitError(f"{source}: header has no capacitive_load_unit")
     cap_unit_f = float(cap[0]) * _SI[str(cap[1]).lower()[0]]
     return LibertyHeader(
-        source=path.name,
+        source=source,
         time_unit_s=unit("time_unit", "s"),
         cap_unit_f=cap_unit_f,
         voltage_unit_v=unit("voltage_unit", "V"),
