@@ -5,22 +5,20 @@ merged into `liberty.model` objects afterwards (one library per netlist kind and
 """
 from __future__ import annotations
 
-import json
-import time
 from dataclasses import dataclass, field
-from pathlib import Path
 from typing import Any, Callable
 
 import numpy as np
 
 from . import config
-from .bench import COMB_PINS, FLOP_PINS, Context, make_context
+from .bench import COMB_PINS, FLOP_PINS, Context
 from .liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin, Table,
                             TimingArc)
 from .procedures.clk_to_q import C2QPoint, c2q_task, c2q_tasks
 from .procedures.comb_delay import CombPoint, comb_task, comb_tasks
 from .procedures.constraint import ConstraintPoint, constraint_task, constraint_tasks
 from .procedures.pin_cap import PinCap, pin_cap_task, pin_cap_tasks
+from .liberty.write import library_name
 from .sim.pool import pmap
 
 
@@ -43,35 +41,45 @@ class KindResults:
     runs: dict[str, int] = field(default_factory=dict)  # arc class -> ngspice runs
 
 
-def characterize_kind(ctx: Context, cells: tuple[str, ...], n_workers: int | None = None,
-                      with_meta: bool = True) -> KindResults:
+def cell_tasks(ctx: Context, cells: tuple[str, ...], with_meta: bool = True) -> list[tuple[str, tuple[Callable, Any]]]:
+    """(arc class, (task function, its argument)) for every small independent job on one netlist kind."""
     items: list[tuple[str, tuple[Callable, Any]]] = []
+    if with_meta:  # the longest sequential jobs go first so the pool ends together
+        items += [("metastability", (_meta_task, (ctx, cell))) for cell in cells if cell in FLOP_PINS]
     for cell in cells:
+        if cell not in FLOP_PINS and cell not in COMB_PINS:
+            raise KeyError(f"no procedure knows cell {cell}")
         if cell in FLOP_PINS:
-            items += [("clk_to_q", (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
             for po in config.PUSHOUT_SETTINGS.values():
                 items += [("setup_hold", (constraint_task, a)) for a in constraint_tasks(ctx, cell, po)]
+            items += [("clk_to_q", (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
         if cell in COMB_PINS:
             items += [("combinational", (comb_task, a)) for a in comb_tasks(ctx, cell)]
         items += [("pin_capacitance", (pin_cap_task, a)) for a in pin_cap_tasks(ctx, cell)]
-    if with_meta:
-        items += [("metastability", (_meta_task, (ctx, cell))) for cell in cells if cell in FLOP_PINS]
-    results = pmap(_call, [it for _, it in items], n_workers)
-    out = KindResults(ctx.kind)
-    for (klass, _), res in zip(items, results):
-        out.cpu_s[klass] = out.cpu_s.get(klass, 0.0) + getattr(res, "cpu_s", 0.0)
+    return items
+
+
+def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | None = None,
+                 with_meta: bool = True) -> dict[str, KindResults]:
+    """Run every task of every netlist kind in one pool; merge per kind."""
+    labelled = [(ctx.kind, klass, item) for ctx in ctxs for klass, item in cell_tasks(ctx, cells, with_meta)]
+    results = pmap(_call, [item for _, _, item in labelled], n_workers)
+    out = {ctx.kind: KindResults(ctx.kind) for ctx in ctxs}
+    for (kind, klass, _), res in zip(labelled, results):
+        kr = out[kind]
+        kr.cpu_s[klass] = kr.cpu_s.get(klass, 0.0) + getattr(res, "cpu_s", 0.0)
         runs = len(res.search.probes) + 1 if isinstance(res, ConstraintPoint) else getattr(res, "runs", 1)
-        out.runs[klass] = out.runs.get(klass, 0) + runs
+        kr.runs[klass] = kr.runs.get(klass, 0) + runs
         if isinstance(res, C2QPoint):
-            out.c2q.append(res)
+            kr.c2q.append(res)
         elif isinstance(res, CombPoint):
-            out.comb.append(res)
+            kr.comb.append(res)
         elif isinstance(res, PinCap):
-            out.caps.append(res)
+            kr.caps.append(res)
         elif isinstance(res, ConstraintPoint):
-            out.constraints.append(res)
+            kr.constraints.append(res)
         else:
-            out.meta[res.cell] = res
+            kr.meta[res.cell] = res
     return out
 
 
@@ -149,10 +157,6 @@ def comb_cell(cell: str, res: KindResults, area_um2: float) -> Cell:
                 timings=[TimingArc(pins["in"], "combinational", sense, tables)]),
         ],
     )
-
-
-def library_name(kind: str, po_name: str, corner: str = "TT") -> str:
-    return f"ensettle_asap7_{config.FLAVOUR}_{corner}_{kind}_{po_name}"
 
 
 def build_libraries(ctx: Context, res: KindResults, cells: tuple[str, ...], areas: dict[str, float]) -> dict[str, Library]:

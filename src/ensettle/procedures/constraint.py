@@ -16,10 +16,16 @@ from dataclasses import dataclass
 
 from .. import config
 from ..bench import Context
-from ..search import SearchResult, bisect_boundary
+from ..search import Probe, SearchResult, bisect_boundary
 from .flop_capture import CaptureSpec, capture, fail_offset_s, hold_setup_offset_s, ref_offset_s
 
 MAX_ITER = 40  # bisection steps; the bracket reaches 0.1 ps in about 13
+# Clock-to-Q first dips (by up to ~10 % at slow CLK slews) and wobbles by ~0.02 ps around its
+# undisturbed value as D nears the clock, then grows steeply: ordering is checked once it has grown
+# by half the pushout.
+ORDERING_FROM = 0.5
+OUTER_CHECKS = 4  # offsets probed between a found boundary and the passing end
+OUTER_ROUNDS = 4
 
 
 @dataclass(frozen=True)
@@ -63,14 +69,47 @@ def constraint_task(args: tuple[Context, str, str, bool, float, float, float, fl
         ok = cap.c2q_s is not None and cap.c2q_s <= target
         return cap.c2q_s, ok, cap.tmax_s
 
-    result = bisect_boundary(evaluate, pass_x_s=ref_x, fail_x_s=fail_offset_s(clk_slew_s, d_slew_s, frac),
-                             tmax_s=tmax_s, resolution_s=config.SEARCH_RESOLUTION_S, max_iter=MAX_ITER,
-                             ordering_above_s=ref.c2q_s)
+    fail_x = fail_offset_s(clk_slew_s, d_slew_s, frac)
+    result = _outermost_boundary(evaluate, ref_x, fail_x, tmax_s, (1.0 + ORDERING_FROM * pushout) * ref.c2q_s)
     if result.stop_reason != "resolution":
-        raise RuntimeError(f"{cell} {ctx.kind} {kind} d_rising={d_rising}: search ended by "
-                           f"{result.stop_reason} at width {result.width_s:.3e} s, not at the resolution")
+        raise RuntimeError(f"{cell} {ctx.kind} {kind} d_rising={d_rising} sd={d_slew_s:.3e} sc={clk_slew_s:.3e} "
+                           f"po={pushout}: search ended by {result.stop_reason} at width {result.width_s:.3e} s")
     return ConstraintPoint(cell, kind, d_rising, d_slew_s, clk_slew_s, pushout, ref.c2q_s,
                            result.pass_x_s, result, cpu[0])
+
+
+def _outermost_boundary(evaluate, pass_x: float, fail_x: float, tmax_s: float, ordering_above_s: float,
+                        ) -> SearchResult:
+    """Bisect, then make sure no failing offset hides between the boundary and the passing end.
+
+    Clock-to-Q is not always monotonic in the offset (at slow CLK slews it can rise, level off and
+    dip before the capture fails), so a bisection may settle on an inner crossing. OUTER_CHECKS
+    evenly spaced offsets between the boundary and the passing end are probed; if one fails, the
+    search restarts between it and the passing offset outside it. Ordering violations are kept in
+    the trace: here they are circuit behaviour, not the simulator's floor.
+    """
+    probes = []
+    for _ in range(OUTER_ROUNDS):
+        res = bisect_boundary(evaluate, pass_x_s=pass_x, fail_x_s=fail_x, tmax_s=tmax_s,
+                              resolution_s=config.SEARCH_RESOLUTION_S, max_iter=MAX_ITER,
+                              stop_on_ordering=False, ordering_above_s=ordering_above_s)
+        probes += res.probes
+        outer_pass, inner_fail = pass_x, None
+        span = pass_x - res.pass_x_s
+        for k in range(1, OUTER_CHECKS + 1):
+            x = res.pass_x_s + span * k / (OUTER_CHECKS + 1)
+            value, ok, used = evaluate(x, tmax_s)
+            probes.append(Probe(x, value, ok, used))
+            if not ok:
+                inner_fail = x
+        if inner_fail is None:
+            res.probes = probes
+            return res
+        # restart outside the outermost failing check point
+        fail_x = max(x for x in (p.x_s for p in probes if not p.passed) if x > res.pass_x_s)
+        pass_x = min(p.x_s for p in probes if p.passed and p.x_s > fail_x)
+    raise RuntimeError(f"setup/hold search: a failing offset was still found outside the boundary after "
+                       f"{OUTER_ROUNDS} rounds")
 
 
 def constraint_tasks(ctx: Context, cell: str, pushout: float, slews_s=config.SLEW_GRID_S,

@@ -21,5 +21,5 @@ def pmap(fn: Callable[[T], R], items: Iterable[T], n_workers: int | None = None)
     n = min(n_workers or workers(), max(1, len(items)))
     if n == 1:
         return [fn(x) for x in items]
-    with ProcessPoolExecutor(max_workers=n, mp_context=mp.get_context("spawn")) as ex:
+    with ProcessPoolExecutor(max_workers=n, mp_context=mp.get_context("fork")) as ex:
         return list(ex.map(fn, items))

@@ -1,0 +1,61 @@
+"""`ensettle characterize`: kit -> ngspice -> Liberty + results + comparison + report, into one folder."""
+from __future__ import annotations
+
+import dataclasses
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import config
+from .bench import make_context
+from .characterize import KindResults, build_libraries, characterize
+from .liberty.area import cell_area_um2
+from .liberty.write import write_library
+
+
+def _jsonable(obj):
+    if dataclasses.is_dataclass(obj) and not isinstance(obj, type):
+        return {f.name: _jsonable(getattr(obj, f.name)) for f in dataclasses.fields(obj)
+                if f.name not in ("ctx",)}
+    if isinstance(obj, dict):
+        return {str(k): _jsonable(v) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [_jsonable(v) for v in obj]
+    if isinstance(obj, np.ndarray):
+        return obj.tolist()
+    if isinstance(obj, (np.floating, np.integer)):
+        return obj.item()
+    if isinstance(obj, (str, int, float, bool)) or obj is None:
+        return obj
+    return repr(obj)
+
+
+def save_results(res: KindResults, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(_jsonable(res), indent=1))
+    return path
+
+
+def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ...] = config.NETLIST_KINDS,
+                     n_workers: int | None = None, use_cache: bool = True, with_meta: bool = True,
+                     corner: config.Corner = config.TT) -> dict[str, Path]:
+    """Characterize `cells` on each netlist kind; write the Liberty files, results and report."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    ctxs = [make_context(kind, out_dir / "runs", corner=corner, use_cache=use_cache) for kind in kinds]
+    results = characterize(ctxs, cells, n_workers, with_meta)
+    areas = {cell: cell_area_um2(ctxs[0].kit, cell) for cell in cells}
+    written: dict[str, Path] = {}
+    for ctx in ctxs:
+        res = results[ctx.kind]
+        save_results(res, out_dir / "results" / f"{ctx.kind}.json")
+        for po_name, lib in build_libraries(ctx, res, cells, areas).items():
+            written[f"{ctx.kind}_{po_name}"] = write_library(lib, out_dir / f"{lib.name}.lib")
+    (out_dir / "results" / "wall.json").write_text(json.dumps({"wall_s": time.time() - t0}))
+    from .report import write_report
+
+    write_report(out_dir)
+    return written
