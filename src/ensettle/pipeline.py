@@ -7,10 +7,12 @@ import time
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 from . import config
 from .bench import make_context
 from .characterize import KindResults, build_libraries, characterize
+from .checks.compare import compare_file
 from .liberty.area import cell_area_um2
 from .liberty.write import write_library
 
@@ -54,6 +56,9 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
         save_results(res, out_dir / "results" / f"{ctx.kind}.json")
         for po_name, lib in build_libraries(ctx, res, cells, areas).items():
             written[f"{ctx.kind}_{po_name}"] = write_library(lib, out_dir / f"{lib.name}.lib")
+    frames = [compare_file(written[f"{ctx.kind}_{next(iter(config.PUSHOUT_SETTINGS))}"], ctxs[0].kit)
+              for ctx in ctxs]
+    pd.concat(frames, ignore_index=True).to_csv(out_dir / "results" / "shipped_compare.csv", index=False)
     (out_dir / "results" / "wall.json").write_text(json.dumps({"wall_s": time.time() - t0}))
     from .report import write_report
 

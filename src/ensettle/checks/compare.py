@@ -1,0 +1,97 @@
+"""Our tables against the kit's shipped tables at the same points (read only to compare).
+
+Our grid points are index values of the shipped templates, so no interpolation is involved: each
+point is looked up exactly. The gated figure is the median relative error of clock-to-Q
+(cell_rise and cell_fall of the CLK -> QN arc) per netlist kind (config.SHIPPED_MEDIAN_REL); every
+other entry type is reported alongside, ungated.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import config
+from ..kit import Kit
+from ..liberty.model import Library
+from ..liberty.read import read_cells, read_library
+
+GATED = {("DFFHQNx1_ASAP7_75t_R", "QN", "rising_edge"): ("cell_rise", "cell_fall")}
+
+
+def shipped_library(kit: Kit, cell: str, corner: config.Corner = config.TT) -> Library:
+    rel = corner.liberty_seq if cell.startswith(("DFF", "DHL", "DLL", "ICG", "SDF")) else corner.liberty_inv
+    return read_cells(kit.shipped_liberty(rel), [cell])
+
+
+def _arcs(lib: Library):
+    for cell in lib.cells:
+        for pin in cell.pins:
+            for arc in pin.timings:
+                yield cell.name, pin.name, arc
+
+
+def _lookup(table, x1: float, x2: float) -> float | None:
+    i = np.nonzero(np.isclose(table.index_1, x1, rtol=1e-6, atol=0.0))[0]
+    j = np.nonzero(np.isclose(table.index_2, x2, rtol=1e-6, atol=0.0))[0]
+    if len(i) == 0 or len(j) == 0:
+        return None
+    return float(table.values[i[0], j[0]])
+
+
+def compare_with_shipped(ours: Library, kit: Kit, corner: config.Corner = config.TT) -> pd.DataFrame:
+    """One row per table point that both libraries hold."""
+    rows = []
+    shipped = {}
+    for cell in ours.cells:
+        shipped[cell.name] = shipped_library(kit, cell.name, corner)
+    for cell_name, pin, arc in _arcs(ours):
+        ref_arcs = [a for c, p, a in _arcs(shipped[cell_name])
+                    if p == pin and a.related_pin == arc.related_pin and a.timing_type == arc.timing_type]
+        if not ref_arcs:
+            continue
+        ref = ref_arcs[0]
+        for name, table in arc.tables.items():
+            if name not in ref.tables:
+                continue
+            for a, x1 in enumerate(table.index_1):
+                for b, x2 in enumerate(table.index_2):
+                    theirs = _lookup(ref.tables[name], x1, x2)
+                    if theirs is None:
+                        continue
+                    mine = float(table.values[a, b])
+                    rows.append({
+                        "kind": ours.netlist_kind, "cell": cell_name, "pin": pin,
+                        "timing_type": arc.timing_type, "table": name, "index_1": x1, "index_2": x2,
+                        "ours_s": mine, "shipped_s": theirs, "error_s": mine - theirs,
+                        "rel_error": (mine - theirs) / abs(theirs) if theirs != 0 else np.nan,
+                        "gated": name in GATED.get((cell_name, pin, arc.timing_type), ()),
+                    })
+    return pd.DataFrame(rows)
+
+
+@dataclass(frozen=True)
+class ShippedFigure:
+    kind: str
+    points: int
+    median_abs_rel: float
+    worst_abs_rel: float
+    limit: float
+
+    @property
+    def passes(self) -> bool:
+        return self.median_abs_rel <= self.limit
+
+
+def clk_to_q_figure(df: pd.DataFrame, kind: str) -> ShippedFigure:
+    g = df[(df["kind"] == kind) & df["gated"]]
+    if g.empty:
+        raise ValueError(f"no clock-to-Q points to compare for {kind}")
+    err = g["rel_error"].abs()
+    return ShippedFigure(kind, len(g), float(err.median()), float(err.max()), config.SHIPPED_MEDIAN_REL[kind])
+
+
+def compare_file(path: Path, kit: Kit) -> pd.DataFrame:
+    return compare_with_shipped(read_library(path), kit)
