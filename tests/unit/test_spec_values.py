@@ -1,0 +1,47 @@
+"""The figures in code against the brief's own words (../shared/brief/brief.md)."""
+from pathlib import Path
+
+import pytest
+
+from ensettle import config
+from ensettle.kit import find_kit
+
+BRIEF = Path(__file__).resolve().parents[3] / "shared" / "brief" / "brief.md"
+
+
+def test_tolerances_are_the_briefs():
+    assert (config.DELAY_TOL.rel, config.DELAY_TOL.abs) == (0.05, 2e-12)
+    assert (config.CONSTRAINT_TOL.rel, config.CONSTRAINT_TOL.abs) == (0.0, 2e-12)
+    assert (config.TAU_TOL.rel, config.TAU_TOL.abs) == (0.05, 0.2e-12)
+    assert config.PATH_TOL.rel == 0.10
+    assert config.SHIPPED_MEDIAN_REL == {"pex": 0.10, "cdl": 0.25}
+    assert config.PUSHOUT_SETTINGS == {"po10": 0.10, "po5": 0.05}
+    assert config.SEARCH_RESOLUTION_S <= 0.1e-12
+
+
+def test_brief_text_still_says_these_figures():
+    """If the brief's copy is beside the repo (CI puts it at ../shared), its numbers are ours."""
+    if not BRIEF.is_file():
+        pytest.fail(f"the brief is not at {BRIEF}: CI lays shared/ beside the repo")
+    text = BRIEF.read_text()
+    for phrase in ("within 5% or 0.2 ps", "within 2 ps absolute", "median error at most 25% (plain netlists)",
+                   "median error at most 10% (extracted netlists) or 25% (plain)",
+                   "at most 5% or 2 ps, whichever is larger", "10% over whole timed paths",
+                   "Run 5% and 10% as two named settings", "7nm_TT.pm", "TT, 25 C"):
+        assert phrase in text, phrase
+
+
+def test_corner_model_pair():
+    assert config.TT.name == "TT"
+    assert config.TT.model_file == "7nm_TT.pm"
+    assert (config.TT.temp_c, config.TT.vdd_v) == (25.0, 0.7)
+    assert find_kit().model(config.TT).name == "7nm_TT.pm"
+    assert "SEQ_RVT_TT" in config.TT.liberty_seq and "INVBUF_RVT_TT" in config.TT.liberty_inv
+
+
+def test_grids_are_kit_index_values():
+    kit_slews_ps = (5, 10, 20, 40, 80, 160, 320)
+    kit_loads_ff = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
+    assert all(round(s * 1e12, 6) in kit_slews_ps for s in config.SLEW_GRID_S)
+    assert all(round(c * 1e15, 6) in kit_loads_ff for c in config.LOAD_GRID_F)
+    assert len(config.SLEW_GRID_S) == len(config.LOAD_GRID_F) == 3
