@@ -1,0 +1,96 @@
+# Ensettle
+
+Ensettle measures the timing and the metastability of ASAP7 sequential cells with ngspice, from the
+kit's own transistor netlists, and writes what it measured as Liberty that OpenSTA and Yosys read.
+Every number in its Liberty comes from its own ngspice runs; the kit's shipped Liberty is read only
+for its header (thresholds, units, derate) and, separately, to compare against.
+
+## Two commands
+
+On a fresh machine of this kind (the ASAP7 kit at `$PDK_ROOT/asap7`, the flow platform at
+`$FLOW_HOME`, ngspice, sta and yosys on PATH), each command does all of its own set-up (apt's
+python3-venv if missing, a venv in `.venv`, the Python packages) and then runs:
+
+```sh
+bash run.sh characterize     # the main job: default cell list -> out/*.lib, out/report.md
+bash run.sh test             # the tests: ngspice runs afresh into out/test-session/
+```
+
+`bash run.sh characterize --help` lists the options (`--cells FILE|A,B`, `--kinds pex,cdl`,
+`--workers N`, `--no-cache`). `ensettle verify LIB...` re-simulates a written Liberty with
+independent decks and exits non-zero on any miss.
+
+## What comes out
+
+Per netlist kind (`pex` = the kit's extracted `.sp` with parasitics, `cdl` = the plain netlist;
+the two are never blended) and pushout setting (`po10`, `po5`): `out/ensettle_asap7_R_TT_<kind>_<po>.lib`
+holding DFFHQNx1_ASAP7_75t_R and INVx1_ASAP7_75t_R:
+
+- DFFHQNx1 CLK rise -> QN: `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`
+  (`index_1` CLK slew 10/40/160 ps x `index_2` QN load 1.44/5.76/23.04 fF, the kit's own index values).
+- DFFHQNx1 D: `setup_rising` and `hold_rising`, `rise_constraint` / `fall_constraint`
+  (`index_1` D slew = `constrained_pin_transition`, `index_2` CLK slew = `related_pin_transition`).
+- `capacitance` of CLK, D and INVx1's A; INVx1 A -> Y `negative_unate` with its four tables.
+- Metastability (Method B) as declared user attributes on the flop: `ensettle_tau` and `ensettle_t0`
+  (library time unit) and `ensettle_meta_note`.
+- `out/report.md` with error histograms in `out/figures/`, and `out/results/` (every point, every
+  search trace, verify and shipped-comparison tables). Small samples of the four libraries and the
+  report are committed in `samples/`.
+
+The header of every written library (thresholds 50 %, slews 10-90 %, `slew_derate_from_library`,
+time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
+`asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` and carried over.
+
+## Definitions
+
+- **Stimulus.** Every input edge is a linear ramp whose 10-90 % time equals the Liberty slew (full
+  swing = slew / 0.8 / derate). The shipped libraries use a pre-driver waveform; ours is linear.
+- **Clock-to-Q** is CLK at 50 % to QN at 50 %; transition is 10-90 % (or 90-10 %).
+- **Setup and hold (pushout criterion).** The data-to-clock offset (D at 50 % to CLK at 50 %) at
+  which clock-to-Q has grown by 10 % (`po10`) or 5 % (`po5`) over its undisturbed value at the same
+  slews (QN load 1.44 fF). Setup: D arrives at the captured value before the clock; hold: D leaves
+  it after the clock. The value written is the passing end of the last bracket; each search keeps
+  one max timestep from its first probe to its last and resolves to 0.1 ps. Clock-to-Q is not
+  monotonic in the offset at slow CLK slews (it dips, then rises), so after bisecting, four offsets
+  between the boundary and the passing end are probed and the search restarts outside any that
+  fails: the written constraint is the outermost crossing.
+- **Metastability (Method B).** The data-to-clock offset is bisected through the real clock path to
+  the metastable point dt_meta with one fixed max timestep; an ordering check stops the bisection
+  where clock-to-Q no longer grows as the offset approaches dt_meta, and that bracket width is
+  recorded as the simulator's precision floor. Clock-to-Q is fitted (lmfit) against ln|dt - dt_meta|
+  on the capture side: `c2q = t_a - tau * ln(|dt - dt_meta| / 1 s)`.
+- **MTBF convention.** `MTBF = exp(t_res / tau) / (T0 * f_clk * f_data)`, with `t_res` counted from
+  the CLK edge (50 %) of the flop that samples to the time its QN must have crossed 50 %. The window
+  of offsets whose clock-to-Q exceeds t_res is `w(t_res) = 2 * exp((t_a - t_res) / tau)`: both sides
+  of dt_meta are counted and the miss side is taken equal to the measured capture side, so
+  `T0 = 2 * exp(t_a / tau)`. Because t_res includes the nominal clock-to-Q, T0 is large (about a
+  microsecond) compared with the picosecond windows quoted when t_res is counted after the nominal
+  delay. In a synchronizer `t_res = slack + clock-to-Q arrival of the first flop` (as STA computes both).
+
+## Checks (each one a test; a miss fails CI)
+
+- OpenSTA reads every written Liberty with no error and no warning; our own attributes are checked
+  with liberty-parser too (OpenSTA accepts undefined attributes silently).
+- `ensettle verify` re-simulates with its own decks at points the tables and fits never saw: delays
+  and transitions within 5 % or 2 ps, setup and hold within 2 ps, tau within 5 % or 0.2 ps.
+- Clock-to-Q against the shipped tables at the same points: median within 10 % (pex), 25 % (cdl).
+- Planted faults must land outside their tolerances (tau in ns, rise/fall swapped, a unit off by
+  1000, INVx1's sense flipped, a doubled fin length in the master feedback inverter, a search that
+  changes its timestep midway).
+- Figures not met are listed, with their measured values, in [`SHORTFALLS.md`](SHORTFALLS.md),
+  which CI prints. Nothing else is skipped.
+
+## Layout
+
+`src/ensettle/`: `kit.py` (kit, netlists, shipped header), `decks/` (`*.sp` templates + renderer),
+`sim/` (ngspice runner with hash-named run folders, process pool), `stimuli.py`, `measure.py`,
+`search.py`, `procedures/` (one characterization procedure per file), `fit.py`, `liberty/`
+(model, writer, reader, checks), `checks/` (independent verification, shipped comparison, faults),
+`sta/` and `yosys/` (Tcl and scripts with thin wrappers), `report.py`, `cli.py`.
+Tests: `tests/unit` (no ngspice), `tests/sim` (ngspice), `tests/tools` (sta, yosys); inputs the
+project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+
+## Libraries
+
+numpy, scipy, lmfit, pandas, matplotlib, liberty-parser, spicelib (raw files) and pytest, all
+served by PyPI.
