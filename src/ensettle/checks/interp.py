@@ -1,0 +1,63 @@
+"""Table lookup as STA does it: bilinear in the two indices, linear extrapolation outside.
+
+Along each axis the segment is the one holding x, or the first / last segment when x lies below /
+above the index; the weight is then < 0 or > 1 and the same two-point line is extended. A one-point
+axis is constant along that axis.
+"""
+from __future__ import annotations
+
+import math
+from typing import Sequence
+
+import numpy as np
+
+from ..liberty.model import Table
+
+
+class InterpError(ValueError):
+    pass
+
+
+def segment(index: Sequence[float], x: float) -> tuple[int, float]:
+    """(i, w) such that the value at x is (1 - w) * v[i] + w * v[i + 1] (i = 0, w = 0 for one point)."""
+    idx = [float(v) for v in index]
+    if not idx:
+        raise InterpError("empty index")
+    if not math.isfinite(x):
+        raise InterpError(f"lookup at {x}")
+    if len(idx) == 1:
+        return 0, 0.0
+    if any(b <= a for a, b in zip(idx, idx[1:])):
+        raise InterpError(f"index not strictly increasing: {idx}")
+    i = int(np.searchsorted(idx, x, side="right")) - 1
+    i = min(max(i, 0), len(idx) - 2)
+    return i, (x - idx[i]) / (idx[i + 1] - idx[i])
+
+
+def outside(index: Sequence[float], x: float) -> bool:
+    """True when looking up x extrapolates along this axis."""
+    return x < min(index) or x > max(index)
+
+
+def on_grid(index: Sequence[float], x: float, rel: float = 1e-6) -> bool:
+    return any(math.isclose(x, v, rel_tol=rel, abs_tol=0.0) for v in index)
+
+
+def lookup(table: Table, x1: float, x2: float) -> float:
+    """The table's value at (index_1 = x1, index_2 = x2)."""
+    v = np.asarray(table.values, dtype=float)
+    i, wi = segment(table.index_1, x1)
+    j, wj = segment(table.index_2, x2)
+    i1 = min(i + 1, v.shape[0] - 1)
+    j1 = min(j + 1, v.shape[1] - 1)
+    top = (1 - wj) * v[i, j] + wj * v[i, j1]
+    bottom = (1 - wj) * v[i1, j] + wj * v[i1, j1]
+    return float((1 - wi) * top + wi * bottom)
+
+
+def lookup_by_variable(table: Table, values: dict[str, float]) -> float:
+    """Look up by Liberty variable name, whatever order the table's template declares them in."""
+    missing = [name for name in table.variables if name not in values]
+    if missing:
+        raise InterpError(f"no value for table variable(s) {missing} (table has {table.variables})")
+    return lookup(table, values[table.variables[0]], values[table.variables[1]])

@@ -1,0 +1,129 @@
+"""Input pin capacitance from the RC response (decks/verify_cap.sp), not from the source current.
+
+A near-step source (EDGE_S rail to rail) drives the pin through R_OHM. The area between the source
+and the pin voltage, integral of (v_src - v_pin) dt over a step, equals R times the charge the pin
+took, so C = area / (R VDD): the first moment (Elmore delay) of the pin's step response over R. A
+known capacitor C_REF_F on an equal resistor in the same run must come back within REF_CHECK_REL.
+The windows are SETTLE_S long. The flop's D pin keeps taking charge slowly long after its step (a
+tail of ~1e-4 V across R at 300 ps, 3e-5 V at 1 ns): its value grows by 0.9 % from a 300 ps window
+to a 3 ns one (measured, pex), a small fraction of CAP_TOL; SETTLED_V refuses a pin that has not
+come close to the source at all.
+
+Why the first moment and not the 50 % delay: Liberty `capacitance` is a full-swing charge figure
+(the shipped ASAP7 values match Q/VDD within 1 %), and a gate's input charge arrives partly after
+the 50 % point (Miller charge while the output switches), so t50 / (R ln 2) reads 20-30 % lower. The
+t50 figure is still returned, for the record. The cell's other inputs are held at VSS and its output
+floats, the characterizer's stated conditions; Liberty's value is the larger of rise and fall.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from ..bench import Context
+from ..decks.render import render
+from .meas_sim import run_meas
+from .resim_common import END_MARGIN_S, edge_points, end_at, meas, pwl_text
+
+R_OHM = 20e3
+C_REF_F = 0.5e-15
+EDGE_S = 0.2e-12
+SETTLE_S = 300e-12  # after each step: 30 R*C_REF, 7 R*C for a 2 fF pin (checked by SETTLED_V)
+SETTLED_V = 5e-4  # drop across R at a window's end: the pin must be this close to the source
+REF_CHECK_REL = 0.005
+TMAX_S = 0.2e-12
+
+INPUTS = {"DFFHQNx1_ASAP7_75t_R": ("CLK", "D"), "INVx1_ASAP7_75t_R": ("A",)}
+OUTPUTS = {"DFFHQNx1_ASAP7_75t_R": ("QN",), "INVx1_ASAP7_75t_R": ("Y",)}
+
+
+class CapMethodError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class CapOutcome:
+    cell: str
+    pin: str
+    rise_f: float  # by the first moment
+    fall_f: float
+    ref_rise_f: float  # C_REF_F as recovered by the method
+    ref_fall_f: float
+    t50_rise_f: float  # delay-equivalent: t50 / (R ln 2), for the record
+    t50_fall_f: float
+    run_dir: str
+    cpu_s: float
+    cached: bool
+
+    @property
+    def capacitance_f(self) -> float:
+        return max(self.rise_f, self.fall_f)
+
+
+def timeline() -> tuple[float, float, float, dict[str, tuple[float, float]]]:
+    """(t_up, t_down, tstop, {edge: (integration window start, end)})."""
+    t_up = EDGE_S / 2 + 5e-12
+    t_down = t_up + SETTLE_S
+    tstop = t_down + SETTLE_S
+    windows = {"rise": (t_up - EDGE_S, t_down - EDGE_S), "fall": (t_down - EDGE_S, tstop - END_MARGIN_S)}
+    return t_up, t_down, tstop, windows
+
+
+def cap_deck(ctx: Context, cell: str, pin: str) -> str:
+    vdd = ctx.vdd_v
+    t_up, t_down, tstop, windows = timeline()
+    src = edge_points(False, [(t_up, EDGE_S, True), (t_down, EDGE_S, False)], vdd)
+    sub = ctx.subckt(cell)
+    nets = {"VDD": "vdd", "VSS": "vss", pin: "pin"}
+    held = []
+    for other in INPUTS[cell]:
+        if other != pin:
+            nets[other] = f"held_{other.lower()}"
+            held.append(f"VHELD_{other} held_{other.lower()} 0 0")
+    for out in OUTPUTS[cell]:
+        nets[out] = f"float_{out.lower()}"
+    deck = render(
+        "verify_cap.sp",
+        title=f"{cell} {ctx.kind} pin {pin} capacitance by RC response",
+        model_file=ctx.sim.model_path,
+        subckt=sub.text,
+        temp_c=f"{ctx.corner.temp_c:g}",
+        vdd_v=f"{vdd:g}",
+        src_pwl=pwl_text(src),
+        r_ohm=f"{R_OHM:.6g}",
+        c_ref_f=f"{C_REF_F:.6e}",
+        held="\n".join(held),
+        dut=sub.instance("X1", nets),
+        tstep_s=f"{TMAX_S:.6e}",
+        tstop_s=f"{tstop:.9e}",
+        tmax_s=f"{TMAX_S:.6e}",
+        t_rise_from_s=f"{windows['rise'][0]:.9e}",
+        t_rise_to_s=f"{windows['rise'][1]:.9e}",
+        t_fall_from_s=f"{windows['fall'][0]:.9e}",
+        t_fall_to_s=f"{windows['fall'][1]:.9e}",
+        half_v=f"{vdd / 2:.6g}",
+        end_s=end_at(tstop),
+    )
+    return deck
+
+
+def run_cap(ctx: Context, cell: str, pin: str) -> CapOutcome:
+    deck = cap_deck(ctx, cell, pin)
+    res = run_meas(ctx.sim, deck, "pin_end")
+    vdd = ctx.vdd_v
+    q = {}
+    for edge in ("rise", "fall"):
+        end = meas(res, f"drop_{edge}_end")
+        if abs(end) > SETTLED_V:
+            raise CapMethodError(f"{cell}.{pin} {edge}: {end:.3e} V still across R at the window's end; "
+                                 f"run {res.run_dir}")
+        q[f"pin_{edge}"] = abs(meas(res, f"area_pin_{edge}")) / (R_OHM * vdd)
+        q[f"ref_{edge}"] = abs(meas(res, f"area_ref_{edge}")) / (R_OHM * vdd)
+    for name in ("ref_rise", "ref_fall"):
+        if abs(q[name] - C_REF_F) > REF_CHECK_REL * C_REF_F:
+            raise CapMethodError(f"reference capacitor recovered as {q[name]:.4e} F, not {C_REF_F:.4e} F "
+                                 f"({name}); run {res.run_dir}")
+    k = R_OHM * math.log(2.0)
+    return CapOutcome(cell, pin, q["pin_rise"], q["pin_fall"], q["ref_rise"], q["ref_fall"],
+                      meas(res, "t50_pin_rise") / k, meas(res, "t50_pin_fall") / k,
+                      str(res.run_dir), res.cpu_s, res.cached)

@@ -1,0 +1,528 @@
+"""`ensettle verify LIB`: re-simulate every Liberty entry type with the verifier's own decks at points
+the tables never saw, and fail on any miss.
+
+What is compared (Liberty value looked up as STA does, see interp.py; gates from config):
+  - flop CLK -> QN (rising_edge): cell_rise, cell_fall, rise_transition, fall_transition at off-grid
+    CLK slews x QN loads, DELAY_TOL; the timing_sense found by simulation (QN moves both ways on a
+    CLK rise: non_unate) against the declared one;
+  - flop D setup_rising / hold_rising: rise_constraint, fall_constraint at off-grid D x CLK slews,
+    re-found by brentq on the pushout criterion at the file's ensettle_pushout_pct, CONSTRAINT_TOL;
+  - combinational arcs (INVx1 A -> Y): the four tables at off-grid slews x loads, DELAY_TOL, and the
+    sense found by simulation (does Y move opposite to A?) against the declared one;
+  - input pin capacitance by the RC-response method, CAP_TOL;
+  - completeness: every entry type the cell must have is present; an entry the verifier has no
+    procedure for is a miss, not a pass.
+The decks read the thresholds and slew derate from the file's own header, so a value is checked in
+the meaning the file gives it. Every row records the Liberty value, the simulated value, the error,
+the limit and whether it passed; a run that failed is a miss with its reason (`failure` column:
+"simulation", "measure", "search", "method"), never a default value.
+"""
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Iterable
+
+import numpy as np
+import pandas as pd
+
+from .. import config
+from ..bench import COMB_PINS, FLOP_PINS, Context, make_context
+from ..liberty.model import Library, Table, TimingArc
+from ..sim.pool import pmap
+from ..sim.runner import SimulationError
+from .interp import lookup_by_variable, on_grid, outside
+from .resim_cap import CapMethodError, CapOutcome, run_cap
+from .resim_comb import CombOutcome, run_comb
+from .resim_common import MeasureFailed, RunTally
+from .resim_constraint import ConstraintResult, ConstraintSearchError, find_constraint
+from .resim_flop import FlopOutcome, FlopProbe, max_setup_s, run_probe
+
+# One max timestep for every verify run (and so for every probe of a search). Against the
+# characterizer's config.TMAX_S (0.25 ps) it moves clock-to-Q by < 0.005 ps and a pushout probe by
+# < 0.04 ps (measured), and a different step keeps numerical artefacts from cancelling.
+VERIFY_TMAX_S = 1e-12
+
+
+def midpoints(grid: Iterable[float]) -> tuple[float, ...]:
+    """Geometric midpoints of consecutive grid values: 10, 40, 160 ps -> 20, 80 ps."""
+    g = list(grid)
+    return tuple(math.sqrt(a * b) for a, b in zip(g, g[1:]))
+
+
+SLEWS_S = midpoints(config.SLEW_GRID_S)  # 20, 80 ps
+LOADS_F = midpoints(config.LOAD_GRID_F)  # 2.88, 11.52 fF
+# (D slew, CLK slew): both indices off the grid, and rise/fall constraints differ there by more than
+# CONSTRAINT_TOL (measured: 6.6 ps and 17.7 ps for setup, 17.6 ps and 24.6 ps for hold, pex po10).
+CONSTRAINT_POINTS_S = ((SLEWS_S[0], SLEWS_S[1]), (SLEWS_S[1], SLEWS_S[0]))
+
+DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
+TOLERANCES = {**{e: config.DELAY_TOL for e in DELAY_ENTRIES},
+              **{e: config.CONSTRAINT_TOL for e in CONSTRAINT_ENTRIES},
+              "capacitance": config.CAP_TOL}
+
+COLUMNS = ("cell", "arc", "entry", "point", "index_1", "index_2", "extrapolated", "liberty", "simulated",
+           "error", "limit", "margin", "passed", "failure", "detail")
+
+
+class VerifyError(RuntimeError):
+    """The library cannot be verified at all (unknown netlist kind, no pushout percent, ...)."""
+
+
+# -- tasks ---------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class FlopDelayTask:
+    cell: str
+    clk_slew_s: float
+    load_f: float
+    out_rising: bool
+
+
+@dataclass(frozen=True)
+class CombTask:
+    cell: str
+    slew_s: float
+    load_f: float
+
+
+@dataclass(frozen=True)
+class CapTask:
+    cell: str
+    pin: str
+
+
+@dataclass(frozen=True)
+class ConstraintTask:
+    cell: str
+    kind: str  # setup / hold
+    d_rising: bool
+    d_slew_s: float
+    clk_slew_s: float
+    pushout: float
+
+
+Task = FlopDelayTask | CombTask | CapTask | ConstraintTask
+
+
+@dataclass
+class TaskResult:
+    task: Task
+    outcome: FlopOutcome | CombOutcome | CapOutcome | ConstraintResult | None
+    failure: str = ""  # "", "simulation", "measure", "search", "method"
+    detail: str = ""
+    tally: RunTally = field(default_factory=RunTally)
+
+
+def run_task(item: tuple[Context, Task]) -> TaskResult:
+    ctx, task = item
+    tally = RunTally()
+    try:
+        if isinstance(task, FlopDelayTask):
+            inverted = FLOP_PINS[task.cell]["out_inverted"]
+            captured_high = task.out_rising != inverted
+            d_slew = SLEWS_S[0]
+            probe = FlopProbe(task.cell, task.clk_slew_s, d_slew, task.load_f, captured_high,
+                              max_setup_s(ctx.header, task.clk_slew_s, d_slew))
+            out = run_probe(ctx, probe, VERIFY_TMAX_S)
+            tally.add(out.cached, out.cpu_s)
+        elif isinstance(task, CombTask):
+            out = run_comb(ctx, task.cell, task.slew_s, task.load_f, VERIFY_TMAX_S)
+            tally.add(out.cached, out.cpu_s)
+        elif isinstance(task, CapTask):
+            out = run_cap(ctx, task.cell, task.pin)
+            tally.add(out.cached, out.cpu_s)
+        else:
+            out = find_constraint(ctx, task.cell, task.kind, task.d_rising, task.d_slew_s, task.clk_slew_s,
+                                  config.CONSTRAINT_LOAD_F, task.pushout, VERIFY_TMAX_S)
+            tally.merge(out.tally)
+        return TaskResult(task, out, tally=tally)
+    except SimulationError as exc:
+        return TaskResult(task, None, "simulation", str(exc), tally)
+    except MeasureFailed as exc:
+        return TaskResult(task, None, "measure", str(exc), tally)
+    except ConstraintSearchError as exc:
+        return TaskResult(task, None, "search", str(exc), tally)
+    except CapMethodError as exc:
+        return TaskResult(task, None, "method", str(exc), tally)
+
+
+# -- the report ------------------------------------------------------------------------------------
+@dataclass
+class VerifyReport:
+    library: str
+    netlist_kind: str
+    pushout_pct: float
+    table: pd.DataFrame  # one row per point checked, COLUMNS
+    runs: int
+    cached_runs: int
+    cpu_s: float
+
+    @property
+    def ok(self) -> bool:
+        return len(self.table) > 0 and bool(self.table["passed"].all())
+
+    def misses(self) -> pd.DataFrame:
+        return self.table[~self.table["passed"]]
+
+    def summary(self) -> pd.DataFrame:
+        """Per cell, arc and entry: points, misses, worst margin (|error| / limit)."""
+        g = self.table.groupby(["cell", "arc", "entry"], sort=False)
+        return pd.DataFrame({"points": g.size(), "misses": g["passed"].apply(lambda s: int((~s).sum())),
+                             "worst_margin": g["margin"].max()}).reset_index()
+
+
+# -- planning and comparing ------------------------------------------------------------------------
+def _fmt_point(names: tuple[str, str], x: tuple[float, float]) -> str:
+    parts = []
+    for name, v in zip(names, x):
+        parts.append(f"{name}={v * 1e15:.4g}fF" if name.endswith("capacitance") else f"{name}={v * 1e12:.4g}ps")
+    return " ".join(parts)
+
+
+def _row(cell: str, arc: str, entry: str, point: str = "", index: tuple[float, float] = (math.nan, math.nan),
+         extrapolated: bool = False, liberty: float = math.nan, simulated: float = math.nan,
+         passed: bool = False, failure: str = "", detail: str = "") -> dict:
+    error = liberty - simulated if not (math.isnan(liberty) or math.isnan(simulated)) else math.nan
+    tol = TOLERANCES.get(entry)
+    limit = tol.limit(simulated) if tol is not None and not math.isnan(simulated) else math.nan
+    margin = abs(error) / limit if not (math.isnan(error) or math.isnan(limit)) else math.nan
+    return dict(cell=cell, arc=arc, entry=entry, point=point, index_1=index[0], index_2=index[1],
+                extrapolated=extrapolated, liberty=liberty, simulated=simulated, error=error, limit=limit,
+                margin=margin, passed=passed, failure=failure, detail=detail)
+
+
+def gate(entry: str, liberty: float, simulated: float) -> bool:
+    """The pass/fail rule of every numeric row: |Liberty - simulated| <= the entry's limit at the
+    simulated value (the direct run is the reference)."""
+    return TOLERANCES[entry].passes(liberty, simulated)
+
+
+def _compare(cell: str, arc: str, entry: str, table: Table, at: dict[str, float],
+             simulated: float | None, res: TaskResult, why_none: str) -> dict:
+    x = (at[table.variables[0]], at[table.variables[1]])
+    point = _fmt_point(table.variables, x)
+    extrap = outside(table.index_1, x[0]) or outside(table.index_2, x[1])
+    if on_grid(table.index_1, x[0]) or on_grid(table.index_2, x[1]):
+        raise VerifyError(f"{cell} {arc} {entry}: verify point {point} lies on the table's grid")
+    liberty = lookup_by_variable(table, at)
+    if res.failure:
+        return _row(cell, arc, entry, point, x, extrap, liberty, failure=res.failure, detail=res.detail)
+    if simulated is None:
+        return _row(cell, arc, entry, point, x, extrap, liberty, failure="measure", detail=why_none)
+    return _row(cell, arc, entry, point, x, extrap, liberty, simulated, gate(entry, liberty, simulated),
+                detail="extrapolated" if extrap else "")
+
+
+class _Plan:
+    """Walks the library, collects the tasks its entries need, then turns results into rows."""
+
+    def __init__(self, lib: Library, pushout: float):
+        self.lib = lib
+        self.pushout = pushout
+        self.tasks: list[Task] = []
+        self.rows: list[dict] = []
+
+    def need(self, task: Task) -> Task:
+        if task not in self.tasks:
+            self.tasks.append(task)
+        return task
+
+    def plan(self) -> None:
+        for cell in self.lib.cells:
+            if cell.name in FLOP_PINS:
+                pins = FLOP_PINS[cell.name]
+                for sd, sc in CONSTRAINT_POINTS_S:
+                    for kind in ("setup", "hold"):
+                        for d_rising in (True, False):
+                            self.need(ConstraintTask(cell.name, kind, d_rising, sd, sc, self.pushout))
+                for s in SLEWS_S:
+                    for c in LOADS_F:
+                        for rising in (True, False):
+                            self.need(FlopDelayTask(cell.name, s, c, rising))
+                inputs = (pins["clock"], pins["data"])
+            elif cell.name in COMB_PINS:
+                for s in SLEWS_S:
+                    for c in LOADS_F:
+                        self.need(CombTask(cell.name, s, c))
+                inputs = (COMB_PINS[cell.name]["in"],)
+            else:
+                continue
+            for pin in inputs:
+                self.need(CapTask(cell.name, pin))
+
+    def compare(self, results: dict[Task, TaskResult]) -> None:
+        for cell in self.lib.cells:
+            if cell.name in FLOP_PINS:
+                self._flop(cell, results)
+            elif cell.name in COMB_PINS:
+                self._comb(cell, results)
+            else:
+                self.rows.append(_row(cell.name, "", "cell", detail="no verify procedure for this cell"))
+
+    # flop ----------------------------------------------------------------------------------------
+    def _flop(self, cell, results) -> None:
+        pins = FLOP_PINS[cell.name]
+        seen: set[tuple[str, str]] = set()
+        self._caps(cell, (pins["clock"], pins["data"]), results, seen)
+        for pin in cell.pins:
+            for arc in pin.timings:
+                name = f"{arc.related_pin}->{pin.name} {arc.timing_type}"
+                if (arc.timing_type == "rising_edge" and pin.name == pins["out"]
+                        and arc.related_pin == pins["clock"]):
+                    self._flop_delay(cell.name, name, arc, results)
+                    seen.add(("rising_edge", "timing_sense"))
+                elif (arc.timing_type in ("setup_rising", "hold_rising") and pin.name == pins["data"]
+                      and arc.related_pin == pins["clock"]):
+                    self._constraint(cell.name, name, arc, results)
+                else:
+                    self.rows.append(_row(cell.name, name, "timing", detail="no verify procedure for this arc"))
+                    continue
+                seen.update((arc.timing_type, t) for t in arc.tables)
+        expected = {("rising_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
+        expected |= {(t, e) for t in ("setup_rising", "hold_rising") for e in CONSTRAINT_ENTRIES}
+        expected |= {("pin", f"{p}.capacitance") for p in (pins["clock"], pins["data"])}
+        for timing_type, entry in sorted(expected - seen):
+            self.rows.append(_row(cell.name, timing_type, entry, detail="absent from the library"))
+
+    def _flop_delay(self, cell: str, arc_name: str, arc: TimingArc, results) -> None:
+        for entry, table in arc.tables.items():
+            if entry not in DELAY_ENTRIES:
+                self.rows.append(_row(cell, arc_name, entry, detail="no verify procedure for this table"))
+                continue
+            rising = entry in ("cell_rise", "rise_transition")
+            for s in SLEWS_S:
+                for c in LOADS_F:
+                    res = results[FlopDelayTask(cell, s, c, rising)]
+                    out: FlopOutcome | None = res.outcome
+                    sim = None
+                    why = ""
+                    if out is not None:
+                        if not out.captured:
+                            why = f"QN did not switch (end {out.qn_end_v:.3g} V); run {out.run_dir}"
+                        else:
+                            sim = out.c2q_s if entry.startswith("cell_") else out.transition_s
+                            why = f".meas failed; run {out.run_dir}"
+                    at = {"input_net_transition": s, "total_output_net_capacitance": c}
+                    self.rows.append(_compare(cell, arc_name, entry, table, at, sim, res, why))
+        # sense: on a CLK rise QN rose in one run and fell in the other -> non_unate
+        first = [results[FlopDelayTask(cell, SLEWS_S[0], LOADS_F[0], r)] for r in (True, False)]
+        failed = [r for r in first if r.failure or r.outcome is None or not r.outcome.captured]
+        if failed:
+            self.rows.append(_row(cell, arc_name, "timing_sense", failure=failed[0].failure or "measure",
+                                  detail=failed[0].detail or "QN did not switch on a CLK rise"))
+        else:
+            simulated = "non_unate"  # QN rose after one CLK rise and fell after another
+            self.rows.append(_sense_row(cell, arc_name, arc.timing_sense, simulated))
+
+    def _constraint(self, cell: str, arc_name: str, arc: TimingArc, results) -> None:
+        kind = "setup" if arc.timing_type.startswith("setup") else "hold"
+        for entry, table in arc.tables.items():
+            if entry not in CONSTRAINT_ENTRIES:
+                self.rows.append(_row(cell, arc_name, entry, detail="no verify procedure for this table"))
+                continue
+            d_rising = entry == "rise_constraint"
+            for sd, sc in CONSTRAINT_POINTS_S:
+                res = results[ConstraintTask(cell, kind, d_rising, sd, sc, self.pushout)]
+                sim = res.outcome.value_s if res.outcome is not None else None
+                at = {"constrained_pin_transition": sd, "related_pin_transition": sc}
+                row = _compare(cell, arc_name, entry, table, at, sim, res, "")
+                if res.outcome is not None:
+                    row["detail"] = (row["detail"] + f" ref c2q {res.outcome.ref_c2q_s * 1e12:.3f} ps, "
+                                     f"{len(res.outcome.probes)} probes").strip()
+                self.rows.append(row)
+
+    # combinational -----------------------------------------------------------------------------
+    def _comb(self, cell, results) -> None:
+        pins = COMB_PINS[cell.name]
+        seen: set[tuple[str, str]] = set()
+        self._caps(cell, (pins["in"],), results, seen)
+        for pin in cell.pins:
+            for arc in pin.timings:
+                name = f"{arc.related_pin}->{pin.name} {arc.timing_type}"
+                if not (arc.timing_type == "combinational" and pin.name == pins["out"]
+                        and arc.related_pin == pins["in"]):
+                    self.rows.append(_row(cell.name, name, "timing", detail="no verify procedure for this arc"))
+                    continue
+                seen.add(("combinational", "timing_sense"))
+                seen.update(("combinational", t) for t in arc.tables)
+                for entry, table in arc.tables.items():
+                    if entry not in DELAY_ENTRIES:
+                        self.rows.append(_row(cell.name, name, entry, detail="no verify procedure for this table"))
+                        continue
+                    kind = "delay_s" if entry.startswith("cell_") else "transition_s"
+                    for s in SLEWS_S:
+                        for c in LOADS_F:
+                            res = results[CombTask(cell.name, s, c)]
+                            out: CombOutcome | None = res.outcome
+                            sim, why = None, ""
+                            if out is not None:
+                                values = getattr(out, kind)
+                                sim = values.get(entry)
+                                why = (f".meas failed; run {out.run_dir}" if entry in values else
+                                       f"Y never made that edge in the simulation (sense {out.sense}); "
+                                       f"run {out.run_dir}")
+                            at = {"input_net_transition": s, "total_output_net_capacitance": c}
+                            self.rows.append(_compare(cell.name, name, entry, table, at, sim, res, why))
+                senses = [results[CombTask(cell.name, s, c)] for s in SLEWS_S for c in LOADS_F]
+                failed = [r for r in senses if r.failure]
+                if failed:
+                    self.rows.append(_row(cell.name, name, "timing_sense", failure=failed[0].failure,
+                                          detail=failed[0].detail))
+                    continue
+                found = {r.outcome.sense for r in senses}
+                simulated = found.pop() if len(found) == 1 else "non_unate"
+                self.rows.append(_sense_row(cell.name, name, arc.timing_sense, simulated))
+        expected = {("combinational", e) for e in DELAY_ENTRIES + ("timing_sense",)}
+        expected.add(("pin", f"{pins['in']}.capacitance"))
+        for timing_type, entry in sorted(expected - seen):
+            self.rows.append(_row(cell.name, timing_type, entry, detail="absent from the library"))
+
+    # pin capacitance ---------------------------------------------------------------------------
+    def _caps(self, cell, pin_names: tuple[str, ...], results, seen: set) -> None:
+        by_name = {p.name: p for p in cell.pins}
+        for name in pin_names:
+            pin = by_name.get(name)
+            if pin is None or pin.capacitance_f is None:
+                continue
+            seen.add(("pin", f"{name}.capacitance"))
+            res = results[CapTask(cell.name, name)]
+            out: CapOutcome | None = res.outcome
+            if out is None:
+                self.rows.append(_row(cell.name, f"pin {name}", "capacitance", liberty=pin.capacitance_f,
+                                      failure=res.failure, detail=res.detail))
+                continue
+            sim = out.capacitance_f
+            self.rows.append(_row(cell.name, f"pin {name}", "capacitance", liberty=pin.capacitance_f,
+                                  simulated=sim, passed=gate("capacitance", pin.capacitance_f, sim),
+                                  detail=(f"rise {out.rise_f * 1e15:.4f} fF, fall {out.fall_f * 1e15:.4f} fF "
+                                          f"(50%-delay equivalent {out.t50_rise_f * 1e15:.4f} / "
+                                          f"{out.t50_fall_f * 1e15:.4f} fF)")))
+
+
+def _sense_row(cell: str, arc: str, declared: str | None, simulated: str) -> dict:
+    return _row(cell, arc, "timing_sense", passed=(declared == simulated),
+                detail=f"declared {declared}, simulated {simulated}")
+
+
+# -- entry points ----------------------------------------------------------------------------------
+# Task results of this process, by (context, task): a second library of the same netlist kind and
+# header (the other pushout setting, a planted fault) reuses them without a new pool. Failures are
+# not kept. The runs themselves are also cached on disk by deck hash (sim/runner.py layout).
+_DONE: dict[tuple[Context, Task], TaskResult] = {}
+
+
+def verify_model(lib: Library, pushout_pct: float, runs_root: Path, n_workers: int | None = None,
+                 source: str = "") -> VerifyReport:
+    """Verify a Library model (SI values) whose tables mean what `lib.header` says."""
+    if lib.netlist_kind not in config.NETLIST_KINDS:
+        raise VerifyError(f"{source or lib.name}: netlist kind {lib.netlist_kind!r} is not one of "
+                          f"{config.NETLIST_KINDS}: cannot tell which netlist to re-simulate")
+    if not (math.isfinite(pushout_pct) and 0 < pushout_pct < 100):
+        raise VerifyError(f"{source or lib.name}: pushout percent {pushout_pct} is not usable")
+    ctx = make_context(lib.netlist_kind, Path(runs_root))
+    ctx = dataclasses.replace(ctx, header=lib.header)  # measure in the file's own thresholds and derate
+    plan = _Plan(lib, pushout_pct / 100.0)
+    plan.plan()
+    # longest first: searches, then flop runs, then the rest
+    order = sorted(plan.tasks, key=lambda t: {ConstraintTask: 0, CapTask: 1, FlopDelayTask: 2, CombTask: 3}[type(t)])
+    todo = [t for t in order if (ctx, t) not in _DONE]
+    done = pmap(run_task, [(ctx, t) for t in todo], n_workers) if todo else []
+    for r in done:
+        if not r.failure:
+            _DONE[(ctx, r.task)] = r
+    results = {r.task: r for r in done}
+    for t in order:
+        if t not in results:
+            results[t] = dataclasses.replace(_DONE[(ctx, t)], tally=RunTally())  # counted where it ran
+    _header_rows(plan, lib, ctx)
+    plan.compare(results)
+    tally = RunTally()
+    for r in done:
+        tally.merge(r.tally)
+    table = pd.DataFrame(plan.rows, columns=list(COLUMNS))
+    table["passed"] = table["passed"].astype(bool)
+    return VerifyReport(source or lib.name, lib.netlist_kind, pushout_pct, table, tally.runs, tally.cached,
+                        tally.cpu_s)
+
+
+def _header_rows(plan: _Plan, lib: Library, ctx: Context) -> None:
+    """The corner the file claims must be the one re-simulated."""
+    h = lib.header
+    for entry, declared, actual in (("nom_voltage", h.nom_voltage_v, ctx.corner.vdd_v),
+                                    ("nom_temperature", h.nom_temperature_c, ctx.corner.temp_c)):
+        plan.rows.append(_row("", "library", entry, passed=math.isclose(declared, actual, rel_tol=1e-9),
+                              detail=f"declared {declared:g}, re-simulated at {actual:g}"))
+
+
+def read_pushout_pct(path: Path) -> float:
+    """The file's ensettle_pushout_pct (percent), read from the file itself."""
+    from ..liberty.read import parse_text, read_text
+
+    group = parse_text(read_text(Path(path)), Path(path).name)
+    value = group.get("ensettle_pushout_pct")
+    if value is None:
+        raise VerifyError(f"{path}: no ensettle_pushout_pct: cannot tell which criterion to re-simulate")
+    return float(value)
+
+
+def verify_library(path: Path, runs_root: Path, n_workers: int | None = None) -> VerifyReport:
+    """Read Liberty `path` (with its own units) and verify every entry type against fresh runs."""
+    from ..liberty.read import read_library
+
+    path = Path(path)
+    return verify_model(read_library(path), read_pushout_pct(path), runs_root, n_workers, source=str(path))
+
+
+def format_report(rep: VerifyReport) -> str:
+    t = rep.table
+    lines = [f"verify {rep.library}: netlist {rep.netlist_kind}, pushout {rep.pushout_pct:g}%, "
+             f"{len(t)} checks, {int((~t['passed']).sum())} misses; {rep.runs} ngspice runs "
+             f"({rep.cached_runs} cached), {rep.cpu_s:.1f} CPU-s"]
+    scale = {"capacitance": (1e15, "fF")}
+    for _, r in t.iterrows():
+        k, unit = scale.get(r["entry"], (1e12, "ps"))
+        status = "ok  " if r["passed"] else "MISS"
+        if np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
+            vals = (f"lib {r['liberty'] * k:9.4f} sim {r['simulated'] * k:9.4f} err {r['error'] * k:+8.4f} "
+                    f"limit {r['limit'] * k:7.4f} {unit}")
+        else:
+            vals = ""
+        extra = f" [{r['failure']}]" if r["failure"] else ""
+        lines.append(f"{status} {r['cell']:<22} {r['arc']:<26} {r['entry']:<16} {r['point']:<62} {vals}"
+                     f"{extra} {r['detail']}".rstrip())
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None, runs_root: Path | None = None, n_workers: int | None = None) -> int:
+    """`ensettle verify LIB [LIB ...]`: 0 when every check of every library passed, 1 on any miss.
+
+    runs_root / n_workers given here (cli.py passes them) take the place of --runs-root / --workers."""
+    ap = argparse.ArgumentParser(prog="ensettle verify", description=main.__doc__)
+    ap.add_argument("libs", nargs="+", type=Path, metavar="LIB")
+    ap.add_argument("--runs-root", type=Path, default=Path("out") / "verify-runs",
+                    help="run folders, cached by deck hash (default out/verify-runs)")
+    ap.add_argument("--workers", type=int, default=None, help="ngspice processes (default: ENSETTLE_WORKERS or nproc)")
+    ap.add_argument("--csv", type=Path, default=None, help="write every checked point here (one file per LIB: "
+                    "<stem>.verify.csv in this folder)")
+    args = ap.parse_args(argv)
+    root = Path(runs_root) if runs_root is not None else args.runs_root
+    workers = n_workers if n_workers is not None else args.workers
+    worst = 0
+    for lib_path in args.libs:
+        rep = verify_library(lib_path, root, workers)
+        print(format_report(rep))
+        if args.csv is not None:
+            args.csv.mkdir(parents=True, exist_ok=True)
+            rep.table.to_csv(args.csv / f"{lib_path.stem}.verify.csv", index=False)
+        if not rep.ok:
+            worst = 1
+    return worst
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,204 @@
+"""`ensettle verify` on the session's four characterized libraries, and on planted Liberty faults.
+
+The verifier re-simulates with its own decks (decks/verify_*.sp) at points the tables never saw.
+A clean library must pass every check; each planted fault must be caught by a value outside its
+tolerance on the faulted arc and entry (failure == "": a value, not a simulator error), and nothing
+else may miss. The faulted files are verified with the same decks, so their runs come from the
+run-folder cache: the faults cost no new ngspice work.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ensettle import config
+from ensettle.checks import faults_liberty as faults
+from ensettle.checks.verify import (CONSTRAINT_POINTS_S, LOADS_F, SLEWS_S, VerifyReport, format_report, main,
+                                    verify_library)
+from ensettle.liberty.read import read_library, read_text
+from ensettle.liberty.write import write_library
+
+DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
+KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
+C2Q_ARC = "CLK->QN rising_edge"
+INV_ARC = "A->Y combinational"
+SETUP_ARC, HOLD_ARC = "CLK->D setup_rising", "CLK->D hold_rising"
+DELAY_POINTS = [{"input_net_transition": s, "total_output_net_capacitance": c} for s in SLEWS_S for c in LOADS_F]
+CONSTRAINT_POINTS = [{"constrained_pin_transition": d, "related_pin_transition": c} for d, c in CONSTRAINT_POINTS_S]
+
+
+@pytest.fixture(scope="module")
+def reports(characterized_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
+    return {key: verify_library(characterized_libs[key], runs_root) for key in KEYS}
+
+
+def _misses_text(rep: VerifyReport) -> str:
+    return format_report(VerifyReport(rep.library, rep.netlist_kind, rep.pushout_pct, rep.misses(), rep.runs,
+                                      rep.cached_runs, rep.cpu_s))
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_verify_passes_on_the_characterized_library(reports, key):
+    rep = reports[key]
+    print(format_report(rep))
+    assert rep.ok, _misses_text(rep)
+    t = rep.table
+    assert (t["failure"] == "").all()
+    assert rep.pushout_pct == pytest.approx(100 * config.PUSHOUT_SETTINGS[key[1]])
+    counts = t.groupby(["cell", "arc", "entry"]).size().to_dict()
+    for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert counts[(DFF, C2Q_ARC, entry)] == len(DELAY_POINTS)
+        assert counts[(INV, INV_ARC, entry)] == len(DELAY_POINTS)
+    for arc in (SETUP_ARC, HOLD_ARC):
+        for entry in ("rise_constraint", "fall_constraint"):
+            assert counts[(DFF, arc, entry)] == len(CONSTRAINT_POINTS)
+    assert counts[(DFF, C2Q_ARC, "timing_sense")] == 1 and counts[(INV, INV_ARC, "timing_sense")] == 1
+    assert counts[(DFF, "pin CLK", "capacitance")] == 1 and counts[(DFF, "pin D", "capacitance")] == 1
+    assert counts[(INV, "pin A", "capacitance")] == 1
+    numeric = t[t["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
+    assert not numeric["extrapolated"].any()
+    assert (numeric["margin"] <= 1.0).all()
+
+
+def test_verify_command_exit_codes(characterized_libs, reports, runs_root, tmp_path):
+    # 0 exactly when every check passed (test_verify_passes_... asserts that it does), 1 on a miss
+    assert main([str(characterized_libs[KEYS[0]]), "--runs-root", str(runs_root)]) == (0 if reports[KEYS[0]].ok else 1)
+    bad = write_library(faults.flip_sense(read_library(characterized_libs[KEYS[0]])), tmp_path / "flipped.lib")
+    assert main([str(bad), "--runs-root", str(runs_root), "--csv", str(tmp_path)]) == 1
+    assert (tmp_path / "flipped.verify.csv").is_file()
+
+
+# -- planted faults ------------------------------------------------------------------------------
+def _verify_model_fault(lib, runs_root: Path, tmp_path: Path, name: str) -> VerifyReport:
+    return verify_library(write_library(lib, tmp_path / f"{name}.lib"), runs_root)
+
+
+ROW_KEY = ["cell", "arc", "entry", "point"]
+
+
+def _assert_caught_only_on(rep: VerifyReport, clean: VerifyReport, allowed: set[tuple[str, str, str]],
+                           required: set[tuple[str, str, str]]) -> None:
+    """Against the clean library's report, row by row: every `required` (cell, arc, entry) has a
+    point that passed before and misses now, by a value outside the tolerance (failure == "": not a
+    simulator, measure or search failure); no row outside `allowed` changed at all."""
+    both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
+    assert len(both) == len(clean.table) == len(rep.table)
+    new = both[both["passed_clean"] & ~both["passed_fault"]]
+    assert len(new) > 0, "the fault was not caught"
+    assert (new["failure_fault"] == "").all(), _misses_text(rep)
+    numeric = new[new["entry"] != "timing_sense"]
+    assert (numeric["error_fault"].abs() > numeric["limit_fault"]).all()
+    caught = set(zip(new["cell"], new["arc"], new["entry"]))
+    assert required <= caught, _misses_text(rep)
+    on_fault = [(c, a, e) in allowed for c, a, e in zip(both["cell"], both["arc"], both["entry"])]
+    rest = both[[not x for x in on_fault]]
+    assert (rest["passed_clean"] == rest["passed_fault"]).all(), _misses_text(rep)
+    same = rest.dropna(subset=["liberty_clean"])
+    assert (same["liberty_clean"] == same["liberty_fault"]).all()
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+    lib = read_library(characterized_libs[key])
+    # where the swap is visible: QN's rise and fall transitions differ by more than DELAY_TOL
+    diff = faults.edge_difference(lib, DFF, "QN", "rising_edge", ("rise_transition", "fall_transition"),
+                                  DELAY_POINTS, config.DELAY_TOL)
+    print(diff.to_string())
+    assert diff["beyond_tolerance"].any()
+    rep = _verify_model_fault(faults.swap_clk_to_q(lib), runs_root, tmp_path, "swap_c2q")
+    print(_misses_text(rep))
+    entries = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    _assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, e) for e in entries},
+                           {(DFF, C2Q_ARC, "rise_transition"), (DFF, C2Q_ARC, "fall_transition")})
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_inverter_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+    lib = read_library(characterized_libs[key])
+    pair = ("cell_rise", "cell_fall")
+    diff = faults.edge_difference(lib, INV, "Y", "combinational", pair, DELAY_POINTS, config.DELAY_TOL)
+    print(diff.to_string())
+    assert diff["beyond_tolerance"].any()
+    rep = _verify_model_fault(faults.swap_edges(lib, INV, "Y", "combinational", pair), runs_root, tmp_path, "swap_inv")
+    print(_misses_text(rep))
+    _assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, e) for e in pair}, {(INV, INV_ARC, e) for e in pair})
+
+
+@pytest.mark.parametrize("timing_type, arc", [("setup_rising", SETUP_ARC), ("hold_rising", HOLD_ARC)])
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_constraint_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key, timing_type,
+                                             arc):
+    lib = read_library(characterized_libs[key])
+    pair = ("rise_constraint", "fall_constraint")
+    diff = faults.edge_difference(lib, DFF, "D", timing_type, pair, CONSTRAINT_POINTS, config.CONSTRAINT_TOL)
+    print(diff.to_string())
+    assert diff["beyond_tolerance"].any()
+    rep = _verify_model_fault(faults.swap_edges(lib, DFF, "D", timing_type, pair), runs_root, tmp_path, "swap_con")
+    print(_misses_text(rep))
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, e) for e in pair}, {(DFF, arc, e) for e in pair})
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_setup_for_hold_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+    rep = _verify_model_fault(faults.setup_for_hold(read_library(characterized_libs[key])), runs_root, tmp_path,
+                              "min_for_max")
+    print(_misses_text(rep))
+    allowed = {(DFF, a, e) for a in (SETUP_ARC, HOLD_ARC) for e in ("rise_constraint", "fall_constraint")}
+    _assert_caught_only_on(rep, reports[key], allowed, {(DFF, SETUP_ARC, "rise_constraint"),
+                                                       (DFF, HOLD_ARC, "fall_constraint")})
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_inverter_sense_flip_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+    rep = _verify_model_fault(faults.flip_sense(read_library(characterized_libs[key])), runs_root, tmp_path, "sense")
+    print(_misses_text(rep))
+    _assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, "timing_sense")}, {(INV, INV_ARC, "timing_sense")})
+    row = rep.table[(rep.table["cell"] == INV) & (rep.table["entry"] == "timing_sense")].iloc[0]
+    assert not row["passed"] and row["detail"] == "declared positive_unate, simulated negative_unate"
+
+
+@pytest.mark.parametrize("factor", [1000.0, 1e-3], ids=["ps_values_ns_header", "ps_values_fs_header"])
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path, key, factor):
+    """Values written in ps under a header that says 1ns (or 1fs): every time entry misses (by more
+    than 100 times its limit for ns; for fs the lookup extrapolates from a 0.01-0.16 ps index and
+    lands tens of ps off); capacitance, sense and corner rows still pass."""
+    path = tmp_path / "unit.lib"
+    path.write_text(faults.wrong_time_unit(read_text(characterized_libs[key]), factor))
+    rep = verify_library(path, runs_root)
+    print(_misses_text(rep))
+    t = rep.table
+    timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                             "fall_constraint"])
+    assert (~t.loc[timed, "passed"]).all(), format_report(rep)
+    assert t.loc[~timed, "passed"].all(), _misses_text(rep)
+    assert (t.loc[timed, "failure"] == "").all()
+    times = 100 if factor > 1 else 1
+    assert (t.loc[timed, "error"].abs() > times * t.loc[timed, "limit"]).all()
+
+
+ENTRY_TYPES = [
+    (DFF, "QN", "rising_edge", C2Q_ARC, e) for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+] + [
+    (INV, "Y", "combinational", INV_ARC, e) for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+] + [
+    (DFF, "D", t, a, e) for t, a in (("setup_rising", SETUP_ARC), ("hold_rising", HOLD_ARC))
+    for e in ("rise_constraint", "fall_constraint")
+]
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
+def test_a_factor_of_two_is_caught_on_every_entry_type(characterized_libs, reports, runs_root, tmp_path, key,
+                                                       factor):
+    lib = read_library(characterized_libs[key])
+    for cell, pin, timing_type, arc, entry in ENTRY_TYPES:
+        rep = _verify_model_fault(faults.scale_table(lib, cell, pin, timing_type, entry, factor), runs_root,
+                                  tmp_path, f"x{factor}_{entry}")
+        _assert_caught_only_on(rep, reports[key], {(cell, arc, entry)}, {(cell, arc, entry)})
+    for cell, pin in ((DFF, "CLK"), (DFF, "D"), (INV, "A")):
+        rep = _verify_model_fault(faults.scale_capacitance(lib, cell, pin, factor), runs_root, tmp_path,
+                                  f"x{factor}_{pin}")
+        _assert_caught_only_on(rep, reports[key], {(cell, f"pin {pin}", "capacitance")},
+                               {(cell, f"pin {pin}", "capacitance")})
