@@ -58,7 +58,7 @@ SLEWS_S = midpoints(config.SLEW_GRID_S)  # 20, 80 ps
 LOADS_F = midpoints(config.LOAD_GRID_F)  # 2.88, 11.52 fF
 # (D slew, CLK slew): both indices off the grid, and rise/fall constraints differ there by more than
 # CONSTRAINT_TOL (measured: 6.6 ps and 17.7 ps for setup, 17.6 ps and 24.6 ps for hold, pex po10).
-CONSTRAINT_POINTS_S = ((SLEWS_S[0], SLEWS_S[1]), (SLEWS_S[1], SLEWS_S[0]))
+CONSTRAINT_POINTS_S = ((SLEWS_S[0], SLEWS_S[-1]), (SLEWS_S[-1], SLEWS_S[0]))
 
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
