@@ -104,7 +104,7 @@ def _grid(points, key_1: str, key_2: str, value: str, idx_1, idx_2, select=lambd
 
 def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> Cell:
     pins = FLOP_PINS[cell]
-    sl, ld = tuple(config.SLEW_GRID_S), tuple(config.LOAD_GRID_F)
+    sl, ld = tuple(config.DELAY_SLEW_GRID_S), tuple(config.DELAY_LOAD_GRID_F)
     c2q = [p for p in res.c2q if p.cell == cell]
     tables = {}
     for rising, edge in ((True, "rise"), (False, "fall")):
@@ -114,12 +114,13 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
                                              _grid(c2q, "clk_slew_s", "load_f", "transition_s", sl, ld, sel))
     q_arc = TimingArc(pins["clock"], "rising_edge", "non_unate", tables)
     cons = [p for p in res.constraints if p.cell == cell and p.pushout == pushout]
+    cs = tuple(config.CONSTRAINT_SLEW_GRID_S)
     d_arcs = []
     for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
         t = {}
         for rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
             sel = (lambda k, r: lambda p: p.kind == k and p.d_rising == r)(kind, rising)
-            t[name] = Table(CONSTRAINT_VARS, sl, sl, _grid(cons, "d_slew_s", "clk_slew_s", "value_s", sl, sl, sel))
+            t[name] = Table(CONSTRAINT_VARS, cs, cs, _grid(cons, "d_slew_s", "clk_slew_s", "value_s", cs, cs, sel))
         d_arcs.append(TimingArc(pins["clock"], ttype, None, t))
     caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
     meta = res.meta.get(cell)
@@ -129,7 +130,7 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         pins=[
             Pin(pins["clock"], "input", caps[pins["clock"]], clock=True),
             Pin(pins["data"], "input", caps[pins["data"]], timings=d_arcs),
-            Pin(pins["out"], "output", function="IQN", max_capacitance_f=max(config.LOAD_GRID_F),
+            Pin(pins["out"], "output", function="IQN", max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
                 timings=[q_arc]),
         ],
         ff=FlipFlop("IQN", "IQNN", pins["clock"], "!" + pins["data"]),
@@ -141,7 +142,7 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
 
 def comb_cell(cell: str, res: KindResults, area_um2: float) -> Cell:
     pins = COMB_PINS[cell]
-    sl, ld = tuple(config.SLEW_GRID_S), tuple(config.LOAD_GRID_F)
+    sl, ld = tuple(config.DELAY_SLEW_GRID_S), tuple(config.DELAY_LOAD_GRID_F)
     pts = [p for p in res.comb if p.cell == cell]
     tables = {name: Table(DELAY_VARS, sl, ld, _grid(pts, "in_slew_s", "load_f", f"{name}_s", sl, ld))
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -153,7 +154,7 @@ def comb_cell(cell: str, res: KindResults, area_um2: float) -> Cell:
         pins=[
             Pin(pins["in"], "input", caps[pins["in"]]),
             Pin(pins["out"], "output", function=("!" if pins["inverting"] else "") + pins["in"],
-                max_capacitance_f=max(config.LOAD_GRID_F),
+                max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
                 timings=[TimingArc(pins["in"], "combinational", sense, tables)]),
         ],
     )

@@ -28,6 +28,7 @@ def cmd_characterize(ns: argparse.Namespace) -> int:
         n_workers=ns.workers,
         use_cache=not ns.no_cache,
         with_meta=not ns.no_meta,
+        with_verify=not ns.no_verify,
     )
     return 0
 
@@ -58,6 +59,7 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--workers", type=int, default=None, help="process-pool size (default: nproc)")
     c.add_argument("--no-cache", action="store_true", help="re-run every deck even if its hash was run")
     c.add_argument("--no-meta", action="store_true", help="skip Method B (metastability)")
+    c.add_argument("--no-verify", action="store_true", help="skip the independent re-simulation")
     c.set_defaults(fn=cmd_characterize)
 
     v = sub.add_parser("verify", help="re-simulate a written Liberty with independent decks; non-zero on a miss")

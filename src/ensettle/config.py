@@ -71,11 +71,32 @@ FLAVOUR = "R"
 DEFAULT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
 NETLIST_KINDS = ("pex", "cdl")  # extracted .sp and plain .cdl, never blended
 
-# 3x3 grids, taken from the kit's own index values (SEQ RVT TT templates), in SI
-SLEW_GRID_S = (10e-12, 40e-12, 160e-12)
-LOAD_GRID_F = (1.44e-15, 5.76e-15, 23.04e-15)
+# Grids, taken from the kit's own index values (SEQ RVT TT templates), in SI.
+# Delay and transition tables use the kit's full 7x7 index: on the 3x3 (10/40/160 ps x
+# 1.44/5.76/23.04 fF) STA's linear interpolation missed the direct run at 80 ps / 2.88 fF by
+# 3.4 ps on INVx1 (limit 2 ps; delay is curved in slew at light load), measured by `ensettle verify`.
+# Setup/hold keep the 3x3 grid (a search per point is ~60x the cost of a delay run).
+DELAY_SLEW_GRID_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
+DELAY_LOAD_GRID_F = (0.72e-15, 1.44e-15, 2.88e-15, 5.76e-15, 11.52e-15, 23.04e-15, 46.08e-15)
+CONSTRAINT_SLEW_GRID_S = (10e-12, 40e-12, 160e-12)
 # Load on QN while constraints are searched (Liberty constraints have no load axis)
 CONSTRAINT_LOAD_F = 1.44e-15
 
 # One max timestep for every transient; a search keeps it from first step to last.
 TMAX_S = 1e-12  # tables and setup/hold searches (measured: c2q moves < 0.01 ps from 0.1 ps to 1 ps)
+
+# Metastability, Method B (procedures/meta_cell.py): one CLK slew, one D slew and one QN load.
+META_CLK_SLEW_S = 20e-12
+META_D_SLEW_S = 20e-12
+META_LOAD_F = 1.44e-15
+TMAX_META_S = 0.25e-12  # the one max timestep of every metastability probe and its check
+META_MAX_ITER = 80  # fine-search count; the ordering check, not this count, should end it
+META_RESOLUTION_S = 1e-30  # below a double's spacing at ps offsets: only ordering, the float or the count end it
+# Method B fit (fit.py): a walk on |dt - dt_meta| = META_FIT_D_START_S * 10**(-k / META_FIT_PER_DECADE)
+META_FIT_D_START_S = 1e-14
+META_FIT_PER_DECADE = 4
+META_FIT_FLOOR_FACTOR = 16  # the walk stays this many search floors away from dt_meta
+META_FIT_EXCESS_TAU = 6.0  # log-linear regime: clock-to-Q at least this many tau above undisturbed
+META_FIT_SLOPE_TOL = 0.10  # a walk step whose local slope leaves tau0 by more ends the fit range
+META_FIT_MIN_POINTS = 6
+META_FLOOR_MAX_S = 1e-18  # provisional; set from measurement

@@ -42,7 +42,7 @@ def save_results(res: KindResults, path: Path) -> Path:
 
 def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ...] = config.NETLIST_KINDS,
                      n_workers: int | None = None, use_cache: bool = True, with_meta: bool = True,
-                     corner: config.Corner = config.TT) -> dict[str, Path]:
+                     with_verify: bool = True, corner: config.Corner = config.TT) -> dict[str, Path]:
     """Characterize `cells` on each netlist kind; write the Liberty files, results and report."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -59,6 +59,12 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
     frames = [compare_file(written[f"{ctx.kind}_{next(iter(config.PUSHOUT_SETTINGS))}"], ctxs[0].kit)
               for ctx in ctxs]
     pd.concat(frames, ignore_index=True).to_csv(out_dir / "results" / "shipped_compare.csv", index=False)
+    if with_verify:
+        from .checks.verify import verify_library
+
+        for key, path in written.items():
+            rep = verify_library(path, out_dir / "runs", n_workers)
+            rep.table.to_csv(out_dir / "results" / f"verify_{key}.csv", index=False)
     (out_dir / "results" / "wall.json").write_text(json.dumps({"wall_s": time.time() - t0}))
     from .report import write_report
 

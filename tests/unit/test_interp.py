@@ -8,7 +8,7 @@ import pytest
 
 from ensettle import config
 from ensettle.checks.interp import InterpError, lookup, lookup_by_variable, on_grid, outside, segment
-from ensettle.checks.verify import CONSTRAINT_POINTS_S, LOADS_F, SLEWS_S, gate, midpoints
+from ensettle.checks.verify import CONSTRAINT_POINTS_S, CONSTRAINT_SLEWS_S, LOADS_F, SLEWS_S, gate, midpoints
 from ensettle.liberty.model import CONSTRAINT_VARS, DELAY_VARS, Table
 
 PS, FF = 1e-12, 1e-15
@@ -81,13 +81,17 @@ def test_lookup_by_variable_follows_the_declared_axis_order():
 
 
 def test_verify_points_are_off_every_grid_and_inside_it():
-    assert SLEWS_S == pytest.approx((20 * PS, 80 * PS), rel=1e-12)
-    assert LOADS_F == pytest.approx((2.88 * FF, 11.52 * FF), rel=1e-12)
+    assert SLEWS_S == pytest.approx(tuple(s * 2 ** 0.5 * PS for s in (5, 10, 20, 40, 80, 160)), rel=1e-12)
+    assert LOADS_F == pytest.approx(tuple(c * 2 ** 0.5 * FF for c in (0.72, 1.44, 2.88, 5.76, 11.52, 23.04)),
+                                    rel=1e-12)
+    assert CONSTRAINT_SLEWS_S == pytest.approx((20 * PS, 80 * PS), rel=1e-12)
+    for s in CONSTRAINT_SLEWS_S:
+        assert not on_grid(config.CONSTRAINT_SLEW_GRID_S, s) and not outside(config.CONSTRAINT_SLEW_GRID_S, s)
     assert midpoints((1.0, 4.0, 16.0)) == pytest.approx((2.0, 8.0))
     for s in SLEWS_S:
-        assert not on_grid(config.SLEW_GRID_S, s) and not outside(config.SLEW_GRID_S, s)
+        assert not on_grid(config.DELAY_SLEW_GRID_S, s) and not outside(config.DELAY_SLEW_GRID_S, s)
     for c in LOADS_F:
-        assert not on_grid(config.LOAD_GRID_F, c) and not outside(config.LOAD_GRID_F, c)
+        assert not on_grid(config.DELAY_LOAD_GRID_F, c) and not outside(config.DELAY_LOAD_GRID_F, c)
     # (D slew, CLK slew): both indices off the grid
     assert [tuple(p) for p in CONSTRAINT_POINTS_S] == [pytest.approx((20 * PS, 80 * PS), rel=1e-12),
                                                       pytest.approx((80 * PS, 20 * PS), rel=1e-12)]

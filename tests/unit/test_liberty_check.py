@@ -13,7 +13,7 @@ from ensettle.liberty.check import LibertyCheckError, check_liberty, liberty_pro
 from ensettle.liberty.model import DELAY_VARS, Cell, FlipFlop, Library, Pin, Table, TimingArc
 from ensettle.liberty.write import library_name, write_library
 
-S, L = config.SLEW_GRID_S, config.LOAD_GRID_F
+S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
 
 
 @pytest.fixture(scope="module")

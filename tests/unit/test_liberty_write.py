@@ -21,7 +21,7 @@ from ensettle.liberty.write import (NUMBER_FORMAT, LibertyWriteError, library_na
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
-S, L = config.SLEW_GRID_S, config.LOAD_GRID_F
+S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
 
 
 @pytest.fixture(scope="module")

@@ -42,6 +42,6 @@ def test_corner_model_pair():
 def test_grids_are_kit_index_values():
     kit_slews_ps = (5, 10, 20, 40, 80, 160, 320)
     kit_loads_ff = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
-    assert all(round(s * 1e12, 6) in kit_slews_ps for s in config.SLEW_GRID_S)
-    assert all(round(c * 1e15, 6) in kit_loads_ff for c in config.LOAD_GRID_F)
-    assert len(config.SLEW_GRID_S) == len(config.LOAD_GRID_F) == 3
+    assert tuple(round(s * 1e12, 6) for s in config.DELAY_SLEW_GRID_S) == kit_slews_ps
+    assert tuple(round(c * 1e15, 6) for c in config.DELAY_LOAD_GRID_F) == kit_loads_ff
+    assert tuple(round(s * 1e12, 6) for s in config.CONSTRAINT_SLEW_GRID_S) == (10, 40, 160)  # the 3x3

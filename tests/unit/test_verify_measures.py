@@ -4,7 +4,7 @@ from __future__ import annotations
 import pytest
 
 from ensettle.checks.faults_liberty import wrong_time_unit
-from ensettle.checks.meas_sim import fatal_line, parse_measures
+from ensettle.sim.runner import fatal_line, parse_measures
 from ensettle.checks.resim_common import edge_points, full_ramp_s, pwl_text
 
 # Lines as ngspice 45 prints them in batch mode (-b, no rawfile)

@@ -22,7 +22,7 @@ from dataclasses import dataclass
 
 from ..bench import Context
 from ..decks.render import render
-from .meas_sim import run_meas
+
 from .resim_common import END_MARGIN_S, edge_points, end_at, meas, pwl_text
 
 R_OHM = 20e3
@@ -109,7 +109,7 @@ def cap_deck(ctx: Context, cell: str, pin: str) -> str:
 
 def run_cap(ctx: Context, cell: str, pin: str) -> CapOutcome:
     deck = cap_deck(ctx, cell, pin)
-    res = run_meas(ctx.sim, deck, "pin_end")
+    res = ctx.sim.run_meas(deck, "pin_end")
     vdd = ctx.vdd_v
     q = {}
     for edge in ("rise", "fall"):

@@ -11,11 +11,14 @@ from dataclasses import dataclass
 
 from ..bench import COMB_PINS, Context
 from ..decks.render import render
-from .meas_sim import run_meas
+
 from .resim_common import edge_points, end_at, full_ramp_s, meas, meas_or_none, pwl_text
 
 LEAD_S = 20e-12
-SETTLE_S = 300e-12  # after an input ramp ends, before the next event / the sample
+SETTLE_S = 300e-12  # after an input ramp ends, before the next event / the sample ...
+SETTLE_S_PER_F = 25e-12 / 1e-15  # ... plus this per farad of load: Y must reach its rail (within ~1 %)
+# before the opposite edge starts, or that edge is measured from a head start (measured: at 32.6 fF a
+# fixed 300 ps left Y short of its rail and read cell_rise 9.5 ps fast)
 SWING_FRACTION = 0.8  # Y "moved" when it changed by this part of VDD across an input edge
 
 
@@ -54,8 +57,9 @@ def comb_deck(ctx: Context, cell: str, slew_s: float, load_f: float, tmax_s: flo
     h, vdd = ctx.header, ctx.vdd_v
     full_up, full_down = full_ramp_s(h, slew_s, True), full_ramp_s(h, slew_s, False)
     t_up = LEAD_S + full_up / 2
-    t_down = t_up + full_up / 2 + SETTLE_S + full_down / 2
-    tstop = t_down + full_down / 2 + SETTLE_S
+    settle = SETTLE_S + SETTLE_S_PER_F * load_f
+    t_down = t_up + full_up / 2 + settle + full_down / 2
+    tstop = t_down + full_down / 2 + settle
     a = edge_points(False, [(t_up, full_up, True), (t_down, full_down, False)], vdd)
     pins = COMB_PINS[cell]
     sub = ctx.subckt(cell)
@@ -94,7 +98,7 @@ def comb_deck(ctx: Context, cell: str, slew_s: float, load_f: float, tmax_s: flo
 
 def run_comb(ctx: Context, cell: str, slew_s: float, load_f: float, tmax_s: float) -> CombOutcome:
     deck, _, _, _ = comb_deck(ctx, cell, slew_s, load_f, tmax_s)
-    res = run_meas(ctx.sim, deck, "y_post_down")
+    res = ctx.sim.run_meas(deck, "y_post_down")
     vdd = ctx.vdd_v
     after_rise = _moved(meas(res, "y_pre_up"), meas(res, "y_post_up"), vdd)
     after_fall = _moved(meas(res, "y_pre_down"), meas(res, "y_post_down"), vdd)

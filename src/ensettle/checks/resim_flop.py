@@ -14,13 +14,15 @@ from dataclasses import dataclass
 
 from ..bench import FLOP_PINS, Context
 from ..decks.render import render
-from .meas_sim import run_meas
+
 from .resim_common import MeasureFailed, end_at, edge_points, full_ramp_s, meas, meas_or_none, pwl_text
 
 EDGE1_SLEW_S = 20e-12  # the storing edge; not a verified slew
 HIGH_S = 120e-12  # CLK high time after the storing edge
 GUARD_S = 40e-12  # quiet time between events that must not interact
-TAIL_S = 260e-12  # after the measured CLK ramp ends
+QN_SETTLE_S = 150e-12
+QN_SETTLE_S_PER_F = 25e-12 / 1e-15
+TAIL_S = 500e-12  # after the measured CLK ramp ends (QN at 32.6 fF needs ~330 ps to reach 90 %)
 RAIL_FRACTION = 0.1  # QN "on a rail" means within 10 % of the swing
 
 
@@ -73,6 +75,8 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
     d_free = t1_fall + full_1 / 2 + GUARD_S  # D may start moving after this
     lead = max(probe.setup_s, hold_pre_s(h, probe.clk_slew_s, probe.d_slew_s))
     t2 = d_free + full_d / 2 + lead + full_c / 2
+    # QN must reach its rail after the storing edge before the measured one: ~25 ps per fF of load
+    t2 = max(t2, t1 + QN_SETTLE_S + QN_SETTLE_S_PER_F * probe.load_f + full_c / 2)
     t2_start = t2 - full_c / 2
     clk = edge_points(False, [(t1, full_1, True), (t1_fall, full_1, False), (t2, full_c, True)], vdd)
     d_edges = [(t2 - probe.setup_s, full_d, probe.captured_high)]
@@ -119,7 +123,7 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
 
 def run_probe(ctx: Context, probe: FlopProbe, tmax_s: float) -> FlopOutcome:
     deck, tstop = flop_deck(ctx, probe, tmax_s)
-    res = run_meas(ctx.sim, deck, "qn_end")
+    res = ctx.sim.run_meas(deck, "qn_end")
     pins = FLOP_PINS[probe.cell]
     out_rising = probe.captured_high != pins["out_inverted"]
     vdd = ctx.vdd_v

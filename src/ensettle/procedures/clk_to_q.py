@@ -27,7 +27,7 @@ def c2q_task(args: tuple[Context, str, float, float, bool, float]) -> C2QPoint:
     ctx, cell, clk_slew_s, load_f, out_rising, tmax_s = args
     inverted = FLOP_PINS[cell]["out_inverted"]
     captured_high = out_rising != inverted
-    d_slew = config.SLEW_GRID_S[0]
+    d_slew = config.CONSTRAINT_SLEW_GRID_S[0]
     spec = CaptureSpec(cell, clk_slew_s, d_slew, load_f, captured_high,
                        ref_offset_s(clk_slew_s, d_slew, ctx.slew_fraction), tail="table")
     cap: Capture = capture(ctx, spec, tmax_s)
@@ -37,6 +37,6 @@ def c2q_task(args: tuple[Context, str, float, float, bool, float]) -> C2QPoint:
     return C2QPoint(cell, out_rising, clk_slew_s, load_f, cap.c2q_s, cap.transition_s, cap.cpu_s)
 
 
-def c2q_tasks(ctx: Context, cell: str, slews_s=config.SLEW_GRID_S, loads_f=config.LOAD_GRID_F,
+def c2q_tasks(ctx: Context, cell: str, slews_s=config.DELAY_SLEW_GRID_S, loads_f=config.DELAY_LOAD_GRID_F,
               tmax_s: float = config.TMAX_S) -> list[tuple]:
     return [(ctx, cell, s, c, rising, tmax_s) for rising in (True, False) for s in slews_s for c in loads_f]

@@ -13,7 +13,7 @@ from ..bench import COMB_PINS, Context
 from ..measure import crossing, transition_time
 from ..stimuli import Ramp, Waveform
 
-TAIL_S = 450e-12
+TAIL_S = 700e-12
 
 
 @dataclass(frozen=True)
@@ -60,6 +60,6 @@ def comb_task(args: tuple[Context, str, float, float, float]) -> CombPoint:
                      out["fall_transition"], res.cpu_s)
 
 
-def comb_tasks(ctx: Context, cell: str, slews_s=config.SLEW_GRID_S, loads_f=config.LOAD_GRID_F,
+def comb_tasks(ctx: Context, cell: str, slews_s=config.DELAY_SLEW_GRID_S, loads_f=config.DELAY_LOAD_GRID_F,
                tmax_s: float = config.TMAX_S) -> list[tuple]:
     return [(ctx, cell, s, c, tmax_s) for s in slews_s for c in loads_f]

@@ -112,7 +112,7 @@ def _outermost_boundary(evaluate, pass_x: float, fail_x: float, tmax_s: float, o
                        f"{OUTER_ROUNDS} rounds")
 
 
-def constraint_tasks(ctx: Context, cell: str, pushout: float, slews_s=config.SLEW_GRID_S,
+def constraint_tasks(ctx: Context, cell: str, pushout: float, slews_s=config.CONSTRAINT_SLEW_GRID_S,
                      tmax_s: float = config.TMAX_S) -> list[tuple]:
     return [(ctx, cell, kind, d_rising, sd, sc, pushout, tmax_s)
             for kind in ("setup", "hold") for d_rising in (True, False)

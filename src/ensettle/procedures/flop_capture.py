@@ -12,6 +12,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from ..bench import FLOP_PINS, Context
 from ..measure import crossing, transition_time
 from ..stimuli import Ramp, Waveform
@@ -19,7 +21,9 @@ from ..stimuli import Ramp, Waveform
 INIT_SLEW_S = 10e-12  # the storing pulse's edges; not a characterized slew
 INIT_WIDTH_S = 80e-12
 SETTLE_S = 100e-12  # margin between ramps that must not interact
-TAIL_S = {"table": 450e-12, "search": 220e-12, "meta": 320e-12}
+INIT_SETTLE_S = 150e-12
+INIT_SETTLE_S_PER_F = 25e-12 / 1e-15
+TAIL_S = {"table": 700e-12, "search": 220e-12, "meta": 320e-12}
 
 
 @dataclass(frozen=True)
@@ -73,6 +77,9 @@ def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float,
     ref = spec.ref_offset_s(frac)
     lead = max(spec.setup_offset_s, ref)  # t_clk stays put while a search moves D inside [-, ref]
     t_clk = t_free + full_d / 2 + lead + full_c / 2
+    # QN must sit at its rail after the storing pulse before the measured edge: heavier loads take
+    # longer (about 2x the 10-90 % time to settle within 1 %, ~9 ps/fF for this flop's output)
+    t_clk = max(t_clk, t_init_rise + INIT_SETTLE_S + spec.load_f * INIT_SETTLE_S_PER_F + full_c / 2)
     d_ramps = [Ramp(t_clk - spec.setup_offset_s, spec.d_slew_s, spec.captured_high)]
     if spec.hold_offset_s is not None:
         d_ramps.append(Ramp(t_clk + spec.hold_offset_s, spec.d_slew_s, not spec.captured_high))
@@ -113,6 +120,9 @@ def capture(ctx: Context, spec: CaptureSpec, tmax_s: float) -> Capture:
     t_q = crossing(t, v_q, ctx.level(thr), out_high, t_c)
     final = v_q[-1]
     settled = final >= 0.9 * ctx.vdd_v if out_high else final <= 0.1 * ctx.vdd_v
+    start = v_q[max(0, int(np.searchsorted(t, t_c - spec.clk_slew_s / frac)) - 1)]
+    if (start > 0.02 * ctx.vdd_v) if out_high else (start < 0.98 * ctx.vdd_v):
+        raise RuntimeError(f"QN was not at its rail ({start:.3f} V) before the measured edge: {res.run_dir}")
     if t_q is None or not settled:
         return Capture(None, None, out_high, t_c, tmax_s, res.cpu_s, str(res.run_dir))
     lo_pct = h.slew_lower_threshold_pct_rise if out_high else h.slew_lower_threshold_pct_fall

@@ -1,14 +1,24 @@
-"""Run one deck in ngspice, in a run folder named by the deck's hash, and read what it wrote.
+"""Run one deck in ngspice and read what it wrote, in a run folder named by the deck's hash.
 
 The hash covers the rendered deck, the content of every file the run reads (model card, OSDI
-library, .spiceinit) and the ngspice version. A run that fails, stops early ("Timestep too small"
-with exit 0 and a truncated raw file) or does not reach tstop raises SimulationError: it is never
-turned into a default value.
+library, .spiceinit), the ngspice version and the run mode. Each run happens in a folder of its own
+(`<hash>.work-<pid>`), which is renamed into place only after every check passed: two workers that
+happen to run the same deck never share a folder, and a half-written folder is never read as a cache.
+
+Two modes:
+- waveforms (`run`): `ngspice -b -r out.raw`; the raw file is read with spicelib, and the last time
+  point must reach tstop (ngspice 45 can stop with "Timestep too small", exit 0 and a truncated raw).
+- measures (`run_meas`): `ngspice -b` alone, because ngspice refuses .meas when -r is given. The
+  deck's `.meas` results are parsed from the log; a .meas that ngspice reports failed is data for the
+  caller (`failed_measures`), while the deck's end measure (a FIND ... AT=tstop) must have a value,
+  or the run stopped early.
+Any other failure raises SimulationError: a failed run is never turned into a default value.
 """
 from __future__ import annotations
 
 import functools
 import hashlib
+import json
 import os
 import re
 import resource
@@ -31,8 +41,9 @@ _FATAL = re.compile(
     r"^error|fatal|could not find|unknown subckt|no such vector|cannot open)",
     re.I | re.M,
 )
-_MEAS = re.compile(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", re.M)
-_MEAS_FAILED = re.compile(r"^(\w+)\s*=?\s*failed", re.M | re.I)
+_MEAS_VALUE = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+[a-z]+=.*)?\s*$", re.M)
+_MEAS_FAILED = re.compile(r"^\s*\.meas\s+\w+\s+(\w+)\b.*\bfailed!\s*$", re.I | re.M)
+_MEAS_ERROR = re.compile(r"^\s*error:\s*measure\s+(\w+)\b.*$", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -60,6 +71,19 @@ class SimResult:
         return self.vectors[f"v({node.lower()})"]
 
 
+def parse_measures(log_text: str) -> tuple[dict[str, float], tuple[str, ...]]:
+    """(name -> value, names that failed) from an ngspice batch log."""
+    values = {k.lower(): float(v) for k, v in _MEAS_VALUE.findall(log_text)}
+    failed = {n.lower() for n in _MEAS_FAILED.findall(log_text)} | {n.lower() for n in _MEAS_ERROR.findall(log_text)}
+    return values, tuple(sorted(failed - set(values)))
+
+
+def fatal_line(log_text: str) -> str | None:
+    """The first line that says the run itself failed (failed measures excluded)."""
+    m = _FATAL.search(_MEAS_ERROR.sub("", _MEAS_FAILED.sub("", log_text)))
+    return m.group(0) if m else None
+
+
 @functools.lru_cache(maxsize=None)
 def ngspice_version() -> str:
     out = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, check=False).stdout
@@ -83,6 +107,11 @@ def file_digest(path: Path) -> str:
     return _file_digest(str(path), st.st_size, st.st_mtime)
 
 
+def _last_lines(text: str, n: int = 6) -> str:
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    return " | ".join(lines[-n:])
+
+
 @dataclass(frozen=True)
 class Simulator:
     """ngspice set up for one kit and corner."""
@@ -100,46 +129,55 @@ class Simulator:
         return f"osdi {self.kit.osdi}\nset num_threads=1\n"
 
     def salt(self) -> str:
-        return "\n".join(
-            [
-                ngspice_version(),
-                file_digest(self.model_path),
-                file_digest(self.kit.osdi),
-                self.spiceinit(),
-            ]
-        )
+        return "\n".join([ngspice_version(), file_digest(self.model_path), file_digest(self.kit.osdi),
+                          self.spiceinit()])
 
-    def deck_hash(self, deck: str) -> str:
-        return hashlib.sha256((self.salt() + "\n" + deck).encode()).hexdigest()[:24]
+    def deck_hash(self, deck: str, mode: str = "raw") -> str:
+        return hashlib.sha256((self.salt() + "\n" + mode + "\n" + deck).encode()).hexdigest()[:24]
 
-    def run(self, deck: str, tstop_s: float | None = None) -> SimResult:
-        digest = self.deck_hash(deck)
-        run_dir = self.runs_root / digest[:2] / digest
-        done = run_dir / "result.npz"
-        if self.use_cache and done.is_file():
-            return _load(run_dir, cached=True)
-        if run_dir.exists():
-            shutil.rmtree(run_dir)
-        run_dir.mkdir(parents=True)
-        (run_dir / "deck.sp").write_text(deck)
-        (run_dir / ".spiceinit").write_text(self.spiceinit())
+    def _folder(self, digest: str) -> Path:
+        return self.runs_root / digest[:2] / digest
+
+    def _execute(self, deck: str, digest: str, args: list[str]) -> tuple[Path, str, float]:
+        """Run ngspice on `deck` in a private work folder; (work folder, log text, CPU-seconds)."""
+        work = self._folder(digest).with_name(f"{digest}.work-{os.getpid()}")
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        (work / "deck.sp").write_text(deck)
+        (work / ".spiceinit").write_text(self.spiceinit())
         env = dict(os.environ, OMP_NUM_THREADS="1")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(run_dir / "out.log", "w") as log:
-            proc = subprocess.run(
-                [NGSPICE, "-b", "-r", "out.raw", "deck.sp"],
-                cwd=run_dir, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env,
-            )
+        with open(work / "out.log", "w") as log:
+            proc = subprocess.run([NGSPICE, "-b", *args, "deck.sp"], cwd=work, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log_text = (run_dir / "out.log").read_text(errors="replace")
+        log_text = (work / "out.log").read_text(errors="replace")
         if proc.returncode != 0:
-            raise SimulationError(f"ngspice exit {proc.returncode}: {_last_lines(log_text)}", run_dir)
-        fatal = _FATAL.search(log_text)
+            raise SimulationError(f"ngspice exit {proc.returncode}: {_last_lines(log_text)}", work)
+        fatal = fatal_line(log_text)
         if fatal:
-            raise SimulationError(f"ngspice log says {fatal.group(0)!r}: {_last_lines(log_text)}", run_dir)
+            raise SimulationError(f"ngspice log says {fatal!r}: {_last_lines(log_text)}", work)
+        return work, log_text, cpu_s
+
+    def _publish(self, work: Path, digest: str) -> Path:
+        final = self._folder(digest)
+        try:
+            os.rename(work, final)
+        except OSError:  # another worker published the same deck first: theirs stands
+            shutil.rmtree(work, ignore_errors=True)
+        return final
+
+    def run(self, deck: str, tstop_s: float | None = None) -> SimResult:
+        """Waveform mode: every saved vector, checked to reach tstop."""
+        digest = self.deck_hash(deck, "raw")
+        final = self._folder(digest)
+        if self.use_cache and (final / "result.npz").is_file():
+            return _load(final)
+        work, log_text, cpu_s = self._execute(deck, digest, ["-r", "out.raw"])
         vectors: dict[str, np.ndarray] = {}
-        raw = run_dir / "out.raw"
+        raw = work / "out.raw"
         if raw.is_file() and raw.stat().st_size > 0:
             rr = RawRead(str(raw), dialect="ngspice", verbose=False)
             for name in rr.get_trace_names():
@@ -148,26 +186,38 @@ class Simulator:
         if tstop_s is not None:
             t = vectors.get("time")
             if t is None or len(t) < 2:
-                raise SimulationError("no time vector in the raw file", run_dir)
+                raise SimulationError("no time vector in the raw file", work)
             if t[-1] < tstop_s * (1 - 1e-9):
-                raise SimulationError(f"run stopped at {t[-1]:.6e} s before tstop {tstop_s:.6e} s", run_dir)
-        measures = {k: float(v) for k, v in _MEAS.findall(log_text)}
-        failed = tuple(sorted(set(_MEAS_FAILED.findall(log_text)) - set(measures)))
-        np.savez_compressed(done, cpu_s=cpu_s, **{f"vec:{k}": v for k, v in vectors.items()},
-                            **{f"meas:{k}": v for k, v in measures.items()},
-                            failed=np.array(failed, dtype=str))
-        return SimResult(run_dir, vectors, measures, failed, cpu_s, False, _last_lines(log_text))
+                raise SimulationError(f"run stopped at {t[-1]:.6e} s before tstop {tstop_s:.6e} s", work)
+        measures, failed = parse_measures(log_text)
+        np.savez_compressed(work / "result.npz", cpu_s=cpu_s, **{f"vec:{k}": v for k, v in vectors.items()},
+                            **{f"meas:{k}": v for k, v in measures.items()}, failed=np.array(failed, dtype=str))
+        final = self._publish(work, digest)
+        return SimResult(final, vectors, measures, failed, cpu_s, False, _last_lines(log_text))
+
+    def run_meas(self, deck: str, end_measure: str) -> SimResult:
+        """Measures mode: the deck's .meas values; `end_measure` (FIND ... AT=tstop) must have one."""
+        if not re.search(rf"^\.meas\s+tran\s+{re.escape(end_measure)}\s", deck, re.I | re.M):
+            raise ValueError(f"deck has no .meas {end_measure}")
+        digest = self.deck_hash(deck, "meas")
+        final = self._folder(digest)
+        if self.use_cache and (final / "done.json").is_file():
+            measures, failed = parse_measures((final / "out.log").read_text(errors="replace"))
+            return SimResult(final, {}, measures, failed, json.loads((final / "done.json").read_text())["cpu_s"],
+                             cached=True)
+        work, log_text, cpu_s = self._execute(deck, digest, [])
+        measures, failed = parse_measures(log_text)
+        if end_measure.lower() not in measures:
+            raise SimulationError(f"run did not reach tstop (.meas {end_measure} has no value)", work)
+        (work / "done.json").write_text(json.dumps({"cpu_s": cpu_s}))
+        final = self._publish(work, digest)
+        return SimResult(final, {}, measures, failed, cpu_s, False, _last_lines(log_text))
 
 
-def _last_lines(text: str, n: int = 6) -> str:
-    lines = [ln for ln in text.splitlines() if ln.strip()]
-    return " | ".join(lines[-n:])
-
-
-def _load(run_dir: Path, cached: bool) -> SimResult:
+def _load(run_dir: Path) -> SimResult:
     with np.load(run_dir / "result.npz") as z:
         vectors = {k[4:]: z[k] for k in z.files if k.startswith("vec:")}
         measures = {k[5:]: float(z[k]) for k in z.files if k.startswith("meas:")}
         failed = tuple(str(x) for x in z["failed"])
         cpu_s = float(z["cpu_s"])
-    return SimResult(run_dir, vectors, measures, failed, cpu_s, cached)
+    return SimResult(run_dir, vectors, measures, failed, cpu_s, True)

@@ -1,0 +1,113 @@
+"""What the session's characterization measured (ngspice runs afresh in the pipeline fixture)."""
+import json
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ensettle import config
+from ensettle.checks.compare import clk_to_q_figure
+from ensettle.liberty.read import read_library
+from ensettle.shortfalls import read_shortfalls
+from ensettle.sta import sta_read_check
+
+ROOT = Path(__file__).resolve().parents[2]
+DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
+
+
+def _results(out: Path, kind: str) -> dict:
+    return json.loads((out / "results" / f"{kind}.json").read_text())
+
+
+def _arc(lib, cell, pin, timing_type):
+    c = next(c for c in lib.cells if c.name == cell)
+    p = next(p for p in c.pins if p.name == pin)
+    return next(a for a in p.timings if a.timing_type == timing_type)
+
+
+def test_sta_reads_every_written_liberty_silently(characterized_libs):
+    report = sta_read_check(list(characterized_libs.values()))
+    assert "warning" not in report.output.lower() and "error" not in report.output.lower()
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
+    out, _ = pipeline_out
+    cons = _results(out, kind)["constraints"]
+    assert len(cons) == 2 * 2 * 2 * 9  # setup/hold x rise/fall x po10/po5 x 3x3
+    for c in cons:
+        s = c["search"]
+        assert {p[3] for p in s["probes"]} == {s["tmax_s"]} == {config.TMAX_S}
+        assert s["stop_reason"] == "resolution"
+        assert abs(s["pass_x_s"] - s["fail_x_s"]) <= config.SEARCH_RESOLUTION_S
+        assert c["value_s"] == s["pass_x_s"]
+        target = (1 + c["pushout"]) * c["ref_c2q_s"]
+        passing = [p for p in s["probes"] if p[2]]
+        assert all(p[1] is not None and p[1] <= target for p in passing)
+        assert all(p[1] is None or p[1] > target for p in s["probes"] if not p[2])
+        # the outermost crossing: no failing probe outside the written value
+        assert all(p[0] < c["value_s"] for p in s["probes"] if not p[2])
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_po5_constraints_are_no_smaller_than_po10(characterized_libs, kind):
+    """A stricter pushout can only ask for more setup and more hold (catches min for max)."""
+    po10, po5 = read_library(characterized_libs[(kind, "po10")]), read_library(characterized_libs[(kind, "po5")])
+    for ttype in ("setup_rising", "hold_rising"):
+        for name in ("rise_constraint", "fall_constraint"):
+            a = _arc(po10, DFF, "D", ttype).tables[name].values
+            b = _arc(po5, DFF, "D", ttype).tables[name].values
+            assert np.all(b >= a - config.SEARCH_RESOLUTION_S - 1e-15), (ttype, name)
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_delay_tables_grow_with_load_and_slew(characterized_libs, kind):
+    lib = read_library(characterized_libs[(kind, "po10")])
+    for cell, pin, ttype in ((DFF, "QN", "rising_edge"), (INV, "Y", "combinational")):
+        arc = _arc(lib, cell, pin, ttype)
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            v = arc.tables[name].values
+            assert np.all(np.diff(v, axis=1) > 0), (cell, name)  # more load, slower
+            assert np.all(v > 0)
+        for name in ("cell_rise", "cell_fall"):
+            assert np.all(np.diff(arc.tables[name].values, axis=0) > 0), (cell, name)  # slower input
+
+
+def test_parasitics_slow_the_flop(characterized_libs):
+    pex = _arc(read_library(characterized_libs[("pex", "po10")]), DFF, "QN", "rising_edge")
+    cdl = _arc(read_library(characterized_libs[("cdl", "po10")]), DFF, "QN", "rising_edge")
+    for name in ("cell_rise", "cell_fall"):
+        assert np.all(pex.tables[name].values > 1.2 * cdl.tables[name].values)
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_clock_to_q_against_shipped_tables(pipeline_out, kind):
+    """Median |error| within 10 % (pex) / 25 % (cdl), or the miss is in SHORTFALLS.md with the
+    value measured now (within 2 points), and a met figure has no row."""
+    out, _ = pipeline_out
+    df = pd.read_csv(out / "results" / "shipped_compare.csv")
+    fig = clk_to_q_figure(df, kind)
+    assert fig.points == 2 * len(config.DELAY_SLEW_GRID_S) * len(config.DELAY_LOAD_GRID_F)
+    rows = read_shortfalls()
+    key = f"{kind}-c2q-shipped"
+    if fig.passes:
+        assert key not in rows, f"{key} is met ({fig.median_abs_rel:.1%}): remove its SHORTFALLS row"
+    else:
+        assert key in rows, f"clock-to-Q vs shipped ({kind}) misses: median {fig.median_abs_rel:.1%}"
+        assert abs(rows[key].measured_value() - fig.median_abs_rel) <= 0.02, (rows[key].measured, fig.median_abs_rel)
+
+
+def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(characterized_libs):
+    """Not a gate of the brief: a sanity check that charge integration measures the same pin."""
+    from ensettle.checks.compare import shipped_library
+    from ensettle.kit import find_kit
+
+    ours = read_library(characterized_libs[("pex", "po10")])
+    for cell in (DFF, INV):
+        theirs = shipped_library(find_kit(), cell)
+        for pin in next(c for c in ours.cells if c.name == cell).pins:
+            if pin.direction != "input":
+                continue
+            ref = next(p for p in theirs.cells[0].pins if p.name == pin.name).capacitance_f
+            assert pin.capacitance_f == pytest.approx(ref, rel=0.05), (cell, pin.name)
