@@ -99,4 +99,8 @@ META_FIT_FLOOR_FACTOR = 16  # the walk stays this many search floors away from d
 META_FIT_EXCESS_TAU = 6.0  # log-linear regime: clock-to-Q at least this many tau above undisturbed
 META_FIT_SLOPE_TOL = 0.10  # a walk step whose local slope leaves tau0 by more ends the fit range
 META_FIT_MIN_POINTS = 6
-META_FLOOR_MAX_S = 1e-18  # provisional; set from measurement
+# Floor gate: the fine search must end by the ordering check at a bracket no wider than this.
+# Measured clean floors 7e-23..1.9e-20 s (2 kinds x 2 D edges, tmax 0.25 ps); a search whose max step
+# switched midway broke ordering at 1.9e-17 s (to 0.1 ps) or never did (to 1 ps); the walk's own
+# numerical noise starts near 1e-18 s, so a wider floor is no longer the simulator's precision.
+META_FLOOR_MAX_S = 1e-18

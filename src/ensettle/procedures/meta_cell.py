@@ -296,6 +296,10 @@ class MetaResult:
                 f"residual rms {w.fit.rms_s * 1e12:.3f} ps max {w.fit.max_abs_s * 1e12:.3f} ps; "
                 f"floor {w.floor_s:.1e} s; t_res from CLK threshold to QN threshold, both sides of dt_meta")
 
+    @property
+    def note(self) -> str:
+        return self.meta_note
+
     def summary(self) -> pd.DataFrame:
         rows = [dict(cell=self.cell, worse=(e is self.worse), **e.summary_row()) for e in self.edges.values()]
         return pd.DataFrame(rows)
