@@ -26,9 +26,11 @@ fit keeps a contiguous run of them:
   `excess_tau` times tau0 (tau0 = median of the walk's local slopes), so that the latch's
   regeneration, not the data edge's ramp, sets the delay (the log-linear regime);
 * lower end: the walk goes on while each step's local slope stays within `slope_tol` of tau0; the
-  first step outside it marks where the simulator's numerical noise starts (measured: near
-  |dt - dt_meta| = 1e-19..1e-18 s at a 0.25 ps max timestep, far above the bisection's own floor),
-  and it and everything nearer dt_meta are left out.
+  first step outside it marks where the simulator's numerical noise starts (measured at a 0.25 ps
+  max timestep: near |dt - dt_meta| = 1e-18 s on the plain netlist and 1e-17..1e-18 s on the
+  extracted one, far above the bisection's own floor of 1e-22..1e-20 s, because the bisection's
+  ordering check only compares the few probes it happens to make), and it and everything nearer
+  dt_meta are left out.
 All values are SI; internally the least-squares problem is solved in picoseconds for conditioning.
 """
 from __future__ import annotations
