@@ -17,6 +17,8 @@ from .liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library
 from .procedures.clk_to_q import C2QPoint, c2q_task, c2q_tasks
 from .procedures.comb_delay import CombPoint, comb_task, comb_tasks
 from .procedures.constraint import ConstraintPoint, constraint_task, constraint_tasks
+from .procedures.meta_cell import EdgeResult, MetaResult, MetaSpec
+from .procedures.meta_cell import edge_task as meta_edge_task
 from .procedures.pin_cap import PinCap, pin_cap_task, pin_cap_tasks
 from .liberty.write import library_name
 from .sim.pool import pmap
@@ -36,7 +38,7 @@ class KindResults:
     comb: list[CombPoint] = field(default_factory=list)
     caps: list[PinCap] = field(default_factory=list)
     constraints: list[ConstraintPoint] = field(default_factory=list)
-    meta: dict[str, Any] = field(default_factory=dict)  # cell -> MetaResult (procedures/meta_cell)
+    meta: dict[str, MetaResult] = field(default_factory=dict)  # cell -> Method B, both D edges
     cpu_s: dict[str, float] = field(default_factory=dict)  # arc class -> CPU-seconds
     runs: dict[str, int] = field(default_factory=dict)  # arc class -> ngspice runs
 
@@ -44,8 +46,9 @@ class KindResults:
 def cell_tasks(ctx: Context, cells: tuple[str, ...], with_meta: bool = True) -> list[tuple[str, tuple[Callable, Any]]]:
     """(arc class, (task function, its argument)) for every small independent job on one netlist kind."""
     items: list[tuple[str, tuple[Callable, Any]]] = []
-    if with_meta:  # the longest sequential jobs go first so the pool ends together
-        items += [("metastability", (_meta_task, (ctx, cell))) for cell in cells if cell in FLOP_PINS]
+    if with_meta:  # the longest sequential jobs (one per D edge) go first so the pool ends together
+        items += [("metastability", (meta_edge_task, (ctx, MetaSpec(cell=cell, d_rising=r))))
+                  for cell in cells if cell in FLOP_PINS for r in (True, False)]
     for cell in cells:
         if cell not in FLOP_PINS and cell not in COMB_PINS:
             raise KeyError(f"no procedure knows cell {cell}")
@@ -78,15 +81,11 @@ def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | N
             kr.caps.append(res)
         elif isinstance(res, ConstraintPoint):
             kr.constraints.append(res)
+        elif isinstance(res, EdgeResult):
+            kr.meta.setdefault(res.cell, MetaResult(cell=res.cell, kind=kind)).edges[res.edge] = res
         else:
-            kr.meta[res.cell] = res
+            raise TypeError(f"unknown task result {type(res).__name__}")
     return out
-
-
-def _meta_task(args: tuple[Context, str]):
-    from .procedures.meta_cell import run_meta
-
-    return run_meta(*args)
 
 
 # -- Liberty models ------------------------------------------------------------------------------
@@ -134,9 +133,9 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
                 timings=[q_arc]),
         ],
         ff=FlipFlop("IQN", "IQNN", pins["clock"], "!" + pins["data"]),
-        tau_s=getattr(meta, "tau_s", None),
-        t0_s=getattr(meta, "t0_s", None),
-        meta_note=getattr(meta, "note", None),
+        tau_s=meta.tau_s if meta else None,
+        t0_s=meta.t0_s if meta else None,
+        meta_note=meta.meta_note if meta else None,
     )
 
 

@@ -19,8 +19,10 @@ from .liberty.write import write_library
 
 def _jsonable(obj):
     if dataclasses.is_dataclass(obj) and not isinstance(obj, type):
-        return {f.name: _jsonable(getattr(obj, f.name)) for f in dataclasses.fields(obj)
-                if f.name not in ("ctx",)}
+        out = {f.name: _jsonable(getattr(obj, f.name)) for f in dataclasses.fields(obj) if f.name != "ctx"}
+        if hasattr(obj, "summary_row"):  # derived figures (tau, T0, residuals) next to the raw data
+            out["summary"] = _jsonable(obj.summary_row())
+        return out
     if isinstance(obj, dict):
         return {str(k): _jsonable(v) for k, v in obj.items()}
     if isinstance(obj, (list, tuple)):

@@ -105,28 +105,29 @@ def verify_section(out: Path) -> list[str]:
 
 
 def meta_section(out: Path) -> list[str]:
-    lines = ["## Metastability, Method B (the cell itself)", ""]
+    lines = ["## Metastability, Method B (the cell itself)", "",
+             "Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau); the floor is "
+             "the bracket width where the ordering check stopped the bisection (the simulator's precision "
+             "limit). The Liberty carries the worse (larger-tau) edge.", ""]
     rows = []
     for f in sorted((out / "results").glob("*.json")):
         if f.stem not in config.NETLIST_KINDS:
             continue
         data = json.loads(f.read_text())
         for cell, m in (data.get("meta") or {}).items():
-            for edge in m.get("edges", []) if isinstance(m, dict) else []:
+            for edge_name, e in (m.get("edges") or {}).items():
+                sm = e["summary"]
                 rows.append({
-                    "kind": f.stem, "cell": cell, "D edge": edge.get("edge", "?"),
-                    "tau (ps)": _fmt(edge.get("tau_s"), nd=3),
-                    "T0 (s)": f"{edge.get('t0_s'):.3e}" if edge.get("t0_s") else "-",
-                    "fit rms (ps)": _fmt(edge.get("residual_rms_s"), nd=3),
-                    "fit max (ps)": _fmt(edge.get("residual_max_s"), nd=3),
-                    "points": edge.get("n_points", "-"),
-                    "floor (s)": f"{edge.get('floor_s'):.2e}" if edge.get("floor_s") else "-",
-                    "stop": edge.get("stop_reason", "-"),
+                    "kind": f.stem, "cell": cell, "D edge": edge_name,
+                    "tau (ps)": f"{sm['tau_ps']:.3f}", "T0 (s)": f"{sm['t0_s']:.3e}",
+                    "t_a (ps)": f"{sm['t_a_ps']:.1f}", "undisturbed c2q (ps)": f"{sm['c2q_ref_ps']:.1f}",
+                    "fit points": sm["fit_points"],
+                    "|dt-dt_meta| (s)": f"{sm['fit_d_min_s']:.1e}..{sm['fit_d_max_s']:.1e}",
+                    "rms / max resid (ps)": f"{sm['fit_rms_ps']:.3f} / {sm['fit_max_ps']:.3f}",
+                    "floor (s)": f"{sm['floor_s']:.1e}" if sm["floor_s"] else "-",
+                    "stop": sm["stop_reason"], "runs": sm["runs"], "CPU-s": f"{sm['cpu_s']:.0f}",
                 })
-    if rows:
-        lines += [_table(pd.DataFrame(rows)), ""]
-    else:
-        lines += ["(no Method B results in this run)", ""]
+    lines += [_table(pd.DataFrame(rows)), ""] if rows else ["(no Method B results in this run)", ""]
     return lines
 
 

@@ -23,7 +23,7 @@ INIT_WIDTH_S = 80e-12
 SETTLE_S = 100e-12  # margin between ramps that must not interact
 INIT_SETTLE_S = 150e-12
 INIT_SETTLE_S_PER_F = 25e-12 / 1e-15
-TAIL_S = {"table": 700e-12, "search": 220e-12, "meta": 320e-12}
+TAIL_S = {"table": 700e-12, "search": 220e-12, "meta": 500e-12}  # extracted clock-to-Q reaches ~310 ps near the floor
 
 
 @dataclass(frozen=True)

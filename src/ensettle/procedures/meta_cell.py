@@ -311,7 +311,8 @@ class MetaResult:
         cell.meta_note = self.meta_note
 
 
-def _edge_task(args: tuple[Context, MetaSpec]) -> EdgeResult:
+def edge_task(args: tuple[Context, MetaSpec]) -> EdgeResult:
+    """One D edge as a process-pool task (characterize runs both edges of every cell in one pool)."""
     ctx, spec = args
     return measure_edge(ctx, spec)
 
@@ -319,5 +320,5 @@ def _edge_task(args: tuple[Context, MetaSpec]) -> EdgeResult:
 def run_meta(ctx: Context, cell: str, n_workers: int | None = None) -> MetaResult:
     """Method B for both D edges of `cell` (each edge one process of the pool)."""
     specs = [MetaSpec(cell=cell, d_rising=True), MetaSpec(cell=cell, d_rising=False)]
-    results = pmap(_edge_task, [(ctx, s) for s in specs], n_workers)
+    results = pmap(edge_task, [(ctx, s) for s in specs], n_workers)
     return MetaResult(cell=cell, kind=ctx.kind, edges={r.edge: r for r in results})

@@ -52,6 +52,9 @@ class SimulationError(RuntimeError):
         self.reason = reason
         self.run_dir = run_dir
 
+    def __reduce__(self):  # so a pool worker's error reaches the parent whole
+        return (SimulationError, (self.reason, self.run_dir))
+
 
 @dataclass
 class SimResult:
