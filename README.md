@@ -63,9 +63,46 @@ time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
   the CLK edge (50 %) of the flop that samples to the time its QN must have crossed 50 %. The window
   of offsets whose clock-to-Q exceeds t_res is `w(t_res) = 2 * exp((t_a - t_res) / tau)`: both sides
   of dt_meta are counted and the miss side is taken equal to the measured capture side, so
-  `T0 = 2 * exp(t_a / tau)`. Because t_res includes the nominal clock-to-Q, T0 is large (about a
-  microsecond) compared with the picosecond windows quoted when t_res is counted after the nominal
-  delay. In a synchronizer `t_res = slack + clock-to-Q arrival of the first flop` (as STA computes both).
+  `T0 = 2 * exp(t_a / tau)` (measured: 1.4e-10 s extracted, 2.6e-10 s plain; t_a is negative because
+  t_res includes the nominal clock-to-Q). On a miss QN only sags and recovers; that excursion's
+  resolution grows at ~0.89 of the capture side's tau, so counting both sides is conservative
+  (at most a factor 2 in MTBF). In a synchronizer `t_res = slack + clock-to-Q arrival of the first
+  flop`, both as STA computes them. Method B runs at CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF,
+  one max timestep of 0.25 ps for every probe; the Liberty carries the worse (larger-tau) D edge.
+  A coarse bisection (no ordering check: far from dt_meta clock-to-Q first dips) narrows dt_meta to
+  0.1 ps, then the fine bisection runs with the ordering check down to the floor; the fit points come
+  from a walk toward dt_meta at 4 points per decade, from 6 tau above the undisturbed clock-to-Q
+  down to where the local slope leaves the median by 10 %.
+
+## Downstream check
+
+`tests/cases/sync2.v` is a two-flop synchronizer. Yosys maps it with one written Liberty alone:
+`dfflibmap -liberty` maps the flops, and `extract -map` maps the inverters dfflibmap inserts at QN,
+matched against the Liberty's own cell functions (`abc -liberty` refuses a Liberty with one
+combinational cell). The structure is asserted (2 DFFHQNx1, 2 INVx1, nothing unmapped) and the
+mapped netlist is proven equivalent to the RTL (`equiv_make`, `equiv_simple -seq 4`,
+`equiv_induct -seq 4`, `equiv_status -assert`). `src/ensettle/sta/sync_mtbf.tcl` reads the Liberty,
+the netlist and the SDC in OpenSTA, prints `report_dcalc` for the first flop's CLK->QN arc and the
+flop-to-flop slack, reads `ensettle_tau` / `ensettle_t0` from the Liberty text (OpenSTA does not
+expose user attributes) and prints t_res and MTBF. `write_path_spice` exports the path; the project
+makes the deck runnable (`.spiceinit` with the OSDI model, `.temp`, `.options klu`, a D stimulus
+that switches the first flop, the capturing flop as load, the SDC's wire capacitance) and ngspice
+checks the arrival at the second flop's D within 10 %, and the metastability window at STA's t_res
+within the tau tolerance (a direct search in the Method B check deck).
+
+The SDC (`tests/cases/sync2_<kind>.sdc`, units of the Liberty: ps, fF), one per netlist kind:
+
+| | pex | cdl | why |
+|---|---|---|---|
+| `create_clock -period` on clk | 210 | 98 | puts STA's t_res inside the offsets Method B fitted, where a direct run still resolves the window (pex tau 13.1 ps, cdl 5.0 ps: one period cannot serve both) |
+| `set_clock_transition` | 20 | 20 | the CLK slew tau and T0 were fitted at |
+| `set_input_transition` d_async | 20 | 20 | the D slew of Method B |
+| `set_false_path -from` d_async | yes | yes | the input is asynchronous |
+| `set_load` q | 1.44 | 1.44 | the load of Method B |
+| `set_load` every net | 1.2 | 1.2 | wire; keeps every path load inside the delay tables |
+
+f_data = 100 MHz, f_clk = 1/period. These periods are test values chosen for a direct run to
+confirm the window; at a product clock (t_res near 1 ns) no transient run could resolve it.
 
 ## Checks (each one a test; a miss fails CI)
 
