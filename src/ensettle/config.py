@@ -104,3 +104,9 @@ META_FIT_MIN_POINTS = 6
 # switched midway broke ordering at 1.9e-17 s (to 0.1 ps) or never did (to 1 ps); the walk's own
 # numerical noise starts near 1e-18 s, so a wider floor is no longer the simulator's precision.
 META_FLOOR_MAX_S = 1e-18
+
+# Downstream check (tests/cases/sync2_<kind>.sdc, README "Downstream check"): one clock period per
+# netlist kind, chosen so STA's t_res lies inside the offsets Method B fitted.
+SYNC_PERIOD_S = {"pex": 210e-12, "cdl": 98e-12}
+SYNC_WIRE_LOAD_F = 1.2e-15
+SYNC_F_DATA_HZ = 100e6

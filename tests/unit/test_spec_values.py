@@ -45,3 +45,30 @@ def test_grids_are_kit_index_values():
     assert tuple(round(s * 1e12, 6) for s in config.DELAY_SLEW_GRID_S) == kit_slews_ps
     assert tuple(round(c * 1e15, 6) for c in config.DELAY_LOAD_GRID_F) == kit_loads_ff
     assert tuple(round(s * 1e12, 6) for s in config.CONSTRAINT_SLEW_GRID_S) == (10, 40, 160)  # the issue's 3x3
+
+
+def _sdc(kind: str) -> list[list[str]]:
+    path = Path(__file__).resolve().parents[1] / "cases" / f"sync2_{kind}.sdc"
+    return [ln.split() for ln in path.read_text().splitlines() if ln.strip() and not ln.startswith("#")]
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_synchronizer_sdc_matches_the_stated_values(kind):
+    """SDC values are in the Liberty's units (ps, fF) and equal what config and the README state."""
+    lines = _sdc(kind)
+    by_cmd = {}
+    for tokens in lines:
+        by_cmd.setdefault(tokens[0], []).append(tokens)
+    assert set(by_cmd) == {"create_clock", "set_clock_transition", "set_input_transition", "set_false_path",
+                           "set_load"}
+    clock = by_cmd["create_clock"][0]
+    assert float(clock[clock.index("-period") + 1]) * 1e-12 == pytest.approx(config.SYNC_PERIOD_S[kind])
+    assert float(by_cmd["set_clock_transition"][0][1]) * 1e-12 == pytest.approx(config.META_CLK_SLEW_S)
+    assert float(by_cmd["set_input_transition"][0][1]) * 1e-12 == pytest.approx(config.META_D_SLEW_S)
+    assert by_cmd["set_false_path"][0][1:] == ["-from", "[get_ports", "d_async]"]
+    loads = {" ".join(t[2:]): float(t[1]) * 1e-15 for t in by_cmd["set_load"]}
+    assert loads["[get_ports q]"] == pytest.approx(config.META_LOAD_F)
+    assert loads["[get_nets *]"] == pytest.approx(config.SYNC_WIRE_LOAD_F)
+    readme = (Path(__file__).resolve().parents[2] / "README.md").read_text()
+    row = next(ln for ln in readme.splitlines() if ln.startswith("| `create_clock -period`"))
+    assert row.split("|")[2:4] == [f" {config.SYNC_PERIOD_S['pex'] * 1e12:g} ", f" {config.SYNC_PERIOD_S['cdl'] * 1e12:g} "]

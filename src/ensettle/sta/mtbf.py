@@ -16,10 +16,11 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import config
 from . import STA, _BAD_LINE
 
 SYNC_MTBF_TCL = Path(__file__).with_name("sync_mtbf.tcl")
-SYNC_F_DATA_HZ = 100e6  # the stated toggle rate of the synchronizer's asynchronous input
+SYNC_F_DATA_HZ = config.SYNC_F_DATA_HZ  # the stated toggle rate of the asynchronous input
 _TAG = "ensettle_mtbf: "
 
 
