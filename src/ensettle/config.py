@@ -110,3 +110,10 @@ META_FLOOR_MAX_S = 1e-18
 SYNC_PERIOD_S = {"pex": 210e-12, "cdl": 98e-12}
 SYNC_WIRE_LOAD_F = 1.2e-15
 SYNC_F_DATA_HZ = 100e6
+
+# T0 has no figure in the brief. A factor of 2 in T0 moves clock-to-Q at a given window by tau*ln 2
+# (3.4 ps plain, 9 ps extracted), inside DELAY_TOL on the plain netlist, so T0 gets a gate of its
+# own: the window (exp of clock-to-Q over tau) predicted from the Liberty's tau and T0 must match the
+# direct runs within 25 % at every held-out offset, |delta c2q| <= tau*ln(1.25). Measured noise:
+# held-out clock-to-Q within 0.37 ps of the fit, i.e. 2.9 % of a window (plain, tau 4.93 ps).
+WINDOW_LN_TOL = 0.22314355131420976  # ln(1.25)

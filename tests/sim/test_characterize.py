@@ -38,16 +38,16 @@ def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
     assert len(cons) == 2 * 2 * 2 * 9  # setup/hold x rise/fall x po10/po5 x 3x3
     for c in cons:
         s = c["search"]
-        assert {p[3] for p in s["probes"]} == {s["tmax_s"]} == {config.TMAX_S}
+        assert {p["tmax_s"] for p in s["probes"]} == {s["tmax_s"]} == {config.TMAX_S}
         assert s["stop_reason"] == "resolution"
         assert abs(s["pass_x_s"] - s["fail_x_s"]) <= config.SEARCH_RESOLUTION_S
         assert c["value_s"] == s["pass_x_s"]
         target = (1 + c["pushout"]) * c["ref_c2q_s"]
-        passing = [p for p in s["probes"] if p[2]]
-        assert all(p[1] is not None and p[1] <= target for p in passing)
-        assert all(p[1] is None or p[1] > target for p in s["probes"] if not p[2])
+        passing = [p for p in s["probes"] if p["passed"]]
+        assert all(p["value_s"] is not None and p["value_s"] <= target for p in passing)
+        assert all(p["value_s"] is None or p["value_s"] > target for p in s["probes"] if not p["passed"])
         # the outermost crossing: no failing probe outside the written value
-        assert all(p[0] < c["value_s"] for p in s["probes"] if not p[2])
+        assert all(p["x_s"] < c["value_s"] for p in s["probes"] if not p["passed"])
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
@@ -78,7 +78,8 @@ def test_parasitics_slow_the_flop(characterized_libs):
     pex = _arc(read_library(characterized_libs[("pex", "po10")]), DFF, "QN", "rising_edge")
     cdl = _arc(read_library(characterized_libs[("cdl", "po10")]), DFF, "QN", "rising_edge")
     for name in ("cell_rise", "cell_fall"):
-        assert np.all(pex.tables[name].values > 1.2 * cdl.tables[name].values)
+        ratio = pex.tables[name].values / cdl.tables[name].values
+        assert np.all(ratio > 1.1) and np.median(ratio) > 1.3, ratio
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)

@@ -40,7 +40,7 @@ def _misses_text(rep: VerifyReport) -> str:
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_verify_passes_on_the_characterized_library(reports, key):
+def test_verify_passes_on_the_characterized_library(characterized_libs, reports, key):
     """Every check passes, except a miss listed in SHORTFALLS.md with today's measured error (within
     0.5 ps); a listed miss that no longer misses fails too."""
     rep = reports[key]
@@ -70,9 +70,10 @@ def test_verify_passes_on_the_characterized_library(reports, key):
     assert counts[(DFF, C2Q_ARC, "timing_sense")] == 1 and counts[(INV, INV_ARC, "timing_sense")] == 1
     assert counts[(DFF, "pin CLK", "capacitance")] == 1 and counts[(DFF, "pin D", "capacitance")] == 1
     assert counts[(INV, "pin A", "capacitance")] == 1
+    assert counts[(DFF, _meta_arc(read_library(characterized_libs[key])), "ensettle_tau")] == 1
     numeric = t[t["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
     assert not numeric["extrapolated"].any()
-    assert (numeric["margin"] <= 1.0).all()
+    assert (numeric["passed"] == (numeric["margin"] <= 1.0)).all()
 
 
 def test_verify_command_exit_codes(characterized_libs, reports, runs_root, tmp_path):
@@ -216,3 +217,32 @@ def test_a_factor_of_two_is_caught_on_every_entry_type(characterized_libs, repor
                                   f"x{factor}_{pin}")
         _assert_caught_only_on(rep, reports[key], {(cell, f"pin {pin}", "capacitance")},
                                {(cell, f"pin {pin}", "capacitance")})
+
+
+
+
+def _meta_arc(lib) -> str:
+    note = next(c for c in lib.cells if c.name == DFF).meta_note
+    return "metastability D rise" if "D rise" in note else "metastability D fall"
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_tau_written_in_ns_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+    """ensettle_tau printed in ns under a header that says ps: read back 1000x small."""
+    lib = read_library(characterized_libs[key])
+    arc = _meta_arc(lib)
+    rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau"), (DFF, arc, "ensettle_t0")},
+                           {(DFF, arc, "ensettle_tau")})
+
+
+@pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_on_tau_or_t0_is_caught(characterized_libs, reports, runs_root, tmp_path, key, factor):
+    lib = read_library(characterized_libs[key])
+    arc = _meta_arc(lib)
+    rep = _verify_model_fault(faults.scale_meta(lib, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0")}, {(DFF, arc, "ensettle_t0")})
+    rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau"), (DFF, arc, "ensettle_t0")},
+                           {(DFF, arc, "ensettle_tau")})

@@ -126,3 +126,16 @@ def setup_for_hold(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R") -> Library:
     setup, hold = find_arc(out, cell, data, "setup_rising"), find_arc(out, cell, data, "hold_rising")
     setup.tables, hold.tables = hold.tables, setup.tables
     return out
+
+
+def scale_meta(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R", tau_factor: float = 1.0,
+               t0_factor: float = 1.0) -> Library:
+    """The cell's ensettle_tau and/or ensettle_t0 multiplied: tau_factor=1e-3 is tau written in ns
+    under a header that says ps."""
+    out = copy.deepcopy(lib)
+    c = next(c for c in out.cells if c.name == cell)
+    if c.tau_s is None or c.t0_s is None:
+        raise ValueError(f"{cell} carries no ensettle_tau / ensettle_t0")
+    c.tau_s *= tau_factor
+    c.t0_s *= t0_factor
+    return out

@@ -22,6 +22,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,6 +42,7 @@ from .resim_comb import CombOutcome, run_comb
 from .resim_common import MeasureFailed, RunTally
 from .resim_constraint import ConstraintResult, ConstraintSearchError, find_constraint
 from .resim_flop import FlopOutcome, FlopProbe, max_setup_s, run_probe
+from .verify_meta import TauCheck, VerifyMetaError, verify_tau
 
 # One max timestep for every verify run (and so for every probe of a search). Against the
 # characterizer's config.TMAX_S (0.25 ps) it moves clock-to-Q by < 0.005 ps and a pushout probe by
@@ -65,7 +67,7 @@ DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
 TOLERANCES = {**{e: config.DELAY_TOL for e in DELAY_ENTRIES},
               **{e: config.CONSTRAINT_TOL for e in CONSTRAINT_ENTRIES},
-              "capacitance": config.CAP_TOL}
+              "capacitance": config.CAP_TOL, "ensettle_tau": config.TAU_TOL}
 
 COLUMNS = ("cell", "arc", "entry", "point", "index_1", "index_2", "extrapolated", "liberty", "simulated",
            "error", "limit", "margin", "passed", "failure", "detail")
@@ -107,13 +109,21 @@ class ConstraintTask:
     pushout: float
 
 
-Task = FlopDelayTask | CombTask | CapTask | ConstraintTask
+@dataclass(frozen=True)
+class MetaTask:
+    cell: str
+    d_rising: bool  # the D edge the Liberty's ensettle_meta_note names
+    tau_s: float
+    t0_s: float
+
+
+Task = FlopDelayTask | CombTask | CapTask | ConstraintTask | MetaTask
 
 
 @dataclass
 class TaskResult:
     task: Task
-    outcome: FlopOutcome | CombOutcome | CapOutcome | ConstraintResult | None
+    outcome: FlopOutcome | CombOutcome | CapOutcome | ConstraintResult | TauCheck | None
     failure: str = ""  # "", "simulation", "measure", "search", "method"
     detail: str = ""
     tally: RunTally = field(default_factory=RunTally)
@@ -137,6 +147,10 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
         elif isinstance(task, CapTask):
             out = run_cap(ctx, task.cell, task.pin)
             tally.add(out.cached, out.cpu_s)
+        elif isinstance(task, MetaTask):
+            out = verify_tau(ctx, task.cell, task.d_rising, task.tau_s, task.t0_s)
+            tally.runs += out.runs
+            tally.cpu_s += out.cpu_s
         else:
             out = find_constraint(ctx, task.cell, task.kind, task.d_rising, task.d_slew_s, task.clk_slew_s,
                                   config.CONSTRAINT_LOAD_F, task.pushout, VERIFY_TMAX_S)
@@ -150,6 +164,8 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
         return TaskResult(task, None, "search", str(exc), tally)
     except CapMethodError as exc:
         return TaskResult(task, None, "method", str(exc), tally)
+    except VerifyMetaError as exc:
+        return TaskResult(task, None, "search", str(exc), tally)
 
 
 # -- the report ------------------------------------------------------------------------------------
@@ -246,6 +262,9 @@ class _Plan:
                         for rising in (True, False):
                             self.need(FlopDelayTask(cell.name, s, c, rising))
                 inputs = (pins["clock"], pins["data"])
+                edge = _meta_edge(cell)
+                if edge is not None:
+                    self.need(MetaTask(cell.name, edge, cell.tau_s, cell.t0_s))
             elif cell.name in COMB_PINS:
                 for s in SLEWS_S:
                     for c in LOADS_F:
@@ -266,8 +285,37 @@ class _Plan:
                 self.rows.append(_row(cell.name, "", "cell", detail="no verify procedure for this cell"))
 
     # flop ----------------------------------------------------------------------------------------
+    def _meta(self, cell, results) -> None:
+        """ensettle_tau against the slope of held-out direct runs (TAU_TOL); ensettle_t0 through the
+        window it predicts with that tau at the same runs (config.WINDOW_LN_TOL)."""
+        edge = _meta_edge(cell)
+        if edge is None:
+            what = "ensettle_tau/ensettle_t0/ensettle_meta_note"
+            self.rows.append(_row(cell.name, "metastability", "ensettle_tau", detail=f"{what} absent from the library"))
+            return
+        res = results[MetaTask(cell.name, edge, cell.tau_s, cell.t0_s)]
+        arc = f"metastability D {'rise' if edge else 'fall'}"
+        out: TauCheck | None = res.outcome
+        if out is None:
+            for entry in ("ensettle_tau", "ensettle_t0"):
+                self.rows.append(_row(cell.name, arc, entry, failure=res.failure, detail=res.detail))
+            return
+        pts = f"|dt-dt_meta| = {min(out.d_s):.1e}..{max(out.d_s):.1e} s, {len(out.d_s)} runs"
+        self.rows.append(_row(cell.name, arc, "ensettle_tau", point=pts, liberty=out.tau_lib_s,
+                              simulated=out.tau_heldout_s,
+                              passed=config.TAU_TOL.passes(out.tau_lib_s, out.tau_heldout_s),
+                              detail="slope of held-out clock-to-Q on ln|dt - dt_meta|"))
+        row = _row(cell.name, arc, "ensettle_t0", point=pts, liberty=out.t0_lib_s, simulated=out.t0_heldout_s,
+                   passed=out.window_margin <= 1.0,
+                   detail=(f"worst window error {100 * (math.exp(out.window_ln_err) - 1):.1f}% "
+                           f"(limit {100 * (math.exp(config.WINDOW_LN_TOL) - 1):.0f}%)"))
+        row["limit"], row["margin"] = config.WINDOW_LN_TOL, out.window_margin
+        row["error"] = out.window_ln_err
+        self.rows.append(row)
+
     def _flop(self, cell, results) -> None:
         pins = FLOP_PINS[cell.name]
+        self._meta(cell, results)
         seen: set[tuple[str, str]] = set()
         self._caps(cell, (pins["clock"], pins["data"]), results, seen)
         for pin in cell.pins:
@@ -405,6 +453,17 @@ class _Plan:
                                           f"{out.t50_fall_f * 1e15:.4f} fF)")))
 
 
+def _meta_edge(cell) -> bool | None:
+    """The D edge (True: rise) whose tau the cell carries, from its ensettle_meta_note; None if the
+    cell carries no metastability figures."""
+    if cell.tau_s is None or cell.t0_s is None or not cell.meta_note:
+        return None
+    m = re.search(r"\bD (rise|fall)\b", cell.meta_note)
+    if m is None:
+        raise VerifyError(f"{cell.name}: ensettle_meta_note does not name the D edge: {cell.meta_note!r}")
+    return m.group(1) == "rise"
+
+
 def _sense_row(cell: str, arc: str, declared: str | None, simulated: str) -> dict:
     return _row(cell, arc, "timing_sense", passed=(declared == simulated),
                 detail=f"declared {declared}, simulated {simulated}")
@@ -430,7 +489,8 @@ def verify_model(lib: Library, pushout_pct: float, runs_root: Path, n_workers: i
     plan = _Plan(lib, pushout_pct / 100.0)
     plan.plan()
     # longest first: searches, then flop runs, then the rest
-    order = sorted(plan.tasks, key=lambda t: {ConstraintTask: 0, CapTask: 1, FlopDelayTask: 2, CombTask: 3}[type(t)])
+    order = sorted(plan.tasks, key=lambda t: {MetaTask: 0, ConstraintTask: 1, CapTask: 2, FlopDelayTask: 3,
+                                              CombTask: 4}[type(t)])
     todo = [t for t in order if (ctx, t) not in _DONE]
     done = pmap(run_task, [(ctx, t) for t in todo], n_workers) if todo else []
     for r in done:
@@ -488,7 +548,10 @@ def format_report(rep: VerifyReport) -> str:
     for _, r in t.iterrows():
         k, unit = scale.get(r["entry"], (1e12, "ps"))
         status = "ok  " if r["passed"] else "MISS"
-        if np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
+        if r["entry"] == "ensettle_t0" and np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
+            vals = (f"lib {r['liberty']:.4e} sim {r['simulated']:.4e} s, window |ln| {r['error']:.4f} "
+                    f"limit {r['limit']:.4f}")
+        elif np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
             vals = (f"lib {r['liberty'] * k:9.4f} sim {r['simulated'] * k:9.4f} err {r['error'] * k:+8.4f} "
                     f"limit {r['limit'] * k:7.4f} {unit}")
         else:

@@ -367,3 +367,85 @@ def check_window(ctx: Context, cell: str, edge: EdgeResult, t_res_s: float, tau_
         tau_equivalent_s=tau_eq, margin=config.TAU_TOL.margin(tau, tau_eq),
         runs=bench.tally.runs, cpu_s=bench.tally.cpu_s,
     )
+
+
+# -- tau and T0 as a Liberty file states them (ensettle verify) -------------------------------------
+# Held-out offsets |dt - dt_meta| for `verify_tau`: 10**e with e off the fit walk's quarter-decade
+# grid (config.META_FIT_*), inside the log-linear range Method B measured on both netlist kinds
+# (plain 1e-18..3.2e-16 s, extracted 5.6e-18..1.8e-15 s).
+TAU_CHECK_EXPONENTS = (-15.6, -15.9, -16.2, -16.5, -16.8)
+TAU_CHECK_COARSE_S = 0.05e-12  # first bracket dt_meta to this in this deck, then bisect finer
+
+
+@dataclass(frozen=True)
+class _Anchor:
+    """What `Bench` and `find_dt_meta` need of an edge, when only the Liberty's figures are known."""
+
+    cell: str
+    spec: object  # procedures.meta_cell.MetaSpec
+    dt_meta_s: float
+
+
+@dataclass
+class TauCheck:
+    cell: str
+    kind: str
+    d_rising: bool
+    tau_lib_s: float
+    t0_lib_s: float
+    tau_heldout_s: float  # slope of clock-to-Q on ln|dt - dt_meta| over the held-out runs
+    t0_heldout_s: float  # the window the runs show at the Liberty's tau: 2 exp(mean(c2q + tau ln d) / tau)
+    window_ln_err: float  # worst |ln(window predicted / window measured)| = |c2q pred - c2q meas| / tau
+    d_s: tuple[float, ...]
+    c2q_s: tuple[float, ...]
+    runs: int
+    cpu_s: float
+
+    @property
+    def tau_margin(self) -> float:
+        return config.TAU_TOL.margin(self.tau_lib_s, self.tau_heldout_s)
+
+    @property
+    def window_margin(self) -> float:
+        return self.window_ln_err / config.WINDOW_LN_TOL
+
+
+def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: float) -> TauCheck:
+    """Direct runs in this module's deck at TAU_CHECK_EXPONENTS offsets from a dt_meta this deck finds
+    for itself, from a wide bracket: nothing of Method B's results is used, only the Liberty's tau and
+    T0 (and config's Method B slews and load, which ensettle_meta_note states)."""
+    from ..procedures.flop_capture import fail_offset_s, ref_offset_s
+    from ..procedures.meta_cell import MetaSpec
+
+    spec = MetaSpec(cell=cell, d_rising=d_rising)
+    frac = ctx.slew_fraction
+    bench = Bench(ctx, _Anchor(cell, spec, 0.0))
+    hi, lo = ref_offset_s(spec.clk_slew_s, spec.d_slew_s, frac), fail_offset_s(spec.clk_slew_s, spec.d_slew_s, frac)
+    ref = bench.shot(hi)
+    if ref.c2q_s is None or bench.shot(lo).c2q_s is not None:
+        raise VerifyMetaError(f"{cell}: no capture boundary between {lo:.3e} and {hi:.3e} s")
+    for _ in range(MAX_COUNT):
+        if hi - lo <= TAU_CHECK_COARSE_S:
+            break
+        mid = 0.5 * (hi + lo)
+        if bench.shot(mid).c2q_s is not None:
+            hi = mid
+        else:
+            lo = mid
+    ds = [10.0 ** e for e in TAU_CHECK_EXPONENTS]
+    bench.edge = _Anchor(cell, spec, 0.5 * (hi + lo))
+    point = find_dt_meta(bench, min(ds) / DT_META_WIDTH_FACTOR)
+    shots = [bench.shot(point.dt_meta_s + d) for d in ds]
+    missing = [s.dt_s for s in shots if s.c2q_s is None]
+    if missing:
+        raise VerifyMetaError(f"no capture at held-out offsets {missing} (capture side)")
+    c2q = np.array([s.c2q_s for s in shots])
+    lnd = np.log(np.asarray(ds))
+    tau_ho = _slope_tau(ds, c2q)
+    # the window the runs show at the Liberty's tau, and the worst window error at any offset
+    t_a_runs = float(np.mean(c2q + tau_s * lnd))
+    t_a_lib = intercept_from_t0(t0_s, tau_s)
+    pred = t_a_lib - tau_s * lnd
+    window_ln_err = float(np.max(np.abs(pred - c2q)) / tau_s)
+    return TauCheck(cell, ctx.kind, d_rising, tau_s, t0_s, tau_ho, 2.0 * math.exp(t_a_runs / tau_s),
+                    window_ln_err, tuple(ds), tuple(float(v) for v in c2q), bench.tally.runs, bench.tally.cpu_s)
