@@ -185,12 +185,13 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     print(_misses_text(rep))
     t = rep.table
     timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
-                             "fall_constraint"])
+                             "fall_constraint", "ensettle_tau", "ensettle_t0"])
     assert (~t.loc[timed, "passed"]).all(), format_report(rep)
     assert t.loc[~timed, "passed"].all(), _misses_text(rep)
     assert (t.loc[timed, "failure"] == "").all()
     times = 100 if factor > 1 else 1
-    assert (t.loc[timed, "error"].abs() > times * t.loc[timed, "limit"]).all()
+    in_time = timed & (t["entry"] != "ensettle_t0")  # T0's row holds a log of a window, not a time
+    assert (t.loc[in_time, "error"].abs() > times * t.loc[in_time, "limit"]).all()
 
 
 ENTRY_TYPES = [

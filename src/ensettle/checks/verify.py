@@ -307,8 +307,8 @@ class _Plan:
                               detail="slope of held-out clock-to-Q on ln|dt - dt_meta|"))
         row = _row(cell.name, arc, "ensettle_t0", point=pts, liberty=out.t0_lib_s, simulated=out.t0_heldout_s,
                    passed=out.window_margin <= 1.0,
-                   detail=(f"worst window error {100 * (math.exp(out.window_ln_err) - 1):.1f}% "
-                           f"(limit {100 * (math.exp(config.WINDOW_LN_TOL) - 1):.0f}%)"))
+                   detail=(f"worst window error: a factor {math.exp(min(out.window_ln_err, 700.0)):.4g} "
+                           f"(limit {math.exp(config.WINDOW_LN_TOL):.4g})"))
         row["limit"], row["margin"] = config.WINDOW_LN_TOL, out.window_margin
         row["error"] = out.window_ln_err
         self.rows.append(row)

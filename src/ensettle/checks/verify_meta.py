@@ -447,5 +447,6 @@ def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: floa
     t_a_lib = intercept_from_t0(t0_s, tau_s)
     pred = t_a_lib - tau_s * lnd
     window_ln_err = float(np.max(np.abs(pred - c2q)) / tau_s)
-    return TauCheck(cell, ctx.kind, d_rising, tau_s, t0_s, tau_ho, 2.0 * math.exp(t_a_runs / tau_s),
+    t0_runs = 2.0 * math.exp(min(t_a_runs / tau_s, 700.0)) if tau_s > 0 else math.inf
+    return TauCheck(cell, ctx.kind, d_rising, tau_s, t0_s, tau_ho, t0_runs,
                     window_ln_err, tuple(ds), tuple(float(v) for v in c2q), bench.tally.runs, bench.tally.cpu_s)
