@@ -7,8 +7,9 @@ set -euo pipefail
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 cd "$here"
 export TMPDIR="${TMPDIR:-/tmp}"
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
-export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+: "${PDK_ROOT:?run.sh: set PDK_ROOT to the folder that holds the asap7 kit}"
+: "${FLOW_HOME:?run.sh: set FLOW_HOME to the flow folder that holds platforms/asap7}"
+export PDK_ROOT FLOW_HOME
 
 need_apt=()
 /usr/bin/python3 -c "import venv, ensurepip" 2>/dev/null || need_apt+=(python3-venv python3-pip)

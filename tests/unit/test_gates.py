@@ -1,5 +1,7 @@
 """Every gate, a case just past its limit on each side and for each kind (relative, absolute) that
 must fail, and one just inside that must pass."""
+import math
+
 import pytest
 
 from ensettle import config
@@ -51,3 +53,18 @@ def test_shipped_median_gate_edges(kind):
     lim = config.SHIPPED_MEDIAN_REL[kind]
     for median, ok in ((lim * (1 + EPS), False), (lim * (1 - EPS), True), (lim, True)):
         assert ShippedFigure(kind, 18, median, median, lim).passes is ok
+
+
+def test_t0_window_gate_edges():
+    """ensettle_t0: the window predicted from the Liberty's tau and T0 against the direct runs."""
+    from ensettle.checks.verify_meta import TauCheck
+
+    def check(ln_err):
+        return TauCheck("c", "cdl", True, 5e-12, 2.6e-10, 5e-12, 2.6e-10, ln_err, (1e-16,), (60e-12,), 1, 0.0)
+
+    lim = config.WINDOW_LN_TOL
+    assert lim == pytest.approx(math.log(1.25))
+    assert check(lim * (1 + EPS)).window_margin > 1.0
+    assert check(lim * (1 - EPS)).window_margin <= 1.0
+    # a factor of 2 on T0 is a window error of ln 2, well past the gate on either side
+    assert check(abs(math.log(2.0))).window_margin > 3 and check(abs(math.log(0.5))).window_margin > 3
