@@ -13,7 +13,7 @@ python3-venv if missing, a venv in `.venv`, the Python packages) and then runs:
 
 ```sh
 bash run.sh characterize     # the main job: default cell list -> out/*.lib, out/report.md
-bash run.sh test             # the tests: ngspice runs afresh into out/test-session/
+bash run.sh test             # the tests: ngspice runs into out/test-session/ (CI starts it empty)
 ```
 
 `bash run.sh characterize --help` lists the options (`--cells FILE|A,B`, `--kinds pex,cdl`,

@@ -2,8 +2,9 @@
 
 The one list of figures the brief or an issue asks for that Ensettle does not meet yet, each with
 its measured value and reason. CI prints it. Nothing else is skipped or xfailed; no release is cut
-while a row stands. A test (`tests/sim/test_shortfalls.py`) fails if a row's measured value no longer
-matches the session's measurement, or if a figure listed here is met (then the row must go).
+while a row stands. The tests that measure each figure (`tests/sim/test_characterize.py`, `tests/sim/test_verify.py`)
+fail if a row's measured value no longer matches the session's measurement, if a figure misses
+without a row, or if a figure listed here is met (then the row must go).
 
 | id | figure | limit | measured | reason |
 |---|---|---|---|---|
