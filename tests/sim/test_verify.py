@@ -129,6 +129,20 @@ def test_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_roo
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_clk_to_q_delay_swap_alone_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+    """cell_rise <-> cell_fall only: on the 7x7 grid the verify points reach 32.6 fF, where QN's rise
+    and fall delays differ by more than DELAY_TOL."""
+    lib = read_library(characterized_libs[key])
+    diff = faults.edge_difference(lib, DFF, "QN", "rising_edge", ("cell_rise", "cell_fall"), DELAY_POINTS,
+                                  config.DELAY_TOL)
+    assert diff["beyond_tolerance"].any()
+    rep = _verify_model_fault(faults.swap_edges(lib, DFF, "QN", "rising_edge", ("cell_rise", "cell_fall")),
+                              runs_root, tmp_path, "swap_cell")
+    _assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")},
+                           {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")})
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_inverter_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
     lib = read_library(characterized_libs[key])
     pair = ("cell_rise", "cell_fall")
