@@ -88,11 +88,21 @@ def verify_section(out: Path) -> list[str]:
     if "passed" in df.columns:
         agg["failed"] = ("passed", lambda s: int((~s.astype(bool)).sum()))
     g = df.groupby(group).agg(**agg).reset_index()
+
+    def unit(entry: str, v: float) -> str:
+        if not np.isfinite(v):
+            return "-"
+        if entry == "capacitance":
+            return f"{v * 1e15:.4f} fF"
+        if entry == "ensettle_t0":
+            return f"{v:.4f} (ln of window)"
+        return f"{v * 1e12:.3f} ps"
     for c in ("median_err", "worst_err"):
-        g[c] = g[c].map(lambda v: f"{v * 1e12:.3f} ps" if abs(v) < 1e-9 else f"{v:.3g}")
+        g[c] = [unit(e, v) for e, v in zip(g["entry"], g[c])]
     if "worst_margin" in g.columns:
         g["worst_margin"] = g["worst_margin"].map(lambda v: f"{v:.2f}")
-    lines += ["Errors in ps (capacitance rows in F); worst_margin = worst |error| / allowed limit.", "",
+    lines += ["worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows compare the declared "
+              "and the simulated timing_sense.", "",
               _table(g), ""]
     for lib in sorted(df["library"].unique()):
         d = df[df["library"] == lib]
