@@ -44,5 +44,20 @@ def characterized_libs(pipeline_out) -> dict[tuple[str, str], Path]:
 
 
 @pytest.fixture(scope="session")
+def kit():
+    from ensettle.kit import find_kit
+
+    return find_kit()
+
+
+@pytest.fixture(scope="session")
+def header(kit):
+    """The shipped SEQ RVT TT header: what every written Liberty carries over."""
+    from ensettle.kit import read_liberty_header
+
+    return read_liberty_header(kit.shipped_liberty(config.TT.liberty_seq))
+
+
+@pytest.fixture(scope="session")
 def runs_root() -> Path:
     return session_out() / "runs"

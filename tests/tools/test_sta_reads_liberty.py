@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 from ensettle import config
-from ensettle.kit import find_kit, read_liberty_header
 from ensettle.liberty.area import cell_area_um2
 from ensettle.liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin,
                                     Table, TimingArc)
@@ -22,16 +21,6 @@ from ensettle.sta import StaReadError, sta_read_check
 DFF = "DFFHQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
 S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return find_kit()
-
-
-@pytest.fixture(scope="module")
-def header(kit):
-    return read_liberty_header(kit.shipped_liberty(config.TT.liberty_seq))
 
 
 def _delay(base_s: float) -> Table:
