@@ -11,8 +11,14 @@ R = TypeVar("R")
 
 
 def workers() -> int:
+    """ENSETTLE_WORKERS, else the cores this process may run on (what `nproc` prints)."""
     env = os.environ.get("ENSETTLE_WORKERS")
-    return max(1, int(env)) if env else (os.cpu_count() or 1)
+    if env:
+        return max(1, int(env))
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # not Linux
+        return os.cpu_count() or 1
 
 
 def pmap(fn: Callable[[T], R], items: Iterable[T], n_workers: int | None = None) -> list[R]:
