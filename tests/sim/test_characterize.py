@@ -112,3 +112,23 @@ def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(characterized
                 continue
             ref = next(p for p in theirs.cells[0].pins if p.name == pin.name).capacitance_f
             assert pin.capacitance_f == pytest.approx(ref, rel=0.05), (cell, pin.name)
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, characterized_libs, kind):
+    """Method B's worse edge, as measured, read back from both pushout libraries by liberty-parser."""
+    out, _ = pipeline_out
+    edges = _results(out, kind)["meta"][DFF]["edges"]
+    worse = max(edges.values(), key=lambda e: e["summary"]["tau_ps"])["summary"]
+    for po in config.PUSHOUT_SETTINGS:
+        path = characterized_libs[(kind, po)]
+        text = path.read_text()
+        for name, group, typ in (("ensettle_tau", "cell", "float"), ("ensettle_t0", "cell", "float"),
+                                 ("ensettle_meta_note", "cell", "string")):
+            assert f"define ({name}, {group}, {typ});" in text
+            assert text.index(f"define ({name},") < text.index(f"{name} :")
+        cell = next(c for c in read_library(path).cells if c.name == DFF)
+        assert cell.tau_s == pytest.approx(worse["tau_ps"] * 1e-12, rel=1e-5)
+        assert cell.t0_s == pytest.approx(worse["t0_s"], rel=1e-5)
+        assert f"D {worse['d_edge']}" in cell.meta_note and f"{kind} netlist" in cell.meta_note
+        assert 1e-12 < cell.tau_s < 50e-12  # ps, not ns
