@@ -166,15 +166,12 @@ class MetaPoint:
         return abs(self.pass_s - self.fail_s)
 
 
-def find_dt_meta(bench: Bench, width_s: float) -> MetaPoint:
-    """Bisect this deck's capture boundary, starting BRACKET_S either side of the fitted dt_meta,
-    until the bracket is at most width_s wide."""
-    centre = bench.edge.dt_meta_s
-    hi, lo = centre + BRACKET_S, centre - BRACKET_S  # capture side is the larger offset
+def bisect_capture(bench: Bench, hi: float, lo: float, width_s: float, where: str) -> MetaPoint:
+    """Bisect this deck's capture boundary between `hi` (must capture) and `lo` (must miss) until the
+    bracket is at most width_s wide."""
     shots = [bench.shot(hi), bench.shot(lo)]
     if shots[0].c2q_s is None or shots[1].c2q_s is not None:
-        raise VerifyMetaError(f"no capture boundary within {BRACKET_S:.1e} s of the fitted dt_meta "
-                              f"{centre:.9e} s in the check deck")
+        raise VerifyMetaError(f"no capture boundary between {lo:.9e} and {hi:.9e} s ({where})")
     for _ in range(MAX_COUNT):
         if hi - lo <= width_s:
             break
@@ -190,6 +187,14 @@ def find_dt_meta(bench: Bench, width_s: float) -> MetaPoint:
     else:
         raise VerifyMetaError(f"dt_meta bracket still {hi - lo:.2e} s after {MAX_COUNT} runs")
     return MetaPoint(0.5 * (hi + lo), hi, lo, tuple(shots))
+
+
+def find_dt_meta(bench: Bench, width_s: float) -> MetaPoint:
+    """Bisect this deck's capture boundary, starting BRACKET_S either side of the fitted dt_meta,
+    until the bracket is at most width_s wide."""
+    centre = bench.edge.dt_meta_s
+    return bisect_capture(bench, centre + BRACKET_S, centre - BRACKET_S, width_s,  # capture side is larger
+                          f"within {BRACKET_S:.1e} s of the fitted dt_meta {centre:.9e} s in the check deck")
 
 
 # -- held-out offsets -------------------------------------------------------------------------------
@@ -420,20 +425,11 @@ def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: floa
     spec = MetaSpec(cell=cell, d_rising=d_rising)
     frac = ctx.slew_fraction
     bench = Bench(ctx, _Anchor(cell, spec, 0.0))
-    hi, lo = ref_offset_s(spec.clk_slew_s, spec.d_slew_s, frac), fail_offset_s(spec.clk_slew_s, spec.d_slew_s, frac)
-    ref = bench.shot(hi)
-    if ref.c2q_s is None or bench.shot(lo).c2q_s is not None:
-        raise VerifyMetaError(f"{cell}: no capture boundary between {lo:.3e} and {hi:.3e} s")
-    for _ in range(MAX_COUNT):
-        if hi - lo <= TAU_CHECK_COARSE_S:
-            break
-        mid = 0.5 * (hi + lo)
-        if bench.shot(mid).c2q_s is not None:
-            hi = mid
-        else:
-            lo = mid
+    coarse = bisect_capture(bench, ref_offset_s(spec.clk_slew_s, spec.d_slew_s, frac),
+                            fail_offset_s(spec.clk_slew_s, spec.d_slew_s, frac), TAU_CHECK_COARSE_S,
+                            f"{cell}, undisturbed to failing offset")
     ds = [10.0 ** e for e in TAU_CHECK_EXPONENTS]
-    bench.edge = _Anchor(cell, spec, 0.5 * (hi + lo))
+    bench.edge = _Anchor(cell, spec, coarse.dt_meta_s)
     point = find_dt_meta(bench, min(ds) / DT_META_WIDTH_FACTOR)
     shots = [bench.shot(point.dt_meta_s + d) for d in ds]
     missing = [s.dt_s for s in shots if s.c2q_s is None]
