@@ -10,13 +10,14 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import config
+from .cells import FLOPS
 from .decks.render import render
 from .kit import Kit, LibertyHeader, Subckt, extract_subckt, find_kit, read_liberty_header
 from .sim.runner import SimResult, Simulator
 from .stimuli import Waveform
 
-# The pin roles of the cells this release knows.
-FLOP_PINS = {"DFFHQNx1_ASAP7_75t_R": {"clock": "CLK", "data": "D", "out": "QN", "out_inverted": True}}
+# The pin roles of the cells this release knows (flops from their description in cells.py).
+FLOP_PINS = {c.name: c.pins() for c in FLOPS.values()}
 COMB_PINS = {"INVx1_ASAP7_75t_R": {"in": "A", "out": "Y", "inverting": True}}
 
 

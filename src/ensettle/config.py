@@ -105,6 +105,18 @@ META_FIT_MIN_POINTS = 6
 # numerical noise starts near 1e-18 s, so a wider floor is no longer the simulator's precision.
 META_FLOOR_MAX_S = 1e-18
 
+# Metastability, Method A (procedures/meta_pair.py): the keeper, .ic offsets on the resolving loop.
+META_A_TSTOP_S = 500e-12  # settling at the floor: ~100 ps plain, ~240 ps extracted (measured)
+META_A_DC_COARSE_V = 1e-3  # transfer-curve sweep over the rails
+META_A_DC_FINE_V = 1e-6  # fine sweep +/- 2 coarse steps around the crossing
+META_A_BRACKET_V = 1e-5  # the .ic bisection starts this far on either side of the DC Vmeta
+META_A_RESOLUTION_V = 1e-18  # below a double's spacing at 0.35 V: only ordering, the float or the count end it
+META_A_K_START = 2.0  # sweep |dV| = 10**-k from k = 2 ...
+META_A_PER_DECADE = 4  # ... in quarter decades (4 points per decade, as Method B's walk)
+
+META_A_FLOOR_MAX_V = 1e-7
+META_A_VMETA_AGREE_V = 1e-6
+
 # Downstream check (tests/cases/sync2_<kind>.sdc, README "Downstream check"): one clock period per
 # netlist kind, chosen so STA's t_res lies inside the offsets Method B fitted.
 SYNC_PERIOD_S = {"pex": 210e-12, "cdl": 98e-12}
@@ -117,3 +129,9 @@ SYNC_F_DATA_HZ = 100e6
 # direct runs within 25 % at every held-out offset, |delta c2q| <= tau*ln(1.25). Measured noise:
 # held-out clock-to-Q within 0.37 ps of the fit, i.e. 2.9 % of a window (plain, tau 4.93 ps).
 WINDOW_LN_TOL = 0.22314355131420976  # ln(1.25)
+
+# Method C (procedures/clock_slew.py): setup, metastable window and tau against the CLK slew, at
+# Method B's D slew (META_D_SLEW_S) and QN load (META_LOAD_F), both D edges, both netlist kinds.
+METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)  # issue 5: the kit's slew index
+METHOD_C_TEST_SLEWS_S = (10e-12, 20e-12, 40e-12)  # CI: 20 ps is Method B's (cached); 10 and 40 ps are the cheapest others
+METHOD_C_DT_META_RESOLUTION_S = 1e-15  # issue 5: Method B's coarse bisection, to 1e-3 ps, is enough for the window

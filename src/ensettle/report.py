@@ -94,7 +94,7 @@ def verify_section(out: Path) -> list[str]:
             return "-"
         if entry == "capacitance":
             return f"{v * 1e15:.4f} fF"
-        if entry == "ensettle_t0":
+        if entry == "ensettle_t0_b":
             return f"{v:.4f} (ln of window)"
         return f"{v * 1e12:.3f} ps"
     for c in ("median_err", "worst_err"):

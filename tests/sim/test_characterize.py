@@ -123,8 +123,8 @@ def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, chara
     for po in config.PUSHOUT_SETTINGS:
         path = characterized_libs[(kind, po)]
         text = path.read_text()
-        for name, group, typ in (("ensettle_tau", "cell", "float"), ("ensettle_t0", "cell", "float"),
-                                 ("ensettle_meta_note", "cell", "string")):
+        for name, group, typ in (("ensettle_tau_b", "cell", "float"), ("ensettle_t0_b", "cell", "float"),
+                                 ("ensettle_meta_b_note", "cell", "string")):
             assert f"define ({name}, {group}, {typ});" in text
             assert text.index(f"define ({name},") < text.index(f"{name} :")
         cell = next(c for c in read_library(path).cells if c.name == DFF)

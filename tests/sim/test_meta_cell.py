@@ -147,7 +147,7 @@ def test_window_at_a_resolution_time(ctxs, meta):
 
 
 def test_doubled_length_in_master_feedback_inverter_moves_tau(ctxs, meta):
-    assert PLANTED_DEVICE in MASTER_FEEDBACK_INVERTER[CELL]
+    assert PLANTED_DEVICE in MASTER_FEEDBACK_INVERTER[CELL]["cdl"]
     ctx = ctxs["cdl"]
     clean = meta["cdl"].worse
     faulted_ctx = ctx.with_override(double_length(ctx.subckt(CELL), PLANTED_DEVICE))

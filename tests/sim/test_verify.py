@@ -70,7 +70,7 @@ def test_verify_passes_on_the_characterized_library(characterized_libs, reports,
     assert counts[(DFF, C2Q_ARC, "timing_sense")] == 1 and counts[(INV, INV_ARC, "timing_sense")] == 1
     assert counts[(DFF, "pin CLK", "capacitance")] == 1 and counts[(DFF, "pin D", "capacitance")] == 1
     assert counts[(INV, "pin A", "capacitance")] == 1
-    assert counts[(DFF, _meta_arc(read_library(characterized_libs[key])), "ensettle_tau")] == 1
+    assert counts[(DFF, _meta_arc(read_library(characterized_libs[key])), "ensettle_tau_b")] == 1
     numeric = t[t["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
     assert not numeric["extrapolated"].any()
     assert (numeric["passed"] == (numeric["margin"] <= 1.0)).all()
@@ -199,12 +199,12 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     print(_misses_text(rep))
     t = rep.table
     timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
-                             "fall_constraint", "ensettle_tau", "ensettle_t0"])
+                             "fall_constraint", "ensettle_tau_b", "ensettle_t0_b"])
     assert (~t.loc[timed, "passed"]).all(), format_report(rep)
     assert t.loc[~timed, "passed"].all(), _misses_text(rep)
     assert (t.loc[timed, "failure"] == "").all()
     times = 100 if factor > 1 else 1
-    in_time = timed & (t["entry"] != "ensettle_t0")  # T0's row holds a log of a window, not a time
+    in_time = timed & (t["entry"] != "ensettle_t0_b")  # T0's row holds a log of a window, not a time
     assert (t.loc[in_time, "error"].abs() > times * t.loc[in_time, "limit"]).all()
 
 
@@ -243,12 +243,12 @@ def _meta_arc(lib) -> str:
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_tau_written_in_ns_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
-    """ensettle_tau printed in ns under a header that says ps: read back 1000x small."""
+    """ensettle_tau_b printed in ns under a header that says ps: read back 1000x small."""
     lib = read_library(characterized_libs[key])
     arc = _meta_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau"), (DFF, arc, "ensettle_t0")},
-                           {(DFF, arc, "ensettle_tau")})
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
+                           {(DFF, arc, "ensettle_tau_b")})
 
 
 @pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
@@ -257,7 +257,7 @@ def test_a_factor_of_two_on_tau_or_t0_is_caught(characterized_libs, reports, run
     lib = read_library(characterized_libs[key])
     arc = _meta_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0")}, {(DFF, arc, "ensettle_t0")})
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0_b")}, {(DFF, arc, "ensettle_t0_b")})
     rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau"), (DFF, arc, "ensettle_t0")},
-                           {(DFF, arc, "ensettle_tau")})
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
+                           {(DFF, arc, "ensettle_tau_b")})

@@ -148,10 +148,10 @@ def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, characterized_libs, key):
 def test_sta_run_fails_without_a_declared_tau(characterized_libs, mapped, tmp_path):
     key = KEYS[0]
     bad = tmp_path / "no_tau.lib"
-    bad.write_text(characterized_libs[key].read_text().replace("define (ensettle_tau, cell, float);", ""))
+    bad.write_text(characterized_libs[key].read_text().replace("define (ensettle_tau_b, cell, float);", ""))
     with pytest.raises(StaMtbfError) as err:
         sta_mtbf(bad, mapped[key].netlist, sdc_for(key[0]), SYNC_F_DATA_HZ, TOP)
-    assert any("does not declare ensettle_tau" in p for p in err.value.problems)
+    assert any("does not declare ensettle_tau_b" in p for p in err.value.problems)
 
 
 def test_both_pushout_settings_give_the_same_arrival(sta_results):

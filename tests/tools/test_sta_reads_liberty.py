@@ -86,11 +86,11 @@ def test_a_table_of_the_wrong_shape_fails_the_check(written, tmp_path):
 def test_an_undeclared_attribute_fails_although_sta_is_silent(written, tmp_path):
     text = written[0].read_text()
     bad = tmp_path / "undeclared.lib"
-    bad.write_text(text.replace("  define (ensettle_t0, cell, float);\n", ""))
+    bad.write_text(text.replace("  define (ensettle_t0_b, cell, float);\n", ""))
     with pytest.raises(StaReadError) as err:
         sta_read_check([bad])
     assert [p for p in err.value.problems if p.startswith("sta")] == []
-    assert len(err.value.problems) == 1 and "attribute ensettle_t0 is neither" in err.value.problems[0]
+    assert len(err.value.problems) == 1 and "attribute ensettle_t0_b is neither" in err.value.problems[0]
     # and with the attribute check off, sta alone passes it: the check above is what catches it
     assert sta_read_check([bad], check_attributes=False).libraries == {written[0].stem: 2}
 

@@ -56,7 +56,7 @@ def test_shipped_median_gate_edges(kind):
 
 
 def test_t0_window_gate_edges():
-    """ensettle_t0: the window predicted from the Liberty's tau and T0 against the direct runs."""
+    """ensettle_t0_b: the window predicted from the Liberty's tau and T0 against the direct runs."""
     from ensettle.checks.verify_meta import TauCheck
 
     def check(ln_err):

@@ -55,9 +55,9 @@ def test_a_header_that_differs_from_the_kit_is_caught(good, header):
 
 
 def test_an_undeclared_user_attribute_is_caught(good):
-    bad = _edit(good, "  define (ensettle_tau, cell, float);\n", "")
+    bad = _edit(good, "  define (ensettle_tau_b, cell, float);\n", "")
     (problem,) = liberty_problems(bad)
-    assert "attribute ensettle_tau is neither" in problem
+    assert "attribute ensettle_tau_b is neither" in problem
 
 
 def test_a_misspelt_liberty_attribute_is_caught(good):
@@ -77,11 +77,11 @@ def test_an_attribute_used_before_its_define_is_caught(good):
 
 
 def test_a_user_attribute_in_the_wrong_group_or_of_the_wrong_type_is_caught(good):
-    wrong_group = _edit(good, "define (ensettle_tau, cell, float);", "define (ensettle_tau, library, float);")
+    wrong_group = _edit(good, "define (ensettle_tau_b, cell, float);", "define (ensettle_tau_b, library, float);")
     problems = liberty_problems(wrong_group)
     assert any("Ensettle declares it (cell, float)" in p for p in problems)
     assert any("declared for group library, used in cell" in p for p in problems)
-    wrong_type = _edit(good, "ensettle_tau : 3.2;", 'ensettle_tau : "3.2";')
+    wrong_type = _edit(good, "ensettle_tau_b : 3.2;", 'ensettle_tau_b : "3.2";')
     (problem,) = liberty_problems(wrong_type)
     assert "is not a float" in problem
 

@@ -113,7 +113,7 @@ def test_values_are_printed_in_the_header_units(header):
     text = library_text(lib)
     assert 'time_unit : "1ps";' in text
     assert "capacitive_load_unit (1, ff);" in text
-    assert "ensettle_tau : 12.5;" in text
+    assert "ensettle_tau_b : 12.5;" in text
     assert "capacitance : 0.5;" in text
     assert re.search(r'cell_rise \(delay_template_3x3\) \{\s*index_1 \("10, 40, 160"\);\s*'
                      r'index_2 \("1.44, 5.76, 23.04"\);\s*values \( \\\s*"12.5, ', text)
@@ -125,7 +125,7 @@ def test_a_library_in_ns_writes_ns_and_reads_back_the_same_seconds(header, tmp_p
     path = write_library(lib, tmp_path / "ns.lib")
     text = path.read_text()
     assert 'time_unit : "1ns";' in text
-    assert "ensettle_tau : 0.0125;" in text
+    assert "ensettle_tau_b : 0.0125;" in text
     assert 'index_1 ("0.01, 0.04, 0.16");' in text
     back = read_library(path)
     assert back.header.time_unit_s == 1e-9
@@ -182,14 +182,14 @@ def test_user_attributes_are_declared_before_use_and_only_when_set(header):
     text = library_text(_library(header))
     for name, group, kind in (("ensettle_netlist_kind", "library", "string"), ("ensettle_corner", "library", "string"),
                               ("ensettle_pushout", "library", "string"), ("ensettle_pushout_pct", "library", "float"),
-                              ("ensettle_tau", "cell", "float"), ("ensettle_t0", "cell", "float"),
-                              ("ensettle_meta_note", "cell", "string")):
+                              ("ensettle_tau_b", "cell", "float"), ("ensettle_t0_b", "cell", "float"),
+                              ("ensettle_meta_b_note", "cell", "string")):
         define = text.index(f"define ({name}, {group}, {kind});")
         assert define < text.index(f"{name} :")
     assert "ensettle_pushout_pct : 10;" in text
     assert 'ensettle_netlist_kind : "pex";' in text
     bare = library_text(_library(header, kind="cdl", pushout="po5", tau_s=None))
-    assert "ensettle_tau" not in bare and "ensettle_t0" not in bare and "ensettle_meta_note" not in bare
+    assert "ensettle_tau_b" not in bare and "ensettle_t0_b" not in bare and "ensettle_meta_b_note" not in bare
     assert "ensettle_pushout_pct : 5;" in bare
 
 

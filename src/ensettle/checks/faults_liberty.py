@@ -129,13 +129,17 @@ def setup_for_hold(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R") -> Library:
 
 
 def scale_meta(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R", tau_factor: float = 1.0,
-               t0_factor: float = 1.0) -> Library:
-    """The cell's ensettle_tau and/or ensettle_t0 multiplied: tau_factor=1e-3 is tau written in ns
-    under a header that says ps."""
+               t0_factor: float = 1.0, tau_a_factor: float = 1.0) -> Library:
+    """The cell's ensettle_tau_b, ensettle_t0_b and/or ensettle_tau_a multiplied: a factor 1e-3 is a
+    tau written in ns under a header that says ps."""
     out = copy.deepcopy(lib)
     c = next(c for c in out.cells if c.name == cell)
     if c.tau_s is None or c.t0_s is None:
-        raise ValueError(f"{cell} carries no ensettle_tau / ensettle_t0")
+        raise ValueError(f"{cell} carries no ensettle_tau_b / ensettle_t0_b")
     c.tau_s *= tau_factor
     c.t0_s *= t0_factor
+    if tau_a_factor != 1.0:
+        if c.tau_a_s is None:
+            raise ValueError(f"{cell} carries no ensettle_tau_a")
+        c.tau_a_s *= tau_a_factor
     return out

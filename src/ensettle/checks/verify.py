@@ -67,7 +67,7 @@ DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
 TOLERANCES = {**{e: config.DELAY_TOL for e in DELAY_ENTRIES},
               **{e: config.CONSTRAINT_TOL for e in CONSTRAINT_ENTRIES},
-              "capacitance": config.CAP_TOL, "ensettle_tau": config.TAU_TOL}
+              "capacitance": config.CAP_TOL, "ensettle_tau_b": config.TAU_TOL}
 
 COLUMNS = ("cell", "arc", "entry", "point", "index_1", "index_2", "extrapolated", "liberty", "simulated",
            "error", "limit", "margin", "passed", "failure", "detail")
@@ -112,7 +112,7 @@ class ConstraintTask:
 @dataclass(frozen=True)
 class MetaTask:
     cell: str
-    d_rising: bool  # the D edge the Liberty's ensettle_meta_note names
+    d_rising: bool  # the D edge the Liberty's ensettle_meta_b_note names
     tau_s: float
     t0_s: float
 
@@ -286,26 +286,26 @@ class _Plan:
 
     # flop ----------------------------------------------------------------------------------------
     def _meta(self, cell, results) -> None:
-        """ensettle_tau against the slope of held-out direct runs (TAU_TOL); ensettle_t0 through the
+        """ensettle_tau_b against the slope of held-out direct runs (TAU_TOL); ensettle_t0_b through the
         window it predicts with that tau at the same runs (config.WINDOW_LN_TOL)."""
         edge = _meta_edge(cell)
         if edge is None:
-            what = "ensettle_tau/ensettle_t0/ensettle_meta_note"
-            self.rows.append(_row(cell.name, "metastability", "ensettle_tau", detail=f"{what} absent from the library"))
+            what = "ensettle_tau_b/ensettle_t0_b/ensettle_meta_b_note"
+            self.rows.append(_row(cell.name, "metastability", "ensettle_tau_b", detail=f"{what} absent from the library"))
             return
         res = results[MetaTask(cell.name, edge, cell.tau_s, cell.t0_s)]
         arc = f"metastability D {'rise' if edge else 'fall'}"
         out: TauCheck | None = res.outcome
         if out is None:
-            for entry in ("ensettle_tau", "ensettle_t0"):
+            for entry in ("ensettle_tau_b", "ensettle_t0_b"):
                 self.rows.append(_row(cell.name, arc, entry, failure=res.failure, detail=res.detail))
             return
         pts = f"|dt-dt_meta| = {min(out.d_s):.1e}..{max(out.d_s):.1e} s, {len(out.d_s)} runs"
-        self.rows.append(_row(cell.name, arc, "ensettle_tau", point=pts, liberty=out.tau_lib_s,
+        self.rows.append(_row(cell.name, arc, "ensettle_tau_b", point=pts, liberty=out.tau_lib_s,
                               simulated=out.tau_heldout_s,
                               passed=config.TAU_TOL.passes(out.tau_lib_s, out.tau_heldout_s),
                               detail="slope of held-out clock-to-Q on ln|dt - dt_meta|"))
-        row = _row(cell.name, arc, "ensettle_t0", point=pts, liberty=out.t0_lib_s, simulated=out.t0_heldout_s,
+        row = _row(cell.name, arc, "ensettle_t0_b", point=pts, liberty=out.t0_lib_s, simulated=out.t0_heldout_s,
                    passed=out.window_margin <= 1.0,
                    detail=(f"worst window error: a factor {math.exp(min(out.window_ln_err, 700.0)):.4g} "
                            f"(limit {math.exp(config.WINDOW_LN_TOL):.4g})"))
@@ -454,13 +454,13 @@ class _Plan:
 
 
 def _meta_edge(cell) -> bool | None:
-    """The D edge (True: rise) whose tau the cell carries, from its ensettle_meta_note; None if the
+    """The D edge (True: rise) whose tau the cell carries, from its ensettle_meta_b_note; None if the
     cell carries no metastability figures."""
     if cell.tau_s is None or cell.t0_s is None or not cell.meta_note:
         return None
     m = re.search(r"\bD (rise|fall)\b", cell.meta_note)
     if m is None:
-        raise VerifyError(f"{cell.name}: ensettle_meta_note does not name the D edge: {cell.meta_note!r}")
+        raise VerifyError(f"{cell.name}: ensettle_meta_b_note does not name the D edge: {cell.meta_note!r}")
     return m.group(1) == "rise"
 
 
@@ -548,7 +548,7 @@ def format_report(rep: VerifyReport) -> str:
     for _, r in t.iterrows():
         k, unit = scale.get(r["entry"], (1e12, "ps"))
         status = "ok  " if r["passed"] else "MISS"
-        if r["entry"] == "ensettle_t0" and np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
+        if r["entry"] == "ensettle_t0_b" and np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
             vals = (f"lib {r['liberty']:.4e} sim {r['simulated']:.4e} s, window |ln| {r['error']:.4f} "
                     f"limit {r['limit']:.4f}")
         elif np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):

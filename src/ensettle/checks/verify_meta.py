@@ -418,7 +418,7 @@ class TauCheck:
 def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: float) -> TauCheck:
     """Direct runs in this module's deck at TAU_CHECK_EXPONENTS offsets from a dt_meta this deck finds
     for itself, from a wide bracket: nothing of Method B's results is used, only the Liberty's tau and
-    T0 (and config's Method B slews and load, which ensettle_meta_note states)."""
+    T0 (and config's Method B slews and load, which ensettle_meta_b_note states)."""
     from ..procedures.flop_capture import fail_offset_s, ref_offset_s
     from ..procedures.meta_cell import MetaSpec
 

@@ -66,9 +66,11 @@ class Cell:
     pins: list[Pin]
     ff: FlipFlop | None = None
     # user-defined attributes (declared with define(...) in the library), SI values
-    tau_s: float | None = None
-    t0_s: float | None = None
+    tau_s: float | None = None  # Method B (the cell through its clock path)
+    t0_s: float | None = None  # Method B
     meta_note: str | None = None  # where tau/T0 came from (method, edge, fit residual)
+    tau_a_s: float | None = None  # Method A (the keeper, .ic offsets on the resolving loop)
+    meta_a_note: str | None = None  # where tau_A came from (loop node, sign, fit residual)
 
 
 @dataclass

@@ -161,9 +161,11 @@ class _Reader:
             area_um2=float(area),
             pins=[self.pin(name, p) for p in g.get_groups("pin")],
             ff=ff,
-            tau_s=self.user(g, "ensettle_tau"),
-            t0_s=self.user(g, "ensettle_t0"),
-            meta_note=self.user(g, "ensettle_meta_note"),
+            tau_s=self.user(g, "ensettle_tau_b"),
+            t0_s=self.user(g, "ensettle_t0_b"),
+            meta_note=self.user(g, "ensettle_meta_b_note"),
+            tau_a_s=self.user(g, "ensettle_tau_a"),
+            meta_a_note=self.user(g, "ensettle_meta_a_note"),
         )
 
     def pin(self, cell: str, g: Group) -> Pin:

@@ -30,13 +30,19 @@ USER_ATTRIBUTES = {
                       "named pushout setting of setup/hold: po10 or po5"),
         UserAttribute("ensettle_pushout_pct", "library", "float", "pct",
                       "clock-to-Q pushout over its stable value that defines setup/hold, in %"),
-        UserAttribute("ensettle_tau", "cell", "float", "time",
-                      "metastability resolution time constant, in the library time_unit"),
-        UserAttribute("ensettle_t0", "cell", "float", "time",
-                      "metastability window T0 of MTBF = exp(t_res/tau)/(T0 f_clk f_data), "
+        UserAttribute("ensettle_tau_b", "cell", "float", "time",
+                      "metastability resolution time constant by Method B (the cell through its clock path), "
                       "in the library time_unit"),
-        UserAttribute("ensettle_meta_note", "cell", "string", "",
+        UserAttribute("ensettle_t0_b", "cell", "float", "time",
+                      "metastability window T0 of MTBF = exp(t_res/tau)/(T0 f_clk f_data) by Method B, "
+                      "in the library time_unit"),
+        UserAttribute("ensettle_meta_b_note", "cell", "string", "",
                       "where tau and T0 came from (method, edge, fit residual)"),
+        UserAttribute("ensettle_tau_a", "cell", "float", "time",
+                      "metastability resolution time constant by Method A (the keeper: .ic offsets on "
+                      "the loop that resolves after the sampling edge), in the library time_unit"),
+        UserAttribute("ensettle_meta_a_note", "cell", "string", "",
+                      "where ensettle_tau_a came from (loop node, sign, fit residual)"),
     )
 }
 

@@ -226,11 +226,15 @@ class _Writer:
     def _cell_attributes(self, cell: Cell) -> list[tuple[str, str]]:
         attrs: list[tuple[str, str]] = []
         if cell.tau_s is not None:
-            attrs.append(("ensettle_tau", self.time(cell.tau_s)))
+            attrs.append(("ensettle_tau_b", self.time(cell.tau_s)))
         if cell.t0_s is not None:
-            attrs.append(("ensettle_t0", self.time(cell.t0_s)))
+            attrs.append(("ensettle_t0_b", self.time(cell.t0_s)))
         if cell.meta_note is not None:
-            attrs.append(("ensettle_meta_note", _string(cell.meta_note)))
+            attrs.append(("ensettle_meta_b_note", _string(cell.meta_note)))
+        if cell.tau_a_s is not None:
+            attrs.append(("ensettle_tau_a", self.time(cell.tau_a_s)))
+        if cell.meta_a_note is not None:
+            attrs.append(("ensettle_meta_a_note", _string(cell.meta_a_note)))
         return attrs
 
     def _cell(self, cell: Cell, user_attrs: list[tuple[str, str]]) -> list[str]:

@@ -81,9 +81,26 @@ def parse_measures(log_text: str) -> tuple[dict[str, float], tuple[str, ...]]:
     return values, tuple(sorted(failed - set(values)))
 
 
+def _drop_recovered(log_text: str) -> str:
+    """Drop "Warning: singular matrix" lines that the operating point's dynamic gmin stepping then got
+    past ("... gmin stepping completed" within the next few lines, nothing "failed" before it): a
+    warning, not a failure (Method A's .ic operating points meet it on the clock inverters; every
+    point's own checks follow). A singular matrix that nothing solved stays fatal."""
+    lines = log_text.splitlines()
+    keep = []
+    for i, line in enumerate(lines):
+        if line.lower().startswith("warning: singular matrix"):
+            after = [ln.lower() for ln in lines[i + 1:i + 6] if ln.strip()][:3]
+            done = next((k for k, ln in enumerate(after) if "gmin stepping completed" in ln), None)
+            if done is not None and not any("failed" in ln for ln in after[:done]):
+                continue
+        keep.append(line)
+    return "\n".join(keep)
+
+
 def fatal_line(log_text: str) -> str | None:
     """The first line that says the run itself failed (failed measures excluded)."""
-    m = _FATAL.search(_MEAS_ERROR.sub("", _MEAS_FAILED.sub("", log_text)))
+    m = _FATAL.search(_drop_recovered(_MEAS_ERROR.sub("", _MEAS_FAILED.sub("", log_text))))
     return m.group(0) if m else None
 
 
@@ -197,6 +214,18 @@ class Simulator:
                             **{f"meas:{k}": v for k, v in measures.items()}, failed=np.array(failed, dtype=str))
         final = self._publish(work, digest)
         return SimResult(final, vectors, measures, failed, cpu_s, False, _last_lines(log_text))
+
+    def run_log(self, deck: str, mode: str = "session") -> tuple[Path, str, float, bool]:
+        """Control mode: `ngspice -b` on a deck whose .control block runs its own analyses and prints
+        what the caller parses from the log (sim/session.py). (run folder, log text, CPU-seconds, cached)."""
+        digest = self.deck_hash(deck, mode)
+        final = self._folder(digest)
+        if self.use_cache and (final / "done.json").is_file():
+            return (final, (final / "out.log").read_text(errors="replace"),
+                    json.loads((final / "done.json").read_text())["cpu_s"], True)
+        work, log_text, cpu_s = self._execute(deck, digest, [])
+        (work / "done.json").write_text(json.dumps({"cpu_s": cpu_s}))
+        return self._publish(work, digest), log_text, cpu_s, False
 
     def run_meas(self, deck: str, end_measure: str) -> SimResult:
         """Measures mode: the deck's .meas values; `end_measure` (FIND ... AT=tstop) must have one."""

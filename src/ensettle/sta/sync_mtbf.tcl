@@ -1,7 +1,7 @@
 # Flop-to-flop timing of a synchronizer, its resolution time and MTBF, and (optionally) the path as
 # a SPICE deck. Run by ensettle.sta.mtbf.sta_mtbf: sta -no_init -no_splash -exit sync_mtbf.tcl
 # Inputs come from the environment (no stdin):
-#   ENSETTLE_LIBERTY   the one Liberty file (its first cell with ensettle_tau/ensettle_t0 is the flop)
+#   ENSETTLE_LIBERTY   the one Liberty file (its first cell with ensettle_tau_b/ensettle_t0_b is the flop)
 #   ENSETTLE_NETLIST   mapped netlist;  ENSETTLE_TOP  its top module;  ENSETTLE_SDC  its constraints
 #   ENSETTLE_F_DATA_HZ toggle rate of the asynchronous input, in Hz
 #   optional, all three or none: ENSETTLE_SPICE_FILE (write_path_spice -spice_file),
@@ -11,7 +11,7 @@
 #   c2q     = arrival at the launching flop's output - arrival of its clock edge (as STA computes both)
 #   t_res   = slack + c2q: from the launching CLK edge to when the flop's output must have crossed
 #   MTBF    = exp(t_res / tau) / (T0 * f_clk * f_data),  f_clk = 1 / period of the design's one clock
-# tau and T0 are the launching cell's ensettle_tau and ensettle_t0 in the Liberty's time unit.
+# tau and T0 are the launching cell's ensettle_tau_b and ensettle_t0_b in the Liberty's time unit.
 # OpenSTA keeps no user-defined attributes, so this script reads them from the Liberty text itself
 # (the cell group, the define() of each, and time_unit); the Python wrapper reads them again with
 # liberty-parser and recomputes MTBF from the printed t_res as a cross-check.
@@ -171,8 +171,8 @@ puts "== report_checks: flop to flop"
 report_checks -from $clk_name -to $d_name -path_delay max -fields {slew cap input_pins} -digits 4
 
 # -- t_res and MTBF -----------------------------------------------------------------------------------
-set tau_s [expr {[liberty_cell_float $lib_text $launch_cell ensettle_tau] * $unit_s}]
-set t0_s [expr {[liberty_cell_float $lib_text $launch_cell ensettle_t0] * $unit_s}]
+set tau_s [expr {[liberty_cell_float $lib_text $launch_cell ensettle_tau_b] * $unit_s}]
+set t0_s [expr {[liberty_cell_float $lib_text $launch_cell ensettle_t0_b] * $unit_s}]
 if {!($tau_s > 0 && $t0_s > 0 && $f_data > 0)} {
   error "tau ($tau_s s), T0 ($t0_s s) and f_data ($f_data Hz) must be positive"
 }

@@ -1,0 +1,107 @@
+"""One ngspice session per sweep, with each point's result cached by the deck's hash and the point.
+
+A sweep deck is a circuit (the `base` deck: everything but the .control block) and a .control block
+that runs one analysis per point and prints each point's figures after a marker line. The base deck
+is hashed once (the runner's salt: model, OSDI, .spiceinit, ngspice version); each point is cached
+under that hash and the point's own key (`points/<hh>/<base hash>/<key>.json`). Only points not in
+the cache go into the session, so a sweep run twice costs no ngspice time, and one extended by a few
+points runs those alone. The session's own run folder (deck, log) is kept like any other run.
+
+The marker line is `ENSETTLE_POINT <index>`; the figures follow as `name = value` lines from ngspice's
+`print` with `numdgt` set, so every value keeps double precision.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from .runner import SimulationError, Simulator
+
+_MARK = re.compile(r"^ENSETTLE_POINT (\d+)\s*$", re.M)
+_VALUE = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
+
+
+@dataclass
+class SessionTally:
+    sessions: int = 0  # ngspice processes started
+    points_run: int = 0  # points simulated in them
+    points_cached: int = 0  # points read from the point cache
+    cpu_s: float = 0.0
+
+    def merge(self, other: "SessionTally") -> None:
+        self.sessions += other.sessions
+        self.points_run += other.points_run
+        self.points_cached += other.points_cached
+        self.cpu_s += other.cpu_s
+
+
+@dataclass
+class PointSweep:
+    """Run points of one base deck in sessions. `control(points)` renders the .control block for the
+    (index, point) pairs given; `names` are the figures each point prints."""
+
+    sim: Simulator
+    base: str
+    control: Callable[[list[tuple[int, str]]], str]
+    names: tuple[str, ...]
+    tally: SessionTally = field(default_factory=SessionTally)
+
+    @property
+    def base_hash(self) -> str:
+        return self.sim.deck_hash(self.base, "session-base")
+
+    def _cache(self) -> Path:
+        h = self.base_hash
+        return self.sim.runs_root / "points" / h[:2] / h
+
+    def _get(self, key: str) -> dict | None:
+        path = self._cache() / f"{key}.json"
+        if self.sim.use_cache and path.is_file():
+            return json.loads(path.read_text())
+        return None
+
+    def _put(self, key: str, values: dict) -> None:
+        folder = self._cache()
+        folder.mkdir(parents=True, exist_ok=True)
+        tmp = folder / f".{key}.{os.getpid()}.tmp"
+        tmp.write_text(json.dumps(values))
+        os.replace(tmp, folder / f"{key}.json")
+
+    def run(self, keys: list[str]) -> list[dict]:
+        """Figures of every point (cached or run in one new session), in the order given."""
+        found = {k: self._get(k) for k in keys}
+        todo = [k for k in keys if found[k] is None]
+        self.tally.points_cached += len(keys) - len(todo)
+        if todo:
+            deck = self.base.rstrip() + "\n" + self.control(list(enumerate(todo))) + "\n.end\n"
+            run_dir, log_text, cpu_s, cached = self.sim.run_log(deck)
+            values = parse_points(log_text, len(todo), self.names, run_dir)
+            if not cached:
+                self.tally.sessions += 1
+                self.tally.points_run += sum(1 for v in values if v is not None)
+                self.tally.cpu_s += cpu_s
+            for k, v in zip(todo, values):
+                if v is not None:
+                    self._put(k, v)
+                found[k] = v
+        return [found[k] for k in keys]
+
+
+def parse_points(log_text: str, n: int, names: tuple[str, ...], run_dir: Path) -> list[dict | None]:
+    """Per index 0..n-1 the printed figures, or None for a point the session never reached (a sweep
+    that stopped itself); a reached point that lacks a figure is an error."""
+    marks = list(_MARK.finditer(log_text))
+    out: list[dict | None] = [None] * n
+    for i, m in enumerate(marks):
+        idx = int(m.group(1))
+        end = marks[i + 1].start() if i + 1 < len(marks) else len(log_text)
+        vals = {k.lower(): float(v) for k, v in _VALUE.findall(log_text[m.end():end])}
+        missing = [k for k in names if k not in vals]
+        if missing or not 0 <= idx < n:
+            raise SimulationError(f"session point {idx}: no value for {missing}", run_dir)
+        out[idx] = {k: vals[k] for k in names}
+    return out

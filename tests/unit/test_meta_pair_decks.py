@@ -1,0 +1,140 @@
+"""Method A without ngspice: the opened loop, the rendered decks, the session log parser and the
+ordering check on one sign's points."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ensettle import config
+from ensettle.bench import make_context
+from ensettle.cells import DFFHQNx1, FLOPS, flop
+from ensettle.procedures.meta_pair import (PairBench, PairError, PairSpec, SignSweep, check_sign_floor,
+                                           check_vmeta, open_loop_subckt, order_sign, point_key, sweep_offsets_v)
+from ensettle.sim.runner import SimulationError
+from ensettle.sim.session import parse_points
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    root = tmp_path_factory.mktemp("runs")
+    return {k: PairBench(make_context(k, root), PairSpec(CELL)) for k in config.NETLIST_KINDS}
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_the_loop_opens_only_at_the_cut_devices(benches, kind):
+    """Each cut device's terminal on the perturbed net moves to LOOPOUT; the node and LOOPOUT become
+    ports of a renamed top cell; nothing else changes."""
+    b = benches[kind]
+    sub = b.ctx.subckt(CELL)
+    loop = DFFHQNx1.loop[kind]
+    text, name = open_loop_subckt(sub.text, CELL, loop.perturb, loop.cut)
+    before, after = sub.text.splitlines(), text.splitlines()
+    changed = [(x, y) for x, y in zip(before, after) if x != y]
+    assert len(before) == len(after)
+    assert len(changed) == 1 + len(loop.cut)
+    header = next(y for x, y in changed if y.lower().startswith(".subckt"))
+    assert header.split()[1] == name == f"{CELL}_open" and header.split()[-2:] == [loop.perturb, "LOOPOUT"]
+    for dev, node in loop.cut:
+        old = next(x for x in before if x.split()[:1] == [dev])
+        new = next(y for y in after if y.split()[:1] == [dev])
+        assert old.split()[1:5].count(node) == 1 and new.split()[1:5].count("LOOPOUT") == 1
+        assert new.replace("LOOPOUT", node) == old
+
+
+def test_a_cut_device_that_is_not_there_is_an_error(benches):
+    sub = benches["cdl"].ctx.subckt(CELL)
+    with pytest.raises(PairError):
+        open_loop_subckt(sub.text, CELL, "MH", (("NMM99", "MH"),))
+    with pytest.raises(PairError):  # NMM6's terminals do not include MS twice... nor MH as drain
+        open_loop_subckt(sub.text, CELL, "MH", (("NMM6", "pd3"),))
+
+
+def test_the_point_block_carries_its_offset_timestep_and_thresholds(benches):
+    """One point's .control block, rendered: the literal .ic value to 17 digits, the max timestep of
+    the sweep, the header's far thresholds, the sign's own stop and ordering variables."""
+    b = benches["cdl"]
+    vic = 0.34752555000421177
+    block = b.point_block(3, vic, False, config.TMAX_META_S, "x")
+    assert f"alterparam vic = {vic:.17g}" in block and float(f"{vic:.17g}") == vic
+    assert f"tran {config.TMAX_META_S:.6e} {config.META_A_TSTOP_S:.6e} 0 {config.TMAX_META_S:.6e}" in block
+    assert "$stop_down" in block and "$prev_down" in block and "stop_up" not in block
+    assert "let ts = t_down" in block  # down: MH falls, QN falls
+    assert f"v(qn)={0.9 * 0.7:.6g} rise=1" in block and f"v(qn)={0.1 * 0.7:.6g} fall=1" in block
+    assert "ENSETTLE_POINT 3" in block
+    up = b.point_block(0, vic, True, 1e-12, "x")
+    assert "let ts = t_up" in up and "0 1.000000e-12" in up
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_the_decks_name_the_loop_node_and_hold_the_cell(benches, kind):
+    b = benches[kind]
+    base = b.base_deck()
+    node = DFFHQNx1.loop[kind].perturb.lower()
+    assert f".ic v(x1.{node})={{vic}}" in base and "\n.control" not in base and "\n.tran" not in base
+    assert "VHCLK clk 0 0.7" in base and "VHD d 0 0" in base
+    dc = b.dc_deck(0.0, 0.7, 1e-3)
+    assert ".dc VIN 0 0.69999999999999996 1.000000e-03" in dc and "loopin loopout" in dc
+
+
+def test_session_points_are_parsed_at_full_precision():
+    log = ("junk\nENSETTLE_POINT 1\nt_up = 7.33844012345678901e-11\nt_down = -1.0\nout_0 = 3.6e-01\n"
+           "ENSETTLE_POINT 0\nt_up = -1\nt_down = 2e-11\nout_0 = 0.1\n")
+    got = parse_points(log, 3, ("t_up", "t_down", "out_0"), Path("."))
+    assert got[0] == {"t_up": -1.0, "t_down": 2e-11, "out_0": 0.1}
+    assert got[1]["t_up"] == 7.33844012345678901e-11
+    assert got[2] is None  # never reached: the sweep stopped itself
+    with pytest.raises(SimulationError):
+        parse_points("ENSETTLE_POINT 0\nt_up = 1\n", 1, ("t_up", "t_down"), Path("."))
+
+
+def _fig(t_up, t_down, out_0, out_end, tmax=config.TMAX_META_S):
+    return {"t_up": t_up, "t_down": t_down, "t_end": config.META_A_TSTOP_S, "out_0": out_0, "out_end": out_end,
+            "tmax": tmax}
+
+
+def test_ordering_ends_a_sign_at_the_first_point_that_does_not_settle_later(benches):
+    """Large offsets whose output is already past the threshold are skipped, not a break; the first
+    settled point that is not later than the one before is the floor; so is a point that resolves
+    the wrong way."""
+    b = benches["cdl"]
+    dvs = [1e-2, 1e-3, 1e-4, 1e-5, 1e-6, 1e-7]
+    figs = [_fig(-1, -1, 0.69, 0.7), _fig(10e-12, -1, 0.5, 0.7), _fig(20e-12, -1, 0.4, 0.7),
+            _fig(30e-12, -1, 0.37, 0.7), _fig(29e-12, -1, 0.36, 0.7), None]
+    s = order_sign(b, True, dvs, figs)
+    assert s.status == ["beyond", "settled", "settled", "settled", "ordering", "not run"]
+    assert s.floor_v == 1e-6 and s.stop == "ordering"
+    assert s.kept() == ([1e-3, 1e-4, 1e-5], [10e-12, 20e-12, 30e-12])
+    wrong = order_sign(b, True, dvs[:4], figs[:3] + [_fig(-1, 40e-12, 0.36, 0.0)])
+    assert wrong.stop == "wrong" and wrong.floor_v == 1e-5
+
+
+def test_floor_gate_and_vmeta_agreement_just_past_their_limits():
+    lim = config.META_A_FLOOR_MAX_V
+    for floor, ok in ((lim, True), (lim * 1.01, False)):
+        s = SignSweep(True, stop="ordering", floor_v=floor)
+        assert check_sign_floor(s)[0] is ok
+    assert not check_sign_floor(SignSweep(True, stop="end", floor_v=None))[0]
+    v = 0.3475
+    a = config.META_A_VMETA_AGREE_V
+    assert check_vmeta(v, v + a).passed and check_vmeta(v, v - a).passed
+    assert not check_vmeta(v, v + 1.01 * a).passed and not check_vmeta(v, v - 1.01 * a).passed
+
+
+def test_sweep_grid_stops_where_doubles_run_out():
+    d = sweep_offsets_v(0.3475)
+    assert d[0] == 10 ** -config.META_A_K_START
+    assert all(b < a for a, b in zip(d, d[1:]))
+    assert 0.3475 + d[-1] != 0.3475 and 0.3475 + d[-1] / 10 ** (1 / config.META_A_PER_DECADE) == 0.3475
+    assert point_key(0.1, True, 2.5e-13) != point_key(0.1, True, 1e-12) != point_key(0.1, False, 1e-12)
+
+
+def test_every_flop_names_its_loop_and_fault_devices_per_kind():
+    for c in FLOPS.values():
+        assert set(c.loop) == set(config.NETLIST_KINDS) == set(c.feedback_inverter)
+        assert flop(c.name) is c
+    assert DFFHQNx1.d_edge_of_sign(True) == "fall" and DFFHQNx1.d_edge_of_sign(False) == "rise"
+    with pytest.raises(KeyError):
+        flop("nokit_DFF")

@@ -31,8 +31,8 @@ holding DFFHQNx1_ASAP7_75t_R and INVx1_ASAP7_75t_R:
 - DFFHQNx1 D: `setup_rising` and `hold_rising`, `rise_constraint` / `fall_constraint`
   (`index_1` D slew = `constrained_pin_transition`, `index_2` CLK slew = `related_pin_transition`).
 - `capacitance` of CLK, D and INVx1's A; INVx1 A -> Y `negative_unate` with its four tables.
-- Metastability (Method B) as declared user attributes on the flop: `ensettle_tau` and `ensettle_t0`
-  (library time unit) and `ensettle_meta_note`.
+- Metastability (Method B) as declared user attributes on the flop: `ensettle_tau_b` and `ensettle_t0_b`
+  (library time unit) and `ensettle_meta_b_note`.
 - `out/report.md` with error histograms in `out/figures/`, and `out/results/` (every point, every
   search trace, verify and shipped-comparison tables). Small samples of the four libraries and the
   report are committed in `samples/`.
@@ -83,7 +83,7 @@ combinational cell). The structure is asserted (2 DFFHQNx1, 2 INVx1, nothing unm
 mapped netlist is proven equivalent to the RTL (`equiv_make`, `equiv_simple -seq 4`,
 `equiv_induct -seq 4`, `equiv_status -assert`). `src/ensettle/sta/sync_mtbf.tcl` reads the Liberty,
 the netlist and the SDC in OpenSTA, prints `report_dcalc` for the first flop's CLK->QN arc and the
-flop-to-flop slack, reads `ensettle_tau` / `ensettle_t0` from the Liberty text (OpenSTA does not
+flop-to-flop slack, reads `ensettle_tau_b` / `ensettle_t0_b` from the Liberty text (OpenSTA does not
 expose user attributes) and prints t_res and MTBF. `write_path_spice` exports the path; the project
 makes the deck runnable (`.spiceinit` with the OSDI model, `.temp`, `.options klu`, a D stimulus
 that switches the first flop, the capturing flop as load, the SDC's wire capacitance) and ngspice
