@@ -114,6 +114,7 @@ META_A_RESOLUTION_V = 1e-18  # below a double's spacing at 0.35 V: only ordering
 META_A_K_START = 2.0  # sweep |dV| = 10**-k from k = 2 ...
 META_A_PER_DECADE = 4  # ... in quarter decades (4 points per decade, as Method B's walk)
 
+META_A_SMALL_SIGNAL_FRAC = 0.02  # fit offsets: |loop gain * dV| <= 2 % VDD (local slope within ~3 % of its asymptote)
 META_A_FLOOR_MAX_V = 1e-7
 META_A_VMETA_AGREE_V = 1e-6
 

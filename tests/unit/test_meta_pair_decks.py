@@ -10,7 +10,7 @@ from ensettle import config
 from ensettle.bench import make_context
 from ensettle.cells import DFFHQNx1, FLOPS, flop
 from ensettle.procedures.meta_pair import (PairBench, PairError, PairSpec, SignSweep, check_sign_floor,
-                                           check_vmeta, open_loop_subckt, order_sign, point_key, sweep_offsets_v)
+                                           check_vmeta, open_loop_subckt, order_sign, sweep_offsets_v)
 from ensettle.sim.runner import SimulationError
 from ensettle.sim.session import parse_points
 
@@ -57,14 +57,14 @@ def test_the_point_block_carries_its_offset_timestep_and_thresholds(benches):
     the sweep, the header's far thresholds, the sign's own stop and ordering variables."""
     b = benches["cdl"]
     vic = 0.34752555000421177
-    block = b.point_block(3, vic, False, config.TMAX_META_S, "x")
+    block = b.point_block(vic, False, config.TMAX_META_S, "x")
     assert f"alterparam vic = {vic:.17g}" in block and float(f"{vic:.17g}") == vic
     assert f"tran {config.TMAX_META_S:.6e} {config.META_A_TSTOP_S:.6e} 0 {config.TMAX_META_S:.6e}" in block
     assert "$stop_down" in block and "$prev_down" in block and "stop_up" not in block
-    assert "let ts = t_down" in block  # down: MH falls, QN falls
-    assert f"v(qn)={0.9 * 0.7:.6g} rise=1" in block and f"v(qn)={0.1 * 0.7:.6g} fall=1" in block
-    assert "ENSETTLE_POINT 3" in block
-    up = b.point_block(0, vic, True, 1e-12, "x")
+    assert "let ts = t_down" in block  # down: MH falls, read on MH itself
+    assert f"v(x1.mh)={0.9 * 0.7:.6g} rise=1" in block and f"v(x1.mh)={0.1 * 0.7:.6g} fall=1" in block
+    assert "ENSETTLE_POINT INDEX" in block
+    up = b.point_block(vic, True, 1e-12, "x")
     assert "let ts = t_up" in up and "0 1.000000e-12" in up
 
 
@@ -90,9 +90,9 @@ def test_session_points_are_parsed_at_full_precision():
         parse_points("ENSETTLE_POINT 0\nt_up = 1\n", 1, ("t_up", "t_down"), Path("."))
 
 
-def _fig(t_up, t_down, out_0, out_end, tmax=config.TMAX_META_S):
-    return {"t_up": t_up, "t_down": t_down, "t_end": config.META_A_TSTOP_S, "out_0": out_0, "out_end": out_end,
-            "tmax": tmax}
+def _fig(t_up, t_down, node_0, node_end, tmax=config.TMAX_META_S):
+    return {"t_up": t_up, "t_down": t_down, "t_end": config.META_A_TSTOP_S, "node_0": node_0,
+            "node_end": node_end, "tmax": tmax}
 
 
 def test_ordering_ends_a_sign_at_the_first_point_that_does_not_settle_later(benches):
@@ -128,7 +128,24 @@ def test_sweep_grid_stops_where_doubles_run_out():
     assert d[0] == 10 ** -config.META_A_K_START
     assert all(b < a for a, b in zip(d, d[1:]))
     assert 0.3475 + d[-1] != 0.3475 and 0.3475 + d[-1] / 10 ** (1 / config.META_A_PER_DECADE) == 0.3475
-    assert point_key(0.1, True, 2.5e-13) != point_key(0.1, True, 1e-12) != point_key(0.1, False, 1e-12)
+
+
+def test_a_point_is_cached_under_its_own_block(benches):
+    """The block's hash is the point's identity: another offset, sign or max timestep is another point;
+    a switched timestep (the planted fault) never reads the clean point's cached result."""
+    from ensettle.checks.faults import switching_tmax_pair
+    from ensettle.sim.session import PointSweep
+
+    b = benches["cdl"]
+    keys = {PointSweep.key(b.point_block(v, up, t, "x")) for v, up, t in
+            ((0.3, True, 2.5e-13), (0.3, True, 1e-12), (0.3, False, 2.5e-13), (0.31, True, 2.5e-13))}
+    assert len(keys) == 4
+    faulted = switching_tmax_pair(b, 1, 1e-12)
+    first = faulted.point_block(0.3, True, 2.5e-13, "x")
+    second = faulted.point_block(0.3, True, 2.5e-13, "x")
+    assert first == b.point_block(0.3, True, 2.5e-13, "x")
+    assert "tran 1.000000e-12" in second and "let tmax = 2.500000e-13" in second  # runs 1 ps, says 0.25 ps
+    assert PointSweep.key(second) != PointSweep.key(first)
 
 
 def test_every_flop_names_its_loop_and_fault_devices_per_kind():

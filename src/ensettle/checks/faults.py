@@ -77,3 +77,27 @@ def switching_tmax(evaluate: Evaluator, after_probes: int, tmax_after_s: float) 
 def tau_in_ns(tau_s: float) -> float:
     """What a reader gets when a writer prints tau in ns under a ps time unit: tau / 1000."""
     return tau_s / 1000.0
+
+
+def switching_tmax_pair(bench, after_points: int, tmax_after_s: float):
+    """Method A's bench (procedures.meta_pair.PairBench) whose sweep, from the `after_points`-th point
+    of each sign on, runs its transients with tmax_after_s while every point still reports the max
+    timestep the sweep asked for. Method A's ordering check and floor gate must reject the sweep."""
+    import copy
+
+    faulted = copy.copy(bench)
+    count = {True: 0, False: 0}
+    honest = bench.point_block
+
+    def point_block(vic_v: float, up: bool, tmax_s: float, label: str) -> str:
+        block = honest(vic_v, up, tmax_s, label)
+        count[up] += 1
+        if count[up] > after_points:
+            asked = f"tran {tmax_s:.6e} {bench.spec.tstop_s:.6e} 0 {tmax_s:.6e}"
+            if asked not in block:
+                raise FaultError("the point block has no tran line to switch")
+            block = block.replace(asked, f"tran {tmax_after_s:.6e} {bench.spec.tstop_s:.6e} 0 {tmax_after_s:.6e}")
+        return block  # its `let tmax = ...` still says tmax_s: the lie
+
+    faulted.point_block = point_block
+    return faulted

@@ -5,7 +5,8 @@ on the loop node; it runs in the runner's measures mode and reads the settling t
 results. Nothing here goes through meta_pair_ic.sp, the session runner or search.py. It finds Vmeta
 for itself, by bisection between the two outcomes from a bracket of its own, before it measures at
 offsets from it; what it shares with Method A is the cell description (cells.py: the loop node, the
-held pin levels) and the definition of the settling time (release to the far slew threshold).
+held pin levels) and the definition of the settling time (release to the loop node crossing the far
+slew threshold of the rail it resolves to).
 
 * `verify_pair_heldout`: settling times at held-out offsets (geometric midpoints between the fit's
   offsets, never seen by the fit); tau from their slope on ln|dV| against the fitted tau, TAU_TOL.
@@ -40,8 +41,8 @@ class VerifyPairError(RuntimeError):
 @dataclass(frozen=True)
 class PairShot:
     vic_v: float
-    settle_s: float | None  # None: the output did not reach the expected rail's far threshold
-    went_up: bool | None  # which rail the output ended at; None: neither
+    settle_s: float | None  # None: the loop node did not reach the far threshold of the rail it ended at
+    went_up: bool | None  # which rail the loop node ended at; None: neither
 
 
 class PairCheckBench:
@@ -70,22 +71,21 @@ class PairCheckBench:
                       t_end_s=f"{self.tstop_s * (1 - 1e-6):.9e}")
 
     def shot(self, vic_v: float) -> PairShot:
-        res = self.ctx.sim.run_meas(self.deck(vic_v), "out_end")
+        res = self.ctx.sim.run_meas(self.deck(vic_v), "node_end")
         self.runs += 1
         self.cpu_s += res.cpu_s
         m = res.measures
-        end = m["out_end"]
+        end = m["node_end"]
         went_up = True if end >= self.hi_v else False if end <= self.lo_v else None
         t = m.get("t_up") if went_up else m.get("t_down") if went_up is False else None
         return PairShot(vic_v, t, went_up)
 
 
 def find_vmeta(bench: PairCheckBench, width_v: float) -> tuple[float, int]:
-    """Bisect the .ic value between the output resolving up and down, from BRACKET_FRACTION of VDD,
+    """Bisect the .ic value between the loop node resolving up and down, from BRACKET_FRACTION of VDD,
     until the bracket is at most width_v wide. (Vmeta, runs)."""
-    up_out = bench.cell.out_rises_when_up
     lo, hi = (f * bench.ctx.vdd_v for f in BRACKET_FRACTION)
-    for v, want in ((hi, up_out), (lo, not up_out)):
+    for v, want in ((hi, True), (lo, False)):
         s = bench.shot(v)
         if s.went_up is not want:
             raise VerifyPairError(f"the output does not resolve {'up' if want else 'down'} from .ic {v:.4f} V")
@@ -93,7 +93,7 @@ def find_vmeta(bench: PairCheckBench, width_v: float) -> tuple[float, int]:
         if hi - lo <= width_v:
             return 0.5 * (hi + lo), bench.runs
         mid = 0.5 * (hi + lo)
-        if bench.shot(mid).went_up is up_out:
+        if bench.shot(mid).went_up is True:
             hi = mid
         else:
             lo = mid
@@ -125,9 +125,8 @@ class PairTauCheck:
 def _check(ctx: Context, cell: str, up: bool, tau_s: float, dvs: list[float]) -> PairTauCheck:
     bench = PairCheckBench(ctx, cell)
     vm, _ = find_vmeta(bench, min(dvs) / WIDTH_FACTOR)
-    want = bench.cell.out_rises_when_up == up
     shots = [bench.shot(vm + d if up else vm - d) for d in dvs]
-    bad = [s.vic_v for s in shots if s.settle_s is None or s.went_up is not want]
+    bad = [s.vic_v for s in shots if s.settle_s is None or s.went_up is not up]
     if bad:
         raise VerifyPairError(f"{cell} {ctx.kind}: no settling the expected way at .ic {bad}")
     t = np.array([s.settle_s for s in shots])

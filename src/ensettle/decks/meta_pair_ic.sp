@@ -3,7 +3,7 @@
 * the loop closed, ${node} given an initial condition vic = Vmeta + dV (.ic: the operating point is
 * solved with the node forced, then released at t = 0). One ngspice session sweeps the points: its
 * .control block sets vic (alterparam + reset), runs one transient per point with the same max
-* timestep, and prints the output's threshold crossings (sim/session.py).
+* timestep, and prints when ${node} crosses the far slew thresholds (sim/session.py).
 .include ${model_file}
 ${subckt}
 .temp ${temp_c}

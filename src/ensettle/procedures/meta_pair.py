@@ -18,14 +18,19 @@ and its resolving loop (cells.LoopNodes, per netlist kind) is studied in three s
    output resolves the wrong way, or not at all) ends that sign and its |dV| is the simulator's floor.
    The session stops a sign there itself; the ordering is checked again here on full-precision values.
 
-Settling time: from the release (t = 0) to the output crossing its far slew threshold in the
-direction it resolves (the header's slew_upper_threshold_pct_rise rising, slew_lower_threshold_pct_fall
-falling: 90 % / 10 % of VDD). Not the 50 % level: at the metastable point QN already sits at 51.7 %
-VDD (both kinds, measured), so a 50 % crossing exists for one sign only. A point whose output is past
-that threshold already at t = 0 (a large offset: the operating point itself has resolved) is not used
-and does not end the sweep.
-Fit (fit.py): settling time against ln|dV| with lmfit, tau_A = -slope, over the log-linear run chosen
-as for Method B (select_log_regime), with the first settled point as the reference.
+Settling time: from the release (t = 0) to the perturbed loop node crossing its far slew threshold
+in the direction it resolves (the header's slew_upper_threshold_pct_rise rising,
+slew_lower_threshold_pct_fall falling: 90 % / 10 % of VDD). Not QN, and not 50 %: QN's level at the
+metastable point is set by the slave's inverter, 51.7 % VDD on the clean cell (so a 50 % crossing
+exists for one sign only) and 90.7 % with the planted feedback-pmos length fault (so even a 90 %
+crossing does not); the loop node starts at Vmeta (49.6 % VDD) by construction and always crosses.
+A later output adds a constant delay, not a slope: tau is the same. A point already past its
+threshold at t = 0 is not used and does not end the sweep.
+Fit (fit.py): settling time against ln|dV| with lmfit, tau_A = -slope, over the small-signal run:
+|dV| at most config.META_A_SMALL_SIGNAL_FRAC of VDD divided by the loop gain (larger offsets settle
+along a curved, large-signal path: the local slope is 20-40 % above its asymptote at 1e-4 V), at least
+config.META_FIT_FLOOR_FACTOR floors above the floor (as Method B's walk), and cut at the first step
+whose local slope leaves the run's median by more than config.META_FIT_SLOPE_TOL.
 """
 from __future__ import annotations
 
@@ -40,10 +45,10 @@ from ..cells import FlopCell, flop
 from ..decks.render import render, template_text, render_text
 from ..fit import FitError, LogFit, Selection, fit_log, select_log_regime
 from ..search import SearchError, SearchResult, bisect_boundary
-from ..sim.session import PointSweep, SessionTally
+from ..sim.session import INDEX, PointSweep, SessionTally
 
 OUT_NET = "qn"
-FIGURES = ("t_up", "t_down", "t_end", "out_0", "out_end", "tmax")
+FIGURES = ("t_up", "t_down", "t_end", "node_0", "node_end", "tmax")
 
 
 class PairError(RuntimeError):
@@ -98,6 +103,7 @@ class PairBench:
         if ctx.kind not in self.cell.loop:
             raise PairError(f"{spec.cell}: no resolving loop described for netlist kind {ctx.kind!r}")
         self.loop = self.cell.loop[ctx.kind]
+        self.probe = f"x1.{self.loop.perturb.lower()}"  # the settling is read on the perturbed node
         h = ctx.header
         self.hi_v = ctx.level(h.slew_upper_threshold_pct_rise)
         self.lo_v = ctx.level(h.slew_lower_threshold_pct_fall)
@@ -128,35 +134,26 @@ class PairBench:
         sub = self.ctx.subckt(self.spec.cell)
         return render("meta_pair_ic.sp", title=f"{sub.cell} {self.ctx.kind} Method A settling sweep",
                       subckt=sub.text, node=self.loop.perturb, dut=sub.instance("X1", self._nets()),
-                      ic_node=f"x1.{self.loop.perturb.lower()}", vic_v=f"{self.ctx.vdd_v / 2:g}",
+                      ic_node=self.probe, vic_v=f"{self.ctx.vdd_v / 2:g}",
                       **self._common())
 
-    def point_block(self, index: int, vic_v: float, up: bool, tmax_s: float, label: str) -> str:
+    def point_block(self, vic_v: float, up: bool, tmax_s: float, label: str) -> str:
+        """One point's .control block (its position in the session left as session.INDEX)."""
         sign = "up" if up else "down"
-        out_up = self.cell.out_rises_when_up == up
         return render_text(template_text("meta_pair_point.sp"), dict(
-            index=index, label=label, stop=f"stop_{sign}", prev=f"prev_{sign}", vic_v=f"{vic_v:.17g}",
+            index=INDEX, label=label, stop=f"stop_{sign}", prev=f"prev_{sign}", vic_v=f"{vic_v:.17g}",
             tstep_s=f"{tmax_s:.6e}", tstop_s=f"{self.spec.tstop_s:.6e}", tmax_s=f"{tmax_s:.6e}",
-            out_net=OUT_NET, hi_v=f"{self.hi_v:.6g}", lo_v=f"{self.lo_v:.6g}",
-            settle="t_up" if out_up else "t_down"), "meta_pair_point.sp")
+            probe=self.probe, hi_v=f"{self.hi_v:.6g}", lo_v=f"{self.lo_v:.6g}",
+            settle="t_up" if up else "t_down"), "meta_pair_point.sp")
 
-    def sweep(self, plan: dict[str, tuple[float, bool, float, str]]) -> PointSweep:
-        """A PointSweep whose keys name (vic, sign, tmax, label) in `plan`."""
-
-        def control(points: list[tuple[int, str]]) -> str:
-            lines = [".control", "set numdgt=17", "set stop_up = 0", "set stop_down = 0",
-                     "set prev_up = 0", "set prev_down = 0"]
-            for i, key in points:
-                vic, up, tmax, label = plan[key]
-                lines.append(self.point_block(i, vic, up, tmax, label))
-            lines.append(".endc")
-            return "\n".join(lines)
-
-        return PointSweep(self.ctx.sim, self.base_deck(), control, FIGURES)
-
-
-def point_key(vic_v: float, up: bool, tmax_s: float) -> str:
-    return f"{'up' if up else 'down'}_{tmax_s:.6e}_{vic_v:.17g}"
+    def run_points(self, points: list[tuple[float, bool, float, str]], tally: SessionTally) -> list[dict | None]:
+        """(vic, up, tmax, label) points in one session (those not cached); figures per point."""
+        preamble = "\n".join([".control", "set numdgt=17", "set stop_up = 0", "set stop_down = 0",
+                               "set prev_up = 0", "set prev_down = 0"])
+        sweep = PointSweep(self.ctx.sim, self.base_deck(), preamble, FIGURES)
+        figs = sweep.run([self.point_block(*p) for p in points])
+        tally.merge(sweep.tally)
+        return figs
 
 
 # -- 1. transfer curve -------------------------------------------------------------------------------
@@ -195,21 +192,20 @@ def transfer_curve(bench: PairBench) -> Transfer:
 
 # -- 2. Vmeta by .ic bisection -------------------------------------------------------------------
 def _settled(bench: PairBench, fig: dict, up: bool) -> tuple[float | None, str]:
-    """(settling time or None, status) of one point for the sign `up`:
-    'settled' (crossed its far threshold the expected way), 'beyond' (past it at t = 0), 'wrong'
-    (resolved the other way), 'unresolved' (neither rail by tstop)."""
+    """(settling time or None, status) of one point for the sign `up` (the perturbed node resolves up):
+    'settled' (crossed its far threshold that way), 'beyond' (past it at t = 0), 'wrong' (resolved the
+    other way), 'unresolved' (neither rail by tstop)."""
     tstop = bench.spec.tstop_s
     if fig["t_end"] < tstop * (1 - 1e-9):
         raise PairError(f"a Method A point stopped at {fig['t_end']:.6e} s before tstop {tstop:.6e} s")
-    out_up = bench.cell.out_rises_when_up == up
-    t = fig["t_up"] if out_up else fig["t_down"]
-    high = fig["out_end"] >= bench.hi_v
-    low = fig["out_end"] <= bench.lo_v
-    if t > 0 and (high if out_up else low):
+    t = fig["t_up"] if up else fig["t_down"]
+    high = fig["node_end"] >= bench.hi_v
+    low = fig["node_end"] <= bench.lo_v
+    if t > 0 and (high if up else low):
         return t, "settled"
-    if (fig["out_0"] >= bench.hi_v) if out_up else (fig["out_0"] <= bench.lo_v):
+    if (fig["node_0"] >= bench.hi_v) if up else (fig["node_0"] <= bench.lo_v):
         return None, "beyond"
-    if (low if out_up else high):
+    if (low if up else high):
         return None, "wrong"
     return None, "unresolved"
 
@@ -239,10 +235,9 @@ def bisect_vmeta(bench: PairBench, vmeta_dc_v: float, tally: SessionTally) -> Se
     spec = bench.spec
 
     def evaluate(x_v: float, tmax_s: float):
-        key = point_key(x_v, True, tmax_s)
-        sweep = bench.sweep({key: (x_v, True, tmax_s, "bisection")})
-        fig = sweep.run([key])[0]
-        tally.merge(sweep.tally)
+        fig = bench.run_points([(x_v, True, tmax_s, "bisection")], tally)[0]
+        if fig is None:
+            raise PairError(f"the one-point session at .ic {x_v!r} V printed nothing")
         t, status = _settled(bench, fig, True)
         return t, status == "settled", fig["tmax"]
 
@@ -324,14 +319,30 @@ class SignFit:
         return self.fit.tau_s
 
 
-def fit_sign(s: SignSweep) -> SignFit:
-    d, t = s.kept()
-    if not d:
-        raise FitError(f"Method A, sign {s.sign}: no settled point")
-    sel = select_log_regime(d, t, t[0], config.META_FIT_EXCESS_TAU, config.META_FIT_SLOPE_TOL,
-                            config.META_FIT_MIN_POINTS)
-    idx = list(sel.indices)
-    return SignFit(s, sel, fit_log([d[i] for i in idx], [t[i] for i in idx], config.META_FIT_MIN_POINTS))
+def fit_window_v(s: SignSweep, gain: float) -> tuple[float, float]:
+    """(largest, smallest) |dV| the fit may use: small-signal, |gain * dV| <= META_A_SMALL_SIGNAL_FRAC
+    of VDD at the opened loop's output, and META_FIT_FLOOR_FACTOR floors away from the floor."""
+    if s.floor_v is None:
+        raise FitError(f"Method A, sign {s.sign}: no floor recorded")
+    return config.META_A_SMALL_SIGNAL_FRAC * config.TT.vdd_v / abs(gain), config.META_FIT_FLOOR_FACTOR * s.floor_v
+
+
+def fit_sign(s: SignSweep, gain: float) -> SignFit:
+    """lmfit of settling time on ln|dV| over the settled points inside `fit_window_v`, cut further at
+    the first step whose local slope leaves the window's median slope by more than
+    META_FIT_SLOPE_TOL (fit.select_log_regime with no excess criterion)."""
+    d_all, t_all = s.kept()
+    hi, lo = fit_window_v(s, gain)
+    idx = [i for i, d in enumerate(d_all) if lo <= d <= hi]
+    if len(idx) < config.META_FIT_MIN_POINTS:
+        raise FitError(f"Method A, sign {s.sign}: {len(idx)} settled points with |dV| in "
+                       f"[{lo:.2e}, {hi:.2e}] V, the fit needs at least {config.META_FIT_MIN_POINTS}")
+    d = [d_all[i] for i in idx]
+    t = [t_all[i] for i in idx]
+    sel = select_log_regime(d, t, -math.inf, 0.0, config.META_FIT_SLOPE_TOL, config.META_FIT_MIN_POINTS)
+    keep = list(sel.indices)
+    sel = Selection(first=idx[keep[0]], last=idx[keep[-1]], tau0_s=sel.tau0_s, lower_stop=sel.lower_stop)
+    return SignFit(s, sel, fit_log([d[i] for i in keep], [t[i] for i in keep], config.META_FIT_MIN_POINTS))
 
 
 @dataclass
@@ -343,7 +354,8 @@ class PairResult:
     bisection: SearchResult
     vmeta: VmetaCheck
     signs: dict[str, SignFit]  # "up", "down"
-    tally: SessionTally
+    tally: SessionTally  # all of it: transfer curve runs are not sessions; bisection probes and the sweep are
+    sweep_tally: SessionTally  # the sweep alone (one session when nothing was cached)
 
     @property
     def vmeta_v(self) -> float:
@@ -384,29 +396,19 @@ class PairResult:
                 "fit_rms_ps": f.rms_s * 1e12, "fit_max_ps": f.max_abs_s * 1e12,
                 "sessions": self.tally.sessions, "points_run": self.tally.points_run,
                 "points_cached": self.tally.points_cached, "cpu_s": self.tally.cpu_s,
+                "sweep_sessions": self.sweep_tally.sessions,
+                "sweep_points": self.sweep_tally.points_run + self.sweep_tally.points_cached,
             })
         return rows
 
 
-def sweep_signs(bench: PairBench, vmeta_v: float, tally: SessionTally, tmax_after: tuple[int, float] | None = None
-                ) -> dict[str, SignSweep]:
-    """Both signs in one session. `tmax_after = (n, tmax)` is a planted fault (checks/faults.py): from
-    the n-th point of each sign on, the deck runs with another max timestep (the points report it)."""
+def sweep_signs(bench: PairBench, vmeta_v: float, tally: SessionTally) -> dict[str, SignSweep]:
+    """Both signs in one session, every point with the bench's one max timestep."""
     dvs = sweep_offsets_v(vmeta_v)
-    plan: dict[str, tuple[float, bool, float, str]] = {}
-    keys: dict[bool, list[str]] = {True: [], False: []}
-    for up in (True, False):
-        for n, d in enumerate(dvs):
-            tmax = bench.spec.tmax_s
-            if tmax_after is not None and n >= tmax_after[0]:
-                tmax = tmax_after[1]
-            vic = vmeta_v + d if up else vmeta_v - d
-            key = point_key(vic, up, tmax)
-            plan[key] = (vic, up, tmax, f"sweep {'+' if up else '-'}1e-{math.log10(1 / d):.2f} V")
-            keys[up].append(key)
-    sweep = bench.sweep(plan)
-    figs = sweep.run(keys[True] + keys[False])
-    tally.merge(sweep.tally)
+    tmax = bench.spec.tmax_s
+    points = [(vmeta_v + d if up else vmeta_v - d, up, tmax, f"sweep {'+' if up else '-'}1e-{-math.log10(d):.2f} V")
+              for up in (True, False) for d in dvs]
+    figs = bench.run_points(points, tally)
     n = len(dvs)
     return {"up": order_sign(bench, True, dvs, figs[:n]), "down": order_sign(bench, False, dvs, figs[n:])}
 
@@ -443,14 +445,16 @@ def measure_pair(ctx: Context, spec: PairSpec) -> PairResult:
     if not vcheck.passed:
         raise PairError(f"{spec.cell} {ctx.kind}: DC Vmeta {transfer.vmeta_v:.12f} V and .ic Vmeta "
                         f"{search.boundary_s:.12f} V differ by {vcheck.diff_v:.2e} V (limit {vcheck.limit_v:.1e} V)")
-    sweeps = sweep_signs(bench, search.boundary_s, tally)
+    sweep_tally = SessionTally()
+    sweeps = sweep_signs(bench, search.boundary_s, sweep_tally)
+    tally.merge(sweep_tally)
     check_one_tmax(sweeps, spec.tmax_s)
     for s in sweeps.values():
         ok, why = check_sign_floor(s)
         if not ok:
             raise PairError(f"{spec.cell} {ctx.kind}: {why}")
-    signs = {k: fit_sign(s) for k, s in sweeps.items()}
-    return PairResult(spec.cell, ctx.kind, spec, transfer, search, vcheck, signs, tally)
+    signs = {k: fit_sign(s, transfer.gain) for k, s in sweeps.items()}
+    return PairResult(spec.cell, ctx.kind, spec, transfer, search, vcheck, signs, tally, sweep_tally)
 
 
 def pair_task(args: tuple[Context, PairSpec]) -> PairResult:

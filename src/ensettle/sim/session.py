@@ -1,23 +1,27 @@
 """One ngspice session per sweep, with each point's result cached by the deck's hash and the point.
 
-A sweep deck is a circuit (the `base` deck: everything but the .control block) and a .control block
-that runs one analysis per point and prints each point's figures after a marker line. The base deck
-is hashed once (the runner's salt: model, OSDI, .spiceinit, ngspice version); each point is cached
-under that hash and the point's own key (`points/<hh>/<base hash>/<key>.json`). Only points not in
-the cache go into the session, so a sweep run twice costs no ngspice time, and one extended by a few
-points runs those alone. The session's own run folder (deck, log) is kept like any other run.
+A sweep deck is a circuit (the `base` deck: everything but the .control block) and a .control block:
+a preamble, then one block per point that runs its analysis and prints the point's figures after a
+marker line. The base deck is hashed once (the runner's salt: model, OSDI, .spiceinit, ngspice
+version); each point is cached under that hash and the hash of its own rendered block
+(`points/<hh>/<base hash>/<block hash>.json`), so whatever the block says (the offset, the max
+timestep, the thresholds) is part of the point's identity. Only points not in the cache go into the
+session: a sweep run twice costs no ngspice time, and one extended by a few points runs those alone.
+The session's own run folder (deck, log) is kept like any other run.
 
-The marker line is `ENSETTLE_POINT <index>`; the figures follow as `name = value` lines from ngspice's
-`print` with `numdgt` set, so every value keeps double precision.
+A block carries the text INDEX where its position in the session goes; the marker line is
+`ENSETTLE_POINT <index>`, and the figures follow as `name = value` lines from ngspice's `print` with
+`numdgt` set, so every value keeps double precision. A point the session never reached (a sweep that
+stopped itself) is recorded as unreached in the cache.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
 from .runner import SimulationError, Simulator
 
@@ -39,24 +43,27 @@ class SessionTally:
         self.cpu_s += other.cpu_s
 
 
+INDEX = "INDEX"  # where a point block's position in the session goes
+
+
 @dataclass
 class PointSweep:
-    """Run points of one base deck in sessions. `control(points)` renders the .control block for the
-    (index, point) pairs given; `names` are the figures each point prints."""
+    """Run point blocks of one base deck in sessions: `preamble` opens the .control block, each point
+    is a rendered block (with INDEX for its position), `names` are the figures each point prints."""
 
     sim: Simulator
     base: str
-    control: Callable[[list[tuple[int, str]]], str]
+    preamble: str
     names: tuple[str, ...]
     tally: SessionTally = field(default_factory=SessionTally)
 
-    @property
-    def base_hash(self) -> str:
-        return self.sim.deck_hash(self.base, "session-base")
-
     def _cache(self) -> Path:
-        h = self.base_hash
+        h = self.sim.deck_hash(self.base + "\n" + self.preamble, "session-base")
         return self.sim.runs_root / "points" / h[:2] / h
+
+    @staticmethod
+    def key(block: str) -> str:
+        return hashlib.sha256(block.encode()).hexdigest()[:24]
 
     def _get(self, key: str) -> dict | None:
         path = self._cache() / f"{key}.json"
@@ -71,24 +78,26 @@ class PointSweep:
         tmp.write_text(json.dumps(values))
         os.replace(tmp, folder / f"{key}.json")
 
-    def run(self, keys: list[str]) -> list[dict]:
-        """Figures of every point (cached or run in one new session), in the order given."""
+    def run(self, blocks: list[str]) -> list[dict | None]:
+        """Figures of every point (cached, or run in one new session) in the order given; None for a
+        point the session did not reach because the sweep stopped itself."""
+        keys = [self.key(b) for b in blocks]
         found = {k: self._get(k) for k in keys}
-        todo = [k for k in keys if found[k] is None]
+        todo = [(k, b) for k, b in zip(keys, blocks) if found[k] is None]
         self.tally.points_cached += len(keys) - len(todo)
         if todo:
-            deck = self.base.rstrip() + "\n" + self.control(list(enumerate(todo))) + "\n.end\n"
+            body = [b.replace(INDEX, str(i)) for i, (_, b) in enumerate(todo)]
+            deck = "\n".join([self.base.rstrip(), self.preamble, *body, ".endc", ".end", ""])
             run_dir, log_text, cpu_s, cached = self.sim.run_log(deck)
             values = parse_points(log_text, len(todo), self.names, run_dir)
             if not cached:
                 self.tally.sessions += 1
                 self.tally.points_run += sum(1 for v in values if v is not None)
                 self.tally.cpu_s += cpu_s
-            for k, v in zip(todo, values):
-                if v is not None:
-                    self._put(k, v)
+            for (k, _), v in zip(todo, values):
+                self._put(k, v if v is not None else {"unreached": 1})
                 found[k] = v
-        return [found[k] for k in keys]
+        return [None if (v is None or "unreached" in v) else v for v in (found[k] for k in keys)]
 
 
 def parse_points(log_text: str, n: int, names: tuple[str, ...], run_dir: Path) -> list[dict | None]:

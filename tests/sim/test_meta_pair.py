@@ -1,0 +1,166 @@
+"""Method A on DFFHQNx1 through ngspice: the keeper's Vmeta two ways, the one-session .ic sweep, tau_A
+per sign and netlist kind, its check against direct runs at held-out offsets (own deck), and the
+planted faults.
+
+Measured on the development machine (ngspice 45, TT, tmax 0.25 ps, fresh): Vmeta 0.3475256 V (DC)
+and 0.3475255500 V (.ic bisection) on the plain netlist, 0.3475245245 / 0.3475245292 V extracted;
+tau_A 5.20 / 5.28 ps (plain, sign up / down), 13.8 ps (extracted); floors 1e-9..5.6e-9 V; the sweep is
+one session of ~75 points, ~30 CPU-s plain and ~60 CPU-s extracted.
+"""
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from ensettle import config
+from ensettle.bench import make_context
+from ensettle.cells import DFFHQNx1
+from ensettle.checks.faults import double_length, switching_tmax_pair, tau_in_ns
+from ensettle.checks.verify_pair import verify_pair_heldout
+from ensettle.fit import FitError
+from ensettle.procedures.meta_pair import (PairBench, PairSpec, check_one_tmax, check_sign_floor, fit_sign,
+                                           measure_pair, sweep_signs)
+from ensettle.sim.pool import pmap
+from ensettle.sim.session import SessionTally
+
+CELL = DFFHQNx1.name
+SIGNS = ("up", "down")
+KS = [(k, s) for k in ("cdl", "pex") for s in SIGNS]
+# Physically plausible tau_A: the same ranges as Method B's test (the same loop resolves).
+TAU_RANGE_S = {"cdl": (3e-12, 8e-12), "pex": (8e-12, 20e-12)}
+# Fit residuals as a fraction of tau (measured: rms <= 1 %, max <= 2 %), the same bounds as Method B's.
+FIT_RMS_MAX_TAU = 0.03
+FIT_MAX_ABS_TAU = 0.06
+# The planted timestep switch: after 14 points of each sign (|dV| = 1e-5.5 V, inside the fit range),
+# to 10x the sweep's step.
+SWITCH_AFTER_POINTS = 14
+SWITCH_TMAX_S = 10 * config.TMAX_META_S
+WORKERS = 2
+
+
+def _measure(args):
+    ctx, spec = args
+    return measure_pair(ctx, spec)
+
+
+@pytest.fixture(scope="module")
+def ctxs(runs_root):
+    return {kind: make_context(kind, runs_root) for kind in config.NETLIST_KINDS}
+
+
+@pytest.fixture(scope="module")
+def pair(ctxs):
+    results = pmap(_measure, [(ctxs[k], PairSpec(CELL)) for k in config.NETLIST_KINDS], WORKERS)
+    return {r.kind: r for r in results}
+
+
+def _heldout(args):
+    ctx, result, sign, tau = args
+    return verify_pair_heldout(ctx, result, sign, tau)
+
+
+@pytest.fixture(scope="module")
+def heldout(ctxs, pair):
+    jobs = [(ctxs[k], pair[k], s, None) for k, s in KS]
+    return {(c.kind, c.sign): c for c in pmap(_heldout, jobs, WORKERS)}
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_vmeta_from_the_transfer_curve_and_from_the_ic_bisection_agree(pair, kind):
+    """Vout = Vin on the opened loop and the .ic bisection on the closed one: within
+    config.META_A_VMETA_AGREE_V. The bisection ends by its ordering check, at the simulator's floor."""
+    r = pair[kind]
+    assert r.vmeta.passed, f"DC {r.transfer.vmeta_v!r} V, .ic {r.vmeta_v!r} V"
+    assert 0.3 * 0.7 < r.vmeta_v < 0.7 * 0.7
+    assert r.bisection.stop_reason == "ordering" and 0 < r.bisection.floor_s <= config.META_A_FLOOR_MAX_V
+    assert {p.tmax_s for p in r.bisection.probes} == {config.TMAX_META_S}
+    assert r.transfer.gain > 100  # the loop's gain at Vmeta: it regenerates (measured ~2270)
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_the_sweep_is_one_session_with_one_timestep(pair, kind):
+    r = pair[kind]
+    t = r.sweep_tally
+    assert t.sessions <= 1 and t.points_run + t.points_cached >= 2 * config.META_FIT_MIN_POINTS
+    if t.points_cached == 0:
+        assert t.sessions == 1
+    for sf in r.signs.values():
+        ran = [x for x in sf.sweep.tmax_s if not math.isnan(x)]
+        assert set(ran) == {config.TMAX_META_S}
+
+
+@pytest.mark.parametrize("kind,sign", KS)
+def test_each_sign_ends_at_the_floor_by_ordering(pair, kind, sign):
+    s = pair[kind].signs[sign].sweep
+    ok, why = check_sign_floor(s)
+    assert ok, why
+    assert s.stop in ("ordering", "wrong")
+    d, t = s.kept()
+    assert all(b < a for a, b in zip(d, d[1:])) and all(b > a for a, b in zip(t, t[1:]))
+    assert min(d) > s.floor_v
+
+
+@pytest.mark.parametrize("kind,sign", KS)
+def test_tau_a_is_plausible_and_the_fit_is_tight(pair, kind, sign):
+    sf = pair[kind].signs[sign]
+    lo, hi = TAU_RANGE_S[kind]
+    assert lo < sf.tau_s < hi
+    f = sf.fit
+    assert f.n_points >= config.META_FIT_MIN_POINTS
+    assert f.rms_s <= FIT_RMS_MAX_TAU * f.tau_s and f.max_abs_s <= FIT_MAX_ABS_TAU * f.tau_s
+
+
+@pytest.mark.parametrize("kind,sign", KS)
+def test_heldout_offsets_confirm_tau_a(heldout, pair, kind, sign):
+    """Direct runs in verify_pair.sp (its own deck, its own Vmeta bisection) at the geometric
+    midpoints of the fit's offsets: their slope agrees with tau_A within TAU_TOL."""
+    c = heldout[(kind, sign)]
+    assert not set(c.dv_v) & set(pair[kind].signs[sign].fit.d_s)
+    assert len(c.dv_v) >= config.META_FIT_MIN_POINTS - 1
+    assert c.passed, f"tau_A {c.tau_s:.4e} vs direct {c.tau_direct_s:.4e} (margin {c.margin:.3f})"
+    assert abs(c.vmeta_v - pair[kind].vmeta_v) <= config.META_A_VMETA_AGREE_V
+
+
+def test_tau_a_written_in_ns_fails_the_heldout_check(ctxs, pair, heldout):
+    r = pair["cdl"]
+    sign = r.worse.sweep.sign
+    c = verify_pair_heldout(ctxs["cdl"], r, sign, tau_in_ns(r.signs[sign].tau_s))  # same decks: cached
+    assert not c.passed and c.margin > 10
+
+
+def _faulted(args):
+    ctx, device = args
+    faulted = ctx.with_override(double_length(ctx.subckt(CELL), device))
+    return ctx.kind, device, measure_pair(faulted, PairSpec(CELL))
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_doubled_length_in_master_feedback_inverter_moves_tau_a(ctxs, pair, kind):
+    """The feedback inverter's pmos (cdl NMM11, pex NM17) with its fin length doubled: tau_A leaves
+    TAU_TOL on both signs, by a value, with the floor and Vmeta gates still passing."""
+    pmos = DFFHQNx1.feedback_inverter[kind][1]
+    _, _, faulted = _faulted((ctxs[kind], pmos))
+    clean = pair[kind]
+    for sign in SIGNS:
+        a, b = faulted.signs[sign].tau_s, clean.signs[sign].tau_s
+        assert not config.TAU_TOL.passes(a, b), f"{kind} {sign}: tau_A {a:.4e} s vs clean {b:.4e} s"
+    assert faulted.vmeta.passed
+
+
+def test_a_timestep_switch_midway_is_rejected(ctxs, pair):
+    """A sweep whose transients switch from 0.25 ps to 2.5 ps max timestep after 14 points of each
+    sign, while every point still reports 0.25 ps. Method A offsets a voltage, not a time, so the switch
+    lowers settling by only ~0.4 ps against a quarter-decade step of ~3 ps: monotonic ordering holds
+    (SHORTFALLS.md, method-a-tmax-switch). What rejects the sweep is the log-linear gate: at the
+    switch the local slope leaves tau0 by more than META_FIT_SLOPE_TOL and the run left is too short
+    to fit, on both signs."""
+    ctx = ctxs["cdl"]
+    clean = pair["cdl"]
+    bench = switching_tmax_pair(PairBench(ctx, PairSpec(CELL)), SWITCH_AFTER_POINTS, SWITCH_TMAX_S)
+    sweeps = sweep_signs(bench, clean.vmeta_v, SessionTally())
+    check_one_tmax(sweeps, config.TMAX_META_S)  # the lie passes the timestep bookkeeping
+    for s in sweeps.values():
+        with pytest.raises(FitError):
+            fit_sign(s, clean.transfer.gain)
+        assert check_sign_floor(s)[0]  # ordering itself did not see it
