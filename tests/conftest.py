@@ -1,5 +1,6 @@
 """Session fixtures: the pipeline runs ngspice afresh once per session (both netlist kinds, both
-pushout settings, Method B) and every test reads what it wrote. Committed samples are never used.
+pushout settings, Methods A, B and C, C at config.METHOD_C_TEST_SLEWS_S) and every test reads what it
+wrote. Committed samples are never used.
 
 ENSETTLE_TEST_OUT names the output folder (default: out/test-session in the repo, gitignored); run
 folders are cached there by deck hash, so a second local session reuses runs; CI starts empty.
@@ -27,7 +28,8 @@ def pipeline_out() -> tuple[Path, dict[str, Path]]:
     from ensettle.pipeline import run_characterize
 
     out = session_out()
-    written = run_characterize(cells=config.DEFAULT_CELLS, out_dir=out, kinds=config.NETLIST_KINDS)
+    written = run_characterize(cells=config.DEFAULT_CELLS, out_dir=out, kinds=config.NETLIST_KINDS,
+                               slews_s=config.METHOD_C_TEST_SLEWS_S)
     return out, written
 
 

@@ -19,6 +19,9 @@ from .procedures.comb_delay import CombPoint, comb_task, comb_tasks
 from .procedures.constraint import ConstraintPoint, constraint_task, constraint_tasks
 from .procedures.meta_cell import EdgeResult, MetaResult, MetaSpec
 from .procedures.meta_cell import edge_task as meta_edge_task
+from .procedures.meta_pair import PairResult, PairSpec, pair_task
+from .procedures.clock_slew import TaskOutcome as SlewOutcome
+from .procedures.clock_slew import clock_slew_tasks
 from .procedures.pin_cap import PinCap, pin_cap_task, pin_cap_tasks
 from .liberty.write import library_name
 from .sim.pool import pmap
@@ -39,16 +42,31 @@ class KindResults:
     caps: list[PinCap] = field(default_factory=list)
     constraints: list[ConstraintPoint] = field(default_factory=list)
     meta: dict[str, MetaResult] = field(default_factory=dict)  # cell -> Method B, both D edges
+    pair: dict[str, PairResult] = field(default_factory=dict)  # cell -> Method A, both signs
+    slew: list[SlewOutcome] = field(default_factory=list)  # Method C task outcomes (procedures/clock_slew.py)
     cpu_s: dict[str, float] = field(default_factory=dict)  # arc class -> CPU-seconds
     runs: dict[str, int] = field(default_factory=dict)  # arc class -> ngspice runs
 
 
-def cell_tasks(ctx: Context, cells: tuple[str, ...], with_meta: bool = True) -> list[tuple[str, tuple[Callable, Any]]]:
+METHODS = ("A", "B", "C")  # metastability methods: A the keeper, B the cell itself, C clock slew
+
+
+def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = METHODS,
+               slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S) -> list[tuple[str, tuple[Callable, Any]]]:
     """(arc class, (task function, its argument)) for every small independent job on one netlist kind."""
+    unknown = set(methods) - set(METHODS)
+    if unknown:
+        raise KeyError(f"unknown metastability methods {sorted(unknown)}: known {', '.join(METHODS)}")
     items: list[tuple[str, tuple[Callable, Any]]] = []
-    if with_meta:  # the longest sequential jobs (one per D edge) go first so the pool ends together
+    flops = [cell for cell in cells if cell in FLOP_PINS]
+    # the longest sequential jobs (one per D edge, one per cell for Method A) go first so the pool ends together
+    if "B" in methods:
         items += [("metastability", (meta_edge_task, (ctx, MetaSpec(cell=cell, d_rising=r))))
-                  for cell in cells if cell in FLOP_PINS for r in (True, False)]
+                  for cell in flops for r in (True, False)]
+    if "A" in methods:
+        items += [("keeper", (pair_task, (ctx, PairSpec(cell)))) for cell in flops]
+    if "C" in methods:
+        items += [("clock_slew", item) for cell in flops for item in clock_slew_tasks(ctx, cell, slews_s)]
     for cell in cells:
         if cell not in FLOP_PINS and cell not in COMB_PINS:
             raise KeyError(f"no procedure knows cell {cell}")
@@ -63,9 +81,11 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], with_meta: bool = True) -> 
 
 
 def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | None = None,
-                 with_meta: bool = True) -> dict[str, KindResults]:
+                 methods: tuple[str, ...] = METHODS, slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S
+                 ) -> dict[str, KindResults]:
     """Run every task of every netlist kind in one pool; merge per kind."""
-    labelled = [(ctx.kind, klass, item) for ctx in ctxs for klass, item in cell_tasks(ctx, cells, with_meta)]
+    labelled = [(ctx.kind, klass, item) for ctx in ctxs
+                for klass, item in cell_tasks(ctx, cells, methods, slews_s)]
     results = pmap(_call, [item for _, _, item in labelled], n_workers)
     out = {ctx.kind: KindResults(ctx.kind) for ctx in ctxs}
     for (kind, klass, _), res in zip(labelled, results):
@@ -83,6 +103,10 @@ def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | N
             kr.constraints.append(res)
         elif isinstance(res, EdgeResult):
             kr.meta.setdefault(res.cell, MetaResult(cell=res.cell, kind=kind)).edges[res.edge] = res
+        elif isinstance(res, PairResult):
+            kr.pair[res.cell] = res
+        elif isinstance(res, SlewOutcome):
+            kr.slew.append(res)
         else:
             raise TypeError(f"unknown task result {type(res).__name__}")
     return out
@@ -123,6 +147,7 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         d_arcs.append(TimingArc(pins["clock"], ttype, None, t))
     caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
     meta = res.meta.get(cell)
+    pair = res.pair.get(cell)
     return Cell(
         name=cell,
         area_um2=area_um2,
@@ -136,6 +161,8 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         tau_s=meta.tau_s if meta else None,
         t0_s=meta.t0_s if meta else None,
         meta_note=meta.meta_note if meta else None,
+        tau_a_s=pair.tau_s if pair else None,
+        meta_a_note=pair.note if pair else None,
     )
 
 

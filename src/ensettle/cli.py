@@ -18,6 +18,16 @@ def _cells(arg: str | None) -> tuple[str, ...]:
     return tuple(n.strip() for n in arg.split(",") if n.strip())
 
 
+def _methods(arg: str) -> tuple[str, ...]:
+    from .characterize import METHODS
+
+    names = tuple(m.strip().upper() for m in arg.split(",") if m.strip())
+    unknown = [m for m in names if m not in METHODS]
+    if unknown:
+        raise SystemExit(f"ensettle characterize: unknown methods {unknown}; known {', '.join(METHODS)}")
+    return names
+
+
 def cmd_characterize(ns: argparse.Namespace) -> int:
     from .pipeline import run_characterize
 
@@ -27,7 +37,7 @@ def cmd_characterize(ns: argparse.Namespace) -> int:
         kinds=tuple(ns.kinds.split(",")),
         n_workers=ns.workers,
         use_cache=not ns.no_cache,
-        with_meta=not ns.no_meta,
+        methods=_methods(ns.methods),
         with_verify=not ns.no_verify,
     )
     return 0
@@ -58,7 +68,10 @@ def build_parser() -> argparse.ArgumentParser:
                    help="netlist kinds: pex (extracted .sp), cdl (plain); default both")
     c.add_argument("--workers", type=int, default=None, help="process-pool size (default: nproc)")
     c.add_argument("--no-cache", action="store_true", help="re-run every deck even if its hash was run")
-    c.add_argument("--no-meta", action="store_true", help="skip Method B (metastability)")
+    c.add_argument("--methods", default="A,B,C",
+                   help="metastability methods, separated by commas: A (the keeper: .ic on the resolving "
+                        "loop), B (the cell through its clock path), C (clock slew sweep); '' for none "
+                        "(default A,B,C)")
     c.add_argument("--no-verify", action="store_true", help="skip the independent re-simulation")
     c.set_defaults(fn=cmd_characterize)
 

@@ -141,6 +141,149 @@ def meta_section(out: Path) -> list[str]:
     return lines
 
 
+def _kind_results(out: Path) -> dict[str, dict]:
+    return {f.stem: json.loads(f.read_text()) for f in sorted((out / "results").glob("*.json"))
+            if f.stem in config.NETLIST_KINDS}
+
+
+def keeper_section(out: Path) -> list[str]:
+    rows = []
+    for kind, data in _kind_results(out).items():
+        for cell, p in (data.get("pair") or {}).items():
+            for sm in p["summary"]:
+                rows.append({
+                    "kind": kind, "cell": cell, "sign": sm["sign"], "D edge": sm["d_edge"],
+                    "tau_A (ps)": f"{sm['tau_ps']:.3f}", "Vmeta DC (V)": f"{sm['vmeta_dc_v']:.9f}",
+                    "Vmeta .ic (V)": f"{sm['vmeta_ic_v']:.9f}", "loop gain": f"{sm['loop_gain']:.0f}",
+                    "fit points": sm["fit_points"], "|dV| (V)": f"{sm['fit_dv_min_v']:.1e}..{sm['fit_dv_max_v']:.1e}",
+                    "rms / max resid (ps)": f"{sm['fit_rms_ps']:.3f} / {sm['fit_max_ps']:.3f}",
+                    "floor (V)": f"{sm['floor_v']:.1e}", "stop": sm["stop"],
+                    "sweep sessions / points": f"{sm['sweep_sessions']} / {sm['sweep_points']}",
+                    "all sessions / points run / cached": f"{sm['sessions']} / {sm['points_run']} / {sm['points_cached']}",
+                    "CPU-s": f"{sm['cpu_s']:.0f}",
+                })
+    if not rows:
+        return []
+    return ["## Metastability, Method A (the keeper)", "",
+            "CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the master latch. "
+            "Vmeta solves Vout = Vin on the loop opened at the perturbed node (DC), and again by bisecting "
+            "`.ic` on the closed loop between its two outcomes (ordering-checked). The sweep offsets the node "
+            "by `.ic` = Vmeta +/- 10^-k V in quarter decades, all points in one ngspice session (sessions and "
+            "points counted; a point is cached by the hash of its own block). Settling time: release to the "
+            "perturbed node crossing the far slew threshold (90 % / 10 % VDD). tau_A = -slope of settling time "
+            "on ln|dV| over the small-signal run (|loop gain x dV| <= "
+            f"{config.META_A_SMALL_SIGNAL_FRAC:.0%} VDD, {config.META_FIT_FLOOR_FACTOR} floors above the floor). "
+            "Sign up pushes the node up; it resolves like a captured D fall.", "",
+            _table(pd.DataFrame(rows)), ""]
+
+
+def _agreement_plot(kind: str, data: dict, agree: list[dict], path: Path) -> None:
+    fig, (ax_b, ax_a) = plt.subplots(1, 2, figsize=(10, 3.8))
+    colors = {"rise": "#4477aa", "fall": "#cc6677"}
+    for cell, m in (data.get("meta") or {}).items():
+        for edge, e in m["edges"].items():
+            w, f = e["walk"], e["fit"]
+            c = colors[edge]
+            ax_b.plot(np.log(w["d_s"]), np.array(w["c2q_s"]) * 1e12, ".", color=c, alpha=0.5,
+                      label=f"B walk, D {edge}")
+            x = np.log(np.array(f["d_s"]))
+            ax_b.plot(x, (f["t_a_s"] - f["tau_s"] * x) * 1e12, "-", color=c,
+                      label=f"B fit, tau {f['tau_s'] * 1e12:.2f} ps")
+            ax_b.axvline(np.log(e["search"]["floor_s"]), color=c, ls=":", lw=1)
+    for cell, p in (data.get("pair") or {}).items():
+        for sign, sf in p["signs"].items():
+            sw, f = sf["sweep"], sf["fit"]
+            edge = next(r["d_edge"] for r in p["summary"] if r["sign"] == sign)
+            c = colors[edge]
+            pts = [(d, t) for d, t, st in zip(sw["dv_v"], sw["settle_s"], sw["status"]) if st == "settled"]
+            ax_a.plot(np.log([d for d, _ in pts]), [t * 1e12 for _, t in pts], ".", color=c, alpha=0.5,
+                      label=f"A sweep, {sign} (D {edge})")
+            x = np.log(np.array(f["d_s"]))
+            ax_a.plot(x, (f["t_a_s"] - f["tau_s"] * x) * 1e12, "-", color=c,
+                      label=f"A fit, tau {f['tau_s'] * 1e12:.2f} ps")
+            ax_a.axvline(np.log(sw["floor_v"]), color=c, ls=":", lw=1)
+    for r in agree:
+        c = colors[r["d_edge"]]
+        ax_b.plot(np.log(r["b_heldout_d_s"]), np.array(r["b_heldout_c2q_s"]) * 1e12, "x", color="k", ms=5)
+        ax_a.plot(np.log(r["a_heldout_dv_v"]), np.array(r["a_heldout_settle_s"]) * 1e12, "x", color="k", ms=5)
+    ax_b.set_xlabel("ln(|dt - dt_meta| / 1 s)")
+    ax_b.set_ylabel("clock-to-Q (ps)")
+    ax_b.set_title(f"Method B, {kind}: x = held-out direct runs, dotted = floor", fontsize=8)
+    ax_a.set_xlabel("ln(|dV| / 1 V)")
+    ax_a.set_ylabel("settling time (ps)")
+    ax_a.set_title(f"Method A, {kind}: x = held-out direct runs, dotted = floor", fontsize=8)
+    for ax in (ax_a, ax_b):
+        ax.legend(fontsize=6)
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def agreement_section(out: Path) -> list[str]:
+    csv = out / "results" / "agreement.csv"
+    if not csv.is_file():
+        return []
+    from .shortfalls import read_shortfalls
+
+    df = pd.read_csv(csv)
+    agree = json.loads((out / "results" / "agreement.json").read_text())
+    listed = read_shortfalls()
+    rows = []
+    for _, r in df.iterrows():
+        row = {"kind": r["kind"], "D edge": r["d_edge"], "A sign": r["a_sign"]}
+        for name in ("tau_a", "tau_b", "tau_direct", "tau_a_direct", "tau_b_heldout"):
+            row[f"{name} (ps)"] = f"{r[f'{name}_ps']:.3f}"
+        for name in ("a_vs_b", "a_vs_direct", "b_vs_direct", "a_vs_a_direct", "b_vs_b_heldout"):
+            ok = r[f"{name}_margin"] <= 1.0
+            mark = "" if ok else (" (SHORTFALLS)" if f"agree-{r['kind']}-{r['d_edge']}-{name}" in listed else " MISS")
+            row[name] = f"{r[f'{name}_pct']:+.1f}% ({r[f'{name}_margin']:.2f}){mark}"
+        rows.append(row)
+    lines = ["## Where the methods agree", "",
+             "Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D edge), tau_B, and "
+             "three direct references in decks of their own: tau_direct (clock-to-Q slope at fixed held-out "
+             "offsets through the clock path, as `ensettle verify` measures), tau_a_direct (`.ic` runs at the "
+             "midpoints of A's fit offsets), tau_b_heldout (clock-path runs at the midpoints of B's fit "
+             "offsets). Each pair: difference in % of the second, and (margin) = |difference| / TAU_TOL "
+             "(5 % or 0.2 ps); a margin above 1 is a figure not met, listed in SHORTFALLS.md.", "",
+             _table(pd.DataFrame(rows)), ""]
+    slew = _method_c_tau_20(out)
+    if slew:
+        lines += ["Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B runs at 20 ps):", "",
+                  _table(pd.DataFrame(slew)), ""]
+    for kind, data in _kind_results(out).items():
+        mine = [a for a in agree if a["kind"] == kind]
+        if not mine:
+            continue
+        fig = out / "figures" / f"agreement_{kind}.png"
+        _agreement_plot(kind, data, mine, fig)
+        lines.append(f"![methods A and B, {kind}](figures/{fig.name})")
+    lines.append("")
+    return lines
+
+
+def _method_c_tau_20(out: Path) -> list[dict]:
+    rows = []
+    kinds = _kind_results(out)
+    for kind in kinds:
+        path = out / "results" / f"method_c_{kind}.json"
+        if not path.is_file():
+            continue
+        from .report_slew import read_results
+
+        points, _ = read_results(path)
+        for p in points:
+            if abs(p.clk_slew_s - config.META_CLK_SLEW_S) > 1e-15 or p.tau_s is None:
+                continue
+            edge = "rise" if p.d_rising else "fall"
+            b = (kinds[kind].get("meta") or {}).get(p.cell, {}).get("edges", {}).get(edge)
+            tau_b = b["summary"]["tau_ps"] if b else float("nan")
+            rows.append({"kind": kind, "D edge": edge, "tau_C at 20 ps (ps)": f"{p.tau_s * 1e12:.3f}",
+                         "tau_B (ps)": f"{tau_b:.3f}"})
+    return rows
+
+
 def runs_section(out: Path) -> list[str]:
     rows = []
     for f in sorted((out / "results").glob("*.json")):
@@ -157,6 +300,21 @@ def runs_section(out: Path) -> list[str]:
             "", _table(pd.DataFrame(rows)), ""]
 
 
+def slew_section(out: Path) -> list[str]:
+    from .report_slew import clock_slew_section, read_results
+
+    points, fits = [], []
+    for kind in config.NETLIST_KINDS:
+        path = out / "results" / f"method_c_{kind}.json"
+        if path.is_file():
+            p, f = read_results(path)
+            points += p
+            fits += f
+    if not points:
+        return []
+    return clock_slew_section(points, fits, out / "figures")
+
+
 def write_report(out: Path) -> Path:
     out = Path(out)
     lines = ["# Ensettle report", "",
@@ -167,6 +325,9 @@ def write_report(out: Path) -> Path:
     lines += verify_section(out)
     lines += shipped_section(out)
     lines += meta_section(out)
+    lines += keeper_section(out)
+    lines += agreement_section(out)
+    lines += slew_section(out)
     lines += runs_section(out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")

@@ -71,6 +71,7 @@ def test_verify_passes_on_the_characterized_library(characterized_libs, reports,
     assert counts[(DFF, "pin CLK", "capacitance")] == 1 and counts[(DFF, "pin D", "capacitance")] == 1
     assert counts[(INV, "pin A", "capacitance")] == 1
     assert counts[(DFF, _meta_arc(read_library(characterized_libs[key])), "ensettle_tau_b")] == 1
+    assert counts[(DFF, _keeper_arc(read_library(characterized_libs[key])), "ensettle_tau_a")] == 1
     numeric = t[t["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
     assert not numeric["extrapolated"].any()
     assert (numeric["passed"] == (numeric["margin"] <= 1.0)).all()
@@ -199,7 +200,7 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     print(_misses_text(rep))
     t = rep.table
     timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
-                             "fall_constraint", "ensettle_tau_b", "ensettle_t0_b"])
+                             "fall_constraint", "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a"])
     assert (~t.loc[timed, "passed"]).all(), format_report(rep)
     assert t.loc[~timed, "passed"].all(), _misses_text(rep)
     assert (t.loc[timed, "failure"] == "").all()
@@ -236,6 +237,11 @@ def test_a_factor_of_two_is_caught_on_every_entry_type(characterized_libs, repor
 
 
 
+def _keeper_arc(lib) -> str:
+    note = next(c for c in lib.cells if c.name == DFF).meta_a_note
+    return "keeper sign up" if "sign up" in note else "keeper sign down"
+
+
 def _meta_arc(lib) -> str:
     note = next(c for c in lib.cells if c.name == DFF).meta_note
     return "metastability D rise" if "D rise" in note else "metastability D fall"
@@ -261,3 +267,14 @@ def test_a_factor_of_two_on_tau_or_t0_is_caught(characterized_libs, reports, run
     rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
     _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
                            {(DFF, arc, "ensettle_tau_b")})
+
+
+@pytest.mark.parametrize("factor", [1e-3, 2.0, 0.5], ids=["ns", "x2", "x0.5"])
+@pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
+def test_tau_a_written_wrong_is_caught(characterized_libs, reports, runs_root, tmp_path, key, factor):
+    """ensettle_tau_a in ns under a ps header (read back 1000x small), doubled or halved: caught on the
+    keeper row alone, by the slope of the direct .ic runs."""
+    lib = read_library(characterized_libs[key])
+    arc = _keeper_arc(lib)
+    rep = _verify_model_fault(faults.scale_meta(lib, tau_a_factor=factor), runs_root, tmp_path, f"tau_a_{factor}")
+    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_a")}, {(DFF, arc, "ensettle_tau_a")})

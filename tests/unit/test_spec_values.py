@@ -72,3 +72,17 @@ def test_synchronizer_sdc_matches_the_stated_values(kind):
     readme = (Path(__file__).resolve().parents[2] / "README.md").read_text()
     row = next(ln for ln in readme.splitlines() if ln.startswith("| `create_clock -period`"))
     assert row.split("|")[2:4] == [f" {config.SYNC_PERIOD_S['pex'] * 1e12:g} ", f" {config.SYNC_PERIOD_S['cdl'] * 1e12:g} "]
+
+
+def test_method_a_and_c_settings_are_the_issues():
+    """Issue 5: Method C at CLK slews 5..320 ps (D slew 20 ps, QN load 1.44 fF), CI at three or more of
+    them; Method A with CLK held at its post-edge level (VDD) and the same timestep and load as
+    Method B, sweeping |dV| = 10**-k from k = 2."""
+    from ensettle.cells import DFFHQNx1
+
+    assert tuple(round(s * 1e12, 6) for s in config.METHOD_C_CLK_SLEWS_S) == (5, 10, 20, 40, 80, 160, 320)
+    assert len(config.METHOD_C_TEST_SLEWS_S) >= 3 and set(config.METHOD_C_TEST_SLEWS_S) <= set(config.METHOD_C_CLK_SLEWS_S)
+    assert config.META_CLK_SLEW_S in config.METHOD_C_TEST_SLEWS_S  # Method B's own slew: shared runs
+    assert (config.META_D_SLEW_S, config.META_LOAD_F) == (20e-12, 1.44e-15)
+    assert dict(DFFHQNx1.hold_levels)["CLK"] == 1.0
+    assert config.META_A_K_START == 2.0 and config.TMAX_META_S == 0.25e-12

@@ -43,6 +43,7 @@ from .resim_common import MeasureFailed, RunTally
 from .resim_constraint import ConstraintResult, ConstraintSearchError, find_constraint
 from .resim_flop import FlopOutcome, FlopProbe, max_setup_s, run_probe
 from .verify_meta import TauCheck, VerifyMetaError, verify_tau
+from .verify_pair import PairTauCheck, VerifyPairError, verify_tau_a
 
 # One max timestep for every verify run (and so for every probe of a search). Against the
 # characterizer's config.TMAX_S (0.25 ps) it moves clock-to-Q by < 0.005 ps and a pushout probe by
@@ -67,7 +68,7 @@ DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
 TOLERANCES = {**{e: config.DELAY_TOL for e in DELAY_ENTRIES},
               **{e: config.CONSTRAINT_TOL for e in CONSTRAINT_ENTRIES},
-              "capacitance": config.CAP_TOL, "ensettle_tau_b": config.TAU_TOL}
+              "capacitance": config.CAP_TOL, "ensettle_tau_b": config.TAU_TOL, "ensettle_tau_a": config.TAU_TOL}
 
 COLUMNS = ("cell", "arc", "entry", "point", "index_1", "index_2", "extrapolated", "liberty", "simulated",
            "error", "limit", "margin", "passed", "failure", "detail")
@@ -117,13 +118,20 @@ class MetaTask:
     t0_s: float
 
 
-Task = FlopDelayTask | CombTask | CapTask | ConstraintTask | MetaTask
+@dataclass(frozen=True)
+class PairTask:
+    cell: str
+    up: bool  # Method A's sign the Liberty's ensettle_meta_a_note names
+    tau_s: float
+
+
+Task = FlopDelayTask | CombTask | CapTask | ConstraintTask | MetaTask | PairTask
 
 
 @dataclass
 class TaskResult:
     task: Task
-    outcome: FlopOutcome | CombOutcome | CapOutcome | ConstraintResult | TauCheck | None
+    outcome: FlopOutcome | CombOutcome | CapOutcome | ConstraintResult | TauCheck | PairTauCheck | None
     failure: str = ""  # "", "simulation", "measure", "search", "method"
     detail: str = ""
     tally: RunTally = field(default_factory=RunTally)
@@ -151,6 +159,10 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
             out = verify_tau(ctx, task.cell, task.d_rising, task.tau_s, task.t0_s)
             tally.runs += out.runs
             tally.cpu_s += out.cpu_s
+        elif isinstance(task, PairTask):
+            out = verify_tau_a(ctx, task.cell, task.up, task.tau_s)
+            tally.runs += out.runs
+            tally.cpu_s += out.cpu_s
         else:
             out = find_constraint(ctx, task.cell, task.kind, task.d_rising, task.d_slew_s, task.clk_slew_s,
                                   config.CONSTRAINT_LOAD_F, task.pushout, VERIFY_TMAX_S)
@@ -164,7 +176,7 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
         return TaskResult(task, None, "search", str(exc), tally)
     except CapMethodError as exc:
         return TaskResult(task, None, "method", str(exc), tally)
-    except VerifyMetaError as exc:
+    except (VerifyMetaError, VerifyPairError) as exc:
         return TaskResult(task, None, "search", str(exc), tally)
 
 
@@ -265,6 +277,9 @@ class _Plan:
                 edge = _meta_edge(cell)
                 if edge is not None:
                     self.need(MetaTask(cell.name, edge, cell.tau_s, cell.t0_s))
+                sign = _pair_sign(cell)
+                if sign is not None:
+                    self.need(PairTask(cell.name, sign, cell.tau_a_s))
             elif cell.name in COMB_PINS:
                 for s in SLEWS_S:
                     for c in LOADS_F:
@@ -313,9 +328,27 @@ class _Plan:
         row["error"] = out.window_ln_err
         self.rows.append(row)
 
+    def _meta_a(self, cell, results) -> None:
+        """ensettle_tau_a against the slope of direct .ic runs at held-out offsets (TAU_TOL). Method A
+        is optional (ensettle characterize --methods): a cell without it gets no row."""
+        sign = _pair_sign(cell)
+        if sign is None:
+            return
+        res = results[PairTask(cell.name, sign, cell.tau_a_s)]
+        arc = f"keeper sign {'up' if sign else 'down'}"
+        out: PairTauCheck | None = res.outcome
+        if out is None:
+            self.rows.append(_row(cell.name, arc, "ensettle_tau_a", failure=res.failure, detail=res.detail))
+            return
+        pts = f"|dV| = {min(out.dv_v):.1e}..{max(out.dv_v):.1e} V, {len(out.dv_v)} runs"
+        self.rows.append(_row(cell.name, arc, "ensettle_tau_a", point=pts, liberty=out.tau_s,
+                              simulated=out.tau_direct_s, passed=out.passed,
+                              detail=f"slope of held-out settling on ln|dV|, Vmeta {out.vmeta_v:.9f} V in its own deck"))
+
     def _flop(self, cell, results) -> None:
         pins = FLOP_PINS[cell.name]
         self._meta(cell, results)
+        self._meta_a(cell, results)
         seen: set[tuple[str, str]] = set()
         self._caps(cell, (pins["clock"], pins["data"]), results, seen)
         for pin in cell.pins:
@@ -464,6 +497,17 @@ def _meta_edge(cell) -> bool | None:
     return m.group(1) == "rise"
 
 
+def _pair_sign(cell) -> bool | None:
+    """Method A's sign (True: up) whose tau the cell carries, from its ensettle_meta_a_note; None if the
+    cell carries no Method A figure."""
+    if cell.tau_a_s is None:
+        return None
+    m = re.search(r"\bsign (up|down)\b", cell.meta_a_note or "")
+    if m is None:
+        raise VerifyError(f"{cell.name}: ensettle_meta_a_note does not name the sign: {cell.meta_a_note!r}")
+    return m.group(1) == "up"
+
+
 def _sense_row(cell: str, arc: str, declared: str | None, simulated: str) -> dict:
     return _row(cell, arc, "timing_sense", passed=(declared == simulated),
                 detail=f"declared {declared}, simulated {simulated}")
@@ -489,8 +533,8 @@ def verify_model(lib: Library, pushout_pct: float, runs_root: Path, n_workers: i
     plan = _Plan(lib, pushout_pct / 100.0)
     plan.plan()
     # longest first: searches, then flop runs, then the rest
-    order = sorted(plan.tasks, key=lambda t: {MetaTask: 0, ConstraintTask: 1, CapTask: 2, FlopDelayTask: 3,
-                                              CombTask: 4}[type(t)])
+    order = sorted(plan.tasks, key=lambda t: {MetaTask: 0, PairTask: 0, ConstraintTask: 1, CapTask: 2,
+                                              FlopDelayTask: 3, CombTask: 4}[type(t)])
     todo = [t for t in order if (ctx, t) not in _DONE]
     done = pmap(run_task, [(ctx, t) for t in todo], n_workers) if todo else []
     for r in done:

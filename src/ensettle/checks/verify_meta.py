@@ -84,13 +84,21 @@ class Bench:
         self.tstop = math.ceil((self.t_clk + self.clk_ramp / 2 + TAIL_S) / 1e-12) * 1e-12
         self.init_end = CLK_TD_S + 2 * self.store_ramp + CLK_PW_S
 
-    def clk_pwl(self) -> str:
-        """CLK corners: the storing pulse (fast edges), then the measured rising edge."""
+    def clk_pwl(self, d_end_s: float) -> str:
+        """CLK corners: the storing pulse (fast edges), then the measured rising edge. When D's ramp
+        ends after CLK's last corner, one more corner at the same level on the next multiple of the max
+        timestep after it: ngspice 45 stopped with "Timestep too small" at a later breakpoint (tstop)
+        when the last breakpoint before a long settled tail lay off that grid (measured: pex, D fall,
+        dt = -3.125 ps, D ending at 358.125 ps; an extra breakpoint at 358.25 ps mends it, as the machine
+        notes say, and a breakpoint put half a step before tstop instead moved the failure there)."""
         vdd = self.ctx.vdd_v
         t1 = CLK_TD_S
         t2 = CLK_TD_S + CLK_PER_S
         pts = [(0.0, 0.0), (t1, 0.0), (t1 + self.store_ramp, vdd), (t1 + self.store_ramp + CLK_PW_S, vdd),
                (t1 + 2 * self.store_ramp + CLK_PW_S, 0.0), (t2, 0.0), (t2 + self.clk_ramp, vdd)]
+        if d_end_s > pts[-1][0]:
+            tmax = self.spec.tmax_s
+            pts.append(((math.floor(d_end_s / tmax + 1e-9) + 1) * tmax, vdd))
         return " ".join(f"{t:.16e} {v:g}" for t, v in pts)
 
     def deck(self, dt_s: float) -> str:
@@ -111,7 +119,7 @@ class Bench:
             subckt=sub.text,
             temp_c=f"{ctx.corner.temp_c:g}",
             vdd_v=f"{vdd:g}",
-            clk_pwl=self.clk_pwl(),
+            clk_pwl=self.clk_pwl(d_td + self.d_ramp),
             never_s=f"{10 * self.tstop:.6e}",
             d_from_v=f"{0.0 if spec.d_rising else vdd:g}",
             d_to_v=f"{vdd if spec.d_rising else 0.0:g}",

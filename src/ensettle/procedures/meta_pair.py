@@ -164,6 +164,8 @@ class Transfer:
     v_in: tuple[float, ...]  # coarse sweep
     v_out: tuple[float, ...]
     out_at_meta_v: float  # the output node (QN) at Vmeta, closed loop at DC
+    runs: int  # DC sweeps run (not sessions: one analysis each, cached as runs)
+    cpu_s: float
 
 
 def _unstable_crossing(v_in: np.ndarray, v_out: np.ndarray) -> float:
@@ -187,7 +189,8 @@ def transfer_curve(bench: PairBench) -> Transfer:
     k = int(np.searchsorted(fx, vm))
     gain = float((fy[k] - fy[k - 1]) / (fx[k] - fx[k - 1]))
     q = float(np.interp(vm, fx, fq))
-    return Transfer(vm, gain, tuple(map(float, x)), tuple(map(float, y)), q)
+    ran = [r for r in (coarse, fine) if not r.cached]
+    return Transfer(vm, gain, tuple(map(float, x)), tuple(map(float, y)), q, len(ran), sum(r.cpu_s for r in ran))
 
 
 # -- 2. Vmeta by .ic bisection -------------------------------------------------------------------
@@ -360,6 +363,15 @@ class PairResult:
     @property
     def vmeta_v(self) -> float:
         return self.bisection.boundary_s  # volts: bisect_boundary's x is the .ic value here
+
+    @property
+    def runs(self) -> int:
+        """ngspice analyses run: the transfer curve's DC sweeps and every session point."""
+        return self.transfer.runs + self.tally.points_run
+
+    @property
+    def cpu_s(self) -> float:
+        return self.transfer.cpu_s + self.tally.cpu_s
 
     @property
     def worse(self) -> SignFit:

@@ -1,0 +1,66 @@
+"""Where the methods agree (checks/agreement.py), read from the session's pipeline: tau_A and tau_B
+each against direct runs in decks of their own, and against each other, all held to TAU_TOL."""
+from __future__ import annotations
+
+import pandas as pd
+import pytest
+
+from ensettle import config
+from ensettle.checks.agreement import PAIRS, agreement_id
+from ensettle.shortfalls import read_shortfalls
+
+# Each method against its own held-out direct runs, and B against the clock-path reference
+# `ensettle verify` uses: these are the brief's proof figures and must hold.
+MUST_HOLD = ("a_vs_a_direct", "b_vs_b_heldout", "b_vs_direct")
+# Across methods: a miss is a figure not met, listed in SHORTFALLS.md with today's value.
+ACROSS = ("a_vs_b", "a_vs_direct")
+
+
+@pytest.fixture(scope="module")
+def agreement(pipeline_out) -> pd.DataFrame:
+    out, _ = pipeline_out
+    return pd.read_csv(out / "results" / "agreement.csv")
+
+
+def test_every_kind_and_edge_is_compared(agreement):
+    got = set(zip(agreement["kind"], agreement["d_edge"]))
+    assert got == {(k, e) for k in config.NETLIST_KINDS for e in ("rise", "fall")}
+    assert {p[0] for p in PAIRS} == set(MUST_HOLD) | set(ACROSS)
+
+
+@pytest.mark.parametrize("pair", MUST_HOLD)
+def test_each_method_agrees_with_direct_runs_at_held_out_points(agreement, pair):
+    """tau_A against `.ic` runs at held-out dV (verify_pair.sp), tau_B against clock-path runs at
+    held-out dt (verify_meta.sp) and at the fixed offsets `ensettle verify` uses: within TAU_TOL."""
+    for _, r in agreement.iterrows():
+        assert r[f"{pair}_margin"] <= 1.0, (r["kind"], r["d_edge"], r[f"{pair}_pct"])
+
+
+@pytest.mark.parametrize("pair", ACROSS)
+def test_method_a_against_method_b_is_met_or_listed(agreement, pair):
+    """A miss across methods must be in SHORTFALLS.md with the value measured now (within 1 point of
+    a percent); a listed figure that is met now fails too (its row must go)."""
+    listed = read_shortfalls()
+    for _, r in agreement.iterrows():
+        sid = agreement_id(r["kind"], r["d_edge"], pair)
+        if r[f"{pair}_margin"] <= 1.0:
+            assert sid not in listed, f"{sid} is met ({r[f'{pair}_pct']:+.2f} %): remove its SHORTFALLS row"
+        else:
+            assert sid in listed, f"{sid}: {r[f'{pair}_pct']:+.2f} % (margin {r[f'{pair}_margin']:.2f}) is not listed"
+            assert abs(abs(listed[sid].measured_value()) - abs(r[f"{pair}_pct"]) / 100) <= 0.01
+
+
+@pytest.mark.parametrize("method,reference", [("tau_a", "tau_a_direct"), ("tau_b", "tau_b_heldout"),
+                                              ("tau_b", "tau_direct")])
+def test_the_tau_gate_fails_just_past_its_limit_on_each_side(agreement, method, reference):
+    """The gate these figures pass through, at today's direct values: a tau 1 % of the limit past it,
+    above or below, fails; 1 % inside passes."""
+    for _, r in agreement.iterrows():
+        ref = r[f"{reference}_ps"] * 1e-12
+        lim = config.TAU_TOL.limit(ref)
+        for sign in (1, -1):
+            assert not config.TAU_TOL.passes(ref + sign * 1.01 * lim, ref)
+            assert config.TAU_TOL.passes(ref + sign * 0.99 * lim, ref)
+        tau = r[f"{method}_ps"] * 1e-12
+        assert config.TAU_TOL.margin(tau, ref) == pytest.approx(r[f"{method[4:]}_vs_{reference[4:]}_margin"],
+                                                                rel=1e-6)

@@ -17,7 +17,7 @@ bash run.sh test             # the tests: ngspice runs into out/test-session/ (C
 ```
 
 `bash run.sh characterize --help` lists the options (`--cells FILE|A,B`, `--kinds pex,cdl`,
-`--workers N`, `--no-cache`). `ensettle verify LIB...` re-simulates a written Liberty with
+`--methods A,B,C`, `--workers N`, `--no-cache`). `ensettle verify LIB...` re-simulates a written Liberty with
 independent decks and exits non-zero on any miss.
 
 ## What comes out
@@ -31,8 +31,11 @@ holding DFFHQNx1_ASAP7_75t_R and INVx1_ASAP7_75t_R:
 - DFFHQNx1 D: `setup_rising` and `hold_rising`, `rise_constraint` / `fall_constraint`
   (`index_1` D slew = `constrained_pin_transition`, `index_2` CLK slew = `related_pin_transition`).
 - `capacitance` of CLK, D and INVx1's A; INVx1 A -> Y `negative_unate` with its four tables.
-- Metastability (Method B) as declared user attributes on the flop: `ensettle_tau_b` and `ensettle_t0_b`
-  (library time unit) and `ensettle_meta_b_note`.
+- Metastability as declared user attributes on the flop, named by method: `ensettle_tau_b`,
+  `ensettle_t0_b` and `ensettle_meta_b_note` (Method B, the cell through its clock path: these feed the
+  MTBF Tcl), `ensettle_tau_a` and `ensettle_meta_a_note` (Method A, the keeper), in the library time unit.
+- Method C (clock slew) and the agreement of the methods in the report and in `out/results/`
+  (`method_c_<kind>.json`, `agreement.csv`).
 - `out/report.md` with error histograms in `out/figures/`, and `out/results/` (every point, every
   search trace, verify and shipped-comparison tables). Small samples of the four libraries and the
   report are committed in `samples/`.
@@ -59,6 +62,30 @@ time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
   where clock-to-Q no longer grows as the offset approaches dt_meta, and that bracket width is
   recorded as the simulator's precision floor. Clock-to-Q is fitted (lmfit) against ln|dt - dt_meta|
   on the capture side: `c2q = t_a - tau * ln(|dt - dt_meta| / 1 s)`.
+- **Metastability (Method A, the keeper).** The cell is held in its post-edge state by DC sources
+  (CLK at VDD, D at 0); the loop that resolves is the master latch, MH -> MS -> MH. Its nodes are named
+  once per netlist kind in `src/ensettle/cells.py`: plain netlist MH (perturbed) and MS; extracted
+  netlist the sub-node N_M6_g of MH's net (the gate of the MH -> MS inverter: the voltage the loop
+  amplifies; at DC every sub-node of the net is at the same voltage) and N_M5_g of MS's.
+  Vmeta solves Vout = Vin on the loop opened at the perturbed node (the clocked feedback inverter's
+  terminals moved off it; DC sweep, 1 mV then 1 uV, linear interpolation), and again by bisecting `.ic`
+  on the closed loop between its two outcomes with the ordering check: the two agree within
+  `META_A_VMETA_AGREE_V` (measured 6e-9 V plain, 5e-9 V extracted). The sweep gives the node
+  `.ic` = Vmeta +/- 10^-k V, k = 2, 2.25, ... in ONE ngspice session (`.control` with `alterparam` +
+  `reset`, one transient per point, one max timestep 0.25 ps); each point is cached by the base deck's
+  hash and the hash of its own `.control` block. Per sign the settling time must grow as |dV| shrinks;
+  the first point where it does not ends that sign (the session stops it itself) and is recorded as
+  the simulator's floor (1e-9..6e-9 V: the operating point's own tolerance). **Settling time** = from
+  the release (t = 0) to the perturbed node crossing the far slew threshold (90 % rising, 10 % falling)
+  of the rail it resolves to: not QN, whose level at Vmeta is 51.7 % VDD on the clean cell (a 50 %
+  crossing exists for one sign only) and 90.7 % with the planted feedback-pmos fault. tau_A = -slope of
+  an lmfit line of settling time on ln|dV| over the small-signal run (|loop gain x dV| <= 2 % VDD, 16
+  floors above the floor, cut where the local slope leaves the run's median by 10 %). Sign up (node
+  pushed up) resolves like a captured D fall, sign down like a D rise. The Liberty carries the larger.
+- **Method C (clock slew).** At CLK slews 5 ... 320 ps (D slew 20 ps, QN load 1.44 fF), D rising and
+  falling: setup at po10 and po5, dt_meta (Method B's coarse bisection to 1e-3 ps), the metastable
+  window width = setup(po10) - dt_meta, and Method B's tau; setup and width fitted against the CLK
+  slew (lmfit line), with the departure from proportional (the seed paper's prediction) reported.
 - **MTBF convention.** `MTBF = exp(t_res / tau) / (T0 * f_clk * f_data)`, with `t_res` counted from
   the CLK edge (50 %) of the flop that samples to the time its QN must have crossed 50 %. The window
   of offsets whose clock-to-Q exceeds t_res is `w(t_res) = 2 * exp((t_a - t_res) / tau)`: both sides
@@ -109,18 +136,25 @@ confirm the window; at a product clock (t_res near 1 ns) no transient run could 
 - OpenSTA reads every written Liberty with no error and no warning; our own attributes are checked
   with liberty-parser too (OpenSTA accepts undefined attributes silently).
 - `ensettle verify` re-simulates with its own decks at points the tables and fits never saw: delays
-  and transitions within 5 % or 2 ps, setup and hold within 2 ps, tau within 5 % or 0.2 ps.
+  and transitions within 5 % or 2 ps, setup and hold within 2 ps, tau within 5 % or 0.2 ps
+  (`ensettle_tau_b` by clock-to-Q through the clock path, `ensettle_tau_a` by `.ic` runs in
+  `verify_pair.sp` from a Vmeta that deck finds for itself).
+- Where the methods agree (`checks/agreement.py`, report section): per kind and D edge, tau_A and
+  tau_B each against direct runs at held-out points in decks of their own, and against each other,
+  all within 5 % or 0.2 ps; a cross-method miss is a SHORTFALLS row with its measured value.
 - Clock-to-Q against the shipped tables at the same points: median within 10 % (pex), 25 % (cdl).
 - Planted faults must land outside their tolerances (tau in ns, rise/fall swapped, a unit off by
-  1000, INVx1's sense flipped, a doubled fin length in the master feedback inverter, a search that
-  changes its timestep midway).
+  1000, INVx1's sense flipped, a doubled fin length in the master feedback inverter (moves tau_B and
+  tau_A), a search that changes its timestep midway).
 - Figures not met are listed, with their measured values, in [`SHORTFALLS.md`](SHORTFALLS.md),
   which CI prints. Nothing else is skipped.
 
 ## Layout
 
-`src/ensettle/`: `kit.py` (kit, netlists, shipped header), `decks/` (`*.sp` templates + renderer),
-`sim/` (ngspice runner with hash-named run folders, process pool), `stimuli.py`, `measure.py`,
+`src/ensettle/`: `kit.py` (kit, netlists, shipped header), `cells.py` (each cell described once: pins,
+the resolving loop per netlist kind, the fault devices), `decks/` (`*.sp` templates + renderer),
+`sim/` (ngspice runner with hash-named run folders, one-session point sweeps with a per-point cache,
+process pool), `stimuli.py`, `measure.py`,
 `search.py`, `procedures/` (one characterization procedure per file), `fit.py`, `liberty/`
 (model, writer, reader, checks), `checks/` (independent verification, shipped comparison, faults),
 `sta/` and `yosys/` (Tcl and scripts with thin wrappers), `report.py`, `cli.py`.
