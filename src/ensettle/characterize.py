@@ -22,6 +22,7 @@ from .procedures.meta_cell import edge_task as meta_edge_task
 from .procedures.meta_pair import PairResult, PairSpec, pair_task
 from .procedures.clock_slew import TaskOutcome as SlewOutcome
 from .procedures.clock_slew import clock_slew_tasks
+from .procedures.clock_slew import tau_task as slew_tau_task
 from .procedures.pin_cap import PinCap, pin_cap_task, pin_cap_tasks
 from .liberty.write import library_name
 from .sim.pool import pmap
@@ -65,8 +66,14 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
                   for cell in flops for r in (True, False)]
     if "A" in methods:
         items += [("keeper", (pair_task, (ctx, PairSpec(cell)))) for cell in flops]
+    late: list[tuple[str, tuple[Callable, Any]]] = []
     if "C" in methods:
-        items += [("clock_slew", item) for cell in flops for item in clock_slew_tasks(ctx, cell, slews_s)]
+        for cell in flops:
+            for fn, args in clock_slew_tasks(ctx, cell, slews_s):
+                # Method C's tau at Method B's own CLK slew is Method B's run: queued last, it reads
+                # the run cache instead of simulating the same decks beside Method B
+                shared = "B" in methods and fn is slew_tau_task and args[3] == config.META_CLK_SLEW_S
+                (late if shared else items).append(("clock_slew", (fn, args)))
     for cell in cells:
         if cell not in FLOP_PINS and cell not in COMB_PINS:
             raise KeyError(f"no procedure knows cell {cell}")
@@ -77,7 +84,7 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
         if cell in COMB_PINS:
             items += [("combinational", (comb_task, a)) for a in comb_tasks(ctx, cell)]
         items += [("pin_capacitance", (pin_cap_task, a)) for a in pin_cap_tasks(ctx, cell)]
-    return items
+    return items + late
 
 
 def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | None = None,

@@ -134,5 +134,7 @@ WINDOW_LN_TOL = 0.22314355131420976  # ln(1.25)
 # Method C (procedures/clock_slew.py): setup, metastable window and tau against the CLK slew, at
 # Method B's D slew (META_D_SLEW_S) and QN load (META_LOAD_F), both D edges, both netlist kinds.
 METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)  # issue 5: the kit's slew index
-METHOD_C_TEST_SLEWS_S = (10e-12, 20e-12, 40e-12)  # CI: 20 ps is Method B's (cached); 10 and 40 ps are the cheapest others
+# CI's subset: 20 ps is Method B's own (cached); 5 and 10 ps are the cheapest others (measured, both kinds
+# and D edges: 298 and 265 CPU-s per slew against 302, 354, 376, 495 at 40, 80, 160, 320 ps).
+METHOD_C_TEST_SLEWS_S = (5e-12, 10e-12, 20e-12)
 METHOD_C_DT_META_RESOLUTION_S = 1e-15  # issue 5: Method B's coarse bisection, to 1e-3 ps, is enough for the window

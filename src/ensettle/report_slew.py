@@ -67,7 +67,7 @@ def _fit_table(fits: list[SlewFit]) -> list[str]:
              "| line rms (ps) | through origin: slope | rms / rms of data |", "|" + "---|" * 9]
     for f in fits:
         if f.error is not None:
-            lines.append(f"| {f.edge} | {f.quantity} | {len(f.slews_s)} | fit failed: {f.error} |||||")
+            lines.append(f"| {f.edge} | {f.quantity} | {len(f.slews_s)} | fit failed: {f.error} |" + " - |" * 5)
             continue
         se = f" ± {f.slope_stderr:.4f}" if f.slope_stderr is not None else ""
         bse = f" ± {f.intercept_stderr_s * 1e12:.2f}" if f.intercept_stderr_s is not None else ""
@@ -109,7 +109,8 @@ def clock_slew_section(points: list[ClockSlewPoint], fits: list[SlewFit], figure
                 lines += [f"- D {p.edge}, CLK slew {p.clk_slew_s * 1e12:g} ps, {q}: {why}" for p, q, why in failed]
                 lines.append("")
         runs, cached, cpu = sum(p.runs for p in kpts), sum(p.cached_runs for p in kpts), sum(p.cpu_s for p in kpts)
-        lines += [f"{kind}: {runs} ngspice runs ({cached} read from the run cache), {cpu:.0f} CPU-seconds.", ""]
+        lines += [f"{kind}: {runs} ngspice runs ({cached} read from the run cache), {cpu:.0f} CPU-seconds "
+                  "(runs simulated for Method C; a cache hit costs none here).", ""]
         png = plot_clock_slew(kpts, kfits, Path(figures_dir) / f"method_c_{kind}.png")
         lines += [f"![Method C {kind}]({link_dir}/{png.name})", ""]
     return lines
@@ -139,7 +140,7 @@ def plot_clock_slew(points: list[ClockSlewPoint], fits: list[SlewFit], path: Pat
                 if f.d_rising == d_rising and f.quantity == quantities[0] and f.error is None:
                     slew_grid = np.geomspace(min(f.slews_s), max(f.slews_s), 60)
                     ax.plot(slew_grid * 1e12, f.at(slew_grid) * 1e12, ":", color=_COLOR[d_rising], lw=1,
-                            label=f"D {edge} line fit")
+                            label=f"D {edge} {quantities[0]} line fit")
         ax.set_xscale("log")
         ax.set_xlabel("CLK slew (ps)")
         ax.set_ylabel(ylabel)

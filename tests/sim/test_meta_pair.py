@@ -22,6 +22,7 @@ from ensettle.fit import FitError
 from ensettle.procedures.meta_pair import (PairBench, PairSpec, check_one_tmax, check_sign_floor, fit_sign,
                                            measure_pair, sweep_signs)
 from ensettle.sim.pool import pmap
+from ensettle.shortfalls import read_shortfalls
 from ensettle.sim.session import SessionTally
 
 CELL = DFFHQNx1.name
@@ -160,7 +161,13 @@ def test_a_timestep_switch_midway_is_rejected(ctxs, pair):
     bench = switching_tmax_pair(PairBench(ctx, PairSpec(CELL)), SWITCH_AFTER_POINTS, SWITCH_TMAX_S)
     sweeps = sweep_signs(bench, clean.vmeta_v, SessionTally())
     check_one_tmax(sweeps, config.TMAX_META_S)  # the lie passes the timestep bookkeeping
-    for s in sweeps.values():
+    shifts = []
+    for name, s in sweeps.items():
         with pytest.raises(FitError):
             fit_sign(s, clean.transfer.gain)
         assert check_sign_floor(s)[0]  # ordering itself did not see it
+        k = SWITCH_AFTER_POINTS
+        shifts.append(s.settle_s[k] - clean.signs[name].sweep.settle_s[k])
+    row = read_shortfalls()["method-a-tmax-switch"]
+    worst = min(shifts)
+    assert worst < 0 and abs(worst - row.measured_value()) <= 0.1e-12, (shifts, row.measured)

@@ -123,3 +123,15 @@ def test_json_round_trip_and_section(tmp_path):
     assert "MetaError: the floor gate" in text and "| 320 |" in text and "failed" in text
     assert f"{fits[0].slope:.4f}" in text
     assert len(QUANTITIES) == 4
+
+
+def test_a_fit_that_cannot_be_made_is_reported_with_its_reason(tmp_path):
+    y = [None] * 5 + list(0.3 * SLEWS[5:])
+    pts = _points(y, y, [0.0] * 7, [5e-12] * 7, kind="pex")
+    fits = fit_points(pts)
+    assert {f.quantity for f in fits if f.error} == {"setup_po10", "setup_po5", "width"}
+    text = "\n".join(clock_slew_section(pts, fits, tmp_path))
+    row = next(ln for ln in text.splitlines() if ln.startswith("| rise | setup_po10 |"))
+    assert "fit failed: 2 measured points" in row and row.count("|") == 10  # 9 columns
+    back_pts, back_fits = read_results(write_results(tmp_path / "m.json", pts, fits))
+    assert back_fits == fits and back_pts == pts

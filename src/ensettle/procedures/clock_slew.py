@@ -39,7 +39,7 @@ from .constraint import constraint_task
 from .flop_capture import fail_offset_s, ref_offset_s
 from .meta_cell import CaptureEvaluator, MetaSpec, measure_edge
 
-SETUP_QUANTITIES = tuple(f"setup_{po}" for po in config.PUSHOUT_SETTINGS)  # ("setup_po10", "setup_po5")
+SETUP_QUANTITIES = ("setup_po10", "setup_po5")  # "setup_" + a key of config.PUSHOUT_SETTINGS
 QUANTITIES = ("tau",) + SETUP_QUANTITIES + ("dt_meta",)  # task order: the longest (Method B) first
 FIT_QUANTITIES = SETUP_QUANTITIES + ("width",)
 _PS = 1e12  # scaling inside the least-squares problem only
@@ -48,9 +48,9 @@ _PS = 1e12  # scaling inside the least-squares problem only
 # -- counting every ngspice run of a task, whatever it ends in ------------------------------------
 @dataclass
 class RunCount:
-    runs: int = 0
+    runs: int = 0  # every run the task asked for, cached ones included
     cached: int = 0  # runs read back from their run folder (deck hash already run)
-    cpu_s: float = 0.0  # CPU-seconds of the runs (a cached run reports the CPU it took when it ran)
+    cpu_s: float = 0.0  # CPU-seconds of the runs this task simulated; a cached run costs nothing here
 
 
 @dataclass(frozen=True)
@@ -62,8 +62,10 @@ class CountingContext(Context):
     def run(self, deck: str, tstop_s: float) -> SimResult:
         res = super().run(deck, tstop_s)
         self.count.runs += 1
-        self.count.cached += int(res.cached)
-        self.count.cpu_s += res.cpu_s
+        if res.cached:  # its stored CPU was spent by whichever task ran it first
+            self.count.cached += 1
+        else:
+            self.count.cpu_s += res.cpu_s
         return res
 
 
@@ -186,8 +188,8 @@ class ClockSlewPoint:
     width_s: float | None  # setup_po10_s - dt_meta_s
     tau_s: float | None
     runs: int  # ngspice runs of every task of this point (cached ones included)
-    cpu_s: float
-    cached_runs: int = 0
+    cpu_s: float  # CPU-seconds of the runs simulated for this point (cache hits excluded)
+    cached_runs: int = 0  # of `runs`, read from the run cache (Method B's own decks, shared bracket ends)
     c2q_ref_s: float | None = None  # undisturbed clock-to-Q of the po10 setup search
     tau_dt_meta_s: float | None = None  # Method B's own dt_meta (fine search): must agree with dt_meta_s
     failures: dict[str, str] = field(default_factory=dict)  # quantity -> reason
