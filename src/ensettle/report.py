@@ -38,6 +38,10 @@ def _hist(values: np.ndarray, title: str, xlabel: str, path: Path) -> None:
     ax.set_title(title, fontsize=9)
     ax.set_xlabel(xlabel)
     ax.set_ylabel("points")
+    _save(fig, path)
+
+
+def _save(fig, path: Path) -> None:
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
@@ -215,10 +219,7 @@ def _agreement_plot(kind: str, data: dict, agree: list[dict], path: Path) -> Non
     for ax in (ax_a, ax_b):
         ax.legend(fontsize=6)
         ax.grid(alpha=0.3)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
+    _save(fig, path)
 
 
 def agreement_section(out: Path) -> list[str]:

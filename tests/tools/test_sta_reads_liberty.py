@@ -40,7 +40,8 @@ def _library(kit, header, kind: str, pushout: str) -> Library:
         Pin("D", "input", capacitance_f=0.55e-15, timings=[
             TimingArc("CLK", "setup_rising", None, {"rise_constraint": _constraint(10e-12), "fall_constraint": _constraint(12e-12)}),
             TimingArc("CLK", "hold_rising", None, {"rise_constraint": _constraint(-5e-12), "fall_constraint": _constraint(-6e-12)})]),
-    ], ff=FlipFlop("IQN", "IQNN", "CLK", "!D"), tau_s=3.2e-12, t0_s=1.5e-14, meta_note="synthetic")
+    ], ff=FlipFlop("IQN", "IQNN", "CLK", "!D"), tau_s=3.2e-12, t0_s=1.5e-14, meta_note="synthetic",
+        tau_a_s=3.4e-12, meta_a_note="synthetic, sign up")
     inv = Cell(INV, cell_area_um2(kit, INV), [
         Pin("A", "input", capacitance_f=0.6e-15),
         Pin("Y", "output", function="!A", timings=[

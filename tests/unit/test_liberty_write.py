@@ -46,7 +46,8 @@ def _library(header, kind="pex", pushout="po10", tau_s=3.21456789e-12) -> Librar
             TimingArc("CLK", "setup_rising", None, {"rise_constraint": _constraint(10), "fall_constraint": _constraint(11)}),
             TimingArc("CLK", "hold_rising", None, {"rise_constraint": _constraint(12), "fall_constraint": _constraint(13)})]),
     ], ff=FlipFlop("IQN", "IQNN", "CLK", "!D"), tau_s=tau_s, t0_s=1.234567e-14 if tau_s else None,
-        meta_note="method B, D rising, residual 0.05 ps" if tau_s else None)
+        meta_note="method B, D rising, residual 0.05 ps" if tau_s else None,
+        tau_a_s=1.2345678e-12 * 4 if tau_s else None, meta_a_note="Method A, sign up" if tau_s else None)
     inv_tables = {n: _delay(20 + i, 15e-12) for i, n in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}
     inv = Cell(INV, 0.04374, [
         Pin("A", "input", capacitance_f=0.6123e-15),
@@ -103,7 +104,9 @@ def test_round_trip_gives_back_every_value_to_the_printed_precision(header, tmp_
     assert dff_back.tau_s == _printed(3.21456789e-12, 1e-12) == 3.21457e-12
     assert dff_back.t0_s == _printed(1.234567e-14, 1e-12)
     assert dff_back.meta_note == "method B, D rising, residual 0.05 ps"
-    assert back.cells[1].tau_s is None and back.cells[1].t0_s is None
+    assert dff_back.tau_a_s == _printed(4.9382712e-12, 1e-12) == 4.93827e-12 != dff_back.tau_s
+    assert dff_back.meta_a_note == "Method A, sign up"
+    assert back.cells[1].tau_s is None and back.cells[1].t0_s is None and back.cells[1].tau_a_s is None
 
 
 def test_values_are_printed_in_the_header_units(header):
@@ -125,7 +128,7 @@ def test_a_library_in_ns_writes_ns_and_reads_back_the_same_seconds(header, tmp_p
     path = write_library(lib, tmp_path / "ns.lib")
     text = path.read_text()
     assert 'time_unit : "1ns";' in text
-    assert "ensettle_tau_b : 0.0125;" in text
+    assert "ensettle_tau_b : 0.0125;" in text and "ensettle_tau_a : 0.00493827;" in text
     assert 'index_1 ("0.01, 0.04, 0.16");' in text
     back = read_library(path)
     assert back.header.time_unit_s == 1e-9
@@ -183,13 +186,15 @@ def test_user_attributes_are_declared_before_use_and_only_when_set(header):
     for name, group, kind in (("ensettle_netlist_kind", "library", "string"), ("ensettle_corner", "library", "string"),
                               ("ensettle_pushout", "library", "string"), ("ensettle_pushout_pct", "library", "float"),
                               ("ensettle_tau_b", "cell", "float"), ("ensettle_t0_b", "cell", "float"),
-                              ("ensettle_meta_b_note", "cell", "string")):
+                              ("ensettle_meta_b_note", "cell", "string"), ("ensettle_tau_a", "cell", "float"),
+                              ("ensettle_meta_a_note", "cell", "string")):
         define = text.index(f"define ({name}, {group}, {kind});")
         assert define < text.index(f"{name} :")
     assert "ensettle_pushout_pct : 10;" in text
     assert 'ensettle_netlist_kind : "pex";' in text
     bare = library_text(_library(header, kind="cdl", pushout="po5", tau_s=None))
     assert "ensettle_tau_b" not in bare and "ensettle_t0_b" not in bare and "ensettle_meta_b_note" not in bare
+    assert "ensettle_tau_a" not in bare and "ensettle_meta_a_note" not in bare
     assert "ensettle_pushout_pct : 5;" in bare
 
 

@@ -63,7 +63,7 @@ def test_the_point_block_carries_its_offset_timestep_and_thresholds(benches):
     assert "$stop_down" in block and "$prev_down" in block and "stop_up" not in block
     assert "let ts = t_down" in block  # down: MH falls, read on MH itself
     assert f"v(x1.mh)={0.9 * 0.7:.6g} rise=1" in block and f"v(x1.mh)={0.1 * 0.7:.6g} fall=1" in block
-    assert "ENSETTLE_POINT INDEX" in block
+    assert "ENSETTLE_POINT INDEX" in block and "ENSETTLE_END INDEX" in block
     up = b.point_block(vic, True, 1e-12, "x")
     assert "let ts = t_up" in up and "0 1.000000e-12" in up
 
@@ -80,14 +80,19 @@ def test_the_decks_name_the_loop_node_and_hold_the_cell(benches, kind):
 
 
 def test_session_points_are_parsed_at_full_precision():
-    log = ("junk\nENSETTLE_POINT 1\nt_up = 7.33844012345678901e-11\nt_down = -1.0\nout_0 = 3.6e-01\n"
-           "ENSETTLE_POINT 0\nt_up = -1\nt_down = 2e-11\nout_0 = 0.1\n")
+    """Only the lines between a point's two markers are its figures: ngspice's own echo of the NEXT
+    point's `meas` result (`t_down   =  6.36e-11`) comes before that point's marker and must not be
+    read as this point's (it once was: every figure shifted by one point, slopes unchanged)."""
+    log = ("junk\nt_down              =  9.9e-11\nENSETTLE_POINT 1\nt_up = 7.33844012345678901e-11\n"
+           "t_down = -1.0\nout_0 = 3.6e-01\nENSETTLE_END 1\nt_down              =  6.360370e-11\n"
+           "ENSETTLE_POINT 0\nt_up = -1\nt_down = 2e-11\nout_0 = 0.1\nENSETTLE_END 0\n"
+           "t_down              =  5e-11\n")
     got = parse_points(log, 3, ("t_up", "t_down", "out_0"), Path("."))
     assert got[0] == {"t_up": -1.0, "t_down": 2e-11, "out_0": 0.1}
-    assert got[1]["t_up"] == 7.33844012345678901e-11
+    assert got[1] == {"t_up": 7.33844012345678901e-11, "t_down": -1.0, "out_0": 0.36}
     assert got[2] is None  # never reached: the sweep stopped itself
     with pytest.raises(SimulationError):
-        parse_points("ENSETTLE_POINT 0\nt_up = 1\n", 1, ("t_up", "t_down"), Path("."))
+        parse_points("ENSETTLE_POINT 0\nt_up = 1\nENSETTLE_END 0\n", 1, ("t_up", "t_down"), Path("."))
 
 
 def _fig(t_up, t_down, node_0, node_end, tmax=config.TMAX_META_S):

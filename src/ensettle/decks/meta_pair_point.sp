@@ -13,6 +13,7 @@ if $$${stop} eq 0
   let tmax = ${tmax_s}
   echo "ENSETTLE_POINT ${index}"
   print t_up t_down t_end node_0 node_end tmax
+  echo "ENSETTLE_END ${index}"
   let ts = ${settle}
   if ($$${prev} gt 0) and (ts le $$${prev})
     set ${stop} = 1

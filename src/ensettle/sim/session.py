@@ -9,9 +9,10 @@ timestep, the thresholds) is part of the point's identity. Only points not in th
 session: a sweep run twice costs no ngspice time, and one extended by a few points runs those alone.
 The session's own run folder (deck, log) is kept like any other run.
 
-A block carries the text INDEX where its position in the session goes; the marker line is
-`ENSETTLE_POINT <index>`, and the figures follow as `name = value` lines from ngspice's `print` with
-`numdgt` set, so every value keeps double precision. A point the session never reached (a sweep that
+A block carries the text INDEX where its position in the session goes; its figures are the
+`name = value` lines from ngspice's `print` (with `numdgt` set, so every value keeps double precision)
+between the lines `ENSETTLE_POINT <index>` and `ENSETTLE_END <index>`; ngspice's own echo of a `meas`
+result (also `name = value`) comes before the first marker and is never read. A point the session never reached (a sweep that
 stopped itself) is recorded as unreached in the cache.
 """
 from __future__ import annotations
@@ -25,7 +26,7 @@ from pathlib import Path
 
 from .runner import SimulationError, Simulator
 
-_MARK = re.compile(r"^ENSETTLE_POINT (\d+)\s*$", re.M)
+_MARK = re.compile(r"^ENSETTLE_POINT (\d+)\s*\n(.*?)^ENSETTLE_END \1\s*$", re.M | re.S)
 _VALUE = re.compile(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 
 
@@ -103,12 +104,10 @@ class PointSweep:
 def parse_points(log_text: str, n: int, names: tuple[str, ...], run_dir: Path) -> list[dict | None]:
     """Per index 0..n-1 the printed figures, or None for a point the session never reached (a sweep
     that stopped itself); a reached point that lacks a figure is an error."""
-    marks = list(_MARK.finditer(log_text))
     out: list[dict | None] = [None] * n
-    for i, m in enumerate(marks):
+    for m in _MARK.finditer(log_text):
         idx = int(m.group(1))
-        end = marks[i + 1].start() if i + 1 < len(marks) else len(log_text)
-        vals = {k.lower(): float(v) for k, v in _VALUE.findall(log_text[m.end():end])}
+        vals = {k.lower(): float(v) for k, v in _VALUE.findall(m.group(2))}
         missing = [k for k in names if k not in vals]
         if missing or not 0 <= idx < n:
             raise SimulationError(f"session point {idx}: no value for {missing}", run_dir)
