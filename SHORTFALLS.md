@@ -15,4 +15,4 @@ without a row, or if a figure listed here is met (then the row must go).
 | agree-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.8% | The clock-path reference measures what Method B measures (it agrees with B within 0.2 %); A differs from it for the reason given in agree-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 0.9 %. |
 | agree-pex-fall-a_vs_direct | Method A's tau against the clock-path direct runs, extracted netlist, D fall | 5 % or 0.2 ps | 5.7% | As agree-pex-rise-a_vs_direct; A agrees with its own direct .ic runs within 0.2 %. |
 | agree-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.4% | As agree-pex-rise-a_vs_direct on the plain netlist: A's local slope is flat at 5.16-5.21 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.6 % here (met), against the clock-path runs 5.4 %. A agrees with its own direct .ic runs within 1.0 %. |
-| method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 2.5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -0.50 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 0.50 ps (sign up; 0.43 ps down) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds (to 1 ps: 0.09 ps, tau moves < 1 %). The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the run's median by more than 10 % and the run left is too short to fit (tests/sim/test_meta_pair.py). |
+| method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
