@@ -106,16 +106,26 @@ META_FIT_MIN_POINTS = 6
 META_FLOOR_MAX_S = 1e-18
 
 # Metastability, Method A (procedures/meta_pair.py): the keeper, .ic offsets on the resolving loop.
+# The same max timestep (TMAX_META_S) and QN load (META_LOAD_F) as Method B.
 META_A_TSTOP_S = 500e-12  # settling at the floor: ~100 ps plain, ~240 ps extracted (measured)
-META_A_DC_COARSE_V = 1e-3  # transfer-curve sweep over the rails
-META_A_DC_FINE_V = 1e-6  # fine sweep +/- 2 coarse steps around the crossing
-META_A_BRACKET_V = 1e-5  # the .ic bisection starts this far on either side of the DC Vmeta
+META_A_DC_COARSE_V = 1e-3  # transfer-curve sweep over the rails: finds the one unstable crossing
+META_A_DC_FINE_V = 1e-6  # fine sweep +/- 2 coarse steps around it; Vmeta by linear interpolation
+META_A_BRACKET_V = 1e-5  # the .ic bisection starts this far either side of the DC Vmeta (10 fine steps)
 META_A_RESOLUTION_V = 1e-18  # below a double's spacing at 0.35 V: only ordering, the float or the count end it
-META_A_K_START = 2.0  # sweep |dV| = 10**-k from k = 2 ...
+META_A_K_START = 2.0  # sweep |dV| = 10**-k from k = 2 (issue 5) ...
 META_A_PER_DECADE = 4  # ... in quarter decades (4 points per decade, as Method B's walk)
-
-META_A_SMALL_SIGNAL_FRAC = 0.02  # fit offsets: |loop gain * dV| <= 2 % VDD (local slope within ~3 % of its asymptote)
-META_A_FLOOR_MAX_V = 1e-7
+# Fit window, upper end: |loop gain x dV| at most 2 % of VDD at the opened loop's output. Measured on
+# the loop node: the local slope is within 1 % of its plateau from 1e-4 V down (gain 2270, 2 % VDD =
+# 6.2e-6 V), and 30 % low at 5.6e-3 V where the offset is large-signal.
+META_A_SMALL_SIGNAL_FRAC = 0.02
+# Floor gate: each sign must end by ordering at |dV| <= this. The fit needs META_FIT_MIN_POINTS points
+# between the small-signal end (6.2e-6 V) and META_FIT_FLOOR_FACTOR floors: 1.5 decades at 4 per decade,
+# so a floor above 6.2e-6 / 10**1.5 / 16 = 1.2e-8 V leaves too few. Measured floors 5.6e-10..3.2e-9 V
+# (the operating point's own tolerance: with MH forced, MS is solved to ~1e-7 V, 1e-9 V at MH after the
+# loop's gain).
+META_A_FLOOR_MAX_V = 1.2e-8
+# DC (opened loop) against .ic (closed loop) Vmeta: the fine DC sweep's own step; the DC answer is not
+# claimed finer than its grid. Measured: 6.1e-9 V plain, 4.7e-9 V extracted.
 META_A_VMETA_AGREE_V = 1e-6
 
 # Downstream check (tests/cases/sync2_<kind>.sdc, README "Downstream check"): one clock period per

@@ -160,3 +160,15 @@ def test_every_flop_names_its_loop_and_fault_devices_per_kind():
     assert DFFHQNx1.d_edge_of_sign(True) == "fall" and DFFHQNx1.d_edge_of_sign(False) == "rise"
     with pytest.raises(KeyError):
         flop("nokit_DFF")
+
+
+def test_a_point_that_ran_with_another_timestep_is_refused():
+    """The sweep's timestep bookkeeping: every point that ran must report the one max timestep."""
+    from ensettle.procedures.meta_pair import check_one_tmax
+    from ensettle.search import SearchError
+
+    good = SignSweep(True, tmax_s=[config.TMAX_META_S, config.TMAX_META_S, float("nan")])
+    check_one_tmax({"up": good}, config.TMAX_META_S)
+    bad = SignSweep(False, tmax_s=[config.TMAX_META_S, 1.0001 * config.TMAX_META_S])
+    with pytest.raises(SearchError):
+        check_one_tmax({"up": good, "down": bad}, config.TMAX_META_S)

@@ -85,7 +85,14 @@ time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
 - **Method C (clock slew).** At CLK slews 5 ... 320 ps (D slew 20 ps, QN load 1.44 fF), D rising and
   falling: setup at po10 and po5, dt_meta (Method B's coarse bisection to 1e-3 ps), the metastable
   window width = setup(po10) - dt_meta, and Method B's tau; setup and width fitted against the CLK
-  slew (lmfit line), with the departure from proportional (the seed paper's prediction) reported.
+  slew (lmfit line `a*s + b`), with the departure from proportional (the seed paper's prediction)
+  reported. Measured: this static CMOS flop departs from the paper's current-mode latch. Setup
+  *falls* as the clock edge slows (setup is counted from CLK's 50 % point, and a slower edge reaches the
+  flop's internal clock threshold later; the kit's shipped setup table falls the same way), the
+  window width barely moves, and tau does not move beyond TAU_TOL. Method B's T0 grows with the CLK
+  slew (1.1e-10 s at 5 ps to 3.1e-9 s at 320 ps, extracted, D rise): the Liberty's T0 holds at the
+  20 ps clock transition it was fitted at, which the synchronizer's SDC states. The main job runs all
+  seven slews; CI runs 5, 10 and 20 ps.
 - **MTBF convention.** `MTBF = exp(t_res / tau) / (T0 * f_clk * f_data)`, with `t_res` counted from
   the CLK edge (50 %) of the flop that samples to the time its QN must have crossed 50 %. The window
   of offsets whose clock-to-Q exceeds t_res is `w(t_res) = 2 * exp((t_a - t_res) / tau)`: both sides
