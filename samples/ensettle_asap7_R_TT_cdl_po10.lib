@@ -31,9 +31,11 @@ library (ensettle_asap7_R_TT_cdl_po10) {
   define (ensettle_corner, library, string);
   define (ensettle_pushout, library, string);
   define (ensettle_pushout_pct, library, float);
-  define (ensettle_tau, cell, float);
-  define (ensettle_t0, cell, float);
-  define (ensettle_meta_note, cell, string);
+  define (ensettle_tau_b, cell, float);
+  define (ensettle_t0_b, cell, float);
+  define (ensettle_meta_b_note, cell, string);
+  define (ensettle_tau_a, cell, float);
+  define (ensettle_meta_a_note, cell, string);
   ensettle_netlist_kind : "cdl";
   ensettle_corner : "TT";
   ensettle_pushout : "po10";
@@ -52,9 +54,11 @@ library (ensettle_asap7_R_TT_cdl_po10) {
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
-    ensettle_tau : 4.98443;
-    ensettle_t0 : 259.517;
-    ensettle_meta_note : "Method B, cdl netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 11 points, |dt-dt_meta| 1.0e-18..3.2e-16 s, residual rms 0.028 ps max 0.052 ps; floor 2.3e-21 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_b : 4.98443;
+    ensettle_t0_b : 259.517;
+    ensettle_meta_b_note : "Method B, cdl netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 11 points, |dt-dt_meta| 1.0e-18..3.2e-16 s, residual rms 0.028 ps max 0.052 ps; floor 2.3e-21 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_a : 5.16406;
+    ensettle_meta_a_note : "Method A, cdl netlist: .ic on MH (partner MS), CLK=1VDD D=0VDD, sign up (D fall; larger tau of both signs), Vmeta 0.347525550004 V, tmax 0.25 ps; settling to the far slew threshold, fit over 9 points, |dV| 5.6e-08..5.6e-06 V, residual rms 0.037 ps; floor 3.2e-09 V";
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";

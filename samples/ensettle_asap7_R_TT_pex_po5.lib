@@ -31,9 +31,11 @@ library (ensettle_asap7_R_TT_pex_po5) {
   define (ensettle_corner, library, string);
   define (ensettle_pushout, library, string);
   define (ensettle_pushout_pct, library, float);
-  define (ensettle_tau, cell, float);
-  define (ensettle_t0, cell, float);
-  define (ensettle_meta_note, cell, string);
+  define (ensettle_tau_b, cell, float);
+  define (ensettle_t0_b, cell, float);
+  define (ensettle_meta_b_note, cell, string);
+  define (ensettle_tau_a, cell, float);
+  define (ensettle_meta_a_note, cell, string);
   ensettle_netlist_kind : "pex";
   ensettle_corner : "TT";
   ensettle_pushout : "po5";
@@ -52,9 +54,11 @@ library (ensettle_asap7_R_TT_pex_po5) {
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
-    ensettle_tau : 13.1005;
-    ensettle_t0 : 144.05;
-    ensettle_meta_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 11 points, |dt-dt_meta| 5.6e-18..1.8e-15 s, residual rms 0.078 ps max 0.121 ps; floor 5.8e-22 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_b : 13.1005;
+    ensettle_t0_b : 144.05;
+    ensettle_meta_b_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 11 points, |dt-dt_meta| 5.6e-18..1.8e-15 s, residual rms 0.078 ps max 0.121 ps; floor 5.8e-22 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_a : 13.8399;
+    ensettle_meta_a_note : "Method A, pex netlist: .ic on N_M6_g (partner N_M5_g), CLK=1VDD D=0VDD, sign down (D rise; larger tau of both signs), Vmeta 0.347524529240 V, tmax 0.25 ps; settling to the far slew threshold, fit over 11 points, |dV| 1.8e-08..5.6e-06 V, residual rms 0.318 ps; floor 1.0e-09 V";
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";

@@ -11,8 +11,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.252 ps | 0.614 ps | 0.26 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0 | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.800 ps | 1.164 ps | 0.58 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.073 ps | 0.130 ps | 0.04 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.075 ps | 0.157 ps | 0.08 | 0 |
@@ -27,8 +28,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.252 ps | 0.614 ps | 0.26 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0 | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.675 ps | 1.063 ps | 0.53 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.073 ps | 0.130 ps | 0.04 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.103 ps | 0.190 ps | 0.09 | 0 |
@@ -43,8 +45,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.461 ps | 1.202 ps | 0.22 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.392 ps | 1.104 ps | 0.21 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0 | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 1.282 ps | 1.780 ps | 0.89 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.200 ps | 0.375 ps | 0.11 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.420 ps | 0.605 ps | 0.30 | 0 |
@@ -59,8 +62,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.461 ps | 1.202 ps | 0.22 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.392 ps | 1.104 ps | 0.21 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0 | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 1.165 ps | 9.569 ps | 4.78 | 1 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.200 ps | 0.375 ps | 0.11 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.437 ps | 0.815 ps | 0.41 | 0 |
@@ -118,10 +122,134 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 | kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | |dt-dt_meta| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 64 |
-| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 58 |
-| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 116 |
-| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 125 |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 45 |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 41 |
+| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 84 |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 90 |
+
+## Metastability, Method A (the keeper)
+
+CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the master latch. Vmeta solves Vout = Vin on the loop opened at the perturbed node (DC), and again by bisecting `.ic` on the closed loop between its two outcomes (ordering-checked). The sweep offsets the node by `.ic` = Vmeta +/- 10^-k V in quarter decades, all points in one ngspice session (sessions and points counted; a point is cached by the hash of its own block). Settling time: release to the perturbed node crossing the far slew threshold (90 % / 10 % VDD). tau_A = -slope of settling time on ln|dV| over the small-signal run (|loop gain x dV| <= 2% VDD, 16 floors above the floor). Sign up pushes the node up; it resolves like a captured D fall.
+
+| kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | |dV| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 33 |
+| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 33 |
+| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 62 |
+| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 62 |
+
+## Where the methods agree
+
+Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D edge), tau_B, and three direct references in decks of their own: tau_direct (clock-to-Q slope at fixed held-out offsets through the clock path, as `ensettle verify` measures), tau_a_direct (`.ic` runs at the midpoints of A's fit offsets), tau_b_heldout (clock-path runs at the midpoints of B's fit offsets). Each pair: difference in % of the second, and (margin) = |difference| / TAU_TOL (5 % or 0.2 ps); a margin above 1 is a figure not met, listed in SHORTFALLS.md.
+
+| kind | D edge | A sign | tau_a (ps) | tau_b (ps) | tau_direct (ps) | tau_a_direct (ps) | tau_b_heldout (ps) | a_vs_b | a_vs_direct | b_vs_direct | a_vs_a_direct | b_vs_b_heldout |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pex | rise | down | 13.840 | 13.100 | 13.099 | 13.653 | 13.122 | +5.6% (1.13) (SHORTFALLS) | +5.7% (1.13) (SHORTFALLS) | +0.0% (0.00) | +1.4% (0.27) | -0.2% (0.03) |
+| pex | fall | up | 13.768 | 13.052 | 13.033 | 13.793 | 13.034 | +5.5% (1.10) (SHORTFALLS) | +5.6% (1.13) (SHORTFALLS) | +0.1% (0.03) | -0.2% (0.04) | +0.1% (0.03) |
+| cdl | rise | down | 5.157 | 4.984 | 4.960 | 5.144 | 4.986 | +3.5% (0.69) | +4.0% (0.79) | +0.5% (0.10) | +0.2% (0.05) | -0.0% (0.01) |
+| cdl | fall | up | 5.164 | 4.932 | 4.894 | 5.204 | 4.961 | +4.7% (0.94) | +5.5% (1.10) (SHORTFALLS) | +0.8% (0.15) | -0.8% (0.15) | -0.6% (0.12) |
+
+Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B runs at 20 ps):
+
+| kind | D edge | tau_C at 20 ps (ps) | tau_B (ps) |
+|---|---|---|---|
+| cdl | rise | 4.984 | 4.984 |
+| cdl | fall | 4.932 | 4.932 |
+| pex | rise | 13.100 | 13.100 |
+| pex | fall | 13.052 | 13.052 |
+
+![methods A and B, cdl](figures/agreement_cdl.png)
+![methods A and B, pex](figures/agreement_pex.png)
+
+## Setup, metastable window and tau against CLK slew (Method C)
+
+D slew 20 ps, QN load 1.44 fF, both D edges. Setup by clock-to-Q pushout (po10, po5; search as for the Liberty tables); dt_meta by Method B's coarse bisection to 0.001 ps; width = setup(po10) - dt_meta; tau by Method B at each CLK slew. The seed paper (CML latch, seeds/002) predicts setup and the window width proportional to the clock's transition time: each is fitted (lmfit) with `a * slew + b`; the departure from proportional is the intercept as a fraction of the value at the largest slew, and the rms residual of the best line through the origin over the rms of the data.
+
+### cdl, DFFHQNx1_ASAP7_75t_R
+
+D rise:
+
+| CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 5 | 6.72 | 7.14 | 6.278 | 0.44 | 4.981 | 113 (34) | 43 |
+| 10 | 5.82 | 6.18 | 5.530 | 0.29 | 4.984 | 115 (32) | 45 |
+| 20 | 4.84 | 5.08 | 4.643 | 0.20 | 4.984 | 119 (89) | 5 |
+| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 125 (25) | 55 |
+| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 125 (24) | 60 |
+| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 130 (32) | 72 |
+| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 119 (31) | 78 |
+
+D fall:
+
+| CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 5 | 5.27 | 6.58 | 4.167 | 1.11 | 4.931 | 124 (31) | 51 |
+| 10 | 3.73 | 5.17 | 2.739 | 0.99 | 4.912 | 113 (33) | 43 |
+| 20 | 1.09 | 2.97 | 0.110 | 0.98 | 4.932 | 113 (84) | 5 |
+| 40 | -2.88 | 4.98 | -3.876 | 1.00 | failed | 105 (24) | 40 |
+| 80 | -8.36 | 6.16 | -9.214 | 0.86 | 4.900 | 114 (24) | 50 |
+| 160 | -15.20 | 7.30 | -15.900 | 0.71 | 4.913 | 114 (30) | 59 |
+| 320 | -1.50 | 9.54 | -24.163 | 22.66 | 4.860 | 130 (34) | 90 |
+
+Fits against CLK slew:
+
+| D edge | quantity | points | slope (ps/ps) | intercept (ps) | intercept / value at largest slew | line rms (ps) | through origin: slope | rms / rms of data |
+|---|---|---|---|---|---|---|---|---|
+| rise | setup_po10 | 7 | -0.0288 ± 0.0039 | 5.46 ± 0.54 | -186.0% | 0.92 | -0.0035 | 99.4% |
+| rise | setup_po5 | 7 | -0.0300 ± 0.0043 | 5.73 ± 0.60 | -195.3% | 1.02 | -0.0033 | 99.5% |
+| rise | width | 7 | -0.0008 ± 0.0004 | 0.26 ± 0.06 | +474.6% | 0.10 | 0.0004 | 97.0% |
+| fall | setup_po10 | 7 | -0.0252 ± 0.0256 | -0.26 ± 3.57 | +17.2% | 6.08 | -0.0264 | 85.5% |
+| fall | setup_po5 | 7 | 0.0150 ± 0.0044 | 4.74 ± 0.62 | +49.7% | 1.05 | 0.0370 | 58.7% |
+| fall | width | 7 | 0.0626 ± 0.0155 | -1.63 ± 2.17 | -7.2% | 3.69 | 0.0550 | 45.2% |
+
+Failures (no value written for these):
+
+- D fall, CLK slew 40 ps, tau: FitError: the log-linear run holds 2 points (indices 5..6), the fit needs at least 6
+
+cdl: 1659 ngspice runs (527 read from the run cache), 697 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+
+![Method C cdl](figures/method_c_cdl.png)
+
+### pex, DFFHQNx1_ASAP7_75t_R
+
+D rise:
+
+| CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 5 | 13.69 | 16.24 | 10.552 | 3.14 | 13.191 | 125 (31) | 92 |
+| 10 | 12.16 | 14.46 | 9.559 | 2.60 | 13.159 | 115 (31) | 80 |
+| 20 | 10.00 | 11.72 | 7.949 | 2.05 | 13.100 | 121 (94) | 8 |
+| 40 | 7.06 | 8.23 | 5.570 | 1.49 | 13.298 | 126 (32) | 96 |
+| 80 | 3.23 | 4.04 | 2.138 | 1.09 | 13.251 | 134 (25) | 109 |
+| 160 | -1.86 | -1.21 | -2.696 | 0.83 | 13.202 | 112 (25) | 91 |
+| 320 | -8.75 | -8.16 | -9.266 | 0.52 | 13.119 | 117 (26) | 119 |
+
+D fall:
+
+| CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| 5 | 5.34 | 10.17 | 1.690 | 3.65 | 13.018 | 119 (28) | 85 |
+| 10 | 3.80 | 8.77 | 0.328 | 3.48 | 13.004 | 122 (28) | 90 |
+| 20 | 0.78 | 5.63 | -2.594 | 3.38 | 13.052 | 125 (95) | 8 |
+| 40 | -5.22 | -0.53 | -8.327 | 3.10 | 13.046 | 119 (28) | 85 |
+| 80 | -14.61 | -9.50 | -17.159 | 2.55 | 13.079 | 118 (24) | 90 |
+| 160 | -27.30 | 2.23 | -29.297 | 2.00 | 12.940 | 117 (31) | 98 |
+| 320 | -43.95 | 4.97 | -45.395 | 1.45 | 13.120 | 130 (28) | 150 |
+
+Fits against CLK slew:
+
+| D edge | quantity | points | slope (ps/ps) | intercept (ps) | intercept / value at largest slew | line rms (ps) | through origin: slope | rms / rms of data |
+|---|---|---|---|---|---|---|---|---|
+| rise | setup_po10 | 7 | -0.0683 ± 0.0083 | 11.27 ± 1.16 | -128.8% | 1.97 | -0.0159 | 97.0% |
+| rise | setup_po5 | 7 | -0.0735 ± 0.0103 | 13.15 ± 1.44 | -161.1% | 2.45 | -0.0124 | 98.6% |
+| rise | width | 7 | -0.0068 ± 0.0022 | 2.29 ± 0.31 | +441.7% | 0.53 | 0.0039 | 95.8% |
+| fall | setup_po10 | 7 | -0.1567 ± 0.0144 | 2.62 ± 2.02 | -6.0% | 3.43 | -0.1445 | 19.3% |
+| fall | setup_po5 | 7 | -0.0070 ± 0.0257 | 3.74 ± 3.59 | +75.4% | 6.11 | 0.0104 | 97.8% |
+| fall | width | 7 | -0.0069 ± 0.0009 | 3.43 ± 0.13 | +237.1% | 0.23 | 0.0090 | 90.1% |
+
+pex: 1700 ngspice runs (526 read from the run cache), 1200 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+
+![Method C pex](figures/method_c_pex.png)
 
 ## ngspice runs and CPU-seconds per arc class (characterization)
 
@@ -129,14 +257,18 @@ Runs count every probe of a search; a probe whose deck hash was already run is r
 
 | kind | arc class | ngspice runs | CPU-seconds |
 |---|---|---|---|
-| cdl | clk_to_q | 98 | 46 |
+| cdl | clk_to_q | 98 | 33 |
+| cdl | clock_slew | 1659 | 697 |
 | cdl | combinational | 49 | 2 |
-| cdl | metastability | 120 | 122 |
+| cdl | keeper | 75 | 34 |
+| cdl | metastability | 120 | 86 |
 | cdl | pin_capacitance | 3 | 0 |
-| cdl | setup_hold | 1352 | 435 |
-| pex | clk_to_q | 98 | 85 |
-| pex | combinational | 49 | 4 |
-| pex | metastability | 134 | 241 |
-| pex | pin_capacitance | 3 | 1 |
-| pex | setup_hold | 1352 | 753 |
+| cdl | setup_hold | 1352 | 311 |
+| pex | clk_to_q | 98 | 58 |
+| pex | clock_slew | 1700 | 1200 |
+| pex | combinational | 49 | 3 |
+| pex | keeper | 79 | 63 |
+| pex | metastability | 134 | 174 |
+| pex | pin_capacitance | 3 | 0 |
+| pex | setup_hold | 1352 | 537 |
 
