@@ -10,7 +10,7 @@ without a row, or if a figure listed here is met (then the row must go).
 |---|---|---|---|---|
 | cdl-c2q-shipped | clock-to-Q (DFFHQNx1 CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain CDL netlist, median abs error | 25% | 36.0% | The plain CDL netlist carries no wiring parasitics; its clock-to-Q runs ~35-40% below the shipped tables, which were characterized with parasitics. The extracted netlist meets its 10% (4.8%). Reported separately, never blended. |
 | verify-pex_po5-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps: table (interpolated) against a direct re-simulation | 2 ps | 9.57 ps | Clock-to-Q for a falling D has a shoulder just below the 5 % line here (+4.4 %: 76.06 ps against a 76.50 ps target), while at the neighbouring grid points the shoulder crosses 5 %: the po5 setup jumps by ~10 ps between slews, a cliff no interpolation follows. The interpolated table is the pessimistic side (0.16 ps against -9.41 ps). po10 meets 2 ps at the same point. |
-| agree-pex-rise-a_vs_b | Method A's tau (keeper, sign down) against Method B's (the cell through its clock edge), extracted netlist, D rise | 5 % or 0.2 ps | 5.6% | Both methods agree with their own direct runs within 1.4 % (A: .ic runs at held-out dV, B: clock-path runs at held-out dt), so neither fit is off: the two measure different things. A's local slope is flat (13.6-13.9 ps) from 1e-4 to 1e-7 V: the loop regenerating from a DC-settled state, CLK held high for ever. B's local slope is still rising across its whole fit range (12.5 ps at 5.6e-15 s to 13.2 ps at 1e-17 s, clock-to-Q 124-207 ps after the edge) when the simulator's floor stops it: after a real clock edge the loop has not reached that settled state yet. A is the larger (the conservative one for MTBF); the Liberty's MTBF figures are B's, the edge STA times. |
+| agree-pex-rise-a_vs_b | Method A's tau (keeper, sign down) against Method B's (the cell through its clock edge), extracted netlist, D rise | 5 % or 0.2 ps | 5.6% | Both methods agree with their own direct runs within 1.4 % (A: .ic runs at held-out dV, B: clock-path runs at held-out dt), so neither fit is off: the two measure different things. A's local slope is flat (13.6-13.9 ps) from 1e-4 to 1e-7 V: the loop regenerating from a DC-settled state, CLK held high for ever. B's local slope is still rising across its whole fit range (12.5 ps at 5.6e-15 s to 13.2 ps at 1e-17 s, clock-to-Q 124-207 ps after the edge) when the simulator's floor stops it: after a real clock edge the loop has not reached that settled state yet. Holding D at VDD instead of 0 in Method A moves tau_A by 0.7 % (plain: 5.16 to 5.20 ps), so the input stage's bias is not the cause. A is the larger (the conservative one for MTBF); the Liberty's MTBF figures are B's, the edge STA times. |
 | agree-pex-fall-a_vs_b | Method A's tau (sign up) against Method B's, extracted netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-pex-rise-a_vs_b: B's local slope rises from 12.1 to 13.2 ps across its fit range, A's is flat at 13.6-13.9 ps. |
 | agree-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.7% | The clock-path reference measures what Method B measures (it agrees with B within 0.2 %); A differs from it for the reason given in agree-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 1.4 %. |
 | agree-pex-fall-a_vs_direct | Method A's tau against the clock-path direct runs, extracted netlist, D fall | 5 % or 0.2 ps | 5.6% | As agree-pex-rise-a_vs_direct; A agrees with its own direct .ic runs within 0.2 %. |
