@@ -164,7 +164,7 @@ def test_a_timestep_switch_midway_is_rejected(ctxs, pair):
     shifts = []
     for name, s in sweeps.items():
         with pytest.raises(FitError):
-            fit_sign(s, clean.transfer.gain)
+            fit_sign(s, clean.transfer.gain, ctx.vdd_v)
         assert check_sign_floor(s)[0]  # ordering itself did not see it
         k = SWITCH_AFTER_POINTS
         shifts.append(s.settle_s[k] - clean.signs[name].sweep.settle_s[k])

@@ -261,7 +261,8 @@ def heldout_offsets(edge: EdgeResult) -> list[float]:
     return [math.sqrt(a * b) for a, b in zip(d, d[1:])]
 
 
-def _slope_tau(d_s, c2q_s) -> float:
+def slope_tau(d_s, c2q_s) -> float:
+    """-slope of a least-squares line of times on ln(offsets): the tau direct runs show."""
     return float(-np.polyfit(np.log(np.asarray(d_s)), np.asarray(c2q_s), 1)[0])
 
 
@@ -283,7 +284,7 @@ def verify_heldout(ctx: Context, edge: EdgeResult, tau_s: float | None = None, t
     errs = pred - meas
     margins = [config.DELAY_TOL.margin(p, m) for p, m in zip(pred, meas)]
     k = int(np.argmax(margins))
-    tau_ho = _slope_tau(ds, meas)
+    tau_ho = slope_tau(ds, meas)
     check = HeldoutCheck(
         cell=edge.cell, kind=ctx.kind, edge=edge.edge, tau_s=tau, t_a_s=t_a,
         dt_meta_fit_s=edge.dt_meta_s, dt_meta_check_s=point.dt_meta_s, d_s=tuple(ds),
@@ -301,7 +302,7 @@ def verify_heldout(ctx: Context, edge: EdgeResult, tau_s: float | None = None, t
         check.miss_extreme_t_s = tuple(s.qn_extreme_t_s for s in ms)
         check.miss_extreme_v = tuple(s.qn_extreme_v for s in ms)
         if len(md) >= 2:
-            check.miss_tau_s = _slope_tau(md, check.miss_extreme_t_s)
+            check.miss_tau_s = slope_tau(md, check.miss_extreme_t_s)
     check.runs, check.cpu_s = bench.tally.runs, bench.tally.cpu_s
     return check
 
@@ -445,7 +446,7 @@ def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: floa
         raise VerifyMetaError(f"no capture at held-out offsets {missing} (capture side)")
     c2q = np.array([s.c2q_s for s in shots])
     lnd = np.log(np.asarray(ds))
-    tau_ho = _slope_tau(ds, c2q)
+    tau_ho = slope_tau(ds, c2q)
     # the window the runs show at the Liberty's tau, and the worst window error at any offset
     t_a_runs = float(np.mean(c2q + tau_s * lnd))
     t_a_lib = intercept_from_t0(t0_s, tau_s)

@@ -24,6 +24,7 @@ from .. import config
 from ..bench import Context
 from ..cells import flop
 from ..decks.render import render
+from .verify_meta import slope_tau
 
 OUT_NET = "qn"
 BRACKET_FRACTION = (0.3, 0.7)  # the Vmeta bisection starts from these fractions of VDD
@@ -130,7 +131,7 @@ def _check(ctx: Context, cell: str, up: bool, tau_s: float, dvs: list[float]) ->
     if bad:
         raise VerifyPairError(f"{cell} {ctx.kind}: no settling the expected way at .ic {bad}")
     t = np.array([s.settle_s for s in shots])
-    tau_direct = float(-np.polyfit(np.log(np.asarray(dvs)), t, 1)[0])
+    tau_direct = slope_tau(dvs, t)
     return PairTauCheck(cell, ctx.kind, "up" if up else "down", tau_s, tau_direct, vm, tuple(dvs),
                         tuple(float(v) for v in t), bench.runs, bench.cpu_s)
 

@@ -322,20 +322,20 @@ class SignFit:
         return self.fit.tau_s
 
 
-def fit_window_v(s: SignSweep, gain: float) -> tuple[float, float]:
+def fit_window_v(s: SignSweep, gain: float, vdd_v: float) -> tuple[float, float]:
     """(largest, smallest) |dV| the fit may use: small-signal, |gain * dV| <= META_A_SMALL_SIGNAL_FRAC
     of VDD at the opened loop's output, and META_FIT_FLOOR_FACTOR floors away from the floor."""
     if s.floor_v is None:
         raise FitError(f"Method A, sign {s.sign}: no floor recorded")
-    return config.META_A_SMALL_SIGNAL_FRAC * config.TT.vdd_v / abs(gain), config.META_FIT_FLOOR_FACTOR * s.floor_v
+    return config.META_A_SMALL_SIGNAL_FRAC * vdd_v / abs(gain), config.META_FIT_FLOOR_FACTOR * s.floor_v
 
 
-def fit_sign(s: SignSweep, gain: float) -> SignFit:
+def fit_sign(s: SignSweep, gain: float, vdd_v: float) -> SignFit:
     """lmfit of settling time on ln|dV| over the settled points inside `fit_window_v`, cut further at
     the first step whose local slope leaves the window's median slope by more than
     META_FIT_SLOPE_TOL (fit.select_log_regime with no excess criterion)."""
     d_all, t_all = s.kept()
-    hi, lo = fit_window_v(s, gain)
+    hi, lo = fit_window_v(s, gain, vdd_v)
     idx = [i for i, d in enumerate(d_all) if lo <= d <= hi]
     if len(idx) < config.META_FIT_MIN_POINTS:
         raise FitError(f"Method A, sign {s.sign}: {len(idx)} settled points with |dV| in "
@@ -465,7 +465,7 @@ def measure_pair(ctx: Context, spec: PairSpec) -> PairResult:
         ok, why = check_sign_floor(s)
         if not ok:
             raise PairError(f"{spec.cell} {ctx.kind}: {why}")
-    signs = {k: fit_sign(s, transfer.gain) for k, s in sweeps.items()}
+    signs = {k: fit_sign(s, transfer.gain, ctx.vdd_v) for k, s in sweeps.items()}
     return PairResult(spec.cell, ctx.kind, spec, transfer, search, vcheck, signs, tally, sweep_tally)
 
 
