@@ -10,16 +10,11 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import config
-from .cells import FLOPS
+from .cells import check_ports, describe, flop
 from .decks.render import render
 from .kit import Kit, LibertyHeader, Subckt, extract_subckt, find_kit, read_liberty_header
 from .sim.runner import SimResult, Simulator
 from .stimuli import Waveform
-
-# The pin roles of the cells this release knows (flops from their description in cells.py).
-FLOP_PINS = {c.name: c.pins() for c in FLOPS.values()}
-COMB_PINS = {"INVx1_ASAP7_75t_R": {"in": "A", "out": "Y", "inverting": True}}
-
 
 @dataclass(frozen=True)
 class Context:
@@ -65,9 +60,9 @@ class Context:
     # -- decks -------------------------------------------------------------------------------
     def flop_deck(self, cell: str, clk: Waveform, d: Waveform, load_f: float, tstop_s: float,
                   tmax_s: float, title: str) -> str:
-        pins = FLOP_PINS[cell]
+        c = flop(cell)
         sub = self.subckt(cell)
-        nets = {pins["clock"]: "clk", pins["data"]: "d", pins["out"]: "qn", "VDD": "vdd", "VSS": "vss"}
+        nets = {c.clock: "clk", c.data: "d", c.out: "qn", "VDD": "vdd", "VSS": "vss"}
         return render(
             "flop_tran.sp",
             title=f"{cell} {self.kind} {title}",
@@ -86,9 +81,9 @@ class Context:
 
     def comb_deck(self, cell: str, a: Waveform, load_f: float, tstop_s: float, tmax_s: float,
                   title: str) -> str:
-        pins = COMB_PINS[cell]
+        c = describe(cell)
         sub = self.subckt(cell)
-        nets = {pins["in"]: "a", pins["out"]: "y", "VDD": "vdd", "VSS": "vss"}
+        nets = {c.input: "a", c.out: "y", "VDD": "vdd", "VSS": "vss"}
         return render(
             "comb_tran.sp",
             title=f"{cell} {self.kind} {title}",
@@ -107,7 +102,11 @@ class Context:
 
 @functools.lru_cache(maxsize=16)
 def _subckt(kit: Kit, kind: str, cell: str) -> Subckt:
-    return extract_subckt(kit, kind, cell)
+    """The cell's subcircuit, once its description's pins are checked against the netlist's ports."""
+    desc = describe(cell)
+    sub = extract_subckt(kit, kind, cell)
+    check_ports(desc, sub.ports, f"{kind} netlist")
+    return sub
 
 
 def make_context(kind: str, runs_root: Path, corner: config.Corner = config.TT, kit_name: str = "asap7",

@@ -11,7 +11,8 @@ from typing import Any, Callable
 import numpy as np
 
 from . import config
-from .bench import COMB_PINS, FLOP_PINS, Context
+from .bench import Context
+from .cells import COMBS, FLOPS, describe
 from .liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin, Table,
                             TimingArc)
 from .procedures.clk_to_q import C2QPoint, c2q_task, c2q_tasks
@@ -59,7 +60,9 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
     if unknown:
         raise KeyError(f"unknown metastability methods {sorted(unknown)}: known {', '.join(METHODS)}")
     items: list[tuple[str, tuple[Callable, Any]]] = []
-    flops = [cell for cell in cells if cell in FLOP_PINS]
+    for cell in cells:
+        describe(cell)  # an unknown cell is an error that lists the known ones, before any task
+    flops = [cell for cell in cells if cell in FLOPS]
     # the longest sequential jobs (one per D edge, one per cell for Method A) go first so the pool ends together
     if "B" in methods:
         items += [("metastability", (meta_edge_task, (ctx, MetaSpec(cell=cell, d_rising=r))))
@@ -75,13 +78,11 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
                 shared = "B" in methods and fn is slew_tau_task and args[3] == config.META_CLK_SLEW_S
                 (late if shared else items).append(("clock_slew", (fn, args)))
     for cell in cells:
-        if cell not in FLOP_PINS and cell not in COMB_PINS:
-            raise KeyError(f"no procedure knows cell {cell}")
-        if cell in FLOP_PINS:
+        if cell in FLOPS:
             for po in config.PUSHOUT_SETTINGS.values():
                 items += [("setup_hold", (constraint_task, a)) for a in constraint_tasks(ctx, cell, po)]
             items += [("clk_to_q", (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
-        if cell in COMB_PINS:
+        if cell in COMBS:
             items += [("combinational", (comb_task, a)) for a in comb_tasks(ctx, cell)]
         items += [("pin_capacitance", (pin_cap_task, a)) for a in pin_cap_tasks(ctx, cell)]
     return items + late
@@ -133,7 +134,7 @@ def _grid(points, key_1: str, key_2: str, value: str, idx_1, idx_2, select=lambd
 
 
 def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> Cell:
-    pins = FLOP_PINS[cell]
+    desc = FLOPS[cell]
     sl, ld = tuple(config.DELAY_SLEW_GRID_S), tuple(config.DELAY_LOAD_GRID_F)
     c2q = [p for p in res.c2q if p.cell == cell]
     tables = {}
@@ -142,16 +143,16 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         tables[f"cell_{edge}"] = Table(DELAY_VARS, sl, ld, _grid(c2q, "clk_slew_s", "load_f", "c2q_s", sl, ld, sel))
         tables[f"{edge}_transition"] = Table(DELAY_VARS, sl, ld,
                                              _grid(c2q, "clk_slew_s", "load_f", "transition_s", sl, ld, sel))
-    q_arc = TimingArc(pins["clock"], "rising_edge", "non_unate", tables)
+    q_arc = TimingArc(desc.clock, desc.delay_timing_type, "non_unate", tables)
     cons = [p for p in res.constraints if p.cell == cell and p.pushout == pushout]
     cs = tuple(config.CONSTRAINT_SLEW_GRID_S)
     d_arcs = []
-    for kind, ttype in (("setup", "setup_rising"), ("hold", "hold_rising")):
+    for kind, ttype in (("setup", desc.setup_timing_type), ("hold", desc.hold_timing_type)):
         t = {}
         for rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
             sel = (lambda k, r: lambda p: p.kind == k and p.d_rising == r)(kind, rising)
             t[name] = Table(CONSTRAINT_VARS, cs, cs, _grid(cons, "d_slew_s", "clk_slew_s", "value_s", cs, cs, sel))
-        d_arcs.append(TimingArc(pins["clock"], ttype, None, t))
+        d_arcs.append(TimingArc(desc.clock, ttype, None, t))
     caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
     meta = res.meta.get(cell)
     pair = res.pair.get(cell)
@@ -159,12 +160,12 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         name=cell,
         area_um2=area_um2,
         pins=[
-            Pin(pins["clock"], "input", caps[pins["clock"]], clock=True),
-            Pin(pins["data"], "input", caps[pins["data"]], timings=d_arcs),
-            Pin(pins["out"], "output", function="IQN", max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
+            Pin(desc.clock, "input", caps[desc.clock], clock=True),
+            Pin(desc.data, "input", caps[desc.data], timings=d_arcs),
+            Pin(desc.out, "output", function=desc.out_function, max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
                 timings=[q_arc]),
         ],
-        ff=FlipFlop("IQN", "IQNN", pins["clock"], "!" + pins["data"]),
+        ff=FlipFlop(desc.ff.iq, desc.ff.iqn, desc.clocked_on, desc.ff.next_state),
         tau_s=meta.tau_s if meta else None,
         t0_s=meta.t0_s if meta else None,
         meta_note=meta.meta_note if meta else None,
@@ -174,21 +175,20 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
 
 
 def comb_cell(cell: str, res: KindResults, area_um2: float) -> Cell:
-    pins = COMB_PINS[cell]
+    desc = COMBS[cell]
     sl, ld = tuple(config.DELAY_SLEW_GRID_S), tuple(config.DELAY_LOAD_GRID_F)
     pts = [p for p in res.comb if p.cell == cell]
     tables = {name: Table(DELAY_VARS, sl, ld, _grid(pts, "in_slew_s", "load_f", f"{name}_s", sl, ld))
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    sense = "negative_unate" if pins["inverting"] else "positive_unate"
+    sense = desc.timing_sense
     caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
     return Cell(
         name=cell,
         area_um2=area_um2,
         pins=[
-            Pin(pins["in"], "input", caps[pins["in"]]),
-            Pin(pins["out"], "output", function=("!" if pins["inverting"] else "") + pins["in"],
-                max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
-                timings=[TimingArc(pins["in"], "combinational", sense, tables)]),
+            Pin(desc.input, "input", caps[desc.input]),
+            Pin(desc.out, "output", function=desc.function, max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
+                timings=[TimingArc(desc.input, "combinational", sense, tables)]),
         ],
     )
 
@@ -198,12 +198,10 @@ def build_libraries(ctx: Context, res: KindResults, cells: tuple[str, ...], area
     for po_name, po in config.PUSHOUT_SETTINGS.items():
         out_cells = []
         for cell in cells:
-            if cell in FLOP_PINS:
+            if cell in FLOPS:
                 out_cells.append(flop_cell(cell, res, po, areas[cell]))
-            elif cell in COMB_PINS:
-                out_cells.append(comb_cell(cell, res, areas[cell]))
             else:
-                raise KeyError(f"no procedure knows cell {cell}")
+                out_cells.append(comb_cell(cell, res, areas[cell]))
         libs[po_name] = Library(
             name=library_name(res.kind, po_name, ctx.corner.name),
             header=ctx.header,

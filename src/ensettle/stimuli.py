@@ -49,5 +49,10 @@ class Waveform:
         # search moves D by 1e-20 s at t ~ 3e-10 s, finer than 10 digits (1e-19 s there) can say.
         return " ".join(f"{t:.16e} {v:.6g}" for t, v in self.points(vdd_v, slew_fraction))
 
+    def inverted(self) -> "Waveform":
+        """The same edges at the same times in the other direction (a falling-edge cell's clock)."""
+        return Waveform(not self.initial_high,
+                        tuple(Ramp(r.t50_s, r.slew_s, not r.rising) for r in self.ramps))
+
     def final_high(self) -> bool:
         return self.ramps[-1].rising if self.ramps else self.initial_high

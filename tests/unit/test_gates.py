@@ -52,7 +52,7 @@ def test_tolerance_is_not_loosened_by_a_negative_reference():
 def test_shipped_median_gate_edges(kind):
     lim = config.SHIPPED_MEDIAN_REL[kind]
     for median, ok in ((lim * (1 + EPS), False), (lim * (1 - EPS), True), (lim, True)):
-        assert ShippedFigure(kind, 18, median, median, lim).passes is ok
+        assert ShippedFigure(kind, "DFFHQNx1_ASAP7_75t_R", 18, median, median, lim).passes is ok
 
 
 def test_t0_window_gate_edges():

@@ -9,7 +9,7 @@ The direct references, each a deck of its own (none is the code path that fitted
   (verify_meta.verify_heldout);
 * tau_a_direct: one `.ic` transient per held-out offset at the midpoints of Method A's fit offsets,
   from a Vmeta found in that deck (verify_pair.verify_pair_heldout).
-Method A's sign is mapped to the D edge that resolves the same way (cells.FlopCell.d_edge_of_sign).
+Method A's sign is mapped to the D edge that resolves the same way (cells.EdgeFlop.d_edge_of_sign).
 A pair of methods that differs beyond TAU_TOL is a figure not met: it goes in SHORTFALLS.md with its
 measured value (`agreement_id`), nothing is widened.
 """

@@ -2,8 +2,9 @@
 
 Our grid points are index values of the shipped templates, so no interpolation is involved: each
 point is looked up exactly. The gated figure is the median relative error of clock-to-Q
-(cell_rise and cell_fall of the CLK -> QN arc) per netlist kind (config.SHIPPED_MEDIAN_REL); every
-other entry type is reported alongside, ungated.
+(cell_rise and cell_fall of each flop's CLK -> output edge arc, cells/) per flop and netlist kind,
+against the kind's limit (config.SHIPPED_MEDIAN_REL); every other entry type is reported alongside,
+ungated.
 """
 from __future__ import annotations
 
@@ -14,11 +15,18 @@ import numpy as np
 import pandas as pd
 
 from .. import config
+from ..cells import FLOPS
 from ..kit import Kit
 from ..liberty.model import Library
 from ..liberty.read import read_cells, read_library
 
-GATED = {("DFFHQNx1_ASAP7_75t_R", "QN", "rising_edge"): ("cell_rise", "cell_fall")}
+GATED_TABLES = ("cell_rise", "cell_fall")
+
+
+def _gated(cell: str, pin: str, timing_type: str, table: str) -> bool:
+    desc = FLOPS.get(cell)
+    return (desc is not None and pin == desc.out and timing_type == desc.delay_timing_type
+            and table in GATED_TABLES)
 
 
 def shipped_library(kit: Kit, cell: str, corner: config.Corner = config.TT) -> Library:
@@ -67,7 +75,7 @@ def compare_with_shipped(ours: Library, kit: Kit, corner: config.Corner = config
                         "timing_type": arc.timing_type, "table": name, "index_1": x1, "index_2": x2,
                         "ours_s": mine, "shipped_s": theirs, "error_s": mine - theirs,
                         "rel_error": (mine - theirs) / abs(theirs) if theirs != 0 else np.nan,
-                        "gated": name in GATED.get((cell_name, pin, arc.timing_type), ()),
+                        "gated": _gated(cell_name, pin, arc.timing_type, name),
                     })
     return pd.DataFrame(rows)
 
@@ -75,6 +83,7 @@ def compare_with_shipped(ours: Library, kit: Kit, corner: config.Corner = config
 @dataclass(frozen=True)
 class ShippedFigure:
     kind: str
+    cell: str
     points: int
     median_abs_rel: float
     worst_abs_rel: float
@@ -85,12 +94,21 @@ class ShippedFigure:
         return self.median_abs_rel <= self.limit
 
 
-def clk_to_q_figure(df: pd.DataFrame, kind: str) -> ShippedFigure:
-    g = df[(df["kind"] == kind) & df["gated"]]
+def clk_to_q_figure(df: pd.DataFrame, kind: str, cell: str) -> ShippedFigure:
+    """One flop's clock-to-Q median against the shipped tables, on one netlist kind."""
+    g = df[(df["kind"] == kind) & (df["cell"] == cell) & df["gated"]]
     if g.empty:
-        raise ValueError(f"no clock-to-Q points to compare for {kind}")
+        raise ValueError(f"no clock-to-Q points to compare for {cell} on {kind}")
     err = g["rel_error"].abs()
-    return ShippedFigure(kind, len(g), float(err.median()), float(err.max()), config.SHIPPED_MEDIAN_REL[kind])
+    return ShippedFigure(kind, cell, len(g), float(err.median()), float(err.max()),
+                         config.SHIPPED_MEDIAN_REL[kind])
+
+
+def clk_to_q_figures(df: pd.DataFrame) -> list[ShippedFigure]:
+    """Every flop and netlist kind the comparison holds."""
+    g = df[df["gated"]]
+    return [clk_to_q_figure(df, kind, cell) for kind, cell in
+            sorted(set(zip(g["kind"], g["cell"])))]
 
 
 def compare_file(path: Path, kit: Kit) -> pd.DataFrame:

@@ -17,8 +17,8 @@ from ..cells import FLOPS
 from ..kit import Subckt
 from ..search import Evaluator
 
-# The master latch's feedback inverter of each flop, per netlist kind (cells.py: for DFFHQNx1, gate
-# MS; cdl NMM8 nmos to pd3, NMM11 pmos to pd2; pex M5 and M17), device names after kit.py's conversion.
+# The master latch's feedback inverter of each flop, per netlist kind (cells/catalog.py), device
+# names after kit.py's conversion.
 MASTER_FEEDBACK_INVERTER = {c.name: c.feedback_inverter for c in FLOPS.values()}
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

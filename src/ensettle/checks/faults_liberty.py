@@ -18,7 +18,7 @@ import re
 
 import pandas as pd
 
-from ..bench import COMB_PINS, FLOP_PINS
+from ..cells import COMBS, FLOPS
 from ..kit import parse_unit
 from ..liberty.model import Library, TimingArc
 from ..liberty.write import unit_text
@@ -60,14 +60,14 @@ def swap_edges(lib: Library, cell: str, pin: str, timing_type: str, pair: tuple[
 
 def swap_clk_to_q(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R") -> Library:
     """Rise and fall clock-to-Q swapped: cell_rise <-> cell_fall and rise_ <-> fall_transition."""
-    out_pin = FLOP_PINS[cell]["out"]
-    lib = swap_edges(lib, cell, out_pin, "rising_edge", SWAP_PAIRS["cell"])
-    return swap_edges(lib, cell, out_pin, "rising_edge", SWAP_PAIRS["transition"])
+    desc = FLOPS[cell]
+    lib = swap_edges(lib, cell, desc.out, desc.delay_timing_type, SWAP_PAIRS["cell"])
+    return swap_edges(lib, cell, desc.out, desc.delay_timing_type, SWAP_PAIRS["transition"])
 
 
 def flip_sense(lib: Library, cell: str = "INVx1_ASAP7_75t_R", to: str = "positive_unate") -> Library:
     out = copy.deepcopy(lib)
-    arc = find_arc(out, cell, COMB_PINS[cell]["out"], "combinational")
+    arc = find_arc(out, cell, COMBS[cell].out, "combinational")
     if arc.timing_sense == to:
         raise FaultError(f"{cell} is already {to}")
     arc.timing_sense = to
@@ -122,8 +122,9 @@ def scale_capacitance(lib: Library, cell: str, pin: str, factor: float) -> Libra
 def setup_for_hold(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R") -> Library:
     """Min for max: the hold (early, min) tables and the setup (late, max) tables exchanged."""
     out = copy.deepcopy(lib)
-    data = FLOP_PINS[cell]["data"]
-    setup, hold = find_arc(out, cell, data, "setup_rising"), find_arc(out, cell, data, "hold_rising")
+    desc = FLOPS[cell]
+    setup = find_arc(out, cell, desc.data, desc.setup_timing_type)
+    hold = find_arc(out, cell, desc.data, desc.hold_timing_type)
     setup.tables, hold.tables = hold.tables, setup.tables
     return out
 

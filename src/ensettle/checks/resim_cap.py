@@ -21,6 +21,7 @@ import math
 from dataclasses import dataclass
 
 from ..bench import Context
+from ..cells import describe
 from ..decks.render import render
 
 from .resim_common import END_MARGIN_S, edge_points, end_at, meas, pwl_text
@@ -33,8 +34,6 @@ SETTLED_V = 5e-4  # drop across R at a window's end: the pin must be this close 
 REF_CHECK_REL = 0.005
 TMAX_S = 0.2e-12
 
-INPUTS = {"DFFHQNx1_ASAP7_75t_R": ("CLK", "D"), "INVx1_ASAP7_75t_R": ("A",)}
-OUTPUTS = {"DFFHQNx1_ASAP7_75t_R": ("QN",), "INVx1_ASAP7_75t_R": ("Y",)}
 
 
 class CapMethodError(RuntimeError):
@@ -76,11 +75,11 @@ def cap_deck(ctx: Context, cell: str, pin: str) -> str:
     sub = ctx.subckt(cell)
     nets = {"VDD": "vdd", "VSS": "vss", pin: "pin"}
     held = []
-    for other in INPUTS[cell]:
+    for other in describe(cell).inputs:
         if other != pin:
             nets[other] = f"held_{other.lower()}"
             held.append(f"VHELD_{other} held_{other.lower()} 0 0")
-    for out in OUTPUTS[cell]:
+    for out in describe(cell).outputs:
         nets[out] = f"float_{out.lower()}"
     deck = render(
         "verify_cap.sp",

@@ -9,7 +9,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..bench import COMB_PINS, Context
+from ..bench import Context
+from ..cells import COMBS
 from ..decks.render import render
 
 from .resim_common import edge_points, end_at, full_ramp_s, meas, meas_or_none, pwl_text
@@ -61,9 +62,9 @@ def comb_deck(ctx: Context, cell: str, slew_s: float, load_f: float, tmax_s: flo
     t_down = t_up + full_up / 2 + settle + full_down / 2
     tstop = t_down + full_down / 2 + settle
     a = edge_points(False, [(t_up, full_up, True), (t_down, full_down, False)], vdd)
-    pins = COMB_PINS[cell]
+    desc = COMBS[cell]
     sub = ctx.subckt(cell)
-    nets = {pins["in"]: "a", pins["out"]: "y", "VDD": "vdd", "VSS": "vss"}
+    nets = {desc.input: "a", desc.out: "y", "VDD": "vdd", "VSS": "vss"}
     # One threshold pair for a .meas line: ASAP7 uses equal rise and fall thresholds; refuse others
     # rather than measure with the wrong one.
     if (h.input_threshold_pct_rise != h.input_threshold_pct_fall

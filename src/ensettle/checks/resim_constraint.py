@@ -55,27 +55,30 @@ class ConstraintResult:
 
 
 def _probe(cell: str, kind: str, d_rising: bool, d_slew_s: float, clk_slew_s: float, load_f: float, x_s: float,
-           header) -> FlopProbe:
+           header, clock_rising: bool = True) -> FlopProbe:
     if kind == "setup":
-        return FlopProbe(cell, clk_slew_s, d_slew_s, load_f, captured_high=d_rising, setup_s=x_s)
+        return FlopProbe(cell, clk_slew_s, d_slew_s, load_f, captured_high=d_rising, setup_s=x_s,
+                         clock_rising=clock_rising)
     return FlopProbe(cell, clk_slew_s, d_slew_s, load_f, captured_high=not d_rising,
-                     setup_s=hold_pre_s(header, clk_slew_s, d_slew_s), hold_s=x_s)
+                     setup_s=hold_pre_s(header, clk_slew_s, d_slew_s), hold_s=x_s, clock_rising=clock_rising)
 
 
 def reference_probe(cell: str, d_rising: bool, kind: str, d_slew_s: float, clk_slew_s: float, load_f: float,
-                    header) -> FlopProbe:
+                    header, clock_rising: bool = True) -> FlopProbe:
     """The undisturbed capture: D settles hold_pre_s before the edge and stays (shared by the setup
     search of one D edge and the hold search of the other, which capture the same value)."""
     captured = d_rising if kind == "setup" else not d_rising
     return FlopProbe(cell, clk_slew_s, d_slew_s, load_f, captured_high=captured,
-                     setup_s=hold_pre_s(header, clk_slew_s, d_slew_s))
+                     setup_s=hold_pre_s(header, clk_slew_s, d_slew_s), clock_rising=clock_rising)
 
 
 def find_constraint(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s: float, clk_slew_s: float,
-                    load_f: float, pushout: float, tmax_s: float) -> ConstraintResult:
+                    load_f: float, pushout: float, tmax_s: float, clock_rising: bool = True) -> ConstraintResult:
+    """The constraint at the CLK edge `clock_rising` names (the Liberty arc's setup_/hold_rising or
+    _falling)."""
     h = ctx.header
     tally = RunTally()
-    ref = run_probe(ctx, reference_probe(cell, d_rising, kind, d_slew_s, clk_slew_s, load_f, h), tmax_s)
+    ref = run_probe(ctx, reference_probe(cell, d_rising, kind, d_slew_s, clk_slew_s, load_f, h, clock_rising), tmax_s)
     tally.add(ref.cached, ref.cpu_s)
     if not ref.captured:
         raise MeasureFailed(f"undisturbed capture (QN end {ref.qn_end_v:.3g} V)", ref.run_dir)
@@ -95,7 +98,8 @@ def find_constraint(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s
         return value
 
     def _f(x_s: float) -> float:
-        out = run_probe(ctx, _probe(cell, kind, d_rising, d_slew_s, clk_slew_s, load_f, x_s, h), tmax_s)
+        out = run_probe(ctx, _probe(cell, kind, d_rising, d_slew_s, clk_slew_s, load_f, x_s, h, clock_rising),
+                        tmax_s)
         tally.add(out.cached, out.cpu_s)
         result.probes.append((x_s, out.c2q_s, out.captured))
         if out.captured:

@@ -1,9 +1,14 @@
 """One flip-flop capture on the verifier's own deck (decks/verify_flop.sp).
 
-Timeline, all from the verifier's own arithmetic:
-  CLK rises once (edge 1) while D holds the opposite of the captured value, so QN must switch at the
-  measured edge; CLK falls; D moves to the captured value `setup_s` before the measured CLK edge
-  (edge 2, 50 % to 50 %); for a hold probe, D leaves the captured value again `hold_s` after it.
+Timeline, all from the verifier's own arithmetic, for the clock edge the Liberty arc names
+(`clock_rising`: rising_edge / setup_rising / hold_rising, or the falling ones; "active" below is that
+edge, "return" the other):
+  CLK makes its active edge once (edge 1) while D holds the opposite of the captured value, so QN must
+  switch at the measured edge; CLK returns; D moves to the captured value `setup_s` before the
+  measured active edge (edge 2, 50 % to 50 %); for a hold probe, D leaves the captured value again
+  `hold_s` after it; CLK returns once more HIGH_S after edge 2. On a cell that really samples on
+  the other edge, QN then switches at that return edge, HIGH_S late: an arc written with the wrong
+  edge reads as a clock-to-Q off by more than HIGH_S, a value, not a missing crossing.
 The .meas lines give clock-to-Q (CLK at its input threshold to QN at its output threshold), the QN
 transition between the slew thresholds (divided by the slew derate), and QN before and at the end of
 the run. A capture counts only when QN ends on the captured value's rail.
@@ -12,7 +17,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..bench import FLOP_PINS, Context
+from ..bench import Context
+from ..cells import flop
 from ..decks.render import render
 
 from .resim_common import MeasureFailed, end_at, edge_points, full_ramp_s, meas, meas_or_none, pwl_text
@@ -35,6 +41,7 @@ class FlopProbe:
     captured_high: bool
     setup_s: float  # D reaches the captured value this long before the measured CLK edge
     hold_s: float | None = None  # D leaves it this long after the edge (None: it stays)
+    clock_rising: bool = True  # the CLK edge the Liberty arc names (rising_edge, setup_rising, ...)
 
 
 @dataclass(frozen=True)
@@ -64,12 +71,13 @@ def hold_pre_s(header, clk_slew_s: float, d_slew_s: float) -> float:
 def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float]:
     """(deck text, tstop_s)."""
     h, vdd = ctx.header, ctx.vdd_v
-    pins = FLOP_PINS[probe.cell]
-    out_rising = probe.captured_high != pins["out_inverted"]
-    full_c = full_ramp_s(h, probe.clk_slew_s, True)
+    cell = flop(probe.cell)
+    out_rising = probe.captured_high != cell.out_inverted
+    act = probe.clock_rising
+    full_c = full_ramp_s(h, probe.clk_slew_s, act)
     full_d = full_ramp_s(h, probe.d_slew_s, probe.captured_high)
     full_d_back = full_ramp_s(h, probe.d_slew_s, not probe.captured_high)
-    full_1 = full_ramp_s(h, EDGE1_SLEW_S, True)
+    full_1 = full_ramp_s(h, EDGE1_SLEW_S, act)
     t1 = GUARD_S + full_1 / 2
     t1_fall = t1 + full_1 / 2 + HIGH_S + full_1 / 2
     d_free = t1_fall + full_1 / 2 + GUARD_S  # D may start moving after this
@@ -78,9 +86,11 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
     # QN must reach its rail after the storing edge before the measured one: ~25 ps per fF of load
     t2 = max(t2, t1 + QN_SETTLE_S + QN_SETTLE_S_PER_F * probe.load_f + full_c / 2)
     t2_start = t2 - full_c / 2
-    clk = edge_points(False, [(t1, full_1, True), (t1_fall, full_1, False), (t2, full_c, True)], vdd)
+    t3 = t2 + full_c / 2 + HIGH_S + full_1 / 2  # the return edge after the measured one
+    clk = edge_points(not act, [(t1, full_1, act), (t1_fall, full_1, not act), (t2, full_c, act),
+                                (t3, full_1, not act)], vdd)
     d_edges = [(t2 - probe.setup_s, full_d, probe.captured_high)]
-    end = t2 + full_c / 2
+    end = t2 + full_c / 2  # the return edge t3 lies inside TAIL_S
     if probe.hold_s is not None:
         d_edges.append((t2 + probe.hold_s, full_d_back, not probe.captured_high))
         end = max(end, t2 + probe.hold_s + full_d_back / 2)
@@ -93,7 +103,7 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
     else:
         slew_from, slew_to = h.slew_upper_threshold_pct_fall, h.slew_lower_threshold_pct_fall
     sub = ctx.subckt(probe.cell)
-    nets = {pins["clock"]: "clk", pins["data"]: "d", pins["out"]: "qn", "VDD": "vdd", "VSS": "vss"}
+    nets = {cell.clock: "clk", cell.data: "d", cell.out: "qn", "VDD": "vdd", "VSS": "vss"}
     deck = render(
         "verify_flop.sp",
         title=(f"{probe.cell} {ctx.kind} capture D={int(probe.captured_high)} setup={probe.setup_s:.6e} "
@@ -111,7 +121,8 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
         tstop_s=f"{tstop:.9e}",
         end_s=end_at(tstop),
         tmax_s=f"{tmax_s:.6e}",
-        clk_th_v=f"{vdd * h.input_threshold_pct_rise / 100:.6g}",
+        clk_th_v=f"{vdd * (h.input_threshold_pct_rise if act else h.input_threshold_pct_fall) / 100:.6g}",
+        clk_edge="RISE" if act else "FALL",
         out_th_v=f"{vdd * thr_out / 100:.6g}",
         td_s=f"{t2_start:.9e}",
         out_edge="RISE" if out_rising else "FALL",
@@ -124,8 +135,7 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
 def run_probe(ctx: Context, probe: FlopProbe, tmax_s: float) -> FlopOutcome:
     deck, tstop = flop_deck(ctx, probe, tmax_s)
     res = ctx.sim.run_meas(deck, "qn_end")
-    pins = FLOP_PINS[probe.cell]
-    out_rising = probe.captured_high != pins["out_inverted"]
+    out_rising = probe.captured_high != flop(probe.cell).out_inverted
     vdd = ctx.vdd_v
     qn_before, qn_end = meas(res, "qn_before"), meas(res, "qn_end")
     on_rail = qn_end >= (1 - RAIL_FRACTION) * vdd if out_rising else qn_end <= RAIL_FRACTION * vdd

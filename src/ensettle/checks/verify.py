@@ -2,11 +2,16 @@
 the tables never saw, and fail on any miss.
 
 What is compared (Liberty value looked up as STA does, see interp.py; gates from config):
-  - flop CLK -> QN (rising_edge): cell_rise, cell_fall, rise_transition, fall_transition at off-grid
-    CLK slews x QN loads, DELAY_TOL; the timing_sense found by simulation (QN moves both ways on a
-    CLK rise: non_unate) against the declared one;
-  - flop D setup_rising / hold_rising: rise_constraint, fall_constraint at off-grid D x CLK slews,
-    re-found by brentq on the pushout criterion at the file's ensettle_pushout_pct, CONSTRAINT_TOL;
+  - flop CLK -> QN (rising_edge or falling_edge): cell_rise, cell_fall, rise_transition,
+    fall_transition at off-grid CLK slews x QN loads, DELAY_TOL; the timing_sense found by simulation
+    (QN moves both ways on one CLK edge: non_unate) against the declared one;
+  - flop D setup_/hold_rising or _falling: rise_constraint, fall_constraint at off-grid D x CLK
+    slews, re-found by brentq on the pushout criterion at the file's ensettle_pushout_pct,
+    CONSTRAINT_TOL;
+  The CLK edge each re-simulation drives is the one the arc's timing_type names, not the one the cell
+  description gives: an arc written with the wrong edge is then re-simulated at that edge, and the
+  flop answers at the other one, a clock-to-Q off by more than the verify deck's CLK high time
+  (resim_flop.py). The entry types a cell must carry come from its description (cells/).
   - combinational arcs (INVx1 A -> Y): the four tables at off-grid slews x loads, DELAY_TOL, and the
     sense found by simulation (does Y move opposite to A?) against the declared one;
   - input pin capacitance by the RC-response method, CAP_TOL;
@@ -32,7 +37,8 @@ import numpy as np
 import pandas as pd
 
 from .. import config
-from ..bench import COMB_PINS, FLOP_PINS, Context, make_context
+from ..bench import Context, make_context
+from ..cells import COMBS, FLOPS
 from ..liberty.model import Library, Table, TimingArc
 from ..sim.pool import pmap
 from ..sim.runner import SimulationError
@@ -85,6 +91,7 @@ class FlopDelayTask:
     clk_slew_s: float
     load_f: float
     out_rising: bool
+    clock_rising: bool  # the CLK edge the Liberty arc names
 
 
 @dataclass(frozen=True)
@@ -108,6 +115,7 @@ class ConstraintTask:
     d_slew_s: float
     clk_slew_s: float
     pushout: float
+    clock_rising: bool  # the CLK edge the Liberty arc names
 
 
 @dataclass(frozen=True)
@@ -142,11 +150,11 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
     tally = RunTally()
     try:
         if isinstance(task, FlopDelayTask):
-            inverted = FLOP_PINS[task.cell]["out_inverted"]
+            inverted = FLOPS[task.cell].out_inverted
             captured_high = task.out_rising != inverted
             d_slew = SLEWS_S[0]
             probe = FlopProbe(task.cell, task.clk_slew_s, d_slew, task.load_f, captured_high,
-                              max_setup_s(ctx.header, task.clk_slew_s, d_slew))
+                              max_setup_s(ctx.header, task.clk_slew_s, d_slew), clock_rising=task.clock_rising)
             out = run_probe(ctx, probe, VERIFY_TMAX_S)
             tally.add(out.cached, out.cpu_s)
         elif isinstance(task, CombTask):
@@ -165,7 +173,7 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
             tally.cpu_s += out.cpu_s
         else:
             out = find_constraint(ctx, task.cell, task.kind, task.d_rising, task.d_slew_s, task.clk_slew_s,
-                                  config.CONSTRAINT_LOAD_F, task.pushout, VERIFY_TMAX_S)
+                                  config.CONSTRAINT_LOAD_F, task.pushout, VERIFY_TMAX_S, task.clock_rising)
             tally.merge(out.tally)
         return TaskResult(task, out, tally=tally)
     except SimulationError as exc:
@@ -263,28 +271,35 @@ class _Plan:
 
     def plan(self) -> None:
         for cell in self.lib.cells:
-            if cell.name in FLOP_PINS:
-                pins = FLOP_PINS[cell.name]
-                for sd, sc in CONSTRAINT_POINTS_S:
-                    for kind in ("setup", "hold"):
-                        for d_rising in (True, False):
-                            self.need(ConstraintTask(cell.name, kind, d_rising, sd, sc, self.pushout))
-                for s in SLEWS_S:
-                    for c in LOADS_F:
-                        for rising in (True, False):
-                            self.need(FlopDelayTask(cell.name, s, c, rising))
-                inputs = (pins["clock"], pins["data"])
+            if cell.name in FLOPS:
+                desc = FLOPS[cell.name]
+                for pin in cell.pins:
+                    for arc in pin.timings:
+                        what = _flop_arc(desc, pin.name, arc)
+                        if what is None:
+                            continue
+                        if what[0] == "delay":
+                            for s in SLEWS_S:
+                                for c in LOADS_F:
+                                    for rising in (True, False):
+                                        self.need(FlopDelayTask(cell.name, s, c, rising, what[2]))
+                        else:
+                            for sd, sc in CONSTRAINT_POINTS_S:
+                                for d_rising in (True, False):
+                                    self.need(ConstraintTask(cell.name, what[1], d_rising, sd, sc, self.pushout,
+                                                             what[2]))
                 edge = _meta_edge(cell)
                 if edge is not None:
                     self.need(MetaTask(cell.name, edge, cell.tau_s, cell.t0_s))
                 sign = _pair_sign(cell)
                 if sign is not None:
                     self.need(PairTask(cell.name, sign, cell.tau_a_s))
-            elif cell.name in COMB_PINS:
+                inputs = desc.inputs
+            elif cell.name in COMBS:
                 for s in SLEWS_S:
                     for c in LOADS_F:
                         self.need(CombTask(cell.name, s, c))
-                inputs = (COMB_PINS[cell.name]["in"],)
+                inputs = COMBS[cell.name].inputs
             else:
                 continue
             for pin in inputs:
@@ -292,12 +307,13 @@ class _Plan:
 
     def compare(self, results: dict[Task, TaskResult]) -> None:
         for cell in self.lib.cells:
-            if cell.name in FLOP_PINS:
+            if cell.name in FLOPS:
                 self._flop(cell, results)
-            elif cell.name in COMB_PINS:
+            elif cell.name in COMBS:
                 self._comb(cell, results)
             else:
-                self.rows.append(_row(cell.name, "", "cell", detail="no verify procedure for this cell"))
+                self.rows.append(_row(cell.name, "", "cell", detail="no verify procedure for this cell "
+                                      "(no description in ensettle.cells)"))
 
     # flop ----------------------------------------------------------------------------------------
     def _meta(self, cell, results) -> None:
@@ -346,32 +362,31 @@ class _Plan:
                               detail=f"slope of held-out settling on ln|dV|, Vmeta {out.vmeta_v:.9f} V in its own deck"))
 
     def _flop(self, cell, results) -> None:
-        pins = FLOP_PINS[cell.name]
+        desc = FLOPS[cell.name]
         self._meta(cell, results)
         self._meta_a(cell, results)
         seen: set[tuple[str, str]] = set()
-        self._caps(cell, (pins["clock"], pins["data"]), results, seen)
+        self._caps(cell, desc.inputs, results, seen)
         for pin in cell.pins:
             for arc in pin.timings:
                 name = f"{arc.related_pin}->{pin.name} {arc.timing_type}"
-                if (arc.timing_type == "rising_edge" and pin.name == pins["out"]
-                        and arc.related_pin == pins["clock"]):
-                    self._flop_delay(cell.name, name, arc, results)
-                    seen.add(("rising_edge", "timing_sense"))
-                elif (arc.timing_type in ("setup_rising", "hold_rising") and pin.name == pins["data"]
-                      and arc.related_pin == pins["clock"]):
-                    self._constraint(cell.name, name, arc, results)
-                else:
+                what = _flop_arc(desc, pin.name, arc)
+                if what is None:
                     self.rows.append(_row(cell.name, name, "timing", detail="no verify procedure for this arc"))
                     continue
+                if what[0] == "delay":
+                    self._flop_delay(cell.name, name, arc, what[2], results)
+                    seen.add((arc.timing_type, "timing_sense"))
+                else:
+                    self._constraint(cell.name, name, arc, what[1], what[2], results)
                 seen.update((arc.timing_type, t) for t in arc.tables)
-        expected = {("rising_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
-        expected |= {(t, e) for t in ("setup_rising", "hold_rising") for e in CONSTRAINT_ENTRIES}
-        expected |= {("pin", f"{p}.capacitance") for p in (pins["clock"], pins["data"])}
+        expected = {(desc.delay_timing_type, e) for e in DELAY_ENTRIES + ("timing_sense",)}
+        expected |= {(t, e) for t in (desc.setup_timing_type, desc.hold_timing_type) for e in CONSTRAINT_ENTRIES}
+        expected |= {("pin", f"{p}.capacitance") for p in desc.inputs}
         for timing_type, entry in sorted(expected - seen):
             self.rows.append(_row(cell.name, timing_type, entry, detail="absent from the library"))
 
-    def _flop_delay(self, cell: str, arc_name: str, arc: TimingArc, results) -> None:
+    def _flop_delay(self, cell: str, arc_name: str, arc: TimingArc, clock_rising: bool, results) -> None:
         for entry, table in arc.tables.items():
             if entry not in DELAY_ENTRIES:
                 self.rows.append(_row(cell, arc_name, entry, detail="no verify procedure for this table"))
@@ -379,7 +394,7 @@ class _Plan:
             rising = entry in ("cell_rise", "rise_transition")
             for s in SLEWS_S:
                 for c in LOADS_F:
-                    res = results[FlopDelayTask(cell, s, c, rising)]
+                    res = results[FlopDelayTask(cell, s, c, rising, clock_rising)]
                     out: FlopOutcome | None = res.outcome
                     sim = None
                     why = ""
@@ -391,25 +406,25 @@ class _Plan:
                             why = f".meas failed; run {out.run_dir}"
                     at = {"input_net_transition": s, "total_output_net_capacitance": c}
                     self.rows.append(_compare(cell, arc_name, entry, table, at, sim, res, why))
-        # sense: on a CLK rise QN rose in one run and fell in the other -> non_unate
-        first = [results[FlopDelayTask(cell, SLEWS_S[0], LOADS_F[0], r)] for r in (True, False)]
+        # sense: on one CLK edge QN rose in one run and fell in the other -> non_unate
+        first = [results[FlopDelayTask(cell, SLEWS_S[0], LOADS_F[0], r, clock_rising)] for r in (True, False)]
         failed = [r for r in first if r.failure or r.outcome is None or not r.outcome.captured]
         if failed:
             self.rows.append(_row(cell, arc_name, "timing_sense", failure=failed[0].failure or "measure",
-                                  detail=failed[0].detail or "QN did not switch on a CLK rise"))
+                                  detail=failed[0].detail or "QN did not switch on the CLK edge"))
         else:
-            simulated = "non_unate"  # QN rose after one CLK rise and fell after another
+            simulated = "non_unate"  # QN rose after one CLK edge and fell after another
             self.rows.append(_sense_row(cell, arc_name, arc.timing_sense, simulated))
 
-    def _constraint(self, cell: str, arc_name: str, arc: TimingArc, results) -> None:
-        kind = "setup" if arc.timing_type.startswith("setup") else "hold"
+    def _constraint(self, cell: str, arc_name: str, arc: TimingArc, kind: str, clock_rising: bool,
+                    results) -> None:
         for entry, table in arc.tables.items():
             if entry not in CONSTRAINT_ENTRIES:
                 self.rows.append(_row(cell, arc_name, entry, detail="no verify procedure for this table"))
                 continue
             d_rising = entry == "rise_constraint"
             for sd, sc in CONSTRAINT_POINTS_S:
-                res = results[ConstraintTask(cell, kind, d_rising, sd, sc, self.pushout)]
+                res = results[ConstraintTask(cell, kind, d_rising, sd, sc, self.pushout, clock_rising)]
                 sim = res.outcome.value_s if res.outcome is not None else None
                 at = {"constrained_pin_transition": sd, "related_pin_transition": sc}
                 row = _compare(cell, arc_name, entry, table, at, sim, res, "")
@@ -420,9 +435,10 @@ class _Plan:
 
     # combinational -----------------------------------------------------------------------------
     def _comb(self, cell, results) -> None:
-        pins = COMB_PINS[cell.name]
+        desc = COMBS[cell.name]
+        pins = desc.pins()
         seen: set[tuple[str, str]] = set()
-        self._caps(cell, (pins["in"],), results, seen)
+        self._caps(cell, desc.inputs, results, seen)
         for pin in cell.pins:
             for arc in pin.timings:
                 name = f"{arc.related_pin}->{pin.name} {arc.timing_type}"
@@ -484,6 +500,25 @@ class _Plan:
                                   detail=(f"rise {out.rise_f * 1e15:.4f} fF, fall {out.fall_f * 1e15:.4f} fF "
                                           f"(50%-delay equivalent {out.t50_rise_f * 1e15:.4f} / "
                                           f"{out.t50_fall_f * 1e15:.4f} fF)")))
+
+
+# Liberty timing_type -> what the verifier does with a flop arc, and at which CLK edge
+DELAY_EDGE = {"rising_edge": True, "falling_edge": False}
+CONSTRAINT_EDGE = {"setup_rising": ("setup", True), "hold_rising": ("hold", True),
+                   "setup_falling": ("setup", False), "hold_falling": ("hold", False)}
+
+
+def _flop_arc(desc, pin: str, arc: TimingArc) -> tuple[str, str, bool] | None:
+    """("delay", "", clock_rising) for the CLK -> output edge arc, ("constraint", "setup"/"hold",
+    clock_rising) for a D constraint arc, None for an arc the verifier has no procedure for."""
+    if arc.related_pin != desc.clock:
+        return None
+    if pin == desc.out and arc.timing_type in DELAY_EDGE:
+        return "delay", "", DELAY_EDGE[arc.timing_type]
+    if pin == desc.data and arc.timing_type in CONSTRAINT_EDGE:
+        kind, edge = CONSTRAINT_EDGE[arc.timing_type]
+        return "constraint", kind, edge
+    return None
 
 
 def _meta_edge(cell) -> bool | None:

@@ -25,7 +25,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import config
-from ..bench import FLOP_PINS, Context
+from ..bench import Context
+from ..cells import flop
 from ..decks.render import render
 from ..fit import intercept_from_t0
 from ..procedures.meta_cell import EdgeResult
@@ -92,6 +93,8 @@ class Bench:
         dt = -3.125 ps, D ending at 358.125 ps; an extra breakpoint at 358.25 ps mends it, as the machine
         notes say, and a breakpoint put half a step before tstop instead moved the failure there)."""
         vdd = self.ctx.vdd_v
+        # a cell that samples on CLK falling gets the same corners at the other level
+        lvl = (lambda v: v) if flop(self.spec.cell).clock_rising else (lambda v: vdd - v)
         t1 = CLK_TD_S
         t2 = CLK_TD_S + CLK_PER_S
         pts = [(0.0, 0.0), (t1, 0.0), (t1 + self.store_ramp, vdd), (t1 + self.store_ramp + CLK_PW_S, vdd),
@@ -99,18 +102,18 @@ class Bench:
         if d_end_s > pts[-1][0]:
             tmax = self.spec.tmax_s
             pts.append(((math.floor(d_end_s / tmax + 1e-9) + 1) * tmax, vdd))
-        return " ".join(f"{t:.16e} {v:g}" for t, v in pts)
+        return " ".join(f"{t:.16e} {lvl(v):g}" for t, v in pts)
 
     def deck(self, dt_s: float) -> str:
         ctx, spec = self.ctx, self.spec
         h, vdd = ctx.header, ctx.vdd_v
-        pins = FLOP_PINS[spec.cell]
+        cell = flop(spec.cell)
         d_td = self.t_clk - dt_s - self.d_ramp / 2
         if d_td <= self.init_end + 10e-12:
             raise VerifyMetaError(f"offset {dt_s:.3e} s puts D's edge into the storing pulse")
-        out_high = spec.d_rising != pins["out_inverted"]
+        out_high = spec.d_rising != cell.out_inverted
         sub = ctx.subckt(spec.cell)
-        nets = {pins["clock"]: "clk", pins["data"]: "d", pins["out"]: "qn", "VDD": "vdd", "VSS": "vss"}
+        nets = {cell.clock: "clk", cell.data: "d", cell.out: "qn", "VDD": "vdd", "VSS": "vss"}
         thr = h.output_threshold_pct_rise if out_high else h.output_threshold_pct_fall
         return render(
             "verify_meta.sp",
@@ -130,7 +133,8 @@ class Bench:
             tstep_s=f"{spec.tmax_s:.6e}",
             tstop_s=f"{self.tstop:.6e}",
             tmax_s=f"{spec.tmax_s:.6e}",
-            clk_th_v=f"{ctx.level(h.input_threshold_pct_rise):.6g}",
+            clk_th_v=f"{ctx.level(h.input_threshold_pct_rise if cell.clock_rising else h.input_threshold_pct_fall):.6g}",
+            clk_edge="RISE" if cell.clock_rising else "FALL",
             qn_th_v=f"{ctx.level(thr):.6g}",
             qn_edge="RISE" if out_high else "FALL",
             qn_peak="MAX" if out_high else "MIN",
@@ -142,8 +146,7 @@ class Bench:
         res = self.ctx.sim.run_meas(self.deck(dt_s), "qn_end")
         self.tally.runs += 1
         self.tally.cpu_s += res.cpu_s
-        pins = FLOP_PINS[self.spec.cell]
-        out_high = self.spec.d_rising != pins["out_inverted"]
+        out_high = self.spec.d_rising != flop(self.spec.cell).out_inverted
         for name in ("t_clk", "qn_start", "qn_end", "qn_peak", "t_peak"):
             if name not in res.measures:
                 raise VerifyMetaError(f".meas {name} failed in {res.run_dir}")

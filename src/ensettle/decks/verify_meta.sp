@@ -16,7 +16,7 @@ VD d 0 PULSE(${d_from_v} ${d_to_v} ${d_td_s} ${d_ramp_s} ${d_ramp_s} ${never_s} 
 ${dut}
 CQN qn 0 ${load_f}
 .tran ${tstep_s} ${tstop_s} 0 ${tmax_s}
-.meas tran t_clk WHEN v(clk)=${clk_th_v} RISE=1 TD=${t_from_s}
+.meas tran t_clk WHEN v(clk)=${clk_th_v} ${clk_edge}=1 TD=${t_from_s}
 .meas tran qn_start FIND v(qn) AT=${t_from_s}
 .meas tran t_qn WHEN v(qn)=${qn_th_v} ${qn_edge}=1 TD=${t_from_s}
 .meas tran qn_peak ${qn_peak} v(qn) FROM=${t_from_s} TO=${t_end_s}

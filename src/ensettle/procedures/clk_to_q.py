@@ -8,7 +8,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import config
-from ..bench import FLOP_PINS, Context
+from ..bench import Context
+from ..cells import flop
 from .flop_capture import Capture, CaptureSpec, capture, ref_offset_s
 
 
@@ -25,7 +26,7 @@ class C2QPoint:
 
 def c2q_task(args: tuple[Context, str, float, float, bool, float]) -> C2QPoint:
     ctx, cell, clk_slew_s, load_f, out_rising, tmax_s = args
-    inverted = FLOP_PINS[cell]["out_inverted"]
+    inverted = flop(cell).out_inverted
     captured_high = out_rising != inverted
     d_slew = config.CONSTRAINT_SLEW_GRID_S[0]
     spec = CaptureSpec(cell, clk_slew_s, d_slew, load_f, captured_high,

@@ -9,7 +9,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import config
-from ..bench import COMB_PINS, Context
+from ..bench import Context
+from ..cells import COMBS
 from ..measure import crossing, transition_time
 from ..stimuli import Ramp, Waveform
 
@@ -30,7 +31,7 @@ class CombPoint:
 
 def comb_task(args: tuple[Context, str, float, float, float]) -> CombPoint:
     ctx, cell, slew_s, load_f, tmax_s = args
-    inverting = COMB_PINS[cell]["inverting"]
+    inverting = COMBS[cell].inverting
     h = ctx.header
     full = slew_s / ctx.slew_fraction
     t1 = full / 2 + 20e-12

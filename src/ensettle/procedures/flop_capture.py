@@ -1,6 +1,8 @@
 """One capture of a flip-flop at a measured CLK edge: the stimulus timeline and what it measures.
 
-Timeline (all in seconds, every edge a linear ramp with a Liberty slew):
+Timeline (all in seconds, every edge a linear ramp with a Liberty slew), written for a cell that
+samples on CLK rising; for a cell that samples on CLK falling (cells: sampling_edge) the CLK waveform
+is inverted, so every "rise" of CLK below is its sampling edge:
   1. CLK pulses once with fast edges to store the opposite of the value the measured edge captures,
      so that QN must switch at the measured edge.
   2. D moves to the captured value `setup_offset_s` before the measured CLK edge (50 % to 50 %).
@@ -14,7 +16,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..bench import FLOP_PINS, Context
+from ..bench import Context
+from ..cells import flop
 from ..measure import crossing, transition_time
 from ..stimuli import Ramp, Waveform
 
@@ -69,7 +72,7 @@ class Capture:
 
 
 def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float, float]:
-    """(clk, d, t_clk_s, tstop_s) for a capture."""
+    """(clk, d, t_clk_s, tstop_s) for a capture; clk as the cell's CLK pin sees it."""
     full_i, full_c, full_d = INIT_SLEW_S / frac, spec.clk_slew_s / frac, spec.d_slew_s / frac
     t_init_rise = full_i / 2 + 5e-12
     t_init_fall = t_init_rise + INIT_WIDTH_S
@@ -92,6 +95,8 @@ def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float,
             Ramp(t_clk, spec.clk_slew_s, True),
         ),
     )
+    if not flop(spec.cell).clock_rising:
+        clk = clk.inverted()
     after = full_c / 2
     if spec.hold_offset_s is not None:
         after = max(after, spec.hold_offset_s + full_d / 2)
@@ -109,11 +114,12 @@ def capture(ctx: Context, spec: CaptureSpec, tmax_s: float) -> Capture:
              f"load={spec.load_f:.3e}")
     deck = ctx.flop_deck(spec.cell, clk, d, spec.load_f, tstop, tmax_s, title)
     res = ctx.run(deck, tstop)
-    pins = FLOP_PINS[spec.cell]
-    out_high = spec.captured_high != pins["out_inverted"]
+    cell = flop(spec.cell)
+    out_high = spec.captured_high != cell.out_inverted
     h = ctx.header
     t, v_clk, v_q = res.time, res.v("clk"), res.v("qn")
-    t_c = crossing(t, v_clk, ctx.level(h.input_threshold_pct_rise), True, t_clk - spec.clk_slew_s / frac)
+    clk_thr = h.input_threshold_pct_rise if cell.clock_rising else h.input_threshold_pct_fall
+    t_c = crossing(t, v_clk, ctx.level(clk_thr), cell.clock_rising, t_clk - spec.clk_slew_s / frac)
     if t_c is None:
         raise RuntimeError(f"CLK never crossed its threshold in {res.run_dir}")
     thr = h.output_threshold_pct_rise if out_high else h.output_threshold_pct_fall

@@ -1,6 +1,6 @@
 """Method A: metastability of the keeper, the cross-coupled loop that resolves after the sampling edge.
 
-The cell is held by DC sources in its post-edge state (cells.FlopCell.hold_levels: CLK at VDD, D at 0)
+The cell is held by DC sources in its post-edge state (cells.EdgeFlop.hold_levels: CLK where the sampling edge left it, D at 0)
 and its resolving loop (cells.LoopNodes, per netlist kind) is studied in three steps:
 
 1. Transfer curve. The loop is opened at the perturbed node: the devices that drive it back are moved
@@ -41,7 +41,7 @@ import numpy as np
 
 from .. import config
 from ..bench import Context
-from ..cells import FlopCell, flop
+from ..cells import EdgeFlop, flop
 from ..decks.render import render, template_text, render_text
 from ..fit import FitError, LogFit, Selection, fit_log, select_log_regime
 from ..search import SearchError, SearchResult, bisect_boundary
@@ -99,7 +99,7 @@ class PairBench:
 
     def __init__(self, ctx: Context, spec: PairSpec):
         self.ctx, self.spec = ctx, spec
-        self.cell: FlopCell = flop(spec.cell)
+        self.cell: EdgeFlop = flop(spec.cell)
         if ctx.kind not in self.cell.loop:
             raise PairError(f"{spec.cell}: no resolving loop described for netlist kind {ctx.kind!r}")
         self.loop = self.cell.loop[ctx.kind]

@@ -11,18 +11,13 @@ import numpy as np
 
 from .. import config
 from ..bench import Context
+from ..cells import describe
 from ..decks.render import render
 from ..stimuli import Ramp, Waveform
 
 PIN_SLEW_S = 20e-12
 SETTLE_S = 150e-12
 
-# input pins of each cell and the level the other inputs are held at (0 = VSS)
-INPUT_PINS = {
-    "DFFHQNx1_ASAP7_75t_R": ("CLK", "D"),
-    "INVx1_ASAP7_75t_R": ("A",),
-}
-OUTPUT_PINS = {"DFFHQNx1_ASAP7_75t_R": ("QN",), "INVx1_ASAP7_75t_R": ("Y",)}
 
 
 @dataclass(frozen=True)
@@ -48,11 +43,11 @@ def pin_cap_task(args: tuple[Context, str, str, float]) -> PinCap:
     wave = Waveform(False, (Ramp(t1, PIN_SLEW_S, True), Ramp(t2, PIN_SLEW_S, False)))
     nets = {"VDD": "vdd", "VSS": "vss", pin: "pin"}
     held = []
-    for other in INPUT_PINS[cell]:
+    for other in describe(cell).inputs:
         if other != pin:
             nets[other] = f"h_{other.lower()}"
             held.append(f"VH_{other} h_{other.lower()} 0 0")
-    for out in OUTPUT_PINS[cell]:
+    for out in describe(cell).outputs:
         nets[out] = f"o_{out.lower()}"
     deck = render(
         "pin_cap.sp",
@@ -82,4 +77,4 @@ def _charge(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> float:
 
 
 def pin_cap_tasks(ctx: Context, cell: str, tmax_s: float = config.TMAX_S) -> list[tuple]:
-    return [(ctx, cell, pin, tmax_s) for pin in INPUT_PINS[cell]]
+    return [(ctx, cell, pin, tmax_s) for pin in describe(cell).inputs]

@@ -38,7 +38,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import config
-from ..bench import FLOP_PINS, Context
+from ..bench import Context
+from ..cells import flop
 from ..kit import Kit, Subckt, extract_subckt
 from ..measure import crossing
 from ..sim.runner import SimResult
@@ -138,9 +139,9 @@ def stimulus(ctx: Context, sta: StaMtbf) -> tuple[Waveform, Waveform, float, flo
     D_SETTLE_S before the launching edge's ramp starts (no ramp shares a breakpoint with another).
     """
     frac = ctx.slew_fraction
-    pins = FLOP_PINS[sta.launch_cell]
+    launch = flop(sta.launch_cell)
     q_rising = sta.q_edge == "rise"
-    d_launched_high = q_rising != pins["out_inverted"]
+    d_launched_high = q_rising != launch.out_inverted
     d_slew = sta.launch_d_slew_rise_s if d_launched_high else sta.launch_d_slew_fall_s
     full_c, full_d = sta.clk_slew_s / frac, d_slew / frac
     period = sta.period_s
@@ -156,6 +157,8 @@ def stimulus(ctx: Context, sta: StaMtbf) -> tuple[Waveform, Waveform, float, flo
         Ramp(t_launch, sta.clk_slew_s, True),
         Ramp(t_launch + period / 2, sta.clk_slew_s, False),
     ))
+    if not launch.clock_rising:  # the same timeline at the other level: its launching edge falls
+        clk = clk.inverted()
     d = Waveform(initial_high=not d_launched_high, ramps=(Ramp(t_d, d_slew, d_launched_high),))
     tstop = t_launch + period - full_c / 2
     return clk, d, t_launch, tstop
@@ -197,10 +200,10 @@ def _add_capture_flop(text: str, ctx: Context, sta: StaMtbf, sub: Subckt, clk_no
     cap = sta.capture
     if re.search(rf"^x{re.escape(cap)}\s", text, re.M):
         raise PathSpiceError(f"the exported deck already holds the capturing flop {cap}")
-    pins = FLOP_PINS[sta.capture_cell]
+    capture = flop(sta.capture_cell)
     nets = {p: f"{cap}/{p}" for p in sub.ports}
-    nets[pins["clock"]] = clk_node
-    nets[pins["data"]] = sta.capture_d_pin
+    nets[capture.clock] = clk_node
+    nets[capture.data] = sta.capture_d_pin
     load = "\n".join([
         "* The capturing flop, the path's load at its data pin (write_path_spice leaves it out).",
         sub.instance(f"x{cap}", nets),
