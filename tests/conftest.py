@@ -28,7 +28,7 @@ def pipeline_out() -> tuple[Path, dict[str, Path]]:
     from ensettle.pipeline import run_characterize
 
     out = session_out()
-    written = run_characterize(cells=config.DEFAULT_CELLS, out_dir=out, kinds=config.NETLIST_KINDS,
+    written = run_characterize(cells=config.CI_SAMPLE_CELLS, out_dir=out, kinds=config.NETLIST_KINDS,
                                slews_s=config.METHOD_C_TEST_SLEWS_S)
     return out, written
 

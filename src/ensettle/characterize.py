@@ -71,7 +71,7 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
         items += [("keeper", (pair_task, (ctx, PairSpec(cell)))) for cell in flops]
     late: list[tuple[str, tuple[Callable, Any]]] = []
     if "C" in methods:
-        for cell in flops:
+        for cell in (c for c in flops if c in config.METHOD_C_CELLS):
             for fn, args in clock_slew_tasks(ctx, cell, slews_s):
                 # Method C's tau at Method B's own CLK slew is Method B's run: queued last, it reads
                 # the run cache instead of simulating the same decks beside Method B

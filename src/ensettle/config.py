@@ -68,7 +68,13 @@ TT = Corner(
 CORNERS = {"TT": TT}
 
 FLAVOUR = "R"
-DEFAULT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+DEFAULT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+# What CI characterizes afresh (README "CI sample"): every cell kind with all of its arc types. The
+# edge flop twice: DFFHQNx1 (rising edge, the cell every method and fault was built on) and DFFLQNx1
+# (the falling edge: its clock waveforms, Liberty names and verify decks are their own code); INVx1
+# for the combinational kind. DFFHQNx2 is DFFHQNx1's topology with a doubled output stage: it runs
+# no code DFFHQNx1 does not; its committed sample is read by OpenSTA, liberty-parser and Yosys in CI.
+CI_SAMPLE_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
 NETLIST_KINDS = ("pex", "cdl")  # extracted .sp and plain .cdl, never blended
 
 # Grids, taken from the kit's own index values (SEQ RVT TT templates), in SI.
@@ -143,6 +149,8 @@ WINDOW_LN_TOL = 0.22314355131420976  # ln(1.25)
 
 # Method C (procedures/clock_slew.py): setup, metastable window and tau against the CLK slew, at
 # Method B's D slew (META_D_SLEW_S) and QN load (META_LOAD_F), both D edges, both netlist kinds.
+# Method C is a study of how one flop's setup and window track its clock edge: it runs on these cells.
+METHOD_C_CELLS = ("DFFHQNx1_ASAP7_75t_R",)
 METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)  # issue 5: the kit's slew index
 # CI's subset: 20 ps is Method B's own (cached); 5 and 10 ps are the cheapest others (measured, both kinds
 # and D edges: 298 and 265 CPU-s per slew against 302, 354, 376, 495 at 40, 80, 160, 320 ps).
