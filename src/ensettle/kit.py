@@ -45,7 +45,21 @@ class Kit:
         return self._must(self.root / "models" / "osdi" / "bsimcmg.osdi")
 
     def shipped_liberty(self, rel: str) -> Path:
-        return self._must(self.flow_home / rel)
+        path = self.flow_home / rel
+        if not path.is_file():
+            raise KitError(f"shipped Liberty missing: {path} (FLOW_HOME must name the flow folder that "
+                           f"holds platforms/{self.name})")
+        return path
+
+    def check_files(self, kinds: tuple[str, ...], corner: config.Corner) -> None:
+        """Every kit and flow file a run on `kinds` at `corner` reads, looked at before any run starts:
+        KitError names the first one missing."""
+        for kind in kinds:
+            self.netlist(kind)
+        self.model(corner)
+        _ = self.osdi  # the property checks the file
+        self.shipped_liberty(corner.liberty_seq)
+        self.shipped_liberty(corner.liberty_inv)
 
     @staticmethod
     def _must(path: Path) -> Path:
@@ -66,7 +80,8 @@ def find_kit(name: str = "asap7", pdk_root: str | None = None, flow_home: str | 
         raise KitError("FLOW_HOME is not set: it must name the flow folder that holds platforms/asap7")
     root = Path(pdk_root) / name
     if not (root / "netlist").is_dir() or not (root / "models").is_dir():
-        raise KitError(f"no {name} kit at {root} (expected netlist/ and models/ in it)")
+        raise KitError(f"no {name} kit at {root} (expected netlist/ and models/ in it): PDK_ROOT must "
+                       f"name the folder that holds the {name} kit")
     return Kit(name=name, root=root, flow_home=Path(flow_home))
 
 

@@ -607,7 +607,10 @@ def read_pushout_pct(path: Path) -> float:
     value = group.get("ensettle_pushout_pct")
     if value is None:
         raise VerifyError(f"{path}: no ensettle_pushout_pct: cannot tell which criterion to re-simulate")
-    return float(value)
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise VerifyError(f"{path}: ensettle_pushout_pct {value} is not a number") from None
 
 
 def verify_library(path: Path, runs_root: Path, n_workers: int | None = None) -> VerifyReport:
