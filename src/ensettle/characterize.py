@@ -160,8 +160,8 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         name=cell,
         area_um2=area_um2,
         pins=[
-            Pin(desc.clock, "input", caps[desc.clock], clock=True),
-            Pin(desc.data, "input", caps[desc.data], timings=d_arcs),
+            Pin(desc.clock, "input", caps[desc.clock], clock=True, **PinCap.edges(res.caps, cell, desc.clock)),
+            Pin(desc.data, "input", caps[desc.data], timings=d_arcs, **PinCap.edges(res.caps, cell, desc.data)),
             Pin(desc.out, "output", function=desc.out_function, max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
                 timings=[q_arc]),
         ],
@@ -186,7 +186,7 @@ def comb_cell(cell: str, res: KindResults, area_um2: float) -> Cell:
         name=cell,
         area_um2=area_um2,
         pins=[
-            Pin(desc.input, "input", caps[desc.input]),
+            Pin(desc.input, "input", caps[desc.input], **PinCap.edges(res.caps, cell, desc.input)),
             Pin(desc.out, "output", function=desc.function, max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
                 timings=[TimingArc(desc.input, "combinational", sense, tables)]),
         ],

@@ -96,7 +96,7 @@ def verify_section(out: Path) -> list[str]:
     def unit(entry: str, v: float) -> str:
         if not np.isfinite(v):
             return "-"
-        if entry == "capacitance":
+        if entry.endswith("capacitance"):
             return f"{v * 1e15:.4f} fF"
         if entry == "ensettle_t0_b":
             return f"{v:.4f} (ln of window)"
@@ -143,6 +143,29 @@ def meta_section(out: Path) -> list[str]:
                 })
     lines += [_table(pd.DataFrame(rows)), ""] if rows else ["(no Method B results in this run)", ""]
     return lines
+
+
+def pin_cap_section(out: Path) -> list[str]:
+    """Per input pin: rise and fall capacitance (each the largest over the held states of the other
+    inputs, with the state that gave it), Liberty's capacitance, and every held state's values."""
+    rows = []
+    for kind, data in _kind_results(out).items():
+        for c in data.get("caps") or []:
+            states = "; ".join(f"{s['held']}: {s['rise_f'] * 1e15:.4f} / {s['fall_f'] * 1e15:.4f}"
+                               for s in c["states"])
+            rows.append({"kind": kind, "cell": c["cell"], "pin": c["pin"],
+                         "rise (fF)": f"{c['rise_f'] * 1e15:.4f}", "rise held": c["rise_held"],
+                         "fall (fF)": f"{c['fall_f'] * 1e15:.4f}", "fall held": c["fall_held"],
+                         "capacitance (fF)": f"{max(c['rise_f'], c['fall_f']) * 1e15:.4f}",
+                         "every held state, rise / fall (fF)": states})
+    if not rows:
+        return []
+    return ["## Input pin capacitance", "",
+            "Charge on the pin's own edge / VDD (source current integrated over the edge; the pin ramps up, "
+            "then down). Each other input is held at VSS or VDD, every combination in its own run; "
+            "rise_capacitance and fall_capacitance are each the largest over those states (the state named "
+            "beside it, also in the Liberty's ensettle_cap_held), capacitance the larger of the two.", "",
+            _table(pd.DataFrame(rows)), ""]
 
 
 def _kind_results(out: Path) -> dict[str, dict]:
@@ -325,6 +348,7 @@ def write_report(out: Path) -> Path:
                  f"{int(v * 100)}% ({k})" for k, v in config.PUSHOUT_SETTINGS.items()) + ".", ""]
     lines += verify_section(out)
     lines += shipped_section(out)
+    lines += pin_cap_section(out)
     lines += meta_section(out)
     lines += keeper_section(out)
     lines += agreement_section(out)

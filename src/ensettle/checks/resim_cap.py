@@ -12,11 +12,15 @@ come close to the source at all.
 Why the first moment and not the 50 % delay: Liberty `capacitance` is a full-swing charge figure
 (the shipped ASAP7 values match Q/VDD within 1 %), and a gate's input charge arrives partly after
 the 50 % point (Miller charge while the output switches), so t50 / (R ln 2) reads 20-30 % lower. The
-t50 figure is still returned, for the record. The cell's other inputs are held at VSS and its output
-floats, the characterizer's stated conditions; Liberty's value is the larger of rise and fall.
+t50 figure is still returned, for the record. The output floats. Each of the cell's other inputs is
+held at VSS or at VDD, every combination in its own run (`held_levels`, enumerated here, not taken from
+the characterizer); `run_caps` returns all of them, and Liberty's `rise_capacitance` and
+`fall_capacitance` are each checked against the largest value of their own edge over the held states
+(each may come from a different state), `capacitance` against the larger of those two.
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass
 
@@ -40,10 +44,26 @@ class CapMethodError(RuntimeError):
     pass
 
 
+def held_levels(cell: str, pin: str) -> tuple[tuple[tuple[str, bool], ...], ...]:
+    """Every static level combination of the inputs other than `pin`: ((other pin, at VDD), ...) per
+    state; one empty state for a single-input cell."""
+    inputs = describe(cell).inputs
+    if pin not in inputs:
+        raise CapMethodError(f"{cell} has no input pin {pin}: inputs are {', '.join(inputs)}")
+    others = [p for p in inputs if p != pin]
+    return tuple(tuple(zip(others, levels)) for levels in itertools.product((False, True), repeat=len(others)))
+
+
+def held_text(held: tuple[tuple[str, bool], ...]) -> str:
+    """'CLK=VSS', 'CLK=VDD D=VSS', or 'none'."""
+    return " ".join(f"{p}={'VDD' if high else 'VSS'}" for p, high in held) or "none"
+
+
 @dataclass(frozen=True)
 class CapOutcome:
     cell: str
     pin: str
+    held: str  # held_text() of the other inputs' levels in this run
     rise_f: float  # by the first moment
     fall_f: float
     ref_rise_f: float  # C_REF_F as recovered by the method
@@ -68,22 +88,49 @@ def timeline() -> tuple[float, float, float, dict[str, tuple[float, float]]]:
     return t_up, t_down, tstop, windows
 
 
-def cap_deck(ctx: Context, cell: str, pin: str) -> str:
+@dataclass(frozen=True)
+class PinCapCheck:
+    """One pin, every held state: the largest value per edge, and the state that gave it."""
+
+    cell: str
+    pin: str
+    states: tuple[CapOutcome, ...]
+
+    def worst(self, edge: str) -> CapOutcome:
+        return max(self.states, key=lambda s: getattr(s, f"{edge}_f"))
+
+    @property
+    def rise_f(self) -> float:
+        return self.worst("rise").rise_f
+
+    @property
+    def fall_f(self) -> float:
+        return self.worst("fall").fall_f
+
+    @property
+    def capacitance_f(self) -> float:
+        return max(self.rise_f, self.fall_f)
+
+
+def cap_deck(ctx: Context, cell: str, pin: str, held: tuple[tuple[str, bool], ...] = ()) -> str:
     vdd = ctx.vdd_v
     t_up, t_down, tstop, windows = timeline()
     src = edge_points(False, [(t_up, EDGE_S, True), (t_down, EDGE_S, False)], vdd)
     sub = ctx.subckt(cell)
     nets = {"VDD": "vdd", "VSS": "vss", pin: "pin"}
-    held = []
+    levels = dict(held)
+    lines = []
     for other in describe(cell).inputs:
         if other != pin:
+            if other not in levels:
+                raise CapMethodError(f"{cell}.{pin}: no level given for the held input {other}")
             nets[other] = f"held_{other.lower()}"
-            held.append(f"VHELD_{other} held_{other.lower()} 0 0")
+            lines.append(f"VHELD_{other} held_{other.lower()} 0 {vdd if levels[other] else 0:g}")
     for out in describe(cell).outputs:
         nets[out] = f"float_{out.lower()}"
     deck = render(
         "verify_cap.sp",
-        title=f"{cell} {ctx.kind} pin {pin} capacitance by RC response",
+        title=f"{cell} {ctx.kind} pin {pin} capacitance by RC response, held {held_text(held)}",
         model_file=ctx.sim.model_path,
         subckt=sub.text,
         temp_c=f"{ctx.corner.temp_c:g}",
@@ -91,7 +138,7 @@ def cap_deck(ctx: Context, cell: str, pin: str) -> str:
         src_pwl=pwl_text(src),
         r_ohm=f"{R_OHM:.6g}",
         c_ref_f=f"{C_REF_F:.6e}",
-        held="\n".join(held),
+        held="\n".join(lines),
         dut=sub.instance("X1", nets),
         tstep_s=f"{TMAX_S:.6e}",
         tstop_s=f"{tstop:.9e}",
@@ -106,15 +153,21 @@ def cap_deck(ctx: Context, cell: str, pin: str) -> str:
     return deck
 
 
-def run_cap(ctx: Context, cell: str, pin: str) -> CapOutcome:
-    deck = cap_deck(ctx, cell, pin)
+def run_caps(ctx: Context, cell: str, pin: str) -> PinCapCheck:
+    """Every held state of the other inputs, one run each."""
+    return PinCapCheck(cell, pin, tuple(run_cap(ctx, cell, pin, h) for h in held_levels(cell, pin)))
+
+
+def run_cap(ctx: Context, cell: str, pin: str, held: tuple[tuple[str, bool], ...] = ()) -> CapOutcome:
+    deck = cap_deck(ctx, cell, pin, held)
     res = ctx.sim.run_meas(deck, "pin_end")
     vdd = ctx.vdd_v
     q = {}
     for edge in ("rise", "fall"):
         end = meas(res, f"drop_{edge}_end")
         if abs(end) > SETTLED_V:
-            raise CapMethodError(f"{cell}.{pin} {edge}: {end:.3e} V still across R at the window's end; "
+            raise CapMethodError(f"{cell}.{pin} {edge}, held {held_text(held)}: {end:.3e} V still across R "
+                                 f"at the window's end; "
                                  f"run {res.run_dir}")
         q[f"pin_{edge}"] = abs(meas(res, f"area_pin_{edge}")) / (R_OHM * vdd)
         q[f"ref_{edge}"] = abs(meas(res, f"area_ref_{edge}")) / (R_OHM * vdd)
@@ -123,6 +176,6 @@ def run_cap(ctx: Context, cell: str, pin: str) -> CapOutcome:
             raise CapMethodError(f"reference capacitor recovered as {q[name]:.4e} F, not {C_REF_F:.4e} F "
                                  f"({name}); run {res.run_dir}")
     k = R_OHM * math.log(2.0)
-    return CapOutcome(cell, pin, q["pin_rise"], q["pin_fall"], q["ref_rise"], q["ref_fall"],
+    return CapOutcome(cell, pin, held_text(held), q["pin_rise"], q["pin_fall"], q["ref_rise"], q["ref_fall"],
                       meas(res, "t50_pin_rise") / k, meas(res, "t50_pin_fall") / k,
                       str(res.run_dir), res.cpu_s, res.cached)

@@ -72,9 +72,11 @@ CONSTRAINT_POINTS_S = ((CONSTRAINT_SLEWS_S[0], CONSTRAINT_SLEWS_S[-1]), (CONSTRA
 
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
+CAP_ENTRIES = ("rise_capacitance", "fall_capacitance", "capacitance")  # each against its own maximum
 TOLERANCES = {**{e: config.DELAY_TOL for e in DELAY_ENTRIES},
               **{e: config.CONSTRAINT_TOL for e in CONSTRAINT_ENTRIES},
-              "capacitance": config.CAP_TOL, "ensettle_tau_b": config.TAU_TOL, "ensettle_tau_a": config.TAU_TOL}
+              **{e: config.CAP_TOL for e in CAP_ENTRIES},
+              "ensettle_tau_b": config.TAU_TOL, "ensettle_tau_a": config.TAU_TOL}
 
 COLUMNS = ("cell", "arc", "entry", "point", "index_1", "index_2", "extrapolated", "liberty", "simulated",
            "error", "limit", "margin", "passed", "failure", "detail")
@@ -103,6 +105,8 @@ class CombTask:
 
 @dataclass(frozen=True)
 class CapTask:
+    """One input pin; its run covers every held state of the cell's other inputs (resim_cap.run_caps)."""
+
     cell: str
     pin: str
 
@@ -161,8 +165,11 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
             out = run_comb(ctx, task.cell, task.slew_s, task.load_f, VERIFY_TMAX_S)
             tally.add(out.cached, out.cpu_s)
         elif isinstance(task, CapTask):
-            out = run_cap(ctx, task.cell, task.pin)
-            tally.add(out.cached, out.cpu_s)
+            from .resim_cap import run_caps
+
+            out = run_caps(ctx, task.cell, task.pin)
+            for state in out.states:
+                tally.add(state.cached, state.cpu_s)
         elif isinstance(task, MetaTask):
             out = verify_tau(ctx, task.cell, task.d_rising, task.tau_s, task.t0_s)
             tally.runs += out.runs
@@ -482,6 +489,10 @@ class _Plan:
 
     # pin capacitance ---------------------------------------------------------------------------
     def _caps(self, cell, pin_names: tuple[str, ...], results, seen: set) -> None:
+        """Per input pin, three rows, CAP_TOL each: rise_capacitance against the largest rising-edge
+        value over the held states of the other inputs (verify's own runs, its own maximum),
+        fall_capacitance against the largest falling-edge value (possibly another state), capacitance
+        against the larger of those two. A rise/fall entry missing from the file is a miss."""
         by_name = {p.name: p for p in cell.pins}
         for name in pin_names:
             pin = by_name.get(name)
@@ -489,17 +500,32 @@ class _Plan:
                 continue
             seen.add(("pin", f"{name}.capacitance"))
             res = results[CapTask(cell.name, name)]
-            out: CapOutcome | None = res.outcome
-            if out is None:
-                self.rows.append(_row(cell.name, f"pin {name}", "capacitance", liberty=pin.capacitance_f,
-                                      failure=res.failure, detail=res.detail))
-                continue
-            sim = out.capacitance_f
-            self.rows.append(_row(cell.name, f"pin {name}", "capacitance", liberty=pin.capacitance_f,
-                                  simulated=sim, passed=gate("capacitance", pin.capacitance_f, sim),
-                                  detail=(f"rise {out.rise_f * 1e15:.4f} fF, fall {out.fall_f * 1e15:.4f} fF "
-                                          f"(50%-delay equivalent {out.t50_rise_f * 1e15:.4f} / "
-                                          f"{out.t50_fall_f * 1e15:.4f} fF)")))
+            out = res.outcome  # resim_cap.PinCapCheck
+            declared = {"rise_capacitance": pin.rise_capacitance_f, "fall_capacitance": pin.fall_capacitance_f,
+                        "capacitance": pin.capacitance_f}
+            for entry, liberty in declared.items():
+                arc = f"pin {name}"
+                if liberty is None:
+                    self.rows.append(_row(cell.name, arc, entry, detail="absent from the library"))
+                    continue
+                if out is None:
+                    self.rows.append(_row(cell.name, arc, entry, liberty=liberty, failure=res.failure,
+                                          detail=res.detail))
+                    continue
+                if entry == "capacitance":
+                    sim = out.capacitance_f
+                    r, f = out.worst("rise"), out.worst("fall")
+                    detail = (f"max of rise {r.rise_f * 1e15:.4f} fF (held {r.held}) and fall "
+                              f"{f.fall_f * 1e15:.4f} fF (held {f.held}); 50%-delay equivalent {r.t50_rise_f * 1e15:.4f} / "
+                              f"{f.t50_fall_f * 1e15:.4f} fF")
+                else:
+                    edge = entry.split("_")[0]
+                    sim = getattr(out, f"{edge}_f")
+                    states = ", ".join(f"{s.held} {getattr(s, f'{edge}_f') * 1e15:.4f} fF" for s in out.states)
+                    detail = (f"{edge} max at held {out.worst(edge).held} over {states}; "
+                              f"the file says {pin.cap_held or 'no held state'}")
+                self.rows.append(_row(cell.name, arc, entry, liberty=liberty, simulated=sim,
+                                      passed=gate(entry, liberty, sim), detail=detail))
 
 
 # Liberty timing_type -> what the verifier does with a flop arc, and at which CLK edge

@@ -44,11 +44,14 @@ class TimingArc:
 class Pin:
     name: str
     direction: str  # input, output
-    capacitance_f: float | None = None
+    capacitance_f: float | None = None  # Liberty `capacitance`: the larger of rise and fall
     function: str | None = None
     clock: bool = False
     max_capacitance_f: float | None = None
     timings: list[TimingArc] = field(default_factory=list)
+    rise_capacitance_f: float | None = None  # charge on the pin's rising edge / VDD (OpenSTA's rise load)
+    fall_capacitance_f: float | None = None
+    cap_held: str | None = None  # the other inputs' held levels that gave rise and fall (ensettle_cap_held)
 
 
 @dataclass

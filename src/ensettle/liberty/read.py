@@ -170,6 +170,8 @@ class _Reader:
 
     def pin(self, cell: str, g: Group) -> Pin:
         cap = g.get("capacitance")
+        rise_cap = g.get("rise_capacitance")
+        fall_cap = g.get("fall_capacitance")
         max_cap = g.get("max_capacitance")
         function = g.get("function")
         timings = []
@@ -185,6 +187,9 @@ class _Reader:
             clock=text_of(g.get("clock", "false")).lower() == "true",
             max_capacitance_f=None if max_cap is None else float(max_cap) * self.header.cap_unit_f,
             timings=timings,
+            rise_capacitance_f=None if rise_cap is None else float(rise_cap) * self.header.cap_unit_f,
+            fall_capacitance_f=None if fall_cap is None else float(fall_cap) * self.header.cap_unit_f,
+            cap_held=self.user(g, "ensettle_cap_held"),
         )
 
     def timing(self, where: str, g: Group) -> TimingArc | None:

@@ -14,7 +14,7 @@ from .model import CONSTRAINT_TABLES, CONSTRAINT_VARS, DELAY_TABLES, DELAY_VARS
 @dataclass(frozen=True)
 class UserAttribute:
     name: str
-    group: str  # Liberty group it sits in: "library" or "cell"
+    group: str  # Liberty group it sits in: "library", "cell" or "pin"
     type: str  # Liberty define type: "string" or "float"
     unit: str  # "time" (converted with the library time_unit), "pct" or "" (none)
     doc: str
@@ -43,6 +43,10 @@ USER_ATTRIBUTES = {
                       "the loop that resolves after the sampling edge), in the library time_unit"),
         UserAttribute("ensettle_meta_a_note", "cell", "string", "",
                       "where ensettle_tau_a came from (loop node, sign, fit residual)"),
+        UserAttribute("ensettle_cap_held", "pin", "string", "",
+                      "the static levels of the cell's other inputs under which the input pin's "
+                      "rise_capacitance and fall_capacitance were measured (the larger over all states), "
+                      "e.g. rise CLK=VSS, fall CLK=VSS"),
     )
 }
 

@@ -188,7 +188,9 @@ class _Writer:
         body.append(f"default_operating_conditions : {oc};")
         lib_attrs = self._library_attributes()
         cell_attrs = {c.name: self._cell_attributes(c) for c in lib.cells}
-        used = {name for name, _ in lib_attrs} | {n for attrs in cell_attrs.values() for n, _ in attrs}
+        pin_attrs = [self._pin_attributes(p) for c in lib.cells for p in c.pins]
+        used = ({name for name, _ in lib_attrs} | {n for attrs in cell_attrs.values() for n, _ in attrs}
+                | {n for attrs in pin_attrs for n, _ in attrs})
         for attr in USER_ATTRIBUTES.values():  # declared before use, in a fixed order
             if attr.name in used:
                 body.append(f"define ({attr.name}, {attr.group}, {attr.type});")
@@ -237,6 +239,9 @@ class _Writer:
             attrs.append(("ensettle_meta_a_note", _string(cell.meta_a_note)))
         return attrs
 
+    def _pin_attributes(self, pin: Pin) -> list[tuple[str, str]]:
+        return [] if pin.cap_held is None else [("ensettle_cap_held", _string(pin.cap_held))]
+
     def _cell(self, cell: Cell, user_attrs: list[tuple[str, str]]) -> list[str]:
         if not (math.isfinite(cell.area_um2) and cell.area_um2 > 0):
             raise LibertyWriteError(f"{cell.name}: area {cell.area_um2} um^2 is not a positive number")
@@ -265,12 +270,17 @@ class _Writer:
             body.append("clock : true;")
         if pin.capacitance_f is not None:
             body.append(f"capacitance : {self.cap(pin.capacitance_f)};")
+        if pin.rise_capacitance_f is not None:
+            body.append(f"rise_capacitance : {self.cap(pin.rise_capacitance_f)};")
+        if pin.fall_capacitance_f is not None:
+            body.append(f"fall_capacitance : {self.cap(pin.fall_capacitance_f)};")
         if pin.max_capacitance_f is not None:
             body.append(f"max_capacitance : {self.cap(pin.max_capacitance_f)};")
         if pin.function is not None:
             body.append(f"function : {_string(pin.function)};")
         body.append("related_power_pin : VDD;")
         body.append("related_ground_pin : VSS;")
+        body += [f"{name} : {value};" for name, value in self._pin_attributes(pin)]
         for arc in pin.timings:
             body += self._timing(cell, pin, arc)
         return [f"pin ({_name(pin.name)}) {{"] + [INDENT + line for line in body] + ["}"]
