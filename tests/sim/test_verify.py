@@ -278,3 +278,101 @@ def test_tau_a_written_wrong_is_caught(characterized_libs, reports, runs_root, t
     arc = _keeper_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, tau_a_factor=factor), runs_root, tmp_path, f"tau_a_{factor}")
     _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_a")}, {(DFF, arc, "ensettle_tau_a")})
+
+
+# -- pin capacitance: rise, fall and their maximum -------------------------------------------------
+CAP_ENTRIES = ("rise_capacitance", "fall_capacitance", "capacitance")
+
+
+def _cap_row(rep: VerifyReport, cell: str, pin: str, entry: str):
+    t = rep.table
+    rows = t[(t["cell"] == cell) & (t["arc"] == f"pin {pin}") & (t["entry"] == entry)]
+    assert len(rows) == 1, (cell, pin, entry, len(rows))
+    return rows.iloc[0]
+
+
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
+def test_every_input_pin_carries_rise_and_fall_capacitance_and_verify_passes_them(characterized_libs, reports,
+                                                                                   key):
+    """Every input pin of every characterized cell: rise_capacitance and fall_capacitance written,
+    capacitance their maximum, the held state named where the cell has another input; one verify row
+    per entry, passed by a value (CAP_TOL against verify's own maximum over its own held-state runs)."""
+    from ensettle.cells import describe
+
+    lib = read_library(characterized_libs[key])
+    rep = reports[key]
+    for cell in lib.cells:
+        desc = describe(cell.name)
+        pins = {p.name: p for p in cell.pins}
+        for name in desc.inputs:
+            p = pins[name]
+            assert p.rise_capacitance_f is not None and p.fall_capacitance_f is not None, (cell.name, name)
+            assert p.capacitance_f == max(p.rise_capacitance_f, p.fall_capacitance_f), (cell.name, name)
+            if len(desc.inputs) > 1:
+                others = [o for o in desc.inputs if o != name]
+                assert p.cap_held is not None
+                for edge, held in zip(("rise", "fall"), p.cap_held.split(", ")):
+                    assert held.split(" ", 1)[0] == edge
+                    assert sorted(h.split("=")[0] for h in held.split(" ")[1:]) == sorted(others), p.cap_held
+            else:
+                assert p.cap_held is None
+            for entry in CAP_ENTRIES:
+                row = _cap_row(rep, cell.name, name, entry)
+                print(f"{key} {cell.name} {name} {entry}: lib {row['liberty'] * 1e15:.4f} fF sim "
+                      f"{row['simulated'] * 1e15:.4f} fF margin {row['margin']:.3f} | {row['detail']}")
+                assert row["passed"] and row["failure"] == "" and row["margin"] <= 1.0, row.to_dict()
+
+
+def _cap_swap_caught(rep: VerifyReport, lib, cell: str, pin: str) -> set[tuple[str, str, str]]:
+    """The rows a rise/fall swap must move past CAP_TOL, from the clean report's simulated values:
+    the swapped file says rise = fall and fall = rise."""
+    from ensettle.checks.verify import gate
+
+    p = next(q for c in lib.cells if c.name == cell for q in c.pins if q.name == pin)
+    swapped = {"rise_capacitance": p.fall_capacitance_f, "fall_capacitance": p.rise_capacitance_f}
+    return {(cell, f"pin {pin}", e) for e, v in swapped.items()
+            if not gate(e, v, _cap_row(rep, cell, pin, e)["simulated"])}
+
+
+@pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
+def test_pin_capacitance_rise_fall_swap(characterized_libs, reports, runs_root, tmp_path, key):
+    """rise_capacitance <-> fall_capacitance on each input pin. Where they differ by more than CAP_TOL
+    the swap must miss on that entry by a value and nowhere else; where they do not (every pin measured
+    so far: D's rise and fall are 2-3 % apart, CLK's and A's < 0.1 %) it lies inside the gate and must
+    not miss at all. The differences are printed."""
+    from ensettle.checks import faults_cap
+
+    lib = read_library(characterized_libs[key])
+    diff = faults_cap.rise_fall_difference(lib)
+    print(diff.to_string())
+    assert len(diff) == sum(len(c.pins) - 1 for c in lib.cells)  # every input pin (each cell has one output)
+    clean = reports[key]
+    for _, d in diff.iterrows():
+        rep = _verify_model_fault(faults_cap.swap_pin_capacitance(lib, d["cell"], d["pin"]), runs_root, tmp_path,
+                                  f"capswap_{d['pin']}")
+        required = _cap_swap_caught(clean, lib, d["cell"], d["pin"])
+        allowed = {(d["cell"], f"pin {d['pin']}", e) for e in ("rise_capacitance", "fall_capacitance")}
+        if required:
+            _assert_caught_only_on(rep, clean, allowed, required)
+        else:
+            both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
+            assert (both["passed_clean"] == both["passed_fault"]).all(), _misses_text(rep)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
+def test_a_factor_of_two_on_each_pin_capacitance_entry_is_caught(characterized_libs, reports, runs_root, tmp_path,
+                                                                 key, factor):
+    """rise_capacitance, fall_capacitance or capacitance of one input pin doubled (halved): a miss by a
+    value on that pin's entry and on nothing else, for every input pin of every cell."""
+    from ensettle.cells import describe
+    from ensettle.checks import faults_cap
+
+    lib = read_library(characterized_libs[key])
+    for cell in lib.cells:
+        for pin in describe(cell.name).inputs:
+            for entry in CAP_ENTRIES:
+                rep = _verify_model_fault(faults_cap.scale_pin_capacitance(lib, cell.name, pin, entry, factor),
+                                          runs_root, tmp_path, f"capx{factor}_{pin}_{entry}")
+                target = {(cell.name, f"pin {pin}", entry)}
+                _assert_caught_only_on(rep, reports[key], target, target)
