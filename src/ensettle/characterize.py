@@ -18,7 +18,7 @@ from .liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library
 from .procedures.clk_to_q import C2QPoint, c2q_task, c2q_tasks
 from .procedures.comb_delay import CombPoint, comb_task, comb_tasks
 from .procedures.constraint import ConstraintPoint, constraint_task, constraint_tasks
-from .procedures.meta_cell import EdgeResult, MetaResult, MetaSpec
+from .procedures.meta_cell import EdgeFailure, EdgeResult, MetaResult, MetaSpec
 from .procedures.meta_cell import edge_task as meta_edge_task
 from .procedures.meta_pair import PairResult, PairSpec, pair_task
 from .procedures.clock_slew import TaskOutcome as SlewOutcome
@@ -109,7 +109,7 @@ def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | N
             kr.caps.append(res)
         elif isinstance(res, ConstraintPoint):
             kr.constraints.append(res)
-        elif isinstance(res, EdgeResult):
+        elif isinstance(res, (EdgeResult, EdgeFailure)):
             kr.meta.setdefault(res.cell, MetaResult(cell=res.cell, kind=kind)).edges[res.edge] = res
         elif isinstance(res, PairResult):
             kr.pair[res.cell] = res
@@ -166,9 +166,10 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
                 timings=[q_arc]),
         ],
         ff=FlipFlop(desc.ff.iq, desc.ff.iqn, desc.clocked_on, desc.ff.next_state),
-        tau_s=meta.tau_s if meta else None,
-        t0_s=meta.t0_s if meta else None,
-        meta_note=meta.meta_note if meta else None,
+        # a Method B edge that gave no tau leaves both unwritten (the larger is not known) and says why
+        tau_s=meta.tau_s if meta and meta.complete else None,
+        t0_s=meta.t0_s if meta and meta.complete else None,
+        meta_note=(meta.meta_note if meta.complete else meta.failure_note) if meta else None,
         tau_a_s=pair.tau_s if pair else None,
         meta_a_note=pair.note if pair else None,
     )

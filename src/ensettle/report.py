@@ -131,6 +131,10 @@ def meta_section(out: Path) -> list[str]:
         for cell, m in (data.get("meta") or {}).items():
             for edge_name, e in (m.get("edges") or {}).items():
                 sm = e["summary"]
+                if "failed" in sm:  # meta_cell.EdgeFailure: recorded, no value
+                    rows.append({"kind": f.stem, "cell": cell, "D edge": edge_name, "tau (ps)": "no fit",
+                                 "stop": sm["failed"], "runs": sm["runs"], "CPU-s": f"{sm['cpu_s']:.0f}"})
+                    continue
                 rows.append({
                     "kind": f.stem, "cell": cell, "D edge": edge_name,
                     "tau (ps)": f"{sm['tau_ps']:.3f}", "T0 (s)": f"{sm['t0_s']:.3e}",
@@ -209,6 +213,8 @@ def _agreement_plot(kind: str, data: dict, agree: list[dict], path: Path) -> Non
     colors = {"rise": "#4477aa", "fall": "#cc6677"}
     for cell, m in (data.get("meta") or {}).items():
         for edge, e in m["edges"].items():
+            if "fit" not in e:  # an edge that gave no tau (recorded in the Method B table)
+                continue
             w, f = e["walk"], e["fit"]
             c = colors[edge]
             ax_b.plot(np.log(w["d_s"]), np.array(w["c2q_s"]) * 1e12, ".", color=c, alpha=0.5,
@@ -302,7 +308,7 @@ def _method_c_tau_20(out: Path) -> list[dict]:
                 continue
             edge = "rise" if p.d_rising else "fall"
             b = (kinds[kind].get("meta") or {}).get(p.cell, {}).get("edges", {}).get(edge)
-            tau_b = b["summary"]["tau_ps"] if b else float("nan")
+            tau_b = b["summary"].get("tau_ps", float("nan")) if b else float("nan")
             rows.append({"kind": kind, "D edge": edge, "tau_C at 20 ps (ps)": f"{p.tau_s * 1e12:.3f}",
                          "tau_B (ps)": f"{tau_b:.3f}"})
     return rows

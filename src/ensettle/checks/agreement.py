@@ -93,7 +93,9 @@ def edge_agreement(args: tuple[Context, PairResult, MetaResult, str]) -> EdgeAgr
 def run_agreement(jobs: list[tuple[Context, PairResult, MetaResult]], n_workers: int | None = None
                   ) -> list[EdgeAgreement]:
     """Every D edge of every (context, Method A result, Method B result), in one pool."""
-    tasks = [(ctx, pair, meta, e) for ctx, pair, meta in jobs for e in ("rise", "fall")]
+    # a D edge Method B gave no tau for (meta_cell.EdgeFailure, recorded) has nothing to agree with
+    tasks = [(ctx, pair, meta, e) for ctx, pair, meta in jobs for e in ("rise", "fall")
+             if hasattr(meta.edges.get(e), "tau_s")]
     return pmap(edge_agreement, tasks, n_workers)
 
 

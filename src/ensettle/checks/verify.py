@@ -327,6 +327,11 @@ class _Plan:
         """ensettle_tau_b against the slope of held-out direct runs (TAU_TOL); ensettle_t0_b through the
         window it predicts with that tau at the same runs (config.WINDOW_LN_TOL)."""
         edge = _meta_edge(cell)
+        if edge is None and cell.tau_s is None and cell.meta_note and "no tau written" in cell.meta_note:
+            # the characterizer recorded why Method B gave no tau: a miss with that reason, not a value
+            self.rows.append(_row(cell.name, "metastability", "ensettle_tau_b", failure="recorded",
+                                  detail=cell.meta_note))
+            return
         if edge is None:
             what = "ensettle_tau_b/ensettle_t0_b/ensettle_meta_b_note"
             self.rows.append(_row(cell.name, "metastability", "ensettle_tau_b", detail=f"{what} absent from the library"))

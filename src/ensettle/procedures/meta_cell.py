@@ -30,7 +30,7 @@ import pandas as pd
 
 from .. import config
 from ..bench import Context
-from ..fit import LogFit, Selection, fit_log, select_log_regime
+from ..fit import FitError, LogFit, Selection, fit_log, select_log_regime
 from ..search import Evaluator, SearchError, SearchResult, bisect_boundary
 from ..sim.pool import pmap
 from .flop_capture import CaptureSpec, capture, fail_offset_s, ref_offset_s
@@ -239,19 +239,26 @@ def search_edge(ctx: Context, spec: MetaSpec, evaluate: Evaluator,
 
 
 def measure_edge(ctx: Context, spec: MetaSpec, fine_wrap: Wrap | None = None) -> EdgeResult:
-    """Search, gate, walk and fit one D edge. Raises MetaError when the floor gate fails."""
+    """Search, gate, walk and fit one D edge. Raises MetaError when the floor gate fails and FitError
+    when the walk holds too short a log-linear run; either carries the runs and CPU spent so far
+    (`runs`, `cpu_s`) and, once it was walked, the walk (`walk`)."""
     tally = Tally()
-    evaluate = CaptureEvaluator(ctx, spec, tally)
-    coarse, fine = search_edge(ctx, spec, evaluate, fine_wrap)
-    gate = check_floor(fine)
-    if not gate.passed:
-        raise MetaError(f"{spec.cell} {ctx.kind} D {spec.edge}: {gate.reason}", search=fine)
-    walk = walk_toward(evaluate, fine.boundary_s, fine.floor_s, spec.tmax_s)
-    c2q_ref = coarse.probes[0].value_s
-    sel = select_log_regime(walk.d_s, walk.c2q_s, c2q_ref, config.META_FIT_EXCESS_TAU,
-                            config.META_FIT_SLOPE_TOL, config.META_FIT_MIN_POINTS)
-    idx = list(sel.indices)
-    fit = fit_log([walk.d_s[i] for i in idx], [walk.c2q_s[i] for i in idx], config.META_FIT_MIN_POINTS)
+    walk = None
+    try:
+        evaluate = CaptureEvaluator(ctx, spec, tally)
+        coarse, fine = search_edge(ctx, spec, evaluate, fine_wrap)
+        gate = check_floor(fine)
+        if not gate.passed:
+            raise MetaError(f"{spec.cell} {ctx.kind} D {spec.edge}: {gate.reason}", search=fine)
+        walk = walk_toward(evaluate, fine.boundary_s, fine.floor_s, spec.tmax_s)
+        c2q_ref = coarse.probes[0].value_s
+        sel = select_log_regime(walk.d_s, walk.c2q_s, c2q_ref, config.META_FIT_EXCESS_TAU,
+                                config.META_FIT_SLOPE_TOL, config.META_FIT_MIN_POINTS)
+        idx = list(sel.indices)
+        fit = fit_log([walk.d_s[i] for i in idx], [walk.c2q_s[i] for i in idx], config.META_FIT_MIN_POINTS)
+    except (MetaError, FitError) as exc:
+        exc.runs, exc.cpu_s, exc.walk = tally.runs, tally.cpu_s, walk
+        raise
     return EdgeResult(cell=spec.cell, kind=ctx.kind, spec=spec, c2q_ref_s=c2q_ref, coarse=coarse,
                       search=fine, floor_check=gate, walk=walk, selection=sel, fit=fit,
                       runs=tally.runs, cpu_s=tally.cpu_s)
@@ -265,9 +272,30 @@ class MetaResult:
     edges: dict[str, EdgeResult] = field(default_factory=dict)  # "rise", "fall" (D's edge)
 
     @property
+    def failures(self) -> list["EdgeFailure"]:
+        return [e for e in self.edges.values() if isinstance(e, EdgeFailure)]
+
+    @property
+    def complete(self) -> bool:
+        """Both D edges fitted: only then is the larger tau known."""
+        return len(self.edges) == 2 and not self.failures
+
+    @property
     def worse(self) -> EdgeResult:
         """The edge with the larger tau: the one a synchronizer must be sized for."""
+        if not self.complete:
+            raise MetaError(f"{self.cell} {self.kind}: {self.failure_note}")
         return max(self.edges.values(), key=lambda e: e.tau_s)
+
+    @property
+    def failure_note(self) -> str:
+        """Why no tau is written: which edge gave none, and why; the other edge's tau alone could
+        be the smaller one, so it is not written either."""
+        parts = [f"D {f.edge}: {f.reason}" for f in self.failures]
+        fitted = [f"D {e.edge} tau {e.tau_s * 1e12:.3f} ps" for e in self.edges.values()
+                  if not isinstance(e, EdgeFailure)]
+        return (f"Method B, {self.kind} netlist: no tau written; " + "; ".join(parts)
+                + (f" (fitted alone, not written: {', '.join(fitted)})" if fitted else ""))
 
     @property
     def tau_s(self) -> float:
@@ -301,7 +329,8 @@ class MetaResult:
         return self.meta_note
 
     def summary(self) -> pd.DataFrame:
-        rows = [dict(cell=self.cell, worse=(e is self.worse), **e.summary_row()) for e in self.edges.values()]
+        rows = [dict(cell=self.cell, worse=(self.complete and e is self.worse), **e.summary_row())
+                for e in self.edges.values()]
         return pd.DataFrame(rows)
 
     def apply_to(self, cell) -> None:
@@ -311,10 +340,37 @@ class MetaResult:
         cell.meta_note = self.meta_note
 
 
-def edge_task(args: tuple[Context, MetaSpec]) -> EdgeResult:
-    """One D edge as a process-pool task (characterize runs both edges of every cell in one pool)."""
+@dataclass(frozen=True)
+class EdgeFailure:
+    """One D edge that gave no tau: the reason, recorded, never a default value."""
+
+    cell: str
+    kind: str
+    edge: str
+    reason: str
+    walk: Walk | None  # the walk toward dt_meta, when the search got that far
+    runs: int
+    cpu_s: float
+
+    def summary_row(self) -> dict:
+        row = {"kind": self.kind, "d_edge": self.edge, "failed": self.reason, "runs": self.runs,
+               "cpu_s": self.cpu_s}
+        if self.walk is not None:
+            row["walk_d_s"] = list(self.walk.d_s)
+            row["walk_c2q_s"] = list(self.walk.c2q_s)
+        return row
+
+
+def edge_task(args: tuple[Context, MetaSpec]) -> EdgeResult | EdgeFailure:
+    """One D edge as a process-pool task (characterize runs both edges of every cell in one pool). A
+    measurement that cannot be trusted (floor gate, too short a log-linear run) comes back as an
+    EdgeFailure, so the other cells and edges still finish."""
     ctx, spec = args
-    return measure_edge(ctx, spec)
+    try:
+        return measure_edge(ctx, spec)
+    except (MetaError, FitError) as exc:
+        return EdgeFailure(spec.cell, ctx.kind, spec.edge, f"{type(exc).__name__}: {exc}",
+                           getattr(exc, "walk", None), getattr(exc, "runs", 0), getattr(exc, "cpu_s", 0.0))
 
 
 def run_meta(ctx: Context, cell: str, n_workers: int | None = None) -> MetaResult:
