@@ -42,8 +42,9 @@ def read_shortfalls(path: Path = ROOT / "SHORTFALLS.md") -> dict[str, Shortfall]
     return rows
 
 
-def verify_id(library_key: str, arc: str, entry: str, point: str) -> str:
-    """The id of a verify miss: library key (e.g. pex_po5), timing type, entry and point."""
+def verify_id(library_key: str, cell: str, arc: str, entry: str, point: str) -> str:
+    """The id of a verify miss: library key (e.g. pex_po5), cell (without the library suffix),
+    timing type, entry and point."""
     ttype = arc.split()[-1]
-    pt = re.sub(r"[a-z_]+=", "", point).replace(" ", "/")
-    return f"verify-{library_key}-{ttype}-{entry}-{pt}"
+    pt = re.sub(r"[a-z_|]+=", "", point).replace(" ", "/")
+    return f"verify-{library_key}-{cell.split('_')[0]}-{ttype}-{entry}-{pt}"

@@ -7,6 +7,7 @@ import pandas as pd
 import pytest
 
 from ensettle import config
+from ensettle.cells import FLOPS
 from ensettle.checks.compare import clk_to_q_figure
 from ensettle.liberty.read import read_library
 from ensettle.shortfalls import read_shortfalls
@@ -14,6 +15,9 @@ from ensettle.sta import sta_read_check
 
 ROOT = Path(__file__).resolve().parents[2]
 DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
+SESSION_FLOPS = [c for c in config.CI_SAMPLE_CELLS if c in FLOPS]
+FLOP_KINDS = [(c, k) for c in SESSION_FLOPS for k in config.NETLIST_KINDS]
+FLOP_KIND_IDS = [f"{c.split('_')[0]}-{k}" for c, k in FLOP_KINDS]
 
 
 def _results(out: Path, kind: str) -> dict:
@@ -35,7 +39,8 @@ def test_sta_reads_every_written_liberty_silently(characterized_libs):
 def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
     out, _ = pipeline_out
     cons = _results(out, kind)["constraints"]
-    assert len(cons) == 2 * 2 * 2 * 9  # setup/hold x rise/fall x po10/po5 x 3x3
+    # setup/hold x rise/fall x po10/po5 x 3x3, per flop
+    assert len(cons) == 2 * 2 * 2 * 9 * len(SESSION_FLOPS)
     for c in cons:
         s = c["search"]
         assert {p["tmax_s"] for p in s["probes"]} == {s["tmax_s"]} == {config.TMAX_S}
@@ -50,21 +55,23 @@ def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
         assert all(p["x_s"] < c["value_s"] for p in s["probes"] if not p["passed"])
 
 
-@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_po5_constraints_are_no_smaller_than_po10(characterized_libs, kind):
+@pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
+def test_po5_constraints_are_no_smaller_than_po10(characterized_libs, cell, kind):
     """A stricter pushout can only ask for more setup and more hold (catches min for max)."""
     po10, po5 = read_library(characterized_libs[(kind, "po10")]), read_library(characterized_libs[(kind, "po5")])
-    for ttype in ("setup_rising", "hold_rising"):
+    desc = FLOPS[cell]
+    for ttype in (desc.setup_timing_type, desc.hold_timing_type):
         for name in ("rise_constraint", "fall_constraint"):
-            a = _arc(po10, DFF, "D", ttype).tables[name].values
-            b = _arc(po5, DFF, "D", ttype).tables[name].values
+            a = _arc(po10, cell, desc.data, ttype).tables[name].values
+            b = _arc(po5, cell, desc.data, ttype).tables[name].values
             assert np.all(b >= a - config.SEARCH_RESOLUTION_S - 1e-15), (ttype, name)
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_delay_tables_grow_with_load_and_slew(characterized_libs, kind):
     lib = read_library(characterized_libs[(kind, "po10")])
-    for cell, pin, ttype in ((DFF, "QN", "rising_edge"), (INV, "Y", "combinational")):
+    arcs = [(c, FLOPS[c].out, FLOPS[c].delay_timing_type) for c in SESSION_FLOPS] + [(INV, "Y", "combinational")]
+    for cell, pin, ttype in arcs:
         arc = _arc(lib, cell, pin, ttype)
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             v = arc.tables[name].values
@@ -74,24 +81,26 @@ def test_delay_tables_grow_with_load_and_slew(characterized_libs, kind):
             assert np.all(np.diff(arc.tables[name].values, axis=0) > 0), (cell, name)  # slower input
 
 
-def test_parasitics_slow_the_flop(characterized_libs):
-    pex = _arc(read_library(characterized_libs[("pex", "po10")]), DFF, "QN", "rising_edge")
-    cdl = _arc(read_library(characterized_libs[("cdl", "po10")]), DFF, "QN", "rising_edge")
+@pytest.mark.parametrize("cell", SESSION_FLOPS)
+def test_parasitics_slow_the_flop(characterized_libs, cell):
+    desc = FLOPS[cell]
+    pex = _arc(read_library(characterized_libs[("pex", "po10")]), cell, desc.out, desc.delay_timing_type)
+    cdl = _arc(read_library(characterized_libs[("cdl", "po10")]), cell, desc.out, desc.delay_timing_type)
     for name in ("cell_rise", "cell_fall"):
         ratio = pex.tables[name].values / cdl.tables[name].values
         assert np.all(ratio > 1.1) and np.median(ratio) > 1.3, ratio
 
 
-@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_clock_to_q_against_shipped_tables(pipeline_out, kind):
-    """Median |error| within 10 % (pex) / 25 % (cdl), or the miss is in SHORTFALLS.md with the
-    value measured now (within 2 points), and a met figure has no row."""
+@pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
+def test_clock_to_q_against_shipped_tables(pipeline_out, cell, kind):
+    """Per flop: median |error| within 10 % (pex) / 25 % (cdl), or the miss is in SHORTFALLS.md with
+    the value measured now (within 2 points), and a met figure has no row."""
     out, _ = pipeline_out
     df = pd.read_csv(out / "results" / "shipped_compare.csv")
-    fig = clk_to_q_figure(df, kind)
+    fig = clk_to_q_figure(df, kind, cell)
     assert fig.points == 2 * len(config.DELAY_SLEW_GRID_S) * len(config.DELAY_LOAD_GRID_F)
     rows = read_shortfalls()
-    key = f"{kind}-c2q-shipped"
+    key = f"{kind}-c2q-shipped-{cell.split('_')[0]}"
     if fig.passes:
         assert key not in rows, f"{key} is met ({fig.median_abs_rel:.1%}): remove its SHORTFALLS row"
     else:
@@ -105,7 +114,7 @@ def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(characterized
     from ensettle.kit import find_kit
 
     ours = read_library(characterized_libs[("pex", "po10")])
-    for cell in (DFF, INV):
+    for cell in (*SESSION_FLOPS, INV):
         theirs = shipped_library(find_kit(), cell)
         for pin in next(c for c in ours.cells if c.name == cell).pins:
             if pin.direction != "input":
@@ -114,11 +123,23 @@ def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(characterized
             assert pin.capacitance_f == pytest.approx(ref, rel=0.05), (cell, pin.name)
 
 
-@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, characterized_libs, kind):
-    """Method B's worse edge, as measured, read back from both pushout libraries by liberty-parser."""
+@pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
+def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, characterized_libs, cell, kind):
+    """Method B's worse edge, as measured, read back from both pushout libraries by liberty-parser.
+    An edge that gave no tau must be a SHORTFALLS row; the cell then carries the note and no tau."""
     out, _ = pipeline_out
-    edges = _results(out, kind)["meta"][DFF]["edges"]
+    edges = _results(out, kind)["meta"][cell]["edges"]
+    failed = {e: v["summary"]["failed"] for e, v in edges.items() if "failed" in v["summary"]}
+    if failed:
+        rows = read_shortfalls()
+        for e in failed:
+            assert f"method-b-{cell.split('_')[0]}-{kind}-{e}" in rows, (cell, kind, e, failed[e])
+        for po in config.PUSHOUT_SETTINGS:
+            c = next(c for c in read_library(characterized_libs[(kind, po)]).cells if c.name == cell)
+            assert c.tau_s is None and c.t0_s is None and "no tau written" in c.meta_note
+        return
+    assert not any(k.startswith(f"method-b-{cell.split('_')[0]}-{kind}-") for k in read_shortfalls()), \
+        "a listed Method B failure fits now: remove its SHORTFALLS row"
     worse = max(edges.values(), key=lambda e: e["summary"]["tau_ps"])["summary"]
     for po in config.PUSHOUT_SETTINGS:
         path = characterized_libs[(kind, po)]
@@ -127,8 +148,8 @@ def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, chara
                                  ("ensettle_meta_b_note", "cell", "string")):
             assert f"define ({name}, {group}, {typ});" in text
             assert text.index(f"define ({name},") < text.index(f"{name} :")
-        cell = next(c for c in read_library(path).cells if c.name == DFF)
-        assert cell.tau_s == pytest.approx(worse["tau_ps"] * 1e-12, rel=1e-5)
-        assert cell.t0_s == pytest.approx(worse["t0_s"], rel=1e-5)
-        assert f"D {worse['d_edge']}" in cell.meta_note and f"{kind} netlist" in cell.meta_note
-        assert 1e-12 < cell.tau_s < 50e-12  # ps, not ns
+        c = next(c for c in read_library(path).cells if c.name == cell)
+        assert c.tau_s == pytest.approx(worse["tau_ps"] * 1e-12, rel=1e-5)
+        assert c.t0_s == pytest.approx(worse["t0_s"], rel=1e-5)
+        assert f"D {worse['d_edge']}" in c.meta_note and f"{kind} netlist" in c.meta_note
+        assert 1e-12 < c.tau_s < 50e-12  # ps, not ns

@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from ensettle import config
+from ensettle.cells import FLOPS
 from ensettle.checks import faults_liberty as faults
 from ensettle.checks.verify import (CONSTRAINT_POINTS_S, LOADS_F, SLEWS_S, VerifyReport, format_report, main,
                                     verify_library)
@@ -21,6 +22,7 @@ from ensettle.liberty.write import write_library
 from ensettle.shortfalls import read_shortfalls, verify_id
 
 DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
+SESSION_FLOPS = [c for c in config.CI_SAMPLE_CELLS if c in FLOPS]
 KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
 C2Q_ARC = "CLK->QN rising_edge"
 INV_ARC = "A->Y combinational"
@@ -49,29 +51,39 @@ def test_verify_passes_on_the_characterized_library(characterized_libs, reports,
     misses = rep.misses()
     unlisted = []
     for _, row in misses.iterrows():
-        sid = verify_id("_".join(key), row["arc"], row["entry"], row["point"])
-        if sid not in listed or row["failure"] != "":
+        sid = verify_id("_".join(key), row["cell"], row["arc"], row["entry"], row["point"])
+        if sid not in listed or row["failure"] not in ("", "recorded"):
             unlisted.append(sid)
+            continue
+        if row["failure"] == "recorded":  # the library says why it holds no value (e.g. no Method B fit)
+            assert listed[sid].measured.strip().startswith("no fit"), (sid, listed[sid].measured)
             continue
         assert abs(abs(row["error"]) - listed[sid].measured_value()) <= 0.5e-12, (sid, row["error"])
     assert not unlisted, _misses_text(rep)
-    met = set(listed) - {verify_id("_".join(key), r["arc"], r["entry"], r["point"]) for _, r in misses.iterrows()}
+    met = set(listed) - {verify_id("_".join(key), r["cell"], r["arc"], r["entry"], r["point"])
+                         for _, r in misses.iterrows()}
     assert not met, f"listed in SHORTFALLS.md but met now: {sorted(met)}"
     t = rep.table
-    assert (t["failure"] == "").all()
+    assert t["failure"].isin(["", "recorded"]).all()
     assert rep.pushout_pct == pytest.approx(100 * config.PUSHOUT_SETTINGS[key[1]])
     counts = t.groupby(["cell", "arc", "entry"]).size().to_dict()
+    lib = read_library(characterized_libs[key])
     for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert counts[(DFF, C2Q_ARC, entry)] == len(DELAY_POINTS)
         assert counts[(INV, INV_ARC, entry)] == len(DELAY_POINTS)
-    for arc in (SETUP_ARC, HOLD_ARC):
-        for entry in ("rise_constraint", "fall_constraint"):
-            assert counts[(DFF, arc, entry)] == len(CONSTRAINT_POINTS)
-    assert counts[(DFF, C2Q_ARC, "timing_sense")] == 1 and counts[(INV, INV_ARC, "timing_sense")] == 1
-    assert counts[(DFF, "pin CLK", "capacitance")] == 1 and counts[(DFF, "pin D", "capacitance")] == 1
-    assert counts[(INV, "pin A", "capacitance")] == 1
-    assert counts[(DFF, _meta_arc(read_library(characterized_libs[key])), "ensettle_tau_b")] == 1
-    assert counts[(DFF, _keeper_arc(read_library(characterized_libs[key])), "ensettle_tau_a")] == 1
+    assert counts[(INV, INV_ARC, "timing_sense")] == 1 and counts[(INV, "pin A", "capacitance")] == 1
+    for cell in SESSION_FLOPS:  # each flop's arcs under its own edge's names (DFFLQNx1: falling)
+        desc = FLOPS[cell]
+        c2q = f"{desc.clock}->{desc.out} {desc.delay_timing_type}"
+        for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert counts[(cell, c2q, entry)] == len(DELAY_POINTS)
+        for ttype in (desc.setup_timing_type, desc.hold_timing_type):
+            for entry in ("rise_constraint", "fall_constraint"):
+                assert counts[(cell, f"{desc.clock}->{desc.data} {ttype}", entry)] == len(CONSTRAINT_POINTS)
+        assert counts[(cell, c2q, "timing_sense")] == 1
+        for pin in desc.inputs:
+            assert counts[(cell, f"pin {pin}", "capacitance")] == 1
+        assert counts[(cell, _meta_arc(lib, cell), "ensettle_tau_b")] == 1
+        assert counts[(cell, _keeper_arc(lib, cell), "ensettle_tau_a")] == 1
     numeric = t[t["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
     assert not numeric["extrapolated"].any()
     assert (numeric["passed"] == (numeric["margin"] <= 1.0)).all()
@@ -237,13 +249,15 @@ def test_a_factor_of_two_is_caught_on_every_entry_type(characterized_libs, repor
 
 
 
-def _keeper_arc(lib) -> str:
-    note = next(c for c in lib.cells if c.name == DFF).meta_a_note
+def _keeper_arc(lib, cell: str = DFF) -> str:
+    note = next(c for c in lib.cells if c.name == cell).meta_a_note
     return "keeper sign up" if "sign up" in note else "keeper sign down"
 
 
-def _meta_arc(lib) -> str:
-    note = next(c for c in lib.cells if c.name == DFF).meta_note
+def _meta_arc(lib, cell: str = DFF) -> str:
+    note = next(c for c in lib.cells if c.name == cell).meta_note
+    if "no tau written" in note:  # a recorded Method B failure (verify: failure "recorded")
+        return "metastability"
     return "metastability D rise" if "D rise" in note else "metastability D fall"
 
 
