@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 import pandas as pd  # noqa: E402
 
 from . import config  # noqa: E402
+from .checks.agreement import agreement_id  # noqa: E402
 
 
 def _fmt(x, scale=1e12, nd=2) -> str:
@@ -267,7 +268,7 @@ def agreement_section(out: Path) -> list[str]:
             row[f"{name} (ps)"] = f"{r[f'{name}_ps']:.3f}"
         for name in ("a_vs_b", "a_vs_direct", "b_vs_direct", "a_vs_a_direct", "b_vs_b_heldout"):
             ok = r[f"{name}_margin"] <= 1.0
-            mark = "" if ok else (" (SHORTFALLS)" if f"agree-{r['kind']}-{r['d_edge']}-{name}" in listed else " MISS")
+            mark = "" if ok else (" (SHORTFALLS)" if agreement_id(r['cell'], r['kind'], r['d_edge'], name) in listed else " MISS")
             row[name] = f"{r[f'{name}_pct']:+.1f}% ({r[f'{name}_margin']:.2f}){mark}"
         rows.append(row)
     lines = ["## Where the methods agree", "",

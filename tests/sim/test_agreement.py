@@ -22,9 +22,20 @@ def agreement(pipeline_out) -> pd.DataFrame:
     return pd.read_csv(out / "results" / "agreement.csv")
 
 
-def test_every_kind_and_edge_is_compared(agreement):
-    got = set(zip(agreement["kind"], agreement["d_edge"]))
-    assert got == {(k, e) for k in config.NETLIST_KINDS for e in ("rise", "fall")}
+def test_every_cell_kind_and_edge_is_compared(pipeline_out, agreement):
+    """Every flop of the session, both kinds and D edges, except an edge Method B gave no tau for
+    (a recorded failure, listed in SHORTFALLS.md and checked in test_characterize)."""
+    import json
+
+    out, _ = pipeline_out
+    want = set()
+    for k in config.NETLIST_KINDS:
+        meta = json.loads((out / "results" / f"{k}.json").read_text())["meta"]
+        for cell, m in meta.items():
+            want |= {(cell, k, e) for e, v in m["edges"].items() if "failed" not in v["summary"]}
+    assert {c for c, _, _ in want} == {c for c in config.CI_SAMPLE_CELLS if c.startswith("DFF")}
+    got = set(zip(agreement["cell"], agreement["kind"], agreement["d_edge"]))
+    assert got == want
     assert {p[0] for p in PAIRS} == set(MUST_HOLD) | set(ACROSS)
 
 
@@ -33,7 +44,7 @@ def test_each_method_agrees_with_direct_runs_at_held_out_points(agreement, pair)
     """tau_A against `.ic` runs at held-out dV (verify_pair.sp), tau_B against clock-path runs at
     held-out dt (verify_meta.sp) and at the fixed offsets `ensettle verify` uses: within TAU_TOL."""
     for _, r in agreement.iterrows():
-        assert r[f"{pair}_margin"] <= 1.0, (r["kind"], r["d_edge"], r[f"{pair}_pct"])
+        assert r[f"{pair}_margin"] <= 1.0, (r["cell"], r["kind"], r["d_edge"], r[f"{pair}_pct"])
 
 
 @pytest.mark.parametrize("pair", ACROSS)
@@ -42,7 +53,7 @@ def test_method_a_against_method_b_is_met_or_listed(agreement, pair):
     a percent); a listed figure that is met now fails too (its row must go)."""
     listed = read_shortfalls()
     for _, r in agreement.iterrows():
-        sid = agreement_id(r["kind"], r["d_edge"], pair)
+        sid = agreement_id(r["cell"], r["kind"], r["d_edge"], pair)
         if r[f"{pair}_margin"] <= 1.0:
             assert sid not in listed, f"{sid} is met ({r[f'{pair}_pct']:+.2f} %): remove its SHORTFALLS row"
         else:

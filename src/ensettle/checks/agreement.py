@@ -70,8 +70,8 @@ class EdgeAgreement:
         return out
 
 
-def agreement_id(kind: str, d_edge: str, pair: str) -> str:
-    return f"agree-{kind}-{d_edge}-{pair}"
+def agreement_id(cell: str, kind: str, d_edge: str, pair: str) -> str:
+    return f"agree-{cell.split('_')[0]}-{kind}-{d_edge}-{pair}"
 
 
 def edge_agreement(args: tuple[Context, PairResult, MetaResult, str]) -> EdgeAgreement:

@@ -8,12 +8,12 @@ without a row, or if a figure listed here is met (then the row must go).
 
 | id | figure | limit | measured | reason |
 |---|---|---|---|---|
-| cdl-c2q-shipped | clock-to-Q (DFFHQNx1 CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain CDL netlist, median abs error | 25% | 36.0% | The plain CDL netlist carries no wiring parasitics; its clock-to-Q runs ~35-40% below the shipped tables, which were characterized with parasitics. The extracted netlist meets its 10% (4.8%). Reported separately, never blended. |
-| verify-pex_po5-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps: table (interpolated) against a direct re-simulation | 2 ps | 9.57 ps | Clock-to-Q for a falling D has a shoulder just below the 5 % line here (+4.4 %: 76.06 ps against a 76.50 ps target), while at the neighbouring grid points the shoulder crosses 5 %: the po5 setup jumps by ~10 ps between slews, a cliff no interpolation follows. The interpolated table is the pessimistic side (0.16 ps against -9.41 ps). po10 meets 2 ps at the same point. |
-| agree-pex-rise-a_vs_b | Method A's tau (keeper, sign down) against Method B's (the cell through its clock edge), extracted netlist, D rise | 5 % or 0.2 ps | 5.6% | Both methods agree with their own direct runs within 1.4 % (A: .ic runs at held-out dV, B: clock-path runs at held-out dt), so neither fit is off: the two measure different things. A's local slope is flat (13.6-13.9 ps) from 1e-4 to 1e-7 V: the loop regenerating from a DC-settled state, CLK held high for ever. B's local slope is still rising across its whole fit range (12.5 ps at 5.6e-15 s to 13.2 ps at 1e-17 s, clock-to-Q 124-207 ps after the edge) when the simulator's floor stops it: after a real clock edge the loop has not reached that settled state yet. Holding D at VDD instead of 0 in Method A moves tau_A by 0.7 % (plain: 5.16 to 5.20 ps), so the input stage's bias is not the cause. A is the larger (the conservative one for MTBF); the Liberty's MTBF figures are B's, the edge STA times. |
-| agree-pex-fall-a_vs_b | Method A's tau (sign up) against Method B's, extracted netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-pex-rise-a_vs_b: B's local slope rises from 12.1 to 13.2 ps across its fit range, A's is flat at 13.6-13.9 ps. |
-| agree-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.7% | The clock-path reference measures what Method B measures (it agrees with B within 0.2 %); A differs from it for the reason given in agree-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 1.4 %. |
-| agree-pex-fall-a_vs_direct | Method A's tau against the clock-path direct runs, extracted netlist, D fall | 5 % or 0.2 ps | 5.6% | As agree-pex-rise-a_vs_direct; A agrees with its own direct .ic runs within 0.2 %. |
-| agree-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-pex-rise-a_vs_direct on the plain netlist: A's local slope is flat at 5.15-5.18 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.7 % here (met), against the clock-path runs 5.5 %. A agrees with its own direct .ic runs within 0.8 %. |
+| cdl-c2q-shipped-DFFHQNx1 | clock-to-Q (DFFHQNx1 CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain CDL netlist, median abs error | 25% | 36.0% | The plain CDL netlist carries no wiring parasitics; its clock-to-Q runs ~35-40% below the shipped tables, which were characterized with parasitics. The extracted netlist meets its 10% (4.8%). Reported separately, never blended. |
+| verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps: table (interpolated) against a direct re-simulation | 2 ps | 9.57 ps | Clock-to-Q for a falling D has a shoulder just below the 5 % line here (+4.4 %: 76.06 ps against a 76.50 ps target), while at the neighbouring grid points the shoulder crosses 5 %: the po5 setup jumps by ~10 ps between slews, a cliff no interpolation follows. The interpolated table is the pessimistic side (0.16 ps against -9.41 ps). po10 meets 2 ps at the same point. |
+| agree-DFFHQNx1-pex-rise-a_vs_b | Method A's tau (keeper, sign down) against Method B's (the cell through its clock edge), extracted netlist, D rise | 5 % or 0.2 ps | 5.6% | Both methods agree with their own direct runs within 1.4 % (A: .ic runs at held-out dV, B: clock-path runs at held-out dt), so neither fit is off: the two measure different things. A's local slope is flat (13.6-13.9 ps) from 1e-4 to 1e-7 V: the loop regenerating from a DC-settled state, CLK held high for ever. B's local slope is still rising across its whole fit range (12.5 ps at 5.6e-15 s to 13.2 ps at 1e-17 s, clock-to-Q 124-207 ps after the edge) when the simulator's floor stops it: after a real clock edge the loop has not reached that settled state yet. Holding D at VDD instead of 0 in Method A moves tau_A by 0.7 % (plain: 5.16 to 5.20 ps), so the input stage's bias is not the cause. A is the larger (the conservative one for MTBF); the Liberty's MTBF figures are B's, the edge STA times. |
+| agree-DFFHQNx1-pex-fall-a_vs_b | Method A's tau (sign up) against Method B's, extracted netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_b: B's local slope rises from 12.1 to 13.2 ps across its fit range, A's is flat at 13.6-13.9 ps. |
+| agree-DFFHQNx1-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.7% | The clock-path reference measures what Method B measures (it agrees with B within 0.2 %); A differs from it for the reason given in agree-DFFHQNx1-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 1.4 %. |
+| agree-DFFHQNx1-pex-fall-a_vs_direct | Method A's tau against the clock-path direct runs, extracted netlist, D fall | 5 % or 0.2 ps | 5.6% | As agree-DFFHQNx1-pex-rise-a_vs_direct; A agrees with its own direct .ic runs within 0.2 %. |
+| agree-DFFHQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct on the plain netlist: A's local slope is flat at 5.15-5.18 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.7 % here (met), against the clock-path runs 5.5 %. A agrees with its own direct .ic runs within 0.8 %. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |
