@@ -6,8 +6,13 @@ Liberty text itself, the way a wrong unit would really reach a file:
     fall_transition, rise_constraint <-> fall_constraint);
   - swap_clk_to_q: the flop's CLK -> QN rise and fall exchanged (delays and transitions);
   - flip_sense: a combinational arc's timing_sense replaced (INVx1 -> positive_unate);
+  - wrong_edge: a flop's clock-to-output arc written with the other CLK edge (rising_edge where
+    falling_edge belongs, or the reverse), optionally its setup/hold arcs too, tables untouched;
   - wrong_time_unit: the header's time_unit changed by a factor while the numbers stay, e.g. values
-    written in ps under a header that says 1ns (factor 1000) or the reverse (factor 1/1000).
+    written in ps under a header that says 1ns (factor 1000) or the reverse (factor 1/1000);
+  - wrong_cap_unit: the same for capacitive_load_unit (fF values under a header that says 1pf).
+`only_arc` is no fault: it cuts a library down to one cell and one arc, a cheap fresh reference for a
+cell the session did not characterize (verify then re-simulates that arc alone).
 `edge_difference` says where a swap is visible: the two tables' difference at the verify points
 against the entry's tolerance.
 """
@@ -84,6 +89,58 @@ def wrong_time_unit(text: str, factor: float) -> str:
         raise FaultError("no time_unit attribute in the text")
     wrong = unit_text(parse_unit(m.group(2), "s") * factor, "s")
     return text[: m.start()] + m.group(1) + wrong + m.group(3) + text[m.end():]
+
+
+# Liberty's name for the same arc at the other CLK edge
+OTHER_EDGE = {"rising_edge": "falling_edge", "falling_edge": "rising_edge",
+              "setup_rising": "setup_falling", "setup_falling": "setup_rising",
+              "hold_rising": "hold_falling", "hold_falling": "hold_rising"}
+
+
+def wrong_edge(lib: Library, cell: str, constraints: bool = False) -> Library:
+    """The flop's CLK -> output arc named with the other CLK edge (falling_edge -> rising_edge, or the
+    reverse), its tables and the ff group untouched; with `constraints`, its setup and hold arcs too
+    (setup_falling -> setup_rising, ...)."""
+    desc = FLOPS[cell]
+    out = copy.deepcopy(lib)
+    arcs = [(desc.out, desc.delay_timing_type)]
+    if constraints:
+        arcs += [(desc.data, desc.setup_timing_type), (desc.data, desc.hold_timing_type)]
+    for pin, timing_type in arcs:
+        find_arc(out, cell, pin, timing_type).timing_type = OTHER_EDGE[timing_type]
+    return out
+
+
+_CAP_UNIT = re.compile(r"(^\s*capacitive_load_unit\s*\(\s*)([^,\s]+)(\s*,\s*)(\w+)(\s*\))", re.M)
+
+
+def wrong_cap_unit(text: str, factor: float) -> str:
+    """Liberty text whose capacitive_load_unit is `factor` times the true one, numbers untouched
+    (the unit's multiplier scaled, its name kept: (1, ff) x 1000 -> (1000, ff), read as 1 pF)."""
+    m = _CAP_UNIT.search(text)
+    if m is None:
+        raise FaultError("no capacitive_load_unit attribute in the text")
+    wrong = f"{float(m.group(2)) * factor:g}"
+    return text[: m.start(2)] + wrong + text[m.end(2):]
+
+
+def only_arc(lib: Library, cell: str, pin: str, timing_type: str) -> Library:
+    """The library cut down to `cell` with the one arc `timing_type` on `pin`: the cell's other arcs,
+    its input pins' capacitances and its metastability figures dropped (verify reports each as absent
+    and runs nothing for them), the other cells gone. Not a fault: a reference that costs only that
+    arc's verify runs."""
+    out = copy.deepcopy(lib)
+    keep = find_arc(out, cell, pin, timing_type)
+    c = next(c for c in out.cells if c.name == cell)
+    for p in c.pins:
+        p.timings = [keep] if p.name == pin else []
+        if p.direction == "input":
+            p.capacitance_f = p.rise_capacitance_f = p.fall_capacitance_f = None
+            p.cap_held = None
+    c.tau_s = c.t0_s = c.tau_a_s = None
+    c.meta_note = c.meta_a_note = None
+    out.cells = [c]
+    return out
 
 
 def edge_difference(lib: Library, cell: str, pin: str, timing_type: str, pair: tuple[str, str],
