@@ -4,7 +4,10 @@
 environment, no stdin), fails on a non-zero exit, on any line of sta's output that says warning or
 error (as `sta_read_check` does) and on a missing end line, and parses the lines the script prints
 for machines ("ensettle_mtbf: ...", SI values). The script reads tau and T0 from the Liberty text
-itself (OpenSTA keeps no user attributes); the tests read them again with liberty-parser.
+itself (OpenSTA keeps no user attributes), from the group of the cell the launching flop instantiates;
+the tests read them again with liberty-parser. A launching cell that carries no tau (its Method B
+recorded a failure) ends the run with `StaNoTauError`, which names the cell and its
+ensettle_meta_b_note.
 
 Given `spice`, the same session also runs write_path_spice on the flop-to-flop path.
 """
@@ -29,6 +32,15 @@ class StaMtbfError(RuntimeError):
         super().__init__("OpenSTA synchronizer run failed:\n  " + "\n  ".join(problems))
         self.problems = problems
         self.output = output
+
+
+class StaNoTauError(StaMtbfError):
+    """The launching flop's cell carries no ensettle_tau_b/ensettle_t0_b, only the note saying why."""
+
+    def __init__(self, cell: str, note: str, problems: list[str], output: str):
+        super().__init__([f"{cell} carries no tau: ensettle_meta_b_note \"{note}\""] + problems, output)
+        self.cell = cell
+        self.note = note
 
 
 @dataclass(frozen=True)
@@ -60,6 +72,8 @@ class StaMtbf:
     capture: str
     capture_cell: str
     capture_d_pin: str
+    launch_edge: str  # the CLK edge that launches ("rise" or "fall"), from the flop's own CLK -> Q arcs
+    capture_edge: str  # the CLK edge that captures, from the path end's target clock edge
     clock: str
     period_s: float
     f_clk_hz: float
@@ -96,7 +110,7 @@ def _values(output: str) -> dict[str, list[str]]:
     for line in output.splitlines():
         if line.startswith(_TAG):
             words = line[len(_TAG):].split()
-            if words and words[0] not in ("point", "wire"):
+            if words and words[0] not in ("point", "wire", "no_tau"):
                 out[words[0]] = words[1:]
     return out
 
@@ -111,7 +125,7 @@ def _section(output: str, start: str, end: str | None) -> str:
 
 def parse_output(output: str, spice_file: Path | None) -> StaMtbf:
     v = _values(output)
-    missing = [k for k in ("launch", "capture", "launch_data", "clock", "time_unit_s", "clk_arrival_s",
+    missing = [k for k in ("launch", "capture", "edges", "launch_data", "clock", "time_unit_s", "clk_arrival_s",
                            "c2q_s", "arrival_s", "slack_s", "t_res_s", "tau_s", "t0_s", "ln_mtbf",
                            "mtbf_s", "done") if k not in v]
     if missing:
@@ -123,6 +137,7 @@ def parse_output(output: str, spice_file: Path | None) -> StaMtbf:
     clock = v["clock"]
     ck = pairs(clock[1:])
     dd = pairs(v["launch_data"][1:])
+    edges = pairs(v["edges"])
     points = []
     for line in output.splitlines():
         if line.startswith(_TAG + "point "):
@@ -141,6 +156,7 @@ def parse_output(output: str, spice_file: Path | None) -> StaMtbf:
         launch_q_pin=v["launch"][3], launch_d_pin=v["launch_data"][0],
         launch_d_slew_rise_s=float(dd["slew_rise_s"]), launch_d_slew_fall_s=float(dd["slew_fall_s"]),
         capture=v["capture"][0], capture_cell=v["capture"][1], capture_d_pin=v["capture"][2],
+        launch_edge=edges["launch"], capture_edge=edges["capture"],
         clock=clock[0], period_s=float(ck["period_s"]), f_clk_hz=float(ck["f_clk_hz"]),
         f_data_hz=float(ck["f_data_hz"]), clk_slew_s=float(ck["slew_s"]),
         time_unit_s=one("time_unit_s"), points=tuple(points), wire_f=wire_f, clk_arrival_s=one("clk_arrival_s"),
@@ -192,6 +208,10 @@ def sta_mtbf(liberty: Path, netlist: Path, sdc: Path, f_data_hz: float, top: str
                  if _BAD_LINE.search(line) and not line.startswith(_TAG)]
     if _TAG + "done" not in output:
         problems.append("sta did not reach the end of sync_mtbf.tcl")
+    no_tau = [line[len(_TAG + "no_tau "):] for line in output.splitlines() if line.startswith(_TAG + "no_tau ")]
+    if no_tau:
+        cell, _, note = no_tau[0].partition(" ")
+        raise StaNoTauError(cell, note, problems, output)
     if problems:
         raise StaMtbfError(problems, output)
     return parse_output(output, spice_file)

@@ -1,20 +1,26 @@
 # Flop-to-flop timing of a synchronizer, its resolution time and MTBF, and (optionally) the path as
 # a SPICE deck. Run by ensettle.sta.mtbf.sta_mtbf: sta -no_init -no_splash -exit sync_mtbf.tcl
 # Inputs come from the environment (no stdin):
-#   ENSETTLE_LIBERTY   the one Liberty file (its first cell with ensettle_tau_b/ensettle_t0_b is the flop)
+#   ENSETTLE_LIBERTY   the one Liberty file (tau and T0 are read from the cell the launching flop
+#                      instantiates, whatever other flops the file holds)
 #   ENSETTLE_NETLIST   mapped netlist;  ENSETTLE_TOP  its top module;  ENSETTLE_SDC  its constraints
 #   ENSETTLE_F_DATA_HZ toggle rate of the asynchronous input, in Hz
 #   optional, all three or none: ENSETTLE_SPICE_FILE (write_path_spice -spice_file),
 #   ENSETTLE_SUBCKT_FILE (-lib_subckt_file), ENSETTLE_MODEL_FILE (-model_file)
 #
 # The flop-to-flop path is the worst max-delay path from a register clock pin to a register data pin.
-#   c2q     = arrival at the launching flop's output - arrival of its clock edge (as STA computes both)
+#   c2q     = arrival at the launching flop's output - arrival of its launching clock edge (as STA
+#             computes both). The launching edge is the from-edge of the flop's own CLK -> Q arcs
+#             (Liberty's rising_edge or falling_edge): for a falling-edge flop it is CLK's fall, half
+#             a period into the clock's waveform.
 #   t_res   = slack + c2q: from the launching CLK edge to when the flop's output must have crossed
 #   MTBF    = exp(t_res / tau) / (T0 * f_clk * f_data),  f_clk = 1 / period of the design's one clock
 # tau and T0 are the launching cell's ensettle_tau_b and ensettle_t0_b in the Liberty's time unit.
 # OpenSTA keeps no user-defined attributes, so this script reads them from the Liberty text itself
-# (the cell group, the define() of each, and time_unit); the Python wrapper reads them again with
-# liberty-parser and recomputes MTBF from the printed t_res as a cross-check.
+# (the group of the cell the launching instance refers to, the define() of each, and time_unit); the
+# Python wrapper reads them again with liberty-parser and recomputes MTBF from the printed t_res as a
+# cross-check. A cell whose Method B failed carries no tau, only ensettle_meta_b_note saying why: the
+# script then prints "no_tau <cell> <note>" and ends with an error naming the note (no MTBF is made up).
 #
 # Machine-readable lines start with "ensettle_mtbf: " and carry SI values (s, Hz). Any Tcl error
 # ends the run with exit 1 and an "Error:" line.
@@ -43,22 +49,35 @@ proc liberty_time_unit_s {text} {
   return [expr {$num * $scale}]
 }
 
-proc liberty_cell_float {text cell attr} {
-  if {![regexp "define\\s*\\(\\s*$attr\\s*,\\s*cell\\s*,\\s*float\\s*\\)" $text]} {
-    error "the Liberty file does not declare $attr as a cell float (define)"
-  }
-  set pattern "(^|\\n)\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\u007b"
+# The text of one cell group: from its "cell (NAME) {" to where the next cell group begins (or the
+# file ends). Only the named cell: another flop's attributes in the same file are never read.
+proc liberty_cell_text {text cell} {
+  set pattern "(^|\\n)\\s*cell\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\u007b"
   if {![regexp -indices $pattern $text where]} {
     error "the Liberty file has no cell $cell"
   }
-  set start [lindex $where 1]
-  set rest [string range $text $start end]
-  # the cell group ends where the next cell group begins (or the file ends)
+  set rest [string range $text [lindex $where 1] end]
   if {[regexp -indices "\\n\\s*cell\\s*\\(" $rest next]} {
     set rest [string range $rest 0 [lindex $next 0]]
   }
-  if {![regexp "\\m$attr\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $rest -> value]} {
-    error "cell $cell has no $attr in the Liberty file"
+  return $rest
+}
+
+# A cell's declared float attribute, or "" when the cell does not carry it.
+proc liberty_cell_float {text cell_text cell attr} {
+  if {![regexp "\\m$attr\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $cell_text -> value]} {
+    return ""
+  }
+  if {![regexp "define\\s*\\(\\s*$attr\\s*,\\s*cell\\s*,\\s*float\\s*\\)" $text]} {
+    error "the Liberty file does not declare $attr as a cell float (define)"
+  }
+  return $value
+}
+
+# A cell's string attribute, or "" when the cell does not carry it.
+proc liberty_cell_string {cell_text attr} {
+  if {![regexp "\\m$attr\\s*:\\s*\"(\[^\"\]*)\"\\s*;" $cell_text -> value]} {
+    return ""
   }
   return $value
 }
@@ -114,6 +133,7 @@ set slack_ui [get_property $end slack]
 if {![string is double -strict $slack_ui]} {
   error "the flop-to-flop path has no finite slack ($slack_ui)"
 }
+set capture_edge [dict get {^ rise v fall} [[$end target_clk_edge] transition]]
 # Take every value off the path objects first: any later query (a pin's arrival, a report) may
 # update the search and free them.
 set path_refs [get_property $end points]
@@ -153,11 +173,26 @@ foreach pin [all_registers -data_pins] {
 if {$d1_pin eq ""} {
   error "no data pin found on the launching flop $launch"
 }
-set clk_arrival_ui [get_property $clk_pin arrival_max_rise]
+# The launching clock edge: the from-edge of the launching flop's own CLK -> Q arcs that give the Q
+# point's edge (rising_edge -> rise, falling_edge -> fall).
+set q_edge [lindex $points 0 2]
+set launch_edges {}
+foreach graph_edge [get_timing_edges -from $clk_pin -to $q_pin] {
+  foreach arc [$graph_edge timing_arcs] {
+    if {[$arc to_edge_name] eq $q_edge && [lsearch -exact $launch_edges [$arc from_edge_name]] < 0} {
+      lappend launch_edges [$arc from_edge_name]
+    }
+  }
+}
+if {[llength $launch_edges] != 1} {
+  error "cannot tell the launching clock edge of $launch: its CLK -> Q arcs to $q_edge start on {$launch_edges}"
+}
+set launch_edge [lindex $launch_edges 0]
+set clk_arrival_ui [get_property $clk_pin arrival_max_$launch_edge]
 # An ideal clock has no slew on the graph; report_dcalc uses its set_clock_transition (in seconds).
-set clk_slew_s [expr {[get_property $clk_pin slew_max_rise] * $unit_s}]
+set clk_slew_s [expr {[get_property $clk_pin slew_max_$launch_edge] * $unit_s}]
 if {$clk_slew_s == 0.0} {
-  set clk_slew_s [$clk slew rise max]
+  set clk_slew_s [$clk slew $launch_edge max]
 }
 set d1_slew_rise_ui [get_property $d1_pin slew_max_rise]
 set d1_slew_fall_ui [get_property $d1_pin slew_max_fall]
@@ -171,8 +206,19 @@ puts "== report_checks: flop to flop"
 report_checks -from $clk_name -to $d_name -path_delay max -fields {slew cap input_pins} -digits 4
 
 # -- t_res and MTBF -----------------------------------------------------------------------------------
-set tau_s [expr {[liberty_cell_float $lib_text $launch_cell ensettle_tau_b] * $unit_s}]
-set t0_s [expr {[liberty_cell_float $lib_text $launch_cell ensettle_t0_b] * $unit_s}]
+set launch_text [liberty_cell_text $lib_text $launch_cell]
+set tau_ui [liberty_cell_float $lib_text $launch_text $launch_cell ensettle_tau_b]
+set t0_ui [liberty_cell_float $lib_text $launch_text $launch_cell ensettle_t0_b]
+if {$tau_ui eq "" || $t0_ui eq ""} {
+  set note [liberty_cell_string $launch_text ensettle_meta_b_note]
+  if {$note ne ""} {
+    say no_tau $launch_cell $note
+    error "cell $launch_cell carries no ensettle_tau_b/ensettle_t0_b; its ensettle_meta_b_note: $note"
+  }
+  error "cell $launch_cell has no ensettle_tau_b/ensettle_t0_b and no ensettle_meta_b_note in the Liberty file"
+}
+set tau_s [expr {$tau_ui * $unit_s}]
+set t0_s [expr {$t0_ui * $unit_s}]
 if {!($tau_s > 0 && $t0_s > 0 && $f_data > 0)} {
   error "tau ($tau_s s), T0 ($t0_s s) and f_data ($f_data Hz) must be positive"
 }
@@ -185,6 +231,7 @@ set ln_mtbf [expr {$t_res_s / $tau_s - log($t0_s * $f_clk * $f_data)}]
 
 say launch $launch $launch_cell $clk_name [lindex $points 0 1]
 say capture $capture $capture_cell $d_name
+say edges launch $launch_edge capture $capture_edge
 say launch_data $d1_name slew_rise_s [si [expr {$d1_slew_rise_ui * $unit_s}]] slew_fall_s [si [expr {$d1_slew_fall_ui * $unit_s}]]
 say clock [get_name $clk] period_s [si $period_s] f_clk_hz [si $f_clk] f_data_hz [si $f_data] slew_s [si $clk_slew_s]
 say time_unit_s [si $unit_s]

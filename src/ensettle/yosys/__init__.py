@@ -5,7 +5,10 @@ flops are mapped by dfflibmap and the inverters it leaves by extract against the
 functions (ABC refuses a library with one combinational cell class), the structure is asserted with
 `select -assert-count`, the netlist is written, and its equivalence with the RTL is proven with the
 cells' functional models read from the same Liberty (equiv_make, equiv_simple -seq,
-equiv_induct -seq, equiv_status -assert). `prove_equivalent` runs the proof alone on a given netlist.
+equiv_induct -seq, equiv_status -assert). That proof steps one clock cycle at a time and cannot see
+which edge a flop samples on, so the flops clocked on each edge are counted in the RTL and in the
+netlist first and must agree. `prove_equivalent` runs the proof alone on a given netlist.
+An expected count of 0 asserts that no instance of that cell is left (a cell the design must not use).
 Any non-zero exit, ERROR or Warning line, or a missing end line raises YosysError.
 """
 from __future__ import annotations
@@ -88,7 +91,7 @@ def map_design(verilog: Path, liberty: Path, top: str, out_netlist: Path, expect
     out_netlist.parent.mkdir(parents=True, exist_ok=True)
     output = _run("map", verilog, liberty, top, out_netlist, expect, seq)
     cells = netlist_cells(out_netlist)
-    wrong = {c: (n, cells.get(c)) for c, n in expect.items() if cells.get(c) != n}
+    wrong = {c: (n, cells.get(c, 0)) for c, n in expect.items() if cells.get(c, 0) != n}
     if wrong:  # yosys asserted the same counts; the written file must agree
         raise YosysError([f"{c}: expected {n}, the netlist holds {got}" for c, (n, got) in wrong.items()], output)
     return MapResult(netlist=out_netlist, cells=cells, equivalence_proven=True, output=output)

@@ -22,6 +22,10 @@
 # flattened, and paired with the RTL's outputs by equiv_make. equiv_simple -seq N proves each
 # $equiv cell over an N-step unrolled window from any state, equiv_induct -seq N tries temporal
 # induction on what is left, and equiv_status -assert fails on any $equiv still unproven.
+# That proof steps both designs one clock cycle at a time and so cannot see which clock edge a flop
+# samples on (a posedge netlist proves equivalent to negedge RTL). Before it, the flops clocked on
+# the rising edge and on the falling edge are counted in the RTL and in the netlist (flops_by_edge);
+# the two must agree, edge by edge.
 
 proc env_or_fail {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -57,6 +61,42 @@ proc map_to_liberty {lib top out} {
   puts "ensettle_map: wrote $out"
 }
 
+# Objects the selection `sel` holds, read from what `select -count` logs (tee into a temporary file).
+proc selected_count {sel} {
+  set tmp [file join [env_or_fail TMPDIR] "ensettle_count_[pid].txt"]
+  yosys tee -q -o $tmp select -count {*}$sel
+  set fh [open $tmp r]
+  set text [read $fh]
+  close $fh
+  file delete $tmp
+  if {![regexp {(\d+) objects?\.} $text -> count]} {
+    error "ensettle_map: select -count printed no count: $text"
+  }
+  return $count
+}
+
+# Flops of module `mod` by the clock edge they sample on: P rising, N falling. Yosys' fine-grained flop
+# types carry the clock polarity as the first letter after the type ($_DFF_P_, $_SDFFE_PN0P_, ...).
+# A Liberty cell clocked_on "!CLK" reads as a $_DFF_P_ behind a $_NOT_ on its C input, so a flop whose
+# C is driven by a $_NOT_ counts for the other edge.
+proc flops_by_edge {mod} {
+  set types {$_DFF_ $_DFFE_ $_SDFF_ $_SDFFE_ $_SDFFCE_ $_DFFSR_ $_DFFSRE_ $_ALDFF_ $_ALDFFE_}
+  set inverted_clock [list "$mod/t:\$_NOT_" %co1:+\[Y\] %co1:+\[C\]]
+  set n {}
+  foreach pol {P N} {
+    set of_pol {}
+    foreach type $types {
+      lappend of_pol "$mod/t:$type$pol*"
+    }
+    set all [selected_count [concat $of_pol [lrepeat [expr {[llength $of_pol] - 1}] %u]]]
+    set behind_not [selected_count [concat $inverted_clock $of_pol [lrepeat [expr {[llength $of_pol] - 1}] %u] %i]]
+    dict set n $pol [list $all $behind_not]
+  }
+  lassign [dict get $n P] p_all p_not
+  lassign [dict get $n N] n_all n_not
+  return [list P [expr {$p_all - $p_not + $n_not}] N [expr {$n_all - $n_not + $p_not}]]
+}
+
 proc prove_equivalent {lib top out seq} {
   # The written netlist, through the Liberty's functional models, against the saved RTL.
   yosys design -reset
@@ -67,6 +107,12 @@ proc prove_equivalent {lib top out seq} {
   yosys flatten gate
   yosys opt_clean -purge
   yosys design -copy-from rtl -as gold $top
+  set gold_edges [flops_by_edge gold]
+  set gate_edges [flops_by_edge gate]
+  if {$gold_edges ne $gate_edges} {
+    error "ensettle_map: flops by clock edge (P rising, N falling): RTL $gold_edges, netlist $gate_edges"
+  }
+  puts "ensettle_map: flops by clock edge $gate_edges"
   yosys equiv_make gold gate equiv
   yosys hierarchy -top equiv
   yosys select -assert-min 1 {t:$equiv}
