@@ -1,6 +1,7 @@
 """OpenSTA reads every Liberty file the writer produces with no error and no warning; a broken file
 fails the check. Synthetic values from the model dataclasses (the measured ones come from the
-pipeline); no ngspice.
+pipeline), with the session library's cells (tests/tools/conftest.py: DFFHQNx1 on CLK rising,
+DFFLQNx1 on CLK falling, INVx1); no ngspice.
 """
 from __future__ import annotations
 
@@ -8,67 +9,43 @@ import os
 import re
 import subprocess
 
-import numpy as np
 import pytest
 
 from ensettle import config
-from ensettle.liberty.area import cell_area_um2
-from ensettle.liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin,
-                                    Table, TimingArc)
 from ensettle.liberty.write import library_name, write_library
-from ensettle.sta import StaReadError, sta_read_check
+from ensettle.sta import STA, StaReadError, sta_read_check
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
+DFFL = "DFFLQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
-S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
-
-
-def _delay(base_s: float) -> Table:
-    return Table(DELAY_VARS, S, L, base_s + np.add.outer(0.5 * np.array(S), 2e3 * np.array(L)))
-
-
-def _constraint(base_s: float) -> Table:
-    return Table(CONSTRAINT_VARS, S, S, base_s + np.add.outer(0.1 * np.array(S), -0.05 * np.array(S)))
-
-
-def _library(kit, header, kind: str, pushout: str) -> Library:
-    delays = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    dff = Cell(DFF, cell_area_um2(kit, DFF), [
-        Pin("QN", "output", function="IQN", max_capacitance_f=L[-1], timings=[
-            TimingArc("CLK", "rising_edge", "non_unate", {n: _delay((20 + i) * 1e-12) for i, n in enumerate(delays)})]),
-        Pin("CLK", "input", capacitance_f=0.47e-15, clock=True),
-        Pin("D", "input", capacitance_f=0.55e-15, timings=[
-            TimingArc("CLK", "setup_rising", None, {"rise_constraint": _constraint(10e-12), "fall_constraint": _constraint(12e-12)}),
-            TimingArc("CLK", "hold_rising", None, {"rise_constraint": _constraint(-5e-12), "fall_constraint": _constraint(-6e-12)})]),
-    ], ff=FlipFlop("IQN", "IQNN", "CLK", "!D"), tau_s=3.2e-12, t0_s=1.5e-14, meta_note="synthetic",
-        tau_a_s=3.4e-12, meta_a_note="synthetic, sign up")
-    inv = Cell(INV, cell_area_um2(kit, INV), [
-        Pin("A", "input", capacitance_f=0.6e-15),
-        Pin("Y", "output", function="!A", timings=[
-            TimingArc("A", "combinational", "negative_unate", {n: _delay((8 + i) * 1e-12) for i, n in enumerate(delays)})]),
-    ])
-    return Library(library_name(kind, pushout), header, kind, pushout, "TT", [dff, inv], comment="synthetic")
+N_CELLS = 3  # DFFHQNx1, DFFLQNx1, INVx1: what config.CI_SAMPLE_CELLS puts in the session's library
 
 
 @pytest.fixture(scope="module")
-def written(kit, header, tmp_path_factory):
+def written(synthetic_library, tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
-    return [write_library(_library(kit, header, kind, po), out / f"{library_name(kind, po)}.lib")
+    return [write_library(synthetic_library(kind, po), out / f"{library_name(kind, po)}.lib")
             for kind in config.NETLIST_KINDS for po in config.PUSHOUT_SETTINGS]
+
+
+def test_the_synthetic_library_holds_the_session_cells(written):
+    assert set(config.CI_SAMPLE_CELLS) == {DFF, DFFL, INV}
+    text = written[0].read_text()
+    assert [c for c in (DFF, DFFL, INV) if f"cell ({c})" in text] == [DFF, DFFL, INV]
 
 
 def test_sta_reads_each_written_library_with_no_warning(written, header):
     assert len(written) == 4
     for path in written:
         report = sta_read_check([path], expected_header=header)
-        assert report.libraries == {path.stem: 2}
-        assert report.output.splitlines() == [f"ensettle_read_check: library {path.stem} cells 2",
+        assert report.libraries == {path.stem: N_CELLS}
+        assert report.output.splitlines() == [f"ensettle_read_check: library {path.stem} cells {N_CELLS}",
                                               "ensettle_read_check: done"]
 
 
 def test_sta_reads_all_four_in_one_session(written, header):
     report = sta_read_check(written, expected_header=header)
-    assert report.libraries == {p.stem: 2 for p in written}
+    assert report.libraries == {p.stem: N_CELLS for p in written}
 
 
 def test_a_table_of_the_wrong_shape_fails_the_check(written, tmp_path):
@@ -91,9 +68,12 @@ def test_an_undeclared_attribute_fails_although_sta_is_silent(written, tmp_path)
     with pytest.raises(StaReadError) as err:
         sta_read_check([bad])
     assert [p for p in err.value.problems if p.startswith("sta")] == []
-    assert len(err.value.problems) == 1 and "attribute ensettle_t0_b is neither" in err.value.problems[0]
+    # one problem per cell that carries it, each naming its cell
+    assert len(err.value.problems) == 2
+    for cell, problem in zip((DFF, DFFL), err.value.problems):
+        assert f"cell({cell})" in problem and "attribute ensettle_t0_b is neither" in problem
     # and with the attribute check off, sta alone passes it: the check above is what catches it
-    assert sta_read_check([bad], check_attributes=False).libraries == {written[0].stem: 2}
+    assert sta_read_check([bad], check_attributes=False).libraries == {written[0].stem: N_CELLS}
 
 
 def test_a_truncated_file_fails_the_check(written, tmp_path):
@@ -105,6 +85,26 @@ def test_a_truncated_file_fails_the_check(written, tmp_path):
     assert "sta exited with 1" in err.value.problems
     assert any(p.startswith("sta: Error:") and "syntax error" in p for p in err.value.problems)
     assert "sta did not reach the end of read_check.tcl" in err.value.problems
+
+
+def test_sta_holds_each_flops_own_clock_edge(written, tmp_path):
+    """report_lib_cell of both flops: OpenSTA reads DFFHQNx1's arcs as rising_edge/setup_rising and
+    DFFLQNx1's as falling_edge/setup_falling from one file, with no warning."""
+    lib = written[0]
+    tcl = tmp_path / "edges.tcl"
+    tcl.write_text(f"read_liberty {lib}\nreport_lib_cell {lib.stem}/{DFF}\nputs ==\n"
+                   f"report_lib_cell {lib.stem}/{DFFL}\n")
+    proc = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(tcl)], stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, check=False)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and not re.search(r"warning|error", out, re.I), out
+    rising, falling = out.split("\n==\n")
+    arc = re.compile(r"^ CLK -> (QN|D)\n  (Reg Clk to Q|setup|hold)\n((?:  [\^v] -> [\^v]\n?)+)", re.M)
+    for text, clk in ((rising, "^"), (falling, "v")):
+        arcs = {(m.group(1), m.group(2)): [line.split()[0] for line in m.group(3).splitlines()]
+                for m in arc.finditer(text)}
+        assert set(arcs) == {("QN", "Reg Clk to Q"), ("D", "setup"), ("D", "hold")}, text
+        assert all(froms == [clk, clk] for froms in arcs.values()), text
 
 
 def test_yosys_reads_the_written_library_with_no_warning(written, tmp_path):

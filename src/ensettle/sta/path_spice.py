@@ -135,11 +135,15 @@ def stimulus(ctx: Context, sta: StaMtbf) -> tuple[Waveform, Waveform, float, flo
 
     CLK: a pulse of half a period (the init edge stores the opposite of the launched value), then
     the launching edge, high for half a period, and the run ends before the capturing edge's ramp
-    starts. D moves to the launched value once CLK's falling ramp has ended, and has settled
+    starts; for a falling-edge flop (STA's launch edge is a fall) the same timeline at the other
+    level. D moves to the launched value once CLK's falling ramp has ended, and has settled
     D_SETTLE_S before the launching edge's ramp starts (no ramp shares a breakpoint with another).
     """
     frac = ctx.slew_fraction
     launch = flop(sta.launch_cell)
+    if launch.clock_rising != (sta.launch_edge == "rise"):
+        raise PathSpiceError(f"{sta.launch_cell} samples on CLK {launch.sampling_edge}, STA launched the "
+                             f"path on CLK {sta.launch_edge}")
     q_rising = sta.q_edge == "rise"
     d_launched_high = q_rising != launch.out_inverted
     d_slew = sta.launch_d_slew_rise_s if d_launched_high else sta.launch_d_slew_fall_s
@@ -275,7 +279,8 @@ def measure(ctx: Context, sta: StaMtbf, deck: PathDeck, res: SimResult) -> PathS
     vdd = ctx.vdd_v
     t = res.time
     before = deck.t_launch_s - sta.clk_slew_s / ctx.slew_fraction / 2
-    t_clk = crossing(t, res.v(deck.launch_clk_node), _level(ctx, True, False), True, before)
+    clk_rising = sta.launch_edge == "rise"  # a falling-edge flop launches on CLK's fall
+    t_clk = crossing(t, res.v(deck.launch_clk_node), _level(ctx, clk_rising, False), clk_rising, before)
     if t_clk is None:
         raise PathSpiceError(f"the launching CLK never crossed its threshold ({res.run_dir})")
     # the flop must have switched: its output and the data pin at one rail before the edge, the other at the end

@@ -1,0 +1,72 @@
+"""A synthetic Liberty for the tool tests that need no ngspice: the cells of the session's library
+(config.CI_SAMPLE_CELLS: DFFHQNx1 samples on CLK rising, DFFLQNx1 on CLK falling, INVx1) with made-up
+tables, written by the project's own writer. Both flops get the same tables, so any timing difference
+between a design on one and on the other comes from the clock edge alone; their tau and T0 differ, so
+a figure read from the wrong cell shows.
+"""
+from __future__ import annotations
+
+from collections.abc import Callable
+
+import numpy as np
+import pytest
+
+from ensettle import config
+from ensettle.liberty.area import cell_area_um2
+from ensettle.liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin,
+                                    Table, TimingArc)
+from ensettle.liberty.write import library_name
+
+DFFH = "DFFHQNx1_ASAP7_75t_R"
+DFFL = "DFFLQNx1_ASAP7_75t_R"
+INV = "INVx1_ASAP7_75t_R"
+# (tau, T0, note) of each synthetic flop: distinct, so reading the other cell's is caught
+SYNTH_META = {DFFH: (3.2e-12, 1.5e-14, "synthetic"), DFFL: (4.1e-12, 2.5e-14, "synthetic")}
+S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _delay(base_s: float) -> Table:
+    return Table(DELAY_VARS, S, L, base_s + np.add.outer(0.5 * np.array(S), 2e3 * np.array(L)))
+
+
+def _constraint(base_s: float) -> Table:
+    return Table(CONSTRAINT_VARS, S, S, base_s + np.add.outer(0.1 * np.array(S), -0.05 * np.array(S)))
+
+
+def synthetic_flop(kit, name: str, rising: bool, tau_s: float | None, t0_s: float | None,
+                   note: str | None) -> Cell:
+    edge = "rising" if rising else "falling"
+    return Cell(name, cell_area_um2(kit, name), [
+        Pin("QN", "output", function="IQN", max_capacitance_f=L[-1], timings=[
+            TimingArc("CLK", f"{edge}_edge", "non_unate", {n: _delay((20 + i) * 1e-12) for i, n in enumerate(DELAYS)})]),
+        Pin("CLK", "input", capacitance_f=0.47e-15, clock=True),
+        Pin("D", "input", capacitance_f=0.55e-15, timings=[
+            TimingArc("CLK", f"setup_{edge}", None, {"rise_constraint": _constraint(10e-12), "fall_constraint": _constraint(12e-12)}),
+            TimingArc("CLK", f"hold_{edge}", None, {"rise_constraint": _constraint(-5e-12), "fall_constraint": _constraint(-6e-12)})]),
+    ], ff=FlipFlop("IQN", "IQNN", "CLK" if rising else "!CLK", "!D"), tau_s=tau_s, t0_s=t0_s, meta_note=note,
+        tau_a_s=3.4e-12, meta_a_note="synthetic, sign up")
+
+
+def synthetic_inverter(kit) -> Cell:
+    return Cell(INV, cell_area_um2(kit, INV), [
+        Pin("A", "input", capacitance_f=0.6e-15),
+        Pin("Y", "output", function="!A", timings=[
+            TimingArc("A", "combinational", "negative_unate", {n: _delay((8 + i) * 1e-12) for i, n in enumerate(DELAYS)})]),
+    ])
+
+
+@pytest.fixture(scope="session")
+def synthetic_library(kit, header) -> Callable[..., Library]:
+    """make(kind, pushout, meta=SYNTH_META, order=(DFFH, DFFL, INV)) -> Library; `meta` maps each
+    flop to (tau, T0, note), None for a value the cell does not carry."""
+
+    def make(kind: str, pushout: str, meta: dict | None = None, order: tuple[str, ...] = (DFFH, DFFL, INV)) -> Library:
+        meta = SYNTH_META if meta is None else meta
+        cells = {DFFH: synthetic_flop(kit, DFFH, True, *meta[DFFH]),
+                 DFFL: synthetic_flop(kit, DFFL, False, *meta[DFFL]),
+                 INV: synthetic_inverter(kit)}
+        return Library(library_name(kind, pushout), header, kind, pushout, "TT", [cells[c] for c in order],
+                       comment="synthetic")
+
+    return make

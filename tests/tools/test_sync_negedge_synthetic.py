@@ -1,0 +1,135 @@
+"""The downstream scripts on a library that holds both flops (synthetic values, tests/tools/conftest.py;
+no ngspice): Yosys maps the negative-edge synchronizer tests/cases/sync2n.v onto DFFLQNx1 and the
+positive-edge tests/cases/sync2.v onto DFFHQNx1 from one file; its equivalence proof sees the clock
+edge; sync_mtbf.tcl launches a falling-edge path on CLK's fall and reads tau and T0 of the cell the
+launching flop instantiates, never of the other flop in the file; a cell that carries no tau ends the
+MTBF step with an error naming its note.
+
+Both synthetic flops have the same tables and differ in tau, T0 and edge only, so the two designs
+must time alike (c2q, arrival, slack, t_res) and differ in tau, T0, MTBF and the launching edge.
+"""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ensettle.liberty.read import read_library
+from ensettle.liberty.write import write_library
+from ensettle.sta.mtbf import SYNC_F_DATA_HZ, StaMtbfError, StaNoTauError, sta_mtbf
+from ensettle.yosys import YosysError, map_design, prove_equivalent
+
+CASES = Path(__file__).resolve().parents[1] / "cases"
+DFFH = "DFFHQNx1_ASAP7_75t_R"
+DFFL = "DFFLQNx1_ASAP7_75t_R"
+INV = "INVx1_ASAP7_75t_R"
+# top -> (its flop, the other edge's flop, the clock edge it samples on)
+DESIGNS = {"sync2": (DFFH, DFFL, "rise"), "sync2n": (DFFL, DFFH, "fall")}
+SDC = CASES / "sync2_pex.sdc"  # the SDC names ports only (clk, d_async, q): it serves both tops here
+NO_TAU_NOTE = "Method B, pex netlist: no tau written; D rise: synthetic floor"
+
+
+@pytest.fixture(scope="module")
+def lib(synthetic_library, tmp_path_factory) -> Path:
+    return write_library(synthetic_library("pex", "po10"), tmp_path_factory.mktemp("lib") / "both.lib")
+
+
+@pytest.fixture(scope="module")
+def mapped(lib, tmp_path_factory):
+    out = tmp_path_factory.mktemp("mapped")
+    return {top: map_design(CASES / f"{top}.v", lib, top, out / f"{top}.v", {flop: 2, INV: 2, other: 0})
+            for top, (flop, other, _) in DESIGNS.items()}
+
+
+@pytest.mark.parametrize("top", DESIGNS)
+def test_each_design_maps_onto_its_edges_flop(mapped, top):
+    flop, other, edge = DESIGNS[top]
+    res = mapped[top]
+    assert res.cells == {flop: 2, INV: 2} and other not in res.cells
+    counted = "P 2 N 0" if edge == "rise" else "P 0 N 2"
+    assert f"ensettle_map: flops by clock edge {counted}" in res.output
+    assert "ensettle_map: equivalence proven" in res.output
+
+
+@pytest.mark.parametrize("top", DESIGNS)
+def test_the_proof_rejects_the_other_edges_flop(lib, mapped, tmp_path, top):
+    """equiv_simple/equiv_induct step one clock cycle at a time: swapping the flop for the other edge's
+    leaves them nothing to find. The per-edge flop count before them must."""
+    flop, other, edge = DESIGNS[top]
+    swapped = tmp_path / "swapped.v"
+    swapped.write_text(mapped[top].netlist.read_text().replace(flop, other))
+    with pytest.raises(YosysError) as err:
+        prove_equivalent(CASES / f"{top}.v", lib, top, swapped)
+    rtl, net = ("P 2 N 0", "P 0 N 2") if edge == "rise" else ("P 0 N 2", "P 2 N 0")
+    assert any(f"flops by clock edge (P rising, N falling): RTL {rtl}, netlist {net}" in p
+               for p in err.value.problems), err.value.problems
+
+
+def test_a_zero_count_is_asserted(lib, tmp_path):
+    with pytest.raises(YosysError) as err:
+        map_design(CASES / "sync2n.v", lib, "sync2n", tmp_path / "n.v", {DFFL: 0})
+    assert any("2 elements instead of the asserted 0: t:" + DFFL in p for p in err.value.problems)
+
+
+@pytest.fixture(scope="module")
+def sta_both(lib, mapped):
+    return {top: sta_mtbf(lib, mapped[top].netlist, SDC, SYNC_F_DATA_HZ, top) for top in DESIGNS}
+
+
+def test_the_negedge_path_launches_on_clk_fall(sta_both):
+    pos, neg = sta_both["sync2"], sta_both["sync2n"]
+    assert (pos.launch_edge, pos.capture_edge) == ("rise", "rise")
+    assert (neg.launch_edge, neg.capture_edge) == ("fall", "fall")
+    assert "(falling edge-triggered flip-flop clocked by clk)" in neg.checks
+    assert "CLK v -> QN ^" in neg.dcalc and "CLK v -> QN v" in neg.dcalc and "CLK ^" not in neg.dcalc
+    # the ideal clock falls half a period in: the launching edge's arrival, not CLK's rise at 0
+    assert pos.clk_arrival_s == 0.0
+    assert neg.clk_arrival_s == pytest.approx(neg.period_s / 2, rel=1e-6)
+    # same tables on both flops: the same path timing, measured from each design's own launching edge
+    for attr in ("c2q_s", "arrival_s", "slack_s", "t_res_s", "clk_slew_s"):
+        assert getattr(neg, attr) == pytest.approx(getattr(pos, attr), rel=1e-6, abs=1e-16), attr
+    assert [p.edge for p in neg.points] == [p.edge for p in pos.points]
+    assert 0 < neg.c2q_s < neg.arrival_s < neg.period_s / 2
+
+
+@pytest.mark.parametrize("order", [(DFFH, DFFL, INV), (DFFL, DFFH, INV), (INV, DFFH, DFFL)],
+                         ids=["H-first", "L-first", "INV-first"])
+def test_tau_and_t0_are_the_instantiated_cells(synthetic_library, mapped, tmp_path, order):
+    """Whichever flop comes first in the file, each design reads its own flop's tau and T0."""
+    path = write_library(synthetic_library("pex", "po10", order=order), tmp_path / "ordered.lib")
+    cells = {c.name: c for c in read_library(path).cells}
+    assert cells[DFFH].tau_s != cells[DFFL].tau_s and cells[DFFH].t0_s != cells[DFFL].t0_s
+    for top, (flop, _, _) in DESIGNS.items():
+        s = sta_mtbf(path, mapped[top].netlist, SDC, SYNC_F_DATA_HZ, top)
+        assert s.launch_cell == flop
+        assert s.tau_s == pytest.approx(cells[flop].tau_s, rel=1e-9)
+        assert s.t0_s == pytest.approx(cells[flop].t0_s, rel=1e-9)
+        mtbf = math.exp(s.t_res_s / cells[flop].tau_s) / (cells[flop].t0_s * s.f_clk_hz * s.f_data_hz)
+        assert s.ln_mtbf == pytest.approx(math.log(mtbf), abs=1e-6)
+
+
+def test_a_cell_without_tau_names_its_note(synthetic_library, mapped, tmp_path):
+    """DFFLQNx1 as a failed Method B leaves it: no tau, no T0, the note. The MTBF step on sync2n ends
+    with StaNoTauError carrying that note; sync2 on the same file (DFFHQNx1 has its tau) is unaffected."""
+    meta = {DFFH: (3.2e-12, 1.5e-14, "synthetic"), DFFL: (None, None, NO_TAU_NOTE)}
+    path = write_library(synthetic_library("pex", "po10", meta=meta), tmp_path / "no_tau.lib")
+    assert not re.search(r"cell \(DFFLQNx1_ASAP7_75t_R\) \{[^}]*ensettle_tau_b", path.read_text())
+    with pytest.raises(StaNoTauError) as err:
+        sta_mtbf(path, mapped["sync2n"].netlist, SDC, SYNC_F_DATA_HZ, "sync2n")
+    assert (err.value.cell, err.value.note) == (DFFL, NO_TAU_NOTE)
+    assert err.value.problems[0] == f'{DFFL} carries no tau: ensettle_meta_b_note "{NO_TAU_NOTE}"'
+    assert "ensettle_mtbf: mtbf_s" not in err.value.output and "ensettle_mtbf: tau_s" not in err.value.output
+    s = sta_mtbf(path, mapped["sync2"].netlist, SDC, SYNC_F_DATA_HZ, "sync2")
+    assert s.launch_cell == DFFH and s.tau_s == pytest.approx(3.2e-12, rel=1e-9)
+
+
+def test_a_cell_without_tau_or_note_is_an_error_too(synthetic_library, mapped, tmp_path):
+    meta = {DFFH: (3.2e-12, 1.5e-14, "synthetic"), DFFL: (None, None, None)}
+    path = write_library(synthetic_library("pex", "po10", meta=meta), tmp_path / "bare.lib")
+    with pytest.raises(StaMtbfError) as err:
+        sta_mtbf(path, mapped["sync2n"].netlist, SDC, SYNC_F_DATA_HZ, "sync2n")
+    assert not isinstance(err.value, StaNoTauError)
+    assert any(f"cell {DFFL} has no ensettle_tau_b/ensettle_t0_b and no ensettle_meta_b_note" in p
+               for p in err.value.problems)
