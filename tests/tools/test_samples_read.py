@@ -1,0 +1,67 @@
+"""The committed Liberty samples (samples/*.lib, written by the main job) are read in CI by every
+downstream reader: OpenSTA with no error and no warning (sta_read_check, which also runs the
+liberty-parser attribute check against the shipped header), liberty-parser (read_library), and Yosys,
+which maps tests/cases/sync2.v onto the sample's rising-edge DFFHQNx1 and tests/cases/sync2n.v onto
+its falling-edge DFFLQNx1 with the sample alone, whatever other flops the sample holds (DFFHQNx2 too
+after the regeneration with the new cells). A sample that holds no DFFLQNx1 (written before it was in
+the default cell list) skips the sync2n mapping and says so.
+
+Samples are never trusted for values: nothing here compares a number with them.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ensettle import config
+from ensettle.cells import flop
+from ensettle.liberty.read import read_library
+from ensettle.liberty.write import library_name
+from ensettle.sta import sta_read_check
+from ensettle.yosys import map_design
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+SAMPLES = sorted((ROOT / "samples").glob("*.lib"))
+DFFH = "DFFHQNx1_ASAP7_75t_R"
+DFFL = "DFFLQNx1_ASAP7_75t_R"
+INV = "INVx1_ASAP7_75t_R"
+DESIGNS = {"sync2": DFFH, "sync2n": DFFL}  # top -> the flop it must map onto
+
+
+def test_one_sample_per_kind_and_pushout():
+    assert [p.name for p in SAMPLES] == sorted(f"{library_name(k, po)}.lib" for k in config.NETLIST_KINDS
+                                               for po in config.PUSHOUT_SETTINGS)
+
+
+@pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.stem)
+def test_sta_and_liberty_parser_read_the_sample(path, header):
+    lib = read_library(path)
+    report = sta_read_check([path], expected_header=header)
+    assert report.libraries == {lib.name: len(lib.cells)}
+    names = [c.name for c in lib.cells]
+    assert DFFH in names and INV in names, names
+    # every flop is a catalog cell clocked on the catalog's edge
+    for cell in lib.cells:
+        if cell.ff is not None:
+            assert cell.ff.clocked_on == flop(cell.name).clocked_on, cell.name
+
+
+def test_sta_reads_every_sample_in_one_session(header):
+    report = sta_read_check(SAMPLES, expected_header=header)
+    assert set(report.libraries) == {p.stem for p in SAMPLES}
+
+
+@pytest.mark.parametrize("top", DESIGNS)
+@pytest.mark.parametrize("path", SAMPLES, ids=lambda p: p.stem)
+def test_yosys_maps_the_synchronizers_with_the_sample_alone(path, top, tmp_path):
+    lib = read_library(path)
+    want = DESIGNS[top]
+    flops = [c.name for c in lib.cells if c.ff is not None]
+    if want not in flops:
+        pytest.skip(f"{path.name} holds no {want} (flops {flops}): a sample from before it joined the "
+                    f"cell list; the next regeneration of samples/ adds it")
+    expect = {want: 2, INV: 2} | {c: 0 for c in flops if c != want}
+    res = map_design(CASES / f"{top}.v", path, top, tmp_path / f"{top}.v", expect)
+    assert res.cells == {want: 2, INV: 2} and res.equivalence_proven
