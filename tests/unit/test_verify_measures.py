@@ -60,3 +60,24 @@ def test_ramps_are_written_from_the_header():
         edge_points(False, [(100e-12, 20e-12, False)], 0.7)
     with pytest.raises(ValueError):
         pwl_text([(0.0, 0.0), (0.0, 0.7)])
+
+
+def test_singular_matrix_is_fatal_unless_a_stepping_solved_it():
+    """ngspice's fallbacks: dynamic gmin, true gmin, then source stepping; the first that completes
+    before the analysis starts solves the operating point (measured: DFFHQNx2's plain netlist in
+    Method A's post-edge state, the node between its off input-stage devices)."""
+    warn = "Warning: singular matrix:  check node n.x1.nmm4#t\n\n"
+    solved_by_source = (warn + warn + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                        "Note: Starting true gmin stepping\n" + warn + "Warning: True gmin stepping failed\n"
+                        "Note: Starting source stepping\nNote: Source stepping completed\n"
+                        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
+    assert fatal_line(solved_by_source) is None
+    solved_by_gmin = warn + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert fatal_line(solved_by_gmin) is None
+    unsolved = (warn + "Note: Starting source stepping\nWarning: source stepping failed\n"
+                "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n")
+    assert fatal_line(unsolved) is not None
+    assert fatal_line(warn) is not None
+    # a completion after the analysis started does not count for the warning before it
+    late = warn + "Doing analysis at TEMP = 25.000000\nNote: Source stepping completed\n"
+    assert fatal_line(late) is not None

@@ -82,17 +82,24 @@ def parse_measures(log_text: str) -> tuple[dict[str, float], tuple[str, ...]]:
 
 
 def _drop_recovered(log_text: str) -> str:
-    """Drop "Warning: singular matrix" lines that the operating point's dynamic gmin stepping then got
-    past ("... gmin stepping completed" within the next few lines, nothing "failed" before it): a
-    warning, not a failure (Method A's .ic operating points meet it on the clock inverters; every
-    point's own checks follow). A singular matrix that nothing solved stays fatal."""
+    """Drop "Warning: singular matrix" lines that the operating point's continuation then got past: the
+    first "... stepping completed" (dynamic or true gmin stepping, or source stepping, ngspice's
+    fallbacks in that order) comes before any analysis starts, the run aborts or the log ends. A
+    warning, not a failure (Method A's operating points meet it on nodes between two off devices, e.g.
+    the clocked input stage's series node; every point's own checks follow). A singular matrix that
+    no stepping solved stays fatal."""
     lines = log_text.splitlines()
     keep = []
     for i, line in enumerate(lines):
         if line.lower().startswith("warning: singular matrix"):
-            after = [ln.lower() for ln in lines[i + 1:i + 6] if ln.strip()][:3]
-            done = next((k for k, ln in enumerate(after) if "gmin stepping completed" in ln), None)
-            if done is not None and not any("failed" in ln for ln in after[:done]):
+            solved = False
+            for ln in (x.lower() for x in lines[i + 1:i + 40]):
+                if "stepping completed" in ln:
+                    solved = True
+                    break
+                if "doing analysis" in ln or "aborted" in ln or "iteration limit" in ln:
+                    break
+            if solved:
                 continue
         keep.append(line)
     return "\n".join(keep)
