@@ -24,18 +24,33 @@ independent decks and exits non-zero on any miss.
 
 Per netlist kind (`pex` = the kit's extracted `.sp` with parasitics, `cdl` = the plain netlist;
 the two are never blended) and pushout setting (`po10`, `po5`): `out/ensettle_asap7_R_TT_<kind>_<po>.lib`
-holding DFFHQNx1_ASAP7_75t_R and INVx1_ASAP7_75t_R:
+holding the default cell list (`src/ensettle/config.py` `DEFAULT_CELLS`): DFFHQNx1_ASAP7_75t_R,
+DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R (edge flops) and INVx1_ASAP7_75t_R. Each file holds:
 
-- DFFHQNx1 CLK rise -> QN: `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`
-  (`index_1` CLK slew 10/40/160 ps x `index_2` QN load 1.44/5.76/23.04 fF, the kit's own index values).
-- DFFHQNx1 D: `setup_rising` and `hold_rising`, `rise_constraint` / `fall_constraint`
-  (`index_1` D slew = `constrained_pin_transition`, `index_2` CLK slew = `related_pin_transition`).
-- `capacitance` of CLK, D and INVx1's A; INVx1 A -> Y `negative_unate` with its four tables.
-- Metastability as declared user attributes on the flop, named by method: `ensettle_tau_b`,
+- Per flop, CLK -> QN at the flop's own sampling edge (`timing_type : rising_edge` for DFFHQNx1 and
+  DFFHQNx2, `falling_edge` for DFFLQNx1), `non_unate`: `cell_rise`, `cell_fall`, `rise_transition`,
+  `fall_transition`, each a 7x7 table (`index_1` CLK slew 5/10/20/40/80/160/320 ps x `index_2` QN load
+  0.72/1.44/2.88/5.76/11.52/23.04/46.08 fF: the kit's own index values).
+- Per flop, D: `setup_rising`/`hold_rising` (`setup_falling`/`hold_falling` on DFFLQNx1), each with
+  `rise_constraint` and `fall_constraint`, 3x3 tables (`index_1` D slew = `constrained_pin_transition`,
+  `index_2` CLK slew = `related_pin_transition`, 10/40/160 ps). Rule: **pushout** (the output switches
+  in every constraint these cells have), at 10 % (`po10` files) or 5 % (`po5` files), stated in each
+  file's `ensettle_pushout_pct`.
+- The flop's function group as the kit writes it: `ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }`
+  (`clocked_on : "!CLK"` on DFFLQNx1), QN `function : "IQN"`.
+- Every input pin: `capacitance`, `rise_capacitance`, `fall_capacitance` (each by charge on its own
+  edge, with the other inputs held at the level, VSS or VDD, that gives the larger value, named in the
+  declared pin attribute `ensettle_cap_held`, e.g. D's is CLK=VSS on the rising-edge flops, CLK=VDD
+  on DFFLQNx1: the level at which the master is transparent).
+- INVx1 A -> Y `negative_unate`, its four 7x7 tables.
+- Metastability as declared user attributes on each flop, named by method: `ensettle_tau_b`,
   `ensettle_t0_b` and `ensettle_meta_b_note` (Method B, the cell through its clock path: these feed the
-  MTBF Tcl), `ensettle_tau_a` and `ensettle_meta_a_note` (Method A, the keeper), in the library time unit.
-- Method C (clock slew) and the agreement of the methods in the report and in `out/results/`
-  (`method_c_<kind>.json`, `agreement.csv`).
+  MTBF Tcl), `ensettle_tau_a` and `ensettle_meta_a_note` (Method A, the keeper), in the library time
+  unit. Where Method B gave no tau on a D edge (recorded, never defaulted), the cell carries no
+  `ensettle_tau_b`/`ensettle_t0_b` for that netlist kind, only the note saying why; that is a
+  SHORTFALLS row.
+- Method C (clock slew, on `config.METHOD_C_CELLS`: DFFHQNx1) and the agreement of the methods in the
+  report and in `out/results/` (`method_c_<kind>.json`, `agreement.csv`).
 - `out/report.md` with error histograms in `out/figures/`, and `out/results/` (every point, every
   search trace, verify and shipped-comparison tables). Small samples of the four libraries and the
   report are committed in `samples/`.
@@ -43,6 +58,30 @@ holding DFFHQNx1_ASAP7_75t_R and INVx1_ASAP7_75t_R:
 The header of every written library (thresholds 50 %, slews 10-90 %, `slew_derate_from_library`,
 time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
 `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` and carried over.
+
+## Cells, described once
+
+Each cell is one entry in `src/ensettle/cells/catalog.py`, of a kind defined in its own module
+beside it (`cells/edge_flop.py`: edge-triggered master-slave flops; `cells/comb.py`: single-input
+gates). An edge flop's entry names its pins and their direction, the clock pin and its sampling edge
+(`rise` or `fall`), the data pin (and the `when` its arcs hold under; none here), the output and its
+polarity, the Liberty `ff` group it writes (`clocked_on` follows from the clock pin and edge), the
+resolving loop Method A perturbs and the devices cut to open it, per netlist kind, and the master
+feedback inverter's devices (the planted length fault), per netlist kind. Procedures, verify, the
+faults, the pin-capacitance benches, the shipped comparison and the downstream scripts read these
+entries; Liberty names follow from the edge (`rising_edge`/`falling_edge`,
+`setup_rising`/`setup_falling`, ...). Each entry's pins are checked against the netlist's subcircuit
+ports the first time the cell is simulated; an unknown cell is an error that lists the known ones.
+A cell of a known kind is one entry; a new kind is one new module beside the others (and the
+procedures for its arcs).
+
+Only the sampling edge differs between a rising-edge and a falling-edge flop's stimuli: every
+procedure writes its clock waveform for the sampling edge and the deck edge inverts it for a cell
+that samples on CLK falling. `ensettle verify` takes the edge from the Liberty arc's `timing_type`
+instead, and its flop deck ends with a return clock edge 120 ps after the measured one: an arc written
+with the wrong edge is re-simulated at that edge, the flop answers at the return edge, and clock-to-Q
+misses by more than 120 ps (measured: DFFLQNx1 plain netlist, 37.4 ps at its falling edge, 185.6 ps
+driven as rising).
 
 ## Definitions
 
@@ -63,9 +102,10 @@ time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
   recorded as the simulator's precision floor. Clock-to-Q is fitted (lmfit) against ln|dt - dt_meta|
   on the capture side: `c2q = t_a - tau * ln(|dt - dt_meta| / 1 s)`.
 - **Metastability (Method A, the keeper).** The cell is held in its post-edge state by DC sources
-  (CLK at VDD, D at 0); the loop that resolves is the master latch, MH -> MS -> MH. Its nodes are named
-  once per netlist kind in `src/ensettle/cells.py`: plain netlist MH (perturbed) and MS; extracted
-  netlist the sub-node N_M6_g of MH's net (the gate of the MH -> MS inverter: the voltage the loop
+  (CLK where its sampling edge left it: VDD, or 0 on DFFLQNx1; D at 0); the loop that resolves is the
+  master latch, MH -> MS -> MH. Its nodes are named
+  once per cell and netlist kind in `src/ensettle/cells/catalog.py`: plain netlist MH (perturbed) and
+  MS (DFFLQNx1: MH and net029; DFFHQNx2: net15 and net29); extracted netlist the sub-node N_M6_g of MH's net (the gate of the MH -> MS inverter: the voltage the loop
   amplifies; at DC every sub-node of the net is at the same voltage) and N_M5_g of MS's.
   Vmeta solves Vout = Vin on the loop opened at the perturbed node (the clocked feedback inverter's
   terminals moved off it; DC sweep, 1 mV then 1 uV, linear interpolation), and again by bisecting `.ic`
@@ -158,8 +198,8 @@ confirm the window; at a product clock (t_res near 1 ns) no transient run could 
 
 ## Layout
 
-`src/ensettle/`: `kit.py` (kit, netlists, shipped header), `cells.py` (each cell described once: pins,
-the resolving loop per netlist kind, the fault devices), `decks/` (`*.sp` templates + renderer),
+`src/ensettle/`: `kit.py` (kit, netlists, shipped header), `cells/` (each cell described once, one
+module per kind, the entries in `catalog.py`), `decks/` (`*.sp` templates + renderer),
 `sim/` (ngspice runner with hash-named run folders, one-session point sweeps with a per-point cache,
 process pool), `stimuli.py`, `measure.py`,
 `search.py`, `procedures/` (one characterization procedure per file), `fit.py`, `liberty/`
