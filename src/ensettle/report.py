@@ -57,7 +57,7 @@ def shipped_section(out: Path) -> list[str]:
     df["abs_rel"] = df["rel_error"].abs()
     df["abs_ps"] = df["error_s"].abs() * 1e12
     lines = ["## Against the kit's shipped tables (same points, no interpolation)", "",
-             "Gated: clock-to-Q (cell_rise, cell_fall of CLK->QN), median |error| <= "
+             "Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median |error| <= "
              + ", ".join(f"{int(v * 100)}% ({k})" for k, v in config.SHIPPED_MEDIAN_REL.items())
              + ". Every other entry type is shown, ungated.", ""]
     g = (df.groupby(["kind", "cell", "timing_type", "table"])
@@ -69,6 +69,15 @@ def shipped_section(out: Path) -> list[str]:
     for c in ("median_ps", "worst_ps"):
         g[c] = g[c].map(lambda v: f"{v:.2f}")
     lines += [_table(g), ""]
+    from .checks.compare import clk_to_q_figures
+
+    figs = clk_to_q_figures(df)
+    if figs:
+        lines += ["The gated figure, per flop and netlist kind:", "",
+                  _table(pd.DataFrame([{"kind": f.kind, "cell": f.cell, "points": f.points,
+                                        "median |error|": f"{f.median_abs_rel:.1%}",
+                                        "worst |error|": f"{f.worst_abs_rel:.1%}", "limit": f"{f.limit:.0%}",
+                                        "met": "yes" if f.passes else "no (SHORTFALLS)"} for f in figs])), ""]
     for kind in sorted(df["kind"].unique()):
         d = df[(df["kind"] == kind) & df["gated"]]
         fig = out / "figures" / f"shipped_c2q_{kind}.png"
