@@ -135,7 +135,7 @@ def _grid(points, key_1: str, key_2: str, value: str, idx_1, idx_2, select=lambd
 
 def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> Cell:
     desc = FLOPS[cell]
-    sl, ld = tuple(config.DELAY_SLEW_GRID_S), tuple(config.DELAY_LOAD_GRID_F)
+    sl, ld = tuple(config.DELAY_SLEW_GRID_S), tuple(desc.load_grid_f)
     c2q = [p for p in res.c2q if p.cell == cell]
     tables = {}
     for rising, edge in ((True, "rise"), (False, "fall")):
@@ -162,7 +162,7 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
         pins=[
             Pin(desc.clock, "input", caps[desc.clock], clock=True, **PinCap.edges(res.caps, cell, desc.clock)),
             Pin(desc.data, "input", caps[desc.data], timings=d_arcs, **PinCap.edges(res.caps, cell, desc.data)),
-            Pin(desc.out, "output", function=desc.out_function, max_capacitance_f=max(config.DELAY_LOAD_GRID_F),
+            Pin(desc.out, "output", function=desc.out_function, max_capacitance_f=max(ld),
                 timings=[q_arc]),
         ],
         ff=FlipFlop(desc.ff.iq, desc.ff.iqn, desc.clocked_on, desc.ff.next_state),

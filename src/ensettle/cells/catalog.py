@@ -41,10 +41,13 @@ DFFHQNx1 = EdgeFlop(
     feedback_inverter={"cdl": ("NMM8", "NMM11"), "pex": ("NM5", "NM17")},
 )
 
+# The kit indexes an x2 output's delay tables on twice the x1 loads (1.44 ... 92.16 fF).
+X2_LOAD_GRID_F = tuple(2 * c for c in DFFHQNx1.load_grid_f)
+
 DFFHQNx2 = EdgeFlop(
     name="DFFHQNx2_ASAP7_75t_R",
     clock="CLK", sampling_edge="rise", data="D", out="QN", out_inverted=True,
-    ff=QN_FF, out_function="IQN",
+    ff=QN_FF, out_function="IQN", load_grid_f=X2_LOAD_GRID_F,
     out_rises_when_up=True,  # net15 up -> net29 down -> net32 down -> QN up
     loop={
         # MH is net15, MS net29; the clocked feedback inverter NMM9 (clkb) / NMM10 (clkn) on net15.

@@ -13,6 +13,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .. import config
+
 EDGES = ("rise", "fall")
 
 
@@ -59,6 +61,8 @@ class EdgeFlop:
     # devices of the master latch's feedback inverter, per netlist kind (planted length fault)
     feedback_inverter: dict[str, tuple[str, ...]]
     when: str = ""  # the condition the D arcs hold under (Liberty `when`); empty: always
+    # the output load index of the delay tables: the kit's own index for the cell's drive strength
+    load_grid_f: tuple[float, ...] = config.DELAY_LOAD_GRID_F
 
     kind = "edge_flop"
 

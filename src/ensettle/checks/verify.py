@@ -287,7 +287,7 @@ class _Plan:
                             continue
                         if what[0] == "delay":
                             for s in SLEWS_S:
-                                for c in LOADS_F:
+                                for c in _delay_loads(arc):
                                     for rising in (True, False):
                                         self.need(FlopDelayTask(cell.name, s, c, rising, what[2]))
                         else:
@@ -405,7 +405,7 @@ class _Plan:
                 continue
             rising = entry in ("cell_rise", "rise_transition")
             for s in SLEWS_S:
-                for c in LOADS_F:
+                for c in _delay_loads(arc):
                     res = results[FlopDelayTask(cell, s, c, rising, clock_rising)]
                     out: FlopOutcome | None = res.outcome
                     sim = None
@@ -419,7 +419,8 @@ class _Plan:
                     at = {"input_net_transition": s, "total_output_net_capacitance": c}
                     self.rows.append(_compare(cell, arc_name, entry, table, at, sim, res, why))
         # sense: on one CLK edge QN rose in one run and fell in the other -> non_unate
-        first = [results[FlopDelayTask(cell, SLEWS_S[0], LOADS_F[0], r, clock_rising)] for r in (True, False)]
+        first = [results[FlopDelayTask(cell, SLEWS_S[0], _delay_loads(arc)[0], r, clock_rising)]
+                 for r in (True, False)]
         failed = [r for r in first if r.failure or r.outcome is None or not r.outcome.captured]
         if failed:
             self.rows.append(_row(cell, arc_name, "timing_sense", failure=failed[0].failure or "measure",
@@ -531,6 +532,16 @@ class _Plan:
                               f"the file says {pin.cap_held or 'no held state'}")
                 self.rows.append(_row(cell.name, arc, entry, liberty=liberty, simulated=sim,
                                       passed=gate(entry, liberty, sim), detail=detail))
+
+
+def _delay_loads(arc: TimingArc) -> tuple[float, ...]:
+    """A flop's verify loads: the geometric midpoints of its own delay tables' load index (the
+    cell's drive strength sets the index: DFFHQNx2's reaches 92.16 fF)."""
+    tables = [t for name, t in arc.tables.items() if name in DELAY_ENTRIES]
+    if not tables:
+        return LOADS_F
+    idx = tables[0].index_2 if tables[0].variables[1] == "total_output_net_capacitance" else tables[0].index_1
+    return midpoints(idx)
 
 
 # Liberty timing_type -> what the verifier does with a flop arc, and at which CLK edge

@@ -38,6 +38,8 @@ def c2q_task(args: tuple[Context, str, float, float, bool, float]) -> C2QPoint:
     return C2QPoint(cell, out_rising, clk_slew_s, load_f, cap.c2q_s, cap.transition_s, cap.cpu_s)
 
 
-def c2q_tasks(ctx: Context, cell: str, slews_s=config.DELAY_SLEW_GRID_S, loads_f=config.DELAY_LOAD_GRID_F,
+def c2q_tasks(ctx: Context, cell: str, slews_s=config.DELAY_SLEW_GRID_S, loads_f=None,
               tmax_s: float = config.TMAX_S) -> list[tuple]:
+    """Both output edges on the slew grid x the cell's own load index (cells: load_grid_f)."""
+    loads_f = flop(cell).load_grid_f if loads_f is None else loads_f
     return [(ctx, cell, s, c, rising, tmax_s) for rising in (True, False) for s in slews_s for c in loads_f]
