@@ -7,7 +7,7 @@ functions (ABC refuses a library with one combinational cell class), the structu
 cells' functional models read from the same Liberty (equiv_make, equiv_simple -seq,
 equiv_induct -seq, equiv_status -assert). That proof steps one clock cycle at a time and cannot see
 which edge a flop samples on, so the flops clocked on each edge are counted in the RTL and in the
-netlist first and must agree. `prove_equivalent` runs the proof alone on a given netlist.
+netlist and, once the proof holds, must agree. `prove_equivalent` runs the proof alone on a given netlist.
 An expected count of 0 asserts that no instance of that cell is left (a cell the design must not use).
 Any non-zero exit, ERROR or Warning line, or a missing end line raises YosysError.
 """

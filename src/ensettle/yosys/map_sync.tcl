@@ -23,9 +23,9 @@
 # $equiv cell over an N-step unrolled window from any state, equiv_induct -seq N tries temporal
 # induction on what is left, and equiv_status -assert fails on any $equiv still unproven.
 # That proof steps both designs one clock cycle at a time and so cannot see which clock edge a flop
-# samples on (a posedge netlist proves equivalent to negedge RTL). Before it, the flops clocked on
-# the rising edge and on the falling edge are counted in the RTL and in the netlist (flops_by_edge);
-# the two must agree, edge by edge.
+# samples on (a posedge netlist proves equivalent to negedge RTL). So the flops clocked on the rising
+# edge and on the falling edge are counted in the RTL and in the netlist (flops_by_edge) and, once the
+# proof holds, the two counts must agree, edge by edge.
 
 proc env_or_fail {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -109,16 +109,16 @@ proc prove_equivalent {lib top out seq} {
   yosys design -copy-from rtl -as gold $top
   set gold_edges [flops_by_edge gold]
   set gate_edges [flops_by_edge gate]
-  if {$gold_edges ne $gate_edges} {
-    error "ensettle_map: flops by clock edge (P rising, N falling): RTL $gold_edges, netlist $gate_edges"
-  }
-  puts "ensettle_map: flops by clock edge $gate_edges"
   yosys equiv_make gold gate equiv
   yosys hierarchy -top equiv
   yosys select -assert-min 1 {t:$equiv}
   yosys equiv_simple -seq $seq
   yosys equiv_induct -seq $seq
   yosys equiv_status -assert
+  if {$gold_edges ne $gate_edges} {
+    error "ensettle_map: flops by clock edge (P rising, N falling): RTL $gold_edges, netlist $gate_edges"
+  }
+  puts "ensettle_map: flops by clock edge $gate_edges"
   puts "ensettle_map: equivalence proven"
 }
 
