@@ -51,17 +51,21 @@ def test_verify_passes_on_the_characterized_library(characterized_libs, reports,
     misses = rep.misses()
     unlisted = []
     for _, row in misses.iterrows():
-        sid = verify_id("_".join(key), row["cell"], row["arc"], row["entry"], row["point"])
-        if sid not in listed or row["failure"] not in ("", "recorded"):
-            unlisted.append(sid)
+        if row["failure"] == "recorded":
+            # the library says why it holds no value: a Method B edge that gave no tau, listed once
+            # per cell, kind and edge (test_characterize checks the row against the results)
+            prefix = f"method-b-{row['cell'].split('_')[0]}-{key[0]}-"
+            assert row["entry"] == "ensettle_tau_b", row
+            assert any(k.startswith(prefix) for k in read_shortfalls()), (prefix, row["detail"])
             continue
-        if row["failure"] == "recorded":  # the library says why it holds no value (e.g. no Method B fit)
-            assert listed[sid].measured.strip().startswith("no fit"), (sid, listed[sid].measured)
+        sid = verify_id("_".join(key), row["cell"], row["arc"], row["entry"], row["point"])
+        if sid not in listed or row["failure"] != "":
+            unlisted.append(sid)
             continue
         assert abs(abs(row["error"]) - listed[sid].measured_value()) <= 0.5e-12, (sid, row["error"])
     assert not unlisted, _misses_text(rep)
     met = set(listed) - {verify_id("_".join(key), r["cell"], r["arc"], r["entry"], r["point"])
-                         for _, r in misses.iterrows()}
+                         for _, r in misses.iterrows() if r["failure"] != "recorded"}
     assert not met, f"listed in SHORTFALLS.md but met now: {sorted(met)}"
     t = rep.table
     assert t["failure"].isin(["", "recorded"]).all()
