@@ -15,5 +15,11 @@ without a row, or if a figure listed here is met (then the row must go).
 | agree-DFFHQNx1-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.7% | The clock-path reference measures what Method B measures (it agrees with B within 0.2 %); A differs from it for the reason given in agree-DFFHQNx1-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 1.4 %. |
 | agree-DFFHQNx1-pex-fall-a_vs_direct | Method A's tau against the clock-path direct runs, extracted netlist, D fall | 5 % or 0.2 ps | 5.6% | As agree-DFFHQNx1-pex-rise-a_vs_direct; A agrees with its own direct .ic runs within 0.2 %. |
 | agree-DFFHQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct on the plain netlist: A's local slope is flat at 5.15-5.18 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.7 % here (met), against the clock-path runs 5.5 %. A agrees with its own direct .ic runs within 0.8 %. |
+| cdl-c2q-shipped-DFFLQNx1 | clock-to-Q (DFFLQNx1 CLK->QN falling_edge cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain CDL netlist, median abs error | 25% | 38.7% | As cdl-c2q-shipped-DFFHQNx1: the plain netlist has no wiring parasitics. The extracted netlist meets its 10% (3.7%). |
+| method-b-DFFLQNx1-pex-fall | Method B's tau, DFFLQNx1, extracted netlist, D fall (CLK 20 ps falling, D 20 ps, QN 1.44 fF, one max timestep 0.25 ps) | a fitted tau | no fit | The fine search ends by ordering at 5.8e-22 s, but the walk toward dt_meta turns noisy at 1e-16 s (local slopes 11.8, 15.7, 5.3, 20.8 ps against a median of 12.2 ps): the log-linear run from 6 tau above the undisturbed clock-to-Q holds 5 points, 6 needed. With one max timestep of 0.1 ps for the whole search and walk the same edge walks cleanly down to 1e-19 s (local slope 12.1-13.1 ps), so the noise is the 0.25 ps step's, not the cell's; the project keeps one max step (0.25 ps) for every Method B run. Recorded, no value: the pex Liberty carries no ensettle_tau_b/ensettle_t0_b for DFFLQNx1 (the D rise tau alone, 13.17 ps, might be the smaller), only the note saying why; Method A's tau (ensettle_tau_a 13.79 ps) is written. |
+| verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, plain netlist, 10 % pushout, at D 20 ps / CLK 80 ps: table (interpolated) against a direct re-simulation | 2 ps | 5.94 ps | Setup is not monotonic in the CLK slew here: at D 10 ps the table holds -7.31 ps at CLK 40 ps and -6.26 ps at 160 ps, while the direct run at CLK 80 ps finds -11.69 ps, below both neighbours; no interpolation between 40 and 160 ps follows that dip. The table value is the pessimistic one (-5.75 ps against -11.69 ps). |
+| verify-pex_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, extracted netlist, 10 % pushout, at D 20 ps / CLK 80 ps | 2 ps | 2.07 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps: setup falls steeply and curves with the CLK slew (D 10 ps: -13.2 ps at 40 ps, -39.1 ps at 160 ps); the chord between 40 and 160 ps lies 2.07 ps above the direct value at 80 ps (pessimistic side). |
+| verify-pex_po5-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps | 2 ps | 7.91 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps at 5 %: table -9.22 ps, direct -17.13 ps (the table is the pessimistic side). |
+| agree-DFFLQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, DFFLQNx1, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct: A against B itself is 4.3 % here (met), against the clock-path runs 5.5 %; each method agrees with its own direct runs within 1 %. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |
