@@ -77,13 +77,18 @@ def cells_of(lib_path: Path) -> dict[str, Cell]:
     return {c.name: c for c in read_library(lib_path).cells}
 
 
-def sta_of(sta_results, top: str, kind: str, po: str) -> StaMtbf:
-    """The design's STA result on one library; skips where the flop carries no tau (the MTBF test
-    asserts the error there)."""
+def sta_of(sta_results, top: str, kind: str, po: str) -> StaMtbf | None:
+    """The design's STA result on one library, or None where the flop carries no tau: that must be
+    Method B's recorded failure, listed in SHORTFALLS.md (test_sta_dcalc_slack_t_res_and_mtbf
+    asserts the error itself); nothing downstream of the MTBF is checked there."""
     s = sta_results[(top, kind, po)]
     if isinstance(s, StaNoTauError):
-        pytest.skip(f"{s.cell} in the {kind} {po} library carries no tau ({s.note}): "
-                    f"test_sta_dcalc_slack_t_res_and_mtbf asserts the error")
+        from ensettle.shortfalls import read_shortfalls
+
+        assert "no tau written" in s.note, s.note
+        prefix = f"method-b-{s.cell.split('_')[0]}-{kind}-"
+        assert any(k.startswith(prefix) for k in read_shortfalls()), (prefix, s.note)
+        return None
     return s
 
 
@@ -232,8 +237,7 @@ def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, characterized_libs, run):
 
 def test_sta_run_fails_without_a_declared_tau(characterized_libs, mapped, tmp_path):
     key = KEYS[0]
-    if cells_of(characterized_libs[key])[DFFH].tau_s is None:
-        pytest.skip(f"{DFFH} carries no tau in the {key} library")
+    assert cells_of(characterized_libs[key])[DFFH].tau_s is not None, f"{DFFH} carries no tau in {key}"
     bad = tmp_path / "no_tau.lib"
     bad.write_text(characterized_libs[key].read_text().replace("define (ensettle_tau_b, cell, float);", ""))
     with pytest.raises(StaMtbfError) as err:
@@ -245,6 +249,9 @@ def test_sta_run_fails_without_a_declared_tau(characterized_libs, mapped, tmp_pa
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_both_pushout_settings_give_the_same_arrival(sta_results, top, kind):
     a, b = (sta_of(sta_results, top, kind, po) for po in config.PUSHOUT_SETTINGS)
+    if a is None or b is None:  # no tau: asserted in sta_of against its SHORTFALLS row
+        assert a is None and b is None
+        return
     assert a.arrival_s == b.arrival_s and a.c2q_s == b.c2q_s  # same clock-to-Q and INV tables
     assert a.slack_s != b.slack_s  # the setup constraint differs between the two settings
 
@@ -254,6 +261,8 @@ def test_both_pushout_settings_give_the_same_arrival(sta_results, top, kind):
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_exported_deck_maps_each_kinds_port_order(sta_results, tmp_path, top, kind):
     s = sta_of(sta_results, top, kind, "po10")
+    if s is None:  # no tau: no MTBF and no exported path (asserted in sta_of against its SHORTFALLS row)
+        return
     deck, _ = exported_files(s.spice_file)
     text = deck.read_text()
     ctx = make_context(kind, tmp_path)
@@ -292,6 +301,9 @@ def path_checks(sta_results, runs_root):
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_ngspice_confirms_the_path_arrival(path_checks, sta_results, top, kind):
     s = sta_of(sta_results, top, kind, "po10")
+    if s is None:  # no tau: asserted in sta_of against its SHORTFALLS row
+        assert (top, kind) not in path_checks
+        return
     check, sim, deck = path_checks[(top, kind)]
     assert check.sta_arrival_s == s.arrival_s and check.sim_arrival_s == sim.arrival_s
     assert check.passed, (f"{top} {kind}: STA {s.arrival_s * 1e12:.3f} ps, ngspice {sim.arrival_s * 1e12:.3f} ps, "
@@ -352,6 +364,9 @@ def windows(sta_results, runs_root):
 @pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
 def test_window_at_sta_t_res(sta_results, windows, run):
     s = sta_of(sta_results, *run)
+    if s is None:  # no tau: asserted in sta_of against its SHORTFALLS row
+        assert run not in windows
+        return
     edge, w = windows[run]
     assert edge.cell == s.launch_cell == DESIGNS[run[0]].flop
     assert s.tau_s == pytest.approx(edge.tau_s, rel=1e-4) and s.t0_s == pytest.approx(edge.t0_s, rel=1e-4)

@@ -3,8 +3,7 @@ downstream reader: OpenSTA with no error and no warning (sta_read_check, which a
 liberty-parser attribute check against the shipped header), liberty-parser (read_library), and Yosys,
 which maps tests/cases/sync2.v onto the sample's rising-edge DFFHQNx1 and tests/cases/sync2n.v onto
 its falling-edge DFFLQNx1 with the sample alone, whatever other flops the sample holds (DFFHQNx2 too
-after the regeneration with the new cells). A sample that holds no DFFLQNx1 (written before it was in
-the default cell list) skips the sync2n mapping and says so.
+after the regeneration with the new cells). A sample that holds no DFFLQNx1 fails: regenerate samples/.
 
 Samples are never trusted for values: nothing here compares a number with them.
 """
@@ -59,9 +58,7 @@ def test_yosys_maps_the_synchronizers_with_the_sample_alone(path, top, tmp_path)
     lib = read_library(path)
     want = DESIGNS[top]
     flops = [c.name for c in lib.cells if c.ff is not None]
-    if want not in flops:
-        pytest.skip(f"{path.name} holds no {want} (flops {flops}): a sample from before it joined the "
-                    f"cell list; the next regeneration of samples/ adds it")
+    assert want in flops, f"{path.name} holds no {want} (flops {flops}): regenerate samples/"
     expect = {want: 2, INV: 2} | {c: 0 for c in flops if c != want}
     res = map_design(CASES / f"{top}.v", path, top, tmp_path / f"{top}.v", expect)
     assert res.cells == {want: 2, INV: 2} and res.equivalence_proven
