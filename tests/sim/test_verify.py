@@ -215,6 +215,9 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     rep = verify_library(path, runs_root)
     print(_misses_text(rep))
     t = rep.table
+    recorded = t["failure"] == "recorded"  # a value the library says it has not got (no Method B fit)
+    assert not t.loc[recorded, "passed"].any()
+    t = t[~recorded]
     timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
                              "fall_constraint", "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a"])
     assert (~t.loc[timed, "passed"]).all(), format_report(rep)
