@@ -150,21 +150,30 @@ driven as rising).
 
 ## Downstream check
 
-`tests/cases/sync2.v` is a two-flop synchronizer. Yosys maps it with one written Liberty alone:
+`tests/cases/sync2.v` is a two-flop synchronizer on the rising clock edge, `tests/cases/sync2n.v` the
+same on the falling edge. Yosys maps each with one written Liberty alone (the session's Liberty holds
+DFFHQNx1, DFFLQNx1 and INVx1; `dfflibmap` picks the flop whose `clocked_on` matches the edge):
 `dfflibmap -liberty` maps the flops, and `extract -map` maps the inverters dfflibmap inserts at QN,
 matched against the Liberty's own cell functions (`abc -liberty` refuses a Liberty with one
-combinational cell). The structure is asserted (2 DFFHQNx1, 2 INVx1, nothing unmapped) and the
-mapped netlist is proven equivalent to the RTL (`equiv_make`, `equiv_simple -seq 4`,
-`equiv_induct -seq 4`, `equiv_status -assert`). `src/ensettle/sta/sync_mtbf.tcl` reads the Liberty,
+combinational cell). The structure is asserted (sync2: 2 DFFHQNx1; sync2n: 2 DFFLQNx1; 2 INVx1, no
+other flop, nothing unmapped) and the mapped netlist is proven equivalent to the RTL (`equiv_make`,
+`equiv_simple -seq 4`, `equiv_induct -seq 4`, `equiv_status -assert`). The proof steps whole clock
+cycles and cannot see which edge a flop uses (a DFFHQNx1 netlist proves equivalent to the negedge
+RTL), so the script also counts flops per clock edge in the RTL and in the netlist and requires the
+counts to match. `src/ensettle/sta/sync_mtbf.tcl` reads the Liberty,
 the netlist and the SDC in OpenSTA, prints `report_dcalc` for the first flop's CLK->QN arc and the
-flop-to-flop slack, reads `ensettle_tau_b` / `ensettle_t0_b` from the Liberty text (OpenSTA does not
-expose user attributes) and prints t_res and MTBF. `write_path_spice` exports the path; the project
+flop-to-flop slack, reads `ensettle_tau_b` / `ensettle_t0_b` of the cell instantiated as the first
+flop from the Liberty text (OpenSTA does not expose user attributes) and prints t_res and MTBF; the
+launching and capturing edges come from the flop's own CLK->QN arc (CLK falls on sync2n). Where the
+flop carries no tau (a recorded Method B failure), the script stops with an error quoting the
+cell's `ensettle_meta_b_note`: no MTBF is made up. `write_path_spice` exports the path; the project
 makes the deck runnable (`.spiceinit` with the OSDI model, `.temp`, `.options klu`, a D stimulus
 that switches the first flop, the capturing flop as load, the SDC's wire capacitance) and ngspice
 checks the arrival at the second flop's D within 10 %, and the metastability window at STA's t_res
 within the tau tolerance (a direct search in the Method B check deck).
 
-The SDC (`tests/cases/sync2_<kind>.sdc`, units of the Liberty: ps, fF), one per netlist kind:
+The SDC (`tests/cases/sync2_<kind>.sdc`, and `sync2n_<kind>.sdc` with the same values, units of the
+Liberty: ps, fF), one per netlist kind:
 
 | | pex | cdl | why |
 |---|---|---|---|
@@ -177,6 +186,20 @@ The SDC (`tests/cases/sync2_<kind>.sdc`, units of the Liberty: ps, fF), one per 
 
 f_data = 100 MHz, f_clk = 1/period. These periods are test values chosen for a direct run to
 confirm the window; at a product clock (t_res near 1 ns) no transient run could resolve it.
+
+## CI sample
+
+CI (`.ci/run`) characterizes afresh, into an empty folder, `config.CI_SAMPLE_CELLS`: DFFHQNx1,
+DFFLQNx1 and INVx1, both netlist kinds, both pushout settings, every arc type each has (clock-to-Q
+and transitions, setup and hold, pin capacitance rise/fall, Methods A and B; Method C on DFFHQNx1 at
+5, 10 and 20 ps), and verifies all of it with the independent decks. Why this is enough: it covers
+every cell kind characterized so far (edge flop, combinational) with all of its arc types, and
+both clock edges, the only thing that differs in code between the edge flops (DFFLQNx1's inverted
+clock waveforms, `falling_edge`/`setup_falling`/`hold_falling` names, verify's falling-edge decks,
+Method A's CLK-low hold state). DFFHQNx2 runs exactly DFFHQNx1's code on a larger output stage; its
+committed samples (`samples/*.lib`, never trusted for values) are read in CI by OpenSTA (no warning),
+liberty-parser and Yosys (it maps both synchronizers with each sample alone), and its planted faults
+run fresh on small references (`tests/sim/test_faults_new_cells.py`).
 
 ## Checks (each one a test; a miss fails CI)
 
