@@ -43,7 +43,7 @@ from ..liberty.model import Library, Table, TimingArc
 from ..sim.pool import pmap
 from ..sim.runner import SimulationError
 from .interp import lookup_by_variable, on_grid, outside
-from .resim_cap import CapMethodError, CapOutcome, run_cap
+from .resim_cap import CapMethodError, CapOutcome
 from .resim_comb import CombOutcome, run_comb
 from .resim_common import MeasureFailed, RunTally
 from .resim_constraint import ConstraintResult, ConstraintSearchError, find_constraint
@@ -668,7 +668,7 @@ def format_report(rep: VerifyReport) -> str:
     lines = [f"verify {rep.library}: netlist {rep.netlist_kind}, pushout {rep.pushout_pct:g}%, "
              f"{len(t)} checks, {int((~t['passed']).sum())} misses; {rep.runs} ngspice runs "
              f"({rep.cached_runs} cached), {rep.cpu_s:.1f} CPU-s"]
-    scale = {"capacitance": (1e15, "fF")}
+    scale = {e: (1e15, "fF") for e in ("capacitance", "rise_capacitance", "fall_capacitance")}
     for _, r in t.iterrows():
         k, unit = scale.get(r["entry"], (1e12, "ps"))
         status = "ok  " if r["passed"] else "MISS"
