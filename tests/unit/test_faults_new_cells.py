@@ -13,7 +13,7 @@ import pytest
 from ensettle import config
 from ensettle.cells import flop
 from ensettle.checks import faults_liberty as faults
-from ensettle.checks.verify import LOADS_F, SLEWS_S, CapTask, FlopDelayTask, _flop_arc, _Plan
+from ensettle.checks.verify import SLEWS_S, CapTask, FlopDelayTask, _flop_arc, _Plan, midpoints
 from ensettle.liberty.model import CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin, Table, TimingArc
 from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import library_name, write_library
@@ -111,8 +111,9 @@ def test_verify_re_simulates_a_wrong_edge_arc_at_the_edge_it_names(lib, cell, tm
     plan = _Plan(faults.only_arc(back, cell, d.out, arc.timing_type), 0.1)
     plan.plan()
     delay = {t for t in plan.tasks if isinstance(t, FlopDelayTask)}
+    loads = midpoints(arc.tables["cell_rise"].index_2)  # verify's loads: midpoints of the arc's own index
     assert delay == {FlopDelayTask(cell, s, c, r, not d.clock_rising)
-                     for s in SLEWS_S for c in LOADS_F for r in (True, False)}
+                     for s in SLEWS_S for c in loads for r in (True, False)}
 
 
 @pytest.mark.parametrize("cell", [DFFL, DFFH2])
@@ -131,15 +132,25 @@ def test_only_arc_keeps_one_cell_and_one_arc(lib, cell, tmp_path):
     assert len(lib.cells) == 2 and _cell(lib, cell).tau_s is not None  # the input library is not changed
     back = read_library(write_library(out, tmp_path / "one.lib"))
     assert set(_arc_types(back.cells[0])) == {(d.out, d.delay_timing_type)}
-    # verify plans the arc's 6 x 6 points for both QN edges (72 runs) and, as it does for every flop
+    # verify plans the arc's slews x load midpoints for both QN edges and, as it does for every flop
     # whether or not the file carries a capacitance, one capacitance task per input pin (2 runs each,
     # one per held state of the other input; their rows are not written for a pin without one)
     plan = _Plan(back, 0.1)
     plan.plan()
     delay = [t for t in plan.tasks if isinstance(t, FlopDelayTask)]
-    assert len(delay) == len(SLEWS_S) * len(LOADS_F) * 2
+    assert len(delay) == len(SLEWS_S) * (len(L) - 1) * 2
     assert all(t.clock_rising == d.clock_rising for t in delay)
     assert set(plan.tasks) - set(delay) == {CapTask(cell, p) for p in d.inputs}
+
+
+def test_only_cell_keeps_one_cell_whole(lib):
+    out = faults.only_cell(lib, DFFL)
+    assert [c.name for c in out.cells] == [DFFL]
+    assert _arc_types(out.cells[0]).keys() == _arc_types(_cell(lib, DFFL)).keys()
+    assert out.cells[0].tau_s == _cell(lib, DFFL).tau_s and out.cells[0].pins[1].capacitance_f == 0.47e-15
+    assert len(lib.cells) == 2
+    with pytest.raises(faults.FaultError):
+        faults.only_cell(lib, "INVx1_ASAP7_75t_R")
 
 
 @pytest.mark.parametrize("factor, unit", [(1000.0, "(1000, ff)"), (1e-3, "(0.001, ff)")])

@@ -11,8 +11,9 @@ Liberty text itself, the way a wrong unit would really reach a file:
   - wrong_time_unit: the header's time_unit changed by a factor while the numbers stay, e.g. values
     written in ps under a header that says 1ns (factor 1000) or the reverse (factor 1/1000);
   - wrong_cap_unit: the same for capacitive_load_unit (fF values under a header that says 1pf).
-`only_arc` is no fault: it cuts a library down to one cell and one arc, a cheap fresh reference for a
-cell the session did not characterize (verify then re-simulates that arc alone).
+`only_cell` and `only_arc` are no faults: they cut a library down to one cell (and one of its arcs), so
+that verify re-simulates only what a fault on that cell moves, or a cheap fresh reference for a cell
+the session did not characterize.
 `edge_difference` says where a swap is visible: the two tables' difference at the verify points
 against the entry's tolerance.
 """
@@ -122,6 +123,15 @@ def wrong_cap_unit(text: str, factor: float) -> str:
         raise FaultError("no capacitive_load_unit attribute in the text")
     wrong = f"{float(m.group(2)) * factor:g}"
     return text[: m.start(2)] + wrong + text[m.end(2):]
+
+
+def only_cell(lib: Library, cell: str) -> Library:
+    """The library with `cell` alone, everything of that cell kept."""
+    out = copy.deepcopy(lib)
+    out.cells = [c for c in out.cells if c.name == cell]
+    if not out.cells:
+        raise FaultError(f"no cell {cell} in the library")
+    return out
 
 
 def only_arc(lib: Library, cell: str, pin: str, timing_type: str) -> Library:
