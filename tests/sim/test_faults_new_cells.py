@@ -4,15 +4,19 @@ error, and nothing else moved.
 
 DFFLQNx1 (samples on CLK falling: falling_edge, setup_falling, hold_falling) is in the session
 (config.CI_SAMPLE_CELLS): its faults are planted on the session's four libraries and verified with the
-same decks, so the runs come from the run cache, except the wrong-edge fault's (72 new runs per netlist
-kind: the decks drive the other edge).
+same decks, so the runs come from the run cache, except the wrong edge's and the capacitive_load_unit's
+(72 new runs per netlist kind each: the decks drive the other edge, or loads read 1000x small), and
+Method B's on the faulted netlist (one D edge; the clean tau is the pipeline's own runs, cached).
 
 DFFHQNx2 (rising edge, doubled output stage) is not in the session. Its reference is the committed
 sample samples/ensettle_asap7_R_TT_cdl_po10.lib (ENSETTLE_X2_REFERENCE names another file) cut down
 to DFFHQNx2's clock-to-Q arc (faults_liberty.only_arc) and verified fresh on the plain netlist alone:
 the clean cut-down library must first pass on every row of that arc, so the sample is not trusted
 blindly; the faults planted on it reuse those runs, except the wrong edge's. Its Method B reference is
-one D edge measured fresh. Each test prints the runs and CPU-seconds it cost.
+one D edge measured fresh. A reference file without DFFHQNx2 fails these tests (nothing is skipped).
+Each test prints the runs and CPU-seconds it cost (measured fresh on the development machine, plain
+netlist: reference 76 runs 26 CPU-s, wrong edge 72 runs 43 CPU-s, Method B clean and faulted 131 runs
+95 CPU-s; the swap and the unit faults are cache hits).
 """
 from __future__ import annotations
 
@@ -208,6 +212,13 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(characterized_lib
     assert (delays["error_fault"] < -100e-12).all()  # the simulated clock-to-Q is the late one
 
 
+def _against_clean(rep: VerifyReport, clean: VerifyReport, cell: str) -> pd.DataFrame:
+    """The cell's rows of both reports side by side (suffixes _clean, _fault)."""
+    both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
+    assert len(both) == len(clean.table) == len(rep.table)
+    return both[both["cell"] == cell]
+
+
 @pytest.mark.parametrize("factor", [1000.0, 1e-3], ids=["ps_values_ns_header", "ps_values_fs_header"])
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
 def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, reports, runs_root, tmp_path, key,
@@ -288,7 +299,7 @@ def x2_lib(tmp_path_factory) -> Path:
     src = _x2_reference()
     lib = read_library(src)
     if DFFH2 not in {c.name for c in lib.cells}:
-        pytest.skip(f"{src} holds no {DFFH2}: regenerate the samples or set ENSETTLE_X2_REFERENCE")
+        pytest.fail(f"{src} holds no {DFFH2}: regenerate the samples or set ENSETTLE_X2_REFERENCE")
     assert lib.netlist_kind == "cdl", "the cheap reference is the plain netlist's"
     d = flop(DFFH2)
     return write_library(faults.only_arc(lib, DFFH2, d.out, d.delay_timing_type),
