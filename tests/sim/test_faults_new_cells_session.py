@@ -69,15 +69,12 @@ def _cost(what: str, rep: VerifyReport) -> None:
 
 def _assert_caught_only_on(rep: VerifyReport, clean: VerifyReport, allowed: set[tuple[str, str, str]],
                            required: set[tuple[str, str, str]], renamed: tuple[str, str, str] | None = None,
-                           absent: set[tuple[str, str, str]] = frozenset(),
-                           unfinished_at: str | None = None) -> pd.DataFrame:
+                           absent: set[tuple[str, str, str]] = frozenset()) -> pd.DataFrame:
     """Against the clean report, row by row: every `required` (cell, arc, entry) has a point that passed
     before and misses now by a value (failure == "", |error| > limit); no row outside `allowed` changed.
     `renamed` = (cell, faulted arc name, clean arc name): that cell's arc written with the other edge; `absent`
     are the (cell, timing_type, entry) rows verify adds because the true arc is missing from the faulted
-    file: they must be exactly those, each saying so. `unfinished_at` (a point's load text): there, and
-    only there, a new miss may be a run that ended before QN reached its rail (failure "measure", "QN
-    did not switch"); such a row is no catch and is printed. Returns the rows caught by a value."""
+    file: they must be exactly those, each saying so. Returns the rows caught by a value."""
     fault = rep.table.copy()
     if renamed:
         cell, wrong, right = renamed
@@ -91,14 +88,6 @@ def _assert_caught_only_on(rep: VerifyReport, clean: VerifyReport, allowed: set[
     assert len(both) == len(clean.table) == len(fault)
     new = both[both["passed_clean"] & ~both["passed_fault"]]
     assert len(new) > 0, "the fault was not caught"
-    if unfinished_at is not None:
-        late = new[new["failure_fault"] != ""]
-        assert ((late["failure_fault"] == "measure") & late["detail_fault"].str.startswith("QN did not switch")
-                & late["point"].str.endswith(unfinished_at)).all(), _misses_text(rep)
-        for _, r in late.iterrows():
-            print(f"not a catch (run ended first): {r['cell']} {r['arc']} {r['entry']} at {r['point']}: "
-                  f"{r['detail_fault']}")
-        new = new[new["failure_fault"] == ""]
     assert (new["failure_fault"] == "").all(), _misses_text(rep)
     numeric = new[new["entry"] != "timing_sense"]
     assert (numeric["error_fault"].abs() > numeric["limit_fault"]).all()
@@ -129,11 +118,6 @@ def _delay_points(lib, cell: str) -> list[dict[str, float]]:
     assert table.variables == ("input_net_transition", "total_output_net_capacitance")
     return [{"input_net_transition": s, "total_output_net_capacitance": c} for s in SLEWS_S
             for c in midpoints(table.index_2)]
-
-
-def _largest_load_text(points: list[dict[str, float]]) -> str:
-    """How verify's point text ends at the largest load (checks/verify.py formats loads in fF, 4 digits)."""
-    return f"total_output_net_capacitance={max(p['total_output_net_capacitance'] for p in points) * 1e15:.4g}fF"
 
 
 def _swap_pairs_beyond(lib, cell: str) -> dict[str, pd.DataFrame]:
@@ -193,9 +177,8 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(characterized_lib
     and cell_fall miss by more than 100 ps against a limit of a few ps. The transitions and the sense
     may pass (QN's output stage is the same whichever edge moved it). Verify also reports the
     falling_edge arc as absent: a structural miss beside the values.
-    On the extracted netlist at the largest load (32.6 fF) the late QN rise has not reached its rail
-    when the verify deck ends (TAIL_S after the measured edge; measured: 0.625 V of 0.7 V): those
-    rows end as measure failures, are no catch, and are allowed there alone."""
+    The verify deck runs TAIL_S past its return edge, so the late answer reaches its rail at every load
+    (before that change the extracted netlist's late QN rise ended at 0.625 V at 32.6 fF)."""
     lib = read_library(characterized_libs[key])
     rep = verify_library(write_library(faults.wrong_edge(lib, DFFL), tmp_path / "edge.lib"), runs_root)
     _cost(f"DFFLQNx1 wrong edge {key}", rep)
@@ -204,11 +187,10 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(characterized_lib
     absent = {(DFFL, "falling_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
     new = _assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
                                  {(DFFL, arc, "cell_rise"), (DFFL, arc, "cell_fall")},
-                                 renamed=(DFFL, _arc(DFFL, "rising_edge"), arc), absent=absent,
-                                 unfinished_at=_largest_load_text(points))
+                                 renamed=(DFFL, _arc(DFFL, "rising_edge"), arc), absent=absent)
     _print_catch(new, f"wrong edge {key}")
     delays = new[new["entry"].isin(["cell_rise", "cell_fall"])]
-    assert len(delays) >= 2 * len(points) - len(SLEWS_S)  # every point but, at most, the largest load's
+    assert len(delays) == 2 * len(points)  # every point of both tables, by a value
     assert (delays["error_fault"] < -100e-12).all()  # the simulated clock-to-Q is the late one
 
 
@@ -352,11 +334,10 @@ def test_dffhqnx2_falling_edge_written_for_rising_edge_is_caught(x2_lib, x2_clea
     points = _delay_points(lib, DFFH2)
     new = _assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
                                  {(DFFH2, arc, "cell_rise"), (DFFH2, arc, "cell_fall")},
-                                 renamed=(DFFH2, _arc(DFFH2, "falling_edge"), arc), absent=absent,
-                                 unfinished_at=_largest_load_text(points))
+                                 renamed=(DFFH2, _arc(DFFH2, "falling_edge"), arc), absent=absent)
     _print_catch(new, "wrong edge DFFHQNx2")
     delays = new[new["entry"].isin(["cell_rise", "cell_fall"])]
-    assert len(delays) >= 2 * len(points) - len(SLEWS_S)
+    assert len(delays) == 2 * len(points)
     assert (delays["error_fault"] < -100e-12).all()
 
 

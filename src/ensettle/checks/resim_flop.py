@@ -90,7 +90,9 @@ def flop_deck(ctx: Context, probe: FlopProbe, tmax_s: float) -> tuple[str, float
     clk = edge_points(not act, [(t1, full_1, act), (t1_fall, full_1, not act), (t2, full_c, act),
                                 (t3, full_1, not act)], vdd)
     d_edges = [(t2 - probe.setup_s, full_d, probe.captured_high)]
-    end = t2 + full_c / 2  # the return edge t3 lies inside TAIL_S
+    # the run lasts TAIL_S past the return edge too: a flop that answers there (an arc written with
+    # the wrong edge) reaches its rail inside the run at every load, and the miss is a value
+    end = max(t2 + full_c / 2, t3 + full_1 / 2)
     if probe.hold_s is not None:
         d_edges.append((t2 + probe.hold_s, full_d_back, not probe.captured_high))
         end = max(end, t2 + probe.hold_s + full_d_back / 2)
