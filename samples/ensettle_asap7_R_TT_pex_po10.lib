@@ -36,6 +36,7 @@ library (ensettle_asap7_R_TT_pex_po10) {
   define (ensettle_meta_b_note, cell, string);
   define (ensettle_tau_a, cell, float);
   define (ensettle_meta_a_note, cell, string);
+  define (ensettle_cap_held, pin, string);
   ensettle_netlist_kind : "pex";
   ensettle_corner : "TT";
   ensettle_pushout : "po10";
@@ -51,6 +52,12 @@ library (ensettle_asap7_R_TT_pex_po10) {
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -71,14 +78,20 @@ library (ensettle_asap7_R_TT_pex_po10) {
       direction : input;
       clock : true;
       capacitance : 0.469767;
+      rise_capacitance : 0.469758;
+      fall_capacitance : 0.469767;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      ensettle_cap_held : "rise D=VSS, fall D=VSS";
     }
     pin (D) {
       direction : input;
       capacitance : 0.559599;
+      rise_capacitance : 0.559599;
+      fall_capacitance : 0.543371;
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      ensettle_cap_held : "rise CLK=VSS, fall CLK=VSS";
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -193,6 +206,298 @@ library (ensettle_asap7_R_TT_pex_po10) {
       next_state : "!D";
     }
   }
+  cell (DFFHQNx2_ASAP7_75t_R) {
+    area : 0.30618;
+    ensettle_tau_b : 13.7834;
+    ensettle_t0_b : 143.038;
+    ensettle_meta_b_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 12 points, |dt-dt_meta| 1.8e-18..1.0e-15 s, residual rms 0.174 ps max 0.358 ps; floor 9.3e-21 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_a : 14.6008;
+    ensettle_meta_a_note : "Method A, pex netlist: .ic on N_M6_g (partner N_M5_g), CLK=1VDD D=0VDD, sign down (D rise; larger tau of both signs), Vmeta 0.347524533865 V, tmax 0.25 ps; settling to the far slew threshold, fit over 10 points, |dV| 3.2e-08..5.6e-06 V, residual rms 0.130 ps; floor 1.8e-09 V";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.469768;
+      rise_capacitance : 0.469758;
+      fall_capacitance : 0.469768;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      ensettle_cap_held : "rise D=VSS, fall D=VSS";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.559685;
+      rise_capacitance : 0.559685;
+      fall_capacitance : 0.543487;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      ensettle_cap_held : "rise CLK=VSS, fall CLK=VSS";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "9.66797, 4.90723, -3.73718", \
+            "15.6885, 10.3418, 1.49414", \
+            "29.0955, 21.9727, 11.1328" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "2.15332, -7.05322, -29.1687", \
+            "8.61328, -0.578613, -23.291", \
+            "26.1823, 16.5234, -7.48169" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "-4.04297, 0.19043, 8.38806", \
+            "-8.90625, -4.62891, 3.51563", \
+            "-18.6182, -13.3594, -4.68018" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "11.4478, 20.0684, 39.646", \
+            "6.92871, 15.6738, 35.5957", \
+            "-1.53259, 7.82227, 30.7434" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      max_capacitance : 92.16;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "56.5007, 62.4452, 71.7329, 86.4793, 111.693, 159.186, 252.901", \
+            "57.9875, 63.9323, 73.2168, 87.9633, 113.179, 160.669, 254.385", \
+            "60.9999, 66.9448, 76.2254, 90.9713, 116.186, 163.678, 257.393", \
+            "66.6694, 72.6153, 81.8935, 96.6393, 121.854, 169.346, 263.061", \
+            "75.4704, 81.4183, 90.697, 105.443, 130.658, 178.15, 271.865", \
+            "87.9222, 93.8734, 103.152, 117.896, 143.11, 190.602, 284.319", \
+            "105.213, 111.169, 120.448, 135.202, 160.419, 207.913, 301.629" \
+          );
+        }
+        cell_fall (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "60.6486, 67.0186, 76.8657, 91.2043, 114.251, 155.492, 234.966", \
+            "62.1518, 68.523, 78.37, 92.7095, 115.755, 156.998, 236.472", \
+            "65.1951, 71.5651, 81.4121, 95.7521, 118.799, 160.041, 239.515", \
+            "70.9917, 77.362, 87.2089, 101.55, 124.597, 165.84, 245.314", \
+            "79.9683, 86.3351, 96.1792, 110.521, 133.571, 174.815, 254.29", \
+            "92.7105, 99.0785, 108.93, 123.277, 146.331, 187.578, 267.055", \
+            "110.437, 116.792, 126.631, 140.977, 164.04, 205.291, 284.774" \
+          );
+        }
+        rise_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "22.2147, 29.8352, 42.8687, 67.1442, 115.741, 215.151, 417.924", \
+            "22.2233, 29.8464, 42.8722, 67.1443, 115.743, 215.153, 417.923", \
+            "22.2129, 29.8416, 42.865, 67.1453, 115.741, 215.153, 417.924", \
+            "22.2204, 29.8467, 42.8697, 67.146, 115.743, 215.154, 417.924", \
+            "22.2264, 29.8497, 42.874, 67.1527, 115.747, 215.155, 417.925", \
+            "22.2603, 29.8596, 42.892, 67.1516, 115.75, 215.155, 417.924", \
+            "22.2844, 29.8727, 42.9195, 67.1774, 115.767, 215.161, 417.925" \
+          );
+        }
+        fall_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+          values ( \
+            "24.8403, 31.7195, 42.5625, 61.9512, 99.6422, 176.659, 335.418", \
+            "24.8199, 31.7094, 42.5612, 61.952, 99.6427, 176.661, 335.418", \
+            "24.8323, 31.7196, 42.5635, 61.9474, 99.6441, 176.66, 335.418", \
+            "24.8405, 31.722, 42.5704, 61.9612, 99.6448, 176.662, 335.418", \
+            "24.8345, 31.7241, 42.5771, 61.9655, 99.6472, 176.663, 335.419", \
+            "24.8863, 31.7894, 42.634, 62.0035, 99.6776, 176.673, 335.424", \
+            "24.866, 31.7688, 42.6368, 62.0221, 99.6874, 176.683, 335.433" \
+          );
+        }
+      }
+    }
+    ff (IQN, IQNN) {
+      clocked_on : "CLK";
+      next_state : "!D";
+    }
+  }
+  cell (DFFLQNx1_ASAP7_75t_R) {
+    area : 0.2916;
+    ensettle_meta_b_note : "Method B, pex netlist: no tau written; D fall: FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 (fitted alone, not written: D rise tau 13.172 ps)";
+    ensettle_tau_a : 13.7883;
+    ensettle_meta_a_note : "Method A, pex netlist: .ic on N_M6_g (partner N_M5_g), CLK=0VDD D=0VDD, sign down (D rise; larger tau of both signs), Vmeta 0.347524559896 V, tmax 0.25 ps; settling to the far slew threshold, fit over 9 points, |dV| 5.6e-08..5.6e-06 V, residual rms 0.038 ps; floor 3.2e-09 V";
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.47252;
+      rise_capacitance : 0.472514;
+      fall_capacitance : 0.47252;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      ensettle_cap_held : "rise D=VDD, fall D=VDD";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.55689;
+      rise_capacitance : 0.55689;
+      fall_capacitance : 0.540356;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      ensettle_cap_held : "rise CLK=VDD, fall CLK=VDD";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "-3.18604, -13.2019, -39.0894", \
+            "2.96997, -7.03857, -33.75", \
+            "18.5449, 8.61328, -20.5554" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "9.47021, 4.48608, -7.59521", \
+            "15.4358, 9.77783, -2.10937", \
+            "29.4104, 21.6211, 7.33521" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "11.3818, 20.5737, 44.2914", \
+            "6.67603, 15.8276, 40.0781", \
+            "-4.05212, 5.80078, 33.2336" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("10, 40, 160");
+          index_2 ("10, 40, 160");
+          values ( \
+            "-4.83398, 0.527344, 11.38", \
+            "-9.91699, -4.62891, 6.15234", \
+            "-20.1141, -13.5352, -2.37671" \
+          );
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      max_capacitance : 46.08;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "48.6886, 53.8681, 62.2166, 75.9386, 100.23, 147.157, 240.485", \
+            "50.2146, 55.3942, 63.7421, 77.4638, 101.754, 148.682, 242.011", \
+            "53.3175, 58.4985, 66.8458, 80.5668, 104.858, 151.786, 245.115", \
+            "59.5598, 64.7403, 73.087, 86.8087, 111.1, 158.029, 251.357", \
+            "70.6295, 75.8035, 84.143, 97.8644, 122.161, 169.094, 262.426", \
+            "87.051, 92.2254, 100.561, 114.295, 138.603, 185.544, 278.882", \
+            "109.789, 114.977, 123.317, 137.056, 161.376, 208.332, 301.683" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "54.5089, 59.9284, 68.5351, 81.4662, 103.053, 143.138, 221.941", \
+            "56.025, 61.4449, 70.0508, 82.9833, 104.57, 144.656, 223.458", \
+            "59.1304, 64.5495, 73.1562, 86.088, 107.675, 147.761, 226.564", \
+            "65.3639, 70.784, 79.3906, 92.3216, 113.908, 153.995, 232.798", \
+            "76.1672, 81.5902, 90.1965, 103.129, 124.717, 164.804, 243.606", \
+            "91.6816, 97.0959, 105.698, 118.625, 140.212, 180.3, 259.105", \
+            "112.597, 117.992, 126.585, 139.518, 161.109, 201.201, 280.001" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "18.8998, 25.9127, 38.4074, 62.3928, 111.091, 210.669, 413.049", \
+            "18.8907, 25.9262, 38.4069, 62.3947, 111.087, 210.668, 413.05", \
+            "18.8788, 25.9181, 38.4107, 62.3956, 111.09, 210.669, 413.05", \
+            "18.9151, 25.9254, 38.4177, 62.4008, 111.095, 210.67, 413.05", \
+            "18.9349, 25.9439, 38.4389, 62.4122, 111.098, 210.67, 413.05", \
+            "19.1323, 26.1274, 38.5624, 62.4952, 111.139, 210.689, 413.055", \
+            "19.5293, 26.4484, 38.7994, 62.6435, 111.216, 210.725, 413.073" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "19.3493, 25.7779, 36.1882, 55.0401, 92.2382, 168.819, 326.334", \
+            "19.3627, 25.7872, 36.1786, 55.0418, 92.2421, 168.822, 326.335", \
+            "19.3547, 25.7762, 36.1849, 55.0432, 92.24, 168.821, 326.335", \
+            "19.3499, 25.7787, 36.1879, 55.0405, 92.2399, 168.821, 326.336", \
+            "19.353, 25.7915, 36.1862, 55.0395, 92.2482, 168.826, 326.337", \
+            "19.2984, 25.7401, 36.1566, 55.0298, 92.2339, 168.819, 326.335", \
+            "19.1982, 25.6487, 36.1063, 55.0073, 92.2336, 168.817, 326.331" \
+          );
+        }
+      }
+    }
+    ff (IQN, IQNN) {
+      clocked_on : "!CLK";
+      next_state : "!D";
+    }
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     pg_pin (VDD) {
@@ -206,6 +511,8 @@ library (ensettle_asap7_R_TT_pex_po10) {
     pin (A) {
       direction : input;
       capacitance : 0.61512;
+      rise_capacitance : 0.615087;
+      fall_capacitance : 0.61512;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }

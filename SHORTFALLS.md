@@ -4,7 +4,9 @@ The one list of figures the brief or an issue asks for that Ensettle does not me
 its measured value and reason. CI prints it. Nothing else is skipped or xfailed; no release is cut
 while a row stands. The tests that measure each figure (`tests/sim/test_characterize.py`, `tests/sim/test_verify.py`, `tests/sim/test_agreement.py`, `tests/sim/test_meta_pair.py`)
 fail if a row's measured value no longer matches the session's measurement, if a figure misses
-without a row, or if a figure listed here is met (then the row must go).
+without a row, or if a figure listed here is met (then the row must go). Rows marked "(main job)" are
+of cells CI does not characterize (DFFHQNx2: README "CI sample"); their values come from the main
+job that wrote `samples/` (`samples/report.md`).
 
 | id | figure | limit | measured | reason |
 |---|---|---|---|---|
@@ -21,5 +23,14 @@ without a row, or if a figure listed here is met (then the row must go).
 | verify-pex_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, extracted netlist, 10 % pushout, at D 20 ps / CLK 80 ps | 2 ps | 2.07 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps: setup falls steeply and curves with the CLK slew (D 10 ps: -13.2 ps at 40 ps, -39.1 ps at 160 ps); the chord between 40 and 160 ps lies 2.07 ps above the direct value at 80 ps (pessimistic side). |
 | verify-pex_po5-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps | 2 ps | 7.91 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps at 5 %: table -9.22 ps, direct -17.13 ps (the table is the pessimistic side). |
 | agree-DFFLQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, DFFLQNx1, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct: A against B itself is 4.3 % here (met), against the clock-path runs 5.5 %; each method agrees with its own direct runs within 1 %. |
+| cdl-c2q-shipped-DFFHQNx2 | clock-to-Q (DFFHQNx2 CLK->QN rising_edge cell_rise+cell_fall, 98 points of its 7x7 grid on the kit's x2 load index) against the kit's shipped tables, plain CDL netlist, median abs error (main job) | 25% | 35.7% | As cdl-c2q-shipped-DFFHQNx1: the plain netlist has no wiring parasitics. The extracted netlist meets its 10% (5.1%). |
+| verify-pex_po5-DFFHQNx2-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, DFFHQNx2, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps (main job) | 2 ps | 8.79 ps | The cliff of verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-20ps/80ps on the same master latch: table -0.24 ps, direct -9.03 ps (the table is the pessimistic side); po10 meets 2 ps at the same point. |
+| agree-DFFHQNx2-pex-rise-a_vs_b | Method A's tau against Method B's, DFFHQNx2, extracted netlist, D rise (main job) | 5 % or 0.2 ps | 5.9% | As agree-DFFHQNx1-pex-rise-a_vs_b: tau_A 14.60 ps, tau_B 13.78 ps; each agrees with its own direct runs (A 1.7 %, B 0.5 %). |
+| agree-DFFHQNx2-pex-fall-a_vs_b | as above, D fall (main job) | 5 % or 0.2 ps | 6.5% | tau_A 14.48 ps, tau_B 13.59 ps; each within 1.2 % of its own direct runs. |
+| agree-DFFHQNx2-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs, DFFHQNx2, extracted netlist, D rise (main job) | 5 % or 0.2 ps | 7.1% | The clock-path reference (13.63 ps) measures what B measures (B within 1.1 %); A is the larger, for the reason given in agree-DFFHQNx1-pex-rise-a_vs_b. |
+| agree-DFFHQNx2-pex-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 7.7% | Reference 13.45 ps, tau_A 14.48 ps; B within 1.1 % of it. |
+| agree-DFFHQNx2-cdl-fall-a_vs_b | Method A's tau against Method B's, DFFHQNx2, plain netlist, D fall (main job) | 5 % or 0.2 ps | 7.8% | tau_A 5.47 ps (its own direct runs 5.44 ps), tau_B 5.07 ps (its own held-out runs 5.06 ps): each method agrees with itself, the two measure different things (as agree-DFFHQNx1-pex-rise-a_vs_b). DFFHQNx2's tau_A is 6 % above DFFHQNx1's (5.47 against 5.16 ps) while its tau_B is 3 % above: the methods part further on this cell. |
+| agree-DFFHQNx2-cdl-rise-a_vs_direct | Method A's tau against the clock-path direct runs, DFFHQNx2, plain netlist, D rise (main job) | 5 % or 0.2 ps | 5.5% | Reference 5.18 ps, tau_A 5.47 ps; A against B itself 4.3 % (met). |
+| agree-DFFHQNx2-cdl-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 10.3% | Reference 4.96 ps, tau_A 5.47 ps, tau_B 5.07 ps (B within 2.4 % of the reference). Beyond twice the brief's figure: no class bound is claimed; the Liberty's MTBF figures are B's. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |

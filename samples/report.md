@@ -10,70 +10,188 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 |---|---|---|---|---|---|---|---|
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.252 ps | 0.614 ps | 0.26 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.800 ps | 1.164 ps | 0.58 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.073 ps | 0.130 ps | 0.04 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.075 ps | 0.157 ps | 0.08 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.055 ps | 0.103 ps | 0.03 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0191 (ln of window) | 0.0191 (ln of window) | 0.09 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.059 ps | 0.059 ps | 0.23 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 0.790 ps | 1.153 ps | 0.58 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.407 ps | 0.07 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.070 ps | 0.155 ps | 0.08 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.690 ps | 0.25 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0125 (ln of window) | 0.0125 (ln of window) | 0.06 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.000 ps | 0.000 ps | 0.00 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.032 ps | 0.032 ps | 0.13 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.057 ps | 0.196 ps | 0.10 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.811 ps | 5.938 ps | 2.97 | 1 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.051 ps | 2.857 ps | 0.64 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.102 ps | 0.65 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.310 ps | 2.658 ps | 0.47 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.231 ps | 3.018 ps | 0.55 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.252 ps | 0.614 ps | 0.26 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.675 ps | 1.063 ps | 0.53 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.073 ps | 0.130 ps | 0.04 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.103 ps | 0.190 ps | 0.09 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.055 ps | 0.103 ps | 0.03 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0191 (ln of window) | 0.0191 (ln of window) | 0.09 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.059 ps | 0.059 ps | 0.23 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 0.614 ps | 1.038 ps | 0.52 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.407 ps | 0.07 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.086 ps | 0.168 ps | 0.08 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.690 ps | 0.25 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0125 (ln of window) | 0.0125 (ln of window) | 0.06 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.000 ps | 0.000 ps | 0.00 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.032 ps | 0.032 ps | 0.13 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.031 ps | 0.214 ps | 0.11 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.731 ps | 1.123 ps | 0.56 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.051 ps | 2.857 ps | 0.64 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.102 ps | 0.65 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.310 ps | 2.658 ps | 0.47 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.231 ps | 3.018 ps | 0.55 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.461 ps | 1.202 ps | 0.22 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.392 ps | 1.104 ps | 0.21 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 1.282 ps | 1.780 ps | 0.89 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.200 ps | 0.375 ps | 0.11 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.420 ps | 0.605 ps | 0.30 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.255 ps | 0.07 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.273 ps | 0.20 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0454 (ln of window) | 0.0454 (ln of window) | 0.20 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.067 ps | 0.067 ps | 0.09 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.154 ps | 0.154 ps | 0.23 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 1.273 ps | 1.791 ps | 0.90 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.408 ps | 0.525 ps | 0.26 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.641 ps | 2.166 ps | 0.24 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.488 ps | 1.393 ps | 0.24 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.033 ps | 0.033 ps | 0.05 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | nan | 1 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.585 ps | 0.664 ps | 0.33 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 1.422 ps | 2.067 ps | 1.03 | 1 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.054 ps | 0.61 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.291 ps | 2.652 ps | 0.43 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.015 ps | 0.50 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.461 ps | 1.202 ps | 0.22 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.392 ps | 1.104 ps | 0.21 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 1.165 ps | 9.569 ps | 4.78 | 1 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.200 ps | 0.375 ps | 0.11 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.437 ps | 0.815 ps | 0.41 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.255 ps | 0.07 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.273 ps | 0.20 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0454 (ln of window) | 0.0454 (ln of window) | 0.20 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.067 ps | 0.067 ps | 0.09 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.154 ps | 0.154 ps | 0.23 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 1.156 ps | 8.788 ps | 4.39 | 1 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.409 ps | 0.749 ps | 0.37 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.641 ps | 2.166 ps | 0.24 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.488 ps | 1.393 ps | 0.24 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.033 ps | 0.033 ps | 0.05 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | nan | 1 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.493 ps | 0.706 ps | 0.35 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 1.342 ps | 7.906 ps | 3.95 | 1 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.054 ps | 0.61 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.291 ps | 2.652 ps | 0.43 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.015 ps | 0.50 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 
@@ -84,7 +202,7 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 
 ## Against the kit's shipped tables (same points, no interpolation)
 
-Gated: clock-to-Q (cell_rise, cell_fall of CLK->QN), median |error| <= 10% (pex), 25% (cdl). Every other entry type is shown, ungated.
+Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median |error| <= 10% (pex), 25% (cdl). Every other entry type is shown, ungated.
 
 | kind | cell | timing_type | table | points | median_rel | worst_rel | median_ps | worst_ps |
 |---|---|---|---|---|---|---|---|---|
@@ -96,6 +214,22 @@ Gated: clock-to-Q (cell_rise, cell_fall of CLK->QN), median |error| <= 10% (pex)
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 10.9% | 36.4% | 6.49 | 7.55 |
 | cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 35.5% | 56.9% | 4.13 | 7.41 |
 | cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 52.4% | 2750.0% | 5.64 | 11.90 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 9 | 65.7% | 456.6% | 10.40 | 18.52 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 9 | 23.1% | 209.7% | 1.95 | 5.26 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_fall | 49 | 35.4% | 44.4% | 33.53 | 45.07 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_rise | 49 | 36.0% | 47.9% | 32.30 | 45.09 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 20.0% | 39.1% | 10.28 | 12.08 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 13.4% | 34.1% | 7.30 | 9.22 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 32.6% | 48.0% | 3.81 | 7.56 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 49.0% | 2463.0% | 5.44 | 8.38 |
+| cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 40.7% | 51.9% | 33.82 | 57.02 |
+| cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_rise | 49 | 36.6% | 50.1% | 28.83 | 49.91 |
+| cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | fall_transition | 49 | 16.8% | 40.2% | 7.41 | 9.44 |
+| cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | rise_transition | 49 | 11.2% | 38.2% | 6.79 | 8.13 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold_falling | fall_constraint | 9 | 91.3% | 2542.2% | 2.74 | 11.06 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold_falling | rise_constraint | 9 | 56.8% | 356.7% | 11.15 | 22.04 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup_falling | fall_constraint | 9 | 45.4% | 165.2% | 4.94 | 13.19 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 9 | 50.8% | 97.0% | 3.55 | 30.50 |
 | cdl | INVx1_ASAP7_75t_R | combinational | cell_fall | 49 | 3.3% | 18.8% | 1.31 | 8.32 |
 | cdl | INVx1_ASAP7_75t_R | combinational | cell_rise | 49 | 4.7% | 21.1% | 1.90 | 14.51 |
 | cdl | INVx1_ASAP7_75t_R | combinational | fall_transition | 49 | 4.0% | 17.4% | 2.13 | 17.39 |
@@ -108,13 +242,61 @@ Gated: clock-to-Q (cell_rise, cell_fall of CLK->QN), median |error| <= 10% (pex)
 | pex | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.4% | 3.2% | 1.45 | 8.82 |
 | pex | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 15.3% | 48.4% | 1.59 | 5.66 |
 | pex | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 12.2% | 7198.9% | 1.80 | 3.95 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 9 | 3.7% | 20.7% | 1.09 | 3.69 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 9 | 31.8% | 318.9% | 2.14 | 4.82 |
+| pex | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_fall | 49 | 5.6% | 10.6% | 6.81 | 18.70 |
+| pex | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_rise | 49 | 3.8% | 10.1% | 4.83 | 15.04 |
+| pex | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 3.9% | 4.2% | 2.22 | 12.66 |
+| pex | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.5% | 3.7% | 1.62 | 8.92 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 19.1% | 105.6% | 2.21 | 5.28 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 14.1% | 6911.9% | 1.37 | 4.45 |
+| pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 4.4% | 5.7% | 4.37 | 13.28 |
+| pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_rise | 49 | 2.7% | 4.2% | 2.71 | 9.09 |
+| pex | DFFLQNx1_ASAP7_75t_R | falling_edge | fall_transition | 49 | 3.9% | 4.5% | 2.01 | 12.61 |
+| pex | DFFLQNx1_ASAP7_75t_R | falling_edge | rise_transition | 49 | 2.2% | 3.2% | 1.43 | 8.83 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold_falling | fall_constraint | 9 | 25.7% | 982.6% | 2.13 | 3.96 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold_falling | rise_constraint | 9 | 14.8% | 279.8% | 3.41 | 7.02 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup_falling | fall_constraint | 9 | 6.8% | 435.0% | 1.28 | 2.80 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 9 | 12.0% | 42.5% | 0.78 | 3.71 |
 | pex | INVx1_ASAP7_75t_R | combinational | cell_fall | 49 | 3.0% | 23.4% | 1.46 | 7.78 |
 | pex | INVx1_ASAP7_75t_R | combinational | cell_rise | 49 | 2.2% | 5.4% | 1.05 | 12.78 |
 | pex | INVx1_ASAP7_75t_R | combinational | fall_transition | 49 | 4.0% | 8.6% | 1.85 | 15.47 |
 | pex | INVx1_ASAP7_75t_R | combinational | rise_transition | 49 | 2.2% | 10.2% | 2.15 | 16.37 |
 
+The gated figure, per flop and netlist kind:
+
+| kind | cell | points | median |error| | worst |error| | limit | met |
+|---|---|---|---|---|---|---|
+| cdl | DFFHQNx1_ASAP7_75t_R | 98 | 36.0% | 51.7% | 25% | no (SHORTFALLS) |
+| cdl | DFFHQNx2_ASAP7_75t_R | 98 | 35.7% | 47.9% | 25% | no (SHORTFALLS) |
+| cdl | DFFLQNx1_ASAP7_75t_R | 98 | 38.7% | 51.9% | 25% | no (SHORTFALLS) |
+| pex | DFFHQNx1_ASAP7_75t_R | 98 | 4.8% | 11.0% | 10% | yes |
+| pex | DFFHQNx2_ASAP7_75t_R | 98 | 5.1% | 10.6% | 10% | yes |
+| pex | DFFLQNx1_ASAP7_75t_R | 98 | 3.7% | 5.7% | 10% | yes |
+
 ![clock-to-Q vs shipped, cdl](figures/shipped_c2q_cdl.png)
 ![clock-to-Q vs shipped, pex](figures/shipped_c2q_pex.png)
+
+## Input pin capacitance
+
+Charge on the pin's own edge / VDD (source current integrated over the edge; the pin ramps up, then down). Each other input is held at VSS or VDD, every combination in its own run; rise_capacitance and fall_capacitance are each the largest over those states (the state named beside it, also in the Liberty's ensettle_cap_held), capacitance the larger of the two.
+
+| kind | cell | pin | rise (fF) | rise held | fall (fF) | fall held | capacitance (fF) | every held state, rise / fall (fF) |
+|---|---|---|---|---|---|---|---|---|
+| cdl | DFFHQNx1_ASAP7_75t_R | CLK | 0.2172 | D=VSS | 0.2172 | D=VDD | 0.2172 | D=VSS: 0.2172 / 0.2172; D=VDD: 0.2172 / 0.2172 |
+| cdl | DFFHQNx1_ASAP7_75t_R | D | 0.3155 | CLK=VSS | 0.3090 | CLK=VSS | 0.3155 | CLK=VSS: 0.3155 / 0.3090; CLK=VDD: 0.2518 / 0.2455 |
+| cdl | DFFHQNx2_ASAP7_75t_R | CLK | 0.2172 | D=VSS | 0.2172 | D=VDD | 0.2172 | D=VSS: 0.2172 / 0.2172; D=VDD: 0.2172 / 0.2172 |
+| cdl | DFFHQNx2_ASAP7_75t_R | D | 0.3155 | CLK=VSS | 0.3090 | CLK=VSS | 0.3155 | CLK=VSS: 0.3155 / 0.3090; CLK=VDD: 0.2518 / 0.2455 |
+| cdl | DFFLQNx1_ASAP7_75t_R | CLK | 0.2172 | D=VDD | 0.2172 | D=VDD | 0.2172 | D=VSS: 0.2172 / 0.2172; D=VDD: 0.2172 / 0.2172 |
+| cdl | DFFLQNx1_ASAP7_75t_R | D | 0.3155 | CLK=VDD | 0.3090 | CLK=VDD | 0.3155 | CLK=VSS: 0.2518 / 0.2455; CLK=VDD: 0.3155 / 0.3090 |
+| cdl | INVx1_ASAP7_75t_R | A | 0.3259 | none | 0.3258 | none | 0.3259 | none: 0.3259 / 0.3258 |
+| pex | DFFHQNx1_ASAP7_75t_R | CLK | 0.4698 | D=VSS | 0.4698 | D=VSS | 0.4698 | D=VSS: 0.4698 / 0.4698; D=VDD: 0.4695 / 0.4695 |
+| pex | DFFHQNx1_ASAP7_75t_R | D | 0.5596 | CLK=VSS | 0.5434 | CLK=VSS | 0.5596 | CLK=VSS: 0.5596 / 0.5434; CLK=VDD: 0.4479 / 0.4378 |
+| pex | DFFHQNx2_ASAP7_75t_R | CLK | 0.4698 | D=VSS | 0.4698 | D=VSS | 0.4698 | D=VSS: 0.4698 / 0.4698; D=VDD: 0.4695 / 0.4695 |
+| pex | DFFHQNx2_ASAP7_75t_R | D | 0.5597 | CLK=VSS | 0.5435 | CLK=VSS | 0.5597 | CLK=VSS: 0.5597 / 0.5435; CLK=VDD: 0.4479 / 0.4378 |
+| pex | DFFLQNx1_ASAP7_75t_R | CLK | 0.4725 | D=VDD | 0.4725 | D=VDD | 0.4725 | D=VSS: 0.4725 / 0.4725; D=VDD: 0.4725 / 0.4725 |
+| pex | DFFLQNx1_ASAP7_75t_R | D | 0.5569 | CLK=VDD | 0.5404 | CLK=VDD | 0.5569 | CLK=VSS: 0.4416 / 0.4310; CLK=VDD: 0.5569 / 0.5404 |
+| pex | INVx1_ASAP7_75t_R | A | 0.6151 | none | 0.6151 | none | 0.6151 | none: 0.6151 / 0.6151 |
 
 ## Metastability, Method B (the cell itself)
 
@@ -122,10 +304,18 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 | kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | |dt-dt_meta| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 45 |
-| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 41 |
-| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 84 |
-| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 90 |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11.0 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 44 |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14.0 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 39 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.242 | 2.517e-10 | -119.5 | 35.9 | 14.0 | 1.8e-19..3.2e-16 | 0.079 / 0.139 | 5.8e-22 | ordering | 66 | 46 |
+| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.073 | 1.737e-10 | -117.5 | 32.2 | 13.0 | 3.2e-19..3.2e-16 | 0.143 / 0.283 | 5.8e-22 | ordering | 68 | 46 |
+| cdl | DFFLQNx1_ASAP7_75t_R | rise | 5.005 | 9.362e-10 | -107.5 | 33.0 | 16.0 | 1.8e-19..1.0e-15 | 0.080 / 0.200 | 4.7e-21 | ordering | 61 | 41 |
+| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.927 | 1.400e-10 | -115.2 | 31.8 | 13.0 | 1.8e-19..1.8e-16 | 0.034 / 0.075 | 2.3e-21 | ordering | 63 | 43 |
+| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11.0 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 86 |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14.0 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 91 |
+| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.783 | 1.430e-10 | -322.0 | 65.2 | 12.0 | 1.8e-18..1.0e-15 | 0.174 / 0.358 | 9.3e-21 | ordering | 59 | 80 |
+| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.590 | 8.650e-11 | -324.3 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.430 / 1.070 | 5.8e-22 | ordering | 67 | 92 |
+| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.172 | 2.948e-10 | -298.2 | 64.5 | 17.0 | 1.8e-19..1.8e-15 | 0.159 / 0.425 | 2.3e-21 | ordering | 63 | 80 |
+| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | nan | nan | nan | nan | nan | nan | nan | FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 | 56 | 73 |
 
 ## Metastability, Method A (the keeper)
 
@@ -133,10 +323,18 @@ CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the 
 
 | kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | |dV| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 33 |
-| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 33 |
-| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 62 |
-| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 62 |
+| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 30 |
+| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 30 |
+| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 30 |
+| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 30 |
+| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 32 |
+| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 32 |
+| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 63 |
+| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 63 |
+| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 61 |
+| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 61 |
+| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 59 |
+| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 59 |
 
 ## Where the methods agree
 
@@ -146,8 +344,15 @@ Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D ed
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | pex | rise | down | 13.840 | 13.100 | 13.099 | 13.653 | 13.122 | +5.6% (1.13) (SHORTFALLS) | +5.7% (1.13) (SHORTFALLS) | +0.0% (0.00) | +1.4% (0.27) | -0.2% (0.03) |
 | pex | fall | up | 13.768 | 13.052 | 13.033 | 13.793 | 13.034 | +5.5% (1.10) (SHORTFALLS) | +5.6% (1.13) (SHORTFALLS) | +0.1% (0.03) | -0.2% (0.04) | +0.1% (0.03) |
+| pex | rise | down | 14.601 | 13.783 | 13.629 | 14.360 | 13.711 | +5.9% (1.19) (SHORTFALLS) | +7.1% (1.43) (SHORTFALLS) | +1.1% (0.23) | +1.7% (0.34) | +0.5% (0.11) |
+| pex | fall | up | 14.478 | 13.590 | 13.445 | 14.645 | 13.622 | +6.5% (1.31) (SHORTFALLS) | +7.7% (1.54) (SHORTFALLS) | +1.1% (0.22) | -1.1% (0.23) | -0.2% (0.05) |
+| pex | rise | down | 13.788 | 13.172 | 13.197 | 13.818 | 13.126 | +4.7% (0.94) | +4.5% (0.90) | -0.2% (0.04) | -0.2% (0.04) | +0.4% (0.07) |
 | cdl | rise | down | 5.157 | 4.984 | 4.960 | 5.144 | 4.986 | +3.5% (0.69) | +4.0% (0.79) | +0.5% (0.10) | +0.2% (0.05) | -0.0% (0.01) |
 | cdl | fall | up | 5.164 | 4.932 | 4.894 | 5.204 | 4.961 | +4.7% (0.94) | +5.5% (1.10) (SHORTFALLS) | +0.8% (0.15) | -0.8% (0.15) | -0.6% (0.12) |
+| cdl | rise | down | 5.467 | 5.242 | 5.183 | 5.486 | 5.222 | +4.3% (0.86) | +5.5% (1.10) (SHORTFALLS) | +1.1% (0.23) | -0.3% (0.07) | +0.4% (0.08) |
+| cdl | fall | up | 5.468 | 5.073 | 4.955 | 5.439 | 5.062 | +7.8% (1.56) (SHORTFALLS) | +10.3% (2.07) (SHORTFALLS) | +2.4% (0.47) | +0.5% (0.11) | +0.2% (0.04) |
+| cdl | rise | down | 5.180 | 5.005 | 4.973 | 5.176 | 4.985 | +3.5% (0.70) | +4.2% (0.83) | +0.6% (0.13) | +0.1% (0.01) | +0.4% (0.08) |
+| cdl | fall | up | 5.141 | 4.927 | 4.874 | 5.188 | 4.974 | +4.3% (0.87) | +5.5% (1.09) (SHORTFALLS) | +1.1% (0.22) | -0.9% (0.18) | -1.0% (0.19) |
 
 Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B runs at 20 ps):
 
@@ -171,25 +376,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 6.72 | 7.14 | 6.278 | 0.44 | 4.981 | 113 (34) | 43 |
-| 10 | 5.82 | 6.18 | 5.530 | 0.29 | 4.984 | 115 (32) | 45 |
-| 20 | 4.84 | 5.08 | 4.643 | 0.20 | 4.984 | 119 (89) | 5 |
-| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 125 (25) | 55 |
-| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 125 (24) | 60 |
-| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 130 (32) | 72 |
-| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 119 (31) | 78 |
+| 5 | 6.72 | 7.14 | 6.278 | 0.44 | 4.981 | 113 (34) | 40 |
+| 10 | 5.82 | 6.18 | 5.530 | 0.29 | 4.984 | 115 (32) | 42 |
+| 20 | 4.84 | 5.08 | 4.643 | 0.20 | 4.984 | 119 (85) | 7 |
+| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 125 (30) | 56 |
+| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 125 (30) | 60 |
+| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 130 (30) | 79 |
+| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 119 (30) | 85 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.27 | 6.58 | 4.167 | 1.11 | 4.931 | 124 (31) | 51 |
-| 10 | 3.73 | 5.17 | 2.739 | 0.99 | 4.912 | 113 (33) | 43 |
-| 20 | 1.09 | 2.97 | 0.110 | 0.98 | 4.932 | 113 (84) | 5 |
-| 40 | -2.88 | 4.98 | -3.876 | 1.00 | failed | 105 (24) | 40 |
-| 80 | -8.36 | 6.16 | -9.214 | 0.86 | 4.900 | 114 (24) | 50 |
-| 160 | -15.20 | 7.30 | -15.900 | 0.71 | 4.913 | 114 (30) | 59 |
-| 320 | -1.50 | 9.54 | -24.163 | 22.66 | 4.860 | 130 (34) | 90 |
+| 5 | 5.27 | 6.58 | 4.167 | 1.11 | 4.931 | 124 (31) | 48 |
+| 10 | 3.73 | 5.17 | 2.739 | 0.99 | 4.912 | 113 (26) | 43 |
+| 20 | 1.09 | 2.97 | 0.110 | 0.98 | 4.932 | 113 (87) | 5 |
+| 40 | -2.88 | 4.98 | -3.876 | 1.00 | failed | 105 (28) | 40 |
+| 80 | -8.36 | 6.16 | -9.214 | 0.86 | 4.900 | 114 (26) | 54 |
+| 160 | -15.20 | 7.30 | -15.900 | 0.71 | 4.913 | 114 (25) | 65 |
+| 320 | -1.50 | 9.54 | -24.163 | 22.66 | 4.860 | 130 (28) | 97 |
 
 Fits against CLK slew:
 
@@ -206,7 +411,7 @@ Failures (no value written for these):
 
 - D fall, CLK slew 40 ps, tau: FitError: the log-linear run holds 2 points (indices 5..6), the fit needs at least 6
 
-cdl: 1659 ngspice runs (527 read from the run cache), 697 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+cdl: 1659 ngspice runs (522 read from the run cache), 721 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C cdl](figures/method_c_cdl.png)
 
@@ -216,25 +421,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 13.69 | 16.24 | 10.552 | 3.14 | 13.191 | 125 (31) | 92 |
-| 10 | 12.16 | 14.46 | 9.559 | 2.60 | 13.159 | 115 (31) | 80 |
-| 20 | 10.00 | 11.72 | 7.949 | 2.05 | 13.100 | 121 (94) | 8 |
-| 40 | 7.06 | 8.23 | 5.570 | 1.49 | 13.298 | 126 (32) | 96 |
-| 80 | 3.23 | 4.04 | 2.138 | 1.09 | 13.251 | 134 (25) | 109 |
-| 160 | -1.86 | -1.21 | -2.696 | 0.83 | 13.202 | 112 (25) | 91 |
-| 320 | -8.75 | -8.16 | -9.266 | 0.52 | 13.119 | 117 (26) | 119 |
+| 5 | 13.69 | 16.24 | 10.552 | 3.14 | 13.191 | 125 (24) | 91 |
+| 10 | 12.16 | 14.46 | 9.559 | 2.60 | 13.159 | 115 (24) | 80 |
+| 20 | 10.00 | 11.72 | 7.949 | 2.05 | 13.100 | 121 (90) | 9 |
+| 40 | 7.06 | 8.23 | 5.570 | 1.49 | 13.298 | 126 (26) | 98 |
+| 80 | 3.23 | 4.04 | 2.138 | 1.09 | 13.251 | 134 (26) | 115 |
+| 160 | -1.86 | -1.21 | -2.696 | 0.83 | 13.202 | 112 (27) | 95 |
+| 320 | -8.75 | -8.16 | -9.266 | 0.52 | 13.119 | 117 (29) | 121 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.34 | 10.17 | 1.690 | 3.65 | 13.018 | 119 (28) | 85 |
-| 10 | 3.80 | 8.77 | 0.328 | 3.48 | 13.004 | 122 (28) | 90 |
-| 20 | 0.78 | 5.63 | -2.594 | 3.38 | 13.052 | 125 (95) | 8 |
-| 40 | -5.22 | -0.53 | -8.327 | 3.10 | 13.046 | 119 (28) | 85 |
-| 80 | -14.61 | -9.50 | -17.159 | 2.55 | 13.079 | 118 (24) | 90 |
-| 160 | -27.30 | 2.23 | -29.297 | 2.00 | 12.940 | 117 (31) | 98 |
-| 320 | -43.95 | 4.97 | -45.395 | 1.45 | 13.120 | 130 (28) | 150 |
+| 5 | 5.34 | 10.17 | 1.690 | 3.65 | 13.018 | 119 (25) | 85 |
+| 10 | 3.80 | 8.77 | 0.328 | 3.48 | 13.004 | 122 (25) | 88 |
+| 20 | 0.78 | 5.63 | -2.594 | 3.38 | 13.052 | 125 (94) | 9 |
+| 40 | -5.22 | -0.53 | -8.327 | 3.10 | 13.046 | 119 (28) | 90 |
+| 80 | -14.61 | -9.50 | -17.159 | 2.55 | 13.079 | 118 (28) | 93 |
+| 160 | -27.30 | 2.23 | -29.297 | 2.00 | 12.940 | 117 (31) | 102 |
+| 320 | -43.95 | 4.97 | -45.395 | 1.45 | 13.120 | 130 (30) | 151 |
 
 Fits against CLK slew:
 
@@ -247,7 +452,7 @@ Fits against CLK slew:
 | fall | setup_po5 | 7 | -0.0070 ± 0.0257 | 3.74 ± 3.59 | +75.4% | 6.11 | 0.0104 | 97.8% |
 | fall | width | 7 | -0.0069 ± 0.0009 | 3.43 ± 0.13 | +237.1% | 0.23 | 0.0090 | 90.1% |
 
-pex: 1700 ngspice runs (526 read from the run cache), 1200 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+pex: 1700 ngspice runs (507 read from the run cache), 1225 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C pex](figures/method_c_pex.png)
 
@@ -257,18 +462,18 @@ Runs count every probe of a search; a probe whose deck hash was already run is r
 
 | kind | arc class | ngspice runs | CPU-seconds |
 |---|---|---|---|
-| cdl | clk_to_q | 98 | 33 |
-| cdl | clock_slew | 1659 | 697 |
+| cdl | clk_to_q | 294 | 101 |
+| cdl | clock_slew | 1659 | 721 |
 | cdl | combinational | 49 | 2 |
-| cdl | keeper | 75 | 34 |
-| cdl | metastability | 120 | 86 |
-| cdl | pin_capacitance | 3 | 0 |
-| cdl | setup_hold | 1352 | 311 |
-| pex | clk_to_q | 98 | 58 |
-| pex | clock_slew | 1700 | 1200 |
+| cdl | keeper | 225 | 96 |
+| cdl | metastability | 378 | 258 |
+| cdl | pin_capacitance | 13 | 2 |
+| cdl | setup_hold | 4056 | 920 |
+| pex | clk_to_q | 294 | 214 |
+| pex | clock_slew | 1700 | 1225 |
 | pex | combinational | 49 | 3 |
-| pex | keeper | 79 | 63 |
-| pex | metastability | 134 | 174 |
-| pex | pin_capacitance | 3 | 0 |
-| pex | setup_hold | 1352 | 537 |
+| pex | keeper | 230 | 188 |
+| pex | metastability | 379 | 503 |
+| pex | pin_capacitance | 13 | 3 |
+| pex | setup_hold | 4056 | 1800 |
 
