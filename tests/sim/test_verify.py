@@ -47,7 +47,10 @@ def test_verify_passes_on_the_characterized_library(characterized_libs, reports,
     0.5 ps); a listed miss that no longer misses fails too."""
     rep = reports[key]
     print(format_report(rep))
-    listed = {k: v for k, v in read_shortfalls().items() if k.startswith(f"verify-{'_'.join(key)}-")}
+    # rows of the cells this session characterized (a "(main job)" row names a cell CI does not run)
+    cells = {c.split("_")[0] for c in rep.table["cell"].dropna().unique() if c}
+    listed = {k: v for k, v in read_shortfalls().items()
+              if any(k.startswith(f"verify-{'_'.join(key)}-{c}-") for c in cells)}
     misses = rep.misses()
     unlisted = []
     for _, row in misses.iterrows():
