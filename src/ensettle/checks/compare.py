@@ -15,7 +15,7 @@ import numpy as np
 import pandas as pd
 
 from .. import config
-from ..cells import FLOPS
+from ..cells import FLOPS, describe
 from ..kit import Kit
 from ..liberty.model import Library
 from ..liberty.read import read_cells, read_library
@@ -30,7 +30,8 @@ def _gated(cell: str, pin: str, timing_type: str, table: str) -> bool:
 
 
 def shipped_library(kit: Kit, cell: str, corner: config.Corner = config.TT) -> Library:
-    rel = corner.liberty_seq if cell.startswith(("DFF", "DHL", "DLL", "ICG", "SDF")) else corner.liberty_inv
+    # the kit ships sequential cells in its SEQ library, inverters and buffers in INVBUF
+    rel = corner.liberty_inv if describe(cell).kind == "comb" else corner.liberty_seq
     return read_cells(kit.shipped_liberty(rel), [cell])
 
 
