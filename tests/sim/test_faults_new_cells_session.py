@@ -37,13 +37,14 @@ from ensettle.liberty.write import write_library
 from ensettle.procedures.meta_cell import EdgeResult, MetaSpec, measure_edge, run_meta
 from ensettle.sim.pool import pmap
 
+from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
+
 ROOT = Path(__file__).resolve().parents[2]
 DFFL, DFFH2 = "DFFLQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"
 KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
 IDS = ["_".join(k) for k in KEYS]
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIMED = DELAY_ENTRIES + ("rise_constraint", "fall_constraint", "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a")
-ROW_KEY = ["cell", "arc", "entry", "point"]
 # The planted length fault: the master feedback inverter's pmos (cells/catalog.py: NMM11 in both new
 # cells' plain netlists), as on DFFHQNx1 (tests/sim/test_meta_cell.py).
 PLANTED_DEVICE = "NMM11"
@@ -58,47 +59,8 @@ def _arc(cell: str, timing_type: str | None = None) -> str:
     return f"{d.clock}->{d.out} {timing_type or d.delay_timing_type}"
 
 
-def _misses_text(rep: VerifyReport) -> str:
-    return format_report(VerifyReport(rep.library, rep.netlist_kind, rep.pushout_pct, rep.misses(), rep.runs,
-                                      rep.cached_runs, rep.cpu_s))
-
-
 def _cost(what: str, rep: VerifyReport) -> None:
     print(f"cost {what}: {rep.runs} runs ({rep.cached_runs} cached), {rep.cpu_s:.1f} CPU-s")
-
-
-def _assert_caught_only_on(rep: VerifyReport, clean: VerifyReport, allowed: set[tuple[str, str, str]],
-                           required: set[tuple[str, str, str]], renamed: tuple[str, str, str] | None = None,
-                           absent: set[tuple[str, str, str]] = frozenset()) -> pd.DataFrame:
-    """Against the clean report, row by row: every `required` (cell, arc, entry) has a point that passed
-    before and misses now by a value (failure == "", |error| > limit); no row outside `allowed` changed.
-    `renamed` = (cell, faulted arc name, clean arc name): that cell's arc written with the other edge; `absent`
-    are the (cell, timing_type, entry) rows verify adds because the true arc is missing from the faulted
-    file: they must be exactly those, each saying so. Returns the rows caught by a value."""
-    fault = rep.table.copy()
-    if renamed:
-        cell, wrong, right = renamed
-        fault.loc[(fault["cell"] == cell) & (fault["arc"] == wrong), "arc"] = right
-    is_absent = [(c, a, e) in absent for c, a, e in zip(fault["cell"], fault["arc"], fault["entry"])]
-    gone = fault[is_absent]
-    assert set(zip(gone["cell"], gone["arc"], gone["entry"])) == set(absent) and len(gone) == len(absent)
-    assert (gone["detail"] == "absent from the library").all() and not gone["passed"].any()
-    fault = fault[[not x for x in is_absent]]
-    both = clean.table.merge(fault, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
-    assert len(both) == len(clean.table) == len(fault)
-    new = both[both["passed_clean"] & ~both["passed_fault"]]
-    assert len(new) > 0, "the fault was not caught"
-    assert (new["failure_fault"] == "").all(), _misses_text(rep)
-    numeric = new[new["entry"] != "timing_sense"]
-    assert (numeric["error_fault"].abs() > numeric["limit_fault"]).all()
-    caught = set(zip(new["cell"], new["arc"], new["entry"]))
-    assert required <= caught, _misses_text(rep)
-    on_fault = [(c, a, e) in allowed for c, a, e in zip(both["cell"], both["arc"], both["entry"])]
-    rest = both[[not x for x in on_fault]]
-    assert (rest["passed_clean"] == rest["passed_fault"]).all(), _misses_text(rep)
-    same = rest.dropna(subset=["liberty_clean"])
-    assert (same["liberty_clean"] == same["liberty_fault"]).all()
-    return new
 
 
 def _print_catch(new: pd.DataFrame, what: str) -> None:
@@ -147,7 +109,7 @@ def test_dfflqn_clean_library_passes_its_clock_to_q_arc(characterized_libs, repo
     t = reports[key].table
     rows = t[(t["cell"] == DFFL) & (t["arc"] == _arc(DFFL))]
     assert len(rows) == 4 * len(_delay_points(lib, DFFL)) + 1  # 4 tables x 36 points and the sense
-    assert rows["passed"].all() and (rows["failure"] == "").all(), _misses_text(reports[key])
+    assert rows["passed"].all() and (rows["failure"] == "").all(), misses_text(reports[key])
     print(rows.groupby("entry")["margin"].max())
 
 
@@ -165,7 +127,7 @@ def test_dfflqn_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, r
     _cost(f"DFFLQNx1 swap {key}", rep)
     arc = _arc(DFFL)
     required = {(DFFL, arc, e) for name in beyond for e in faults.SWAP_PAIRS[name]}
-    new = _assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES}, required)
+    new = assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES}, required)
     _print_catch(new, f"swap {key}")
 
 
@@ -185,7 +147,7 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(characterized_lib
     arc = _arc(DFFL)
     points = _delay_points(lib, DFFL)
     absent = {(DFFL, "falling_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
-    new = _assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
+    new = assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
                                  {(DFFL, arc, "cell_rise"), (DFFL, arc, "cell_fall")},
                                  renamed=(DFFL, _arc(DFFL, "rising_edge"), arc), absent=absent)
     _print_catch(new, f"wrong edge {key}")
@@ -216,12 +178,12 @@ def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, 
     timed = t["entry"].isin(TIMED)
     hit = t[timed & t["passed_clean"]]
     assert set(hit["entry"]) >= set(DELAY_ENTRIES) | {"rise_constraint", "fall_constraint"}
-    assert (~hit["passed_fault"]).all() and (hit["failure_fault"] == "").all(), _misses_text(rep)
+    assert (~hit["passed_fault"]).all() and (hit["failure_fault"] == "").all(), misses_text(rep)
     times = 100 if factor > 1 else 1
     in_time = hit[hit["entry"] != "ensettle_t0_b"]  # T0's row holds a log of a window, not a time
     assert (in_time["error_fault"].abs() > times * in_time["limit_fault"]).all()
     rest = t[~timed]
-    assert (rest["passed_clean"] == rest["passed_fault"]).all(), _misses_text(rep)
+    assert (rest["passed_clean"] == rest["passed_fault"]).all(), misses_text(rep)
     worst = in_time.loc[in_time.groupby("entry")["margin_fault"].idxmin()]
     for _, r in worst.iterrows():
         print(f"caught time unit x{factor} {key}: {r['entry']} at {r['point']} (smallest margin): Liberty "
@@ -250,10 +212,10 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, r
     clean = clean[clean["cell"] == DFFL]
     caps = t[t["arc"].str.startswith("pin ")]
     assert len(caps) == 3 * len(flop(DFFL).inputs)
-    assert (~caps["passed"]).all() and (caps["failure"] == "").all(), _misses_text(rep)
+    assert (~caps["passed"]).all() and (caps["failure"] == "").all(), misses_text(rep)
     assert (caps["error"].abs() > 10 * caps["limit"]).all()
     delay = t[t["arc"] == _arc(DFFL)]
-    assert (delay["failure"] == "").all(), _misses_text(rep)
+    assert (delay["failure"] == "").all(), misses_text(rep)
     missed = delay[~delay["passed"] & delay["entry"].isin(DELAY_ENTRIES)]
     assert {"cell_rise", "cell_fall"} <= set(missed["entry"])
     assert (missed["error"].abs() > missed["limit"]).all()
@@ -267,7 +229,7 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, r
     rest = t[~t["arc"].str.startswith("pin ") & (t["arc"] != _arc(DFFL))]
     both = clean.merge(rest, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
     assert len(both) == len(rest)
-    assert (both["passed_clean"] == both["passed_fault"]).all(), _misses_text(rep)
+    assert (both["passed_clean"] == both["passed_fault"]).all(), misses_text(rep)
 
 
 # == DFFHQNx2: a fresh cut-down reference ===========================================================
@@ -302,7 +264,7 @@ def test_dffhqnx2_reference_passes_verify_on_its_arc(x2_lib, x2_clean):
     print(format_report(x2_clean))
     rows = t[t["arc"] == _arc(DFFH2)]
     assert len(rows) == 4 * len(_delay_points(read_library(x2_lib), DFFH2)) + 1
-    assert rows["passed"].all() and (rows["failure"] == "").all(), _misses_text(x2_clean)
+    assert rows["passed"].all() and (rows["failure"] == "").all(), misses_text(x2_clean)
     assert not rows["extrapolated"].any()
     others = t[(t["arc"] != _arc(DFFH2)) & (t["cell"] == DFFH2)]
     assert others["detail"].str.endswith("absent from the library").all() and not others["passed"].any()
@@ -319,7 +281,7 @@ def test_dffhqnx2_clk_to_q_rise_fall_swap_is_caught(x2_lib, x2_clean, runs_root,
     _cost("DFFHQNx2 swap", rep)
     arc = _arc(DFFH2)
     required = {(DFFH2, arc, e) for name in beyond for e in faults.SWAP_PAIRS[name]}
-    new = _assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES}, required)
+    new = assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES}, required)
     _print_catch(new, "swap DFFHQNx2")
 
 
@@ -332,7 +294,7 @@ def test_dffhqnx2_falling_edge_written_for_rising_edge_is_caught(x2_lib, x2_clea
     arc = _arc(DFFH2)
     absent = {(DFFH2, "rising_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
     points = _delay_points(lib, DFFH2)
-    new = _assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
+    new = assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
                                  {(DFFH2, arc, "cell_rise"), (DFFH2, arc, "cell_fall")},
                                  renamed=(DFFH2, _arc(DFFH2, "falling_edge"), arc), absent=absent)
     _print_catch(new, "wrong edge DFFHQNx2")
@@ -351,7 +313,7 @@ def test_dffhqnx2_time_unit_off_by_1000_is_caught(x2_lib, x2_clean, runs_root, t
     rows = t[t["arc"] == _arc(DFFH2)]
     timed = rows["entry"].isin(DELAY_ENTRIES)
     assert timed.sum() == 4 * len(_delay_points(read_library(x2_lib), DFFH2))
-    assert (~rows.loc[timed, "passed"]).all() and (rows.loc[timed, "failure"] == "").all(), _misses_text(rep)
+    assert (~rows.loc[timed, "passed"]).all() and (rows.loc[timed, "failure"] == "").all(), misses_text(rep)
     times = 100 if factor > 1 else 1
     assert (rows.loc[timed, "error"].abs() > times * rows.loc[timed, "limit"]).all()
     assert rows.loc[~timed, "passed"].all()  # the sense

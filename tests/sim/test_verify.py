@@ -21,6 +21,8 @@ from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import write_library
 from ensettle.shortfalls import read_shortfalls, verify_id
 
+from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
+
 DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
 SESSION_FLOPS = [c for c in config.CI_SAMPLE_CELLS if c in FLOPS]
 KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
@@ -34,11 +36,6 @@ CONSTRAINT_POINTS = [{"constrained_pin_transition": d, "related_pin_transition":
 @pytest.fixture(scope="module")
 def reports(characterized_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
     return {key: verify_library(characterized_libs[key], runs_root) for key in KEYS}
-
-
-def _misses_text(rep: VerifyReport) -> str:
-    return format_report(VerifyReport(rep.library, rep.netlist_kind, rep.pushout_pct, rep.misses(), rep.runs,
-                                      rep.cached_runs, rep.cpu_s))
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
@@ -66,7 +63,7 @@ def test_verify_passes_on_the_characterized_library(characterized_libs, reports,
             unlisted.append(sid)
             continue
         assert abs(abs(row["error"]) - listed[sid].measured_value()) <= 0.5e-12, (sid, row["error"])
-    assert not unlisted, _misses_text(rep)
+    assert not unlisted, misses_text(rep)
     met = set(listed) - {verify_id("_".join(key), r["cell"], r["arc"], r["entry"], r["point"])
                          for _, r in misses.iterrows() if r["failure"] != "recorded"}
     assert not met, f"listed in SHORTFALLS.md but met now: {sorted(met)}"
@@ -109,30 +106,6 @@ def _verify_model_fault(lib, runs_root: Path, tmp_path: Path, name: str) -> Veri
     return verify_library(write_library(lib, tmp_path / f"{name}.lib"), runs_root)
 
 
-ROW_KEY = ["cell", "arc", "entry", "point"]
-
-
-def _assert_caught_only_on(rep: VerifyReport, clean: VerifyReport, allowed: set[tuple[str, str, str]],
-                           required: set[tuple[str, str, str]]) -> None:
-    """Against the clean library's report, row by row: every `required` (cell, arc, entry) has a
-    point that passed before and misses now, by a value outside the tolerance (failure == "": not a
-    simulator, measure or search failure); no row outside `allowed` changed at all."""
-    both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
-    assert len(both) == len(clean.table) == len(rep.table)
-    new = both[both["passed_clean"] & ~both["passed_fault"]]
-    assert len(new) > 0, "the fault was not caught"
-    assert (new["failure_fault"] == "").all(), _misses_text(rep)
-    numeric = new[new["entry"] != "timing_sense"]
-    assert (numeric["error_fault"].abs() > numeric["limit_fault"]).all()
-    caught = set(zip(new["cell"], new["arc"], new["entry"]))
-    assert required <= caught, _misses_text(rep)
-    on_fault = [(c, a, e) in allowed for c, a, e in zip(both["cell"], both["arc"], both["entry"])]
-    rest = both[[not x for x in on_fault]]
-    assert (rest["passed_clean"] == rest["passed_fault"]).all(), _misses_text(rep)
-    same = rest.dropna(subset=["liberty_clean"])
-    assert (same["liberty_clean"] == same["liberty_fault"]).all()
-
-
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
     lib = read_library(characterized_libs[key])
@@ -142,9 +115,9 @@ def test_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_roo
     print(diff.to_string())
     assert diff["beyond_tolerance"].any()
     rep = _verify_model_fault(faults.swap_clk_to_q(lib), runs_root, tmp_path, "swap_c2q")
-    print(_misses_text(rep))
+    print(misses_text(rep))
     entries = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-    _assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, e) for e in entries},
+    assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, e) for e in entries},
                            {(DFF, C2Q_ARC, "rise_transition"), (DFF, C2Q_ARC, "fall_transition")})
 
 
@@ -158,7 +131,7 @@ def test_clk_to_q_delay_swap_alone_is_caught(characterized_libs, reports, runs_r
     assert diff["beyond_tolerance"].any()
     rep = _verify_model_fault(faults.swap_edges(lib, DFF, "QN", "rising_edge", ("cell_rise", "cell_fall")),
                               runs_root, tmp_path, "swap_cell")
-    _assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")},
+    assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")},
                            {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")})
 
 
@@ -170,8 +143,8 @@ def test_inverter_rise_fall_swap_is_caught(characterized_libs, reports, runs_roo
     print(diff.to_string())
     assert diff["beyond_tolerance"].any()
     rep = _verify_model_fault(faults.swap_edges(lib, INV, "Y", "combinational", pair), runs_root, tmp_path, "swap_inv")
-    print(_misses_text(rep))
-    _assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, e) for e in pair}, {(INV, INV_ARC, e) for e in pair})
+    print(misses_text(rep))
+    assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, e) for e in pair}, {(INV, INV_ARC, e) for e in pair})
 
 
 @pytest.mark.parametrize("timing_type, arc", [("setup_rising", SETUP_ARC), ("hold_rising", HOLD_ARC)])
@@ -184,25 +157,25 @@ def test_constraint_rise_fall_swap_is_caught(characterized_libs, reports, runs_r
     print(diff.to_string())
     assert diff["beyond_tolerance"].any()
     rep = _verify_model_fault(faults.swap_edges(lib, DFF, "D", timing_type, pair), runs_root, tmp_path, "swap_con")
-    print(_misses_text(rep))
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, e) for e in pair}, {(DFF, arc, e) for e in pair})
+    print(misses_text(rep))
+    assert_caught_only_on(rep, reports[key], {(DFF, arc, e) for e in pair}, {(DFF, arc, e) for e in pair})
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_setup_for_hold_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
     rep = _verify_model_fault(faults.setup_for_hold(read_library(characterized_libs[key])), runs_root, tmp_path,
                               "min_for_max")
-    print(_misses_text(rep))
+    print(misses_text(rep))
     allowed = {(DFF, a, e) for a in (SETUP_ARC, HOLD_ARC) for e in ("rise_constraint", "fall_constraint")}
-    _assert_caught_only_on(rep, reports[key], allowed, {(DFF, SETUP_ARC, "rise_constraint"),
+    assert_caught_only_on(rep, reports[key], allowed, {(DFF, SETUP_ARC, "rise_constraint"),
                                                        (DFF, HOLD_ARC, "fall_constraint")})
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_inverter_sense_flip_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
     rep = _verify_model_fault(faults.flip_sense(read_library(characterized_libs[key])), runs_root, tmp_path, "sense")
-    print(_misses_text(rep))
-    _assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, "timing_sense")}, {(INV, INV_ARC, "timing_sense")})
+    print(misses_text(rep))
+    assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, "timing_sense")}, {(INV, INV_ARC, "timing_sense")})
     row = rep.table[(rep.table["cell"] == INV) & (rep.table["entry"] == "timing_sense")].iloc[0]
     assert not row["passed"] and row["detail"] == "declared positive_unate, simulated negative_unate"
 
@@ -216,7 +189,7 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     path = tmp_path / "unit.lib"
     path.write_text(faults.wrong_time_unit(read_text(characterized_libs[key]), factor))
     rep = verify_library(path, runs_root)
-    print(_misses_text(rep))
+    print(misses_text(rep))
     t = rep.table
     recorded = t["failure"] == "recorded"  # a value the library says it has not got (no Method B fit)
     assert not t.loc[recorded, "passed"].any()
@@ -224,7 +197,7 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
                              "fall_constraint", "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a"])
     assert (~t.loc[timed, "passed"]).all(), format_report(rep)
-    assert t.loc[~timed, "passed"].all(), _misses_text(rep)
+    assert t.loc[~timed, "passed"].all(), misses_text(rep)
     assert (t.loc[timed, "failure"] == "").all()
     times = 100 if factor > 1 else 1
     in_time = timed & (t["entry"] != "ensettle_t0_b")  # T0's row holds a log of a window, not a time
@@ -249,11 +222,11 @@ def test_a_factor_of_two_is_caught_on_every_entry_type(characterized_libs, repor
     for cell, pin, timing_type, arc, entry in ENTRY_TYPES:
         rep = _verify_model_fault(faults.scale_table(lib, cell, pin, timing_type, entry, factor), runs_root,
                                   tmp_path, f"x{factor}_{entry}")
-        _assert_caught_only_on(rep, reports[key], {(cell, arc, entry)}, {(cell, arc, entry)})
+        assert_caught_only_on(rep, reports[key], {(cell, arc, entry)}, {(cell, arc, entry)})
     for cell, pin in ((DFF, "CLK"), (DFF, "D"), (INV, "A")):
         rep = _verify_model_fault(faults.scale_capacitance(lib, cell, pin, factor), runs_root, tmp_path,
                                   f"x{factor}_{pin}")
-        _assert_caught_only_on(rep, reports[key], {(cell, f"pin {pin}", "capacitance")},
+        assert_caught_only_on(rep, reports[key], {(cell, f"pin {pin}", "capacitance")},
                                {(cell, f"pin {pin}", "capacitance")})
 
 
@@ -277,7 +250,7 @@ def test_tau_written_in_ns_is_caught(characterized_libs, reports, runs_root, tmp
     lib = read_library(characterized_libs[key])
     arc = _meta_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
+    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
                            {(DFF, arc, "ensettle_tau_b")})
 
 
@@ -287,9 +260,9 @@ def test_a_factor_of_two_on_tau_or_t0_is_caught(characterized_libs, reports, run
     lib = read_library(characterized_libs[key])
     arc = _meta_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0_b")}, {(DFF, arc, "ensettle_t0_b")})
+    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0_b")}, {(DFF, arc, "ensettle_t0_b")})
     rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
+    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
                            {(DFF, arc, "ensettle_tau_b")})
 
 
@@ -301,7 +274,7 @@ def test_tau_a_written_wrong_is_caught(characterized_libs, reports, runs_root, t
     lib = read_library(characterized_libs[key])
     arc = _keeper_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, tau_a_factor=factor), runs_root, tmp_path, f"tau_a_{factor}")
-    _assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_a")}, {(DFF, arc, "ensettle_tau_a")})
+    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_a")}, {(DFF, arc, "ensettle_tau_a")})
 
 
 # -- pin capacitance: rise, fall and their maximum -------------------------------------------------
@@ -377,10 +350,10 @@ def test_pin_capacitance_rise_fall_swap(characterized_libs, reports, runs_root, 
         required = _cap_swap_caught(clean, lib, d["cell"], d["pin"])
         allowed = {(d["cell"], f"pin {d['pin']}", e) for e in ("rise_capacitance", "fall_capacitance")}
         if required:
-            _assert_caught_only_on(rep, clean, allowed, required)
+            assert_caught_only_on(rep, clean, allowed, required)
         else:
             both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
-            assert (both["passed_clean"] == both["passed_fault"]).all(), _misses_text(rep)
+            assert (both["passed_clean"] == both["passed_fault"]).all(), misses_text(rep)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -399,4 +372,4 @@ def test_a_factor_of_two_on_each_pin_capacitance_entry_is_caught(characterized_l
                 rep = _verify_model_fault(faults_cap.scale_pin_capacitance(lib, cell.name, pin, entry, factor),
                                           runs_root, tmp_path, f"capx{factor}_{pin}_{entry}")
                 target = {(cell.name, f"pin {pin}", entry)}
-                _assert_caught_only_on(rep, reports[key], target, target)
+                assert_caught_only_on(rep, reports[key], target, target)
