@@ -215,7 +215,15 @@ run fresh on small references (`tests/sim/test_faults_new_cells.py`).
 - Clock-to-Q against the shipped tables at the same points: median within 10 % (pex), 25 % (cdl).
 - Planted faults must land outside their tolerances (tau in ns, rise/fall swapped, a unit off by
   1000, INVx1's sense flipped, a doubled fin length in the master feedback inverter (moves tau_B and
-  tau_A), a search that changes its timestep midway).
+  tau_A), a search that changes its timestep midway). On DFFLQNx1 and DFFHQNx2 too
+  (`tests/sim/test_faults_new_cells_session.py`): rise/fall swapped, the wrong clock edge written
+  (`rising_edge` for `falling_edge` and the reverse: clock-to-Q ~141 ps late at every point), the time
+  unit off by 1000 both ways, the capacitance unit off by 1000, the doubled fin length moving tau_B;
+  pin capacitance scaled by 2 on each of its three entries.
+- Cell descriptions against the netlists (`tests/unit/test_cells.py`), and a cell added by its
+  description alone (`tests/sim/test_cell_by_description.py`).
+- Bad input (`tests/unit/test_cli_errors.py`): an unknown cell, kind or method, a missing kit, a
+  missing or broken Liberty end before any run with one line `ensettle: error: ...` and status 2.
 - Figures not met are listed, with their measured values, in [`SHORTFALLS.md`](SHORTFALLS.md),
   which CI prints. Nothing else is skipped.
 
