@@ -17,7 +17,7 @@ from .liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library
                             TimingArc)
 from .procedures.clk_to_q import C2QPoint, c2q_task, c2q_tasks
 from .procedures.comb_delay import CombPoint, comb_task, comb_tasks
-from .procedures.constraint import ConstraintPoint, constraint_task, constraint_tasks
+from .procedures.constraint import ConstraintPoint, ConstraintTable, table_task, table_tasks
 from .procedures.meta_cell import EdgeFailure, EdgeResult, MetaResult, MetaSpec
 from .procedures.meta_cell import edge_task as meta_edge_task
 from .procedures.meta_pair import PairResult, PairSpec, pair_task
@@ -43,6 +43,7 @@ class KindResults:
     comb: list[CombPoint] = field(default_factory=list)
     caps: list[PinCap] = field(default_factory=list)
     constraints: list[ConstraintPoint] = field(default_factory=list)
+    constraint_tables: list[ConstraintTable] = field(default_factory=list)  # the curves and their traces
     meta: dict[str, MetaResult] = field(default_factory=dict)  # cell -> Method B, both D edges
     pair: dict[str, PairResult] = field(default_factory=dict)  # cell -> Method A, both signs
     slew: list[SlewOutcome] = field(default_factory=list)  # Method C task outcomes (procedures/clock_slew.py)
@@ -63,7 +64,9 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
     for cell in cells:
         describe(cell)  # an unknown cell is an error that lists the known ones, before any task
     flops = [cell for cell in cells if cell in FLOPS]
-    # the longest sequential jobs (one per D edge, one per cell for Method A) go first so the pool ends together
+    # the longest sequential jobs (a constraint table, one Method B D edge, one cell's Method A) go first
+    # so the pool ends together
+    items += [("setup_hold", (table_task, a)) for cell in flops for a in table_tasks(ctx, cell)]
     if "B" in methods:
         items += [("metastability", (meta_edge_task, (ctx, MetaSpec(cell=cell, d_rising=r))))
                   for cell in flops for r in (True, False)]
@@ -79,8 +82,6 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
                 (late if shared else items).append(("clock_slew", (fn, args)))
     for cell in cells:
         if cell in FLOPS:
-            for po in config.PUSHOUT_SETTINGS.values():
-                items += [("setup_hold", (constraint_task, a)) for a in constraint_tasks(ctx, cell, po)]
             items += [("clk_to_q", (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
         if cell in COMBS:
             items += [("combinational", (comb_task, a)) for a in comb_tasks(ctx, cell)]
@@ -99,7 +100,7 @@ def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | N
     for (kind, klass, _), res in zip(labelled, results):
         kr = out[kind]
         kr.cpu_s[klass] = kr.cpu_s.get(klass, 0.0) + getattr(res, "cpu_s", 0.0)
-        runs = len(res.search.probes) + 1 if isinstance(res, ConstraintPoint) else getattr(res, "runs", 1)
+        runs = getattr(res, "runs", 1)
         kr.runs[klass] = kr.runs.get(klass, 0) + runs
         if isinstance(res, C2QPoint):
             kr.c2q.append(res)
@@ -107,14 +108,17 @@ def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | N
             kr.comb.append(res)
         elif isinstance(res, PinCap):
             kr.caps.append(res)
-        elif isinstance(res, ConstraintPoint):
-            kr.constraints.append(res)
+        elif isinstance(res, ConstraintTable):
+            kr.constraint_tables.append(res)
+            kr.constraints += res.points()
         elif isinstance(res, (EdgeResult, EdgeFailure)):
             kr.meta.setdefault(res.cell, MetaResult(cell=res.cell, kind=kind)).edges[res.edge] = res
         elif isinstance(res, PairResult):
             kr.pair[res.cell] = res
         elif isinstance(res, SlewOutcome):
             kr.slew.append(res)
+        elif isinstance(res, tuple) and all(isinstance(o, SlewOutcome) for o in res):
+            kr.slew += res  # Method C's setup: one outcome per pushout setting
         else:
             raise TypeError(f"unknown task result {type(res).__name__}")
     return out

@@ -1,7 +1,8 @@
-"""`ensettle characterize | verify | report`: each command parses its arguments and calls one function."""
+"""`ensettle characterize | verify | report | bench`: each command parses its arguments and calls one function."""
 from __future__ import annotations
 
 import argparse
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -169,6 +170,24 @@ def cmd_report(ns: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_bench(ns: argparse.Namespace) -> int:
+    cells, kinds = _cells(ns.cells), _kinds(ns.kinds)
+    workers, out = _workers(ns.workers), _out_folder(ns.out)
+    main_out = _out_folder(ns.main, "--main") if ns.main else None
+    from .cells import FLOPS
+
+    if not any(c in FLOPS for c in cells):
+        raise UsageError(f"--cells: no flip-flop among {', '.join(cells)}: the bench measures setup and hold")
+    _kit(kinds)
+    from .search_bench import format_bench, main_job_costs, run_bench
+
+    res = run_bench(cells, kinds, out / "bench-runs", workers)
+    (out / "results").mkdir(parents=True, exist_ok=True)
+    (out / "results" / "bench.json").write_text(json.dumps(res.as_dict(), indent=1))
+    print(format_bench(res, main_job_costs(main_out) if main_out else None))
+    return 0 if all(a.passed for a in res.agreement) else 1
+
+
 def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="ensettle", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -193,6 +212,17 @@ def build_parser() -> argparse.ArgumentParser:
     v.add_argument("--runs", default="out/verify-runs", help="run folders for the re-simulation")
     v.add_argument("--workers", type=int, default=None, help="process-pool size (default: nproc)")
     v.set_defaults(fn=cmd_verify)
+
+    b = sub.add_parser("bench", help="the plain setup/hold bisection and the curve search side by side, uncached; "
+                                     "writes --out/results/bench.json; non-zero if they differ by more than "
+                                     "CONSTRAINT_TOL anywhere")
+    b.add_argument("--cells", default="DFFHQNx1_ASAP7_75t_R", help="flip-flops, separated by commas, or a file")
+    b.add_argument("--kinds", default=",".join(config.NETLIST_KINDS), help="netlist kinds (default both)")
+    b.add_argument("--out", default="out", help="output folder (default: out)")
+    b.add_argument("--main", default=None, help="a characterize output folder whose runs and CPU-seconds per arc "
+                                                "class are printed beside the bench")
+    b.add_argument("--workers", type=int, default=None, help="process-pool size (default: nproc)")
+    b.set_defaults(fn=cmd_bench)
 
     r = sub.add_parser("report", help="(re)write report.md and its figures from the results in --out")
     r.add_argument("--out", default="out")

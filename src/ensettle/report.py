@@ -340,6 +340,56 @@ def runs_section(out: Path) -> list[str]:
             "", _table(pd.DataFrame(rows)), ""]
 
 
+def search_section(out: Path) -> list[str]:
+    """Setup/hold: transients per constraint value, per kind, cell and table, from the curves' traces."""
+    rows, all_runs = [], {}
+    for kind, data in _kind_results(out).items():
+        for t in data.get("constraint_tables", []):
+            curves = t["curves"]
+            n_values = len(config.PUSHOUT_SETTINGS) * len(curves)
+            per_value = [c["runs"] / len(config.PUSHOUT_SETTINGS) for c in curves]
+            all_runs.setdefault(kind, []).extend(per_value)
+            phases: dict[str, int] = {}
+            for c in curves:
+                for _, phase, _ in c["search"]["steps"]:
+                    phases[phase] = phases.get(phase, 0) + 1
+            rows.append({"kind": kind, "cell": t["cell"], "arc": t["kind"], "D edge": "rise" if t["d_rising"] else "fall",
+                         "values": n_values, "runs": sum(c["runs"] for c in curves),
+                         "median runs/value": f"{np.median(per_value):.1f}",
+                         "mean runs/value": f"{sum(c['runs'] for c in curves) / n_values:.2f}",
+                         "references / bracket / refine / walk": " / ".join(
+                             str(v) for v in (len(curves), phases.get("bracket", 0), phases.get("refine", 0),
+                                              phases.get("walk", 0))),
+                         "CPU-s": f"{sum(c['cpu_s'] for c in curves):.0f}"})
+    if not rows:
+        return []
+    overall = ", ".join(f"{k}: median {np.median(v):.1f}, mean {np.mean(v):.2f} over {2 * len(v)} values"
+                        for k, v in sorted(all_runs.items()))
+    lines = ["## Setup and hold: the searches", "",
+             "One curve (clock-to-Q against the offset) per (arc, D edge, D slew, CLK slew) gives both pushout "
+             "settings: the undisturbed clock-to-Q once, then root finding on ln(c2q - c2q_0) in a bracket "
+             "guessed from the neighbouring grid points and checked first, then the outward walk "
+             "(procedures/constraint.py, search.find_crossings). Runs per value: the curve's transients "
+             "(its reference included) over its two values.", "",
+             f"Transients per constraint value: {overall}.", "", _table(pd.DataFrame(rows)), ""]
+    bench = out / "results" / "bench.json"
+    if bench.is_file():
+        b = json.loads(bench.read_text())
+        cols = ("method", "values", "runs", "median runs/value", "mean runs/value", "CPU-s/value", "wall-s/value")
+        worst = max(b["agreement"], key=lambda a: abs(a["error_s"]))
+        lines += ["### `ensettle bench`: the plain bisection and the curve search side by side", "",
+                  "One run, uncached: the curve search over whole tables, then the plain search (bracket-then-bisect "
+                  "per pushout setting with four outer checks, the search before issue 7) at the 3x3 points "
+                  "10/40/160 ps of the same tables.", "",
+                  _table(pd.DataFrame([{c: b[m][c] for c in cols} for m in ("curve", "curve_subset", "plain")])), "",
+                  "Plain / curve per constraint value: " + ", ".join(f"{k} {v:.2f}x" for k, v in b["ratios"].items())
+                  + ".", "",
+                  f"Curve against plain at {len(b['agreement'])} common values: worst |difference| "
+                  f"{abs(worst['error_s']) * 1e12:.3f} ps; {sum(not a['passed'] for a in b['agreement'])} outside "
+                  f"{config.CONSTRAINT_TOL.what}.", ""]
+    return lines
+
+
 def slew_section(out: Path) -> list[str]:
     from .report_slew import clock_slew_section, read_results
 
@@ -369,6 +419,7 @@ def write_report(out: Path) -> Path:
     lines += keeper_section(out)
     lines += agreement_section(out)
     lines += slew_section(out)
+    lines += search_section(out)
     lines += runs_section(out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")

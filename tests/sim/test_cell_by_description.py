@@ -34,7 +34,7 @@ def test_a_flop_joins_by_its_description_alone(described, tmp_path):
     ctx = make_context("cdl", tmp_path / "runs")
     assert ctx.subckt(NEW).ports  # the port check passed against the kit's netlist
     classes = Counter(k for k, _ in cell_tasks(ctx, (NEW,), methods=("B",)))
-    assert classes == {"metastability": 2, "setup_hold": 2 * 2 * 2 * 9, "clk_to_q": 2 * 7 * 7,
+    assert classes == {"metastability": 2, "setup_hold": 2 * 2, "clk_to_q": 2 * 7 * 7,
                        "pin_capacitance": 2}
     loads = {args[3] for k, (_, args) in cell_tasks(ctx, (NEW,), methods=()) if k == "clk_to_q"}
     assert max(loads) == pytest.approx(92.16e-15)

@@ -39,8 +39,8 @@ def test_sta_reads_every_written_liberty_silently(characterized_libs):
 def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
     out, _ = pipeline_out
     cons = _results(out, kind)["constraints"]
-    # setup/hold x rise/fall x po10/po5 x 3x3, per flop
-    assert len(cons) == 2 * 2 * 2 * 9 * len(SESSION_FLOPS)
+    # setup/hold x rise/fall x po10/po5 x the kit's 7x7, per flop
+    assert len(cons) == 2 * 2 * 2 * 49 * len(SESSION_FLOPS)
     for c in cons:
         s = c["search"]
         assert {p["tmax_s"] for p in s["probes"]} == {s["tmax_s"]} == {config.TMAX_S}

@@ -29,7 +29,7 @@ from ensettle.bench import make_context
 from ensettle.characterize import _call
 from ensettle.checks.compare import shipped_library
 from ensettle.checks.resim_constraint import find_constraint
-from ensettle.procedures.clock_slew import clock_slew_tasks, fit_points, merge_points
+from ensettle.procedures.clock_slew import clock_slew_tasks, fit_points, flatten, merge_points
 from ensettle.procedures.meta_cell import run_meta
 from ensettle.sim.pool import pmap
 
@@ -54,7 +54,7 @@ def ctxs(runs_root):  # the session's run folder: the pipeline's Method B runs a
 @pytest.fixture(scope="module")
 def outcomes(ctxs):
     tasks = [t for kind in config.NETLIST_KINDS for t in clock_slew_tasks(ctxs[kind], CELL, SLEWS_S)]
-    return pmap(_call, tasks, WORKERS)
+    return flatten(pmap(_call, tasks, WORKERS))
 
 
 @pytest.fixture(scope="module")

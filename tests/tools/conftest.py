@@ -22,7 +22,7 @@ DFFL = "DFFLQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
 # (tau, T0, note) of each synthetic flop: distinct, so reading the other cell's is caught
 SYNTH_META = {DFFH: (3.2e-12, 1.5e-14, "synthetic"), DFFL: (4.1e-12, 2.5e-14, "synthetic")}
-S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
+S, L = (10e-12, 40e-12, 160e-12), config.DELAY_LOAD_GRID_F[1::2]  # a small synthetic 3x3 library
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 

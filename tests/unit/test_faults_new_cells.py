@@ -19,7 +19,7 @@ from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import library_name, write_library
 
 DFFL, DFFH2 = "DFFLQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"
-S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
+S, L = (10e-12, 40e-12, 160e-12), config.DELAY_LOAD_GRID_F[1::2]  # a small synthetic 3x3 library
 
 
 def _table(seed: int, variables, index_2, base_s: float) -> Table:

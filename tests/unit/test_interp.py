@@ -84,7 +84,7 @@ def test_verify_points_are_off_every_grid_and_inside_it():
     assert SLEWS_S == pytest.approx(tuple(s * 2 ** 0.5 * PS for s in (5, 10, 20, 40, 80, 160)), rel=1e-12)
     assert LOADS_F == pytest.approx(tuple(c * 2 ** 0.5 * FF for c in (0.72, 1.44, 2.88, 5.76, 11.52, 23.04)),
                                     rel=1e-12)
-    assert CONSTRAINT_SLEWS_S == pytest.approx((20 * PS, 80 * PS), rel=1e-12)
+    assert CONSTRAINT_SLEWS_S == pytest.approx(SLEWS_S, rel=1e-12)  # the 7x7 index's midpoints
     for s in CONSTRAINT_SLEWS_S:
         assert not on_grid(config.CONSTRAINT_SLEW_GRID_S, s) and not outside(config.CONSTRAINT_SLEW_GRID_S, s)
     assert midpoints((1.0, 4.0, 16.0)) == pytest.approx((2.0, 8.0))
@@ -93,8 +93,10 @@ def test_verify_points_are_off_every_grid_and_inside_it():
     for c in LOADS_F:
         assert not on_grid(config.DELAY_LOAD_GRID_F, c) and not outside(config.DELAY_LOAD_GRID_F, c)
     # (D slew, CLK slew): both indices off the grid
-    assert [tuple(p) for p in CONSTRAINT_POINTS_S] == [pytest.approx((20 * PS, 80 * PS), rel=1e-12),
-                                                      pytest.approx((80 * PS, 20 * PS), rel=1e-12)]
+    # (D slew, CLK slew): both indices off the grid, one D slew below 10 ps (issue 7)
+    assert [tuple(p) for p in CONSTRAINT_POINTS_S] == [pytest.approx((5 * 2 ** 0.5 * PS, 20 * 2 ** 0.5 * PS), rel=1e-12),
+                                                      pytest.approx((40 * 2 ** 0.5 * PS, 80 * 2 ** 0.5 * PS), rel=1e-12)]
+    assert min(d for d, _ in CONSTRAINT_POINTS_S) < 10 * PS
 
 
 # -- gates: just past each limit fails, just inside passes, on each side, for each kind -----------

@@ -13,7 +13,7 @@ from ensettle.liberty.check import LibertyCheckError, check_liberty, liberty_pro
 from ensettle.liberty.model import DELAY_VARS, Cell, FlipFlop, Library, Pin, Table, TimingArc
 from ensettle.liberty.write import library_name, write_library
 
-S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
+S, L = (10e-12, 40e-12, 160e-12), config.DELAY_LOAD_GRID_F[1::2]  # a small synthetic 3x3 library
 
 
 @pytest.fixture(scope="module")

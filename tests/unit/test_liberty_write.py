@@ -20,7 +20,7 @@ from ensettle.liberty.write import (NUMBER_FORMAT, LibertyWriteError, library_na
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
-S, L = config.CONSTRAINT_SLEW_GRID_S, config.DELAY_LOAD_GRID_F[1::2]
+S, L = (10e-12, 40e-12, 160e-12), config.DELAY_LOAD_GRID_F[1::2]  # a small synthetic 3x3 library
 
 
 def _values(seed: int, base_s: float, shape=(3, 3)) -> np.ndarray:

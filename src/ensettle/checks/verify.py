@@ -65,10 +65,10 @@ def midpoints(grid: Iterable[float]) -> tuple[float, ...]:
 
 SLEWS_S = midpoints(config.DELAY_SLEW_GRID_S)  # 7.1, 14, 28, 57, 113, 226 ps
 LOADS_F = midpoints(config.DELAY_LOAD_GRID_F)  # 1.02 ... 32.6 fF
-CONSTRAINT_SLEWS_S = midpoints(config.CONSTRAINT_SLEW_GRID_S)  # 20, 80 ps
-# (D slew, CLK slew): both indices off the grid, and rise/fall constraints differ there by more than
-# CONSTRAINT_TOL (measured: 6.6 ps and 17.7 ps for setup, 17.6 ps and 24.6 ps for hold, pex po10).
-CONSTRAINT_POINTS_S = ((CONSTRAINT_SLEWS_S[0], CONSTRAINT_SLEWS_S[-1]), (CONSTRAINT_SLEWS_S[-1], CONSTRAINT_SLEWS_S[0]))
+CONSTRAINT_SLEWS_S = midpoints(config.CONSTRAINT_SLEW_GRID_S)  # 7.1, 14, 28, 57, 113, 226 ps
+# (D slew, CLK slew): both indices off the grid; the first at a D slew below 10 ps, where a routed
+# design's flops see theirs (issue 7), the second at a slow clock, where setup curves with the CLK slew.
+CONSTRAINT_POINTS_S = ((CONSTRAINT_SLEWS_S[0], CONSTRAINT_SLEWS_S[2]), (CONSTRAINT_SLEWS_S[3], CONSTRAINT_SLEWS_S[4]))
 
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")

@@ -3,7 +3,8 @@
 At each CLK slew of config.METHOD_C_CLK_SLEWS_S, with Method B's D slew and QN load
 (config.META_D_SLEW_S, config.META_LOAD_F), for D rising and D falling separately:
 
-* setup at po10 and at po5: procedures/constraint.py's pushout search (tmax config.TMAX_S);
+* setup at po10 and at po5: the two crossings of one pushout curve, procedures/constraint.py's
+  curve_task without a guess (tmax config.TMAX_S);
 * dt_meta: Method B's coarse bisection (meta_cell.search_edge's ends, evaluator and max timestep,
   no ordering check) carried on to config.METHOD_C_DT_META_RESOLUTION_S (1e-3 ps);
 * width = setup(po10) - dt_meta: the offsets between the last undisturbed capture (by the 10 %
@@ -35,7 +36,7 @@ from .. import config
 from ..bench import Context
 from ..search import bisect_boundary
 from ..sim.runner import SimResult
-from .constraint import constraint_task
+from .constraint import curve_task
 from .flop_capture import fail_offset_s, ref_offset_s
 from .meta_cell import CaptureEvaluator, MetaSpec, measure_edge
 
@@ -123,17 +124,26 @@ def tau_task(args: TaskArgs) -> TaskOutcome:
                     fit_points=e.fit.n_points, fit_rms_s=e.fit.rms_s, c2q_ref_s=e.c2q_ref_s)
 
 
-def setup_task(args: tuple[Context, str, bool, float, str]) -> TaskOutcome:
-    """Setup under the pushout criterion `pushout_name` (a key of config.PUSHOUT_SETTINGS)."""
-    ctx, cell, d_rising, clk_slew_s, pushout_name = args
+def setup_task(args: TaskArgs) -> tuple[TaskOutcome, ...]:
+    """Setup under both pushout settings, the two crossings of one curve (constraint.curve_task, no
+    guess: the bracket is the known failing offset and the undisturbed one). One outcome per setting;
+    the curve's runs and CPU are the first one's."""
+    ctx, cell, d_rising, clk_slew_s = args
     cctx = counting(ctx)
-    key = TaskKey(ctx.kind, cell, d_rising, clk_slew_s, f"setup_{pushout_name}")
+    keys = [TaskKey(ctx.kind, cell, d_rising, clk_slew_s, f"setup_{name}") for name in config.PUSHOUT_SETTINGS]
     try:
-        p = constraint_task((cctx, cell, "setup", d_rising, config.META_D_SLEW_S, clk_slew_s,
-                             config.PUSHOUT_SETTINGS[pushout_name], config.TMAX_S))
+        c = curve_task((cctx, cell, "setup", d_rising, config.META_D_SLEW_S, clk_slew_s, config.TMAX_S))
     except RuntimeError as exc:  # a search that did not resolve, no undisturbed capture, a failed run
-        return _outcome(key, cctx.count, error=_failure(exc))
-    return _outcome(key, cctx.count, p.value_s, c2q_ref_s=p.ref_c2q_s, probes=len(p.search.probes))
+        return tuple(_outcome(k, cctx.count if i == 0 else RunCount(), error=_failure(exc))
+                     for i, k in enumerate(keys))
+    return tuple(_outcome(k, cctx.count if i == 0 else RunCount(), c.value_s(name), c2q_ref_s=c.ref_c2q_s,
+                          probes=c.runs if i == 0 else 0)
+                 for i, (k, name) in enumerate(zip(keys, config.PUSHOUT_SETTINGS)))
+
+
+def flatten(outcomes: Iterable[TaskOutcome | tuple[TaskOutcome, ...]]) -> list[TaskOutcome]:
+    """Task results as one list of outcomes (setup_task gives one per pushout setting)."""
+    return [o for item in outcomes for o in (item if isinstance(item, tuple) else (item,))]
 
 
 def dt_meta_task(args: TaskArgs) -> TaskOutcome:
@@ -170,7 +180,7 @@ def clock_slew_tasks(ctx: Context, cell: str, slews_s: Iterable[float] = config.
     pairs = [(s, r) for s in slews for r in (True, False)]
     tasks: list[tuple[Callable[[Any], TaskOutcome], Any]] = []
     tasks += [(tau_task, (ctx, cell, r, s)) for s, r in pairs]
-    tasks += [(setup_task, (ctx, cell, r, s, po)) for s, r in pairs for po in config.PUSHOUT_SETTINGS]
+    tasks += [(setup_task, (ctx, cell, r, s)) for s, r in pairs]
     tasks += [(dt_meta_task, (ctx, cell, r, s)) for s, r in pairs]
     return tasks
 
@@ -205,7 +215,7 @@ def merge_points(outcomes: Iterable[TaskOutcome]) -> list[ClockSlewPoint]:
     Every point must have one outcome per quantity; a missing or duplicated one is an error.
     """
     groups: dict[tuple, dict[str, TaskOutcome]] = {}
-    for o in outcomes:
+    for o in flatten(outcomes):
         k = o.key
         g = groups.setdefault((k.kind, k.cell, k.d_rising, k.clk_slew_s), {})
         if k.quantity in g:

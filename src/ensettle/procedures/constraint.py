@@ -1,10 +1,18 @@
 """Setup and hold under the pushout criterion.
 
 The constraint is the data-to-clock offset at which clock-to-Q has grown by `pushout` (0.10 or 0.05)
-over its undisturbed value at the same slews and load. The search is bracket-then-bisect on
-"captured and clock-to-Q <= (1 + pushout) * reference", with one max timestep from its first probe to
-its last, resolved to config.SEARCH_RESOLUTION_S; the value written is the passing end of the last
-bracket (the smallest offset known to meet the criterion).
+over its undisturbed value at the same slews and load. Both named settings are crossings of ONE
+curve, clock-to-Q against the offset, per (cell, arc, D edge, D slew, CLK slew): `curve_task` measures
+the undisturbed clock-to-Q once and finds both crossings with search.find_crossings (root finding on
+ln(c2q - c2q_0), bracketed around a guess from the neighbouring grid points and checked before the
+search starts, then the outward walk of the outermost-crossing rule), one max timestep from its
+first probe to its last, resolved to config.SEARCH_RESOLUTION_S; the value written is the passing end
+of the last bracket (the smallest offset known to meet the criterion). `table_task` runs one whole
+table (cell, arc, D edge) over the grid in a snake, each point guessed from the ones before it.
+
+`constraint_task` is the plain search this replaced (bracket-then-bisect per pushout setting, with
+OUTER_CHECKS evenly spaced checks toward the undisturbed offset), kept for `ensettle bench` and for
+the test that holds the two within CONSTRAINT_TOL of each other.
 
 Liberty's names: setup_rising / hold_rising, rise_constraint for a rising D edge, fall_constraint for
 a falling one. For setup the constrained edge brings D to the captured value before the clock; for
@@ -12,12 +20,14 @@ hold it takes D away from the captured value after the clock.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field, replace
 
 from .. import config
 from ..bench import Context
-from ..search import Probe, SearchResult, bisect_boundary
-from .flop_capture import CaptureSpec, capture, fail_offset_s, hold_setup_offset_s, ref_offset_s
+from ..search import CurveSearch, Guess, Probe, SearchResult, bisect_boundary, find_crossings
+from .flop_capture import (SETTLE_S, CaptureSpec, capture, fail_offset_s, hold_setup_offset_s,
+                           ref_offset_s)
 
 MAX_ITER = 40  # bisection steps; the bracket reaches 0.1 ps in about 13
 # Clock-to-Q first dips (by up to ~10 % at slow CLK slews) and wobbles by ~0.02 ps around its
@@ -117,3 +127,197 @@ def constraint_tasks(ctx: Context, cell: str, pushout: float, slews_s=config.CON
     return [(ctx, cell, kind, d_rising, sd, sc, pushout, tmax_s)
             for kind in ("setup", "hold") for d_rising in (True, False)
             for sd in slews_s for sc in slews_s]
+
+
+# -- one curve, both pushout settings -------------------------------------------------------------
+# A curve's probes stop this long after the CLK edge's ramp: twice the undisturbed clock-to-Q (a probe
+# pushed out to 2x still shows its value, which the root finding uses) plus CURVE_TAIL_TRANSITIONS of
+# the undisturbed output transition for QN to reach its rail (the capture's settled check).
+CURVE_TAIL_C2Q = 2.0
+CURVE_TAIL_TRANSITIONS = 4.0
+# The CLK edge is placed for the curve's largest offset: the guessed passing end plus the walk's reach
+# (2 + 4 + 8 + 16 ps). A probe beyond it (a widened bracket or a long walk) places its own edge.
+CURVE_LEAD_MARGIN_S = 32e-12
+GUESS_HALF_WIDTH_S = 1e-12  # the first guess of a table, and the least a later one gets ...
+GUESS_MIN_HALF_WIDTH_S = 0.3e-12
+GUESS_ERROR_FACTOR = 1.5  # ... otherwise 1.5x the previous point's guess error
+# The outward walk (search.find_crossings): steps of 2, 4, 8, 8, ... ps while clock-to-Q stays more than
+# half the pushout above its undisturbed value, so a hump wider than 8 ps that crosses the target there
+# is found. Measured: the shoulder of a falling D at slow CLK slews (+4..7 %) is 20-30 ps wide.
+WALK_FIRST_STEP_S = 2e-12
+WALK_MAX_STEP_S = 8e-12
+WALK_STEPS = 24  # a count: the walk ends here, or at the undisturbed offset, whichever comes first
+
+
+@dataclass
+class ConstraintCurve:
+    """One curve: its reference, both crossings and the shared trace."""
+
+    cell: str
+    kind: str
+    d_rising: bool
+    d_slew_s: float
+    clk_slew_s: float
+    ref_c2q_s: float
+    ref_transition_s: float
+    search: CurveSearch
+    lead_s: float | None  # setup: where the probes' CLK edge was placed (None: at the undisturbed offset)
+    pre_s: float | None  # hold: D's edge to the captured value, this long before the clock (None: 2 x ref)
+    tail_s: float
+    guesses: dict[str, Guess]
+    runs: int  # ngspice runs asked for: the reference and every probe
+    cpu_s: float
+
+    def value_s(self, po_name: str) -> float:
+        return self.search.crossings[po_name].pass_x_s
+
+    def points(self) -> list[ConstraintPoint]:
+        """One ConstraintPoint per pushout setting; the curve's CPU goes to the first."""
+        out = []
+        for k, (name, po) in enumerate(config.PUSHOUT_SETTINGS.items()):
+            out.append(ConstraintPoint(self.cell, self.kind, self.d_rising, self.d_slew_s, self.clk_slew_s, po,
+                                       self.ref_c2q_s, self.value_s(name), self.search.crossings[name],
+                                       self.cpu_s if k == 0 else 0.0))
+        return out
+
+
+def curve_task(args: tuple) -> ConstraintCurve:
+    """(ctx, cell, kind, d_rising, d_slew_s, clk_slew_s, tmax_s[, guesses]) -> both crossings."""
+    ctx, cell, kind, d_rising, d_slew_s, clk_slew_s, tmax_s = args[:7]
+    guesses: dict[str, Guess] = args[7] if len(args) > 7 else {}
+    frac = ctx.slew_fraction
+    cost = [0, 0.0]
+    ref_x = ref_offset_s(clk_slew_s, d_slew_s, frac)
+    ref = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, ref_x, frac), tmax_s)
+    cost[0] += 1
+    cost[1] += ref.cpu_s
+    if ref.c2q_s is None or ref.transition_s is None:
+        raise RuntimeError(f"{cell} {ctx.kind} {kind}: no capture at the undisturbed offset; run {ref.run_dir}")
+    pushouts = config.PUSHOUT_SETTINGS
+    targets = {name: (1.0 + po) * ref.c2q_s for name, po in pushouts.items()}
+    tail = CURVE_TAIL_C2Q * ref.c2q_s + CURVE_TAIL_TRANSITIONS * ref.transition_s
+    lead = pre = None
+    if kind == "setup" and guesses:
+        hi = max(g.x_s + g.half_width_s for g in guesses.values())
+        lead = min(ref_x, hi + CURVE_LEAD_MARGIN_S)
+    if kind == "hold" and guesses:
+        # D's edge to the captured value: undisturbed (ref_x before the clock) and clear of the return
+        # edge by SETTLE_S for every offset down to the guessed bracket's lower end
+        lo = min(g.x_s - g.half_width_s for g in guesses.values())
+        pre = max(ref_x, _hold_clear_s(d_slew_s, frac, lo))
+
+    def evaluate(x_s: float, tmax: float):
+        spec = replace(_spec(cell, kind, d_rising, d_slew_s, clk_slew_s, x_s, frac), tail_s=tail,
+                       lead_s=None if lead is None else max(lead, x_s))
+        if pre is not None:
+            spec = replace(spec, setup_offset_s=max(pre, _hold_clear_s(d_slew_s, frac, x_s)))
+        cap = capture(ctx, spec, tmax)
+        cost[0] += 1
+        cost[1] += cap.cpu_s
+        return cap.c2q_s, cap.tmax_s
+
+    search = find_crossings(
+        evaluate, ref_x, ref.c2q_s, targets, fail_offset_s(clk_slew_s, d_slew_s, frac), tmax_s,
+        config.SEARCH_RESOLUTION_S, MAX_ITER, guesses=guesses,
+        ordering_above_s={n: (1.0 + ORDERING_FROM * po) * ref.c2q_s for n, po in pushouts.items()},
+        settled_s={n: ORDERING_FROM * po * ref.c2q_s for n, po in pushouts.items()},
+        walk_first_step_s=WALK_FIRST_STEP_S, walk_max_step_s=WALK_MAX_STEP_S, walk_steps=WALK_STEPS)
+    for name, res in search.crossings.items():
+        if res.stop_reason != "resolution":
+            raise RuntimeError(f"{cell} {ctx.kind} {kind} d_rising={d_rising} sd={d_slew_s:.3e} sc={clk_slew_s:.3e} "
+                               f"{name}: search ended by {res.stop_reason} at width {res.width_s:.3e} s")
+    return ConstraintCurve(cell, kind, d_rising, d_slew_s, clk_slew_s, ref.c2q_s, ref.transition_s, search,
+                           lead, pre, tail, dict(guesses), cost[0], cost[1])
+
+
+def _hold_clear_s(d_slew_s: float, frac: float, hold_x_s: float) -> float:
+    """The least pre-edge offset whose ramp ends SETTLE_S before a hold event's return ramp at
+    `hold_x_s` starts (both D ramps are d_slew_s / frac long, centred on their offsets)."""
+    return d_slew_s / frac + SETTLE_S - hold_x_s
+
+
+@dataclass
+class ConstraintTable:
+    """Every curve of one (cell, arc, D edge) table, in the order measured."""
+
+    cell: str
+    kind: str
+    d_rising: bool
+    curves: list[ConstraintCurve] = field(default_factory=list)
+
+    @property
+    def runs(self) -> int:
+        return sum(c.runs for c in self.curves)
+
+    @property
+    def cpu_s(self) -> float:
+        return sum(c.cpu_s for c in self.curves)
+
+    def points(self) -> list[ConstraintPoint]:
+        return [p for c in self.curves for p in c.points()]
+
+
+def snake(n_1: int, n_2: int) -> list[tuple[int, int]]:
+    """Grid indices row by row, every other row reversed: each point after the first has a measured
+    neighbour just before it."""
+    return [(i, j) for i in range(n_1) for j in (range(n_2) if i % 2 == 0 else reversed(range(n_2)))]
+
+
+def predict(done: dict[tuple[int, int], float], i: int, j: int, prev: tuple[int, int] | None
+            ) -> tuple[float, str] | None:
+    """A crossing at (i, j) from the measured ones, and which rule gave it:
+    "shift": the previous point in the row moved by the change the row above saw between the same two
+             columns;
+    "line":  a straight line through the two points before it in the row (the first row), or through
+             the two above it (the first point of a row);
+    "copy":  the previous point, or the one above."""
+    if prev is not None and prev[0] == i:
+        pj = prev[1]
+        if (i - 1, j) in done and (i - 1, pj) in done:
+            return done[prev] + done[(i - 1, j)] - done[(i - 1, pj)], "shift"
+        before = (i, 2 * pj - j)
+        if before in done:
+            return 2 * done[prev] - done[before], "line"
+        return done[prev], "copy"
+    if (i - 1, j) in done and (i - 2, j) in done:
+        return 2 * done[(i - 1, j)] - done[(i - 2, j)], "line"
+    if (i - 1, j) in done:
+        return done[(i - 1, j)], "copy"
+    return None
+
+
+def table_task(args: tuple) -> ConstraintTable:
+    """(ctx, cell, kind, d_rising, slews_s, tmax_s): the table over slews_s x slews_s (D, CLK).
+
+    Each point's guess comes from `predict`; its half width is GUESS_ERROR_FACTOR times the error the
+    same rule made last time in this table (GUESS_HALF_WIDTH_S before it has been tried), and at least
+    GUESS_MIN_HALF_WIDTH_S."""
+    ctx, cell, kind, d_rising, slews_s, tmax_s = args
+    table = ConstraintTable(cell, kind, d_rising)
+    done: dict[str, dict[tuple[int, int], float]] = {n: {} for n in config.PUSHOUT_SETTINGS}
+    err: dict[tuple[str, str], float] = {}
+    prev = None
+    for i, j in snake(len(slews_s), len(slews_s)):
+        guesses, rules = {}, {}
+        for name in config.PUSHOUT_SETTINGS:
+            p = predict(done[name], i, j, prev)
+            if p is not None:
+                x, rules[name] = p
+                e = err.get((name, rules[name]))
+                h = GUESS_HALF_WIDTH_S if e is None else GUESS_ERROR_FACTOR * e
+                guesses[name] = Guess(x, max(GUESS_MIN_HALF_WIDTH_S, h))
+        curve = curve_task((ctx, cell, kind, d_rising, slews_s[i], slews_s[j], tmax_s, guesses))
+        for name in config.PUSHOUT_SETTINGS:
+            v = curve.value_s(name)
+            if name in guesses:
+                err[(name, rules[name])] = abs(v - guesses[name].x_s)
+            done[name][(i, j)] = v
+        table.curves.append(curve)
+        prev = (i, j)
+    return table
+
+
+def table_tasks(ctx: Context, cell: str, slews_s=config.CONSTRAINT_SLEW_GRID_S, tmax_s: float = config.TMAX_S
+                ) -> list[tuple]:
+    return [(ctx, cell, kind, d_rising, tuple(slews_s), tmax_s) for kind in ("setup", "hold")
+            for d_rising in (True, False)]

@@ -40,6 +40,11 @@ class CaptureSpec:
     hold_offset_s: float | None = None  # D leaves it this long after the CLK edge (hold events);
     # a hold event sets setup_offset_s = hold_setup_offset_s(...) so the pre-edge clears every return edge
     tail: str = "table"
+    # A pushout curve's probes (procedures/constraint.py) place the CLK edge for the largest offset
+    # the curve will probe (`lead_s`, default: the undisturbed offset) and stop `tail_s` after it
+    # (default TAIL_S[tail]); both are fixed for every probe of one curve but its reference.
+    lead_s: float | None = None
+    tail_s: float | None = None
 
     def ref_offset_s(self, frac: float) -> float:
         """An offset far enough from the clock that the capture is undisturbed."""
@@ -78,7 +83,8 @@ def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float,
     t_init_fall = t_init_rise + INIT_WIDTH_S
     t_free = t_init_fall + full_i / 2 + 20e-12  # D may start moving after this
     ref = spec.ref_offset_s(frac)
-    lead = max(spec.setup_offset_s, ref)  # t_clk stays put while a search moves D inside [-, ref]
+    # t_clk stays put while a search moves D inside [-, lead]
+    lead = max(spec.setup_offset_s, ref if spec.lead_s is None else spec.lead_s)
     t_clk = t_free + full_d / 2 + lead + full_c / 2
     # QN must sit at its rail after the storing pulse before the measured edge: heavier loads take
     # longer (about 2x the 10-90 % time to settle within 1 %, ~9 ps/fF for this flop's output)
@@ -102,7 +108,7 @@ def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float,
         after = max(after, spec.hold_offset_s + full_d / 2)
     if spec.setup_offset_s < 0:  # D moves after the clock edge
         after = max(after, -spec.setup_offset_s + full_d / 2)
-    tstop = t_clk + after + TAIL_S[spec.tail]
+    tstop = t_clk + after + (TAIL_S[spec.tail] if spec.tail_s is None else spec.tail_s)
     return clk, d, t_clk, tstop
 
 
@@ -119,14 +125,15 @@ def capture(ctx: Context, spec: CaptureSpec, tmax_s: float) -> Capture:
     h = ctx.header
     t, v_clk, v_q = res.time, res.v("clk"), res.v("qn")
     clk_thr = h.input_threshold_pct_rise if cell.clock_rising else h.input_threshold_pct_fall
-    t_c = crossing(t, v_clk, ctx.level(clk_thr), cell.clock_rising, t_clk - spec.clk_slew_s / frac)
+    # from the measured edge's ramp start: the storing pulse's edges come before it
+    t_c = crossing(t, v_clk, ctx.level(clk_thr), cell.clock_rising, t_clk - 0.5 * spec.clk_slew_s / frac)
     if t_c is None:
         raise RuntimeError(f"CLK never crossed its threshold in {res.run_dir}")
     thr = h.output_threshold_pct_rise if out_high else h.output_threshold_pct_fall
     t_q = crossing(t, v_q, ctx.level(thr), out_high, t_c)
     final = v_q[-1]
     settled = final >= 0.9 * ctx.vdd_v if out_high else final <= 0.1 * ctx.vdd_v
-    start = v_q[max(0, int(np.searchsorted(t, t_c - spec.clk_slew_s / frac)) - 1)]
+    start = v_q[max(0, int(np.searchsorted(t, t_c - 0.5 * spec.clk_slew_s / frac)) - 1)]  # CLK ramp's start
     if (start > 0.02 * ctx.vdd_v) if out_high else (start < 0.98 * ctx.vdd_v):
         raise RuntimeError(f"QN was not at its rail ({start:.3f} V) before the measured edge: {res.run_dir}")
     if t_q is None or not settled:

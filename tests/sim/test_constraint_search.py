@@ -1,0 +1,106 @@
+"""The curve search (issue 7) against the plain bisection it replaced, and its shorter transients against
+the long ones, on the session's characterized setup/hold tables (DFFHQNx1, both netlist kinds).
+
+- The plain search (procedures/constraint.py `constraint_task`: bracket-then-bisect per pushout setting,
+  four evenly spaced outer checks, every probe at the undisturbed lead and the 220 ps tail) is run here
+  at PLAIN_POINTS of every table; the session's table values must lie within CONSTRAINT_TOL (2 ps) of
+  it. Measured with `ensettle bench` on the 3x3 points of all four tables: worst 0.07 ps.
+- Shorter transients: a curve's probes place the CLK edge for the curve's largest offset (setup), D's
+  captured-value edge just clear of the return edge (hold), and stop twice the undisturbed clock-to-Q
+  plus four output transitions after the clock ramp. Every probe of SHORT_CURVES is re-run with the long
+  timeline: each must pass or fail both targets the same way, so the written value (a probe's offset)
+  is the same offset, and clock-to-Q may move by no more than SHORT_C2Q_TOL_S.
+- Transients per value: the median over every table is at most 5 (issue 7's figure; 18.8 before).
+"""
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ensettle import config
+from ensettle.bench import make_context
+from ensettle.procedures.constraint import _spec, constraint_task
+from ensettle.procedures.flop_capture import capture
+
+DFF = "DFFHQNx1_ASAP7_75t_R"
+PS = 1e-12
+# (D slew, CLK slew) grid points: a fast clock, and a slow one where clock-to-Q is not monotonic
+PLAIN_POINTS = ((10 * PS, 40 * PS), (40 * PS, 160 * PS))
+ARCS = [(arc, r) for arc in ("setup", "hold") for r in (True, False)]
+# (arc, D rising, D slew, CLK slew): a setup curve with a short lead, a hold curve with a short pre-edge,
+# a slow clock
+SHORT_CURVES = (("setup", True, 10 * PS, 40 * PS), ("hold", False, 160 * PS, 10 * PS),
+                ("setup", False, 20 * PS, 320 * PS))
+# Clock-to-Q of the same probe with the CLK edge elsewhere in time: measured 3e-5 ps (a 223 ps shift).
+SHORT_C2Q_TOL_S = 0.01 * PS
+RUNS_PER_VALUE_MAX = 5.0
+
+
+def _results(out: Path, kind: str) -> dict:
+    return json.loads((out / "results" / f"{kind}.json").read_text())
+
+
+def _table_value(data: dict, arc: str, d_rising: bool, sd: float, sc: float, pushout: float) -> float:
+    hits = [c["value_s"] for c in data["constraints"] if c["cell"] == DFF and c["kind"] == arc
+            and c["d_rising"] == d_rising and np.isclose(c["d_slew_s"], sd, rtol=1e-9)
+            and np.isclose(c["clk_slew_s"], sc, rtol=1e-9) and c["pushout"] == pushout]
+    assert len(hits) == 1
+    return hits[0]
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_curve_search_matches_the_plain_bisection(pipeline_out, runs_root, kind):
+    out, _ = pipeline_out
+    data = _results(out, kind)
+    ctx = make_context(kind, runs_root)
+    worst = 0.0
+    for arc, r in ARCS:
+        for sd, sc in PLAIN_POINTS:
+            for po in config.PUSHOUT_SETTINGS.values():
+                plain = constraint_task((ctx, DFF, arc, r, sd, sc, po, config.TMAX_S))
+                table = _table_value(data, arc, r, sd, sc, po)
+                assert config.CONSTRAINT_TOL.passes(table, plain.value_s), (arc, r, sd, sc, po, table, plain.value_s)
+                worst = max(worst, abs(table - plain.value_s))
+    # both resolve to 0.1 ps; the plain search writes the same kind of value (a bracket's passing end)
+    assert worst <= 0.5 * PS
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
+    out, _ = pipeline_out
+    data = _results(out, kind)
+    ctx = make_context(kind, runs_root)
+    frac = ctx.slew_fraction
+    checked = 0
+    for arc, r, sd, sc in SHORT_CURVES:
+        table = next(t for t in data["constraint_tables"] if t["cell"] == DFF and t["kind"] == arc
+                     and t["d_rising"] == r)
+        curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9)
+                     and np.isclose(c["clk_slew_s"], sc, rtol=1e-9))
+        assert curve["tail_s"] < 220 * PS
+        shortened = curve["lead_s"] is not None if arc == "setup" else curve["pre_s"] is not None
+        assert shortened or (sd, sc) == (5 * PS, 5 * PS)  # only a table's first curve has no guess
+        targets = curve["search"]["targets_s"]
+        for probe in curve["search"]["probes"]:
+            x, value = probe["x_s"], probe["value_s"]
+            long = capture(ctx, replace(_spec(DFF, arc, r, sd, sc, x, frac), tail="search"), config.TMAX_S)
+            for target in targets.values():
+                short_pass = value is not None and value <= target
+                long_pass = long.c2q_s is not None and long.c2q_s <= target
+                assert short_pass == long_pass, (arc, r, sd, sc, x, value, long.c2q_s)
+            if value is not None and long.c2q_s is not None:
+                assert abs(value - long.c2q_s) <= SHORT_C2Q_TOL_S, (x, value, long.c2q_s)
+            checked += 1
+    assert checked >= 3 * 6
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_median_transients_per_constraint_value(pipeline_out, kind):
+    out, _ = pipeline_out
+    data = _results(out, kind)
+    n_po = len(config.PUSHOUT_SETTINGS)
+    per_value = [c["runs"] / n_po for t in data["constraint_tables"] for c in t["curves"]]
+    assert len(per_value) == len(data["constraints"]) / n_po
+    assert np.median(per_value) <= RUNS_PER_VALUE_MAX

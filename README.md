@@ -18,7 +18,11 @@ bash run.sh test             # the tests: ngspice runs into out/test-session/ (C
 
 `bash run.sh characterize --help` lists the options (`--cells FILE|A,B`, `--kinds pex,cdl`,
 `--methods A,B,C`, `--workers N`, `--no-cache`). `ensettle verify LIB...` re-simulates a written Liberty with
-independent decks and exits non-zero on any miss.
+independent decks and exits non-zero on any miss. `ensettle bench --out out --main out` runs the plain
+setup/hold bisection (the search before issue 7) and the curve search side by side, uncached, on
+DFFHQNx1's tables (the plain one at their 3x3 points 10/40/160 ps), prints transients, CPU and wall
+per constraint value and their ratios, the two within 2 ps at every common value, and the main job's
+runs and CPU-seconds per arc class; it writes `out/results/bench.json`, which the report shows.
 
 ## What comes out
 
@@ -32,8 +36,9 @@ DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R (edge flops) and INVx1_ASAP7_75t_R. E
   `fall_transition`, each a 7x7 table (`index_1` CLK slew 5/10/20/40/80/160/320 ps x `index_2` QN load
   0.72/1.44/2.88/5.76/11.52/23.04/46.08 fF: the kit's own index values).
 - Per flop, D: `setup_rising`/`hold_rising` (`setup_falling`/`hold_falling` on DFFLQNx1), each with
-  `rise_constraint` and `fall_constraint`, 3x3 tables (`index_1` D slew = `constrained_pin_transition`,
-  `index_2` CLK slew = `related_pin_transition`, 10/40/160 ps). Rule: **pushout** (the output switches
+  `rise_constraint` and `fall_constraint`, 7x7 tables on the kit's constraint index (`index_1` D slew =
+  `constrained_pin_transition`, `index_2` CLK slew = `related_pin_transition`, 5/10/20/40/80/160/320
+  ps). Rule: **pushout** (the output switches
   in every constraint these cells have), at 10 % (`po10` files) or 5 % (`po5` files), stated in each
   file's `ensettle_pushout_pct`.
 - The flop's function group as the kit writes it: `ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }`
@@ -91,11 +96,28 @@ driven as rising).
 - **Setup and hold (pushout criterion).** The data-to-clock offset (D at 50 % to CLK at 50 %) at
   which clock-to-Q has grown by 10 % (`po10`) or 5 % (`po5`) over its undisturbed value at the same
   slews (QN load 1.44 fF). Setup: D arrives at the captured value before the clock; hold: D leaves
-  it after the clock. The value written is the passing end of the last bracket; each search keeps
-  one max timestep from its first probe to its last and resolves to 0.1 ps. Clock-to-Q is not
-  monotonic in the offset at slow CLK slews (it dips, then rises), so after bisecting, four offsets
-  between the boundary and the passing end are probed and the search restarts outside any that
-  fails: the written constraint is the outermost crossing.
+  it after the clock. Both settings are two crossings of ONE curve, clock-to-Q against the offset,
+  per (arc, D edge, D slew, CLK slew) (`procedures/constraint.py`, `search.find_crossings`):
+  - the undisturbed clock-to-Q is measured once (D 100 ps clear of the clock ramp);
+  - each crossing's bracket is guessed from the grid points measured before it (a table runs in a
+    snake: the previous point shifted by what the row above did, or a straight line through two
+    neighbours; the half width is 1.5x that rule's last error) and both ends are probed before the
+    search starts, widened by doubling until one passes and the other fails;
+  - root finding on ln(c2q - c2q_0), nearly linear in the offset where the pushout grows,
+    safeguarded by bisection, until the bracket is 0.1 ps wide; the value written is its passing end;
+  - the outermost-crossing rule: clock-to-Q is not monotonic in the offset at slow CLK slews (it dips,
+    and for a falling D it has a +4..7 % shoulder 20-30 ps wide), so from each crossing a walk goes
+    outward in steps of 2, 4, 8, 8, ... ps while clock-to-Q stays more than half the pushout above its
+    undisturbed value; a walk point past the target moves the crossing outside it and the search
+    goes on there;
+  - every probe of a curve holds one max timestep (1 ps); the whole trace (each probe's offset,
+    clock-to-Q and why it was made: bracket, refine or walk) is in `out/results/<kind>.json`.
+  Shorter transients where the physics allows: a setup curve places the CLK edge for its largest
+  guessed offset plus 32 ps instead of the undisturbed one, a hold curve puts D's edge to the captured
+  value just clear of the return edge instead of twice the undisturbed offset, and a probe stops
+  twice the undisturbed clock-to-Q plus four output transitions after the clock ramp (not 220 ps);
+  a test re-runs probes with the long timeline and finds the same pass or fail on both targets.
+  `ensettle bench` runs the plain bisection this replaced beside it (below).
 - **Metastability (Method B).** The data-to-clock offset is bisected through the real clock path to
   the metastable point dt_meta with one fixed max timestep; an ordering check stops the bisection
   where clock-to-Q no longer grows as the offset approaches dt_meta, and that bracket width is
@@ -220,6 +242,13 @@ run fresh on small references (`tests/sim/test_faults_new_cells.py`).
   (`rising_edge` for `falling_edge` and the reverse: clock-to-Q ~141 ps late at every point), the time
   unit off by 1000 both ways, the capacitance unit off by 1000, the doubled fin length moving tau_B;
   pin capacitance scaled by 2 on each of its three entries.
+- The setup/hold search (`tests/sim/test_constraint_search.py`): the session's tables against the
+  plain bisection run afresh at 10/40 and 40/160 ps on every table of DFFHQNx1, both kinds, within
+  2 ps; probes of three curves re-run with the long timeline pass or fail both targets the same way
+  (so the shorter transients move no table value); the median transients per constraint value is at
+  most 5. The search on synthetic curves (`tests/unit/test_crossings.py`): both crossings inside
+  their 0.1 ps brackets, the bracket checked first and widened, an outer crossing on a shoulder found
+  by the walk, a probe at another max timestep refused, counts as limits.
 - Cell descriptions against the netlists (`tests/unit/test_cells.py`), and a cell added by its
   description alone (`tests/sim/test_cell_by_description.py`).
 - Bad input (`tests/unit/test_cli_errors.py`): an unknown cell, kind or method, a missing kit, a
