@@ -5,9 +5,9 @@ the long ones, on the session's characterized setup/hold tables (DFFHQNx1, both 
   four evenly spaced outer checks, every probe at the undisturbed lead and the 220 ps tail) is run here
   at PLAIN_POINTS of every table; the session's table values must lie within CONSTRAINT_TOL (2 ps) of
   it. Measured with `ensettle bench` on the 3x3 points of all four tables: worst 0.07 ps.
-- Shorter transients: a curve's probes place the CLK edge for the curve's largest offset (setup), D's
-  captured-value edge just clear of the return edge (hold), and stop twice the undisturbed clock-to-Q
-  plus four output transitions after the clock ramp. Every probe of SHORT_CURVES is re-run with the long
+- Shorter transients: a setup curve's probes place the CLK edge for the curve's largest guessed offset,
+  and every probe stops twice the undisturbed clock-to-Q plus four output transitions after the clock
+  ramp. Every probe of SHORT_CURVES is re-run with the long
   timeline: each must pass or fail both targets the same way, so the written value (a probe's offset)
   is the same offset, and clock-to-Q may move by no more than SHORT_C2Q_TOL_S.
 - Transients per value: the median over every table is at most 5 (issue 7's figure; 18.8 before).
@@ -29,8 +29,8 @@ PS = 1e-12
 # (D slew, CLK slew) grid points: a fast clock, and a slow one where clock-to-Q is not monotonic
 PLAIN_POINTS = ((10 * PS, 40 * PS), (40 * PS, 160 * PS))
 ARCS = [(arc, r) for arc in ("setup", "hold") for r in (True, False)]
-# (arc, D rising, D slew, CLK slew): a setup curve with a short lead, a hold curve with a short pre-edge,
-# a slow clock
+# (arc, D rising, D slew, CLK slew): a setup curve with a short lead and tail, a hold curve with a short
+# tail, a slow clock
 SHORT_CURVES = (("setup", True, 10 * PS, 40 * PS), ("hold", False, 160 * PS, 10 * PS),
                 ("setup", False, 20 * PS, 320 * PS))
 # Clock-to-Q of the same probe with the CLK edge elsewhere in time: measured 3e-5 ps (a 223 ps shift).
@@ -80,8 +80,8 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
         curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9)
                      and np.isclose(c["clk_slew_s"], sc, rtol=1e-9))
         assert curve["tail_s"] < 220 * PS
-        shortened = curve["lead_s"] is not None if arc == "setup" else curve["pre_s"] is not None
-        assert shortened or (sd, sc) == (5 * PS, 5 * PS)  # only a table's first curve has no guess
+        if arc == "setup":  # the lead is shortened wherever there is a guess: all but a table's first curve
+            assert curve["lead_s"] is not None and curve["lead_s"] < curve["search"]["ref_x_s"]
         targets = curve["search"]["targets_s"]
         for probe in curve["search"]["probes"]:
             x, value = probe["x_s"], probe["value_s"]

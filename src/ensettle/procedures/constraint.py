@@ -26,8 +26,7 @@ from dataclasses import dataclass, field, replace
 from .. import config
 from ..bench import Context
 from ..search import CurveSearch, Guess, Probe, SearchResult, bisect_boundary, find_crossings
-from .flop_capture import (SETTLE_S, CaptureSpec, capture, fail_offset_s, hold_setup_offset_s,
-                           ref_offset_s)
+from .flop_capture import CaptureSpec, capture, fail_offset_s, hold_setup_offset_s, ref_offset_s
 
 MAX_ITER = 40  # bisection steps; the bracket reaches 0.1 ps in about 13
 # Clock-to-Q first dips (by up to ~10 % at slow CLK slews) and wobbles by ~0.02 ps around its
@@ -162,7 +161,6 @@ class ConstraintCurve:
     ref_transition_s: float
     search: CurveSearch
     lead_s: float | None  # setup: where the probes' CLK edge was placed (None: at the undisturbed offset)
-    pre_s: float | None  # hold: D's edge to the captured value, this long before the clock (None: 2 x ref)
     tail_s: float
     guesses: dict[str, Guess]
     runs: int  # ngspice runs asked for: the reference and every probe
@@ -196,21 +194,18 @@ def curve_task(args: tuple) -> ConstraintCurve:
     pushouts = config.PUSHOUT_SETTINGS
     targets = {name: (1.0 + po) * ref.c2q_s for name, po in pushouts.items()}
     tail = CURVE_TAIL_C2Q * ref.c2q_s + CURVE_TAIL_TRANSITIONS * ref.transition_s
-    lead = pre = None
+    # Setup: the CLK edge placed for the curve's largest guessed offset, not the undisturbed one (D's
+    # edge keeps its offset; only the idle time before it shrinks: clock-to-Q moved by 3e-5 ps). Hold
+    # keeps D's edge to the captured value at twice the undisturbed offset: moved to the undisturbed
+    # offset itself, hold moved by up to 0.3 ps (measured, pex), more than a table may move.
+    lead = None
     if kind == "setup" and guesses:
         hi = max(g.x_s + g.half_width_s for g in guesses.values())
         lead = min(ref_x, hi + CURVE_LEAD_MARGIN_S)
-    if kind == "hold" and guesses:
-        # D's edge to the captured value: undisturbed (ref_x before the clock) and clear of the return
-        # edge by SETTLE_S for every offset down to the guessed bracket's lower end
-        lo = min(g.x_s - g.half_width_s for g in guesses.values())
-        pre = max(ref_x, _hold_clear_s(d_slew_s, frac, lo))
 
     def evaluate(x_s: float, tmax: float):
         spec = replace(_spec(cell, kind, d_rising, d_slew_s, clk_slew_s, x_s, frac), tail_s=tail,
                        lead_s=None if lead is None else max(lead, x_s))
-        if pre is not None:
-            spec = replace(spec, setup_offset_s=max(pre, _hold_clear_s(d_slew_s, frac, x_s)))
         cap = capture(ctx, spec, tmax)
         cost[0] += 1
         cost[1] += cap.cpu_s
@@ -227,13 +222,7 @@ def curve_task(args: tuple) -> ConstraintCurve:
             raise RuntimeError(f"{cell} {ctx.kind} {kind} d_rising={d_rising} sd={d_slew_s:.3e} sc={clk_slew_s:.3e} "
                                f"{name}: search ended by {res.stop_reason} at width {res.width_s:.3e} s")
     return ConstraintCurve(cell, kind, d_rising, d_slew_s, clk_slew_s, ref.c2q_s, ref.transition_s, search,
-                           lead, pre, tail, dict(guesses), cost[0], cost[1])
-
-
-def _hold_clear_s(d_slew_s: float, frac: float, hold_x_s: float) -> float:
-    """The least pre-edge offset whose ramp ends SETTLE_S before a hold event's return ramp at
-    `hold_x_s` starts (both D ramps are d_slew_s / frac long, centred on their offsets)."""
-    return d_slew_s / frac + SETTLE_S - hold_x_s
+                           lead, tail, dict(guesses), cost[0], cost[1])
 
 
 @dataclass
