@@ -324,6 +324,53 @@ def _method_c_tau_20(out: Path) -> list[dict]:
     return rows
 
 
+def cell_cpu(data: dict) -> dict[str, dict[str, float]]:
+    """CPU-seconds per cell and arc class on one netlist kind (Method C, a study of one cell, apart)."""
+    out: dict[str, dict[str, float]] = {}
+
+    def add(cell: str, klass: str, cpu: float) -> None:
+        out.setdefault(cell, {}).setdefault(klass, 0.0)
+        out[cell][klass] += cpu
+    for t in data.get("constraint_tables", []):
+        add(t["cell"], "setup_hold", sum(c["cpu_s"] for c in t["curves"]))
+    for p in data.get("c2q", []):
+        add(p["cell"], "clk_to_q", p["cpu_s"])
+    for p in data.get("comb", []):
+        add(p["cell"], "combinational", p["cpu_s"])
+    for p in data.get("caps", []):
+        add(p["cell"], "pin_capacitance", p["cpu_s"])
+    for cell, m in (data.get("meta") or {}).items():
+        add(cell, "metastability", sum(e.get("cpu_s", 0.0) for e in m["edges"].values()))
+    for cell, p in (data.get("pair") or {}).items():
+        add(cell, "keeper", p["transfer"]["cpu_s"] + p["tally"]["cpu_s"])
+    return out
+
+
+def cost_section(out: Path) -> list[str]:
+    """CPU per cell and kind, and what seven brief cells would take at that rate."""
+    rows, flop_totals = [], {}
+    for kind, data in _kind_results(out).items():
+        for cell, classes in sorted(cell_cpu(data).items()):
+            total = sum(classes.values())
+            rows.append({"kind": kind, "cell": cell, **{k: f"{v:.0f}" for k, v in sorted(classes.items())},
+                         "total CPU-s": f"{total:.0f}"})
+            if "setup_hold" in classes:
+                flop_totals.setdefault(kind, []).append(total)
+    if not rows:
+        return []
+    df = pd.DataFrame(rows).fillna("-")
+    per_flop = sum(np.mean(v) for v in flop_totals.values())  # both kinds
+    lines = ["## CPU per cell", "",
+             "CPU-seconds of every ngspice run a cell's own characterization made (Method C apart: a study of "
+             "one cell across seven CLK slews), per netlist kind. A run read from the run cache counts what it "
+             "cost when it ran.", "", _table(df), "",
+             f"At this rate one flop costs {per_flop:.0f} CPU-s on both kinds; the seven brief cells (edge flops, "
+             f"latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner "
+             f"would take about {7 * per_flop:.0f} CPU-s, {7 * per_flop / 8 / 60:.0f} minutes on 8 cores, "
+             f"before Method C, verify and the agreement runs.", ""]
+    return lines
+
+
 def runs_section(out: Path) -> list[str]:
     rows = []
     for f in sorted((out / "results").glob("*.json")):
@@ -420,6 +467,7 @@ def write_report(out: Path) -> Path:
     lines += agreement_section(out)
     lines += slew_section(out)
     lines += search_section(out)
+    lines += cost_section(out)
     lines += runs_section(out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")

@@ -1,4 +1,6 @@
-"""Bracket-then-bisect on a pass/fail boundary, with the whole trace and an ordering check.
+"""Searches with their whole trace: bracket-then-bisect on a pass/fail boundary with an ordering check
+(`bisect_boundary`: Methods A and B, the plain setup/hold search), and every crossing of one measured
+curve with several targets from shared probes (`find_crossings`: setup/hold, both pushout settings).
 
 A search is data: the boundary, every probe it made, the one max timestep it held from its first
 probe to its last, and why it stopped. Limits are counts (iterations), never seconds.

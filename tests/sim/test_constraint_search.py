@@ -3,10 +3,10 @@ the long ones, on the session's characterized setup/hold tables (DFFHQNx1, both 
 
 - The plain search (procedures/constraint.py `constraint_task`: bracket-then-bisect per pushout setting,
   four evenly spaced outer checks, every probe at the undisturbed lead and the 220 ps tail) is run here
-  at PLAIN_POINTS of every table; the session's table values must lie within CONSTRAINT_TOL (2 ps) of
-  it. Measured with `ensettle bench` on the 3x3 points of all four tables: worst 0.07 ps.
+  at one PLAIN_POINTS point of every table; the session's table values must lie within CONSTRAINT_TOL
+  (2 ps) of it. `ensettle bench` compares the two on the 3x3 points of all four tables (samples/report.md).
 - Shorter transients: a setup curve's probes place the CLK edge for the curve's largest guessed offset,
-  and every probe stops twice the undisturbed clock-to-Q plus four output transitions after the clock
+  and every probe stops 1.5x the undisturbed clock-to-Q plus three output transitions after the clock
   ramp. Every probe of SHORT_CURVES is re-run with the long
   timeline: each must pass or fail both targets the same way, so the written value (a probe's offset)
   is the same offset, and clock-to-Q may move by no more than SHORT_C2Q_TOL_S.
@@ -26,9 +26,10 @@ from ensettle.procedures.flop_capture import capture
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 PS = 1e-12
-# (D slew, CLK slew) grid points: a fast clock, and a slow one where clock-to-Q is not monotonic
-PLAIN_POINTS = ((10 * PS, 40 * PS), (40 * PS, 160 * PS))
-ARCS = [(arc, r) for arc in ("setup", "hold") for r in (True, False)]
+# (D slew, CLK slew) per table: a fast clock, or a slow one where clock-to-Q is not monotonic (a falling
+# D's shoulder, setup; hold's rising D)
+PLAIN_POINTS = {("setup", True): (10 * PS, 40 * PS), ("setup", False): (40 * PS, 160 * PS),
+                ("hold", True): (40 * PS, 160 * PS), ("hold", False): (10 * PS, 40 * PS)}
 # (arc, D rising, D slew, CLK slew): a setup curve with a short lead and tail, a hold curve with a short
 # tail, a slow clock
 SHORT_CURVES = (("setup", True, 10 * PS, 40 * PS), ("hold", False, 160 * PS, 10 * PS),
@@ -44,8 +45,8 @@ def _results(out: Path, kind: str) -> dict:
 
 def _table_value(data: dict, arc: str, d_rising: bool, sd: float, sc: float, pushout: float) -> float:
     hits = [c["value_s"] for c in data["constraints"] if c["cell"] == DFF and c["kind"] == arc
-            and c["d_rising"] == d_rising and np.isclose(c["d_slew_s"], sd, rtol=1e-9)
-            and np.isclose(c["clk_slew_s"], sc, rtol=1e-9) and c["pushout"] == pushout]
+            and c["d_rising"] == d_rising and np.isclose(c["d_slew_s"], sd, rtol=1e-9, atol=0)
+            and np.isclose(c["clk_slew_s"], sc, rtol=1e-9, atol=0) and c["pushout"] == pushout]
     assert len(hits) == 1
     return hits[0]
 
@@ -56,15 +57,15 @@ def test_curve_search_matches_the_plain_bisection(pipeline_out, runs_root, kind)
     data = _results(out, kind)
     ctx = make_context(kind, runs_root)
     worst = 0.0
-    for arc, r in ARCS:
-        for sd, sc in PLAIN_POINTS:
-            for po in config.PUSHOUT_SETTINGS.values():
-                plain = constraint_task((ctx, DFF, arc, r, sd, sc, po, config.TMAX_S))
-                table = _table_value(data, arc, r, sd, sc, po)
-                assert config.CONSTRAINT_TOL.passes(table, plain.value_s), (arc, r, sd, sc, po, table, plain.value_s)
-                worst = max(worst, abs(table - plain.value_s))
-    # both resolve to 0.1 ps; the plain search writes the same kind of value (a bracket's passing end)
-    assert worst <= 0.5 * PS
+    for (arc, r), (sd, sc) in PLAIN_POINTS.items():
+        for po in config.PUSHOUT_SETTINGS.values():
+            plain = constraint_task((ctx, DFF, arc, r, sd, sc, po, config.TMAX_S))
+            table = _table_value(data, arc, r, sd, sc, po)
+            assert config.CONSTRAINT_TOL.passes(table, plain.value_s), (arc, r, sd, sc, po, table, plain.value_s)
+            worst = max(worst, abs(table - plain.value_s))
+    # both resolve to 0.1 ps and write a bracket's passing end: they differ by little more than that
+    # (measured by `ensettle bench` over the 3x3 points of all four tables, both kinds: 0.09 ps)
+    assert worst <= 0.2 * PS
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
@@ -77,8 +78,8 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
     for arc, r, sd, sc in SHORT_CURVES:
         table = next(t for t in data["constraint_tables"] if t["cell"] == DFF and t["kind"] == arc
                      and t["d_rising"] == r)
-        curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9)
-                     and np.isclose(c["clk_slew_s"], sc, rtol=1e-9))
+        curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9, atol=0)
+                     and np.isclose(c["clk_slew_s"], sc, rtol=1e-9, atol=0))
         assert curve["tail_s"] < 220 * PS
         if arc == "setup":  # the lead is shortened wherever there is a guess: all but a table's first curve
             assert curve["lead_s"] is not None and curve["lead_s"] < curve["search"]["ref_x_s"]

@@ -183,9 +183,11 @@ def test_inverter_sense_flip_is_caught(characterized_libs, reports, runs_root, t
 @pytest.mark.parametrize("factor", [1000.0, 1e-3], ids=["ps_values_ns_header", "ps_values_fs_header"])
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path, key, factor):
-    """Values written in ps under a header that says 1ns (or 1fs): every time entry misses (by more
-    than 100 times its limit for ns; for fs the lookup extrapolates from a 0.01-0.16 ps index and
-    lands tens of ps off); capacitance, sense and corner rows still pass."""
+    """Values written in ps under a header that says 1ns (or 1fs): every time entry misses by more than
+    100 times its limit for ns; for fs every lookup extrapolates from a 0.005-0.32 ps index and lands
+    tens of ps off, except by chance (measured: DFFHQNx1's hold fall_constraint at 7.1/28 ps, pex,
+    lands 0.6 ps from the direct run), so there every timed entry of every arc misses at one of its
+    points at least and nine in ten timed rows miss; capacitance, sense and corner rows still pass."""
     path = tmp_path / "unit.lib"
     path.write_text(faults.wrong_time_unit(read_text(characterized_libs[key]), factor))
     rep = verify_library(path, runs_root)
@@ -196,12 +198,16 @@ def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path
     t = t[~recorded]
     timed = t["entry"].isin(["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
                              "fall_constraint", "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a"])
-    assert (~t.loc[timed, "passed"]).all(), format_report(rep)
     assert t.loc[~timed, "passed"].all(), misses_text(rep)
     assert (t.loc[timed, "failure"] == "").all()
-    times = 100 if factor > 1 else 1
     in_time = timed & (t["entry"] != "ensettle_t0_b")  # T0's row holds a log of a window, not a time
-    assert (t.loc[in_time, "error"].abs() > times * t.loc[in_time, "limit"]).all()
+    if factor > 1:
+        assert (~t.loc[timed, "passed"]).all(), format_report(rep)
+        assert (t.loc[in_time, "error"].abs() > 100 * t.loc[in_time, "limit"]).all()
+    else:
+        missed = (~t[timed]["passed"]).groupby([t[timed]["cell"], t[timed]["arc"], t[timed]["entry"]]).any()
+        assert missed.all(), format_report(rep)
+        assert (~t.loc[timed, "passed"]).mean() >= 0.9, format_report(rep)
 
 
 ENTRY_TYPES = [

@@ -137,3 +137,32 @@ def test_ordering_violations_are_recorded_per_target():
     po10 = r.crossings["po10"]
     assert po10.stop_reason == "resolution" and po10.fail_x_s < X_META <= po10.pass_x_s
     assert po10.ordering_violations and all(X_META < x <= X_META + 2e-12 for x, _ in po10.ordering_violations)
+
+
+# -- the table's order and guesses (procedures/constraint.py) --------------------------------------
+def test_snake_visits_every_point_once_each_next_to_the_last():
+    from ensettle.procedures.constraint import snake
+
+    order = snake(7, 7)
+    assert len(order) == len(set(order)) == 49 and order[0] == (0, 0)
+    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
+
+
+def test_guesses_follow_the_row_above_or_a_line():
+    """On a plane v = 2 i + 3 j every rule but "copy" is exact; the first row is a line through the two
+    points before, a row's first point a line through the two above it."""
+    from ensettle.procedures.constraint import predict, snake
+
+    plane = lambda i, j: 2.0 * i + 3.0 * j  # noqa: E731
+    done, prev, rules = {}, None, []
+    for i, j in snake(4, 4):
+        p = predict(done, i, j, prev)
+        if p is not None:
+            x, rule = p
+            rules.append(rule)
+            if rule != "copy":
+                assert x == pytest.approx(plane(i, j))
+        done[(i, j)] = plane(i, j)
+        prev = (i, j)
+    assert rules[0] == "copy"  # (0, 1): only (0, 0) is known
+    assert rules.count("copy") == 2 and set(rules) == {"copy", "line", "shift"}

@@ -66,9 +66,15 @@ def midpoints(grid: Iterable[float]) -> tuple[float, ...]:
 SLEWS_S = midpoints(config.DELAY_SLEW_GRID_S)  # 7.1, 14, 28, 57, 113, 226 ps
 LOADS_F = midpoints(config.DELAY_LOAD_GRID_F)  # 1.02 ... 32.6 fF
 CONSTRAINT_SLEWS_S = midpoints(config.CONSTRAINT_SLEW_GRID_S)  # 7.1, 14, 28, 57, 113, 226 ps
-# (D slew, CLK slew): both indices off the grid; the first at a D slew below 10 ps, where a routed
-# design's flops see theirs (issue 7), the second at a slow clock, where setup curves with the CLK slew.
-CONSTRAINT_POINTS_S = ((CONSTRAINT_SLEWS_S[0], CONSTRAINT_SLEWS_S[2]), (CONSTRAINT_SLEWS_S[3], CONSTRAINT_SLEWS_S[4]))
+# (D slew, CLK slew), both indices off the grid:
+# - 7.1 / 28 ps: a D slew below 10 ps, where a routed design's flops see theirs (issue 7); setup and
+#   hold differ there between D edges by more than CONSTRAINT_TOL (a rise/fall swap is caught);
+# - 226 / 7.1 ps: a slow D against a fast clock, where every constraint entry of every flop is more
+#   than twice CONSTRAINT_TOL from zero (measured: 5.2 ps and up), so a factor of 2 on any entry misses;
+# - 57 / 113 ps: a slow clock, where clock-to-Q is not monotonic in the offset and setup is not in
+#   the CLK slew.
+CONSTRAINT_POINTS_S = ((CONSTRAINT_SLEWS_S[0], CONSTRAINT_SLEWS_S[2]), (CONSTRAINT_SLEWS_S[5], CONSTRAINT_SLEWS_S[0]),
+                       (CONSTRAINT_SLEWS_S[3], CONSTRAINT_SLEWS_S[4]))
 
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")

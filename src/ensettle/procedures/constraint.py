@@ -129,14 +129,16 @@ def constraint_tasks(ctx: Context, cell: str, pushout: float, slews_s=config.CON
 
 
 # -- one curve, both pushout settings -------------------------------------------------------------
-# A curve's probes stop this long after the CLK edge's ramp: twice the undisturbed clock-to-Q (a probe
-# pushed out to 2x still shows its value, which the root finding uses) plus CURVE_TAIL_TRANSITIONS of
-# the undisturbed output transition for QN to reach its rail (the capture's settled check).
-CURVE_TAIL_C2Q = 2.0
-CURVE_TAIL_TRANSITIONS = 4.0
-# The CLK edge is placed for the curve's largest offset: the guessed passing end plus the walk's reach
-# (2 + 4 + 8 + 16 ps). A probe beyond it (a widened bracket or a long walk) places its own edge.
-CURVE_LEAD_MARGIN_S = 32e-12
+# A curve's probes stop this long after the CLK edge's ramp: 1.5x the undisturbed clock-to-Q (a probe
+# pushed out that far still shows its value, which the root finding uses; the targets are 1.05x and
+# 1.10x) plus CURVE_TAIL_TRANSITIONS of the undisturbed output transition for QN to reach its rail (the
+# capture's settled check). A transient costs about its simulated time: the max timestep (1 ps)
+# holds every stretch to at least one step per ps.
+CURVE_TAIL_C2Q = 1.5
+CURVE_TAIL_TRANSITIONS = 3.0
+# The CLK edge is placed for the curve's largest offset: the guessed passing end plus the walk's first
+# two steps (2 + 4 ps). A probe beyond it (a widened bracket or a longer walk) places its own edge.
+CURVE_LEAD_MARGIN_S = 8e-12
 GUESS_HALF_WIDTH_S = 1e-12  # the first guess of a table, and the least a later one gets ...
 GUESS_MIN_HALF_WIDTH_S = 0.3e-12
 GUESS_ERROR_FACTOR = 1.5  # ... otherwise 1.5x the previous point's guess error

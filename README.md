@@ -113,9 +113,10 @@ driven as rising).
   - every probe of a curve holds one max timestep (1 ps); the whole trace (each probe's offset,
     clock-to-Q and why it was made: bracket, refine or walk) is in `out/results/<kind>.json`.
   Shorter transients where the physics allows: a setup curve places the CLK edge for its largest
-  guessed offset plus 32 ps instead of the undisturbed one (clock-to-Q moves by 3e-5 ps), and a probe
-  stops twice the undisturbed clock-to-Q plus four output transitions after the clock ramp (not
-  220 ps); a test re-runs probes with the long timeline and finds the same pass or fail on both
+  guessed offset plus 8 ps instead of the undisturbed one (clock-to-Q moves by 3e-5 ps), and a probe
+  stops 1.5x the undisturbed clock-to-Q plus three output transitions after the clock ramp (not
+  220 ps): a transient costs about its simulated time, since the 1 ps max timestep holds every
+  stretch to one step per ps or more; a test re-runs probes with the long timeline and finds the same pass or fail on both
   targets. Not taken: a hold curve's D edge to the captured value moved from twice the undisturbed
   offset to the undisturbed offset itself moved hold by up to 0.3 ps (pex, measured against the plain
   search), more than the 0.05 ps a table may move; and the storing pulse replaced by an initial

@@ -11,7 +11,7 @@ job that wrote `samples/` (`samples/report.md`).
 | id | figure | limit | measured | reason |
 |---|---|---|---|---|
 | cdl-c2q-shipped-DFFHQNx1 | clock-to-Q (DFFHQNx1 CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain CDL netlist, median abs error | 25% | 36.0% | The plain CDL netlist carries no wiring parasitics; its clock-to-Q runs ~35-40% below the shipped tables, which were characterized with parasitics. The extracted netlist meets its 10% (4.8%). Reported separately, never blended. |
-| verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps: table (interpolated) against a direct re-simulation | 2 ps | 9.57 ps | Clock-to-Q for a falling D has a shoulder just below the 5 % line here (+4.4 %: 76.06 ps against a 76.50 ps target), while at the neighbouring grid points the shoulder crosses 5 %: the po5 setup jumps by ~10 ps between slews, a cliff no interpolation follows. The interpolated table is the pessimistic side (0.16 ps against -9.41 ps). po10 meets 2 ps at the same point. |
+| verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-56.57ps/113.1ps | setup fall_constraint, extracted netlist, 5 % pushout, at D 56.6 ps / CLK 113 ps: table (interpolated) against a direct re-simulation | 2 ps | 8.02 ps | Clock-to-Q for a falling D has a shoulder near the 5 % line at slow CLK slews (+4..7 %, 20-30 ps wide): at CLK 80 ps the po5 crossing is on the steep part (D 40 ps: -5.05 ps, D 80 ps: 2.06 ps), at CLK 160 ps on the shoulder (4.85, 6.62 ps); the direct run at 113 ps finds the steep crossing (-6.94 ps) where the interpolation between the two columns gives 1.08 ps: a cliff no interpolation follows, on the 7x7 index as on the 3x3 before it. The table is the pessimistic side. po10 meets 2 ps at the same point (0.30 ps). |
 | agree-DFFHQNx1-pex-rise-a_vs_b | Method A's tau (keeper, sign down) against Method B's (the cell through its clock edge), extracted netlist, D rise | 5 % or 0.2 ps | 5.6% | Both methods agree with their own direct runs within 1.4 % (A: .ic runs at held-out dV, B: clock-path runs at held-out dt), so neither fit is off: the two measure different things. A's local slope is flat (13.6-13.9 ps) from 1e-4 to 1e-7 V: the loop regenerating from a DC-settled state, CLK held high for ever. B's local slope is still rising across its whole fit range (12.5 ps at 5.6e-15 s to 13.2 ps at 1e-17 s, clock-to-Q 124-207 ps after the edge) when the simulator's floor stops it: after a real clock edge the loop has not reached that settled state yet. Holding D at VDD instead of 0 in Method A moves tau_A by 0.7 % (plain: 5.16 to 5.20 ps), so the input stage's bias is not the cause. A is the larger (the conservative one for MTBF); the Liberty's MTBF figures are B's, the edge STA times. |
 | agree-DFFHQNx1-pex-fall-a_vs_b | Method A's tau (sign up) against Method B's, extracted netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_b: B's local slope rises from 12.1 to 13.2 ps across its fit range, A's is flat at 13.6-13.9 ps. |
 | agree-DFFHQNx1-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.7% | The clock-path reference measures what Method B measures (it agrees with B within 0.2 %); A differs from it for the reason given in agree-DFFHQNx1-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 1.4 %. |
@@ -19,9 +19,8 @@ job that wrote `samples/` (`samples/report.md`).
 | agree-DFFHQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct on the plain netlist: A's local slope is flat at 5.15-5.18 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.7 % here (met), against the clock-path runs 5.5 %. A agrees with its own direct .ic runs within 0.8 %. |
 | cdl-c2q-shipped-DFFLQNx1 | clock-to-Q (DFFLQNx1 CLK->QN falling_edge cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain CDL netlist, median abs error | 25% | 38.7% | As cdl-c2q-shipped-DFFHQNx1: the plain netlist has no wiring parasitics. The extracted netlist meets its 10% (3.7%). |
 | method-b-DFFLQNx1-pex-fall | Method B's tau, DFFLQNx1, extracted netlist, D fall (CLK 20 ps falling, D 20 ps, QN 1.44 fF, one max timestep 0.25 ps) | a fitted tau | no fit | The fine search ends by ordering at 5.8e-22 s, but the walk toward dt_meta turns noisy at 1e-16 s (local slopes 11.8, 15.7, 5.3, 20.8 ps against a median of 12.2 ps): the log-linear run from 6 tau above the undisturbed clock-to-Q holds 5 points, 6 needed. With one max timestep of 0.1 ps for the whole search and walk the same edge walks cleanly down to 1e-19 s (local slope 12.1-13.1 ps), so the noise is the 0.25 ps step's, not the cell's; the project keeps one max step (0.25 ps) for every Method B run. Recorded, no value: the pex Liberty carries no ensettle_tau_b/ensettle_t0_b for DFFLQNx1 (the D rise tau alone, 13.17 ps, might be the smaller), only the note saying why; Method A's tau (ensettle_tau_a 13.79 ps) is written. |
-| verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, plain netlist, 10 % pushout, at D 20 ps / CLK 80 ps: table (interpolated) against a direct re-simulation | 2 ps | 5.94 ps | Setup is not monotonic in the CLK slew here: at D 10 ps the table holds -7.31 ps at CLK 40 ps and -6.26 ps at 160 ps, while the direct run at CLK 80 ps finds -11.69 ps, below both neighbours; no interpolation between 40 and 160 ps follows that dip. The table value is the pessimistic one (-5.75 ps against -11.69 ps). |
-| verify-pex_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, extracted netlist, 10 % pushout, at D 20 ps / CLK 80 ps | 2 ps | 2.07 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps: setup falls steeply and curves with the CLK slew (D 10 ps: -13.2 ps at 40 ps, -39.1 ps at 160 ps); the chord between 40 and 160 ps lies 2.07 ps above the direct value at 80 ps (pessimistic side). |
-| verify-pex_po5-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps | setup rise_constraint, DFFLQNx1, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps | 2 ps | 7.91 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-20ps/80ps at 5 %: table -9.22 ps, direct -17.13 ps (the table is the pessimistic side). |
+| verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-56.57ps/113.1ps | setup rise_constraint, DFFLQNx1, plain netlist, 10 % pushout, at D 56.6 ps / CLK 113 ps: table (interpolated) against a direct re-simulation | 2 ps | 5.35 ps | Setup is not monotonic in the CLK slew here: at D 40 ps the table holds -9.33 ps at CLK 80 ps and -3.86 ps at 160 ps (D 80 ps: -5.43, -2.43 ps), while the direct run at 113 ps finds -11.22 ps, below both columns: the outermost crossing moves from the steep part to a shoulder between 80 and 160 ps. The table value is the pessimistic one (-5.87 ps against -11.22 ps). |
+| verify-pex_po5-DFFLQNx1-setup_falling-rise_constraint-56.57ps/113.1ps | setup rise_constraint, DFFLQNx1, extracted netlist, 5 % pushout, at D 56.6 ps / CLK 113 ps | 2 ps | 7.05 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-56.57ps/113.1ps at 5 %: the table holds -13.09 / -6.52 ps (D 40 ps, CLK 80 / 160 ps) and -6.59 / -6.82 ps (D 80 ps); table -8.84 ps, direct -15.89 ps (the table is the pessimistic side). po10 meets 2 ps here (0.67 ps). |
 | agree-DFFLQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, DFFLQNx1, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct: A against B itself is 4.3 % here (met), against the clock-path runs 5.5 %; each method agrees with its own direct runs within 1 %. |
 | cdl-c2q-shipped-DFFHQNx2 | clock-to-Q (DFFHQNx2 CLK->QN rising_edge cell_rise+cell_fall, 98 points of its 7x7 grid on the kit's x2 load index) against the kit's shipped tables, plain CDL netlist, median abs error (main job) | 25% | 35.7% | As cdl-c2q-shipped-DFFHQNx1: the plain netlist has no wiring parasitics. The extracted netlist meets its 10% (5.1%). |
 | verify-pex_po5-DFFHQNx2-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, DFFHQNx2, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps (main job) | 2 ps | 8.79 ps | The cliff of verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-20ps/80ps on the same master latch: table -0.24 ps, direct -9.03 ps (the table is the pessimistic side); po10 meets 2 ps at the same point. |
