@@ -68,33 +68,52 @@ def test_curve_search_matches_the_plain_bisection(pipeline_out, runs_root, kind)
     assert worst <= 0.2 * PS
 
 
+def _crossing(x_fail: float, v_fail: float, x_pass: float, v_pass: float, target: float) -> float:
+    """Where clock-to-Q reaches the target, by a straight line between a bracket's two probes."""
+    return x_pass + (target - v_pass) * (x_fail - x_pass) / (v_fail - v_pass)
+
+
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
+    """Each crossing's bracket (its failing and passing probe, 0.1 ps apart) re-run with the long
+    timeline: the crossing, interpolated between the two, moves by no more than 0.05 ps (the issue's
+    bound), and every probe's clock-to-Q by no more than SHORT_C2Q_TOL_S. Pass or fail alone cannot be
+    compared: a probe can sit within 0.001 ps of its target (measured: 5e-4 ps, cdl, D fall 20/320 ps)."""
     out, _ = pipeline_out
     data = _results(out, kind)
     ctx = make_context(kind, runs_root)
     frac = ctx.slew_fraction
-    checked = 0
+    moved = []
     for arc, r, sd, sc in SHORT_CURVES:
         table = next(t for t in data["constraint_tables"] if t["cell"] == DFF and t["kind"] == arc
                      and t["d_rising"] == r)
         curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9, atol=0)
                      and np.isclose(c["clk_slew_s"], sc, rtol=1e-9, atol=0))
-        assert curve["tail_s"] < 220 * PS
+        assert curve["tail_s"] <= 220 * PS
         if arc == "setup":  # the lead is shortened wherever there is a guess: all but a table's first curve
             assert curve["lead_s"] is not None and curve["lead_s"] < curve["search"]["ref_x_s"]
-        targets = curve["search"]["targets_s"]
-        for probe in curve["search"]["probes"]:
-            x, value = probe["x_s"], probe["value_s"]
-            long = capture(ctx, replace(_spec(DFF, arc, r, sd, sc, x, frac), tail="search"), config.TMAX_S)
-            for target in targets.values():
-                short_pass = value is not None and value <= target
-                long_pass = long.c2q_s is not None and long.c2q_s <= target
-                assert short_pass == long_pass, (arc, r, sd, sc, x, value, long.c2q_s)
-            if value is not None and long.c2q_s is not None:
-                assert abs(value - long.c2q_s) <= SHORT_C2Q_TOL_S, (x, value, long.c2q_s)
-            checked += 1
-    assert checked >= 3 * 6
+        short = {p["x_s"]: p["value_s"] for p in curve["search"]["probes"]}
+        long = {}
+
+        def long_c2q(x: float) -> float | None:
+            if x not in long:
+                long[x] = capture(ctx, replace(_spec(DFF, arc, r, sd, sc, x, frac), tail="search"),
+                                  config.TMAX_S).c2q_s
+            return long[x]
+        for name, target in curve["search"]["targets_s"].items():
+            res = curve["search"]["crossings"][name]
+            xf, xp = res["fail_x_s"], res["pass_x_s"]
+            assert (long_c2q(xp) is not None and long_c2q(xp) <= target + SHORT_C2Q_TOL_S), (name, xp)
+            if short[xf] is None or long_c2q(xf) is None:  # the failing end does not capture at all
+                assert short[xf] is None and long_c2q(xf) is None, (name, xf, short[xf], long_c2q(xf))
+                continue
+            moved.append(abs(_crossing(xf, short[xf], xp, short[xp], target)
+                             - _crossing(xf, long_c2q(xf), xp, long_c2q(xp), target)))
+        for x, c2q in long.items():
+            if c2q is not None:
+                assert abs(short[x] - c2q) <= SHORT_C2Q_TOL_S, (arc, r, sd, sc, x, short[x], c2q)
+    assert len(moved) >= 4
+    assert max(moved) <= 0.05 * PS, moved
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)

@@ -39,6 +39,7 @@ def no_run(monkeypatch):
     monkeypatch.setattr("ensettle.pipeline.run_characterize", record("characterize"))
     monkeypatch.setattr("ensettle.checks.verify.main", record("verify"))
     monkeypatch.setattr("ensettle.report.write_report", record("report"))
+    monkeypatch.setattr("ensettle.search_bench.run_bench", record("bench"))
     return calls
 
 
@@ -407,3 +408,15 @@ def test_installed_command(tmp_path, nokit, args, env, expected):
     assert proc.stderr.startswith(expected) and proc.stderr.count("\n") == 1, proc.stderr
     assert proc.stdout == ""
     assert list(work.iterdir()) == []
+
+
+@pytest.mark.parametrize("argv,says", [
+    (["bench", "--cells", CELL], "no flip-flop among INVx1_ASAP7_75t_R"),
+    (["bench", "--cells", "DFFHQNx9"], "unknown cell 'DFFHQNx9'"),
+    (["bench", "--kinds", "spice"], "unknown netlist kind 'spice'"),
+    (["bench", "--workers", "0"], "--workers: 0 workers"),
+])
+def test_bench_refuses_what_it_cannot_measure(argv, says, capsys, no_run, tmp_path):
+    line = usage_error(argv + ["--out", str(tmp_path / "out")], capsys, no_run)
+    assert says in line
+    assert not (tmp_path / "out").exists()

@@ -26,7 +26,7 @@ from dataclasses import dataclass, field, replace
 from .. import config
 from ..bench import Context
 from ..search import CurveSearch, Guess, Probe, SearchResult, bisect_boundary, find_crossings
-from .flop_capture import CaptureSpec, capture, fail_offset_s, hold_setup_offset_s, ref_offset_s
+from .flop_capture import TAIL_S, CaptureSpec, capture, fail_offset_s, hold_setup_offset_s, ref_offset_s
 
 MAX_ITER = 40  # bisection steps; the bracket reaches 0.1 ps in about 13
 # Clock-to-Q first dips (by up to ~10 % at slow CLK slews) and wobbles by ~0.02 ps around its
@@ -132,8 +132,8 @@ def constraint_tasks(ctx: Context, cell: str, pushout: float, slews_s=config.CON
 # A curve's probes stop this long after the CLK edge's ramp: 1.5x the undisturbed clock-to-Q (a probe
 # pushed out that far still shows its value, which the root finding uses; the targets are 1.05x and
 # 1.10x) plus CURVE_TAIL_TRANSITIONS of the undisturbed output transition for QN to reach its rail (the
-# capture's settled check). A transient costs about its simulated time: the max timestep (1 ps)
-# holds every stretch to at least one step per ps.
+# capture's settled check), and never more than the plain search's TAIL_S["search"]. A transient costs
+# about its simulated time: the max timestep (1 ps) holds every stretch to at least one step per ps.
 CURVE_TAIL_C2Q = 1.5
 CURVE_TAIL_TRANSITIONS = 3.0
 # The CLK edge is placed for the curve's largest offset: the guessed passing end plus the walk's first
@@ -195,7 +195,7 @@ def curve_task(args: tuple) -> ConstraintCurve:
         raise RuntimeError(f"{cell} {ctx.kind} {kind}: no capture at the undisturbed offset; run {ref.run_dir}")
     pushouts = config.PUSHOUT_SETTINGS
     targets = {name: (1.0 + po) * ref.c2q_s for name, po in pushouts.items()}
-    tail = CURVE_TAIL_C2Q * ref.c2q_s + CURVE_TAIL_TRANSITIONS * ref.transition_s
+    tail = min(CURVE_TAIL_C2Q * ref.c2q_s + CURVE_TAIL_TRANSITIONS * ref.transition_s, TAIL_S["search"])
     # Setup: the CLK edge placed for the curve's largest guessed offset, not the undisturbed one (D's
     # edge keeps its offset; only the idle time before it shrinks: clock-to-Q moved by 3e-5 ps). Hold
     # keeps D's edge to the captured value at twice the undisturbed offset: moved to the undisturbed
