@@ -41,11 +41,11 @@ library (ensettle_asap7_R_TT_pex_po10) {
   ensettle_corner : "TT";
   ensettle_pushout : "po10";
   ensettle_pushout_pct : 10;
-  lu_table_template (constraint_template_3x3) {
+  lu_table_template (constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("10, 40, 160");
-    index_2 ("10, 40, 160");
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
@@ -95,44 +95,60 @@ library (ensettle_asap7_R_TT_pex_po10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.99756, 4.99146, -3.89465", \
-            "16.1096, 10.3931, 1.31836", \
-            "29.6466, 22.1484, 10.946" \
+            "10.2419, 8.70971, 6.62124, 3.69829, -0.112574, -5.16533, -11.9909", \
+            "11.4699, 9.98548, 7.87366, 4.96642, 1.14979, -3.92621, -10.7518", \
+            "13.7007, 12.1484, 9.97068, 7.03172, 3.21149, -1.88314, -8.71429", \
+            "17.587, 16.0569, 13.6051, 10.3661, 6.41734, 1.30818, -5.57115", \
+            "23.2509, 21.67, 18.9183, 15.1234, 10.7833, 5.50267, -1.327", \
+            "31.2663, 29.6449, 26.603, 22.1175, 16.8843, 10.9287, 3.70902", \
+            "41.9955, 40.3837, 37.0419, 31.9619, 25.8372, 18.8119, 10.5066" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.69189, -7.47437, -29.4836", \
-            "8.10791, -0.98877, -23.6426", \
-            "25.7886, 16.084, -7.97974" \
+            "1.98997, 0.511257, -2.63128, -8.8284, -18.1994, -30.8023, -47.3292", \
+            "3.11862, 1.64313, -1.43635, -7.54135, -16.8674, -29.4255, -45.9844", \
+            "5.34749, 3.78278, 0.754346, -5.27494, -14.6168, -27.3213, -43.9587", \
+            "9.68906, 8.10436, 5.0192, -0.957243, -10.4809, -23.6574, -40.7388", \
+            "16.9529, 15.328, 12.1022, 5.99107, -3.68959, -17.5629, -35.9022", \
+            "27.3624, 25.7161, 22.346, 16.0861, 6.31858, -7.90391, -27.8346", \
+            "41.969, 40.366, 36.838, 30.368, 20.4281, 5.99562, -14.8801" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.24072, -0.0622559, 8.15186", \
-            "-9.15894, -4.88525, 3.25195", \
-            "-19.0118, -13.7988, -4.99146" \
+            "-4.01351, -3.01351, -1.27997, 1.17485, 4.61823, 9.30189, 15.5245", \
+            "-5.21992, -4.2348, -2.51819, -0.047952, 3.39252, 8.17689, 14.3995", \
+            "-7.2042, -6.2282, -4.50237, -2.01403, 1.4644, 6.25398, 12.5666", \
+            "-10.2868, -9.17136, -7.36673, -4.86145, -1.43156, 3.30956, 9.56687", \
+            "-14.5657, -13.3348, -11.3201, -8.58987, -5.00684, -0.346618, 5.76346", \
+            "-20.3701, -19.0625, -16.8173, -13.7829, -9.93721, -4.97698, 1.18833", \
+            "-28.0662, -26.7835, -24.4694, -21.2531, -17.1074, -11.802, -5.11886" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.3159, 19.8157, 39.3311", \
-            "6.76025, 15.4175, 35.332", \
-            "-1.69006, 7.38281, 30.1831" \
+            "11.376, 12.872, 15.8037, 21.3056, 29.4048, 40.6182, 55.4816", \
+            "9.89992, 11.3392, 14.274, 19.8, 27.9945, 39.3811, 54.3555", \
+            "7.72339, 9.23283, 12.1908, 17.7737, 26.0642, 37.4809, 52.5591", \
+            "5.38723, 6.79728, 9.75026, 15.3983, 23.8011, 35.31, 50.4364", \
+            "2.01574, 3.34637, 6.27312, 12.3112, 21.153, 33.0473, 48.385", \
+            "-2.87878, -1.69422, 1.08773, 7.3893, 17.1378, 30.1415, 46.4297", \
+            "-9.62864, -8.54756, -6.22765, -0.409833, 9.96193, 24.7146, 42.8684" \
           );
         }
       }
@@ -151,25 +167,25 @@ library (ensettle_asap7_R_TT_pex_po10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.9031, 53.9724, 62.2096, 75.8682, 100.147, 147.089, 240.433", \
-            "50.3851, 55.4546, 63.6912, 77.3508, 101.629, 148.571, 241.915", \
-            "53.3857, 58.4552, 66.6915, 80.351, 104.63, 151.571, 244.915", \
-            "59.0336, 64.1041, 72.3401, 86, 110.278, 157.219, 250.563", \
-            "67.7832, 72.857, 81.0942, 94.7556, 119.034, 165.975, 259.32", \
-            "80.1479, 85.2267, 93.4635, 107.125, 131.401, 178.344, 271.69", \
-            "97.2847, 102.369, 110.606, 124.276, 148.559, 195.503, 288.849" \
+            "48.9031, 53.9724, 62.2097, 75.8683, 100.147, 147.089, 240.433", \
+            "50.3852, 55.4546, 63.6914, 77.3509, 101.629, 148.571, 241.915", \
+            "53.3858, 58.4553, 66.6919, 80.3511, 104.63, 151.571, 244.915", \
+            "59.0337, 64.1042, 72.3405, 86.0001, 110.278, 157.22, 250.563", \
+            "67.7834, 72.8572, 81.0945, 94.7557, 119.034, 165.976, 259.32", \
+            "80.148, 85.2268, 93.4637, 107.126, 131.401, 178.344, 271.69", \
+            "97.2848, 102.369, 110.606, 124.277, 148.559, 195.503, 288.849" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1929, 53.7158, 62.4264, 75.4104, 97.0107, 137.093, 215.887", \
-            "49.6949, 55.2151, 63.9268, 76.9114, 98.5105, 138.593, 217.388", \
-            "52.7109, 58.2328, 66.9451, 79.9292, 101.529, 141.612, 220.407", \
-            "58.4459, 63.967, 72.681, 85.6691, 107.271, 147.354, 226.149", \
-            "67.3974, 72.9114, 81.6226, 94.6134, 116.219, 156.305, 235.101", \
-            "80.1098, 85.6209, 94.3327, 107.335, 128.953, 169.044, 247.842", \
+            "48.1934, 53.7163, 62.4268, 75.4108, 97.0111, 137.093, 215.887", \
+            "49.6953, 55.2155, 63.9272, 76.9118, 98.5109, 138.593, 217.388", \
+            "52.7112, 58.2331, 66.9454, 79.9295, 101.53, 141.612, 220.407", \
+            "58.4462, 63.9672, 72.6812, 85.6693, 107.271, 147.354, 226.149", \
+            "67.3975, 72.9115, 81.6228, 94.6136, 116.219, 156.305, 235.101", \
+            "80.1099, 85.621, 94.3327, 107.335, 128.953, 169.044, 247.842", \
             "97.9417, 103.432, 112.129, 125.129, 146.752, 186.848, 265.657" \
           );
         }
@@ -177,24 +193,24 @@ library (ensettle_asap7_R_TT_pex_po10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.478, 25.5556, 38.1379, 62.2099, 110.986, 210.623, 413.037", \
-            "18.475, 25.5601, 38.1356, 62.2124, 110.982, 210.623, 413.038", \
-            "18.4729, 25.5499, 38.1382, 62.2091, 110.986, 210.624, 413.038", \
-            "18.4692, 25.5559, 38.1373, 62.2105, 110.986, 210.624, 413.038", \
-            "18.488, 25.5617, 38.1453, 62.2188, 110.993, 210.626, 413.038", \
-            "18.4963, 25.577, 38.1497, 62.2262, 110.99, 210.624, 413.039", \
-            "18.5169, 25.5946, 38.1692, 62.2543, 111.011, 210.635, 413.039" \
+            "18.4781, 25.556, 38.1379, 62.21, 110.986, 210.623, 413.037", \
+            "18.475, 25.5605, 38.1357, 62.2124, 110.982, 210.623, 413.038", \
+            "18.4729, 25.5502, 38.1385, 62.2091, 110.986, 210.624, 413.038", \
+            "18.4692, 25.5562, 38.1375, 62.2106, 110.986, 210.624, 413.038", \
+            "18.488, 25.5619, 38.1454, 62.2188, 110.993, 210.626, 413.038", \
+            "18.4963, 25.5772, 38.1498, 62.2263, 110.99, 210.624, 413.039", \
+            "18.5169, 25.5947, 38.1693, 62.2544, 111.011, 210.635, 413.039" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6499, 26.0692, 36.4044, 55.1987, 92.3429, 168.865, 326.347", \
-            "19.6665, 26.047, 36.4045, 55.2045, 92.3426, 168.866, 326.347", \
-            "19.657, 26.0699, 36.4133, 55.2062, 92.3442, 168.865, 326.347", \
-            "19.7017, 26.0813, 36.431, 55.2214, 92.3513, 168.869, 326.348", \
-            "19.712, 26.0944, 36.4464, 55.2296, 92.3542, 168.869, 326.348", \
+            "19.65, 26.0693, 36.4045, 55.1987, 92.343, 168.865, 326.347", \
+            "19.6666, 26.0471, 36.4045, 55.2046, 92.3426, 168.866, 326.347", \
+            "19.6571, 26.0699, 36.4133, 55.2062, 92.3442, 168.865, 326.347", \
+            "19.7018, 26.0814, 36.4311, 55.2214, 92.3513, 168.869, 326.348", \
+            "19.7121, 26.0945, 36.4464, 55.2296, 92.3542, 168.869, 326.348", \
             "19.7448, 26.1755, 36.5041, 55.2735, 92.3844, 168.887, 326.355", \
             "19.8012, 26.2225, 36.5357, 55.2825, 92.388, 168.886, 326.361" \
           );
@@ -242,44 +258,60 @@ library (ensettle_asap7_R_TT_pex_po10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.66797, 4.90723, -3.73718", \
-            "15.6885, 10.3418, 1.49414", \
-            "29.0955, 21.9727, 11.1328" \
+            "9.70509, 8.37359, 6.45733, 3.66395, -0.00709997, -4.99465, -11.7206", \
+            "10.9868, 9.6391, 7.67709, 4.93411, 1.24367, -3.71506, -10.441", \
+            "13.1495, 11.7818, 9.7623, 6.9952, 3.31083, -1.66589, -8.38956", \
+            "17.0704, 15.6485, 13.3836, 10.3165, 6.51593, 1.53636, -5.24453", \
+            "22.7217, 21.1883, 18.6235, 15.0164, 10.848, 5.69335, -1.02332", \
+            "30.6643, 29.1365, 26.1963, 21.9756, 16.9297, 11.1901, 4.08339", \
+            "41.3917, 39.6651, 36.5149, 31.7354, 25.8514, 19.0126, 10.8873" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.15332, -7.05322, -29.1687", \
-            "8.61328, -0.578613, -23.291", \
-            "26.1823, 16.5234, -7.48169" \
+            "2.45615, 0.91241, -2.22219, -8.41254, -17.8593, -30.4794, -47.094", \
+            "3.52892, 2.04637, -1.02374, -7.13481, -16.5038, -29.1251, -45.7469", \
+            "5.7322, 4.18095, 1.15973, -4.87136, -14.2495, -27.0138, -43.7276", \
+            "10.0616, 8.48331, 5.40549, -0.567953, -10.0752, -23.3198, -40.5548", \
+            "17.3937, 15.7118, 12.4895, 6.38987, -3.28383, -17.1692, -35.5914", \
+            "27.816, 26.166, 22.7887, 16.5257, 6.75286, -7.48167, -27.4253", \
+            "42.4709, 40.8518, 37.412, 30.939, 20.9411, 6.45911, -14.4171" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.04297, 0.19043, 8.38806", \
-            "-8.90625, -4.62891, 3.51563", \
-            "-18.6182, -13.3594, -4.68018" \
+            "-3.89317, -2.80317, -1.07364, 1.40094, 4.85186, 9.5049, 15.755", \
+            "-5.04364, -4.0436, -2.3058, 0.179084, 3.61736, 8.36865, 14.5287", \
+            "-7.10408, -6.03091, -4.28939, -1.78729, 1.6961, 6.48686, 12.7369", \
+            "-10.0695, -8.95414, -7.13447, -4.62095, -1.18923, 3.51353, 9.79092", \
+            "-14.2799, -13.0461, -11.0165, -8.28553, -4.74184, -0.107169, 5.96022", \
+            "-19.9747, -18.6531, -16.4404, -13.3914, -9.5327, -4.68802, 1.40317", \
+            "-27.4958, -26.2224, -23.9295, -20.7581, -16.7146, -11.4683, -4.89991" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.4478, 20.0684, 39.646", \
-            "6.92871, 15.6738, 35.5957", \
-            "-1.53259, 7.82227, 30.7434" \
+            "11.5602, 12.9546, 15.9358, 21.5582, 29.6341, 40.925, 55.7265", \
+            "9.94844, 11.4015, 14.3613, 20.0184, 28.2537, 39.6387, 54.5471", \
+            "7.88857, 9.29408, 12.2809, 18.0032, 26.3309, 37.7661, 52.8191", \
+            "5.42459, 6.85608, 9.84606, 15.6431, 24.0843, 35.6037, 50.7451", \
+            "2.15361, 3.51295, 6.50173, 12.6888, 21.5267, 33.4205, 48.7121", \
+            "-2.77066, -1.53055, 1.29641, 7.84583, 17.6822, 30.6975, 46.8891", \
+            "-9.5457, -8.4153, -5.88835, 0.121072, 10.7675, 25.6269, 43.6177" \
           );
         }
       }
@@ -298,51 +330,51 @@ library (ensettle_asap7_R_TT_pex_po10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "56.5007, 62.4452, 71.7329, 86.4793, 111.693, 159.186, 252.901", \
-            "57.9875, 63.9323, 73.2168, 87.9633, 113.179, 160.669, 254.385", \
-            "60.9999, 66.9448, 76.2254, 90.9713, 116.186, 163.678, 257.393", \
-            "66.6694, 72.6153, 81.8935, 96.6393, 121.854, 169.346, 263.061", \
-            "75.4704, 81.4183, 90.697, 105.443, 130.658, 178.15, 271.865", \
-            "87.9222, 93.8734, 103.152, 117.896, 143.11, 190.602, 284.319", \
-            "105.213, 111.169, 120.448, 135.202, 160.419, 207.913, 301.629" \
+            "56.4978, 62.4452, 71.7329, 86.4793, 111.693, 159.186, 252.901", \
+            "57.9855, 63.9313, 73.2169, 87.9633, 113.179, 160.669, 254.385", \
+            "60.999, 66.9438, 76.2255, 90.9714, 116.186, 163.678, 257.393", \
+            "66.6693, 72.6152, 81.8936, 96.6394, 121.854, 169.346, 263.061", \
+            "75.4705, 81.4184, 90.6971, 105.443, 130.658, 178.15, 271.866", \
+            "87.9223, 93.8736, 103.152, 117.896, 143.11, 190.602, 284.319", \
+            "105.214, 111.169, 120.448, 135.202, 160.419, 207.913, 301.629" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "60.6486, 67.0186, 76.8657, 91.2043, 114.251, 155.492, 234.966", \
-            "62.1518, 68.523, 78.37, 92.7095, 115.755, 156.998, 236.472", \
-            "65.1951, 71.5651, 81.4121, 95.7521, 118.799, 160.041, 239.515", \
-            "70.9917, 77.362, 87.2089, 101.55, 124.597, 165.84, 245.314", \
-            "79.9683, 86.3351, 96.1792, 110.521, 133.571, 174.815, 254.29", \
+            "60.6492, 67.0189, 76.866, 91.2046, 114.251, 155.493, 234.966", \
+            "62.1523, 68.5234, 78.3703, 92.7099, 115.756, 156.998, 236.472", \
+            "65.1955, 71.5654, 81.4124, 95.7524, 118.799, 160.041, 239.515", \
+            "70.992, 77.3623, 87.2091, 101.55, 124.598, 165.84, 245.314", \
+            "79.9684, 86.3353, 96.1794, 110.521, 133.571, 174.816, 254.29", \
             "92.7105, 99.0785, 108.93, 123.277, 146.331, 187.578, 267.055", \
-            "110.437, 116.792, 126.631, 140.977, 164.04, 205.291, 284.774" \
+            "110.436, 116.792, 126.631, 140.977, 164.04, 205.291, 284.774" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.2147, 29.8352, 42.8687, 67.1442, 115.741, 215.151, 417.924", \
-            "22.2233, 29.8464, 42.8722, 67.1443, 115.743, 215.153, 417.923", \
-            "22.2129, 29.8416, 42.865, 67.1453, 115.741, 215.153, 417.924", \
-            "22.2204, 29.8467, 42.8697, 67.146, 115.743, 215.154, 417.924", \
-            "22.2264, 29.8497, 42.874, 67.1527, 115.747, 215.155, 417.925", \
-            "22.2603, 29.8596, 42.892, 67.1516, 115.75, 215.155, 417.924", \
-            "22.2844, 29.8727, 42.9195, 67.1774, 115.767, 215.161, 417.925" \
+            "22.215, 29.8352, 42.8687, 67.1442, 115.741, 215.151, 417.924", \
+            "22.2232, 29.8466, 42.8723, 67.1443, 115.743, 215.153, 417.923", \
+            "22.2128, 29.8419, 42.8651, 67.1453, 115.741, 215.153, 417.924", \
+            "22.2204, 29.847, 42.8697, 67.146, 115.743, 215.154, 417.924", \
+            "22.2264, 29.8499, 42.874, 67.1527, 115.747, 215.155, 417.925", \
+            "22.2603, 29.8597, 42.8921, 67.1516, 115.75, 215.155, 417.924", \
+            "22.2844, 29.8728, 42.9195, 67.1774, 115.767, 215.161, 417.925" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "24.8403, 31.7195, 42.5625, 61.9512, 99.6422, 176.659, 335.418", \
+            "24.8404, 31.7196, 42.5625, 61.9512, 99.6423, 176.659, 335.418", \
             "24.8199, 31.7094, 42.5612, 61.952, 99.6427, 176.661, 335.418", \
             "24.8323, 31.7196, 42.5635, 61.9474, 99.6441, 176.66, 335.418", \
             "24.8405, 31.722, 42.5704, 61.9612, 99.6448, 176.662, 335.418", \
-            "24.8345, 31.7241, 42.5771, 61.9655, 99.6472, 176.663, 335.419", \
-            "24.8863, 31.7894, 42.634, 62.0035, 99.6776, 176.673, 335.424", \
+            "24.8346, 31.7241, 42.5771, 61.9655, 99.6472, 176.663, 335.419", \
+            "24.8863, 31.7895, 42.634, 62.0035, 99.6776, 176.673, 335.424", \
             "24.866, 31.7688, 42.6368, 62.0221, 99.6874, 176.683, 335.433" \
           );
         }
@@ -387,44 +419,60 @@ library (ensettle_asap7_R_TT_pex_po10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.18604, -13.2019, -39.0894", \
-            "2.96997, -7.03857, -33.75", \
-            "18.5449, 8.61328, -20.5554" \
+            "-2.84114, -4.54404, -7.94082, -14.5585, -25.6511, -40.5002, -59.9645", \
+            "-1.6154, -3.22963, -6.57967, -13.1913, -24.1662, -39.1113, -58.5973", \
+            "0.596481, -1.05351, -4.36337, -10.9399, -21.9373, -37.0382, -56.6586", \
+            "4.55532, 2.95564, -0.344671, -6.967, -18.2332, -33.7931, -53.8487", \
+            "10.9782, 9.3467, 6.04894, -0.678047, -12.4231, -28.7914, -49.7876", \
+            "20.1904, 18.5225, 15.2023, 8.63154, -3.20391, -20.5906, -43.2418", \
+            "32.4766, 30.8052, 27.4482, 20.8331, 9.29765, -8.06898, -32.2103" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.47021, 4.48608, -7.59521", \
-            "15.4358, 9.77783, -2.10937", \
-            "29.4104, 21.6211, 7.33521" \
+            "9.4893, 8.33666, 6.46764, 3.27008, -1.69245, -8.79019, -18.4135", \
+            "10.6186, 9.48253, 7.63085, 4.46325, -0.504486, -7.58249, -17.2958", \
+            "12.8191, 11.5895, 9.65619, 6.48418, 1.59257, -5.5421, -15.3943", \
+            "16.7178, 15.4448, 13.2605, 9.78846, 4.88492, -2.13616, -11.9969", \
+            "22.57, 21.1219, 18.5245, 14.523, 9.11608, 2.01411, -7.65182", \
+            "31.0031, 29.4139, 26.3995, 21.5962, 15.2451, 7.33995, -2.48426", \
+            "43.2275, 41.5165, 38.2021, 32.6002, 25.2837, 16.3068, 5.33314" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.3818, 20.5737, 44.2914", \
-            "6.67603, 15.8276, 40.0781", \
-            "-4.05212, 5.80078, 33.2336" \
+            "11.3904, 12.9077, 15.9373, 22.0029, 31.9101, 45.6652, 64.1622", \
+            "9.84741, 11.3265, 14.364, 20.5516, 30.4898, 44.3041, 62.7885", \
+            "7.7767, 9.22618, 12.2574, 18.4597, 28.5352, 42.4278, 61.028", \
+            "5.21154, 6.65569, 9.6599, 15.8182, 26.0117, 40.0718, 58.8819", \
+            "1.20456, 2.65133, 5.70529, 12.0648, 22.7391, 37.1864, 56.236", \
+            "-5.55118, -4.09525, -0.997428, 5.74076, 17.5552, 33.1973, 53.2154", \
+            "-13.8532, -12.4041, -9.47818, -3.33877, 8.44876, 25.826, 48.2316" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-4.83398, 0.527344, 11.38", \
-            "-9.91699, -4.62891, 6.15234", \
-            "-20.1141, -13.5352, -2.37671" \
+            "-4.67562, -3.58562, -1.49562, 1.82871, 6.19099, 12.4636, 21.3852", \
+            "-5.77356, -4.77644, -2.73332, 0.53325, 5.08248, 11.3545, 20.3655", \
+            "-7.8204, -6.79264, -4.77484, -1.5215, 3.03101, 9.43383, 18.566", \
+            "-11.0664, -9.92241, -7.81665, -4.5968, -0.173918, 6.13922, 15.4332", \
+            "-15.3508, -14.0919, -11.7762, -8.15131, -3.7286, 2.28454, 11.2185", \
+            "-21.4392, -20.0961, -17.5566, -13.5683, -8.71849, -2.36064, 6.2835", \
+            "-30.5033, -29.1633, -26.525, -22.2367, -17.0634, -10.3508, -1.17465" \
           );
         }
       }
@@ -443,12 +491,12 @@ library (ensettle_asap7_R_TT_pex_po10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.6886, 53.8681, 62.2166, 75.9386, 100.23, 147.157, 240.485", \
-            "50.2146, 55.3942, 63.7421, 77.4638, 101.754, 148.682, 242.011", \
-            "53.3175, 58.4985, 66.8458, 80.5668, 104.858, 151.786, 245.115", \
-            "59.5598, 64.7403, 73.087, 86.8087, 111.1, 158.029, 251.357", \
-            "70.6295, 75.8035, 84.143, 97.8644, 122.161, 169.094, 262.426", \
-            "87.051, 92.2254, 100.561, 114.295, 138.603, 185.544, 278.882", \
+            "48.6873, 53.8668, 62.2165, 75.938, 100.229, 147.157, 240.485", \
+            "50.2136, 55.3932, 63.7418, 77.4637, 101.754, 148.682, 242.011", \
+            "53.3168, 58.4978, 66.8454, 80.5668, 104.858, 151.786, 245.114", \
+            "59.5594, 64.7399, 73.0868, 86.8081, 111.101, 158.029, 251.357", \
+            "70.6292, 75.8032, 84.1429, 97.8652, 122.161, 169.094, 262.426", \
+            "87.0508, 92.2251, 100.561, 114.295, 138.603, 185.544, 278.882", \
             "109.789, 114.977, 123.317, 137.056, 161.376, 208.332, 301.683" \
           );
         }
@@ -456,12 +504,12 @@ library (ensettle_asap7_R_TT_pex_po10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.5089, 59.9284, 68.5351, 81.4662, 103.053, 143.138, 221.941", \
-            "56.025, 61.4449, 70.0508, 82.9833, 104.57, 144.656, 223.458", \
-            "59.1304, 64.5495, 73.1562, 86.088, 107.675, 147.761, 226.564", \
-            "65.3639, 70.784, 79.3906, 92.3216, 113.908, 153.995, 232.798", \
-            "76.1672, 81.5902, 90.1965, 103.129, 124.717, 164.804, 243.606", \
-            "91.6816, 97.0959, 105.698, 118.625, 140.212, 180.3, 259.105", \
+            "54.509, 59.9285, 68.5352, 81.4663, 103.053, 143.138, 221.94", \
+            "56.0252, 61.445, 70.051, 82.9834, 104.57, 144.656, 223.458", \
+            "59.1305, 64.5496, 73.1563, 86.0881, 107.675, 147.762, 226.564", \
+            "65.364, 70.7841, 79.3907, 92.3222, 113.908, 153.996, 232.798", \
+            "76.1673, 81.5903, 90.1966, 103.129, 124.716, 164.804, 243.606", \
+            "91.6817, 97.096, 105.698, 118.625, 140.212, 180.3, 259.104", \
             "112.597, 117.992, 126.585, 139.518, 161.109, 201.201, 280.001" \
           );
         }
@@ -469,25 +517,25 @@ library (ensettle_asap7_R_TT_pex_po10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.8998, 25.9127, 38.4074, 62.3928, 111.091, 210.669, 413.049", \
-            "18.8907, 25.9262, 38.4069, 62.3947, 111.087, 210.668, 413.05", \
-            "18.8788, 25.9181, 38.4107, 62.3956, 111.09, 210.669, 413.05", \
-            "18.9151, 25.9254, 38.4177, 62.4008, 111.095, 210.67, 413.05", \
-            "18.9349, 25.9439, 38.4389, 62.4122, 111.098, 210.67, 413.05", \
-            "19.1323, 26.1274, 38.5624, 62.4952, 111.139, 210.689, 413.055", \
-            "19.5293, 26.4484, 38.7994, 62.6435, 111.216, 210.725, 413.073" \
+            "18.9, 25.9133, 38.4074, 62.3922, 111.091, 210.668, 413.049", \
+            "18.8906, 25.9266, 38.4071, 62.3947, 111.087, 210.668, 413.05", \
+            "18.8788, 25.9184, 38.411, 62.3956, 111.09, 210.669, 413.05", \
+            "18.9152, 25.9257, 38.4179, 62.4003, 111.095, 210.67, 413.05", \
+            "18.935, 25.9441, 38.439, 62.4134, 111.098, 210.67, 413.05", \
+            "19.1322, 26.1276, 38.5625, 62.4953, 111.139, 210.689, 413.055", \
+            "19.5293, 26.4485, 38.7995, 62.6436, 111.216, 210.725, 413.073" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.3493, 25.7779, 36.1882, 55.0401, 92.2382, 168.819, 326.334", \
+            "19.3493, 25.7779, 36.1883, 55.0401, 92.2382, 168.818, 326.334", \
             "19.3627, 25.7872, 36.1786, 55.0418, 92.2421, 168.822, 326.335", \
             "19.3547, 25.7762, 36.1849, 55.0432, 92.24, 168.821, 326.335", \
-            "19.3499, 25.7787, 36.1879, 55.0405, 92.2399, 168.821, 326.336", \
-            "19.353, 25.7915, 36.1862, 55.0395, 92.2482, 168.826, 326.337", \
-            "19.2984, 25.7401, 36.1566, 55.0298, 92.2339, 168.819, 326.335", \
+            "19.3499, 25.7787, 36.1879, 55.0412, 92.2399, 168.822, 326.336", \
+            "19.353, 25.7915, 36.1862, 55.0395, 92.2477, 168.825, 326.337", \
+            "19.2984, 25.7401, 36.1566, 55.0298, 92.2344, 168.819, 326.335", \
             "19.1982, 25.6487, 36.1063, 55.0073, 92.2336, 168.817, 326.331" \
           );
         }

@@ -41,11 +41,11 @@ library (ensettle_asap7_R_TT_pex_po5) {
   ensettle_corner : "TT";
   ensettle_pushout : "po5";
   ensettle_pushout_pct : 5;
-  lu_table_template (constraint_template_3x3) {
+  lu_table_template (constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("10, 40, 160");
-    index_2 ("10, 40, 160");
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
   }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
@@ -95,44 +95,60 @@ library (ensettle_asap7_R_TT_pex_po5) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.2388, 6.17065, -3.26477", \
-            "18.468, 11.7261, 2.02148", \
-            "32.4023, 24.1699, 11.9421" \
+            "12.7776, 10.9524, 8.26755, 4.92483, 0.717865, -4.54586, -11.4092", \
+            "14.0687, 12.2406, 9.5355, 6.21807, 2.04223, -3.21108, -10.154", \
+            "16.3188, 14.4284, 11.6813, 8.30061, 4.10654, -1.14989, -8.13545", \
+            "20.2102, 18.4497, 15.5871, 11.6801, 7.36454, 2.05232, -4.93111", \
+            "26.0002, 24.2681, 21.2242, 16.8295, 11.8949, 6.26114, -0.699552", \
+            "34.1404, 32.4424, 29.1707, 24.1924, 18.3073, 11.9819, 4.46208", \
+            "45.0759, 43.437, 40.0608, 34.6607, 27.8732, 20.2002, 11.54" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "6.76758, -2.75757, 0.12085", \
-            "12.572, 3.67676, 4.83398", \
-            "29.0167, 19.9512, 1.48315" \
+            "7.09654, 5.61971, 2.4306, -3.99005, -13.1844, -1.14514, 1.64859", \
+            "8.15848, 6.77532, 3.64943, -2.77148, -11.9421, 0.160405, 2.86979", \
+            "10.1333, 8.73346, 5.65901, -0.461897, -9.54907, 2.24537, 5.00254", \
+            "13.9446, 12.5312, 9.47908, 3.65515, -5.04542, 4.85306, 8.09763", \
+            "20.7173, 19.2656, 16.1144, 10.4565, 2.05593, 6.62277, 11.4113", \
+            "30.596, 29.0304, 25.8067, 19.9584, 11.4336, 1.5171, 16.1734", \
+            "44.7908, 43.1589, 39.8758, 33.8057, 24.7802, 12.6035, 20.6606" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.84521, 0.358887, 8.38806", \
-            "-8.65356, -4.42383, 3.60352", \
-            "-18.067, -13.0078, -4.55566" \
+            "-3.71859, -2.62859, -0.875751, 1.64387, 4.92674, 9.63444, 15.6955", \
+            "-4.8448, -3.86173, -2.11278, 0.339146, 3.79323, 8.42065, 14.6331", \
+            "-6.87169, -5.82908, -4.10973, -1.64145, 1.81644, 6.54877, 12.7766", \
+            "-9.75736, -8.70256, -6.9171, -4.45509, -1.09002, 3.55426, 9.81872", \
+            "-13.9159, -12.6973, -10.6118, -8.03615, -4.62782, -0.0598437, 6.03816", \
+            "-19.3805, -18.1208, -15.9475, -12.9802, -9.33721, -4.53174, 1.49868", \
+            "-26.6139, -25.3888, -23.1816, -20.1745, -16.3456, -11.2401, -4.75968" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.6343, 21.1633, 40.827", \
-            "8.86597, 17.5195, 37.4414", \
-            "4.60876, 13.7988, 35.9106" \
+            "12.6522, 14.0972, 16.9453, 22.6183, 30.7526, 42.1447, 57.0522", \
+            "11.2146, 12.6572, 15.5979, 21.2318, 29.4637, 40.88, 55.9135", \
+            "9.36068, 10.8017, 13.755, 19.4383, 27.7482, 39.1361, 54.3012", \
+            "7.50031, 8.92146, 11.8734, 17.5668, 25.9452, 37.4869, 52.5651", \
+            "5.7347, 7.07821, 10.0084, 15.8538, 24.5323, 36.2356, 51.3252", \
+            "3.35204, 4.58366, 7.41605, 13.8548, 23.3967, 35.8975, 51.5877", \
+            "-0.424064, 0.571281, 2.9909, 9.79281, 20.8361, 35.3696, 52.638" \
           );
         }
       }
@@ -151,25 +167,25 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.9031, 53.9724, 62.2096, 75.8682, 100.147, 147.089, 240.433", \
-            "50.3851, 55.4546, 63.6912, 77.3508, 101.629, 148.571, 241.915", \
-            "53.3857, 58.4552, 66.6915, 80.351, 104.63, 151.571, 244.915", \
-            "59.0336, 64.1041, 72.3401, 86, 110.278, 157.219, 250.563", \
-            "67.7832, 72.857, 81.0942, 94.7556, 119.034, 165.975, 259.32", \
-            "80.1479, 85.2267, 93.4635, 107.125, 131.401, 178.344, 271.69", \
-            "97.2847, 102.369, 110.606, 124.276, 148.559, 195.503, 288.849" \
+            "48.9031, 53.9724, 62.2097, 75.8683, 100.147, 147.089, 240.433", \
+            "50.3852, 55.4546, 63.6914, 77.3509, 101.629, 148.571, 241.915", \
+            "53.3858, 58.4553, 66.6919, 80.3511, 104.63, 151.571, 244.915", \
+            "59.0337, 64.1042, 72.3405, 86.0001, 110.278, 157.22, 250.563", \
+            "67.7834, 72.8572, 81.0945, 94.7557, 119.034, 165.976, 259.32", \
+            "80.148, 85.2268, 93.4637, 107.126, 131.401, 178.344, 271.69", \
+            "97.2848, 102.369, 110.606, 124.277, 148.559, 195.503, 288.849" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1929, 53.7158, 62.4264, 75.4104, 97.0107, 137.093, 215.887", \
-            "49.6949, 55.2151, 63.9268, 76.9114, 98.5105, 138.593, 217.388", \
-            "52.7109, 58.2328, 66.9451, 79.9292, 101.529, 141.612, 220.407", \
-            "58.4459, 63.967, 72.681, 85.6691, 107.271, 147.354, 226.149", \
-            "67.3974, 72.9114, 81.6226, 94.6134, 116.219, 156.305, 235.101", \
-            "80.1098, 85.6209, 94.3327, 107.335, 128.953, 169.044, 247.842", \
+            "48.1934, 53.7163, 62.4268, 75.4108, 97.0111, 137.093, 215.887", \
+            "49.6953, 55.2155, 63.9272, 76.9118, 98.5109, 138.593, 217.388", \
+            "52.7112, 58.2331, 66.9454, 79.9295, 101.53, 141.612, 220.407", \
+            "58.4462, 63.9672, 72.6812, 85.6693, 107.271, 147.354, 226.149", \
+            "67.3975, 72.9115, 81.6228, 94.6136, 116.219, 156.305, 235.101", \
+            "80.1099, 85.621, 94.3327, 107.335, 128.953, 169.044, 247.842", \
             "97.9417, 103.432, 112.129, 125.129, 146.752, 186.848, 265.657" \
           );
         }
@@ -177,24 +193,24 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.478, 25.5556, 38.1379, 62.2099, 110.986, 210.623, 413.037", \
-            "18.475, 25.5601, 38.1356, 62.2124, 110.982, 210.623, 413.038", \
-            "18.4729, 25.5499, 38.1382, 62.2091, 110.986, 210.624, 413.038", \
-            "18.4692, 25.5559, 38.1373, 62.2105, 110.986, 210.624, 413.038", \
-            "18.488, 25.5617, 38.1453, 62.2188, 110.993, 210.626, 413.038", \
-            "18.4963, 25.577, 38.1497, 62.2262, 110.99, 210.624, 413.039", \
-            "18.5169, 25.5946, 38.1692, 62.2543, 111.011, 210.635, 413.039" \
+            "18.4781, 25.556, 38.1379, 62.21, 110.986, 210.623, 413.037", \
+            "18.475, 25.5605, 38.1357, 62.2124, 110.982, 210.623, 413.038", \
+            "18.4729, 25.5502, 38.1385, 62.2091, 110.986, 210.624, 413.038", \
+            "18.4692, 25.5562, 38.1375, 62.2106, 110.986, 210.624, 413.038", \
+            "18.488, 25.5619, 38.1454, 62.2188, 110.993, 210.626, 413.038", \
+            "18.4963, 25.5772, 38.1498, 62.2263, 110.99, 210.624, 413.039", \
+            "18.5169, 25.5947, 38.1693, 62.2544, 111.011, 210.635, 413.039" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6499, 26.0692, 36.4044, 55.1987, 92.3429, 168.865, 326.347", \
-            "19.6665, 26.047, 36.4045, 55.2045, 92.3426, 168.866, 326.347", \
-            "19.657, 26.0699, 36.4133, 55.2062, 92.3442, 168.865, 326.347", \
-            "19.7017, 26.0813, 36.431, 55.2214, 92.3513, 168.869, 326.348", \
-            "19.712, 26.0944, 36.4464, 55.2296, 92.3542, 168.869, 326.348", \
+            "19.65, 26.0693, 36.4045, 55.1987, 92.343, 168.865, 326.347", \
+            "19.6666, 26.0471, 36.4045, 55.2046, 92.3426, 168.866, 326.347", \
+            "19.6571, 26.0699, 36.4133, 55.2062, 92.3442, 168.865, 326.347", \
+            "19.7018, 26.0814, 36.4311, 55.2214, 92.3513, 168.869, 326.348", \
+            "19.7121, 26.0945, 36.4464, 55.2296, 92.3542, 168.869, 326.348", \
             "19.7448, 26.1755, 36.5041, 55.2735, 92.3844, 168.887, 326.355", \
             "19.8012, 26.2225, 36.5357, 55.2825, 92.388, 168.886, 326.361" \
           );
@@ -242,44 +258,60 @@ library (ensettle_asap7_R_TT_pex_po5) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "11.5137, 5.91797, -3.26477", \
-            "17.71, 11.4185, 2.02148", \
-            "31.5363, 23.6426, 11.8799" \
+            "11.9162, 10.2164, 7.77149, 4.59753, 0.582472, -4.53753, -11.3759", \
+            "13.1837, 11.4854, 9.05248, 5.87963, 1.94989, -3.20137, -10.1168", \
+            "15.3413, 13.6628, 11.1808, 7.95422, 4.01406, -1.13217, -8.09184", \
+            "19.3312, 17.6691, 14.9996, 11.3831, 7.26202, 2.07419, -4.89731", \
+            "25.091, 23.4084, 20.4623, 16.3552, 11.6675, 6.25595, -0.641375", \
+            "33.2215, 31.4813, 28.3408, 23.6609, 18.1198, 11.873, 4.58565", \
+            "44.1685, 42.539, 39.2527, 34.0874, 27.5277, 20.1721, 11.5941" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "7.09717, -2.33643, -1.7688", \
-            "12.9089, 3.98438, 2.72461", \
-            "29.4104, 20.3906, 0.985107" \
+            "7.43155, 5.91359, 2.69108, -3.63357, -12.7819, -3.06798, 0.265167", \
+            "8.45269, 6.97484, 3.89226, -2.40108, -11.4599, -1.7327, 1.47256", \
+            "10.3861, 8.96067, 5.91358, -0.169761, -9.14847, 0.340282, 3.62316", \
+            "14.3032, 12.7852, 9.80373, 3.95858, -4.79579, 2.77233, 6.69658", \
+            "20.9959, 19.5556, 16.3978, 10.7358, 2.28143, 2.92145, 9.89972", \
+            "31.029, 29.4459, 26.2486, 20.3847, 11.6864, 1.01807, 14.4766", \
+            "45.2473, 43.5998, 40.3034, 34.2327, 25.1551, 12.8358, 18.124" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.64746, 0.611572, 8.62427", \
-            "-8.40088, -4.16748, 3.7793", \
-            "-17.5946, -12.5684, -4.30664" \
+            "-3.50852, -2.32821, -0.623171, 1.86898, 5.15867, 9.7673, 15.8629", \
+            "-4.70553, -3.64533, -1.89515, 0.567254, 4.01561, 8.67019, 14.7189", \
+            "-6.66368, -5.63863, -3.87057, -1.39452, 2.04098, 6.74739, 12.9469", \
+            "-9.58361, -8.47295, -6.65161, -4.19161, -0.863493, 3.74483, 10.0077", \
+            "-13.5385, -12.352, -10.3506, -7.72564, -4.35044, 0.167472, 6.21639", \
+            "-18.8901, -17.6403, -15.4815, -12.6186, -9.0227, -4.25922, 1.71904", \
+            "-25.9066, -24.7013, -22.5231, -19.5994, -15.8794, -10.9249, -4.55669" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.7002, 21.3318, 40.9845", \
-            "8.9502, 17.5708, 37.5293", \
-            "4.45129, 13.7988, 35.9106" \
+            "12.6651, 14.1784, 17.0468, 22.7333, 30.8613, 42.1938, 57.1284", \
+            "11.2889, 12.7381, 15.6885, 21.3493, 29.5059, 41.0001, 55.9697", \
+            "9.41447, 10.8627, 13.8311, 19.5394, 27.7714, 39.243, 54.3424", \
+            "7.51645, 8.94782, 11.918, 17.6452, 25.9492, 37.465, 52.5668", \
+            "5.65979, 7.03314, 9.99281, 15.8772, 24.5712, 36.1744, 51.2599", \
+            "3.15294, 4.42265, 7.32232, 13.7523, 23.3311, 35.883, 51.421", \
+            "-0.781054, 0.26045, 2.76216, 9.67854, 20.7713, 35.2723, 52.3251" \
           );
         }
       }
@@ -298,51 +330,51 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "56.5007, 62.4452, 71.7329, 86.4793, 111.693, 159.186, 252.901", \
-            "57.9875, 63.9323, 73.2168, 87.9633, 113.179, 160.669, 254.385", \
-            "60.9999, 66.9448, 76.2254, 90.9713, 116.186, 163.678, 257.393", \
-            "66.6694, 72.6153, 81.8935, 96.6393, 121.854, 169.346, 263.061", \
-            "75.4704, 81.4183, 90.697, 105.443, 130.658, 178.15, 271.865", \
-            "87.9222, 93.8734, 103.152, 117.896, 143.11, 190.602, 284.319", \
-            "105.213, 111.169, 120.448, 135.202, 160.419, 207.913, 301.629" \
+            "56.4978, 62.4452, 71.7329, 86.4793, 111.693, 159.186, 252.901", \
+            "57.9855, 63.9313, 73.2169, 87.9633, 113.179, 160.669, 254.385", \
+            "60.999, 66.9438, 76.2255, 90.9714, 116.186, 163.678, 257.393", \
+            "66.6693, 72.6152, 81.8936, 96.6394, 121.854, 169.346, 263.061", \
+            "75.4705, 81.4184, 90.6971, 105.443, 130.658, 178.15, 271.866", \
+            "87.9223, 93.8736, 103.152, 117.896, 143.11, 190.602, 284.319", \
+            "105.214, 111.169, 120.448, 135.202, 160.419, 207.913, 301.629" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "60.6486, 67.0186, 76.8657, 91.2043, 114.251, 155.492, 234.966", \
-            "62.1518, 68.523, 78.37, 92.7095, 115.755, 156.998, 236.472", \
-            "65.1951, 71.5651, 81.4121, 95.7521, 118.799, 160.041, 239.515", \
-            "70.9917, 77.362, 87.2089, 101.55, 124.597, 165.84, 245.314", \
-            "79.9683, 86.3351, 96.1792, 110.521, 133.571, 174.815, 254.29", \
+            "60.6492, 67.0189, 76.866, 91.2046, 114.251, 155.493, 234.966", \
+            "62.1523, 68.5234, 78.3703, 92.7099, 115.756, 156.998, 236.472", \
+            "65.1955, 71.5654, 81.4124, 95.7524, 118.799, 160.041, 239.515", \
+            "70.992, 77.3623, 87.2091, 101.55, 124.598, 165.84, 245.314", \
+            "79.9684, 86.3353, 96.1794, 110.521, 133.571, 174.816, 254.29", \
             "92.7105, 99.0785, 108.93, 123.277, 146.331, 187.578, 267.055", \
-            "110.437, 116.792, 126.631, 140.977, 164.04, 205.291, 284.774" \
+            "110.436, 116.792, 126.631, 140.977, 164.04, 205.291, 284.774" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "22.2147, 29.8352, 42.8687, 67.1442, 115.741, 215.151, 417.924", \
-            "22.2233, 29.8464, 42.8722, 67.1443, 115.743, 215.153, 417.923", \
-            "22.2129, 29.8416, 42.865, 67.1453, 115.741, 215.153, 417.924", \
-            "22.2204, 29.8467, 42.8697, 67.146, 115.743, 215.154, 417.924", \
-            "22.2264, 29.8497, 42.874, 67.1527, 115.747, 215.155, 417.925", \
-            "22.2603, 29.8596, 42.892, 67.1516, 115.75, 215.155, 417.924", \
-            "22.2844, 29.8727, 42.9195, 67.1774, 115.767, 215.161, 417.925" \
+            "22.215, 29.8352, 42.8687, 67.1442, 115.741, 215.151, 417.924", \
+            "22.2232, 29.8466, 42.8723, 67.1443, 115.743, 215.153, 417.923", \
+            "22.2128, 29.8419, 42.8651, 67.1453, 115.741, 215.153, 417.924", \
+            "22.2204, 29.847, 42.8697, 67.146, 115.743, 215.154, 417.924", \
+            "22.2264, 29.8499, 42.874, 67.1527, 115.747, 215.155, 417.925", \
+            "22.2603, 29.8597, 42.8921, 67.1516, 115.75, 215.155, 417.924", \
+            "22.2844, 29.8728, 42.9195, 67.1774, 115.767, 215.161, 417.925" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "24.8403, 31.7195, 42.5625, 61.9512, 99.6422, 176.659, 335.418", \
+            "24.8404, 31.7196, 42.5625, 61.9512, 99.6423, 176.659, 335.418", \
             "24.8199, 31.7094, 42.5612, 61.952, 99.6427, 176.661, 335.418", \
             "24.8323, 31.7196, 42.5635, 61.9474, 99.6441, 176.66, 335.418", \
             "24.8405, 31.722, 42.5704, 61.9612, 99.6448, 176.662, 335.418", \
-            "24.8345, 31.7241, 42.5771, 61.9655, 99.6472, 176.663, 335.419", \
-            "24.8863, 31.7894, 42.634, 62.0035, 99.6776, 176.673, 335.424", \
+            "24.8346, 31.7241, 42.5771, 61.9655, 99.6472, 176.663, 335.419", \
+            "24.8863, 31.7895, 42.634, 62.0035, 99.6776, 176.673, 335.424", \
             "24.866, 31.7688, 42.6368, 62.0221, 99.6874, 176.683, 335.433" \
           );
         }
@@ -387,44 +419,60 @@ library (ensettle_asap7_R_TT_pex_po5) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.23047, -8.99048, -17.5946", \
-            "6.84448, -2.68066, -6.50391", \
-            "21.3007, 11.9531, -7.54395" \
+            "1.64026, -0.168432, -3.62045, -10.4315, -20.8617, -19.5716, -11.2318", \
+            "2.88388, 1.21227, -2.25796, -9.0037, -19.4047, -17.6386, -9.80678", \
+            "4.82267, 3.31501, 0.0512693, -6.73191, -17.1192, -11.9161, -7.56634", \
+            "8.29005, 6.79782, 3.76683, -2.69883, -13.0893, -6.51575, -4.28317", \
+            "14.1185, 12.6415, 9.64355, 3.4779, -6.58873, -6.823, -0.708412", \
+            "22.8765, 21.2321, 18.1202, 11.9906, 1.87539, -7.55197, 2.55793", \
+            "34.7361, 33.1285, 29.8991, 23.5126, 13.0116, -0.97842, 0.352701" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "10.5908, 5.24414, -7.04407", \
-            "16.7834, 10.6494, -1.58203", \
-            "31.5363, 23.1152, 8.20679" \
+            "10.7574, 9.41944, 7.38406, 4.00813, -1.02142, -8.17587, -18.0319", \
+            "11.9336, 10.5589, 8.48052, 5.28228, 0.242913, -6.99821, -17.0114", \
+            "14.1594, 12.7179, 10.5451, 7.30044, 2.32499, -4.93208, -15.0909", \
+            "18.2092, 16.7384, 14.3172, 10.6825, 5.64345, -1.52851, -11.7578", \
+            "24.378, 22.7873, 19.9046, 15.5386, 10.0249, 2.7254, -7.34011", \
+            "33.2448, 31.5175, 28.2288, 23.0368, 16.4701, 8.26149, -2.10401", \
+            "46.1118, 44.2335, 40.6027, 34.6871, 26.9418, 17.4926, 6.04111" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "12.4365, 21.5845, 45.3937", \
-            "8.19214, 17.2632, 41.4844", \
-            "-0.430298, 9.49219, 36.7822" \
+            "12.4721, 13.9438, 16.9588, 23.0448, 32.9439, 46.8029, 65.3284", \
+            "10.924, 12.3982, 15.4209, 21.5537, 31.5391, 45.3918, 64.0122", \
+            "8.96638, 10.375, 13.3911, 19.5529, 29.6506, 43.6119, 62.3079", \
+            "6.7606, 8.18581, 11.149, 17.2283, 27.3946, 41.4835, 60.2561", \
+            "3.63177, 5.07034, 8.0574, 14.253, 24.8093, 39.1404, 58.0877", \
+            "-1.89284, -0.461745, 2.69192, 9.53568, 21.2917, 36.7477, 56.4932", \
+            "-9.60636, -8.16257, -5.1903, 1.31636, 14.2436, 32.5538, 55.0025" \
           );
         }
-        fall_constraint (constraint_template_3x3) {
-          index_1 ("10, 40, 160");
-          index_2 ("10, 40, 160");
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.97705, 1.36963, 11.7737", \
-            "-8.82202, -3.75732, 6.5918", \
-            "-17.8308, -11.9531, -1.81641" \
+            "-3.87972, -2.77341, -0.577112, 2.65564, 6.81043, 12.865, 21.6016", \
+            "-5.0227, -3.98211, -1.86809, 1.36049, 5.62427, 11.7125, 20.5677", \
+            "-7.01099, -5.95732, -3.91301, -0.719586, 3.57152, 9.7982, 18.8348", \
+            "-9.91664, -8.84465, -6.82316, -3.74874, 0.381738, 6.51099, 15.6608", \
+            "-13.705, -12.513, -10.3095, -7.07739, -3.03092, 2.74236, 11.4416", \
+            "-18.9821, -17.8696, -15.4831, -11.926, -7.73293, -1.82511, 6.63615", \
+            "-27.0461, -25.8998, -23.6423, -19.9308, -15.6404, -9.56768, -0.716417" \
           );
         }
       }
@@ -443,12 +491,12 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.6886, 53.8681, 62.2166, 75.9386, 100.23, 147.157, 240.485", \
-            "50.2146, 55.3942, 63.7421, 77.4638, 101.754, 148.682, 242.011", \
-            "53.3175, 58.4985, 66.8458, 80.5668, 104.858, 151.786, 245.115", \
-            "59.5598, 64.7403, 73.087, 86.8087, 111.1, 158.029, 251.357", \
-            "70.6295, 75.8035, 84.143, 97.8644, 122.161, 169.094, 262.426", \
-            "87.051, 92.2254, 100.561, 114.295, 138.603, 185.544, 278.882", \
+            "48.6873, 53.8668, 62.2165, 75.938, 100.229, 147.157, 240.485", \
+            "50.2136, 55.3932, 63.7418, 77.4637, 101.754, 148.682, 242.011", \
+            "53.3168, 58.4978, 66.8454, 80.5668, 104.858, 151.786, 245.114", \
+            "59.5594, 64.7399, 73.0868, 86.8081, 111.101, 158.029, 251.357", \
+            "70.6292, 75.8032, 84.1429, 97.8652, 122.161, 169.094, 262.426", \
+            "87.0508, 92.2251, 100.561, 114.295, 138.603, 185.544, 278.882", \
             "109.789, 114.977, 123.317, 137.056, 161.376, 208.332, 301.683" \
           );
         }
@@ -456,12 +504,12 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.5089, 59.9284, 68.5351, 81.4662, 103.053, 143.138, 221.941", \
-            "56.025, 61.4449, 70.0508, 82.9833, 104.57, 144.656, 223.458", \
-            "59.1304, 64.5495, 73.1562, 86.088, 107.675, 147.761, 226.564", \
-            "65.3639, 70.784, 79.3906, 92.3216, 113.908, 153.995, 232.798", \
-            "76.1672, 81.5902, 90.1965, 103.129, 124.717, 164.804, 243.606", \
-            "91.6816, 97.0959, 105.698, 118.625, 140.212, 180.3, 259.105", \
+            "54.509, 59.9285, 68.5352, 81.4663, 103.053, 143.138, 221.94", \
+            "56.0252, 61.445, 70.051, 82.9834, 104.57, 144.656, 223.458", \
+            "59.1305, 64.5496, 73.1563, 86.0881, 107.675, 147.762, 226.564", \
+            "65.364, 70.7841, 79.3907, 92.3222, 113.908, 153.996, 232.798", \
+            "76.1673, 81.5903, 90.1966, 103.129, 124.716, 164.804, 243.606", \
+            "91.6817, 97.096, 105.698, 118.625, 140.212, 180.3, 259.104", \
             "112.597, 117.992, 126.585, 139.518, 161.109, 201.201, 280.001" \
           );
         }
@@ -469,25 +517,25 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.8998, 25.9127, 38.4074, 62.3928, 111.091, 210.669, 413.049", \
-            "18.8907, 25.9262, 38.4069, 62.3947, 111.087, 210.668, 413.05", \
-            "18.8788, 25.9181, 38.4107, 62.3956, 111.09, 210.669, 413.05", \
-            "18.9151, 25.9254, 38.4177, 62.4008, 111.095, 210.67, 413.05", \
-            "18.9349, 25.9439, 38.4389, 62.4122, 111.098, 210.67, 413.05", \
-            "19.1323, 26.1274, 38.5624, 62.4952, 111.139, 210.689, 413.055", \
-            "19.5293, 26.4484, 38.7994, 62.6435, 111.216, 210.725, 413.073" \
+            "18.9, 25.9133, 38.4074, 62.3922, 111.091, 210.668, 413.049", \
+            "18.8906, 25.9266, 38.4071, 62.3947, 111.087, 210.668, 413.05", \
+            "18.8788, 25.9184, 38.411, 62.3956, 111.09, 210.669, 413.05", \
+            "18.9152, 25.9257, 38.4179, 62.4003, 111.095, 210.67, 413.05", \
+            "18.935, 25.9441, 38.439, 62.4134, 111.098, 210.67, 413.05", \
+            "19.1322, 26.1276, 38.5625, 62.4953, 111.139, 210.689, 413.055", \
+            "19.5293, 26.4485, 38.7995, 62.6436, 111.216, 210.725, 413.073" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.3493, 25.7779, 36.1882, 55.0401, 92.2382, 168.819, 326.334", \
+            "19.3493, 25.7779, 36.1883, 55.0401, 92.2382, 168.818, 326.334", \
             "19.3627, 25.7872, 36.1786, 55.0418, 92.2421, 168.822, 326.335", \
             "19.3547, 25.7762, 36.1849, 55.0432, 92.24, 168.821, 326.335", \
-            "19.3499, 25.7787, 36.1879, 55.0405, 92.2399, 168.821, 326.336", \
-            "19.353, 25.7915, 36.1862, 55.0395, 92.2482, 168.826, 326.337", \
-            "19.2984, 25.7401, 36.1566, 55.0298, 92.2339, 168.819, 326.335", \
+            "19.3499, 25.7787, 36.1879, 55.0412, 92.2399, 168.822, 326.336", \
+            "19.353, 25.7915, 36.1862, 55.0395, 92.2477, 168.825, 326.337", \
+            "19.2984, 25.7401, 36.1566, 55.0298, 92.2344, 168.819, 326.335", \
             "19.1982, 25.6487, 36.1063, 55.0073, 92.2336, 168.817, 326.331" \
           );
         }

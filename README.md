@@ -218,8 +218,8 @@ confirm the window; at a product clock (t_res near 1 ns) no transient run could 
 
 CI (`.ci/run`) characterizes afresh, into an empty folder, `config.CI_SAMPLE_CELLS`: DFFHQNx1,
 DFFLQNx1 and INVx1, both netlist kinds, both pushout settings, every arc type each has (clock-to-Q
-and transitions, setup and hold, pin capacitance rise/fall, Methods A and B; Method C on DFFHQNx1 at
-5, 10 and 20 ps), and verifies all of it with the independent decks. Why this is enough: it covers
+and transitions, setup and hold on the full 7x7 index, pin capacitance rise/fall, Methods A and B;
+Method C on DFFHQNx1 at 5, 10 and 20 ps), and verifies all of it with the independent decks. Why this is enough: it covers
 every cell kind characterized so far (edge flop, combinational) with all of its arc types, and
 both clock edges, the only thing that differs in code between the edge flops (DFFLQNx1's inverted
 clock waveforms, `falling_edge`/`setup_falling`/`hold_falling` names, verify's falling-edge decks,

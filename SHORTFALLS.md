@@ -23,7 +23,7 @@ job that wrote `samples/` (`samples/report.md`).
 | verify-pex_po5-DFFLQNx1-setup_falling-rise_constraint-56.57ps/113.1ps | setup rise_constraint, DFFLQNx1, extracted netlist, 5 % pushout, at D 56.6 ps / CLK 113 ps | 2 ps | 7.05 ps | As verify-cdl_po10-DFFLQNx1-setup_falling-rise_constraint-56.57ps/113.1ps at 5 %: the table holds -13.09 / -6.52 ps (D 40 ps, CLK 80 / 160 ps) and -6.59 / -6.82 ps (D 80 ps); table -8.84 ps, direct -15.89 ps (the table is the pessimistic side). po10 meets 2 ps here (0.67 ps). |
 | agree-DFFLQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, DFFLQNx1, plain netlist, D fall | 5 % or 0.2 ps | 5.5% | As agree-DFFHQNx1-pex-rise-a_vs_direct: A against B itself is 4.3 % here (met), against the clock-path runs 5.5 %; each method agrees with its own direct runs within 1 %. |
 | cdl-c2q-shipped-DFFHQNx2 | clock-to-Q (DFFHQNx2 CLK->QN rising_edge cell_rise+cell_fall, 98 points of its 7x7 grid on the kit's x2 load index) against the kit's shipped tables, plain CDL netlist, median abs error (main job) | 25% | 35.7% | As cdl-c2q-shipped-DFFHQNx1: the plain netlist has no wiring parasitics. The extracted netlist meets its 10% (5.1%). |
-| verify-pex_po5-DFFHQNx2-setup_rising-fall_constraint-20ps/80ps | setup fall_constraint, DFFHQNx2, extracted netlist, 5 % pushout, at D 20 ps / CLK 80 ps (main job) | 2 ps | 8.79 ps | The cliff of verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-20ps/80ps on the same master latch: table -0.24 ps, direct -9.03 ps (the table is the pessimistic side); po10 meets 2 ps at the same point. |
+| verify-pex_po5-DFFHQNx2-setup_rising-fall_constraint-56.57ps/113.1ps | setup fall_constraint, DFFHQNx2, extracted netlist, 5 % pushout, at D 56.6 ps / CLK 113 ps (main job) | 2 ps | 6.88 ps | The cliff of verify-pex_po5-DFFHQNx1-setup_rising-fall_constraint-56.57ps/113.1ps on the same master latch: table 0.08 ps, direct -6.80 ps (the table is the pessimistic side); po10 meets 2 ps at the same point. |
 | agree-DFFHQNx2-pex-rise-a_vs_b | Method A's tau against Method B's, DFFHQNx2, extracted netlist, D rise (main job) | 5 % or 0.2 ps | 5.9% | As agree-DFFHQNx1-pex-rise-a_vs_b: tau_A 14.60 ps, tau_B 13.78 ps; each agrees with its own direct runs (A 1.7 %, B 0.5 %). |
 | agree-DFFHQNx2-pex-fall-a_vs_b | as above, D fall (main job) | 5 % or 0.2 ps | 6.5% | tau_A 14.48 ps, tau_B 13.59 ps; each within 1.2 % of its own direct runs. |
 | agree-DFFHQNx2-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs, DFFHQNx2, extracted netlist, D rise (main job) | 5 % or 0.2 ps | 7.1% | The clock-path reference (13.63 ps) measures what B measures (B within 1.1 %); A is the larger, for the reason given in agree-DFFHQNx1-pex-rise-a_vs_b. |
@@ -33,3 +33,6 @@ job that wrote `samples/` (`samples/report.md`).
 | agree-DFFHQNx2-cdl-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 10.3% | Reference 4.96 ps, tau_A 5.47 ps, tau_B 5.07 ps (B within 2.4 % of the reference). Beyond twice the brief's figure: no class bound is claimed; the Liberty's MTBF figures are B's. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |
+| issue7-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 4360 (pex), 1786 (cdl); 2370 and 1089 at the earlier machine speed (x1.46, x1.23) | The tables hold 5.4x the values (49 points, not 9); the curve search takes 4.5 transients per value at the median (5.3 mean, pex) instead of 18.8, so per value the runs fall 3.6x, but a transient costs what it did: ngspice's start and operating point (~0.06-0.08 s of a ~0.25 s extracted run) and about 0.3 ms per simulated ps (the 1 ps max timestep holds every stretch to one step per ps). The machine was slower during this run: Method B's own decks (the same runs as in the previous sample) took 1.84x (pex) and 1.64x (cdl) their earlier CPU; the second figure divides by that. Issue 8's sessions take the start off every run. |
+| issue7-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 1839 (pex), 838 (cdl); 1000 and 511 at the earlier machine speed | As issue7-setup-hold-cpu-7x7: the 7x7 setup/hold tables are 73 % (pex) and 72 % (cdl) of the cell's CPU; Method A (keeper) was not in the 1085/605 it is measured against. |
+| issue7-main-job-wall | the main job (`bash run.sh characterize`: DFFHQNx1, DFFHQNx2, DFFLQNx1, INVx1, both kinds, TT, Methods A, B and C at seven CLK slews, verify, agreement) on 8 cores | 10 min | 33 min 50 s (15033 CPU-s) | CPU by arc class: setup/hold 6146 s (3 flops on 7x7), Method C 2653 s (seven CLK slews on DFFHQNx1, each a Method B run), Method B 1245 s, Method A 468 s, clock-to-Q 488 s; verify and the agreement runs the rest. At the earlier machine speed (issue7-setup-hold-cpu-7x7) about 19 minutes. Seven brief cells at this rate: about 2800 CPU-s per flop on both kinds, 19500 CPU-s for seven, 41 minutes on 8 cores before Method C, verify and agreement (samples/report.md, CPU per cell). |

@@ -15,10 +15,10 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.800 ps | 1.164 ps | 0.58 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.323 ps | 0.452 ps | 0.23 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.075 ps | 0.157 ps | 0.08 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.072 ps | 0.258 ps | 0.13 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
@@ -28,23 +28,23 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.059 ps | 0.059 ps | 0.23 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 0.790 ps | 1.153 ps | 0.58 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.317 ps | 0.446 ps | 0.22 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.407 ps | 0.07 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.070 ps | 0.155 ps | 0.08 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.076 ps | 0.263 ps | 0.13 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.690 ps | 0.25 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0125 (ln of window) | 0.0125 (ln of window) | 0.06 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.000 ps | 0.000 ps | 0.00 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.032 ps | 0.032 ps | 0.13 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.057 ps | 0.196 ps | 0.10 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.122 ps | 0.274 ps | 0.14 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.811 ps | 5.938 ps | 2.97 | 1 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.359 ps | 5.349 ps | 2.67 | 1 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
@@ -62,10 +62,10 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.675 ps | 1.063 ps | 0.53 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.346 ps | 0.821 ps | 0.41 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.103 ps | 0.190 ps | 0.09 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.081 ps | 0.280 ps | 0.14 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
@@ -75,23 +75,23 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.059 ps | 0.059 ps | 0.23 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 0.614 ps | 1.038 ps | 0.52 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.335 ps | 0.456 ps | 0.23 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.407 ps | 0.07 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.086 ps | 0.168 ps | 0.08 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.091 ps | 0.311 ps | 0.16 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.690 ps | 0.25 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0125 (ln of window) | 0.0125 (ln of window) | 0.06 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.000 ps | 0.000 ps | 0.00 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.032 ps | 0.032 ps | 0.13 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.031 ps | 0.214 ps | 0.11 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.118 ps | 0.268 ps | 0.13 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.731 ps | 1.123 ps | 0.56 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.220 ps | 0.412 ps | 0.21 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
@@ -104,15 +104,15 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.415 ps | 1.104 ps | 0.21 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 1.282 ps | 1.780 ps | 0.89 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.344 ps | 0.821 ps | 0.41 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.420 ps | 0.605 ps | 0.30 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.113 ps | 0.527 ps | 0.26 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
@@ -122,10 +122,10 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.067 ps | 0.067 ps | 0.09 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.154 ps | 0.154 ps | 0.23 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 1.273 ps | 1.791 ps | 0.90 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.341 ps | 0.832 ps | 0.42 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.408 ps | 0.525 ps | 0.26 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.124 ps | 0.507 ps | 0.25 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
@@ -134,10 +134,10 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.033 ps | 0.033 ps | 0.05 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | nan | 1 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.585 ps | 0.664 ps | 0.33 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.085 ps | 0.444 ps | 0.22 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 1.422 ps | 2.067 ps | 1.03 | 1 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.581 ps | 0.674 ps | 0.34 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
@@ -150,15 +150,15 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.415 ps | 1.104 ps | 0.21 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 4 | 1.165 ps | 9.569 ps | 4.78 | 1 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.275 ps | 8.025 ps | 4.01 | 1 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 4 | 0.437 ps | 0.815 ps | 0.41 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.153 ps | 0.527 ps | 0.26 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
@@ -168,10 +168,10 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.067 ps | 0.067 ps | 0.09 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.154 ps | 0.154 ps | 0.23 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 4 | 1.156 ps | 8.788 ps | 4.39 | 1 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.311 ps | 6.880 ps | 3.44 | 1 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 4 | 0.409 ps | 0.749 ps | 0.37 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.137 ps | 0.510 ps | 0.26 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
@@ -180,10 +180,10 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.033 ps | 0.033 ps | 0.05 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | nan | 1 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 4 | 0.493 ps | 0.706 ps | 0.35 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.137 ps | 0.481 ps | 0.24 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 4 | 1.342 ps | 7.906 ps | 3.95 | 1 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.536 ps | 7.049 ps | 3.52 | 1 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
@@ -206,58 +206,58 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 
 | kind | cell | timing_type | table | points | median_rel | worst_rel | median_ps | worst_ps |
 |---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | hold_rising | fall_constraint | 9 | 68.9% | 2711.8% | 11.94 | 16.53 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold_rising | rise_constraint | 9 | 17.8% | 297.2% | 0.94 | 4.19 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold_rising | fall_constraint | 49 | 75.0% | 2713.3% | 12.21 | 22.70 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 31.6% | 476.5% | 1.85 | 6.10 |
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | cell_fall | 49 | 35.1% | 46.3% | 27.22 | 38.34 |
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | cell_rise | 49 | 36.8% | 51.7% | 29.39 | 41.46 |
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | fall_transition | 49 | 16.9% | 40.6% | 7.60 | 9.75 |
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 10.9% | 36.4% | 6.49 | 7.55 |
-| cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 35.5% | 56.9% | 4.13 | 7.41 |
-| cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 52.4% | 2750.0% | 5.64 | 11.90 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 9 | 65.7% | 456.6% | 10.40 | 18.52 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 9 | 23.1% | 209.7% | 1.95 | 5.26 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 32.7% | 291.9% | 3.96 | 34.01 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 52.1% | 2859.4% | 5.74 | 15.27 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 49 | 75.1% | 509.6% | 12.47 | 22.25 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 46.1% | 1510.4% | 2.01 | 5.35 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_fall | 49 | 35.4% | 44.4% | 33.53 | 45.07 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_rise | 49 | 36.0% | 47.9% | 32.30 | 45.09 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 20.0% | 39.1% | 10.28 | 12.08 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 13.4% | 34.1% | 7.30 | 9.22 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 32.6% | 48.0% | 3.81 | 7.56 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 49.0% | 2463.0% | 5.44 | 8.38 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 32.0% | 238.9% | 3.83 | 33.32 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 49.3% | 2518.6% | 5.47 | 12.38 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 40.7% | 51.9% | 33.82 | 57.02 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_rise | 49 | 36.6% | 50.1% | 28.83 | 49.91 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | fall_transition | 49 | 16.8% | 40.2% | 7.41 | 9.44 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | rise_transition | 49 | 11.2% | 38.2% | 6.79 | 8.13 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold_falling | fall_constraint | 9 | 91.3% | 2542.2% | 2.74 | 11.06 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold_falling | rise_constraint | 9 | 56.8% | 356.7% | 11.15 | 22.04 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup_falling | fall_constraint | 9 | 45.4% | 165.2% | 4.94 | 13.19 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 9 | 50.8% | 97.0% | 3.55 | 30.50 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold_falling | fall_constraint | 49 | 77.9% | 2523.7% | 3.71 | 17.04 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold_falling | rise_constraint | 49 | 59.9% | 2052.8% | 11.18 | 30.58 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup_falling | fall_constraint | 49 | 42.5% | 2767.1% | 5.17 | 16.16 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 49 | 61.9% | 536.1% | 3.70 | 49.31 |
 | cdl | INVx1_ASAP7_75t_R | combinational | cell_fall | 49 | 3.3% | 18.8% | 1.31 | 8.32 |
 | cdl | INVx1_ASAP7_75t_R | combinational | cell_rise | 49 | 4.7% | 21.1% | 1.90 | 14.51 |
 | cdl | INVx1_ASAP7_75t_R | combinational | fall_transition | 49 | 4.0% | 17.4% | 2.13 | 17.39 |
 | cdl | INVx1_ASAP7_75t_R | combinational | rise_transition | 49 | 5.0% | 19.2% | 2.83 | 19.13 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold_rising | fall_constraint | 9 | 8.3% | 418.2% | 1.36 | 4.09 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold_rising | rise_constraint | 9 | 42.0% | 108.7% | 0.90 | 5.99 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold_rising | fall_constraint | 49 | 6.9% | 419.5% | 1.13 | 7.52 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 43.5% | 393.7% | 2.03 | 8.52 |
 | pex | DFFHQNx1_ASAP7_75t_R | rising_edge | cell_fall | 49 | 5.4% | 11.0% | 5.82 | 17.75 |
 | pex | DFFHQNx1_ASAP7_75t_R | rising_edge | cell_rise | 49 | 3.7% | 10.5% | 4.29 | 14.47 |
 | pex | DFFHQNx1_ASAP7_75t_R | rising_edge | fall_transition | 49 | 4.0% | 5.0% | 2.05 | 12.66 |
 | pex | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.4% | 3.2% | 1.45 | 8.82 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 15.3% | 48.4% | 1.59 | 5.66 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 12.2% | 7198.9% | 1.80 | 3.95 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 9 | 3.7% | 20.7% | 1.09 | 3.69 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 9 | 31.8% | 318.9% | 2.14 | 4.82 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 20.4% | 375.1% | 1.92 | 9.72 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 13.9% | 7256.5% | 2.15 | 8.61 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 49 | 12.1% | 94.0% | 1.89 | 7.61 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 59.0% | 2028.2% | 2.71 | 7.47 |
 | pex | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_fall | 49 | 5.6% | 10.6% | 6.81 | 18.70 |
 | pex | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_rise | 49 | 3.8% | 10.1% | 4.83 | 15.04 |
 | pex | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 3.9% | 4.2% | 2.22 | 12.66 |
 | pex | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.5% | 3.7% | 1.62 | 8.92 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 9 | 19.1% | 105.6% | 2.21 | 5.28 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 9 | 14.1% | 6911.9% | 1.37 | 4.45 |
-| pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 4.4% | 5.7% | 4.37 | 13.28 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 19.6% | 263.1% | 1.78 | 8.75 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 13.9% | 6871.6% | 1.56 | 8.34 |
+| pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 4.4% | 5.8% | 4.37 | 13.28 |
 | pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_rise | 49 | 2.7% | 4.2% | 2.71 | 9.09 |
 | pex | DFFLQNx1_ASAP7_75t_R | falling_edge | fall_transition | 49 | 3.9% | 4.5% | 2.01 | 12.61 |
 | pex | DFFLQNx1_ASAP7_75t_R | falling_edge | rise_transition | 49 | 2.2% | 3.2% | 1.43 | 8.83 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold_falling | fall_constraint | 9 | 25.7% | 982.6% | 2.13 | 3.96 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold_falling | rise_constraint | 9 | 14.8% | 279.8% | 3.41 | 7.02 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup_falling | fall_constraint | 9 | 6.8% | 435.0% | 1.28 | 2.80 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 9 | 12.0% | 42.5% | 0.78 | 3.71 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold_falling | fall_constraint | 49 | 26.7% | 975.3% | 2.14 | 3.96 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold_falling | rise_constraint | 49 | 9.1% | 1581.1% | 2.76 | 8.92 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup_falling | fall_constraint | 49 | 6.8% | 1094.7% | 1.11 | 3.24 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 49 | 9.1% | 206.9% | 1.18 | 6.92 |
 | pex | INVx1_ASAP7_75t_R | combinational | cell_fall | 49 | 3.0% | 23.4% | 1.46 | 7.78 |
 | pex | INVx1_ASAP7_75t_R | combinational | cell_rise | 49 | 2.2% | 5.4% | 1.05 | 12.78 |
 | pex | INVx1_ASAP7_75t_R | combinational | fall_transition | 49 | 4.0% | 8.6% | 1.85 | 15.47 |
@@ -272,7 +272,7 @@ The gated figure, per flop and netlist kind:
 | cdl | DFFLQNx1_ASAP7_75t_R | 98 | 38.7% | 51.9% | 25% | no (SHORTFALLS) |
 | pex | DFFHQNx1_ASAP7_75t_R | 98 | 4.8% | 11.0% | 10% | yes |
 | pex | DFFHQNx2_ASAP7_75t_R | 98 | 5.1% | 10.6% | 10% | yes |
-| pex | DFFLQNx1_ASAP7_75t_R | 98 | 3.7% | 5.7% | 10% | yes |
+| pex | DFFLQNx1_ASAP7_75t_R | 98 | 3.7% | 5.8% | 10% | yes |
 
 ![clock-to-Q vs shipped, cdl](figures/shipped_c2q_cdl.png)
 ![clock-to-Q vs shipped, pex](figures/shipped_c2q_pex.png)
@@ -304,18 +304,18 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 | kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | |dt-dt_meta| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11.0 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 42 |
-| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14.0 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 38 |
-| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.242 | 2.517e-10 | -119.5 | 35.9 | 14.0 | 1.8e-19..3.2e-16 | 0.079 / 0.139 | 5.8e-22 | ordering | 66 | 45 |
-| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.073 | 1.737e-10 | -117.5 | 32.2 | 13.0 | 3.2e-19..3.2e-16 | 0.143 / 0.283 | 5.8e-22 | ordering | 68 | 45 |
-| cdl | DFFLQNx1_ASAP7_75t_R | rise | 5.005 | 9.362e-10 | -107.5 | 33.0 | 16.0 | 1.8e-19..1.0e-15 | 0.080 / 0.200 | 4.7e-21 | ordering | 61 | 40 |
-| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.927 | 1.400e-10 | -115.2 | 31.8 | 13.0 | 1.8e-19..1.8e-16 | 0.034 / 0.075 | 2.3e-21 | ordering | 63 | 42 |
-| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11.0 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 76 |
-| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14.0 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 82 |
-| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.783 | 1.430e-10 | -322.0 | 65.2 | 12.0 | 1.8e-18..1.0e-15 | 0.174 / 0.358 | 9.3e-21 | ordering | 59 | 72 |
-| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.590 | 8.650e-11 | -324.3 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.430 / 1.070 | 5.8e-22 | ordering | 67 | 83 |
-| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.172 | 2.948e-10 | -298.2 | 64.5 | 17.0 | 1.8e-19..1.8e-15 | 0.159 / 0.425 | 2.3e-21 | ordering | 63 | 72 |
-| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | nan | nan | nan | nan | nan | nan | nan | FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 | 56 | 66 |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11.0 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 73 |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14.0 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 65 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.242 | 2.517e-10 | -119.5 | 35.9 | 14.0 | 1.8e-19..3.2e-16 | 0.079 / 0.139 | 5.8e-22 | ordering | 66 | 72 |
+| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.073 | 1.737e-10 | -117.5 | 32.2 | 13.0 | 3.2e-19..3.2e-16 | 0.143 / 0.283 | 5.8e-22 | ordering | 68 | 72 |
+| cdl | DFFLQNx1_ASAP7_75t_R | rise | 5.005 | 9.362e-10 | -107.5 | 33.0 | 16.0 | 1.8e-19..1.0e-15 | 0.080 / 0.200 | 4.7e-21 | ordering | 61 | 67 |
+| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.927 | 1.400e-10 | -115.2 | 31.8 | 13.0 | 1.8e-19..1.8e-16 | 0.034 / 0.075 | 2.3e-21 | ordering | 63 | 66 |
+| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11.0 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 141 |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14.0 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 150 |
+| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.783 | 1.430e-10 | -322.0 | 65.2 | 12.0 | 1.8e-18..1.0e-15 | 0.174 / 0.358 | 9.3e-21 | ordering | 59 | 134 |
+| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.590 | 8.650e-11 | -324.3 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.430 / 1.070 | 5.8e-22 | ordering | 67 | 156 |
+| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.172 | 2.948e-10 | -298.2 | 64.5 | 17.0 | 1.8e-19..1.8e-15 | 0.159 / 0.425 | 2.3e-21 | ordering | 63 | 130 |
+| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | nan | nan | nan | nan | nan | nan | nan | FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 | 56 | 120 |
 
 ## Metastability, Method A (the keeper)
 
@@ -323,18 +323,18 @@ CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the 
 
 | kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | |dV| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 30 |
-| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 30 |
-| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 30 |
-| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 30 |
-| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 32 |
-| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 32 |
-| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 57 |
-| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 57 |
-| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 54 |
-| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 54 |
-| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 54 |
-| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 54 |
+| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 47 |
+| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 47 |
+| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 40 |
+| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 40 |
+| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 55 |
+| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 55 |
+| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 106 |
+| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 106 |
+| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 105 |
+| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 105 |
+| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 101 |
+| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 101 |
 
 ## Where the methods agree
 
@@ -376,42 +376,42 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 6.72 | 7.14 | 6.278 | 0.44 | 4.981 | 113 (34) | 41 |
-| 10 | 5.82 | 6.18 | 5.530 | 0.29 | 4.984 | 115 (24) | 43 |
-| 20 | 4.84 | 5.08 | 4.643 | 0.20 | 4.984 | 119 (85) | 5 |
-| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 125 (24) | 56 |
-| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 125 (26) | 59 |
-| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 130 (35) | 71 |
-| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 119 (26) | 80 |
+| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 4.981 | 93 (23) | 62 |
+| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.984 | 92 (23) | 62 |
+| 20 | 4.88 | 5.09 | 4.643 | 0.24 | 4.984 | 97 (84) | 3 |
+| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 103 (23) | 80 |
+| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 102 (23) | 90 |
+| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 106 (24) | 106 |
+| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 94 (25) | 118 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.27 | 6.58 | 4.167 | 1.11 | 4.931 | 124 (26) | 49 |
-| 10 | 3.73 | 5.17 | 2.739 | 0.99 | 4.912 | 113 (24) | 43 |
-| 20 | 1.09 | 2.97 | 0.110 | 0.98 | 4.932 | 113 (79) | 5 |
-| 40 | -2.88 | 4.98 | -3.876 | 1.00 | failed | 105 (24) | 40 |
-| 80 | -8.36 | 6.16 | -9.214 | 0.86 | 4.900 | 114 (25) | 53 |
-| 160 | -15.20 | 7.30 | -15.900 | 0.71 | 4.913 | 114 (25) | 57 |
-| 320 | -1.50 | 9.54 | -24.163 | 22.66 | 4.860 | 130 (26) | 91 |
+| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.931 | 101 (23) | 72 |
+| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.912 | 94 (23) | 64 |
+| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.932 | 97 (78) | 4 |
+| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 91 (23) | 59 |
+| 80 | -8.30 | 6.18 | -9.214 | 0.91 | 4.900 | 98 (23) | 78 |
+| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.913 | 104 (24) | 90 |
+| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.860 | 112 (24) | 149 |
 
 Fits against CLK slew:
 
 | D edge | quantity | points | slope (ps/ps) | intercept (ps) | intercept / value at largest slew | line rms (ps) | through origin: slope | rms / rms of data |
 |---|---|---|---|---|---|---|---|---|
-| rise | setup_po10 | 7 | -0.0288 ± 0.0039 | 5.46 ± 0.54 | -186.0% | 0.92 | -0.0035 | 99.4% |
-| rise | setup_po5 | 7 | -0.0300 ± 0.0043 | 5.73 ± 0.60 | -195.3% | 1.02 | -0.0033 | 99.5% |
-| rise | width | 7 | -0.0008 ± 0.0004 | 0.26 ± 0.06 | +474.6% | 0.10 | 0.0004 | 97.0% |
-| fall | setup_po10 | 7 | -0.0252 ± 0.0256 | -0.26 ± 3.57 | +17.2% | 6.08 | -0.0264 | 85.5% |
-| fall | setup_po5 | 7 | 0.0150 ± 0.0044 | 4.74 ± 0.62 | +49.7% | 1.05 | 0.0370 | 58.7% |
-| fall | width | 7 | 0.0626 ± 0.0155 | -1.63 ± 2.17 | -7.2% | 3.69 | 0.0550 | 45.2% |
+| rise | setup_po10 | 7 | -0.0288 ± 0.0038 | 5.46 ± 0.54 | -186.0% | 0.91 | -0.0034 | 99.4% |
+| rise | setup_po5 | 7 | -0.0300 ± 0.0043 | 5.74 ± 0.60 | -195.6% | 1.02 | -0.0033 | 99.5% |
+| rise | width | 7 | -0.0008 ± 0.0004 | 0.26 ± 0.05 | +475.5% | 0.09 | 0.0004 | 96.8% |
+| fall | setup_po10 | 7 | -0.0254 ± 0.0256 | -0.22 ± 3.58 | +14.5% | 6.08 | -0.0264 | 85.6% |
+| fall | setup_po5 | 7 | 0.0150 ± 0.0044 | 4.76 ± 0.62 | +49.7% | 1.05 | 0.0372 | 58.7% |
+| fall | width | 7 | 0.0625 ± 0.0156 | -1.59 ± 2.17 | -7.0% | 3.69 | 0.0551 | 45.1% |
 
 Failures (no value written for these):
 
 - D fall, CLK slew 40 ps, tau: FitError: the log-linear run holds 2 points (indices 5..6), the fit needs at least 6
 
-cdl: 1659 ngspice runs (483 read from the run cache), 693 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+cdl: 1384 ngspice runs (443 read from the run cache), 1038 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C cdl](figures/method_c_cdl.png)
 
@@ -421,40 +421,104 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 13.69 | 16.24 | 10.552 | 3.14 | 13.191 | 125 (26) | 83 |
-| 10 | 12.16 | 14.46 | 9.559 | 2.60 | 13.159 | 115 (24) | 73 |
-| 20 | 10.00 | 11.72 | 7.949 | 2.05 | 13.100 | 121 (93) | 7 |
-| 40 | 7.06 | 8.23 | 5.570 | 1.49 | 13.298 | 126 (30) | 90 |
-| 80 | 3.23 | 4.04 | 2.138 | 1.09 | 13.251 | 134 (34) | 105 |
-| 160 | -1.86 | -1.21 | -2.696 | 0.83 | 13.202 | 112 (34) | 87 |
-| 320 | -8.75 | -8.16 | -9.266 | 0.52 | 13.119 | 117 (34) | 115 |
+| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.191 | 101 (23) | 143 |
+| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.159 | 91 (23) | 119 |
+| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.100 | 97 (86) | 4 |
+| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.298 | 104 (23) | 132 |
+| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.251 | 109 (23) | 169 |
+| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.202 | 88 (24) | 120 |
+| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.119 | 92 (25) | 175 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.34 | 10.17 | 1.690 | 3.65 | 13.018 | 119 (24) | 78 |
-| 10 | 3.80 | 8.77 | 0.328 | 3.48 | 13.004 | 122 (24) | 82 |
-| 20 | 0.78 | 5.63 | -2.594 | 3.38 | 13.052 | 125 (95) | 8 |
-| 40 | -5.22 | -0.53 | -8.327 | 3.10 | 13.046 | 119 (28) | 84 |
-| 80 | -14.61 | -9.50 | -17.159 | 2.55 | 13.079 | 118 (28) | 88 |
-| 160 | -27.30 | 2.23 | -29.297 | 2.00 | 12.940 | 117 (31) | 98 |
-| 320 | -43.95 | 4.97 | -45.395 | 1.45 | 13.120 | 130 (31) | 145 |
+| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.018 | 97 (23) | 127 |
+| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.004 | 99 (23) | 131 |
+| 20 | 0.79 | 5.63 | -2.594 | 3.38 | 13.052 | 102 (90) | 5 |
+| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 13.046 | 100 (23) | 130 |
+| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.079 | 101 (23) | 135 |
+| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 12.940 | 98 (24) | 157 |
+| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.120 | 118 (24) | 233 |
 
 Fits against CLK slew:
 
 | D edge | quantity | points | slope (ps/ps) | intercept (ps) | intercept / value at largest slew | line rms (ps) | through origin: slope | rms / rms of data |
 |---|---|---|---|---|---|---|---|---|
-| rise | setup_po10 | 7 | -0.0683 ± 0.0083 | 11.27 ± 1.16 | -128.8% | 1.97 | -0.0159 | 97.0% |
-| rise | setup_po5 | 7 | -0.0735 ± 0.0103 | 13.15 ± 1.44 | -161.1% | 2.45 | -0.0124 | 98.6% |
-| rise | width | 7 | -0.0068 ± 0.0022 | 2.29 ± 0.31 | +441.7% | 0.53 | 0.0039 | 95.8% |
-| fall | setup_po10 | 7 | -0.1567 ± 0.0144 | 2.62 ± 2.02 | -6.0% | 3.43 | -0.1445 | 19.3% |
-| fall | setup_po5 | 7 | -0.0070 ± 0.0257 | 3.74 ± 3.59 | +75.4% | 6.11 | 0.0104 | 97.8% |
-| fall | width | 7 | -0.0069 ± 0.0009 | 3.43 ± 0.13 | +237.1% | 0.23 | 0.0090 | 90.1% |
+| rise | setup_po10 | 7 | -0.0683 ± 0.0083 | 11.27 ± 1.16 | -128.9% | 1.97 | -0.0159 | 97.0% |
+| rise | setup_po5 | 7 | -0.0737 ± 0.0103 | 13.19 ± 1.43 | -160.8% | 2.44 | -0.0124 | 98.6% |
+| rise | width | 7 | -0.0068 ± 0.0022 | 2.29 ± 0.31 | +435.5% | 0.53 | 0.0039 | 95.9% |
+| fall | setup_po10 | 7 | -0.1567 ± 0.0145 | 2.61 ± 2.02 | -5.9% | 3.44 | -0.1446 | 19.3% |
+| fall | setup_po5 | 7 | -0.0071 ± 0.0257 | 3.77 ± 3.60 | +75.5% | 6.11 | 0.0104 | 97.7% |
+| fall | width | 7 | -0.0069 ± 0.0010 | 3.42 ± 0.13 | +237.7% | 0.23 | 0.0090 | 90.2% |
 
-pex: 1700 ngspice runs (536 read from the run cache), 1144 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+pex: 1397 ngspice runs (457 read from the run cache), 1781 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C pex](figures/method_c_pex.png)
+
+## Setup and hold: the searches
+
+One curve (clock-to-Q against the offset) per (arc, D edge, D slew, CLK slew) gives both pushout settings: the undisturbed clock-to-Q once, then root finding on ln(c2q - c2q_0) in a bracket guessed from the neighbouring grid points and checked first, then the outward walk (procedures/constraint.py, search.find_crossings). Runs per value: the curve's transients (its reference included) over its two values.
+
+Transients per constraint value: cdl: median 4.5, mean 4.79 over 1176 values, pex: median 4.5, mean 5.26 over 1176 values.
+
+| kind | cell | arc | D edge | values | runs | median runs/value | mean runs/value | references / bracket / refine / walk | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 221 / 16 | 101 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 98 | 615 | 6.5 | 6.28 | 49 / 166 / 314 / 86 | 154 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 155 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 98 | 474 | 4.5 | 4.84 | 49 / 138 / 239 / 48 | 194 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 401 | 4.0 | 4.09 | 49 / 117 / 219 / 16 | 99 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 98 | 607 | 6.0 | 6.19 | 49 / 167 / 303 / 88 | 148 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 155 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 98 | 481 | 5.0 | 4.91 | 49 / 132 / 253 / 47 | 202 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 98 | 599 | 6.0 | 6.11 | 49 / 166 / 300 / 84 | 147 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 100 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 98 | 453 | 4.5 | 4.62 | 49 / 133 / 226 / 45 | 183 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 408 | 4.0 | 4.16 | 49 / 113 / 220 / 26 | 149 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 444 | 4.5 | 4.53 | 49 / 143 / 209 / 43 | 236 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 98 | 657 | 6.5 | 6.70 | 49 / 154 / 299 / 155 | 370 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 336 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 98 | 494 | 4.5 | 5.04 | 49 / 149 / 231 / 65 | 404 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 451 | 4.5 | 4.60 | 49 / 143 / 220 / 39 | 255 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 98 | 676 | 6.0 | 6.90 | 49 / 151 / 332 / 144 | 391 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 367 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 98 | 494 | 4.5 | 5.04 | 49 / 152 / 228 / 65 | 430 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 98 | 700 | 6.5 | 7.14 | 49 / 158 / 355 / 138 | 437 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 461 | 4.5 | 4.70 | 49 / 139 / 232 / 41 | 271 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 98 | 487 | 4.5 | 4.97 | 49 / 147 / 233 / 58 | 449 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 412 |
+
+### `ensettle bench`: the plain bisection and the curve search side by side
+
+One run, uncached: the curve search over whole tables, then the plain search (bracket-then-bisect per pushout setting with four outer checks, the search before issue 7) at the 3x3 points 10/40/160 ps of the same tables. Each phase has the whole pool; the curve phase's wall is its longest table's (a table's curves run one after another, each guessed from the last), the plain phase's small searches fill every worker.
+
+| method | values | runs | median runs/value | mean runs/value | CPU-s/value | wall-s/value |
+|---|---|---|---|---|---|---|
+| curve | 784 | 3900 | 4.5 | 4.97 | 2.069 | 0.444 |
+| curve, at plain's points | 144 | 685 | 4.5 | 4.76 | 1.793 | 0.384 |
+| plain | 144 | 2704 | 19.0 | 18.78 | 8.971 | 1.181 |
+
+Plain / curve per constraint value: median runs per value 4.22x, mean runs per value 3.77x, CPU per value 4.34x, wall per value 2.66x.
+
+Curve against plain at 144 common values: worst |difference| 0.090 ps; 0 outside setup/hold vs direct run: 2 ps.
+
+## CPU per cell
+
+CPU-seconds of every ngspice run a cell's own characterization made (Method C apart: a study of one cell across seven CLK slews), per netlist kind. A run read from the run cache counts what it cost when it ran.
+
+| kind | cell | clk_to_q | keeper | metastability | pin_capacitance | setup_hold | total CPU-s | combinational |
+|---|---|---|---|---|---|---|---|---|
+| cdl | DFFHQNx1_ASAP7_75t_R | 47 | 48 | 138 | 1 | 604 | 838 | - |
+| cdl | DFFHQNx2_ASAP7_75t_R | 60 | 42 | 143 | 1 | 604 | 850 | - |
+| cdl | DFFLQNx1_ASAP7_75t_R | 52 | 57 | 133 | 1 | 578 | 821 | - |
+| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 4 | 4 |
+| pex | DFFHQNx1_ASAP7_75t_R | 92 | 109 | 291 | 2 | 1346 | 1839 | - |
+| pex | DFFHQNx2_ASAP7_75t_R | 114 | 108 | 290 | 1 | 1444 | 1957 | - |
+| pex | DFFLQNx1_ASAP7_75t_R | 123 | 104 | 250 | 1 | 1570 | 2049 | - |
+| pex | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 3 | 3 |
+
+At this rate one flop costs 2785 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 19492 CPU-s, 41 minutes on 8 cores, before Method C, verify and the agreement runs.
 
 ## ngspice runs and CPU-seconds per arc class (characterization)
 
@@ -462,18 +526,18 @@ Runs count every probe of a search; a probe whose deck hash was already run is r
 
 | kind | arc class | ngspice runs | CPU-seconds |
 |---|---|---|---|
-| cdl | clk_to_q | 294 | 103 |
-| cdl | clock_slew | 1659 | 693 |
-| cdl | combinational | 49 | 2 |
-| cdl | keeper | 225 | 95 |
-| cdl | metastability | 378 | 252 |
+| cdl | clk_to_q | 294 | 159 |
+| cdl | clock_slew | 1153 | 975 |
+| cdl | combinational | 49 | 4 |
+| cdl | keeper | 225 | 147 |
+| cdl | metastability | 378 | 414 |
 | cdl | pin_capacitance | 13 | 2 |
-| cdl | setup_hold | 4056 | 885 |
-| pex | clk_to_q | 294 | 195 |
-| pex | clock_slew | 1700 | 1144 |
+| cdl | setup_hold | 5633 | 1786 |
+| pex | clk_to_q | 294 | 329 |
+| pex | clock_slew | 1194 | 1678 |
 | pex | combinational | 49 | 3 |
-| pex | keeper | 230 | 170 |
-| pex | metastability | 379 | 451 |
-| pex | pin_capacitance | 13 | 3 |
-| pex | setup_hold | 4056 | 1625 |
+| pex | keeper | 230 | 321 |
+| pex | metastability | 379 | 831 |
+| pex | pin_capacitance | 13 | 4 |
+| pex | setup_hold | 6183 | 4360 |
 
