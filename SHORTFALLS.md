@@ -33,6 +33,7 @@ job that wrote `samples/` (`samples/report.md`).
 | agree-DFFHQNx2-cdl-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 10.3% | Reference 4.96 ps, tau_A 5.47 ps, tau_B 5.07 ps (B within 2.4 % of the reference). Beyond twice the brief's figure: no class bound is claimed; the Liberty's MTBF figures are B's. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |
-| issue7-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 4360 (pex), 1786 (cdl); 2370 and 1089 at the earlier machine speed (x1.46, x1.23) | The tables hold 5.4x the values (49 points, not 9); the curve search takes 4.5 transients per value at the median (5.3 mean, pex) instead of 18.8, so per value the runs fall 3.6x, but a transient costs what it did: ngspice's start and operating point (~0.06-0.08 s of a ~0.25 s extracted run) and about 0.3 ms per simulated ps (the 1 ps max timestep holds every stretch to one step per ps). The machine was slower during this run: Method B's own decks (the same runs as in the previous sample) took 1.84x (pex) and 1.64x (cdl) their earlier CPU; the second figure divides by that. Issue 8's sessions take the start off every run. |
+| issue7-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 4360 (pex), 1786 (cdl); 2370 and 1089 at the earlier machine speed (x1.46, x1.23) | The tables hold 5.4x the values (49 points, not 9); the curve search takes 4.5 transients per value at the median (5.3 mean, pex) instead of 18.8, so per value the runs fall 3.6x, and a transient costs only about 13 % less than before (`ensettle bench`: CPU per value falls 4.3x where runs fall 3.8x): ngspice's start and operating point (~0.06-0.08 s of a ~0.25 s extracted run) stay, and about 0.3 ms per simulated ps (the 1 ps max timestep holds every stretch to one step per ps). The machine was slower during this run: Method B's own decks (the same runs as in the previous sample) took 1.84x (pex) and 1.64x (cdl) their earlier CPU; the second figure divides by that. Issue 8's sessions take the start off every run. |
 | issue7-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 1839 (pex), 838 (cdl); 1000 and 511 at the earlier machine speed | As issue7-setup-hold-cpu-7x7: the 7x7 setup/hold tables are 73 % (pex) and 72 % (cdl) of the cell's CPU; Method A (keeper) was not in the 1085/605 it is measured against. |
 | issue7-main-job-wall | the main job (`bash run.sh characterize`: DFFHQNx1, DFFHQNx2, DFFLQNx1, INVx1, both kinds, TT, Methods A, B and C at seven CLK slews, verify, agreement) on 8 cores | 10 min | 33 min 50 s (15033 CPU-s) | CPU by arc class: setup/hold 6146 s (3 flops on 7x7), Method C 2653 s (seven CLK slews on DFFHQNx1, each a Method B run), Method B 1245 s, Method A 468 s, clock-to-Q 488 s; verify and the agreement runs the rest. At the earlier machine speed (issue7-setup-hold-cpu-7x7) about 19 minutes. Seven brief cells at this rate: about 2800 CPU-s per flop on both kinds, 19500 CPU-s for seven, 41 minutes on 8 cores before Method C, verify and agreement (samples/report.md, CPU per cell). |
+| issue7-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min (issue 7); 60 min (the brief) | 70 min 33 s (4233 s, 538 tests, commit 15526e9) | The session's characterization (DFFHQNx1, DFFLQNx1, INVx1, both kinds, Methods A, B and C at 5/10/20 ps, verify at three constraint points, agreement) took 57 min of it, its setup/hold tables on 7x7 3130 CPU-s of 4900. The machine ran slow: the session's Method B decks took 1.5x the CPU they took in a test session earlier the same day, and a pex probe deck 0.50 s against 0.25 s at the session's start, on a free core; at that earlier speed the run would be about 46 min (issue 6's took 41). What would bring it down: issue 8's sessions (the start of every run), and the shortfall rows above. |
