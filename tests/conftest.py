@@ -24,25 +24,41 @@ def session_out() -> Path:
 
 
 @pytest.fixture(scope="session")
-def pipeline_out() -> tuple[Path, dict[str, Path]]:
+def pipeline_out():
+    """(output folder, pipeline.MainJob): the gated libraries it wrote, the candidates they were cut
+    from, what the gate left out and every check that could not run."""
     from ensettle.pipeline import run_characterize
 
     out = session_out()
-    written = run_characterize(cells=config.CI_SAMPLE_CELLS, out_dir=out, kinds=config.NETLIST_KINDS,
-                               slews_s=config.METHOD_C_TEST_SLEWS_S)
-    return out, written
+    job = run_characterize(cells=config.CI_SAMPLE_CELLS, out_dir=out, kinds=config.NETLIST_KINDS,
+                           slews_s=config.METHOD_C_TEST_SLEWS_S)
+    return out, job
+
+
+def _by_kind_po(items: dict) -> dict:
+    out = {tuple(key.split("_", 1)): v for key, v in items.items()}
+    assert set(out) == {(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS}
+    return out
 
 
 @pytest.fixture(scope="session")
 def characterized_libs(pipeline_out) -> dict[tuple[str, str], Path]:
-    """{(netlist kind, pushout name): Liberty path} for the four libraries of this session."""
-    _, written = pipeline_out
-    libs = {}
-    for key, path in written.items():
-        kind, po = key.split("_", 1)
-        libs[(kind, po)] = path
-    assert set(libs) == {(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS}
-    return libs
+    """{(netlist kind, pushout name): Liberty path} of the four libraries this session WROTE: only
+    what passed its gates (the product)."""
+    return _by_kind_po(pipeline_out[1].written)
+
+
+@pytest.fixture(scope="session")
+def candidate_libs(pipeline_out, tmp_path_factory) -> dict[tuple[str, str], Path]:
+    """{(netlist kind, pushout name): Liberty path} of the session's CANDIDATE libraries: every entry
+    measured, before the gate. They exist only for tests (planted faults need every entry type of
+    every cell, including those the gate leaves out) and are written into pytest's temporary folder,
+    never into the output folder."""
+    from ensettle.liberty.write import write_library
+
+    folder = tmp_path_factory.mktemp("candidates")
+    return _by_kind_po({key: write_library(lib, folder / f"{lib.name}.candidate.lib")
+                        for key, lib in pipeline_out[1].candidates.items()})
 
 
 @pytest.fixture(scope="session")

@@ -149,13 +149,17 @@ def flop_cell(cell: str, res: KindResults, pushout: float, area_um2: float) -> C
                                              _grid(c2q, "clk_slew_s", "load_f", "transition_s", sl, ld, sel))
     q_arc = TimingArc(desc.clock, desc.delay_timing_type, "non_unate", tables)
     cons = [p for p in res.constraints if p.cell == cell and p.pushout == pushout]
-    cs = tuple(config.CONSTRAINT_SLEW_GRID_S)
     d_arcs = []
     for kind, ttype in (("setup", desc.setup_timing_type), ("hold", desc.hold_timing_type)):
         t = {}
         for rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
+            # each table on its own index: the kit's, with the CLK columns its refinement added
+            src = [c for c in res.constraint_tables if (c.cell, c.kind, c.d_rising) == (cell, kind, rising)]
+            if len(src) != 1:
+                raise RuntimeError(f"{cell} {kind} d_rising={rising}: {len(src)} constraint tables measured")
+            ds, cs = src[0].d_slews_s(), src[0].clk_slews_s()
             sel = (lambda k, r: lambda p: p.kind == k and p.d_rising == r)(kind, rising)
-            t[name] = Table(CONSTRAINT_VARS, cs, cs, _grid(cons, "d_slew_s", "clk_slew_s", "value_s", cs, cs, sel))
+            t[name] = Table(CONSTRAINT_VARS, ds, cs, _grid(cons, "d_slew_s", "clk_slew_s", "value_s", ds, cs, sel))
         d_arcs.append(TimingArc(desc.clock, ttype, None, t))
     caps = {c.pin: c.capacitance_f for c in res.caps if c.cell == cell}
     meta = res.meta.get(cell)

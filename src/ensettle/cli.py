@@ -136,18 +136,18 @@ def cmd_characterize(ns: argparse.Namespace) -> int:
     cells, kinds, methods = _cells(ns.cells), _kinds(ns.kinds), _methods(ns.methods)
     workers, out = _workers(ns.workers), _out_folder(ns.out)
     _kit(kinds)
-    from .pipeline import run_characterize
+    from .pipeline import format_summary, run_characterize
 
-    run_characterize(
+    job = run_characterize(
         cells=cells,
         out_dir=out,
         kinds=kinds,
         n_workers=workers,
         use_cache=not ns.no_cache,
         methods=methods,
-        with_verify=not ns.no_verify,
     )
-    return 0
+    print(format_summary(job))
+    return 0 if job.ok else 1
 
 
 def cmd_verify(ns: argparse.Namespace) -> int:
@@ -192,7 +192,9 @@ def build_parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="ensettle", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
 
-    c = sub.add_parser("characterize", help="measure the cell list and write Liberty + report into --out")
+    c = sub.add_parser("characterize", help="measure the cell list, check every entry and write into --out the "
+                                            "Liberty of what passed, and the report; non-zero when a check "
+                                            "could not run")
     c.add_argument("--cells", help="a file with one cell per line, or names separated by commas "
                                    f"(default: the first release's list); known cells: {', '.join(known_names())}")
     c.add_argument("--out", default="out", help="output folder (default: out)")
@@ -204,7 +206,6 @@ def build_parser() -> argparse.ArgumentParser:
                    help="metastability methods, separated by commas: A (the keeper: .ic on the resolving "
                         "loop), B (the cell through its clock path), C (clock slew sweep); '' for none "
                         "(default A,B,C)")
-    c.add_argument("--no-verify", action="store_true", help="skip the independent re-simulation")
     c.set_defaults(fn=cmd_characterize)
 
     v = sub.add_parser("verify", help="re-simulate a written Liberty with independent decks; non-zero on a miss")

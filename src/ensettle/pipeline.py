@@ -3,17 +3,22 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import math
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
 from . import config
+from . import gate as gate_mod
 from .bench import make_context
 from .characterize import METHODS, KindResults, build_libraries, characterize
-from .checks.compare import compare_file
+from .checks.compare import clk_to_q_figures, compare_with_shipped
+from .gate import GateResult
 from .liberty.area import cell_area_um2
+from .liberty.model import Library
 from .liberty.write import write_library
 
 
@@ -44,51 +49,124 @@ def save_results(res: KindResults, path: Path) -> Path:
     return path
 
 
+@dataclass
+class MainJob:
+    """What `ensettle characterize` made: the gated Liberty files, the candidates they were cut from
+    (every entry measured; never written as Liberty), what the gate left out, and every check that
+    could not run (the job ends non-zero when there is one)."""
+
+    written: dict[str, Path]  # library key (e.g. "pex_po5") -> the gated Liberty file
+    candidates: dict[str, Library]
+    gates: dict[str, GateResult]
+    summaries: dict[str, dict]
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+
+def _declared_match(key: str, gate: GateResult, table: pd.DataFrame) -> list[str]:
+    """The written file's own declarations (verify's "left out" rows) must name exactly the units the
+    gate left out: a unit left out but not declared, or declared but not left out, is a problem."""
+    rows = table[table["failure"] == "left out"]
+    declared = {(c, "cell" if e == "cell" else gate_mod.unit_of(a, e)) for c, a, e in
+                zip(rows["cell"], rows["arc"], rows["entry"])}
+    wanted = {(lo.cell, lo.unit) for lo in gate.left_out}
+    problems = [f"{key}: {c} {u} left out by the gate but not declared in the file" for c, u in sorted(wanted - declared)]
+    problems += [f"{key}: {c} {u} declared left out in the file but not by the gate" for c, u in sorted(declared - wanted)]
+    return problems
+
+
 def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ...] = config.NETLIST_KINDS,
                      n_workers: int | None = None, use_cache: bool = True, methods: tuple[str, ...] = METHODS,
-                     with_verify: bool = True, corner: config.Corner = config.TT,
-                     slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S) -> dict[str, Path]:
-    """Characterize `cells` on each netlist kind; write the Liberty files, results and report.
-    `methods` selects the metastability methods (A the keeper, B the cell, C clock slew); where A and B
-    both ran, their agreement with direct runs is measured too (checks/agreement.py); Method C runs at
-    the CLK slews `slews_s`."""
+                     corner: config.Corner = config.TT,
+                     slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S) -> MainJob:
+    """Characterize `cells` on each netlist kind, check every entry, and write only what passed.
+
+    Per netlist kind and pushout setting a candidate library holds every entry measured; it is checked
+    against its gates (checks.verify: independent decks at points the tables and fits never saw;
+    checks.compare: the clock-to-Q median against the kit's tables), gate.decide leaves out what
+    missed, and the rest is written, then re-verified from the file itself (its own units, the runs
+    from the cache): every entry written must pass, and every unit left out must be declared in it.
+    `methods` selects the metastability methods (A the keeper, B the cell, C clock slew); where A and
+    B both ran, their agreement with direct runs is measured too; Method C runs at `slews_s`."""
+    from .checks.verify import verify_library, verify_model
+
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
+    res_dir = out_dir / "results"
     t0 = time.time()
     ctxs = [make_context(kind, out_dir / "runs", corner=corner, use_cache=use_cache) for kind in kinds]
     results = characterize(ctxs, cells, n_workers, methods, slews_s)
     areas = {cell: cell_area_um2(ctxs[0].kit, cell) for cell in cells}
-    written: dict[str, Path] = {}
+    candidates: dict[str, Library] = {}
     for ctx in ctxs:
         res = results[ctx.kind]
-        save_results(res, out_dir / "results" / f"{ctx.kind}.json")
+        save_results(res, res_dir / f"{ctx.kind}.json")
         if res.slew:
             from .procedures.clock_slew import fit_points, merge_points
             from .report_slew import write_results
 
             points = merge_points(res.slew)
-            write_results(out_dir / "results" / f"method_c_{ctx.kind}.json", points, fit_points(points))
+            write_results(res_dir / f"method_c_{ctx.kind}.json", points, fit_points(points))
         for po_name, lib in build_libraries(ctx, res, cells, areas).items():
-            written[f"{ctx.kind}_{po_name}"] = write_library(lib, out_dir / f"{lib.name}.lib")
-    frames = [compare_file(written[f"{ctx.kind}_{next(iter(config.PUSHOUT_SETTINGS))}"], ctxs[0].kit)
-              for ctx in ctxs]
-    pd.concat(frames, ignore_index=True).to_csv(out_dir / "results" / "shipped_compare.csv", index=False)
+            candidates[f"{ctx.kind}_{po_name}"] = lib
+    first_po = next(iter(config.PUSHOUT_SETTINGS))
+    shipped = pd.concat([compare_with_shipped(candidates[f"{ctx.kind}_{first_po}"], ctxs[0].kit, corner)
+                         for ctx in ctxs], ignore_index=True)
+    shipped.to_csv(res_dir / "shipped_compare.csv", index=False)
+    figures = clk_to_q_figures(shipped)
     jobs = [(ctx, results[ctx.kind].pair[c], results[ctx.kind].meta[c]) for ctx in ctxs for c in cells
             if c in results[ctx.kind].pair and c in results[ctx.kind].meta]
     if jobs:
         from .checks.agreement import agreement_table, run_agreement
 
         rows = run_agreement(jobs, n_workers)
-        agreement_table(rows).to_csv(out_dir / "results" / "agreement.csv", index=False)
-        (out_dir / "results" / "agreement.json").write_text(json.dumps(_jsonable(rows), indent=1))
-    if with_verify:
-        from .checks.verify import verify_library
-
-        for key, path in written.items():
-            rep = verify_library(path, out_dir / "runs", n_workers)
-            rep.table.to_csv(out_dir / "results" / f"verify_{key}.csv", index=False)
-    (out_dir / "results" / "wall.json").write_text(json.dumps({"wall_s": time.time() - t0}))
-    from .report import write_report
+        agreement_table(rows).to_csv(res_dir / "agreement.csv", index=False)
+        (res_dir / "agreement.json").write_text(json.dumps(_jsonable(rows), indent=1))
+    job = MainJob({}, candidates, {}, {})
+    for key, lib in candidates.items():
+        pct = 100.0 * config.PUSHOUT_SETTINGS[lib.pushout]
+        rep = verify_model(lib, pct, out_dir / "runs", n_workers, source=f"{lib.name} (candidate)")
+        rep.table.to_csv(res_dir / f"verify_{key}.csv", index=False)
+        gate = gate_mod.decide(key, rep.table, [f for f in figures if f.kind == lib.netlist_kind])
+        path = write_library(gate_mod.apply(lib, gate), out_dir / f"{lib.name}.lib")
+        written = verify_library(path, out_dir / "runs", n_workers)
+        written.table.to_csv(res_dir / f"written_verify_{key}.csv", index=False)
+        problems = list(gate.problems)
+        if not written.ok:
+            problems += [f"{key}: written entry {r['cell']} {r['arc']} {r['entry']} {r['point']} misses "
+                         f"({r['failure'] or 'value'}: {r['detail']})".strip()
+                         for _, r in written.misses().iterrows() if r["failure"] not in ("recorded", "left out")]
+        problems += _declared_match(key, gate, written.table)
+        job.written[key], job.gates[key] = path, gate
+        job.summaries[key] = gate_mod.summary(key, rep.table, written.table, gate)
+        if not math.isfinite(job.summaries[key]["worst_margin_written"]):
+            problems.append(f"{key}: the worst margin of the written entries is not a number")
+        elif job.summaries[key]["worst_margin_written"] > 1.0:
+            problems.append(f"{key}: a written entry misses (worst margin "
+                            f"{job.summaries[key]['worst_margin_written']:.3f})")
+        job.problems += problems
+    (res_dir / "gate.json").write_text(json.dumps(_jsonable({"libraries": job.summaries,
+                                                              "problems": job.problems}), indent=1))
+    (res_dir / "wall.json").write_text(json.dumps({"wall_s": time.time() - t0}))
+    from .report import check_report, write_report
 
     write_report(out_dir)
-    return written
+    job.problems += check_report(out_dir)
+    return job
+
+
+def format_summary(job: MainJob) -> str:
+    """What `ensettle characterize` prints at its end: per library, what was written and left out."""
+    lines = []
+    for key, s in job.summaries.items():
+        lines.append(f"{job.written[key]}: {s['entries_written']} entries written, worst margin "
+                     f"{s['worst_margin_written']:.3f}; {s['entries_left_out']} entries left out in "
+                     f"{s['units_left_out']} units")
+        lines += [f"  left out {lo['id']}: {lo['reason']}" for lo in s["left_out"]]
+    lines += [f"problem: {p}" for p in job.problems]
+    lines.append("ensettle characterize: " + ("every written entry passed its check" if job.ok else
+                                              f"{len(job.problems)} checks could not run or missed"))
+    return "\n".join(lines)

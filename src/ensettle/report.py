@@ -92,7 +92,9 @@ def verify_section(out: Path) -> list[str]:
     if not files:
         return []
     df = pd.concat([pd.read_csv(f).assign(library=f.stem[len("verify_"):]) for f in files], ignore_index=True)
-    lines = ["## Against independent re-simulation (separate decks, points the tables never saw)", ""]
+    lines = ["## Against independent re-simulation (separate decks, points the tables never saw)", "",
+             "Every entry measured (the candidate libraries, before the gate): the rows that fail here are "
+             "what the gate left out (next section).", ""]
     if "error" in df.columns:
         df["abs_err"] = df["error"].abs()
     group = [c for c in ("library", "cell", "entry") if c in df.columns]
@@ -114,7 +116,7 @@ def verify_section(out: Path) -> list[str]:
     for c in ("median_err", "worst_err"):
         g[c] = [unit(e, v) for e, v in zip(g["entry"], g[c])]
     if "worst_margin" in g.columns:
-        g["worst_margin"] = g["worst_margin"].map(lambda v: f"{v:.2f}")
+        g["worst_margin"] = g["worst_margin"].map(lambda v: f"{v:.2f}" if np.isfinite(v) else "-")
     lines += ["worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows compare the declared "
               "and the simulated timing_sense.", "",
               _table(g), ""]
@@ -125,6 +127,31 @@ def verify_section(out: Path) -> list[str]:
             _hist(d["margin"].to_numpy(), f"verify {lib}", "|error| / limit", fig)
             lines.append(f"![verify {lib}](figures/{fig.name})")
     lines.append("")
+    return lines
+
+
+def gate_section(out: Path) -> list[str]:
+    """What each written library holds: entries written, units left out with their measured error,
+    and the worst margin of what was written (README "What the gate leaves out")."""
+    path = out / "results" / "gate.json"
+    if not path.is_file():
+        return []
+    data = json.loads(path.read_text())
+    rows, left = [], []
+    for key, s in data["libraries"].items():
+        rows.append({"library": key, "entries written": s["entries_written"],
+                     "worst margin written": f"{s['worst_margin_written']:.3f}",
+                     "entries left out": s["entries_left_out"], "units left out": s["units_left_out"]})
+        left += [{"library": key, "id": lo["id"], "reason": lo["reason"]} for lo in s["left_out"]]
+    lines = ["## What the libraries hold (the gate)", "",
+             "Each library is written with only the entries that passed their checks (the independent "
+             "re-simulation; the clock-to-Q median against the kit's tables), then re-verified from the file. "
+             "An entry is a (cell, arc, entry) with a value; a unit is what one miss takes out (an arc, an "
+             "attribute or a whole cell). Every unit left out is a SHORTFALLS row.", "", _table(pd.DataFrame(rows)), ""]
+    if left:
+        lines += ["Left out:", "", _table(pd.DataFrame(left)), ""]
+    if data.get("problems"):
+        lines += ["Checks that could not run:", ""] + [f"- {p}" for p in data["problems"]] + [""]
     return lines
 
 
@@ -461,6 +488,7 @@ def write_report(out: Path) -> Path:
              "both netlist kinds (pex = the kit's extracted .sp, cdl = plain), never blended. "
              "Setup/hold by clock-to-Q pushout at " + " and ".join(
                  f"{int(v * 100)}% ({k})" for k, v in config.PUSHOUT_SETTINGS.items()) + ".", ""]
+    lines += gate_section(out)
     lines += verify_section(out)
     lines += shipped_section(out)
     lines += pin_cap_section(out)
@@ -474,3 +502,47 @@ def write_report(out: Path) -> Path:
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def _has(pattern: str):
+    return lambda out: any((out / "results").glob(pattern))
+
+
+def _kind_results_hold(key: str):
+    """Some netlist kind's results file holds a non-empty `key`."""
+    def pred(out: Path) -> bool:
+        return any(json.loads(p.read_text()).get(key) for k in config.NETLIST_KINDS
+                   for p in [out / "results" / f"{k}.json"] if p.is_file())
+    return pred
+
+
+# Each section the report must hold, and when (the results that make it required)
+REQUIRED_SECTIONS = (
+    ("## What the libraries hold (the gate)", _has("gate.json")),
+    ("## Against independent re-simulation", _has("verify_*.csv")),
+    ("## Against the kit's shipped tables", _has("shipped_compare.csv")),
+    ("## Input pin capacitance", _kind_results_hold("caps")),
+    ("## Metastability, Method B (the cell itself)", _kind_results_hold("meta")),
+    ("## Metastability, Method A (the keeper)", _kind_results_hold("pair")),
+    ("## Where the methods agree", _has("agreement.csv")),
+    ("## Setup, metastable window and tau against CLK slew (Method C)", _has("method_c_*.json")),
+    ("## Setup and hold: the searches", _kind_results_hold("constraint_tables")),
+    ("## ngspice runs and CPU-seconds per arc class", _kind_results_hold("runs")),
+)
+
+
+def check_report(out: Path) -> list[str]:
+    """What makes the report unusable: a section missing although its results exist, or a number that
+    is not one (nan, inf) in any table row. Each is a problem of the main job."""
+    out = Path(out)
+    path = out / "report.md"
+    if not path.is_file():
+        return [f"{path}: no report"]
+    text = path.read_text()
+    problems = [f"{path.name}: section {heading!r} missing although its results exist"
+                for heading, required in REQUIRED_SECTIONS if required(out) and heading not in text]
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.startswith("|") and any(c.strip().lower() in ("nan", "inf", "-inf", "nan%", "nan ps")
+                                         for c in line.strip().strip("|").split("|")):
+            problems.append(f"{path.name}:{n}: a table cell that is not a number: {line.strip()[:120]}")
+    return problems

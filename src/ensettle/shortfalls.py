@@ -1,8 +1,12 @@
-"""SHORTFALLS.md: the one list of figures not yet met, each with its measured value.
+"""SHORTFALLS.md: the one list of figures not yet met and of what the gate left out, each with its
+measured value and the run that measured it.
 
-Rows are `| id | figure | limit | measured | reason |`. Tests accept a miss only when its id is listed
-and the listed measured value matches today's measurement; a listed figure that is met fails too
-(its row must go).
+Rows are `| id | figure | limit | measured | run | reason |`. A figure of the study (two methods'
+agreement, a cost) stands here while it is not met, with today's measured value; an accuracy gate of a
+written entry never does: a written entry passes, or its unit is left out of the library and stands
+here by name (`out-<library>-<cell>-<unit>`, gate.shortfall_id) with its measured error. The tests
+compare each row that this session measures with its measurement, and fail on a listed figure that
+is met now (its row must go).
 """
 from __future__ import annotations
 
@@ -19,6 +23,7 @@ class Shortfall:
     figure: str
     limit: str
     measured: str
+    run: str  # the run that measured it: command, commit, date
     reason: str
 
     def measured_value(self) -> float:
@@ -36,15 +41,12 @@ def read_shortfalls(path: Path = ROOT / "SHORTFALLS.md") -> dict[str, Shortfall]
         if not line.startswith("|"):
             continue
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) != 5 or cells[0] in ("id",) or set(cells[0]) <= set("-: "):
+        if cells[0] in ("id",) or set(cells[0]) <= set("-: "):
             continue
+        if len(cells) != 6:
+            raise ValueError(f"{path}: row {cells[0]!r} has {len(cells)} columns, not 6 "
+                             f"(id, figure, limit, measured, run, reason)")
+        if cells[0] in rows:
+            raise ValueError(f"{path}: row {cells[0]!r} listed twice")
         rows[cells[0]] = Shortfall(*cells)
     return rows
-
-
-def verify_id(library_key: str, cell: str, arc: str, entry: str, point: str) -> str:
-    """The id of a verify miss: library key (e.g. pex_po5), cell (without the library suffix),
-    timing type, entry and point."""
-    ttype = arc.split()[-1]
-    pt = re.sub(r"[a-z_|]+=", "", point).replace(" ", "/")
-    return f"verify-{library_key}-{cell.split('_')[0]}-{ttype}-{entry}-{pt}"

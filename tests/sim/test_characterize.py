@@ -38,9 +38,14 @@ def test_sta_reads_every_written_liberty_silently(characterized_libs):
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
     out, _ = pipeline_out
-    cons = _results(out, kind)["constraints"]
-    # setup/hold x rise/fall x po10/po5 x the kit's 7x7, per flop
-    assert len(cons) == 2 * 2 * 2 * 49 * len(SESSION_FLOPS)
+    data = _results(out, kind)
+    cons = data["constraints"]
+    # setup/hold x rise/fall per flop, each table at least the kit's 7x7 (plus the CLK columns its
+    # refinement added), both pushout settings from each curve
+    tables = data["constraint_tables"]
+    assert len(tables) == 2 * 2 * len(SESSION_FLOPS)
+    assert all(len(t["curves"]) >= 49 and len(t["curves"]) % 7 == 0 for t in tables)
+    assert len(cons) == 2 * sum(len(t["curves"]) for t in tables)
     for c in cons:
         s = c["search"]
         assert {p["tmax_s"] for p in s["probes"]} == {s["tmax_s"]} == {config.TMAX_S}
@@ -56,9 +61,9 @@ def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
 
 
 @pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
-def test_po5_constraints_are_no_smaller_than_po10(characterized_libs, cell, kind):
+def test_po5_constraints_are_no_smaller_than_po10(candidate_libs, cell, kind):
     """A stricter pushout can only ask for more setup and more hold (catches min for max)."""
-    po10, po5 = read_library(characterized_libs[(kind, "po10")]), read_library(characterized_libs[(kind, "po5")])
+    po10, po5 = read_library(candidate_libs[(kind, "po10")]), read_library(candidate_libs[(kind, "po5")])
     desc = FLOPS[cell]
     for ttype in (desc.setup_timing_type, desc.hold_timing_type):
         for name in ("rise_constraint", "fall_constraint"):
@@ -68,8 +73,8 @@ def test_po5_constraints_are_no_smaller_than_po10(characterized_libs, cell, kind
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_delay_tables_grow_with_load_and_slew(characterized_libs, kind):
-    lib = read_library(characterized_libs[(kind, "po10")])
+def test_delay_tables_grow_with_load_and_slew(candidate_libs, kind):
+    lib = read_library(candidate_libs[(kind, "po10")])
     arcs = [(c, FLOPS[c].out, FLOPS[c].delay_timing_type) for c in SESSION_FLOPS] + [(INV, "Y", "combinational")]
     for cell, pin, ttype in arcs:
         arc = _arc(lib, cell, pin, ttype)
@@ -82,38 +87,39 @@ def test_delay_tables_grow_with_load_and_slew(characterized_libs, kind):
 
 
 @pytest.mark.parametrize("cell", SESSION_FLOPS)
-def test_parasitics_slow_the_flop(characterized_libs, cell):
+def test_parasitics_slow_the_flop(candidate_libs, cell):
     desc = FLOPS[cell]
-    pex = _arc(read_library(characterized_libs[("pex", "po10")]), cell, desc.out, desc.delay_timing_type)
-    cdl = _arc(read_library(characterized_libs[("cdl", "po10")]), cell, desc.out, desc.delay_timing_type)
+    pex = _arc(read_library(candidate_libs[("pex", "po10")]), cell, desc.out, desc.delay_timing_type)
+    cdl = _arc(read_library(candidate_libs[("cdl", "po10")]), cell, desc.out, desc.delay_timing_type)
     for name in ("cell_rise", "cell_fall"):
         ratio = pex.tables[name].values / cdl.tables[name].values
         assert np.all(ratio > 1.1) and np.median(ratio) > 1.3, ratio
 
 
 @pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
-def test_clock_to_q_against_shipped_tables(pipeline_out, cell, kind):
-    """Per flop: median |error| within 10 % (pex) / 25 % (cdl), or the miss is in SHORTFALLS.md with
-    the value measured now (within 2 points), and a met figure has no row."""
+def test_clock_to_q_against_shipped_tables(pipeline_out, characterized_libs, cell, kind):
+    """Per flop: median |error| within 10 % (pex) / 25 % (cdl) over its 98 grid points, or the flop is
+    not written in either library of that kind: the file names it (ensettle_cells_left_out) with the
+    median measured now (its SHORTFALLS row: tests/sim/test_gate_session.py)."""
     out, _ = pipeline_out
     df = pd.read_csv(out / "results" / "shipped_compare.csv")
     fig = clk_to_q_figure(df, kind, cell)
     assert fig.points == 2 * len(config.DELAY_SLEW_GRID_S) * len(config.DELAY_LOAD_GRID_F)
-    rows = read_shortfalls()
-    key = f"{kind}-c2q-shipped-{cell.split('_')[0]}"
-    if fig.passes:
-        assert key not in rows, f"{key} is met ({fig.median_abs_rel:.1%}): remove its SHORTFALLS row"
-    else:
-        assert key in rows, f"clock-to-Q vs shipped ({kind}) misses: median {fig.median_abs_rel:.1%}"
-        assert abs(rows[key].measured_value() - fig.median_abs_rel) <= 0.02, (rows[key].measured, fig.median_abs_rel)
+    for po in config.PUSHOUT_SETTINGS:
+        lib = read_library(characterized_libs[(kind, po)])
+        if fig.passes:
+            assert cell in {c.name for c in lib.cells}, (cell, kind, po, lib.cells_left_out.get(cell))
+        else:
+            assert cell not in {c.name for c in lib.cells}
+            assert f"median {100 * fig.median_abs_rel:.1f} %" in lib.cells_left_out[cell], lib.cells_left_out
 
 
-def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(characterized_libs):
+def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(candidate_libs):
     """Not a gate of the brief: a sanity check that charge integration measures the same pin."""
     from ensettle.checks.compare import shipped_library
     from ensettle.kit import find_kit
 
-    ours = read_library(characterized_libs[("pex", "po10")])
+    ours = read_library(candidate_libs[("pex", "po10")])
     for cell in (*SESSION_FLOPS, INV):
         theirs = shipped_library(find_kit(), cell)
         for pin in next(c for c in ours.cells if c.name == cell).pins:
@@ -124,9 +130,10 @@ def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(characterized
 
 
 @pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
-def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, characterized_libs, cell, kind):
-    """Method B's worse edge, as measured, read back from both pushout libraries by liberty-parser.
-    An edge that gave no tau must be a SHORTFALLS row; the cell then carries the note and no tau."""
+def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, candidate_libs, cell, kind):
+    """Method B's worse edge, as measured, read back from both pushout CANDIDATE libraries by
+    liberty-parser (the written ones hold it where it passed its gate: test_verify). An edge that gave
+    no tau must be a SHORTFALLS row; the cell then carries the note and no tau."""
     out, _ = pipeline_out
     edges = _results(out, kind)["meta"][cell]["edges"]
     failed = {e: v["summary"]["failed"] for e, v in edges.items() if "failed" in v["summary"]}
@@ -135,14 +142,14 @@ def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, chara
         for e in failed:
             assert f"method-b-{cell.split('_')[0]}-{kind}-{e}" in rows, (cell, kind, e, failed[e])
         for po in config.PUSHOUT_SETTINGS:
-            c = next(c for c in read_library(characterized_libs[(kind, po)]).cells if c.name == cell)
+            c = next(c for c in read_library(candidate_libs[(kind, po)]).cells if c.name == cell)
             assert c.tau_s is None and c.t0_s is None and "no tau written" in c.meta_note
         return
     assert not any(k.startswith(f"method-b-{cell.split('_')[0]}-{kind}-") for k in read_shortfalls()), \
         "a listed Method B failure fits now: remove its SHORTFALLS row"
     worse = max(edges.values(), key=lambda e: e["summary"]["tau_ps"])["summary"]
     for po in config.PUSHOUT_SETTINGS:
-        path = characterized_libs[(kind, po)]
+        path = candidate_libs[(kind, po)]
         text = path.read_text()
         for name, group, typ in (("ensettle_tau_b", "cell", "float"), ("ensettle_t0_b", "cell", "float"),
                                  ("ensettle_meta_b_note", "cell", "string")):

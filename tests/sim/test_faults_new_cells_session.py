@@ -3,14 +3,16 @@ its tolerance on the faulted arc (a row with failure == "" and |error| > limit),
 error, and nothing else moved.
 
 DFFLQNx1 (samples on CLK falling: falling_edge, setup_falling, hold_falling) is in the session
-(config.CI_SAMPLE_CELLS): its faults are planted on the session's four libraries and verified with the
+(config.CI_SAMPLE_CELLS): its faults are planted on the session's four CANDIDATE libraries (every
+entry measured, before the gate leaves out what missed: tests/conftest.py) and verified with the
 same decks, so the runs come from the run cache, except the wrong edge's and the capacitive_load_unit's
 (72 new runs per netlist kind each: the decks drive the other edge, or loads read 1000x small), and
 Method B's on the faulted netlist (one D edge; the clean tau is the pipeline's own runs, cached).
 
 DFFHQNx2 (rising edge, doubled output stage) is not in the session. Its reference is the committed
-sample samples/ensettle_asap7_R_TT_cdl_po10.lib (ENSETTLE_X2_REFERENCE names another file) cut down
-to DFFHQNx2's clock-to-Q arc (faults_liberty.only_arc) and verified fresh on the plain netlist alone:
+sample samples/ensettle_asap7_R_TT_pex_po10.lib (ENSETTLE_X2_REFERENCE names another file) cut down
+to DFFHQNx2's clock-to-Q arc (faults_liberty.only_arc) and verified fresh on the extracted netlist (the
+plain netlist's DFFHQNx2 is left out of the cdl samples: its clock-to-Q misses the kit's tables):
 the clean cut-down library must first pass on every row of that arc, so the sample is not trusted
 blindly; the faults planted on it reuse those runs, except the wrong edge's. Its Method B reference is
 one D edge measured fresh. A reference file without DFFHQNx2 fails these tests (nothing is skipped).
@@ -92,16 +94,16 @@ def _swap_pairs_beyond(lib, cell: str) -> dict[str, pd.DataFrame]:
 
 # == DFFLQNx1: faults on the session's libraries ====================================================
 @pytest.fixture(scope="module")
-def reports(characterized_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
-    return {key: verify_library(characterized_libs[key], runs_root) for key in KEYS}
+def reports(candidate_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
+    return {key: verify_library(candidate_libs[key], runs_root) for key in KEYS}
 
 
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
-def test_dfflqn_clean_library_passes_its_clock_to_q_arc(characterized_libs, reports, key):
+def test_dfflqn_clean_library_passes_its_clock_to_q_arc(candidate_libs, reports, key):
     """The reference the clock-to-Q faults are judged against: DFFLQNx1's arcs are written at the
     falling edge, and every clock-to-Q row passed by a value (test_verify holds the whole library,
     with its listed shortfalls)."""
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     cell = next(c for c in lib.cells if c.name == DFFL)
     assert cell.ff.clocked_on == "!CLK"
     types = {a.timing_type for p in cell.pins for a in p.timings}
@@ -114,10 +116,10 @@ def test_dfflqn_clean_library_passes_its_clock_to_q_arc(characterized_libs, repo
 
 
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
-def test_dfflqn_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+def test_dfflqn_clk_to_q_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
     """cell_rise <-> cell_fall and rise_ <-> fall_transition on CLK->QN falling_edge. First where the
     swap is visible: the printed table differences at the verify points against DELAY_TOL."""
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     diffs = _swap_pairs_beyond(lib, DFFL)
     for name, diff in diffs.items():
         print(name, "\n", diff.to_string())
@@ -132,7 +134,7 @@ def test_dfflqn_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, r
 
 
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
-def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(characterized_libs, reports, runs_root, tmp_path,
+def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(candidate_libs, reports, runs_root, tmp_path,
                                                                key):
     """CLK->QN written rising_edge where falling_edge belongs (tables untouched). verify drives the edge
     the arc names; the cell answers at the return edge, HIGH_S later (checks/resim_flop.py): cell_rise
@@ -141,7 +143,7 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(characterized_lib
     falling_edge arc as absent: a structural miss beside the values.
     The verify deck runs TAIL_S past its return edge, so the late answer reaches its rail at every load
     (before that change the extracted netlist's late QN rise ended at 0.625 V at 32.6 fF)."""
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     rep = verify_library(write_library(faults.wrong_edge(lib, DFFL), tmp_path / "edge.lib"), runs_root)
     _cost(f"DFFLQNx1 wrong edge {key}", rep)
     arc = _arc(DFFL)
@@ -165,13 +167,13 @@ def _against_clean(rep: VerifyReport, clean: VerifyReport, cell: str) -> pd.Data
 
 @pytest.mark.parametrize("factor", [1000.0, 1e-3], ids=["ps_values_ns_header", "ps_values_fs_header"])
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
-def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, reports, runs_root, tmp_path, key,
+def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, reports, runs_root, tmp_path, key,
                                                             factor):
     """Every time row of DFFLQNx1 (clock-to-Q, setup, hold, tau) that passed in the clean library misses
     by a value, by more than 100 times its limit for ns (for fs the lookup extrapolates from a
     0.01-0.16 ps index: tens of ps off); its capacitance and sense rows are unchanged."""
     path = tmp_path / "unit.lib"
-    path.write_text(faults.wrong_time_unit(read_text(characterized_libs[key]), factor))
+    path.write_text(faults.wrong_time_unit(read_text(candidate_libs[key]), factor))
     rep = verify_library(path, runs_root)
     _cost(f"DFFLQNx1 time unit x{factor} {key}", rep)
     t = _against_clean(rep, reports[key], DFFL)
@@ -192,7 +194,7 @@ def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, 
 
 
 @pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=[IDS[0], IDS[2]])
-def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, reports, runs_root, tmp_path, key):
+def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, reports, runs_root, tmp_path, key):
     """fF values under a header that says 0.001 ff (what a reader gets from pF numbers under an fF
     header): DFFLQNx1's pin capacitances read 1000x small and miss by more than 10 times their limit.
     Its clock-to-Q load index reads 1000x small too, so verify (loads: the midpoints of the file's own
@@ -202,7 +204,7 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, r
     are not re-simulated at aF). The constraint and tau rows hold no capacitance and are unchanged.
     The other direction (header 1pf) is not used: verify then drives 1-33 pF, QN does not reach its
     rail inside the deck's tail and those rows end as measure failures, not values."""
-    one = write_library(faults.only_cell(read_library(characterized_libs[key]), DFFL), tmp_path / "dffl.lib")
+    one = write_library(faults.only_cell(read_library(candidate_libs[key]), DFFL), tmp_path / "dffl.lib")
     path = tmp_path / "cap_unit.lib"
     path.write_text(faults.wrong_cap_unit(read_text(one), 1e-3))
     rep = verify_library(path, runs_root)
@@ -234,17 +236,19 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(characterized_libs, r
 
 # == DFFHQNx2: a fresh cut-down reference ===========================================================
 def _x2_reference() -> Path:
-    return Path(os.environ.get("ENSETTLE_X2_REFERENCE", ROOT / "samples" / "ensettle_asap7_R_TT_cdl_po10.lib"))
+    return Path(os.environ.get("ENSETTLE_X2_REFERENCE", ROOT / "samples" / "ensettle_asap7_R_TT_pex_po10.lib"))
 
 
 @pytest.fixture(scope="module")
 def x2_lib(tmp_path_factory) -> Path:
-    """DFFHQNx2's clock-to-Q arc alone, from the reference file (plain netlist)."""
+    """DFFHQNx2's clock-to-Q arc alone, from the reference file (extracted netlist)."""
     src = _x2_reference()
     lib = read_library(src)
     if DFFH2 not in {c.name for c in lib.cells}:
         pytest.fail(f"{src} holds no {DFFH2}: regenerate the samples or set ENSETTLE_X2_REFERENCE")
-    assert lib.netlist_kind == "cdl", "the cheap reference is the plain netlist's"
+    # the extracted netlist's: the plain netlist's DFFHQNx2 misses the kit's clock-to-Q tables and is
+    # left out of the cdl samples (SHORTFALLS out-cdl_*-DFFHQNx2-cell)
+    assert lib.netlist_kind == "pex", lib.netlist_kind
     d = flop(DFFH2)
     return write_library(faults.only_arc(lib, DFFH2, d.out, d.delay_timing_type),
                          tmp_path_factory.mktemp("x2") / "x2_clk_to_q.lib")

@@ -19,7 +19,6 @@ from ensettle.checks.verify import (CONSTRAINT_POINTS_S, LOADS_F, SLEWS_S, Verif
                                     verify_library)
 from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import write_library
-from ensettle.shortfalls import read_shortfalls, verify_id
 
 from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
 
@@ -34,69 +33,70 @@ CONSTRAINT_POINTS = [{"constrained_pin_transition": d, "related_pin_transition":
 
 
 @pytest.fixture(scope="module")
-def reports(characterized_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
+def reports(candidate_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
+    """The clean reference of every planted fault: the session's CANDIDATE libraries (every entry
+    measured, before the gate), so a fault on an entry the gate leaves out is still caught or not."""
+    return {key: verify_library(candidate_libs[key], runs_root) for key in KEYS}
+
+
+@pytest.fixture(scope="module")
+def written_reports(characterized_libs, runs_root) -> dict[tuple[str, str], VerifyReport]:
     return {key: verify_library(characterized_libs[key], runs_root) for key in KEYS}
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_verify_passes_on_the_characterized_library(characterized_libs, reports, key):
-    """Every check passes, except a miss listed in SHORTFALLS.md with today's measured error (within
-    0.5 ps); a listed miss that no longer misses fails too."""
-    rep = reports[key]
+def test_every_entry_written_passes_and_every_absence_is_declared(pipeline_out, characterized_libs,
+                                                                   written_reports, key):
+    """The WRITTEN library, re-simulated from the file: every entry it holds passes its gate by a value
+    (margin <= 1, no failure), and every entry it does not hold is declared by the file itself (the
+    gate's ensettle_left_out / ensettle_cells_left_out, or a recorded Method B failure), unit by unit
+    exactly what the gate left out; the rows each present cell must have are all there."""
+    _, job = pipeline_out
+    rep = written_reports[key]
     print(format_report(rep))
-    # rows of the cells this session characterized (a "(main job)" row names a cell CI does not run)
-    cells = {c.split("_")[0] for c in rep.table["cell"].dropna().unique() if c}
-    listed = {k: v for k, v in read_shortfalls().items()
-              if any(k.startswith(f"verify-{'_'.join(key)}-{c}-") for c in cells)}
-    misses = rep.misses()
-    unlisted = []
-    for _, row in misses.iterrows():
-        if row["failure"] == "recorded":
-            # the library says why it holds no value: a Method B edge that gave no tau, listed once
-            # per cell, kind and edge (test_characterize checks the row against the results)
-            prefix = f"method-b-{row['cell'].split('_')[0]}-{key[0]}-"
-            assert row["entry"] == "ensettle_tau_b", row
-            assert any(k.startswith(prefix) for k in read_shortfalls()), (prefix, row["detail"])
-            continue
-        sid = verify_id("_".join(key), row["cell"], row["arc"], row["entry"], row["point"])
-        if sid not in listed or row["failure"] != "":
-            unlisted.append(sid)
-            continue
-        assert abs(abs(row["error"]) - listed[sid].measured_value()) <= 0.5e-12, (sid, row["error"])
-    assert not unlisted, misses_text(rep)
-    met = set(listed) - {verify_id("_".join(key), r["cell"], r["arc"], r["entry"], r["point"])
-                         for _, r in misses.iterrows() if r["failure"] != "recorded"}
-    assert not met, f"listed in SHORTFALLS.md but met now: {sorted(met)}"
     t = rep.table
-    assert t["failure"].isin(["", "recorded"]).all()
+    assert rep.ok and len(t) > 0
+    valued = t[~t["failure"].isin(["recorded", "left out"])]
+    assert valued["passed"].all() and (valued["failure"] == "").all(), misses_text(rep)
+    numeric = valued[valued["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
+    assert (numeric["margin"] <= 1.0).all() and not numeric["extrapolated"].any()
+    assert numeric["margin"].max() == pytest.approx(job.summaries["_".join(key)]["worst_margin_written"])
+    gate = job.gates["_".join(key)]
+    declared = t[t["failure"] == "left out"]
+    from ensettle.gate import unit_of
+
+    units = {(c, "cell" if e == "cell" else unit_of(a, e)) for c, a, e in
+             zip(declared["cell"], declared["arc"], declared["entry"])}
+    assert units == {(lo.cell, lo.unit) for lo in gate.left_out}
     assert rep.pushout_pct == pytest.approx(100 * config.PUSHOUT_SETTINGS[key[1]])
-    counts = t.groupby(["cell", "arc", "entry"]).size().to_dict()
     lib = read_library(characterized_libs[key])
-    for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        assert counts[(INV, INV_ARC, entry)] == len(DELAY_POINTS)
-    assert counts[(INV, INV_ARC, "timing_sense")] == 1 and counts[(INV, "pin A", "capacitance")] == 1
-    for cell in SESSION_FLOPS:  # each flop's arcs under its own edge's names (DFFLQNx1: falling)
+    present = {c.name for c in lib.cells}
+    assert present | set(lib.cells_left_out) == set(config.CI_SAMPLE_CELLS)
+    counts = valued.groupby(["cell", "arc", "entry"]).size().to_dict()
+    if INV in present:
+        for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert counts[(INV, INV_ARC, entry)] == len(DELAY_POINTS)
+        assert counts[(INV, INV_ARC, "timing_sense")] == 1 and counts[(INV, "pin A", "capacitance")] == 1
+    for cell in (c for c in SESSION_FLOPS if c in present):  # each flop's arcs under its own edge's names
         desc = FLOPS[cell]
         c2q = f"{desc.clock}->{desc.out} {desc.delay_timing_type}"
         for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert counts[(cell, c2q, entry)] == len(DELAY_POINTS)
+        left = next(c for c in lib.cells if c.name == cell).left_out
         for ttype in (desc.setup_timing_type, desc.hold_timing_type):
+            arc = f"{desc.clock}->{desc.data} {ttype}"
             for entry in ("rise_constraint", "fall_constraint"):
-                assert counts[(cell, f"{desc.clock}->{desc.data} {ttype}", entry)] == len(CONSTRAINT_POINTS)
-        assert counts[(cell, c2q, "timing_sense")] == 1
+                assert counts.get((cell, arc, entry), 0) == (0 if arc in left else len(CONSTRAINT_POINTS))
         for pin in desc.inputs:
             assert counts[(cell, f"pin {pin}", "capacitance")] == 1
-        assert counts[(cell, _meta_arc(lib, cell), "ensettle_tau_b")] == 1
-        assert counts[(cell, _keeper_arc(lib, cell), "ensettle_tau_a")] == 1
-    numeric = t[t["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
-    assert not numeric["extrapolated"].any()
-    assert (numeric["passed"] == (numeric["margin"] <= 1.0)).all()
 
 
-def test_verify_command_exit_codes(characterized_libs, reports, runs_root, tmp_path):
-    # 0 exactly when every check passed (test_verify_passes_... asserts that it does), 1 on a miss
-    assert main([str(characterized_libs[KEYS[0]]), "--runs-root", str(runs_root)]) == (0 if reports[KEYS[0]].ok else 1)
-    bad = write_library(faults.flip_sense(read_library(characterized_libs[KEYS[0]])), tmp_path / "flipped.lib")
+def test_verify_command_exit_codes(characterized_libs, candidate_libs, reports, runs_root, tmp_path):
+    # 0 on a written library (every entry passes or is declared absent), 1 on a candidate that holds a
+    # miss (if this session's has one) and on a planted fault
+    assert main([str(characterized_libs[KEYS[0]]), "--runs-root", str(runs_root)]) == 0
+    assert main([str(candidate_libs[KEYS[0]]), "--runs-root", str(runs_root)]) == (0 if reports[KEYS[0]].ok else 1)
+    bad = write_library(faults.flip_sense(read_library(candidate_libs[KEYS[0]])), tmp_path / "flipped.lib")
     assert main([str(bad), "--runs-root", str(runs_root), "--csv", str(tmp_path)]) == 1
     assert (tmp_path / "flipped.verify.csv").is_file()
 
@@ -107,8 +107,8 @@ def _verify_model_fault(lib, runs_root: Path, tmp_path: Path, name: str) -> Veri
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
-    lib = read_library(characterized_libs[key])
+def test_clk_to_q_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
+    lib = read_library(candidate_libs[key])
     # where the swap is visible: QN's rise and fall transitions differ by more than DELAY_TOL
     diff = faults.edge_difference(lib, DFF, "QN", "rising_edge", ("rise_transition", "fall_transition"),
                                   DELAY_POINTS, config.DELAY_TOL)
@@ -122,10 +122,10 @@ def test_clk_to_q_rise_fall_swap_is_caught(characterized_libs, reports, runs_roo
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_clk_to_q_delay_swap_alone_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+def test_clk_to_q_delay_swap_alone_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
     """cell_rise <-> cell_fall only: on the 7x7 grid the verify points reach 32.6 fF, where QN's rise
     and fall delays differ by more than DELAY_TOL."""
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     diff = faults.edge_difference(lib, DFF, "QN", "rising_edge", ("cell_rise", "cell_fall"), DELAY_POINTS,
                                   config.DELAY_TOL)
     assert diff["beyond_tolerance"].any()
@@ -136,8 +136,8 @@ def test_clk_to_q_delay_swap_alone_is_caught(characterized_libs, reports, runs_r
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_inverter_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
-    lib = read_library(characterized_libs[key])
+def test_inverter_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
+    lib = read_library(candidate_libs[key])
     pair = ("cell_rise", "cell_fall")
     diff = faults.edge_difference(lib, INV, "Y", "combinational", pair, DELAY_POINTS, config.DELAY_TOL)
     print(diff.to_string())
@@ -149,9 +149,9 @@ def test_inverter_rise_fall_swap_is_caught(characterized_libs, reports, runs_roo
 
 @pytest.mark.parametrize("timing_type, arc", [("setup_rising", SETUP_ARC), ("hold_rising", HOLD_ARC)])
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_constraint_rise_fall_swap_is_caught(characterized_libs, reports, runs_root, tmp_path, key, timing_type,
+def test_constraint_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key, timing_type,
                                              arc):
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     pair = ("rise_constraint", "fall_constraint")
     diff = faults.edge_difference(lib, DFF, "D", timing_type, pair, CONSTRAINT_POINTS, config.CONSTRAINT_TOL)
     print(diff.to_string())
@@ -162,8 +162,8 @@ def test_constraint_rise_fall_swap_is_caught(characterized_libs, reports, runs_r
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_setup_for_hold_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
-    rep = _verify_model_fault(faults.setup_for_hold(read_library(characterized_libs[key])), runs_root, tmp_path,
+def test_setup_for_hold_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
+    rep = _verify_model_fault(faults.setup_for_hold(read_library(candidate_libs[key])), runs_root, tmp_path,
                               "min_for_max")
     print(misses_text(rep))
     allowed = {(DFF, a, e) for a in (SETUP_ARC, HOLD_ARC) for e in ("rise_constraint", "fall_constraint")}
@@ -172,8 +172,8 @@ def test_setup_for_hold_is_caught(characterized_libs, reports, runs_root, tmp_pa
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_inverter_sense_flip_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
-    rep = _verify_model_fault(faults.flip_sense(read_library(characterized_libs[key])), runs_root, tmp_path, "sense")
+def test_inverter_sense_flip_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
+    rep = _verify_model_fault(faults.flip_sense(read_library(candidate_libs[key])), runs_root, tmp_path, "sense")
     print(misses_text(rep))
     assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, "timing_sense")}, {(INV, INV_ARC, "timing_sense")})
     row = rep.table[(rep.table["cell"] == INV) & (rep.table["entry"] == "timing_sense")].iloc[0]
@@ -182,14 +182,14 @@ def test_inverter_sense_flip_is_caught(characterized_libs, reports, runs_root, t
 
 @pytest.mark.parametrize("factor", [1000.0, 1e-3], ids=["ps_values_ns_header", "ps_values_fs_header"])
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_time_unit_off_by_1000_is_caught(characterized_libs, runs_root, tmp_path, key, factor):
+def test_time_unit_off_by_1000_is_caught(candidate_libs, runs_root, tmp_path, key, factor):
     """Values written in ps under a header that says 1ns (or 1fs): every time entry misses by more than
     100 times its limit for ns; for fs every lookup extrapolates from a 0.005-0.32 ps index and lands
     tens of ps off, except by chance (measured: DFFHQNx1's hold fall_constraint at 7.1/28 ps, pex,
     lands 0.6 ps from the direct run), so there every timed entry of every arc misses at one of its
     points at least and nine in ten timed rows miss; capacitance, sense and corner rows still pass."""
     path = tmp_path / "unit.lib"
-    path.write_text(faults.wrong_time_unit(read_text(characterized_libs[key]), factor))
+    path.write_text(faults.wrong_time_unit(read_text(candidate_libs[key]), factor))
     rep = verify_library(path, runs_root)
     print(misses_text(rep))
     t = rep.table
@@ -222,9 +222,9 @@ ENTRY_TYPES = [
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 @pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
-def test_a_factor_of_two_is_caught_on_every_entry_type(characterized_libs, reports, runs_root, tmp_path, key,
+def test_a_factor_of_two_is_caught_on_every_entry_type(candidate_libs, reports, runs_root, tmp_path, key,
                                                        factor):
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     for cell, pin, timing_type, arc, entry in ENTRY_TYPES:
         rep = _verify_model_fault(faults.scale_table(lib, cell, pin, timing_type, entry, factor), runs_root,
                                   tmp_path, f"x{factor}_{entry}")
@@ -251,9 +251,9 @@ def _meta_arc(lib, cell: str = DFF) -> str:
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_tau_written_in_ns_is_caught(characterized_libs, reports, runs_root, tmp_path, key):
+def test_tau_written_in_ns_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
     """ensettle_tau_b printed in ns under a header that says ps: read back 1000x small."""
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     arc = _meta_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
     assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
@@ -262,8 +262,8 @@ def test_tau_written_in_ns_is_caught(characterized_libs, reports, runs_root, tmp
 
 @pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_a_factor_of_two_on_tau_or_t0_is_caught(characterized_libs, reports, runs_root, tmp_path, key, factor):
-    lib = read_library(characterized_libs[key])
+def test_a_factor_of_two_on_tau_or_t0_is_caught(candidate_libs, reports, runs_root, tmp_path, key, factor):
+    lib = read_library(candidate_libs[key])
     arc = _meta_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
     assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0_b")}, {(DFF, arc, "ensettle_t0_b")})
@@ -274,10 +274,10 @@ def test_a_factor_of_two_on_tau_or_t0_is_caught(characterized_libs, reports, run
 
 @pytest.mark.parametrize("factor", [1e-3, 2.0, 0.5], ids=["ns", "x2", "x0.5"])
 @pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
-def test_tau_a_written_wrong_is_caught(characterized_libs, reports, runs_root, tmp_path, key, factor):
+def test_tau_a_written_wrong_is_caught(candidate_libs, reports, runs_root, tmp_path, key, factor):
     """ensettle_tau_a in ns under a ps header (read back 1000x small), doubled or halved: caught on the
     keeper row alone, by the slope of the direct .ic runs."""
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     arc = _keeper_arc(lib)
     rep = _verify_model_fault(faults.scale_meta(lib, tau_a_factor=factor), runs_root, tmp_path, f"tau_a_{factor}")
     assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_a")}, {(DFF, arc, "ensettle_tau_a")})
@@ -295,14 +295,14 @@ def _cap_row(rep: VerifyReport, cell: str, pin: str, entry: str):
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_every_input_pin_carries_rise_and_fall_capacitance_and_verify_passes_them(characterized_libs, reports,
+def test_every_input_pin_carries_rise_and_fall_capacitance_and_verify_passes_them(candidate_libs, reports,
                                                                                    key):
     """Every input pin of every characterized cell: rise_capacitance and fall_capacitance written,
     capacitance their maximum, the held state named where the cell has another input; one verify row
     per entry, passed by a value (CAP_TOL against verify's own maximum over its own held-state runs)."""
     from ensettle.cells import describe
 
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     rep = reports[key]
     for cell in lib.cells:
         desc = describe(cell.name)
@@ -338,14 +338,14 @@ def _cap_swap_caught(rep: VerifyReport, lib, cell: str, pin: str) -> set[tuple[s
 
 
 @pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
-def test_pin_capacitance_rise_fall_swap(characterized_libs, reports, runs_root, tmp_path, key):
+def test_pin_capacitance_rise_fall_swap(candidate_libs, reports, runs_root, tmp_path, key):
     """rise_capacitance <-> fall_capacitance on each input pin. Where they differ by more than CAP_TOL
     the swap must miss on that entry by a value and nowhere else; where they do not (every pin measured
     so far: D's rise and fall are 2-3 % apart, CLK's and A's < 0.1 %) it lies inside the gate and must
     not miss at all. The differences are printed."""
     from ensettle.checks import faults_cap
 
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     diff = faults_cap.rise_fall_difference(lib)
     print(diff.to_string())
     assert len(diff) == sum(len(c.pins) - 1 for c in lib.cells)  # every input pin (each cell has one output)
@@ -364,14 +364,14 @@ def test_pin_capacitance_rise_fall_swap(characterized_libs, reports, runs_root, 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 @pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
-def test_a_factor_of_two_on_each_pin_capacitance_entry_is_caught(characterized_libs, reports, runs_root, tmp_path,
+def test_a_factor_of_two_on_each_pin_capacitance_entry_is_caught(candidate_libs, reports, runs_root, tmp_path,
                                                                  key, factor):
     """rise_capacitance, fall_capacitance or capacitance of one input pin doubled (halved): a miss by a
     value on that pin's entry and on nothing else, for every input pin of every cell."""
     from ensettle.cells import describe
     from ensettle.checks import faults_cap
 
-    lib = read_library(characterized_libs[key])
+    lib = read_library(candidate_libs[key])
     for cell in lib.cells:
         for pin in describe(cell.name).inputs:
             for entry in CAP_ENTRIES:

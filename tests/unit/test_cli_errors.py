@@ -30,13 +30,15 @@ def no_run(monkeypatch):
     """The functions each command calls after its validation: reaching one is a failure here."""
     calls: list[tuple[str, tuple, dict]] = []
 
-    def record(name):
+    def record(name, returns=0):
         def fn(*args, **kwargs):
             calls.append((name, args, kwargs))
-            return 0
+            return returns
         return fn
 
-    monkeypatch.setattr("ensettle.pipeline.run_characterize", record("characterize"))
+    from ensettle.pipeline import MainJob
+
+    monkeypatch.setattr("ensettle.pipeline.run_characterize", record("characterize", MainJob({}, {}, {}, {})))
     monkeypatch.setattr("ensettle.checks.verify.main", record("verify"))
     monkeypatch.setattr("ensettle.report.write_report", record("report"))
     monkeypatch.setattr("ensettle.search_bench.run_bench", record("bench"))
@@ -202,6 +204,31 @@ def test_good_arguments_reach_the_pipeline(tmp_path, monkeypatch, no_run):
     assert kw["out_dir"] == tmp_path / "o"
     assert main(["characterize", "--methods", "", "--out", str(tmp_path / "o")]) == 0
     assert no_run[-1][2]["methods"] == () and no_run[-1][2]["cells"] == config.DEFAULT_CELLS
+
+
+def test_characterize_exit_status_follows_the_checks(tmp_path, monkeypatch, capsys):
+    """0 when every check ran and every written entry passed; 1 when one check could not run, and
+    the printed summary names it and what was left out."""
+    from ensettle.pipeline import MainJob
+
+    monkeypatch.setattr("ensettle.sim.runner.NGSPICE", sys.executable)  # only looked for, never run here
+    summary = {"entries_written": 10, "worst_margin_written": 0.5, "entries_left_out": 4, "units_left_out": 1,
+               "left_out": [{"id": "out-pex_po5-DFFHQNx1-setup_rising", "reason": "CLK->D setup_rising left out: x"}]}
+    for problems, status in (([], 0), (["pex_po5: the check could not run (simulation)"], 1)):
+        job = MainJob({"pex_po5": tmp_path / "a.lib"}, {}, {}, {"pex_po5": summary}, list(problems))
+        monkeypatch.setattr("ensettle.pipeline.run_characterize", lambda **kw: job)
+        assert main(["characterize", "--cells", CELL, "--out", str(tmp_path / "o")]) == status
+        out = capsys.readouterr().out
+        assert "10 entries written, worst margin 0.500; 4 entries left out in 1 units" in out
+        assert "left out out-pex_po5-DFFHQNx1-setup_rising: CLK->D setup_rising left out: x" in out
+        assert ("problem: pex_po5: the check could not run (simulation)" in out) == bool(problems)
+
+
+def test_no_option_writes_an_unchecked_library():
+    """--no-verify is gone: every written library is the checked one."""
+    with pytest.raises(SystemExit) as exc:
+        main(["characterize", "--no-verify"])
+    assert exc.value.code == 2
 
 
 # -- verify ------------------------------------------------------------------------------------------

@@ -84,6 +84,10 @@ TOLERANCES = {**{e: config.DELAY_TOL for e in DELAY_ENTRIES},
               **{e: config.CAP_TOL for e in CAP_ENTRIES},
               "ensettle_tau_b": config.TAU_TOL, "ensettle_tau_a": config.TAU_TOL}
 
+# failures that are the file's own declaration that a value is absent, with its reason: a recorded
+# Method B failure (no tau written) and a unit the gate left out (ensettle_left_out, ..._cells_left_out)
+DECLARED_ABSENT = ("recorded", "left out")
+
 COLUMNS = ("cell", "arc", "entry", "point", "index_1", "index_2", "extrapolated", "liberty", "simulated",
            "error", "limit", "margin", "passed", "failure", "detail")
 
@@ -214,10 +218,17 @@ class VerifyReport:
 
     @property
     def ok(self) -> bool:
-        return len(self.table) > 0 and bool(self.table["passed"].all())
+        """Every entry the file holds passed, and every one it does not hold it declares absent (a
+        recorded Method B failure, or a unit the gate left out, with its reason)."""
+        t = self.table
+        return len(t) > 0 and bool((t["passed"] | t["failure"].isin(DECLARED_ABSENT)).all())
 
     def misses(self) -> pd.DataFrame:
+        """Rows that did not pass, declared absences included (they are shown, not counted by `ok`)."""
         return self.table[~self.table["passed"]]
+
+    def declared_absent(self) -> pd.DataFrame:
+        return self.table[self.table["failure"].isin(DECLARED_ABSENT)]
 
     def summary(self) -> pd.DataFrame:
         """Per cell, arc and entry: points, misses, worst margin (|error| / limit)."""
@@ -319,6 +330,8 @@ class _Plan:
                 self.need(CapTask(cell.name, pin))
 
     def compare(self, results: dict[Task, TaskResult]) -> None:
+        for name, reason in self.lib.cells_left_out.items():
+            self.rows.append(_row(name, "", "cell", failure="left out", detail=reason))
         for cell in self.lib.cells:
             if cell.name in FLOPS:
                 self._flop(cell, results)
@@ -333,6 +346,11 @@ class _Plan:
         """ensettle_tau_b against the slope of held-out direct runs (TAU_TOL); ensettle_t0_b through the
         window it predicts with that tau at the same runs (config.WINDOW_LN_TOL)."""
         edge = _meta_edge(cell)
+        if edge is None and "ensettle_tau_b" in cell.left_out:
+            for entry in ("ensettle_tau_b", "ensettle_t0_b"):
+                self.rows.append(_row(cell.name, "metastability", entry, failure="left out",
+                                      detail=cell.left_out["ensettle_tau_b"]))
+            return
         if edge is None and cell.tau_s is None and cell.meta_note and "no tau written" in cell.meta_note:
             # the characterizer recorded why Method B gave no tau: a miss with that reason, not a value
             self.rows.append(_row(cell.name, "metastability", "ensettle_tau_b", failure="recorded",
@@ -366,6 +384,9 @@ class _Plan:
         """ensettle_tau_a against the slope of direct .ic runs at held-out offsets (TAU_TOL). Method A
         is optional (ensettle characterize --methods): a cell without it gets no row."""
         sign = _pair_sign(cell)
+        if sign is None and "ensettle_tau_a" in cell.left_out:
+            self.rows.append(_row(cell.name, "keeper", "ensettle_tau_a", failure="left out",
+                                  detail=cell.left_out["ensettle_tau_a"]))
         if sign is None:
             return
         res = results[PairTask(cell.name, sign, cell.tau_a_s)]
@@ -401,8 +422,7 @@ class _Plan:
         expected = {(desc.delay_timing_type, e) for e in DELAY_ENTRIES + ("timing_sense",)}
         expected |= {(t, e) for t in (desc.setup_timing_type, desc.hold_timing_type) for e in CONSTRAINT_ENTRIES}
         expected |= {("pin", f"{p}.capacitance") for p in desc.inputs}
-        for timing_type, entry in sorted(expected - seen):
-            self.rows.append(_row(cell.name, timing_type, entry, detail="absent from the library"))
+        _absent_rows(self.rows, cell, expected - seen)
 
     def _flop_delay(self, cell: str, arc_name: str, arc: TimingArc, clock_rising: bool, results) -> None:
         for entry, table in arc.tables.items():
@@ -496,8 +516,7 @@ class _Plan:
                 self.rows.append(_sense_row(cell.name, name, arc.timing_sense, simulated))
         expected = {("combinational", e) for e in DELAY_ENTRIES + ("timing_sense",)}
         expected.add(("pin", f"{pins['in']}.capacitance"))
-        for timing_type, entry in sorted(expected - seen):
-            self.rows.append(_row(cell.name, timing_type, entry, detail="absent from the library"))
+        _absent_rows(self.rows, cell, expected - seen)
 
     # pin capacitance ---------------------------------------------------------------------------
     def _caps(self, cell, pin_names: tuple[str, ...], results, seen: set) -> None:
@@ -538,6 +557,18 @@ class _Plan:
                               f"the file says {pin.cap_held or 'no held state'}")
                 self.rows.append(_row(cell.name, arc, entry, liberty=liberty, simulated=sim,
                                       passed=gate(entry, liberty, sim), detail=detail))
+
+
+def _absent_rows(rows: list[dict], cell, missing: set[tuple[str, str]]) -> None:
+    """A row per expected (timing_type, entry) the cell does not hold: "left out" with the file's own
+    reason where ensettle_left_out names that arc, else a miss "absent from the library"."""
+    declared = {unit.split()[-1]: (unit, reason) for unit, reason in cell.left_out.items() if "->" in unit}
+    for timing_type, entry in sorted(missing):
+        if timing_type in declared:
+            unit, reason = declared[timing_type]
+            rows.append(_row(cell.name, unit, entry, failure="left out", detail=reason))
+        else:
+            rows.append(_row(cell.name, timing_type, entry, detail="absent from the library"))
 
 
 def _delay_loads(arc: TimingArc) -> tuple[float, ...]:
@@ -677,7 +708,7 @@ def format_report(rep: VerifyReport) -> str:
     scale = {e: (1e15, "fF") for e in ("capacitance", "rise_capacitance", "fall_capacitance")}
     for _, r in t.iterrows():
         k, unit = scale.get(r["entry"], (1e12, "ps"))
-        status = "ok  " if r["passed"] else "MISS"
+        status = "ok  " if r["passed"] else "out " if r["failure"] in DECLARED_ABSENT else "MISS"
         if r["entry"] == "ensettle_t0_b" and np.isfinite(r["liberty"]) and np.isfinite(r["simulated"]):
             vals = (f"lib {r['liberty']:.4e} sim {r['simulated']:.4e} s, window |ln| {r['error']:.4f} "
                     f"limit {r['limit']:.4f}")

@@ -74,6 +74,8 @@ class Cell:
     meta_note: str | None = None  # where tau/T0 came from (method, edge, fit residual)
     tau_a_s: float | None = None  # Method A (the keeper, .ic offsets on the resolving loop)
     meta_a_note: str | None = None  # where tau_A came from (loop node, sign, fit residual)
+    # what the gate left out of this cell (gate.py): unit (a timing_type or an attribute name) -> why
+    left_out: dict[str, str] = field(default_factory=dict)
 
 
 @dataclass
@@ -85,3 +87,5 @@ class Library:
     corner: str
     cells: list[Cell]
     comment: str = ""
+    # whole cells the gate left out (gate.py): cell name -> why
+    cells_left_out: dict[str, str] = field(default_factory=dict)

@@ -22,7 +22,7 @@ from liberty.types import EscapedString, Group
 from ..kit import LibertyHeader, header_from_group
 from .model import FlipFlop, Cell, Library, Pin, Table, TimingArc
 from .schema import (CAP_VARIABLES, CONSTRAINT_TIMING_TYPES, DELAY_TIMING_TYPES, TABLE_KINDS,
-                     TIME_VARIABLES, USER_ATTRIBUTES)
+                     TIME_VARIABLES, USER_ATTRIBUTES, left_out_items)
 
 
 class LibertyReadError(ValueError):
@@ -141,7 +141,14 @@ class _Reader:
             corner=self.user(g, "ensettle_corner") or "",
             cells=[self.cell(c) for c in g.get_groups("cell")],
             comment=text_of(g.get("comment", "")),
+            cells_left_out=self.left_out(g, "ensettle_cells_left_out"),
         )
+
+    def left_out(self, group: Group, name: str) -> dict[str, str]:
+        try:
+            return left_out_items(self.user(group, name))
+        except ValueError as exc:
+            raise LibertyReadError(f"{self.source}: {name}: {exc}") from None
 
     def cell(self, g: Group) -> Cell:
         name = text_of(g.args[0])
@@ -166,6 +173,7 @@ class _Reader:
             meta_note=self.user(g, "ensettle_meta_b_note"),
             tau_a_s=self.user(g, "ensettle_tau_a"),
             meta_a_note=self.user(g, "ensettle_meta_a_note"),
+            left_out=self.left_out(g, "ensettle_left_out"),
         )
 
     def pin(self, cell: str, g: Group) -> Pin:

@@ -43,12 +43,42 @@ USER_ATTRIBUTES = {
                       "the loop that resolves after the sampling edge), in the library time_unit"),
         UserAttribute("ensettle_meta_a_note", "cell", "string", "",
                       "where ensettle_tau_a came from (loop node, sign, fit residual)"),
+        UserAttribute("ensettle_left_out", "cell", "string", "",
+                      "what the gate left out of this cell and why, items 'UNIT: reason' separated by '; ' "
+                      "(UNIT a timing_type whose whole timing group is absent, or an attribute name)"),
+        UserAttribute("ensettle_cells_left_out", "library", "string", "",
+                      "cells the gate left out of this library and why, items 'CELL: reason' separated by '; '"),
         UserAttribute("ensettle_cap_held", "pin", "string", "",
                       "the static levels of the cell's other inputs under which the input pin's "
                       "rise_capacitance and fall_capacitance were measured (the larger over all states), "
                       "e.g. rise CLK=VSS, fall CLK=VSS"),
     )
 }
+
+LEFT_OUT_SEPARATOR = "; "  # between items of ensettle_left_out / ensettle_cells_left_out
+
+
+def left_out_text(items: dict[str, str]) -> str:
+    """{unit: reason} as one attribute string 'UNIT: reason; UNIT: reason' (ValueError when a unit or
+    reason holds the separator, so the reader would split it wrongly)."""
+    for unit, reason in items.items():
+        if not unit or ":" in unit or ";" in unit or ";" in reason or not reason.strip():
+            raise ValueError(f"left-out item {unit!r}: {reason!r} cannot be written as one item")
+    return LEFT_OUT_SEPARATOR.join(f"{unit}: {reason}" for unit, reason in items.items())
+
+
+def left_out_items(text: str | None) -> dict[str, str]:
+    """The inverse of left_out_text; ValueError on an item without 'UNIT: '."""
+    if not text:
+        return {}
+    items: dict[str, str] = {}
+    for item in text.split(LEFT_OUT_SEPARATOR):
+        unit, sep, reason = item.partition(": ")
+        if not sep or not unit or not reason:
+            raise ValueError(f"left-out item {item!r} is not 'UNIT: reason'")
+        items[unit] = reason
+    return items
+
 
 # Timing types the model carries, and whether their tables are delays or constraints
 DELAY_TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")

@@ -16,7 +16,7 @@ from .. import config
 from ..kit import LibertyHeader, parse_unit
 from .model import Cell, Library, Pin, Table, TimingArc
 from .schema import (CAP_VARIABLES, TABLE_KINDS, TIME_VARIABLES, USER_ATTRIBUTES,
-                     kind_of_timing_type, table_kind)
+                     kind_of_timing_type, left_out_text, table_kind)
 
 NUMBER_FORMAT = ".6g"  # six significant digits; the reader gives back float(printed) * unit
 INDENT = "  "
@@ -83,6 +83,13 @@ def _string(value: str) -> str:
         raise LibertyWriteError(f"string {value!r} holds a quote, a backslash or a character "
                                 f"that is not printable ASCII")
     return f'"{value}"'
+
+
+def _left_out(items: dict[str, str]) -> str:
+    try:
+        return left_out_text(items)
+    except ValueError as exc:
+        raise LibertyWriteError(str(exc)) from None
 
 
 def _name(value: str) -> str:
@@ -223,6 +230,11 @@ class _Writer:
                 raise LibertyWriteError(f"unknown pushout setting {lib.pushout!r}")
             attrs.append(("ensettle_pushout", _string(lib.pushout)))
             attrs.append(("ensettle_pushout_pct", number(100.0 * config.PUSHOUT_SETTINGS[lib.pushout])))
+        if lib.cells_left_out:
+            present = sorted(set(lib.cells_left_out) & {c.name for c in lib.cells})
+            if present:
+                raise LibertyWriteError(f"cells {present} are both written and listed as left out")
+            attrs.append(("ensettle_cells_left_out", _string(_left_out(lib.cells_left_out))))
         return attrs
 
     def _cell_attributes(self, cell: Cell) -> list[tuple[str, str]]:
@@ -237,6 +249,8 @@ class _Writer:
             attrs.append(("ensettle_tau_a", self.time(cell.tau_a_s)))
         if cell.meta_a_note is not None:
             attrs.append(("ensettle_meta_a_note", _string(cell.meta_a_note)))
+        if cell.left_out:
+            attrs.append(("ensettle_left_out", _string(_left_out(cell.left_out))))
         return attrs
 
     def _pin_attributes(self, pin: Pin) -> list[tuple[str, str]]:

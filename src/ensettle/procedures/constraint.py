@@ -229,12 +229,21 @@ def curve_task(args: tuple) -> ConstraintCurve:
 
 @dataclass
 class ConstraintTable:
-    """Every curve of one (cell, arc, D edge) table, in the order measured."""
+    """Every curve of one (cell, arc, D edge) table, in the order measured: the kit's grid, then the
+    CLK slews refinement added (`refinement`: one record per interval it examined)."""
 
     cell: str
     kind: str
     d_rising: bool
     curves: list[ConstraintCurve] = field(default_factory=list)
+    refinement: list[dict] = field(default_factory=list)
+
+    def clk_slews_s(self) -> tuple[float, ...]:
+        """The table's own CLK slew index (index_2): the kit's and the refinement's columns, sorted."""
+        return tuple(sorted({c.clk_slew_s for c in self.curves}))
+
+    def d_slews_s(self) -> tuple[float, ...]:
+        return tuple(sorted({c.d_slew_s for c in self.curves}))
 
     @property
     def runs(self) -> int:
@@ -277,6 +286,81 @@ def predict(done: dict[tuple[int, int], float], i: int, j: int, prev: tuple[int,
     return None
 
 
+# -- index refinement (issue 17) ------------------------------------------------------------------
+# STA interpolates a constraint table linearly between its index values. Where setup is strongly
+# curved or not monotonic in the CLK slew (the outermost crossing of a falling D moving from the steep
+# part of the curve to its shoulder between two columns), no interpolation on the kit's index follows
+# it, so the table gets CLK columns of its own there (Liberty lets each table carry its own index_2).
+# A column is "curved" when its value leaves the straight line through its two neighbours (at the
+# same D slew, either pushout setting) by more than REFINE_TOL_S; both intervals beside it are then
+# examined: their arithmetic midpoint is measured (all D slews) and kept as a column, and where it
+# again leaves the line through its interval's ends by more than REFINE_TOL_S both halves are examined
+# in turn, worst first, until REFINE_MAX_COLUMNS columns were added or no interval is curved. Half of
+# CONSTRAINT_TOL: a table whose every interval is straight to within it keeps interpolation well inside
+# the gate wherever STA looks it up.
+REFINE_TOL_S = 0.5 * config.CONSTRAINT_TOL.abs
+REFINE_MAX_COLUMNS = 4  # a count per table, never seconds
+
+
+def _lerp(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def _deviation(values: dict[str, dict[tuple[float, float], float]], d_slews, a: float, m: float, b: float) -> float:
+    """Worst |value at m - the line through a and b| over the D slews and pushout settings."""
+    return max(abs(v[(d, m)] - _lerp(m, a, b, v[(d, a)], v[(d, b)]))
+               for v in values.values() for d in d_slews)
+
+
+def refine_columns(measure, d_slews, clk_slews, values: dict[str, dict[tuple[float, float], float]],
+                   record: list[dict]) -> list:
+    """Add CLK columns where the table is curved (notes above). `measure(d_slew_s, clk_slew_s, guesses)`
+    measures one curve and returns it (anything with `value_s(po_name)`); `values[po][(d, clk)]` grows
+    with each column measured; `record` gets one entry per column and interval examined. Returns the
+    curves measured, in order."""
+    cols = sorted(clk_slews)
+    todo: list[tuple[float, float, float, str]] = []  # (deviation, a, b, why)
+    for k in range(1, len(cols) - 1):
+        dev = _deviation(values, d_slews, cols[k - 1], cols[k], cols[k + 1])
+        record.append({"examined": "column", "clk_slew_s": cols[k], "deviation_s": dev,
+                                 "curved": dev > REFINE_TOL_S})
+        if dev > REFINE_TOL_S:
+            todo += [(dev, cols[k - 1], cols[k], f"column {cols[k]:.4g} s curved"),
+                     (dev, cols[k], cols[k + 1], f"column {cols[k]:.4g} s curved")]
+    seen: set[tuple[float, float]] = set()
+    added = 0
+    curves = []
+    while todo and added < REFINE_MAX_COLUMNS:
+        todo.sort(key=lambda t: -t[0])
+        _, a, b, why = todo.pop(0)
+        if (a, b) in seen:
+            continue
+        seen.add((a, b))
+        m = 0.5 * (a + b)
+        for d in d_slews:
+            guesses = {}
+            for name, v in values.items():
+                x = _lerp(m, a, b, v[(d, a)], v[(d, b)])
+                guesses[name] = Guess(x, max(GUESS_HALF_WIDTH_S, 0.5 * abs(v[(d, b)] - v[(d, a)])))
+            curve = measure(d, m, guesses)
+            for name in values:
+                values[name][(d, m)] = curve.value_s(name)
+            curves.append(curve)
+        added += 1
+        dev = _deviation(values, d_slews, a, m, b)
+        record.append({"examined": "interval", "from_s": a, "to_s": b, "why": why, "added_s": m,
+                                 "deviation_s": dev, "curved": dev > REFINE_TOL_S})
+        if dev > REFINE_TOL_S:
+            todo += [(dev, a, m, f"midpoint {m:.4g} s curved"), (dev, m, b, f"midpoint {m:.4g} s curved")]
+    for _, a, b, why in todo:
+        if (a, b) not in seen:
+            seen.add((a, b))
+            record.append({"examined": "interval", "from_s": a, "to_s": b, "why": why, "added_s": None,
+                           "deviation_s": None, "curved": None,
+                           "stopped": f"count: {REFINE_MAX_COLUMNS} columns added"})
+    return curves
+
+
 def table_task(args: tuple) -> ConstraintTable:
     """(ctx, cell, kind, d_rising, slews_s, tmax_s): the table over slews_s x slews_s (D, CLK).
 
@@ -305,6 +389,10 @@ def table_task(args: tuple) -> ConstraintTable:
             done[name][(i, j)] = v
         table.curves.append(curve)
         prev = (i, j)
+    values = {name: {(slews_s[i], slews_s[j]): v for (i, j), v in done[name].items()} for name in done}
+    table.curves += refine_columns(
+        lambda d, c, guesses: curve_task((ctx, cell, kind, d_rising, d, c, tmax_s, guesses)),
+        slews_s, slews_s, values, table.refinement)
     return table
 
 

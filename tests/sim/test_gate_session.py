@@ -1,0 +1,92 @@
+"""The gate on this session's characterization (tests/conftest.py pipeline_out): every check ran, every
+written entry passed (tests/sim/test_verify.py re-simulates each written file), and every unit left out
+stands in SHORTFALLS.md by name with the error this session measured; a listed unit that is written now
+fails (its row must go)."""
+from __future__ import annotations
+
+import json
+
+import pytest
+
+from ensettle import config
+from ensettle.gate import CELL
+from ensettle.liberty.read import read_library
+from ensettle.shortfalls import read_shortfalls
+
+SESSION_STEMS = {c.split("_")[0] for c in config.CI_SAMPLE_CELLS}
+
+
+def test_the_main_job_ran_every_check(pipeline_out):
+    """No check could not run (a simulation, measure or search failure, an entry without a procedure, a
+    report section missing, a number that is not one): the main job would end non-zero."""
+    out, job = pipeline_out
+    assert job.ok, "\n".join(job.problems)
+    data = json.loads((out / "results" / "gate.json").read_text())
+    assert data["problems"] == [] and set(data["libraries"]) == set(job.written)
+    assert "## What the libraries hold (the gate)" in (out / "report.md").read_text()
+
+
+def _listed_error_matches(row, miss) -> bool:
+    """The row's measured value against this session's: 2 points for a median, 0.5 ps for a time."""
+    if miss.gate == "shipped":
+        return abs(row.measured_value() - abs(miss.error)) <= 0.02
+    return abs(row.measured_value() - abs(miss.error)) <= 0.5e-12
+
+
+def test_every_unit_left_out_is_listed_with_this_sessions_error(pipeline_out):
+    _, job = pipeline_out
+    rows = read_shortfalls()
+    missing, off = [], []
+    for key, gate in job.gates.items():
+        for lo in gate.left_out:
+            row = rows.get(lo.shortfall_id)
+            print(f"{lo.shortfall_id}: {lo.reason()}")
+            if row is None:
+                missing.append(f"{lo.shortfall_id}: {lo.reason()}")
+            elif not _listed_error_matches(row, lo.primary):
+                off.append(f"{lo.shortfall_id}: listed {row.measured}, measured now {lo.primary.value_text()}")
+            elif not row.run.strip():
+                off.append(f"{lo.shortfall_id}: no run named")
+    assert not missing, "left out but not listed in SHORTFALLS.md:\n" + "\n".join(missing)
+    assert not off, "\n".join(off)
+
+
+def test_a_listed_unit_that_is_written_now_fails(pipeline_out):
+    """Rows out-<library>-<cell>-<unit> of this session's cells and libraries must name a unit the gate
+    left out this session; rows of cells CI does not characterize name the main job's run."""
+    _, job = pipeline_out
+    now = {lo.shortfall_id for g in job.gates.values() for lo in g.left_out}
+    for sid, row in read_shortfalls().items():
+        if not sid.startswith("out-"):
+            continue
+        _, key, stem, _unit = sid.split("-", 3)
+        assert key in {f"{k}_{p}" for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS}, sid
+        if stem in SESSION_STEMS:
+            assert sid in now, f"{sid} is listed but written now: remove its SHORTFALLS row"
+        else:
+            assert "bash run.sh characterize" in row.run and "commit" in row.run, (sid, row.run)
+
+
+def test_a_cell_left_out_is_absent_from_the_file_and_named_in_it(pipeline_out, characterized_libs):
+    _, job = pipeline_out
+    for (kind, po), path in characterized_libs.items():
+        lib = read_library(path)
+        gate = job.gates[f"{kind}_{po}"]
+        out = {lo.cell: lo.reason() for lo in gate.left_out if lo.unit == CELL}
+        assert lib.cells_left_out == out
+        assert not set(out) & {c.name for c in lib.cells}
+        for lo in gate.left_out:
+            if lo.unit != CELL:
+                cell = next(c for c in lib.cells if c.name == lo.cell)
+                assert cell.left_out[lo.unit] == lo.reason()
+
+
+@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
+def test_both_pushout_settings_leave_out_the_same_cells(pipeline_out, kind):
+    """The clock-to-Q median and the delay and capacitance entries do not depend on the pushout setting:
+    a cell left out of one library of a kind for those is left out of the other too."""
+    _, job = pipeline_out
+    cells = [{lo.cell for lo in job.gates[f"{kind}_{po}"].left_out
+              if lo.unit == CELL and lo.primary.entry not in ("rise_constraint", "fall_constraint")}
+             for po in config.PUSHOUT_SETTINGS]
+    assert cells[0] == cells[1]
