@@ -87,6 +87,14 @@ DELAY_LOAD_GRID_F = (0.72e-15, 1.44e-15, 2.88e-15, 5.76e-15, 11.52e-15, 23.04e-1
 # and routed ASAP7 design timed by OpenSTA put 53 of 70 hold and 26 of 70 setup lookups below the index
 # (its flops' D pins see 6.7-10.9 ps).
 CONSTRAINT_SLEW_GRID_S = DELAY_SLEW_GRID_S
+# Constraint tables refine their CLK index where linear interpolation cannot follow them (issue 17,
+# procedures/constraint.py "index refinement"): an interval is cut while the error predicted at its
+# midpoint exceeds half of CONSTRAINT_TOL, at most REFINE_MAX_COLUMNS new columns per table (a count).
+# Measured on the main job's 7x7 tables: the outermost 5 % setup crossing of a falling D (a rising D on
+# DFFLQNx1) jumps by 6-11 ps between CLK 80 and 160 ps (the curve's shoulder), where the kit's index
+# missed the direct run at 57/113 ps by 5.4-8.0 ps.
+REFINE_TOL_S = 1e-12
+REFINE_MAX_COLUMNS = 6
 # Load on QN while constraints are searched (Liberty constraints have no load axis)
 CONSTRAINT_LOAD_F = 1.44e-15
 

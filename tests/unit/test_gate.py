@@ -265,3 +265,34 @@ def test_summary_worst_margin_written_in_either_order(order):
     assert s["worst_margin_written"] == pytest.approx(0.9)
     n_dffl = len({(r["cell"], r["arc"], r["entry"]) for r in rows if r["cell"] == DFFL})
     assert s["entries_left_out"] == n_dffl and s["units_left_out"] == 1 and s["all_written_passed"]
+
+
+def test_a_garbled_or_missing_input_fails():
+    """A verify table without its pass column, or a left-out attribute that is not 'UNIT: reason',
+    cannot be gated or read: an error, never an empty answer."""
+    t = _table_of(_clean_rows()).drop(columns=["passed"])
+    with pytest.raises(KeyError):
+        gate.decide("pex_po5", t)
+    from ensettle.liberty.schema import left_out_items, left_out_text
+
+    with pytest.raises(ValueError):
+        left_out_items("CLK->D setup_rising missed by 8 ps")
+    with pytest.raises(ValueError):
+        left_out_text({"CLK->D setup_rising": "a; b"})
+    assert left_out_items(left_out_text({"a": "x", "ensettle_tau_b": "y"})) == {"a": "x", "ensettle_tau_b": "y"}
+
+
+def test_the_written_file_must_declare_exactly_what_the_gate_left_out():
+    """The pipeline's last check: verify's "left out" rows of the written file against the gate's units.
+    One unit missing from the file, or one declared that the gate did not leave out, is a problem."""
+    from ensettle.pipeline import _declared_match
+
+    g = gate.GateResult("pex_po5", [gate.LeftOut("pex_po5", DFF, SETUP, (gate.Miss("verify", SETUP, "rise_constraint",
+                                                                                   "p", 3e-12, 2e-12),))])
+    declared = _table_of([_row(DFF, SETUP, "rise_constraint", failure="left out", detail="x"),
+                          _row(DFF, SETUP, "fall_constraint", failure="left out", detail="x")])
+    assert _declared_match("pex_po5", g, declared) == []
+    assert len(_declared_match("pex_po5", g, _table_of(_clean_rows()))) == 1
+    extra = pd.concat([declared, _table_of([_row(INV, "", "cell", failure="left out", detail="y")])])
+    (problem,) = _declared_match("pex_po5", g, extra)
+    assert "declared left out in the file but not by the gate" in problem and INV in problem

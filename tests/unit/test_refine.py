@@ -55,7 +55,8 @@ def _table(values, name, d_slews=GRID):
 def test_a_straight_table_gets_no_column():
     values, asked, record, curves = _run(lambda n, d, c: 0.2 * d - 0.05 * c + 3 * PS)
     assert asked == [] and curves == []
-    assert [r["curved"] for r in record] == [False] * (len(GRID) - 2)
+    (stop,) = record
+    assert stop["stopped"] == "every interval within REFINE_TOL_S" and stop["columns_added"] == 0
 
 
 def _jump(n, d, c):
@@ -65,20 +66,22 @@ def _jump(n, d, c):
     return -12 * PS + 0.01 * d
 
 
-def test_a_jump_between_two_columns_is_bracketed_worst_first_within_the_count():
+def test_a_jump_between_two_columns_is_cut_first_and_bracketed_within_the_count():
     values, asked, record, curves = _run(_jump)
-    added = [r["added_s"] for r in record if r["examined"] == "interval" and r["added_s"] is not None]
-    # 80-160 first (4 ps off the line at its column 160), 160-320 next (same deviation, later), then
-    # into the jump from both sides of 120 ps (equal deviations: the lower interval first), until the count
-    assert added == pytest.approx([120 * PS, 240 * PS, 100 * PS, 140 * PS])
-    assert len(added) == constraint.REFINE_MAX_COLUMNS
+    added = [r["added_s"] for r in record if "added_s" in r]
+    assert added[0] == pytest.approx(120 * PS)  # the interval that holds the jump, before any other
+    assert len(added) == constraint.REFINE_MAX_COLUMNS and "count" in record[-1]["stopped"]
     assert [c for (_, c) in asked] == pytest.approx([c for c in added for _ in GRID])  # a whole column each
     assert len(curves) == len(asked) == len(GRID) * len(added)
-    stopped = [r for r in record if r.get("stopped")]
-    assert stopped and all(r["added_s"] is None for r in stopped)
     # every D slew of a new column holds both settings' values, the guesses on the line between its ends
     assert all(set(c.guesses) == set(config.PUSHOUT_SETTINGS) for c in curves)
-    # STA's interpolation at an unseen CLK slew inside the jump's old interval: off by 2.9 ps on the
+    cols = _cols(values)
+    below = max(c for c in cols if c < 130 * PS)
+    above = min(c for c in cols if c >= 130 * PS)
+    assert above - below <= 5.001 * PS, (below, above)  # the jump is bracketed to 5 ps
+    # each cut's prediction and what its midpoint then showed are recorded
+    assert all(r["predicted_s"] > REFINE_TOL_S and r["measured_s"] >= 0 for r in record if "added_s" in r)
+    # STA's interpolation at an unseen point inside the jump's old interval: off by 2.5 ps on the
     # kit's index, within the gate after
     po5, cols = _table(values, "po5")
     d, x = 56.57 * PS, 113.1 * PS
@@ -87,6 +90,20 @@ def test_a_jump_between_two_columns_is_bracketed_worst_first_within_the_count():
     after = Table(CONSTRAINT_VARS, GRID, tuple(cols), po5)
     assert abs(lookup(before, d, x) - truth) > config.CONSTRAINT_TOL.abs
     assert abs(lookup(after, d, x) - truth) <= REFINE_TOL_S
+
+
+def test_the_predicted_error_of_a_step_and_of_a_bend():
+    """A step of 6 ps inside an interval predicts 3 ps there (half the step); a parabola's prediction
+    equals its true midpoint error on every interval with a column on each side."""
+    from ensettle.procedures.constraint import series_midpoint_errors
+
+    cols = [c / PS for c in GRID]
+    step = series_midpoint_errors(cols, [0.0 if c < 130 else 6.0 for c in cols])
+    assert step[4] == pytest.approx(3.0) and max(step) == step[4]
+    para = series_midpoint_errors(cols, [1e-4 * c * c for c in cols])
+    for j in range(1, len(cols) - 2):
+        h = cols[j + 1] - cols[j]
+        assert para[j] == pytest.approx(1e-4 * h * h / 4, rel=1e-9), j
 
 
 @pytest.mark.parametrize("order", ["worse first", "worse second"])

@@ -43,6 +43,29 @@ def on_grid(index: Sequence[float], x: float, rel: float = 1e-6) -> bool:
     return any(math.isclose(x, v, rel_tol=rel, abs_tol=0.0) for v in index)
 
 
+# A held-out point counts as off a log-spaced grid (the fits' quarter-decade offsets, the kit's
+# doubling slew and load indices) when it lies at least this far from every grid value, in decades:
+# 12 % in the offset, so clock-to-Q there differs from the nearest fit point's by tau ln(10) 0.05 =
+# 0.57 ps at the plain netlist's tau of 4.93 ps, above the 0.37 ps the held-out runs scatter about
+# the fit (config.WINDOW_LN_TOL's note): such a point is a measurement of its own, not a fit point's.
+OFF_GRID_MIN_DECADES = 0.05
+
+
+def decades_off_grid(index: Sequence[float], x: float) -> float:
+    """|log10(x / v)| to the nearest grid value v: 0.0 on the grid, 0.125 halfway between two
+    quarter-decade points, 0.1505 halfway between two points of a doubling index."""
+    if not index:
+        raise InterpError("empty index")
+    if not (math.isfinite(x) and x > 0) or any(not v > 0 for v in index):
+        raise InterpError(f"a distance in decades needs positive values (x = {x}, index {list(index)})")
+    return min(abs(math.log10(x / v)) for v in index)
+
+
+def off_grid(index: Sequence[float], x: float, min_decades: float = OFF_GRID_MIN_DECADES) -> bool:
+    """True when x lies at least min_decades from every grid value (a held-out point)."""
+    return decades_off_grid(index, x) >= min_decades
+
+
 def lookup(table: Table, x1: float, x2: float) -> float:
     """The table's value at (index_1 = x1, index_2 = x2)."""
     v = np.asarray(table.values, dtype=float)

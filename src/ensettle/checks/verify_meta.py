@@ -387,10 +387,14 @@ def check_window(ctx: Context, cell: str, edge: EdgeResult, t_res_s: float, tau_
 
 
 # -- tau and T0 as a Liberty file states them (ensettle verify) -------------------------------------
-# Held-out offsets |dt - dt_meta| for `verify_tau`: 10**e with e off the fit walk's quarter-decade
-# grid (config.META_FIT_*), inside the log-linear range Method B measured on both netlist kinds
-# (plain 1e-18..3.2e-16 s, extracted 5.6e-18..1.8e-15 s).
-TAU_CHECK_EXPONENTS = (-15.6, -15.9, -16.2, -16.5, -16.8)
+# Held-out offsets |dt - dt_meta| for `verify_tau`: 10**e with e halfway between two points of the fit
+# walk's quarter-decade grid (config.META_FIT_*), 0.125 decade from it, the farthest a point can be
+# (interp.OFF_GRID_MIN_DECADES; tests/unit/test_heldout_off_grid.py). One decade in quarter-decade
+# steps, inside every fit range Method B used (main job, both netlist kinds, every flop and D edge):
+# no fit's highest offset is below 1.8e-16 s (plain DFFLQNx1, D fall), none's lowest above 5.6e-18 s
+# (extracted DFFHQNx1, D rise). The old set (-15.6 ... -16.8) had -16.5 on the walk, -16.2 and -16.8
+# 0.05 decade from it, and -15.6 above that plain fit.
+TAU_CHECK_EXPONENTS = (-15.875, -16.125, -16.375, -16.625, -16.875)
 TAU_CHECK_COARSE_S = 0.05e-12  # first bracket dt_meta to this in this deck, then bisect finer
 
 

@@ -30,9 +30,15 @@ OUT_NET = "qn"
 BRACKET_FRACTION = (0.3, 0.7)  # the Vmeta bisection starts from these fractions of VDD
 WIDTH_FACTOR = 20  # Vmeta is bracketed to 1/20 of the smallest offset measured from it
 MAX_COUNT = 80
-# |dV| = 10**e for `verify_tau_a`: off Method A's quarter-decade grid, inside the log-linear run it
-# measured on both netlist kinds (plain 1.8e-5..1e-7 V, extracted 1.8e-5..1e-7 V).
-TAU_A_CHECK_EXPONENTS = (-4.9, -5.3, -5.7, -6.1, -6.5)
+# |dV| = 10**e for `verify_tau_a`: e halfway between two points of Method A's quarter-decade sweep
+# (config.META_A_*), 0.125 decade from it, the farthest a point can be (interp.OFF_GRID_MIN_DECADES;
+# tests/unit/test_heldout_off_grid.py). 1.5 decades, half-decade steps at the ends and quarter-decade
+# in the middle, centred in the range every fit of Method A used (main job, both netlist kinds, every
+# flop and sign): each fit's highest offset is 5.6e-6 V, the last sweep point under the small-signal
+# end 2 % VDD / gain = 6.2e-6 V, and none's lowest is above 1e-7 V (plain DFFHQNx1, sign down). The
+# old set (-4.9 ... -6.5) had -6.5 on the sweep, -5.3 and -5.7 0.05 decade from it, and -4.9 above
+# every fit.
+TAU_A_CHECK_EXPONENTS = (-5.375, -5.875, -6.125, -6.375, -6.875)
 
 
 class VerifyPairError(RuntimeError):

@@ -288,18 +288,22 @@ def predict(done: dict[tuple[int, int], float], i: int, j: int, prev: tuple[int,
 
 # -- index refinement (issue 17) ------------------------------------------------------------------
 # STA interpolates a constraint table linearly between its index values. Where setup is strongly
-# curved or not monotonic in the CLK slew (the outermost crossing of a falling D moving from the steep
-# part of the curve to its shoulder between two columns), no interpolation on the kit's index follows
-# it, so the table gets CLK columns of its own there (Liberty lets each table carry its own index_2).
-# A column is "curved" when its value leaves the straight line through its two neighbours (at the
-# same D slew, either pushout setting) by more than REFINE_TOL_S; both intervals beside it are then
-# examined: their arithmetic midpoint is measured (all D slews) and kept as a column, and where it
-# again leaves the line through its interval's ends by more than REFINE_TOL_S both halves are examined
-# in turn, worst first, until REFINE_MAX_COLUMNS columns were added or no interval is curved. Half of
-# CONSTRAINT_TOL: a table whose every interval is straight to within it keeps interpolation well inside
-# the gate wherever STA looks it up.
-REFINE_TOL_S = 0.5 * config.CONSTRAINT_TOL.abs
-REFINE_MAX_COLUMNS = 4  # a count per table, never seconds
+# curved or jumps in the CLK slew (the outermost 5 % crossing of a falling D moves from the steep part
+# of the curve to its shoulder between two columns), no interpolation on the kit's index follows it,
+# so the table gets CLK columns of its own there (Liberty lets each table carry its own index_2).
+# Each round predicts, for every interval between two CLK columns, the error of linear interpolation
+# at its midpoint, per D slew and pushout setting, from the signed bend b_k of each column beside it
+# (its value minus the chord between its two neighbours):
+# - the two bends have opposite signs (a step or an inflection inside the interval): (|b_lo| + |b_hi|)/2;
+#   a step of height J between the columns gives J/2;
+# - otherwise (a smooth bend): a parabola through the three points misses an interval of width h at
+#   its midpoint by |b_k| h / (4 h_other), h_other the column's interval on the other side.
+# The interval predicted worst (over D slews and settings) is cut at its arithmetic midpoint (a new
+# column, every D slew) while that prediction exceeds REFINE_TOL_S, until REFINE_MAX_COLUMNS columns
+# were added. A step keeps its prediction however narrow its interval gets, so it is cut again and
+# again; a smooth bend's falls fourfold per cut.
+REFINE_TOL_S = config.REFINE_TOL_S
+REFINE_MAX_COLUMNS = config.REFINE_MAX_COLUMNS
 
 
 def _lerp(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
@@ -307,35 +311,60 @@ def _lerp(x: float, x0: float, x1: float, y0: float, y1: float) -> float:
 
 
 def _deviation(values: dict[str, dict[tuple[float, float], float]], d_slews, a: float, m: float, b: float) -> float:
-    """Worst |value at m - the line through a and b| over the D slews and pushout settings."""
+    """Worst |value at m - the chord through a and b| over the D slews and pushout settings."""
     return max(abs(v[(d, m)] - _lerp(m, a, b, v[(d, a)], v[(d, b)]))
                for v in values.values() for d in d_slews)
 
 
+def series_midpoint_errors(cols: list[float], y: list[float]) -> list[float]:
+    """The predicted midpoint error of each interval of one series y(cols) (notes above)."""
+    n = len(cols)
+    bend = {k: y[k] - _lerp(cols[k], cols[k - 1], cols[k + 1], y[k - 1], y[k + 1]) for k in range(1, n - 1)}
+    out = []
+    for j in range(n - 1):
+        h = cols[j + 1] - cols[j]
+        lo, hi = bend.get(j), bend.get(j + 1)
+        if lo is not None and hi is not None and lo * hi < 0:
+            out.append(0.5 * (abs(lo) + abs(hi)))
+            continue
+        est = 0.0
+        if lo is not None:
+            est = max(est, abs(lo) * h / (4 * (cols[j] - cols[j - 1])))
+        if hi is not None:
+            est = max(est, abs(hi) * h / (4 * (cols[j + 2] - cols[j + 1])))
+        out.append(est)
+    return out
+
+
+def predicted_midpoint_errors(values, d_slews, cols: list[float]) -> list[tuple[float, float, float]]:
+    """(predicted error, a, b) for every interval (a, b) of the sorted CLK columns `cols`: the worst
+    over the D slews and pushout settings."""
+    worst = [0.0] * (len(cols) - 1)
+    for v in values.values():
+        for d in d_slews:
+            est = series_midpoint_errors(cols, [v[(d, c)] for c in cols])
+            worst = [max(w, e) for w, e in zip(worst, est)]
+    return [(w, cols[j], cols[j + 1]) for j, w in enumerate(worst)]
+
+
 def refine_columns(measure, d_slews, clk_slews, values: dict[str, dict[tuple[float, float], float]],
                    record: list[dict]) -> list:
-    """Add CLK columns where the table is curved (notes above). `measure(d_slew_s, clk_slew_s, guesses)`
-    measures one curve and returns it (anything with `value_s(po_name)`); `values[po][(d, clk)]` grows
-    with each column measured; `record` gets one entry per column and interval examined. Returns the
-    curves measured, in order."""
+    """Add CLK columns where the table bends or jumps (notes above). `measure(d_slew_s, clk_slew_s,
+    guesses)` measures one curve and returns it (anything with `value_s(po_name)`); `values[po][(d,
+    clk)]` grows with each column measured; `record` gets one entry per round: the interval cut, its
+    predicted and its measured midpoint error, or why refinement stopped. Returns the curves measured."""
     cols = sorted(clk_slews)
-    todo: list[tuple[float, float, float, str]] = []  # (deviation, a, b, why)
-    for k in range(1, len(cols) - 1):
-        dev = _deviation(values, d_slews, cols[k - 1], cols[k], cols[k + 1])
-        record.append({"examined": "column", "clk_slew_s": cols[k], "deviation_s": dev,
-                                 "curved": dev > REFINE_TOL_S})
-        if dev > REFINE_TOL_S:
-            todo += [(dev, cols[k - 1], cols[k], f"column {cols[k]:.4g} s curved"),
-                     (dev, cols[k], cols[k + 1], f"column {cols[k]:.4g} s curved")]
-    seen: set[tuple[float, float]] = set()
-    added = 0
     curves = []
-    while todo and added < REFINE_MAX_COLUMNS:
-        todo.sort(key=lambda t: -t[0])
-        _, a, b, why = todo.pop(0)
-        if (a, b) in seen:
-            continue
-        seen.add((a, b))
+    while True:
+        est, a, b = max(predicted_midpoint_errors(values, d_slews, cols), key=lambda t: t[0])
+        if est <= REFINE_TOL_S:
+            record.append({"stopped": "every interval within REFINE_TOL_S", "worst_predicted_s": est,
+                           "from_s": a, "to_s": b, "columns_added": len(cols) - len(clk_slews)})
+            return curves
+        if len(cols) - len(clk_slews) >= REFINE_MAX_COLUMNS:
+            record.append({"stopped": f"count: {REFINE_MAX_COLUMNS} columns added", "worst_predicted_s": est,
+                           "from_s": a, "to_s": b, "columns_added": len(cols) - len(clk_slews)})
+            return curves
         m = 0.5 * (a + b)
         for d in d_slews:
             guesses = {}
@@ -346,19 +375,9 @@ def refine_columns(measure, d_slews, clk_slews, values: dict[str, dict[tuple[flo
             for name in values:
                 values[name][(d, m)] = curve.value_s(name)
             curves.append(curve)
-        added += 1
-        dev = _deviation(values, d_slews, a, m, b)
-        record.append({"examined": "interval", "from_s": a, "to_s": b, "why": why, "added_s": m,
-                                 "deviation_s": dev, "curved": dev > REFINE_TOL_S})
-        if dev > REFINE_TOL_S:
-            todo += [(dev, a, m, f"midpoint {m:.4g} s curved"), (dev, m, b, f"midpoint {m:.4g} s curved")]
-    for _, a, b, why in todo:
-        if (a, b) not in seen:
-            seen.add((a, b))
-            record.append({"examined": "interval", "from_s": a, "to_s": b, "why": why, "added_s": None,
-                           "deviation_s": None, "curved": None,
-                           "stopped": f"count: {REFINE_MAX_COLUMNS} columns added"})
-    return curves
+        record.append({"from_s": a, "to_s": b, "added_s": m, "predicted_s": est,
+                       "measured_s": _deviation(values, d_slews, a, m, b)})
+        cols = sorted(cols + [m])
 
 
 def table_task(args: tuple) -> ConstraintTable:

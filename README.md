@@ -17,8 +17,13 @@ bash run.sh test             # the tests: ngspice runs into out/test-session/ (C
 ```
 
 `bash run.sh characterize --help` lists the options (`--cells FILE|A,B`, `--kinds pex,cdl`,
-`--methods A,B,C`, `--workers N`, `--no-cache`). `ensettle verify LIB...` re-simulates a written Liberty with
-independent decks and exits non-zero on any miss. `ensettle bench --out out --main out` runs the plain
+`--methods A,B,C`, `--workers N`, `--no-cache`). No option writes an unchecked library: the main job
+checks every entry it measured and writes only what passed (below, "What the gate leaves out"); it ends
+with a summary per library (entries written, their worst margin, each unit left out with its measured
+error) and exits non-zero when a check could not run (a simulation, measurement or search that failed,
+an entry no check covers, a report section missing, a table cell that is not a number), zero otherwise.
+`ensettle verify LIB...` re-simulates a written Liberty with independent decks and exits non-zero on
+any entry that misses, or that is absent without the file saying why. `ensettle bench --out out --main out` runs the plain
 setup/hold bisection (the search before issue 7) and the curve search side by side, uncached, on
 DFFHQNx1's tables (the plain one at their 3x3 points 10/40/160 ps), prints transients, CPU and wall
 per constraint value and their ratios, the two within 2 ps at every common value, and the main job's
@@ -63,6 +68,35 @@ DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R (edge flops) and INVx1_ASAP7_75t_R. E
 The header of every written library (thresholds 50 %, slews 10-90 %, `slew_derate_from_library`,
 time unit 1 ps, capacitance 1 fF, 0.7 V, 25 C) is read from the shipped
 `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib` and carried over.
+
+## What the gate leaves out
+
+The main job builds, per netlist kind and pushout setting, a candidate library with every entry it
+measured; `ensettle verify`'s checks (independent decks at points the tables and fits never saw) and
+the clock-to-Q median against the kit's shipped tables judge each entry against its gate; `gate.py`
+leaves out what missed and the rest is written, then re-verified from the file itself. What is left
+out is named in the file (`ensettle_left_out` on the cell, `ensettle_cells_left_out` on the library:
+the unit, the entry, the measured error and the limit) and stands in `SHORTFALLS.md` as a row
+`out-<library>-<cell>-<unit>` with that error and the run that measured it. The unit for each kind of
+miss:
+
+| miss | unit left out | why |
+|---|---|---|
+| a constraint table (`rise_constraint`, `fall_constraint`) | its timing group, e.g. `CLK->D setup_rising` | a group that holds one D edge and not the other reads as a checked arc; without the group the D pin is an unconstrained endpoint, which OpenSTA's `check_setup` reports |
+| a delay table or sense of an output's arc (`cell_rise` ... `fall_transition`, `timing_sense`), or the clock-to-Q median against the kit's tables | the whole cell | every cell kind so far has one delay arc per output: a cell whose output no arc reaches cannot be timed (STA would end paths at its inputs and start none at its output, silently), so its function cannot stand without it; Yosys then refuses to map onto a cell that is not there |
+| a pin capacitance (`capacitance`, `rise_capacitance`, `fall_capacitance`) | the whole cell | without it STA loads the driving net with nothing |
+| `ensettle_tau_b` or `ensettle_t0_b` | both (the MTBF needs the pair); the note says so | the MTBF Tcl then stops with that note |
+| `ensettle_tau_a` | that attribute | |
+
+A check that could not run leaves its unit out too and makes the job end non-zero. A recorded Method
+B failure was never written (no tau, the note says why) and stands in SHORTFALLS as `method-b-...`.
+
+The plain-netlist (`cdl`) libraries hold INVx1 alone today: every flop's clock-to-Q runs 36-39 %
+below the kit's tables (median, limit 25 %). The plain netlist carries no wiring parasitics; the
+extracted netlist of the same cells meets its 10 % (3.7-5.1 %). No cause inside our decks was found:
+the same decks on the extracted netlist meet the kit's tables, and `ensettle verify`'s own decks agree
+with ours on the plain netlist within its gate. Their setup, hold, tau and capacitance, measured and
+checked, are in the report and in `out/results/`, not in a library.
 
 ## Cells, described once
 
@@ -123,6 +157,19 @@ driven as rising).
   state saves ~5 % of a run (measured: flat stretches cost little; ngspice's start, ~0.08 s of a
   ~0.25 s extracted run, and the switching edges cost the rest).
   `ensettle bench` runs the plain bisection this replaced beside it (below).
+- **Each constraint table on its own CLK index.** STA interpolates a table linearly between its index
+  values. Where setup bends or jumps in the CLK slew (the outermost 5 % crossing of a falling D, a
+  rising D on DFFLQNx1, moves from the steep part of the curve to its shoulder between CLK 80 and
+  160 ps, a jump of 6-11 ps), no interpolation on the kit's index follows it, so the table gets CLK
+  columns of its own (Liberty's per-table `index_2`; OpenSTA and Yosys read it with no warning). Each
+  round predicts every interval's midpoint interpolation error from the signed bends of the columns
+  beside it (opposite signs: a step inside, half the sum; same sign: the parabola through the three
+  points) and cuts the worst interval at its arithmetic midpoint (a whole column, every D slew)
+  while the prediction exceeds 1 ps (half the gate), at most 6 new columns per table
+  (`config.REFINE_TOL_S`, `config.REFINE_MAX_COLUMNS`); each round's prediction and what the new
+  column then showed are in `out/results/<kind>.json` (`refinement`). Never at a verify point: a new
+  column is an arithmetic midpoint, verify's points are the kit grid's geometric midpoints, and verify
+  refuses a point that lies on a table's grid.
 - **Metastability (Method B).** The data-to-clock offset is bisected through the real clock path to
   the metastable point dt_meta with one fixed max timestep; an ordering check stops the bisection
   where clock-to-Q no longer grows as the offset approaches dt_meta, and that bracket width is
@@ -232,14 +279,24 @@ run fresh on small references (`tests/sim/test_faults_new_cells.py`).
 
 - OpenSTA reads every written Liberty with no error and no warning; our own attributes are checked
   with liberty-parser too (OpenSTA accepts undefined attributes silently).
-- `ensettle verify` re-simulates with its own decks at points the tables and fits never saw: delays
-  and transitions within 5 % or 2 ps, setup and hold within 2 ps, tau within 5 % or 0.2 ps
-  (`ensettle_tau_b` by clock-to-Q through the clock path, `ensettle_tau_a` by `.ic` runs in
-  `verify_pair.sp` from a Vmeta that deck finds for itself).
-- Where the methods agree (`checks/agreement.py`, report section): per kind and D edge, tau_A and
-  tau_B each against direct runs at held-out points in decks of their own, and against each other,
-  all within 5 % or 0.2 ps; a cross-method miss is a SHORTFALLS row with its measured value.
-- Clock-to-Q against the shipped tables at the same points: median within 10 % (pex), 25 % (cdl).
+- `ensettle verify` re-simulates with its own decks at points the tables and fits never saw, and the
+  main job writes only what passed (the gate, above). Each written figure has ONE independent
+  reference, a deck of its own, and every fixed held-out point lies off every grid the tables and fits
+  used (`tests/unit/test_heldout_off_grid.py` computes the grids from `config` and checks):
+  | Liberty entry | its reference | gate |
+  |---|---|---|
+  | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` (flop, inverter) | `verify_flop.sp` / `verify_comb.sp` at the geometric midpoints of the table's own slew and load index | 5 % or 2 ps |
+  | `rise_constraint`, `fall_constraint` | the pushout criterion re-found by brentq in `verify_flop.sp` at D/CLK 7.1/28, 226/7.1 and 57/113 ps | 2 ps |
+  | `capacitance`, `rise_capacitance`, `fall_capacitance` | the RC response in `verify_cap.sp`, every held state of the other inputs | 5 % |
+  | `ensettle_tau_b` | clock-path runs in `verify_meta.sp` at held-out offsets 10^-15.875 ... 10^-16.875 s (each halfway between two points of the fit walk) from a dt_meta that deck finds for itself | 5 % or 0.2 ps |
+  | `ensettle_t0_b` | the window those same runs show at the Liberty's tau | a factor 1.25 |
+  | `ensettle_tau_a` | `.ic` runs in `verify_pair.sp` (Method A's own kind of run) at held-out dV 10^-5.375 ... 10^-6.875 V (each halfway between two sweep points) from a Vmeta that deck finds for itself | 5 % or 0.2 ps |
+- Where the methods agree (`checks/agreement.py`, report section) is the study's result, not a gate of
+  a written entry: per kind and D edge, tau_A and tau_B each against direct runs at held-out points in
+  decks of their own, and against each other; while the two methods differ by more than 5 % or
+  0.2 ps, that figure stands in SHORTFALLS with its measured value and the measured reason.
+- Clock-to-Q against the shipped tables at the same points: median within 10 % (pex), 25 % (cdl); a
+  flop that misses is left out of that kind's libraries (the gate).
 - Planted faults must land outside their tolerances (tau in ns, rise/fall swapped, a unit off by
   1000, INVx1's sense flipped, a doubled fin length in the master feedback inverter (moves tau_B and
   tau_A), a search that changes its timestep midway). On DFFLQNx1 and DFFHQNx2 too
