@@ -182,7 +182,9 @@ def meta_section(out: Path) -> list[str]:
                     "floor (s)": f"{sm['floor_s']:.1e}" if sm["floor_s"] else "-",
                     "stop": sm["stop_reason"], "runs": sm["runs"], "CPU-s": f"{sm['cpu_s']:.0f}",
                 })
-    lines += [_table(pd.DataFrame(rows)), ""] if rows else ["(no Method B results in this run)", ""]
+    # a recorded failure has no fit: its fit columns are absent ("-"), not numbers that failed (a "nan"
+    # printed from a computed value stays "nan" and check_report catches it)
+    lines += [_table(pd.DataFrame(rows).fillna("-")), ""] if rows else ["(no Method B results in this run)", ""]
     return lines
 
 

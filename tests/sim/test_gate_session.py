@@ -90,3 +90,40 @@ def test_both_pushout_settings_leave_out_the_same_cells(pipeline_out, kind):
               if lo.unit == CELL and lo.primary.entry not in ("rise_constraint", "fall_constraint")}
              for po in config.PUSHOUT_SETTINGS]
     assert cells[0] == cells[1]
+
+
+def test_a_table_refinement_left_unresolved_is_listed(pipeline_out, characterized_libs):
+    """A written constraint table whose refinement stopped at its count with an interval still predicted
+    to miss by more than REFINE_TOL_S (a jump along a line across the table) stands in SHORTFALLS.md
+    as refine-<library>-<cell>-<timing_type>-<entry> with the predicted error measured now (0.5 ps);
+    a listed table of this session that is resolved, or not written, fails."""
+    from ensettle.cells import FLOPS
+    from ensettle.procedures.constraint import predicted_midpoint_errors
+
+    out, _ = pipeline_out
+    rows = read_shortfalls()
+    want: dict[str, float] = {}
+    for kind in config.NETLIST_KINDS:
+        data = json.loads((out / "results" / f"{kind}.json").read_text())
+        for t in data["constraint_tables"]:
+            desc = FLOPS[t["cell"]]
+            ttype = desc.setup_timing_type if t["kind"] == "setup" else desc.hold_timing_type
+            entry = "rise_constraint" if t["d_rising"] else "fall_constraint"
+            cols = sorted({c["clk_slew_s"] for c in t["curves"]})
+            ds = sorted({c["d_slew_s"] for c in t["curves"]})
+            for po in config.PUSHOUT_SETTINGS:
+                lib = read_library(characterized_libs[(kind, po)])
+                if t["cell"] not in {c.name for c in lib.cells}:
+                    continue
+                values = {po: {(c["d_slew_s"], c["clk_slew_s"]): c["search"]["crossings"][po]["pass_x_s"]
+                               for c in t["curves"]}}
+                worst = max(e for e, _, _ in predicted_midpoint_errors(values, ds, cols))
+                if worst > config.REFINE_TOL_S:
+                    want[f"refine-{kind}_{po}-{t['cell'].split('_')[0]}-{ttype}-{entry}"] = worst
+    for sid, worst in want.items():
+        print(f"{sid}: {worst * 1e12:.2f} ps")
+        assert sid in rows, f"{sid}: refinement left {worst * 1e12:.2f} ps predicted; not listed"
+        assert abs(rows[sid].measured_value() - worst) <= 0.5e-12, (sid, rows[sid].measured, worst)
+    for sid in rows:
+        if sid.startswith("refine-") and sid.split("-")[2] in SESSION_STEMS:
+            assert sid in want, f"{sid} is listed but resolved or not written now: remove its row"
