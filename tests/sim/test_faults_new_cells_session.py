@@ -169,9 +169,14 @@ def _against_clean(rep: VerifyReport, clean: VerifyReport, cell: str) -> pd.Data
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
 def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, reports, runs_root, tmp_path, key,
                                                             factor):
-    """Every time row of DFFLQNx1 (clock-to-Q, setup, hold, tau) that passed in the clean library misses
-    by a value, by more than 100 times its limit for ns (for fs the lookup extrapolates from a
-    0.01-0.16 ps index: tens of ps off); its capacitance and sense rows are unchanged."""
+    """ns: every time row of DFFLQNx1 (clock-to-Q, setup, hold, tau) that passed in the clean library
+    misses by a value, by more than 100 times its limit. fs: the lookup extrapolates linearly from a
+    0.005-0.32 ps index, and values and index shrink alike, so a lookup can land near the direct run by
+    chance (measured, pex, once the hold table's index gained CLK 240 ps: hold_falling rise_constraint at
+    D 7.1 / CLK 28 ps, 18.25 ps against 17.78 ps direct): every timed entry misses at one of its points
+    at least and nine in ten of its timed rows
+    miss, each by a value (as tests/sim/test_verify.py asks of DFFHQNx1). Capacitance and sense rows
+    are unchanged either way."""
     path = tmp_path / "unit.lib"
     path.write_text(faults.wrong_time_unit(read_text(candidate_libs[key]), factor))
     rep = verify_library(path, runs_root)
@@ -180,9 +185,18 @@ def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repo
     timed = t["entry"].isin(TIMED)
     hit = t[timed & t["passed_clean"]]
     assert set(hit["entry"]) >= set(DELAY_ENTRIES) | {"rise_constraint", "fall_constraint"}
-    assert (~hit["passed_fault"]).all() and (hit["failure_fault"] == "").all(), misses_text(rep)
+    assert (hit["failure_fault"] == "").all(), misses_text(rep)
+    lucky = hit[hit["passed_fault"]]
+    for _, r in lucky.iterrows():
+        print(f"not caught by chance, time unit x{factor} {key}: {r['arc']} {r['entry']} at {r['point']}: Liberty "
+              f"{r['liberty_fault'] * 1e12:.4g} ps, simulated {r['simulated_fault'] * 1e12:.4g} ps")
+    if factor > 1:
+        assert lucky.empty, misses_text(rep)
+    else:
+        assert (~hit["passed_fault"]).groupby([hit["arc"], hit["entry"]]).any().all(), misses_text(rep)
+        assert (~hit["passed_fault"]).mean() >= 0.9, misses_text(rep)
     times = 100 if factor > 1 else 1
-    in_time = hit[hit["entry"] != "ensettle_t0_b"]  # T0's row holds a log of a window, not a time
+    in_time = hit[(hit["entry"] != "ensettle_t0_b") & ~hit["passed_fault"]]  # T0's row: a log of a window
     assert (in_time["error_fault"].abs() > times * in_time["limit_fault"]).all()
     rest = t[~timed]
     assert (rest["passed_clean"] == rest["passed_fault"]).all(), misses_text(rep)

@@ -33,17 +33,21 @@ runs and CPU-seconds per arc class; it writes `out/results/bench.json`, which th
 
 Per netlist kind (`pex` = the kit's extracted `.sp` with parasitics, `cdl` = the plain netlist;
 the two are never blended) and pushout setting (`po10`, `po5`): `out/ensettle_asap7_R_TT_<kind>_<po>.lib`
-holding the default cell list (`src/ensettle/config.py` `DEFAULT_CELLS`): DFFHQNx1_ASAP7_75t_R,
-DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R (edge flops) and INVx1_ASAP7_75t_R. Each file holds:
+holding what passed its checks of the default cell list (`src/ensettle/config.py` `DEFAULT_CELLS`):
+DFFHQNx1_ASAP7_75t_R, DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R (edge flops) and INVx1_ASAP7_75t_R.
+Today the `pex` files hold all four cells with every entry below, and the `cdl` files INVx1 alone
+(the flops' plain-netlist clock-to-Q misses the kit's tables: "What the gate leaves out"). A cell
+written holds:
 
 - Per flop, CLK -> QN at the flop's own sampling edge (`timing_type : rising_edge` for DFFHQNx1 and
   DFFHQNx2, `falling_edge` for DFFLQNx1), `non_unate`: `cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition`, each a 7x7 table (`index_1` CLK slew 5/10/20/40/80/160/320 ps x `index_2` QN load
   0.72/1.44/2.88/5.76/11.52/23.04/46.08 fF: the kit's own index values).
 - Per flop, D: `setup_rising`/`hold_rising` (`setup_falling`/`hold_falling` on DFFLQNx1), each with
-  `rise_constraint` and `fall_constraint`, 7x7 tables on the kit's constraint index (`index_1` D slew =
+  `rise_constraint` and `fall_constraint`, tables on the kit's constraint index (`index_1` D slew =
   `constrained_pin_transition`, `index_2` CLK slew = `related_pin_transition`, 5/10/20/40/80/160/320
-  ps). Rule: **pushout** (the output switches
+  ps) with the CLK columns each table's refinement added where it bends or jumps (Definitions), so
+  7 x 7 to 7 x 13. Rule: **pushout** (the output switches
   in every constraint these cells have), at 10 % (`po10` files) or 5 % (`po5` files), stated in each
   file's `ensettle_pushout_pct`.
 - The flop's function group as the kit writes it: `ff (IQN, IQNN) { clocked_on : "CLK"; next_state : "!D"; }`
@@ -265,15 +269,19 @@ confirm the window; at a product clock (t_res near 1 ns) no transient run could 
 
 CI (`.ci/run`) characterizes afresh, into an empty folder, `config.CI_SAMPLE_CELLS`: DFFHQNx1,
 DFFLQNx1 and INVx1, both netlist kinds, both pushout settings, every arc type each has (clock-to-Q
-and transitions, setup and hold on the full 7x7 index, pin capacitance rise/fall, Methods A and B;
-Method C on DFFHQNx1 at 5, 10 and 20 ps), and verifies all of it with the independent decks. Why this is enough: it covers
+and transitions, setup and hold on the kit's 7x7 index and its refinement, pin capacitance
+rise/fall, Methods A and B; Method C on DFFHQNx1 at 5, 10 and 20 ps), verifies all of it with the
+independent decks, gates it and writes what passed, exactly as the main job does
+(`tests/conftest.py` calls the main job's own `run_characterize`). Why this is enough: it covers
 every cell kind characterized so far (edge flop, combinational) with all of its arc types, and
 both clock edges, the only thing that differs in code between the edge flops (DFFLQNx1's inverted
 clock waveforms, `falling_edge`/`setup_falling`/`hold_falling` names, verify's falling-edge decks,
 Method A's CLK-low hold state). DFFHQNx2 runs exactly DFFHQNx1's code on a larger output stage; its
 committed samples (`samples/*.lib`, never trusted for values) are read in CI by OpenSTA (no warning),
-liberty-parser and Yosys (it maps both synchronizers with each sample alone), and its planted faults
-run fresh on small references (`tests/sim/test_faults_new_cells.py`).
+liberty-parser and Yosys (it maps both synchronizers with each `pex` sample alone; a `cdl` sample,
+which holds no flop, is refused and says why), and its planted faults run fresh on a small reference
+cut from the `pex_po10` sample and re-verified first (`tests/sim/test_faults_new_cells_session.py`).
+The main job measures DFFHQNx2's figures; its SHORTFALLS rows name that run.
 
 ## Checks (each one a test; a miss fails CI)
 
