@@ -3,6 +3,11 @@
 tables, written by the project's own writer. Both flops get the same tables, so any timing difference
 between a design on one and on the other comes from the clock edge alone; their tau and T0 differ, so
 a figure read from the wrong cell shows.
+
+The library can also declare what a gate would have left out (README "What the gate leaves out"), so
+the downstream scripts' answer to each declaration is tested without a session: a whole cell
+(ensettle_cells_left_out), a flop's setup timing group (its ensettle_left_out unit "CLK->D
+setup_rising" / "setup_falling"), and a flop's tau (meta None: no tau, no T0, the note).
 """
 from __future__ import annotations
 
@@ -12,6 +17,7 @@ import numpy as np
 import pytest
 
 from ensettle import config
+from ensettle.cells import flop
 from ensettle.liberty.area import cell_area_um2
 from ensettle.liberty.model import (CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin,
                                     Table, TimingArc)
@@ -56,17 +62,39 @@ def synthetic_inverter(kit) -> Cell:
     ])
 
 
+def setup_unit(name: str) -> str:
+    """The gate's unit for a catalog flop's setup timing group, e.g. "CLK->D setup_rising"."""
+    f = flop(name)
+    return f"{f.clock}->{f.data} {f.setup_timing_type}"
+
+
+def without_setup(cell: Cell, reason: str) -> Cell:
+    """The flop with its setup timing group taken out and named in ensettle_left_out, as gate.apply does."""
+    unit = setup_unit(cell.name)
+    for pin in cell.pins:
+        pin.timings = [a for a in pin.timings if f"{a.related_pin}->{pin.name} {a.timing_type}" != unit]
+    cell.left_out[unit] = reason
+    return cell
+
+
 @pytest.fixture(scope="session")
 def synthetic_library(kit, header) -> Callable[..., Library]:
-    """make(kind, pushout, meta=SYNTH_META, order=(DFFH, DFFL, INV)) -> Library; `meta` maps each
-    flop to (tau, T0, note), None for a value the cell does not carry."""
+    """make(kind, pushout, meta=SYNTH_META, order=(DFFH, DFFL, INV), cells_out={}, setup_out={}) ->
+    Library; `meta` maps each flop to (tau, T0, note), None for a value the cell does not carry;
+    `cells_out` {cell: reason} leaves whole cells out (ensettle_cells_left_out), `setup_out`
+    {flop: reason} a flop's setup timing group (its ensettle_left_out)."""
 
-    def make(kind: str, pushout: str, meta: dict | None = None, order: tuple[str, ...] = (DFFH, DFFL, INV)) -> Library:
+    def make(kind: str, pushout: str, meta: dict | None = None, order: tuple[str, ...] = (DFFH, DFFL, INV),
+             cells_out: dict[str, str] | None = None, setup_out: dict[str, str] | None = None) -> Library:
         meta = SYNTH_META if meta is None else meta
         cells = {DFFH: synthetic_flop(kit, DFFH, True, *meta[DFFH]),
                  DFFL: synthetic_flop(kit, DFFL, False, *meta[DFFL]),
                  INV: synthetic_inverter(kit)}
-        return Library(library_name(kind, pushout), header, kind, pushout, "TT", [cells[c] for c in order],
-                       comment="synthetic")
+        for name, reason in (setup_out or {}).items():
+            without_setup(cells[name], reason)
+        cells_out = dict(cells_out or {})
+        return Library(library_name(kind, pushout), header, kind, pushout, "TT",
+                       [cells[c] for c in order if c not in cells_out], comment="synthetic",
+                       cells_left_out=cells_out)
 
     return make

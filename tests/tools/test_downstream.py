@@ -1,19 +1,41 @@
-"""Downstream check (issue 2, part 6; issue 6, item 5) on the Liberty files this session's pipeline
-wrote. Each file holds the session's cells (config.CI_SAMPLE_CELLS: DFFHQNx1 sampling on CLK rising,
-DFFLQNx1 on CLK falling, INVx1) and serves both synchronizers:
+"""Downstream check (issue 2, part 6; issue 6, item 5; issue 17, item 5) on the Liberty files this
+session's pipeline wrote. A written library holds only what passed its checks (the gate); what it
+leaves out it names itself: whole cells in ensettle_cells_left_out, a flop's setup timing group or its
+tau in the cell's ensettle_left_out, a recorded Method B failure as a cell without tau whose
+ensettle_meta_b_note says "no tau written". Each left-out unit stands in SHORTFALLS.md
+(`out-<kind>_<po>-<cell stem>-<unit>`, gate.shortfall_id; `method-b-<stem>-<kind>-<edge>`).
 
-* tests/cases/sync2.v (posedge) maps onto DFFHQNx1 and tests/cases/sync2n.v (negedge) onto
-  DFFLQNx1, with the same file alone; each mapping asserts its flop twice, the two QN inverters as
-  INVx1, the other edge's flop absent, nothing unmapped, and is proven equivalent to its RTL (the
-  proof counts flops per clock edge first: its unrolled steps cannot see the edge).
-* OpenSTA prints report_dcalc for the first flop and the flop-to-flop slack and turns it into t_res
-  and MTBF (sync_mtbf.tcl), with the launching flop's own ensettle_tau_b/ensettle_t0_b; on sync2n the
-  launching and capturing edges are CLK falls. A flop whose Method B recorded a failure carries no
-  tau, only ensettle_meta_b_note: the MTBF step must then end with StaNoTauError naming that note.
-* write_path_spice exports the path, the project makes it runnable and ngspice confirms STA's arrival
-  within config.PATH_TOL; the MTBF window at STA's t_res is measured by direct runs
-  (checks/verify_meta.check_window) and gated with config.TAU_TOL. The SDC of each design and kind
-  (tests/cases/<top>_<kind>.sdc) puts t_res inside the offsets Method B fitted for its flop.
+Two designs, tests/cases/sync2.v (posedge, DFFHQNx1) and tests/cases/sync2n.v (negedge, DFFLQNx1),
+each on each of the four libraries. Nothing is skipped: each (design, library) has one outcome, read
+from the library itself (`outcome`), and each test asserts what that outcome must give:
+
+* FLOP_OUT, the design's flop is left out of the library (the plain-netlist libraries this session:
+  every flop's clock-to-Q misses the kit's shipped tables, the plain netlist has no wiring parasitics):
+  Yosys refuses the mapping (no flop left: dfflibmap has nothing to map onto; another flop left: it
+  maps onto that one and the asserted count of the design's flop fails), and SHORTFALLS.md holds the
+  flop's `out-...-cell` row and `downstream-<top>-<kind>` (the whole-path check cannot run on that
+  kind). Neither row may stand once the flop is back in the library.
+* SETUP_OUT, the flop's setup timing group is left out: STA has no setup check on the path, so no
+  slack and no t_res; sync_mtbf.tcl names the missing arc (StaNoSetupError) and SHORTFALLS.md holds
+  its `out-...-setup_rising` / `-setup_falling` row.
+* NO_TAU, the flop carries no tau (Method B recorded a failure, or the gate left the tau out): the
+  path step is whole (report_dcalc, slack, t_res, write_path_spice) and ngspice checks its arrival;
+  the MTBF step ends with StaNoTauError whose note is the library's ensettle_meta_b_note, and
+  SHORTFALLS.md holds the `method-b-...` or `out-...-ensettle_tau_b` row. No window check can run
+  (no tau): asserted so.
+* MTBF: the path, its arrival checked by ngspice, the MTBF from the flop's own tau and T0, and the
+  metastability window at STA's t_res measured by direct runs.
+
+Where the flop maps, each mapping asserts its flop twice, the two QN inverters as INVx1, the other
+edge's flop absent, nothing unmapped, and is proven equivalent to its RTL (the proof counts flops per
+clock edge first: its unrolled steps cannot see the edge). OpenSTA prints report_dcalc for the first
+flop and the flop-to-flop slack and turns it into t_res and MTBF (sync_mtbf.tcl), with the launching
+flop's own ensettle_tau_b/ensettle_t0_b; on sync2n the launching and capturing edges are CLK falls.
+write_path_spice exports the path, the project makes it runnable and ngspice confirms STA's arrival
+within config.PATH_TOL, for both pushout settings (the same deck: the second is the first's cached
+run); the MTBF window at STA's t_res is measured by direct runs (checks/verify_meta.check_window) and
+gated with config.TAU_TOL. The SDC of each design and kind (tests/cases/<top>_<kind>.sdc) puts t_res
+inside the offsets Method B fitted for its flop.
 
 ngspice work: one path run per design and netlist kind, and the window checks (their dt_meta
 bisection is shared by both pushout settings of a kind through the run cache; Method B's own runs come
@@ -30,20 +52,26 @@ import pytest
 
 from ensettle import config
 from ensettle.bench import make_context
+from ensettle.cells import flop as catalog_flop
+from ensettle.gate import CELL, TAU_B, shortfall_id
 from ensettle.kit import find_kit
-from ensettle.liberty.model import Cell
+from ensettle.liberty.model import Cell, Library
 from ensettle.liberty.read import read_library
+from ensettle.shortfalls import read_shortfalls
 from ensettle.sim.pool import pmap, workers
-from ensettle.sta.mtbf import (SYNC_F_DATA_HZ, PathSpiceFiles, StaMtbf, StaMtbfError, StaNoTauError,
-                               sta_mtbf)
+from ensettle.sta.mtbf import (SYNC_F_DATA_HZ, PathSpiceFiles, StaMtbf, StaMtbfError, StaNoSetupError,
+                               StaNoTauError, StaPath, sta_mtbf)
 from ensettle.sta.path_spice import (PathSpiceError, check_path, check_port_order, exported_files,
                                      lib_subckt_text, path_gate, write_lib_subckts)
-from ensettle.yosys import YosysError, map_design, netlist_cells, prove_equivalent
+from ensettle.yosys import MapResult, YosysError, map_design, netlist_cells, prove_equivalent
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 DFFH = "DFFHQNx1_ASAP7_75t_R"
 DFFL = "DFFLQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
+
+# the outcomes a (design, library) can have, read from the library (module docstring)
+FLOP_OUT, SETUP_OUT, NO_TAU, MTBF = "flop left out", "setup arc left out", "no tau", "mtbf"
 
 
 @dataclass(frozen=True)
@@ -64,6 +92,16 @@ class Design:
     def expect(self) -> dict[str, int]:
         return {self.flop: 2, INV: 2, self.other: 0}
 
+    @property
+    def setup_unit(self) -> str:
+        """The gate's unit (and sync_mtbf.tcl's name) of the flop's setup timing group."""
+        f = catalog_flop(self.flop)
+        return f"{f.clock}->{f.data} {f.setup_timing_type}"
+
+    @property
+    def stem(self) -> str:
+        return self.flop.split("_")[0]
+
 
 DESIGNS = {"sync2": Design("sync2", DFFH, DFFL, "rise"), "sync2n": Design("sync2n", DFFL, DFFH, "fall")}
 KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
@@ -77,79 +115,154 @@ def cells_of(lib_path: Path) -> dict[str, Cell]:
     return {c.name: c for c in read_library(lib_path).cells}
 
 
-def sta_of(sta_results, top: str, kind: str, po: str) -> StaMtbf | None:
-    """The design's STA result on one library, or None where the flop carries no tau: that must be
-    Method B's recorded failure, listed in SHORTFALLS.md (test_sta_dcalc_slack_t_res_and_mtbf
-    asserts the error itself); nothing downstream of the MTBF is checked there."""
-    s = sta_results[(top, kind, po)]
-    if isinstance(s, StaNoTauError):
-        from ensettle.shortfalls import read_shortfalls
-
-        assert "no tau written" in s.note, s.note
-        prefix = f"method-b-{s.cell.split('_')[0]}-{kind}-"
-        assert any(k.startswith(prefix) for k in read_shortfalls()), (prefix, s.note)
-        return None
-    return s
-
-
-@pytest.mark.parametrize("key", KEYS, ids=IDS)
-def test_session_library_holds_both_flops_and_the_inverter(characterized_libs, key):
-    cells = cells_of(characterized_libs[key])
-    assert list(cells) == list(config.CI_SAMPLE_CELLS) == [DFFH, DFFL, INV]
-    assert cells[DFFH].ff.clocked_on == "CLK" and cells[DFFL].ff.clocked_on == "!CLK"
-    assert cells[INV].ff is None
+@pytest.fixture(scope="module")
+def libs(characterized_libs) -> dict[tuple[str, str], Library]:
+    return {key: read_library(path) for key, path in characterized_libs.items()}
 
 
 @pytest.fixture(scope="module")
-def mapped(characterized_libs, tmp_path_factory):
+def shortfalls():
+    return read_shortfalls()
+
+
+def outcome(lib: Library, d: Design) -> str:
+    """What the library declares for the design's flop (module docstring). A flop that is neither
+    written nor named as left out is an error, not an outcome."""
+    cells = {c.name: c for c in lib.cells}
+    if d.flop in lib.cells_left_out:
+        assert d.flop not in cells, f"{lib.name}: {d.flop} both written and left out"
+        return FLOP_OUT
+    assert d.flop in cells, f"{lib.name}: {d.flop} neither written nor named in ensettle_cells_left_out"
+    cell = cells[d.flop]
+    if d.setup_unit in cell.left_out:
+        return SETUP_OUT
+    if cell.tau_s is None:
+        return NO_TAU
+    return MTBF
+
+
+def assert_listed(run, libs, shortfalls) -> str:
+    """The run's outcome, with its SHORTFALLS.md rows asserted; returns the outcome."""
+    top, kind, po = run
+    d, lib = DESIGNS[top], libs[(kind, po)]
+    o = outcome(lib, d)
+    key = f"{kind}_{po}"
+    if o == FLOP_OUT:
+        assert lib.cells_left_out[d.flop].strip(), lib.cells_left_out
+        for row in (shortfall_id(key, d.flop, CELL), f"downstream-{top}-{kind}"):
+            assert row in shortfalls, f"{d.flop} is left out of {lib.name}: SHORTFALLS.md needs row {row}"
+    elif o == SETUP_OUT:
+        row = shortfall_id(key, d.flop, d.setup_unit)
+        assert row in shortfalls, f"{d.setup_unit} of {d.flop} is left out of {lib.name}: SHORTFALLS.md needs {row}"
+    elif o == NO_TAU:
+        cell = {c.name: c for c in lib.cells}[d.flop]
+        assert cell.t0_s is None and cell.meta_note and "no tau written" in cell.meta_note, cell.meta_note
+        if TAU_B in cell.left_out:  # the gate left the tau out
+            row = shortfall_id(key, d.flop, TAU_B)
+            assert row in shortfalls, f"{d.flop}'s tau is left out of {lib.name}: SHORTFALLS.md needs {row}"
+        else:  # Method B recorded a failure
+            prefix = f"method-b-{d.stem}-{kind}-"
+            assert any(k.startswith(prefix) for k in shortfalls), (prefix, cell.meta_note)
+    return o
+
+
+# -- the libraries and their rows -------------------------------------------------------------------
+@pytest.mark.parametrize("key", KEYS, ids=IDS)
+def test_session_library_holds_or_names_each_cell(libs, key):
+    """Every session cell is written or named, with its reason, in ensettle_cells_left_out (never
+    both, never neither); the inverter every mapping needs is written; each written flop is clocked
+    on its catalog edge."""
+    lib = libs[key]
+    cells = {c.name: c for c in lib.cells}
+    assert set(lib.cells_left_out) <= set(config.CI_SAMPLE_CELLS), lib.cells_left_out
+    for name in config.CI_SAMPLE_CELLS:
+        assert (name in cells) != (name in lib.cells_left_out), (name, list(cells), lib.cells_left_out)
+    assert list(cells) == [c for c in config.CI_SAMPLE_CELLS if c in cells]
+    assert INV in cells and cells[INV].ff is None, f"{lib.name} holds no {INV}: no design can map"
+    for name in (DFFH, DFFL):
+        if name in cells:
+            assert cells[name].ff.clocked_on == catalog_flop(name).clocked_on
+
+
+@pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
+def test_shortfall_rows_follow_the_library(libs, shortfalls, run):
+    """The rows this test file relies on stand exactly while the library declares what they name: a
+    flop back in the library, a setup arc or tau written again, must take its row with it."""
+    top, kind, po = run
+    d, lib = DESIGNS[top], libs[(kind, po)]
+    key = f"{kind}_{po}"
+    cells = {c.name: c for c in lib.cells}
+    cell = cells.get(d.flop)
+    assert (shortfall_id(key, d.flop, CELL) in shortfalls) == (d.flop in lib.cells_left_out)
+    out_on_kind = any(d.flop in libs[(kind, p)].cells_left_out for p in config.PUSHOUT_SETTINGS)
+    assert (f"downstream-{top}-{kind}" in shortfalls) == out_on_kind, (top, kind, out_on_kind)
+    declared = cell.left_out if cell is not None else {}
+    for unit in (d.setup_unit, TAU_B):
+        assert (shortfall_id(key, d.flop, unit) in shortfalls) == (unit in declared), (unit, declared)
+    method_b = [k for k in shortfalls if k.startswith(f"method-b-{d.stem}-{kind}-")]
+    if cell is not None:
+        recorded = cell.tau_s is None and TAU_B not in cell.left_out
+        assert bool(method_b) == recorded, (method_b, cell.tau_s, cell.meta_note)
+
+
+# -- Yosys ----------------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def mapped(characterized_libs, tmp_path_factory) -> dict[tuple[str, str, str], MapResult | YosysError]:
+    """Each design on each library: the MapResult, or the YosysError that refused it (asserted
+    against the library's declaration in the tests)."""
     out = tmp_path_factory.mktemp("mapped")
     results = {}
     for top, kind, po in RUNS:
         d = DESIGNS[top]
-        results[(top, kind, po)] = map_design(d.rtl, characterized_libs[(kind, po)], top,
-                                              out / f"{top}_{kind}_{po}.v", d.expect)
-    return results
-
-
-@pytest.fixture(scope="module")
-def sta_results(characterized_libs, mapped, tmp_path_factory) -> dict[tuple[str, str, str], StaMtbf | StaNoTauError]:
-    out = tmp_path_factory.mktemp("sta")
-    kit = find_kit()
-    results = {}
-    for top, kind, po in RUNS:
-        lib = characterized_libs[(kind, po)]
-        subckts = write_lib_subckts(kit, kind, list(cells_of(lib)), out / f"cells_{kind}_{po}.sp")
-        spice = PathSpiceFiles(out / f"{top}_{kind}_{po}" / "path.sp", subckts, kit.model(config.TT))
         try:
-            results[(top, kind, po)] = sta_mtbf(lib, mapped[(top, kind, po)].netlist, DESIGNS[top].sdc(kind),
-                                                SYNC_F_DATA_HZ, top, spice)
-        except StaNoTauError as err:  # asserted against the library's note in the MTBF test
+            results[(top, kind, po)] = map_design(d.rtl, characterized_libs[(kind, po)], top,
+                                                  out / f"{top}_{kind}_{po}.v", d.expect)
+        except YosysError as err:
             results[(top, kind, po)] = err
     return results
 
 
-# -- Yosys ----------------------------------------------------------------------------------------
+def refusal(lib: Library, d: Design) -> str:
+    """What map_design says when the design's flop is not in the library."""
+    if not any(c.ff is not None for c in lib.cells):
+        return "cannot be legalized: D flip-flops are not supported"  # dfflibmap has no flop at all
+    return f"selection contains 0 elements instead of the asserted 2: t:{d.flop}"  # another flop stood in
+
+
 @pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
-def test_yosys_maps_each_synchronizer_onto_its_edges_flop(mapped, characterized_libs, run):
+def test_yosys_maps_each_synchronizer_onto_its_edges_flop(mapped, libs, shortfalls, run):
     top, kind, po = run
     d = DESIGNS[top]
     res = mapped[run]
+    if assert_listed(run, libs, shortfalls) == FLOP_OUT:
+        assert isinstance(res, YosysError), f"{d.flop} is left out of {libs[(kind, po)].name}, yet it mapped"
+        assert any(refusal(libs[(kind, po)], d) in p for p in res.problems), res.problems
+        return
+    assert isinstance(res, MapResult), res
     assert res.equivalence_proven
     assert "ensettle_map: equivalence proven" in res.output
     # two flops of the design's edge; the QN -> Q inverters that dfflibmap asked for; no other flop
     assert res.cells == {d.flop: 2, INV: 2} and d.other not in res.cells
-    assert netlist_cells(res.netlist) == res.cells and set(res.cells) <= set(cells_of(characterized_libs[(kind, po)]))
+    assert netlist_cells(res.netlist) == res.cells and set(res.cells) <= {c.name for c in libs[(kind, po)].cells}
     counted = "P 2 N 0" if d.edge == "rise" else "P 0 N 2"
     assert f"ensettle_map: flops by clock edge {counted}" in res.output
     assert not re.search(r"\\\$|\$_", res.netlist.read_text())  # no internal cell left
 
 
+def first_mapped(mapped, libs, d: Design) -> tuple[str, str]:
+    """The first library (KEYS order) the design mapped on; none at all is a failure: the session's
+    product would hold the flop nowhere."""
+    keys = [k for k in KEYS if isinstance(mapped[(d.top, *k)], MapResult)]
+    assert keys, f"no session library holds {d.flop}: {[libs[k].cells_left_out.get(d.flop) for k in KEYS]}"
+    return keys[0]
+
+
 @pytest.mark.parametrize("top", DESIGNS)
-def test_equivalence_proof_rejects_a_wrong_netlist(mapped, characterized_libs, tmp_path, top):
+def test_equivalence_proof_rejects_a_wrong_netlist(mapped, libs, characterized_libs, tmp_path, top):
     """One cycle too early (q after the first flop) and the other edge's flop, each refused."""
     d = DESIGNS[top]
-    kind, po = KEYS[0]
-    lib, good = characterized_libs[(kind, po)], mapped[(top, kind, po)].netlist
+    key = first_mapped(mapped, libs, d)
+    lib, good = characterized_libs[key], mapped[(top, *key)].netlist
     text = good.read_text()
     one_stage = tmp_path / "one_stage.v"
     one_stage.write_text(text.replace("assign q = s2;", "assign q = s1;"))
@@ -166,9 +279,9 @@ def test_equivalence_proof_rejects_a_wrong_netlist(mapped, characterized_libs, t
 
 
 @pytest.mark.parametrize("top", DESIGNS)
-def test_flop_count_assertion_fails_on_a_wrong_count(characterized_libs, tmp_path, top):
+def test_flop_count_assertion_fails_on_a_wrong_count(mapped, libs, characterized_libs, tmp_path, top):
     d = DESIGNS[top]
-    lib = characterized_libs[KEYS[0]]
+    lib = characterized_libs[first_mapped(mapped, libs, d)]
     with pytest.raises(YosysError) as err:
         map_design(d.rtl, lib, top, tmp_path / "three.v", {d.flop: 3})
     assert any("instead of the asserted 3" in p for p in err.value.problems)
@@ -178,29 +291,54 @@ def test_flop_count_assertion_fails_on_a_wrong_count(characterized_libs, tmp_pat
 
 
 # -- OpenSTA --------------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def sta_results(characterized_libs, mapped, tmp_path_factory) -> dict[tuple[str, str, str], StaMtbf | StaMtbfError]:
+    """Each mapped design on its library, with write_path_spice: the StaMtbf, or the error the run
+    ended with (StaNoTauError carries the whole path). A refused mapping has no STA run."""
+    out = tmp_path_factory.mktemp("sta")
+    kit = find_kit()
+    results = {}
+    for top, kind, po in RUNS:
+        if not isinstance(mapped[(top, kind, po)], MapResult):
+            continue
+        lib = characterized_libs[(kind, po)]
+        subckts = write_lib_subckts(kit, kind, list(cells_of(lib)), out / f"cells_{kind}_{po}.sp")
+        spice = PathSpiceFiles(out / f"{top}_{kind}_{po}" / "path.sp", subckts, kit.model(config.TT))
+        try:
+            results[(top, kind, po)] = sta_mtbf(lib, mapped[(top, kind, po)].netlist, DESIGNS[top].sdc(kind),
+                                                SYNC_F_DATA_HZ, top, spice)
+        except StaMtbfError as err:  # asserted against the library's declaration in each test
+            results[(top, kind, po)] = err
+    return results
+
+
+def path_of(sta_results, libs, shortfalls, run) -> StaPath | None:
+    """The run's path as STA timed it, tau or not; None only where the library declares the flop or
+    its setup arc left out (asserted here, with the rows)."""
+    o = assert_listed(run, libs, shortfalls)
+    s = sta_results.get(run)
+    if o == FLOP_OUT:
+        assert s is None
+        return None
+    if o == SETUP_OUT:
+        assert isinstance(s, StaNoSetupError), s
+        return None
+    if o == NO_TAU:
+        assert isinstance(s, StaNoTauError), s
+        return s.path
+    assert isinstance(s, StaMtbf), s
+    return s
+
+
 def sdc_period_s(top: str, kind: str) -> float:
     m = re.search(r"create_clock\s+-name\s+clk\s+-period\s+([0-9.]+)\s", DESIGNS[top].sdc(kind).read_text())
     assert m, "no create_clock in the SDC"
     return float(m.group(1)) * 1e-12  # the SDC is in the Liberty's units: ps
 
 
-@pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
-def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, characterized_libs, run):
-    top, kind, po = run
+def assert_path(s: StaPath, lib: Library, top: str, kind: str) -> None:
+    """The path step, the same whether the MTBF step follows or not."""
     d = DESIGNS[top]
-    lib = read_library(characterized_libs[(kind, po)])
-    cells = {c.name: c for c in lib.cells}
-    cell = cells[d.flop]
-    s = sta_results[run]
-    if cell.tau_s is None:
-        # Method B recorded a failure for this flop: no tau, no T0, the note; the MTBF step says so
-        assert cell.t0_s is None and cell.meta_note and "no tau written" in cell.meta_note, cell.meta_note
-        assert isinstance(s, StaNoTauError), s
-        assert (s.cell, s.note) == (d.flop, cell.meta_note)
-        assert s.problems[0] == f'{d.flop} carries no tau: ensettle_meta_b_note "{cell.meta_note}"'
-        assert "ensettle_mtbf: mtbf_s" not in s.output
-        return
-    assert isinstance(s, StaMtbf), s
     arrow = "^" if d.edge == "rise" else "v"
     # report_dcalc of the first flop's clock-to-output arc, from this library, on the design's edge
     assert f"Library: {lib.name}" in s.dcalc and f"Cell: {d.flop}" in s.dcalc
@@ -223,11 +361,44 @@ def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, characterized_libs, run):
     # t_res = slack + clock-to-Q; both positive and t_res inside the period
     assert 0 < s.c2q_s < s.arrival_s < s.period_s and s.slack_s > 0
     assert s.t_res_s == pytest.approx(s.slack_s + s.c2q_s, rel=1e-9)
+    # the path deck was written in the path step, before any tau was read
+    assert s.spice_file is not None and all(p.is_file() for p in exported_files(s.spice_file))
+    assert "ensettle_mtbf: path_done" in s.output
+
+
+@pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
+def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, libs, shortfalls, run):
+    top, kind, po = run
+    d = DESIGNS[top]
+    lib = libs[(kind, po)]
+    cells = {c.name: c for c in lib.cells}
+    o = assert_listed(run, libs, shortfalls)
+    s = sta_results.get(run)
+    if o == FLOP_OUT:  # no netlist to time: the mapping was refused (test_yosys_...)
+        assert s is None
+        return
+    if o == SETUP_OUT:  # no setup check on the path: the script names the missing arc and stops
+        assert isinstance(s, StaNoSetupError), s
+        assert (s.cell, s.arc) == (d.flop, d.setup_unit) and s.instance.startswith("_")
+        assert any(f"has no {d.setup_unit} arc in the Liberty file: STA has no setup check" in p
+                   for p in s.problems), s.problems
+        assert "ensettle_mtbf: t_res_s" not in s.output and "ensettle_mtbf: mtbf_s" not in s.output
+        return
+    cell = cells[d.flop]
+    if o == NO_TAU:  # the path is whole; the MTBF step ends with the library's own note
+        assert isinstance(s, StaNoTauError), s
+        assert (s.cell, s.note) == (d.flop, cell.meta_note)
+        assert s.problems[0] == f'{d.flop} carries no tau: ensettle_meta_b_note "{cell.meta_note}"'
+        assert "ensettle_mtbf: mtbf_s" not in s.output and "ensettle_mtbf: tau_s" not in s.output
+        assert_path(s.path, lib, top, kind)
+        return
+    assert isinstance(s, StaMtbf), s
+    assert_path(s, lib, top, kind)
     # tau and T0: the script's own reading of the Liberty text equals liberty-parser's for this
     # design's flop, not the other flop in the same file
     assert s.tau_s == pytest.approx(cell.tau_s, rel=1e-6) and s.t0_s == pytest.approx(cell.t0_s, rel=1e-6)
-    other = cells[d.other]
-    if other.tau_s is not None:  # the two flops' figures differ, so a reading of the wrong one shows
+    other = cells.get(d.other)
+    if other is not None and other.tau_s is not None:  # the two flops' figures differ: a wrong reading shows
         assert other.tau_s != pytest.approx(cell.tau_s, rel=1e-6) or other.t0_s != pytest.approx(cell.t0_s, rel=1e-6)
     # MTBF recomputed here from read_library's tau and T0 equals the Tcl's
     mtbf = math.exp(s.t_res_s / cell.tau_s) / (cell.t0_s * s.f_clk_hz * s.f_data_hz)
@@ -235,34 +406,39 @@ def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, characterized_libs, run):
     assert s.ln_mtbf == pytest.approx(math.log(mtbf), abs=1e-6)
 
 
-def test_sta_run_fails_without_a_declared_tau(characterized_libs, mapped, tmp_path):
-    key = KEYS[0]
-    assert cells_of(characterized_libs[key])[DFFH].tau_s is not None, f"{DFFH} carries no tau in {key}"
+def test_sta_run_fails_without_a_declared_tau(characterized_libs, libs, mapped, tmp_path):
+    """A tau value whose define() is missing is refused (never read as an undeclared attribute), on
+    the first run of the session whose flop carries a tau."""
+    runs = [r for r in RUNS if isinstance(mapped[r], MapResult) and outcome(libs[r[1:]], DESIGNS[r[0]]) == MTBF]
+    assert runs, "no session library gives a mapped flop with tau: nothing to plant the fault in"
+    top, kind, po = runs[0]
     bad = tmp_path / "no_tau.lib"
-    bad.write_text(characterized_libs[key].read_text().replace("define (ensettle_tau_b, cell, float);", ""))
+    bad.write_text(characterized_libs[(kind, po)].read_text().replace("define (ensettle_tau_b, cell, float);", ""))
     with pytest.raises(StaMtbfError) as err:
-        sta_mtbf(bad, mapped[("sync2", *key)].netlist, DESIGNS["sync2"].sdc(key[0]), SYNC_F_DATA_HZ, "sync2")
+        sta_mtbf(bad, mapped[runs[0]].netlist, DESIGNS[top].sdc(kind), SYNC_F_DATA_HZ, top)
+    assert not isinstance(err.value, StaNoTauError)
     assert any("does not declare ensettle_tau_b" in p for p in err.value.problems)
 
 
 @pytest.mark.parametrize("top", DESIGNS)
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_both_pushout_settings_give_the_same_arrival(sta_results, top, kind):
-    a, b = (sta_of(sta_results, top, kind, po) for po in config.PUSHOUT_SETTINGS)
-    if a is None or b is None:  # no tau: asserted in sta_of against its SHORTFALLS row
-        assert a is None and b is None
-        return
-    assert a.arrival_s == b.arrival_s and a.c2q_s == b.c2q_s  # same clock-to-Q and INV tables
-    assert a.slack_s != b.slack_s  # the setup constraint differs between the two settings
+def test_both_pushout_settings_give_the_same_arrival(sta_results, libs, shortfalls, top, kind):
+    """Same clock-to-Q and inverter tables in both settings, different setup tables: the arrival is
+    the same and the slack is not. Where a setting has no path, path_of asserts why."""
+    a, b = (path_of(sta_results, libs, shortfalls, (top, kind, po)) for po in config.PUSHOUT_SETTINGS)
+    if a is None or b is None:
+        return  # the declared absence is asserted in path_of, with its SHORTFALLS rows
+    assert a.arrival_s == b.arrival_s and a.c2q_s == b.c2q_s
+    assert a.slack_s != b.slack_s
 
 
 # -- write_path_spice and ngspice ---------------------------------------------------------------------
 @pytest.mark.parametrize("top", DESIGNS)
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_exported_deck_maps_each_kinds_port_order(sta_results, tmp_path, top, kind):
-    s = sta_of(sta_results, top, kind, "po10")
-    if s is None:  # no tau: no MTBF and no exported path (asserted in sta_of against its SHORTFALLS row)
-        return
+def test_exported_deck_maps_each_kinds_port_order(sta_results, libs, shortfalls, tmp_path, top, kind):
+    s = path_of(sta_results, libs, shortfalls, (top, kind, "po10"))
+    if s is None:
+        return  # no path: the declared absence is asserted in path_of, with its SHORTFALLS rows
     deck, _ = exported_files(s.spice_file)
     text = deck.read_text()
     ctx = make_context(kind, tmp_path)
@@ -288,25 +464,25 @@ def test_lib_subckt_file_repeats_each_called_name(tmp_path):
 
 @pytest.fixture(scope="module")
 def path_checks(sta_results, runs_root):
+    """ngspice on every path STA timed, tau or not (a StaNoTauError carries its path)."""
     checks = {}
-    for top in DESIGNS:
-        for kind in config.NETLIST_KINDS:
-            s = sta_results[(top, kind, "po10")]
-            if isinstance(s, StaMtbf):
-                checks[(top, kind)] = check_path(make_context(kind, runs_root), s)
+    for run, s in sta_results.items():
+        path = s.path if isinstance(s, StaNoTauError) else s if isinstance(s, StaMtbf) else None
+        if path is not None:
+            checks[run] = check_path(make_context(run[1], runs_root), path)
     return checks
 
 
-@pytest.mark.parametrize("top", DESIGNS)
-@pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_ngspice_confirms_the_path_arrival(path_checks, sta_results, top, kind):
-    s = sta_of(sta_results, top, kind, "po10")
-    if s is None:  # no tau: asserted in sta_of against its SHORTFALLS row
-        assert (top, kind) not in path_checks
+@pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
+def test_ngspice_confirms_the_path_arrival(path_checks, sta_results, libs, shortfalls, run):
+    top = run[0]
+    s = path_of(sta_results, libs, shortfalls, run)
+    if s is None:  # no path: the declared absence is asserted in path_of, with its SHORTFALLS rows
+        assert run not in path_checks
         return
-    check, sim, deck = path_checks[(top, kind)]
+    check, sim, deck = path_checks[run]
     assert check.sta_arrival_s == s.arrival_s and check.sim_arrival_s == sim.arrival_s
-    assert check.passed, (f"{top} {kind}: STA {s.arrival_s * 1e12:.3f} ps, ngspice {sim.arrival_s * 1e12:.3f} ps, "
+    assert check.passed, (f"{run}: STA {s.arrival_s * 1e12:.3f} ps, ngspice {sim.arrival_s * 1e12:.3f} ps, "
                           f"error {100 * check.error_rel:.2f} %")
     # the deck is the one write_path_spice wrote, made runnable: OSDI via the runner, .temp, stimulus
     assert f".temp {config.TT.temp_c:g}" in deck.text and ".options klu" in deck.text
@@ -333,8 +509,9 @@ def test_path_gate_just_past_and_just_inside():
 
 # -- the MTBF window at STA's t_res ----------------------------------------------------------------------
 def _windows_of(args):
-    """Both pushout settings of one design and kind, in turn: the second reuses the first's dt_meta
-    runs. The edge checked is the fitted one whose tau the Liberty carries (Method B's worse edge)."""
+    """The pushout settings of one design and kind whose flop carries tau, in turn: the second reuses
+    the first's dt_meta runs. The edge checked is the fitted one whose tau the Liberty carries
+    (Method B's worse edge)."""
     from ensettle.checks.verify_meta import check_window
     from ensettle.procedures.meta_cell import EdgeFailure, run_meta
 
@@ -351,21 +528,31 @@ def _windows_of(args):
 
 @pytest.fixture(scope="module")
 def windows(sta_results, runs_root):
+    """The window check on every run that has an MTBF (a tau and a t_res)."""
     tasks = []
     for top in DESIGNS:
         for kind in config.NETLIST_KINDS:
-            stas = {po: sta_results[(top, kind, po)] for po in config.PUSHOUT_SETTINGS}
-            if all(isinstance(s, StaMtbf) for s in stas.values()):
+            stas = {po: sta_results.get((top, kind, po)) for po in config.PUSHOUT_SETTINGS}
+            stas = {po: s for po, s in stas.items() if isinstance(s, StaMtbf)}
+            if stas:
                 tasks.append((top, kind, runs_root, stas))
     done = dict(pmap(_windows_of, tasks, min(2, workers())))
     return {(top, kind, po): w for (top, kind), by_po in done.items() for po, w in by_po.items()}
 
 
 @pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
-def test_window_at_sta_t_res(sta_results, windows, run):
-    s = sta_of(sta_results, *run)
-    if s is None:  # no tau: asserted in sta_of against its SHORTFALLS row
+def test_window_at_sta_t_res(sta_results, windows, libs, shortfalls, run):
+    """Where the flop carries tau and the path has a t_res, the window is measured; where it does not,
+    the declared reason is asserted (no tau: the StaNoTauError with the library's note; no setup arc
+    or no flop: no t_res) and no window check ran."""
+    o = assert_listed(run, libs, shortfalls)
+    s = sta_results.get(run)
+    if o != MTBF:
         assert run not in windows
+        path_of(sta_results, libs, shortfalls, run)  # the outcome's own error, asserted
+        if o == NO_TAU:
+            cell = {c.name: c for c in libs[run[1:]].cells}[DESIGNS[run[0]].flop]
+            assert s.note == cell.meta_note and "no tau written" in s.note
         return
     edge, w = windows[run]
     assert edge.cell == s.launch_cell == DESIGNS[run[0]].flop
@@ -373,4 +560,5 @@ def test_window_at_sta_t_res(sta_results, windows, run):
     assert w.t_res_s == s.t_res_s and w.tau_s == s.tau_s
     assert w.passed, (f"{run}: window at t_res {s.t_res_s * 1e12:.2f} ps measured {w.half_window_measured_s:.3e} s, "
                       f"predicted {w.half_window_predicted_s:.3e} s; tau-equivalent "
-                      f"{w.tau_equivalent_s * 1e12:.3f} ps vs tau {w.tau_s * 1e12:.3f} ps (margin {w.margin:.2f})")
+                      f"{w.tau_equivalent_s * 1e12:.3f} ps vs tau {w.tau_s * 1e12:.3f} ps "
+                      f"(margin {w.margin:.2f})")

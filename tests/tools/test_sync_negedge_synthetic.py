@@ -1,9 +1,17 @@
 """The downstream scripts on a library that holds both flops (synthetic values, tests/tools/conftest.py;
-no ngspice): Yosys maps the negative-edge synchronizer tests/cases/sync2n.v onto DFFLQNx1 and the
-positive-edge tests/cases/sync2.v onto DFFHQNx1 from one file; its equivalence proof sees the clock
-edge; sync_mtbf.tcl launches a falling-edge path on CLK's fall and reads tau and T0 of the cell the
-launching flop instantiates, never of the other flop in the file; a cell that carries no tau ends the
-MTBF step with an error naming its note.
+no session characterization): Yosys maps the negative-edge synchronizer tests/cases/sync2n.v onto
+DFFLQNx1 and the positive-edge tests/cases/sync2.v onto DFFHQNx1 from one file; its equivalence proof
+sees the clock edge; sync_mtbf.tcl launches a falling-edge path on CLK's fall and reads tau and T0 of
+the cell the launching flop instantiates, never of the other flop in the file.
+
+What a gated library declares absent ends each step with a definite answer, never a skip:
+* a cell without tau: the path step is whole (path points, slack, t_res, the deck write_path_spice
+  wrote, and ngspice runs that deck: one transient), and the MTBF step ends with StaNoTauError
+  naming the cell's note;
+* a flop whose setup timing group is left out: STA has no setup check on the path, and the script
+  ends with StaNoSetupError naming the arc as the cell's ensettle_left_out does;
+* a flop left out of the library (ensettle_cells_left_out): Yosys refuses to map the design that
+  needs it.
 
 Both synthetic flops have the same tables and differ in tau, T0 and edge only, so the two designs
 must time alike (c2q, arrival, slack, t_res) and differ in tau, T0, MTBF and the launching edge.
@@ -16,9 +24,14 @@ from pathlib import Path
 
 import pytest
 
+from ensettle import config
+from ensettle.bench import make_context
+from ensettle.cells import flop as catalog_flop
 from ensettle.liberty.read import read_library
 from ensettle.liberty.write import write_library
-from ensettle.sta.mtbf import SYNC_F_DATA_HZ, StaMtbfError, StaNoTauError, sta_mtbf
+from ensettle.sta.mtbf import (SYNC_F_DATA_HZ, PathSpiceFiles, StaMtbf, StaMtbfError, StaNoSetupError,
+                               StaNoTauError, StaPath, sta_mtbf)
+from ensettle.sta.path_spice import check_path, exported_files, write_lib_subckts
 from ensettle.yosys import YosysError, map_design, prove_equivalent
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
@@ -29,6 +42,12 @@ INV = "INVx1_ASAP7_75t_R"
 DESIGNS = {"sync2": (DFFH, DFFL, "rise"), "sync2n": (DFFL, DFFH, "fall")}
 SDC = CASES / "sync2_pex.sdc"  # the SDC names ports only (clk, d_async, q): it serves both tops here
 NO_TAU_NOTE = "Method B, pex netlist: no tau written; D rise: synthetic floor"
+
+
+def setup_unit(name: str) -> str:
+    """The gate's unit for a catalog flop's setup timing group, e.g. "CLK->D setup_rising"."""
+    f = catalog_flop(name)
+    return f"{f.clock}->{f.data} {f.setup_timing_type}"
 
 
 @pytest.fixture(scope="module")
@@ -110,19 +129,95 @@ def test_tau_and_t0_are_the_instantiated_cells(synthetic_library, mapped, tmp_pa
         assert s.ln_mtbf == pytest.approx(math.log(mtbf), abs=1e-6)
 
 
-def test_a_cell_without_tau_names_its_note(synthetic_library, mapped, tmp_path):
-    """DFFLQNx1 as a failed Method B leaves it: no tau, no T0, the note. The MTBF step on sync2n ends
-    with StaNoTauError carrying that note; sync2 on the same file (DFFHQNx1 has its tau) is unaffected."""
+@pytest.fixture(scope="module")
+def no_tau(synthetic_library, kit, mapped, tmp_path_factory):
+    """sync2n on a library whose DFFLQNx1 carries no tau (a failed Method B leaves it so: no tau, no
+    T0, the note), with write_path_spice asked for: (library path, the StaNoTauError)."""
+    out = tmp_path_factory.mktemp("no_tau")
     meta = {DFFH: (3.2e-12, 1.5e-14, "synthetic"), DFFL: (None, None, NO_TAU_NOTE)}
-    path = write_library(synthetic_library("pex", "po10", meta=meta), tmp_path / "no_tau.lib")
-    assert not re.search(r"cell \(DFFLQNx1_ASAP7_75t_R\) \{[^}]*ensettle_tau_b", path.read_text())
+    path = write_library(synthetic_library("pex", "po10", meta=meta), out / "no_tau.lib")
+    subckts = write_lib_subckts(kit, "pex", [DFFH, DFFL, INV], out / "cells.sp")
+    spice = PathSpiceFiles(out / "path" / "path.sp", subckts, kit.model(config.TT))
     with pytest.raises(StaNoTauError) as err:
-        sta_mtbf(path, mapped["sync2n"].netlist, SDC, SYNC_F_DATA_HZ, "sync2n")
-    assert (err.value.cell, err.value.note) == (DFFL, NO_TAU_NOTE)
-    assert err.value.problems[0] == f'{DFFL} carries no tau: ensettle_meta_b_note "{NO_TAU_NOTE}"'
-    assert "ensettle_mtbf: mtbf_s" not in err.value.output and "ensettle_mtbf: tau_s" not in err.value.output
-    s = sta_mtbf(path, mapped["sync2"].netlist, SDC, SYNC_F_DATA_HZ, "sync2")
-    assert s.launch_cell == DFFH and s.tau_s == pytest.approx(3.2e-12, rel=1e-9)
+        sta_mtbf(path, mapped["sync2n"].netlist, SDC, SYNC_F_DATA_HZ, "sync2n", spice)
+    return path, err.value
+
+
+def test_a_cell_without_tau_names_its_note_after_its_path(no_tau, sta_both, mapped):
+    """The MTBF step on sync2n ends with StaNoTauError carrying the note; the path step before it is
+    whole (the same timing as the DFFHQNx1 design: same tables); sync2 on the same file (DFFHQNx1 has
+    its tau) is unaffected."""
+    path, err = no_tau
+    assert not re.search(r"cell \(DFFLQNx1_ASAP7_75t_R\) \{[^}]*ensettle_tau_b", path.read_text())
+    assert (err.cell, err.note) == (DFFL, NO_TAU_NOTE)
+    assert err.problems[0] == f'{DFFL} carries no tau: ensettle_meta_b_note "{NO_TAU_NOTE}"'
+    assert "ensettle_mtbf: mtbf_s" not in err.output and "ensettle_mtbf: tau_s" not in err.output
+    assert "ensettle_mtbf: path_done" in err.output
+    s = err.path
+    assert isinstance(s, StaPath) and not isinstance(s, StaMtbf)
+    assert (s.launch_cell, s.capture_cell, s.launch_edge, s.capture_edge) == (DFFL, DFFL, "fall", "fall")
+    assert [p.pin.split("/")[1] for p in s.points] == ["QN", "A", "Y", "D"]
+    assert "CLK v -> QN ^" in s.dcalc and "slack (MET)" in s.checks
+    neg = sta_both["sync2n"]
+    for attr in ("c2q_s", "arrival_s", "slack_s", "t_res_s", "clk_arrival_s", "period_s"):
+        assert getattr(s, attr) == getattr(neg, attr), attr
+    assert s.wire_f == neg.wire_f and s.points == neg.points
+    h = sta_mtbf(path, mapped["sync2"].netlist, SDC, SYNC_F_DATA_HZ, "sync2")
+    assert h.launch_cell == DFFH and h.tau_s == pytest.approx(3.2e-12, rel=1e-9)
+
+
+def test_a_cell_without_tau_still_has_its_path_checked_by_ngspice(no_tau, tmp_path):
+    """The path needs no tau: the deck write_path_spice wrote before the MTBF step ended is made
+    runnable and ngspice measures the arrival at the capturing flop's D (one transient on the pex
+    netlists). The tables are synthetic, so only that the check ran on STA's own arrival is asserted,
+    not that it passes (the session's libraries assert that, tests/tools/test_downstream.py)."""
+    _, err = no_tau
+    deck, sub = exported_files(err.path.spice_file)
+    assert deck.is_file() and sub.is_file()
+    check, sim, runnable = check_path(make_context("pex", tmp_path), err.path)
+    assert check.sta_arrival_s == err.path.arrival_s and check.sim_arrival_s == sim.arrival_s
+    assert 0 < sim.c2q_s < sim.arrival_s and math.isfinite(check.margin)
+    assert f"x{err.path.capture} " in runnable.text and f"{err.path.launch_d_pin} 0 PWL(" in runnable.text
+
+
+@pytest.mark.parametrize("top", DESIGNS)
+def test_a_left_out_setup_arc_is_named_not_timed(synthetic_library, mapped, tmp_path, top):
+    """The capturing flop's setup timing group left out (its ensettle_left_out unit): STA has no setup
+    check on the path, so there is no slack and no t_res; the script names the missing arc, the same
+    unit the library declares, and stops before any path value or MTBF."""
+    flop, _, _ = DESIGNS[top]
+    path = write_library(synthetic_library("pex", "po10", setup_out={flop: "synthetic miss"}), tmp_path / "ns.lib")
+    declared = {c.name: c for c in read_library(path).cells}[flop].left_out
+    assert list(declared) == [setup_unit(flop)] == [f"CLK->D setup_{'rising' if flop == DFFH else 'falling'}"]
+    with pytest.raises(StaNoSetupError) as err:
+        sta_mtbf(path, mapped[top].netlist, SDC, SYNC_F_DATA_HZ, top)
+    assert (err.value.cell, err.value.arc) == (flop, setup_unit(flop))
+    assert any(f"has no {setup_unit(flop)} arc in the Liberty file: STA has no setup check on "
+               f"{err.value.instance}/D" in p for p in err.value.problems), err.value.problems
+    assert "ensettle_mtbf: t_res_s" not in err.value.output and "ensettle_mtbf: path_done" not in err.value.output
+
+
+@pytest.mark.parametrize("out", [(DFFH,), (DFFL,), (DFFH, DFFL)], ids=["H-out", "L-out", "both-out"])
+def test_a_left_out_flop_is_refused_by_yosys(synthetic_library, tmp_path, out):
+    """A flop the library leaves out (ensettle_cells_left_out names it) cannot carry a design: with no
+    flop left, dfflibmap has nothing to map onto; with the other edge's flop left, Yosys maps onto it
+    behind a clock inverter and the asserted count of the design's own flop fails. A design whose
+    flop is still in the library maps as before."""
+    path = write_library(synthetic_library("pex", "po10", cells_out={c: "synthetic miss" for c in out}),
+                         tmp_path / "out.lib")
+    lib = read_library(path)
+    assert lib.cells_left_out == {c: "synthetic miss" for c in out}
+    assert not set(out) & {c.name for c in lib.cells}
+    for top, (flop, other, _) in DESIGNS.items():
+        expect = {flop: 2, INV: 2, other: 0}
+        if flop not in out:
+            assert map_design(CASES / f"{top}.v", path, top, tmp_path / f"{top}.v", expect).cells == {flop: 2, INV: 2}
+            continue
+        with pytest.raises(YosysError) as err:
+            map_design(CASES / f"{top}.v", path, top, tmp_path / f"{top}.v", expect)
+        refusal = ("cannot be legalized: D flip-flops are not supported" if other in out
+                   else f"selection contains 0 elements instead of the asserted 2: t:{flop}")
+        assert any(refusal in p for p in err.value.problems), err.value.problems
 
 
 def test_a_cell_without_tau_or_note_is_an_error_too(synthetic_library, mapped, tmp_path):

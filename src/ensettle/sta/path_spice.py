@@ -20,6 +20,9 @@ What write_path_spice (OpenSTA 3.1, -simulator ngspice) writes, and what this mo
 Every change must match exactly once in the exported text, and each instance line's node order is
 checked against the kit subcircuit's port order (pex and cdl differ: pex lists VSS VDD first).
 
+Everything here takes a `StaPath`, the path step of sync_mtbf.tcl, which needs no tau: a flop
+without tau (`StaNoTauError.path`) has its path checked like any other.
+
 The arrival at the capturing flop's data pin is measured from the launching flop's CLK pin crossing
 its input threshold to the data pin crossing its threshold (50 % - 50 %), and compared with STA's
 arrival under config.PATH_TOL (10 %, ngspice the reference).
@@ -44,7 +47,7 @@ from ..kit import Kit, Subckt, extract_subckt
 from ..measure import crossing
 from ..sim.runner import SimResult
 from ..stimuli import Ramp, Waveform
-from .mtbf import StaMtbf
+from .mtbf import StaPath
 
 MARGIN_S = 10e-12  # the least gap between ramps that must not interact
 D_SETTLE_S = 50e-12  # D has settled this long before the launching edge (setup here is < 30 ps)
@@ -130,7 +133,7 @@ class PathDeck:
     checked_instances: tuple[str, ...]
 
 
-def stimulus(ctx: Context, sta: StaMtbf) -> tuple[Waveform, Waveform, float, float]:
+def stimulus(ctx: Context, sta: StaPath) -> tuple[Waveform, Waveform, float, float]:
     """(clk, d, t_launch_s, tstop_s).
 
     CLK: a pulse of half a period (the init edge stores the opposite of the launched value), then
@@ -181,7 +184,7 @@ def _check_exported(ctx: Context, exported: str, subckts: dict[str, Subckt]) -> 
     return checked
 
 
-def _add_wire_caps(text: str, sta: StaMtbf) -> str:
+def _add_wire_caps(text: str, sta: StaPath) -> str:
     """A capacitor on each path net for the wire capacitance STA added (set_load on nets)."""
     wires = []
     for pin, cap_f in sta.wire_f.items():
@@ -200,7 +203,7 @@ def _add_wire_caps(text: str, sta: StaMtbf) -> str:
                         + "\n".join(wires) + "\n\n" + m.group(0), "the stage instances header")
 
 
-def _add_capture_flop(text: str, ctx: Context, sta: StaMtbf, sub: Subckt, clk_node: str) -> str:
+def _add_capture_flop(text: str, ctx: Context, sta: StaPath, sub: Subckt, clk_node: str) -> str:
     cap = sta.capture
     if re.search(rf"^x{re.escape(cap)}\s", text, re.M):
         raise PathSpiceError(f"the exported deck already holds the capturing flop {cap}")
@@ -218,7 +221,7 @@ def _add_capture_flop(text: str, ctx: Context, sta: StaMtbf, sub: Subckt, clk_no
     return _replace_one(text, r"^\.end\s*\Z", load + ".end\n", "the final .end", re.M)
 
 
-def runnable_deck(ctx: Context, sta: StaMtbf, exported: str, subckt_text: str,
+def runnable_deck(ctx: Context, sta: StaPath, exported: str, subckt_text: str,
                   tmax_s: float = config.TMAX_S) -> PathDeck:
     """The exported deck made runnable (see the module's description)."""
     vdd, frac = ctx.vdd_v, ctx.slew_fraction
@@ -275,7 +278,7 @@ def _level(ctx: Context, rising: bool, output: bool) -> float:
     return ctx.level(h.input_threshold_pct_rise if rising else h.input_threshold_pct_fall)
 
 
-def measure(ctx: Context, sta: StaMtbf, deck: PathDeck, res: SimResult) -> PathSim:
+def measure(ctx: Context, sta: StaPath, deck: PathDeck, res: SimResult) -> PathSim:
     vdd = ctx.vdd_v
     t = res.time
     before = deck.t_launch_s - sta.clk_slew_s / ctx.slew_fraction / 2
@@ -303,7 +306,7 @@ def measure(ctx: Context, sta: StaMtbf, deck: PathDeck, res: SimResult) -> PathS
                    point_arrivals_s=arrivals, cpu_s=res.cpu_s, run_dir=str(res.run_dir))
 
 
-def simulate_path(ctx: Context, sta: StaMtbf, deck: PathDeck) -> PathSim:
+def simulate_path(ctx: Context, sta: StaPath, deck: PathDeck) -> PathSim:
     res = ctx.run(deck.text, deck.tstop_s)
     return measure(ctx, sta, deck, res)
 
@@ -329,7 +332,7 @@ def path_gate(sta_arrival_s: float, sim_arrival_s: float, tol: config.Tolerance 
                      tol.margin(sta_arrival_s, sim_arrival_s))
 
 
-def check_path(ctx: Context, sta: StaMtbf, tmax_s: float = config.TMAX_S) -> tuple[PathCheck, PathSim, PathDeck]:
+def check_path(ctx: Context, sta: StaPath, tmax_s: float = config.TMAX_S) -> tuple[PathCheck, PathSim, PathDeck]:
     """Make the deck write_path_spice wrote (sta.spice_file) runnable, run it, and gate the arrival."""
     if sta.spice_file is None:
         raise PathSpiceError("the STA run wrote no path deck (pass spice= to sta_mtbf)")

@@ -238,17 +238,26 @@ other flop, nothing unmapped) and the mapped netlist is proven equivalent to the
 `equiv_simple -seq 4`, `equiv_induct -seq 4`, `equiv_status -assert`). The proof steps whole clock
 cycles and cannot see which edge a flop uses (a DFFHQNx1 netlist proves equivalent to the negedge
 RTL), so the script also counts flops per clock edge in the RTL and in the netlist and requires the
-counts to match. `src/ensettle/sta/sync_mtbf.tcl` reads the Liberty,
-the netlist and the SDC in OpenSTA, prints `report_dcalc` for the first flop's CLK->QN arc and the
-flop-to-flop slack, reads `ensettle_tau_b` / `ensettle_t0_b` of the cell instantiated as the first
-flop from the Liberty text (OpenSTA does not expose user attributes) and prints t_res and MTBF; the
-launching and capturing edges come from the flop's own CLK->QN arc (CLK falls on sync2n). Where the
-flop carries no tau (a recorded Method B failure), the script stops with an error quoting the
-cell's `ensettle_meta_b_note`: no MTBF is made up. `write_path_spice` exports the path; the project
-makes the deck runnable (`.spiceinit` with the OSDI model, `.temp`, `.options klu`, a D stimulus
-that switches the first flop, the capturing flop as load, the SDC's wire capacitance) and ngspice
-checks the arrival at the second flop's D within 10 %, and the metastability window at STA's t_res
-within the tau tolerance (a direct search in the Method B check deck).
+counts to match. `src/ensettle/sta/sync_mtbf.tcl` reads the Liberty, the netlist and the SDC in
+OpenSTA and works in two steps. First the path, which needs no tau: `report_dcalc` for the first
+flop's CLK->QN arc, the flop-to-flop path (searched unconstrained too, so a capturing flop without a
+setup arc is named: the script then stops with one error naming the missing arc, `StaNoSetupError`,
+since STA gives that path no slack), its points, slack and t_res, and `write_path_spice`. Then the
+MTBF: `ensettle_tau_b` / `ensettle_t0_b` of the cell instantiated as the first flop, read from the
+Liberty text (OpenSTA does not expose user attributes), and t_res and MTBF; the launching and
+capturing edges come from the flop's own CLK->QN arc (CLK falls on sync2n). Where the flop carries no
+tau (a recorded Method B failure, or a tau the gate left out), the MTBF step stops with an error quoting
+the cell's `ensettle_meta_b_note` (`StaNoTauError`, which carries the whole path): no MTBF is made up,
+and the path is checked all the same. The project makes the exported deck runnable (`.spiceinit` with
+the OSDI model, `.temp`, `.options klu`, a D stimulus that switches the first flop, the capturing flop
+as load, the SDC's wire capacitance) and ngspice checks the arrival at the second flop's D within 10 %
+for every synchronizer, both pushout settings, tau or not; the metastability window at STA's t_res
+within the tau tolerance (a direct search in the Method B check deck) wherever the flop carries a tau.
+Every (design, library) pair ends in one asserted outcome (`tests/tools/test_downstream.py`): the
+whole check; the path checked and the MTBF stopped with the library's note (sync2n on the extracted
+netlist: DFFLQNx1 has no Method B tau, SHORTFALLS `method-b-DFFLQNx1-pex-fall`); or, on the plain
+netlist, whose libraries hold no flop, Yosys refusing to map and the rows `out-cdl_*-<flop>-cell` and
+`downstream-<design>-cdl` standing.
 
 The SDC (`tests/cases/sync2_<kind>.sdc`, and `sync2n_<kind>.sdc` with the same values, units of the
 Liberty: ps, fF), one per netlist kind:
