@@ -184,7 +184,7 @@ def meta_section(out: Path) -> list[str]:
                 })
     # a recorded failure has no fit: its fit columns are absent ("-"), not numbers that failed (a "nan"
     # printed from a computed value stays "nan" and check_report catches it)
-    lines += [_table(pd.DataFrame(rows).fillna("-")), ""] if rows else ["(no Method B results in this run)", ""]
+    lines += [_table(pd.DataFrame(rows).astype(object).fillna("-")), ""] if rows else ["(no Method B results in this run)", ""]
     return lines
 
 
