@@ -8,6 +8,7 @@ same Library always gives the same text. A table value that is not finite refuse
 from __future__ import annotations
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -38,10 +39,14 @@ def library_name(kind: str, pushout: str, corner: str = config.TT.name,
 
 
 def write_library(lib: Library, path: Path) -> Path:
+    """Write `lib` to `path` whole or not at all: the text goes to a file beside it that is renamed
+    into place, so a reader never sees half a library."""
     path = Path(path)
     text = library_text(lib)  # fails before the file is touched
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    part = path.with_name(f".{path.name}.{os.getpid()}.part")
+    part.write_text(text)
+    os.replace(part, path)
     return path
 
 
