@@ -41,11 +41,29 @@ library (ensettle_asap7_R_TT_pex_po10) {
   ensettle_corner : "TT";
   ensettle_pushout : "po10";
   ensettle_pushout_pct : 10;
+  lu_table_template (constraint_template_7x8) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
+  }
+  lu_table_template (constraint_template_7x13) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 100, 120, 125, 130, 140, 160, 240, 320");
+  }
   lu_table_template (constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x9) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
   }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
@@ -53,11 +71,23 @@ library (ensettle_asap7_R_TT_pex_po10) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (constraint_template_7x13_2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 120, 140, 145, 150, 160, 200, 240, 320");
+  }
   lu_table_template (delay_template_7x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+  }
+  lu_table_template (constraint_template_7x13_3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 120, 140, 150, 160, 180, 200, 240, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -95,30 +125,30 @@ library (ensettle_asap7_R_TT_pex_po10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "10.2419, 8.70971, 6.62124, 3.69829, -0.112574, -5.16533, -11.9909", \
-            "11.4699, 9.98548, 7.87366, 4.96642, 1.14979, -3.92621, -10.7518", \
-            "13.7007, 12.1484, 9.97068, 7.03172, 3.21149, -1.88314, -8.71429", \
-            "17.587, 16.0569, 13.6051, 10.3661, 6.41734, 1.30818, -5.57115", \
-            "23.2509, 21.67, 18.9183, 15.1234, 10.7833, 5.50267, -1.327", \
-            "31.2663, 29.6449, 26.603, 22.1175, 16.8843, 10.9287, 3.70902", \
-            "41.9955, 40.3837, 37.0419, 31.9619, 25.8372, 18.8119, 10.5066" \
+            "10.2419, 8.70971, 6.62124, 3.69829, -0.112574, -5.16533, -8.99124, -11.9909", \
+            "11.4699, 9.98548, 7.87366, 4.96642, 1.14979, -3.92621, -7.71205, -10.7518", \
+            "13.7007, 12.1484, 9.97068, 7.03172, 3.21149, -1.88314, -5.68016, -8.71429", \
+            "17.587, 16.0569, 13.6051, 10.3661, 6.41734, 1.30818, -2.47807, -5.57115", \
+            "23.2509, 21.67, 18.9183, 15.1234, 10.7833, 5.50267, 1.75456, -1.327", \
+            "31.2663, 29.6449, 26.603, 22.1175, 16.8843, 10.9287, 6.91768, 3.70902", \
+            "41.9955, 40.3837, 37.0419, 31.9619, 25.8372, 18.8119, 14.0719, 10.5066" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x13) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 100, 120, 125, 130, 140, 160, 240, 320");
           values ( \
-            "1.98997, 0.511257, -2.63128, -8.8284, -18.1994, -30.8023, -47.3292", \
-            "3.11862, 1.64313, -1.43635, -7.54135, -16.8674, -29.4255, -45.9844", \
-            "5.34749, 3.78278, 0.754346, -5.27494, -14.6168, -27.3213, -43.9587", \
-            "9.68906, 8.10436, 5.0192, -0.957243, -10.4809, -23.6574, -40.7388", \
-            "16.9529, 15.328, 12.1022, 5.99107, -3.68959, -17.5629, -35.9022", \
-            "27.3624, 25.7161, 22.346, 16.0861, 6.31858, -7.90391, -27.8346", \
-            "41.969, 40.366, 36.838, 30.368, 20.4281, 5.99562, -14.8801" \
+            "1.98997, 0.511257, -2.63128, -8.8284, -18.1994, -21.8929, -25.1253, -25.8911, -26.6593, -28.1229, -30.8023, -39.9827, -47.3292", \
+            "3.11862, 1.64313, -1.43635, -7.54135, -16.8674, -20.539, -23.7667, -24.5333, -25.3022, -26.7674, -29.4255, -38.6303, -45.9844", \
+            "5.34749, 3.78278, 0.754346, -5.27494, -14.6168, -18.3175, -21.5816, -22.3468, -23.1207, -24.598, -27.3213, -36.5433, -43.9587", \
+            "9.68906, 8.10436, 5.0192, -0.957243, -10.4809, -14.3275, -17.7243, -18.5134, -19.3098, -20.8319, -23.6574, -33.1551, -40.7388", \
+            "16.9529, 15.328, 12.1022, 5.99107, -3.68959, -7.66383, -11.2095, -12.0981, -12.9446, -14.5287, -17.5629, -27.7442, -35.9022", \
+            "27.3624, 25.7161, 22.346, 16.0861, 6.31858, 2.29262, -1.3814, -2.27685, -3.09417, -4.74872, -7.90391, -18.9293, -27.8346", \
+            "41.969, 40.366, 36.838, 30.368, 20.4281, 16.3851, 12.6311, 11.8014, 10.8934, 9.20435, 5.99562, -5.38374, -14.8801" \
           );
         }
       }
@@ -138,17 +168,17 @@ library (ensettle_asap7_R_TT_pex_po10) {
             "-28.0662, -26.7835, -24.4694, -21.2531, -17.1074, -11.802, -5.11886" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "11.376, 12.872, 15.8037, 21.3056, 29.4048, 40.6182, 55.4816", \
-            "9.89992, 11.3392, 14.274, 19.8, 27.9945, 39.3811, 54.3555", \
-            "7.72339, 9.23283, 12.1908, 17.7737, 26.0642, 37.4809, 52.5591", \
-            "5.38723, 6.79728, 9.75026, 15.3983, 23.8011, 35.31, 50.4364", \
-            "2.01574, 3.34637, 6.27312, 12.3112, 21.153, 33.0473, 48.385", \
-            "-2.87878, -1.69422, 1.08773, 7.3893, 17.1378, 30.1415, 46.4297", \
-            "-9.62864, -8.54756, -6.22765, -0.409833, 9.96193, 24.7146, 42.8684" \
+            "11.376, 12.872, 15.8037, 21.3056, 29.4048, 35.5732, 40.6182, 48.8508, 55.4816", \
+            "9.89992, 11.3392, 14.274, 19.8, 27.9945, 34.2459, 39.3811, 47.6288, 54.3555", \
+            "7.72339, 9.23283, 12.1908, 17.7737, 26.0642, 32.3943, 37.4809, 45.8403, 52.5591", \
+            "5.38723, 6.79728, 9.75026, 15.3983, 23.8011, 30.1244, 35.31, 43.6828, 50.4364", \
+            "2.01574, 3.34637, 6.27312, 12.3112, 21.153, 27.733, 33.0473, 41.5474, 48.385", \
+            "-2.87878, -1.69422, 1.08773, 7.3893, 17.1378, 24.4188, 30.1415, 39.2448, 46.4297", \
+            "-9.62864, -8.54756, -6.22765, -0.409833, 9.96193, 18.1922, 24.7146, 34.9194, 42.8684" \
           );
         }
       }
@@ -258,30 +288,30 @@ library (ensettle_asap7_R_TT_pex_po10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "9.70509, 8.37359, 6.45733, 3.66395, -0.00709997, -4.99465, -11.7206", \
-            "10.9868, 9.6391, 7.67709, 4.93411, 1.24367, -3.71506, -10.441", \
-            "13.1495, 11.7818, 9.7623, 6.9952, 3.31083, -1.66589, -8.38956", \
-            "17.0704, 15.6485, 13.3836, 10.3165, 6.51593, 1.53636, -5.24453", \
-            "22.7217, 21.1883, 18.6235, 15.0164, 10.848, 5.69335, -1.02332", \
-            "30.6643, 29.1365, 26.1963, 21.9756, 16.9297, 11.1901, 4.08339", \
-            "41.3917, 39.6651, 36.5149, 31.7354, 25.8514, 19.0126, 10.8873" \
+            "9.70509, 8.37359, 6.45733, 3.66395, -0.00709997, -4.99465, -8.688, -11.7206", \
+            "10.9868, 9.6391, 7.67709, 4.93411, 1.24367, -3.71506, -7.40841, -10.441", \
+            "13.1495, 11.7818, 9.7623, 6.9952, 3.31083, -1.66589, -5.35795, -8.38956", \
+            "17.0704, 15.6485, 13.3836, 10.3165, 6.51593, 1.53636, -2.18789, -5.24453", \
+            "22.7217, 21.1883, 18.6235, 15.0164, 10.848, 5.69335, 2.00522, -1.02332", \
+            "30.6643, 29.1365, 26.1963, 21.9756, 16.9297, 11.1901, 7.20495, 4.08339", \
+            "41.3917, 39.6651, 36.5149, 31.7354, 25.8514, 19.0126, 14.4062, 10.8873" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x13_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 140, 145, 150, 160, 200, 240, 320");
           values ( \
-            "2.45615, 0.91241, -2.22219, -8.41254, -17.8593, -30.4794, -47.094", \
-            "3.52892, 2.04637, -1.02374, -7.13481, -16.5038, -29.1251, -45.7469", \
-            "5.7322, 4.18095, 1.15973, -4.87136, -14.2495, -27.0138, -43.7276", \
-            "10.0616, 8.48331, 5.40549, -0.567953, -10.0752, -23.3198, -40.5548", \
-            "17.3937, 15.7118, 12.4895, 6.38987, -3.28383, -17.1692, -35.5914", \
-            "27.816, 26.166, 22.7887, 16.5257, 6.75286, -7.48167, -27.4253", \
-            "42.4709, 40.8518, 37.412, 30.939, 20.9411, 6.45911, -14.4171" \
+            "2.45615, 0.91241, -2.22219, -8.41254, -17.8593, -24.8041, -27.8053, -28.4586, -29.1815, -30.4794, -35.3794, -39.6719, -47.094", \
+            "3.52892, 2.04637, -1.02374, -7.13481, -16.5038, -23.4494, -26.4529, -27.1038, -27.8287, -29.1251, -34.0358, -38.3913, -45.7469", \
+            "5.7322, 4.18095, 1.15973, -4.87136, -14.2495, -21.2565, -24.2787, -24.9358, -25.6611, -27.0138, -31.9127, -36.2429, -43.7276", \
+            "10.0616, 8.48331, 5.40549, -0.567953, -10.0752, -17.3705, -20.4798, -21.1847, -21.926, -23.3198, -28.3962, -32.8853, -40.5548", \
+            "17.3937, 15.7118, 12.4895, 6.38987, -3.28383, -10.8121, -14.1321, -14.9109, -15.616, -17.1692, -22.6107, -27.4015, -35.5914", \
+            "27.816, 26.166, 22.7887, 16.5257, 6.75286, -0.936888, -4.29717, -5.17077, -5.93661, -7.48167, -13.3264, -18.5071, -27.4253", \
+            "42.4709, 40.8518, 37.412, 30.939, 20.9411, 13.1303, 9.70765, 8.92108, 8.06345, 6.45911, 0.506345, -4.88694, -14.4171" \
           );
         }
       }
@@ -301,17 +331,17 @@ library (ensettle_asap7_R_TT_pex_po10) {
             "-27.4958, -26.2224, -23.9295, -20.7581, -16.7146, -11.4683, -4.89991" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "11.5602, 12.9546, 15.9358, 21.5582, 29.6341, 40.925, 55.7265", \
-            "9.94844, 11.4015, 14.3613, 20.0184, 28.2537, 39.6387, 54.5471", \
-            "7.88857, 9.29408, 12.2809, 18.0032, 26.3309, 37.7661, 52.8191", \
-            "5.42459, 6.85608, 9.84606, 15.6431, 24.0843, 35.6037, 50.7451", \
-            "2.15361, 3.51295, 6.50173, 12.6888, 21.5267, 33.4205, 48.7121", \
-            "-2.77066, -1.53055, 1.29641, 7.84583, 17.6822, 30.6975, 46.8891", \
-            "-9.5457, -8.4153, -5.88835, 0.121072, 10.7675, 25.6269, 43.6177" \
+            "11.5602, 12.9546, 15.9358, 21.5582, 29.6341, 35.8858, 40.925, 49.1712, 55.7265", \
+            "9.94844, 11.4015, 14.3613, 20.0184, 28.2537, 34.4662, 39.6387, 47.9399, 54.5471", \
+            "7.88857, 9.29408, 12.2809, 18.0032, 26.3309, 32.6023, 37.7661, 46.0872, 52.8191", \
+            "5.42459, 6.85608, 9.84606, 15.6431, 24.0843, 30.4127, 35.6037, 44.0281, 50.7451", \
+            "2.15361, 3.51295, 6.50173, 12.6888, 21.5267, 28.0733, 33.4205, 41.9158, 48.7121", \
+            "-2.77066, -1.53055, 1.29641, 7.84583, 17.6822, 24.8954, 30.6975, 39.7739, 46.8891", \
+            "-9.5457, -8.4153, -5.88835, 0.121072, 10.7675, 18.9743, 25.6269, 35.7719, 43.6177" \
           );
         }
       }
@@ -419,47 +449,47 @@ library (ensettle_asap7_R_TT_pex_po10) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x13_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 140, 150, 160, 180, 200, 240, 320");
           values ( \
-            "-2.84114, -4.54404, -7.94082, -14.5585, -25.6511, -40.5002, -59.9645", \
-            "-1.6154, -3.22963, -6.57967, -13.1913, -24.1662, -39.1113, -58.5973", \
-            "0.596481, -1.05351, -4.36337, -10.9399, -21.9373, -37.0382, -56.6586", \
-            "4.55532, 2.95564, -0.344671, -6.967, -18.2332, -33.7931, -53.8487", \
-            "10.9782, 9.3467, 6.04894, -0.678047, -12.4231, -28.7914, -49.7876", \
-            "20.1904, 18.5225, 15.2023, 8.63154, -3.20391, -20.5906, -43.2418", \
-            "32.4766, 30.8052, 27.4482, 20.8331, 9.29765, -8.06898, -32.2103" \
+            "-2.84114, -4.54404, -7.94082, -14.5585, -25.6511, -33.8291, -37.3438, -39.0002, -40.5002, -43.5051, -46.2258, -51.2594, -59.9645", \
+            "-1.6154, -3.22963, -6.57967, -13.1913, -24.1662, -32.3997, -35.9315, -37.5918, -39.1113, -42.1112, -44.8423, -49.8812, -58.5973", \
+            "0.596481, -1.05351, -4.36337, -10.9399, -21.9373, -30.2479, -33.8077, -35.423, -37.0382, -40.0462, -42.8143, -47.8923, -56.6586", \
+            "4.55532, 2.95564, -0.344671, -6.967, -18.2332, -26.8367, -30.4777, -32.1354, -33.7931, -36.8745, -39.6812, -44.9494, -53.8487", \
+            "10.9782, 9.3467, 6.04894, -0.678047, -12.4231, -21.4649, -25.3098, -27.0302, -28.7914, -32.053, -35.0466, -40.4308, -49.7876", \
+            "20.1904, 18.5225, 15.2023, 8.63154, -3.20391, -12.6967, -16.8167, -18.7141, -20.5906, -24.0617, -27.2987, -33.2081, -43.2418", \
+            "32.4766, 30.8052, 27.4482, 20.8331, 9.29765, -0.0319809, -4.20068, -6.17527, -8.06898, -11.7002, -15.1309, -21.3618, -32.2103" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "9.4893, 8.33666, 6.46764, 3.27008, -1.69245, -8.79019, -18.4135", \
-            "10.6186, 9.48253, 7.63085, 4.46325, -0.504486, -7.58249, -17.2958", \
-            "12.8191, 11.5895, 9.65619, 6.48418, 1.59257, -5.5421, -15.3943", \
-            "16.7178, 15.4448, 13.2605, 9.78846, 4.88492, -2.13616, -11.9969", \
-            "22.57, 21.1219, 18.5245, 14.523, 9.11608, 2.01411, -7.65182", \
-            "31.0031, 29.4139, 26.3995, 21.5962, 15.2451, 7.33995, -2.48426", \
-            "43.2275, 41.5165, 38.2021, 32.6002, 25.2837, 16.3068, 5.33314" \
+            "9.4893, 8.33666, 6.46764, 3.27008, -1.69245, -5.59847, -8.79019, -14.0677, -18.4135", \
+            "10.6186, 9.48253, 7.63085, 4.46325, -0.504486, -4.39291, -7.58249, -12.9056, -17.2958", \
+            "12.8191, 11.5895, 9.65619, 6.48418, 1.59257, -2.29397, -5.5421, -10.9697, -15.3943", \
+            "16.7178, 15.4448, 13.2605, 9.78846, 4.88492, 1.06187, -2.13616, -7.54196, -11.9969", \
+            "22.57, 21.1219, 18.5245, 14.523, 9.11608, 5.25982, 2.01411, -3.26291, -7.65182", \
+            "31.0031, 29.4139, 26.3995, 21.5962, 15.2451, 10.853, 7.33995, 1.90383, -2.48426", \
+            "43.2275, 41.5165, 38.2021, 32.6002, 25.2837, 20.2654, 16.3068, 10.1341, 5.33314" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "11.3904, 12.9077, 15.9373, 22.0029, 31.9101, 45.6652, 64.1622", \
-            "9.84741, 11.3265, 14.364, 20.5516, 30.4898, 44.3041, 62.7885", \
-            "7.7767, 9.22618, 12.2574, 18.4597, 28.5352, 42.4278, 61.028", \
-            "5.21154, 6.65569, 9.6599, 15.8182, 26.0117, 40.0718, 58.8819", \
-            "1.20456, 2.65133, 5.70529, 12.0648, 22.7391, 37.1864, 56.236", \
-            "-5.55118, -4.09525, -0.997428, 5.74076, 17.5552, 33.1973, 53.2154", \
-            "-13.8532, -12.4041, -9.47818, -3.33877, 8.44876, 25.826, 48.2316" \
+            "11.3904, 12.9077, 15.9373, 22.0029, 31.9101, 39.4103, 45.6652, 55.8282, 64.1622", \
+            "9.84741, 11.3265, 14.364, 20.5516, 30.4898, 38.0445, 44.3041, 54.4349, 62.7885", \
+            "7.7767, 9.22618, 12.2574, 18.4597, 28.5352, 36.1623, 42.4278, 52.6498, 61.028", \
+            "5.21154, 6.65569, 9.6599, 15.8182, 26.0117, 33.7336, 40.0718, 50.4309, 58.8819", \
+            "1.20456, 2.65133, 5.70529, 12.0648, 22.7391, 30.6794, 37.1864, 47.645, 56.236", \
+            "-5.55118, -4.09525, -0.997428, 5.74076, 17.5552, 26.2215, 33.1973, 44.3483, 53.2154", \
+            "-13.8532, -12.4041, -9.47818, -3.33877, 8.44876, 17.9487, 25.826, 38.3506, 48.2316" \
           );
         }
         fall_constraint (constraint_template_7x7) {

@@ -41,11 +41,29 @@ library (ensettle_asap7_R_TT_pex_po5) {
   ensettle_corner : "TT";
   ensettle_pushout : "po5";
   ensettle_pushout_pct : 5;
+  lu_table_template (constraint_template_7x8) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
+  }
+  lu_table_template (constraint_template_7x13) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 100, 120, 125, 130, 140, 160, 240, 320");
+  }
   lu_table_template (constraint_template_7x7) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (constraint_template_7x9) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
   }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
@@ -53,11 +71,23 @@ library (ensettle_asap7_R_TT_pex_po5) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  lu_table_template (constraint_template_7x13_2) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 120, 140, 145, 150, 160, 200, 240, 320");
+  }
   lu_table_template (delay_template_7x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
+  }
+  lu_table_template (constraint_template_7x13_3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 120, 140, 150, 160, 180, 200, 240, 320");
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
@@ -95,30 +125,30 @@ library (ensettle_asap7_R_TT_pex_po5) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "12.7776, 10.9524, 8.26755, 4.92483, 0.717865, -4.54586, -11.4092", \
-            "14.0687, 12.2406, 9.5355, 6.21807, 2.04223, -3.21108, -10.154", \
-            "16.3188, 14.4284, 11.6813, 8.30061, 4.10654, -1.14989, -8.13545", \
-            "20.2102, 18.4497, 15.5871, 11.6801, 7.36454, 2.05232, -4.93111", \
-            "26.0002, 24.2681, 21.2242, 16.8295, 11.8949, 6.26114, -0.699552", \
-            "34.1404, 32.4424, 29.1707, 24.1924, 18.3073, 11.9819, 4.46208", \
-            "45.0759, 43.437, 40.0608, 34.6607, 27.8732, 20.2002, 11.54" \
+            "12.7776, 10.9524, 8.26755, 4.92483, 0.717865, -4.54586, -8.29105, -11.4092", \
+            "14.0687, 12.2406, 9.5355, 6.21807, 2.04223, -3.21108, -7.01739, -10.154", \
+            "16.3188, 14.4284, 11.6813, 8.30061, 4.10654, -1.14989, -4.98095, -8.13545", \
+            "20.2102, 18.4497, 15.5871, 11.6801, 7.36454, 2.05232, -1.7753, -4.93111", \
+            "26.0002, 24.2681, 21.2242, 16.8295, 11.8949, 6.26114, 2.45616, -0.699552", \
+            "34.1404, 32.4424, 29.1707, 24.1924, 18.3073, 11.9819, 7.78283, 4.46208", \
+            "45.0759, 43.437, 40.0608, 34.6607, 27.8732, 20.2002, 15.3468, 11.54" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x13) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 100, 120, 125, 130, 140, 160, 240, 320");
           values ( \
-            "7.09654, 5.61971, 2.4306, -3.99005, -13.1844, -1.14514, 1.64859", \
-            "8.15848, 6.77532, 3.64943, -2.77148, -11.9421, 0.160405, 2.86979", \
-            "10.1333, 8.73346, 5.65901, -0.461897, -9.54907, 2.24537, 5.00254", \
-            "13.9446, 12.5312, 9.47908, 3.65515, -5.04542, 4.85306, 8.09763", \
-            "20.7173, 19.2656, 16.1144, 10.4565, 2.05593, 6.62277, 11.4113", \
-            "30.596, 29.0304, 25.8067, 19.9584, 11.4336, 1.5171, 16.1734", \
-            "44.7908, 43.1589, 39.8758, 33.8057, 24.7802, 12.6035, 20.6606" \
+            "7.09654, 5.61971, 2.4306, -3.99005, -13.1844, -16.6711, -4.95152, -3.54651, -2.85286, -2.01775, -1.14514, 0.604135, 1.64859", \
+            "8.15848, 6.77532, 3.64943, -2.77148, -11.9421, -15.4119, -3.05253, -2.01089, -1.51162, -0.679801, 0.160405, 1.86365, 2.86979", \
+            "10.1333, 8.73346, 5.65901, -0.461897, -9.54907, -13.0016, -0.874487, 0.0755435, 0.557455, 1.37606, 2.24537, 3.9377, 5.00254", \
+            "13.9446, 12.5312, 9.47908, 3.65515, -5.04542, -8.4532, -11.3317, -12.0459, 2.43501, 3.65413, 4.85306, 6.89567, 8.09763", \
+            "20.7173, 19.2656, 16.1144, 10.4565, 2.05593, -1.11631, -3.86959, -4.40806, -4.83055, 2.28748, 6.62277, 9.92088, 11.4113", \
+            "30.596, 29.0304, 25.8067, 19.9584, 11.4336, 8.16462, 5.2728, 4.64024, 4.05415, 2.93423, 1.5171, 14.1182, 16.1734", \
+            "44.7908, 43.1589, 39.8758, 33.8057, 24.7802, 21.1804, 18.039, 17.2529, 16.5401, 15.1699, 12.6035, 6.43697, 20.6606" \
           );
         }
       }
@@ -138,17 +168,17 @@ library (ensettle_asap7_R_TT_pex_po5) {
             "-26.6139, -25.3888, -23.1816, -20.1745, -16.3456, -11.2401, -4.75968" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "12.6522, 14.0972, 16.9453, 22.6183, 30.7526, 42.1447, 57.0522", \
-            "11.2146, 12.6572, 15.5979, 21.2318, 29.4637, 40.88, 55.9135", \
-            "9.36068, 10.8017, 13.755, 19.4383, 27.7482, 39.1361, 54.3012", \
-            "7.50031, 8.92146, 11.8734, 17.5668, 25.9452, 37.4869, 52.5651", \
-            "5.7347, 7.07821, 10.0084, 15.8538, 24.5323, 36.2356, 51.3252", \
-            "3.35204, 4.58366, 7.41605, 13.8548, 23.3967, 35.8975, 51.5877", \
-            "-0.424064, 0.571281, 2.9909, 9.79281, 20.8361, 35.3696, 52.638" \
+            "12.6522, 14.0972, 16.9453, 22.6183, 30.7526, 36.9841, 42.1447, 50.4327, 57.0522", \
+            "11.2146, 12.6572, 15.5979, 21.2318, 29.4637, 35.6903, 40.88, 49.2377, 55.9135", \
+            "9.36068, 10.8017, 13.755, 19.4383, 27.7482, 34.0177, 39.1361, 47.5555, 54.3012", \
+            "7.50031, 8.92146, 11.8734, 17.5668, 25.9452, 32.2795, 37.4869, 45.8684, 52.5651", \
+            "5.7347, 7.07821, 10.0084, 15.8538, 24.5323, 30.914, 36.2356, 44.6127, 51.3252", \
+            "3.35204, 4.58366, 7.41605, 13.8548, 23.3967, 30.4027, 35.8975, 44.7218, 51.5877", \
+            "-0.424064, 0.571281, 2.9909, 9.79281, 20.8361, 29.0684, 35.3696, 45.1887, 52.638" \
           );
         }
       }
@@ -258,30 +288,30 @@ library (ensettle_asap7_R_TT_pex_po5) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x8) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "11.9162, 10.2164, 7.77149, 4.59753, 0.582472, -4.53753, -11.3759", \
-            "13.1837, 11.4854, 9.05248, 5.87963, 1.94989, -3.20137, -10.1168", \
-            "15.3413, 13.6628, 11.1808, 7.95422, 4.01406, -1.13217, -8.09184", \
-            "19.3312, 17.6691, 14.9996, 11.3831, 7.26202, 2.07419, -4.89731", \
-            "25.091, 23.4084, 20.4623, 16.3552, 11.6675, 6.25595, -0.641375", \
-            "33.2215, 31.4813, 28.3408, 23.6609, 18.1198, 11.873, 4.58565", \
-            "44.1685, 42.539, 39.2527, 34.0874, 27.5277, 20.1721, 11.5941" \
+            "11.9162, 10.2164, 7.77149, 4.59753, 0.582472, -4.53753, -8.26762, -11.3759", \
+            "13.1837, 11.4854, 9.05248, 5.87963, 1.94989, -3.20137, -6.98804, -10.1168", \
+            "15.3413, 13.6628, 11.1808, 7.95422, 4.01406, -1.13217, -4.93772, -8.09184", \
+            "19.3312, 17.6691, 14.9996, 11.3831, 7.26202, 2.07419, -1.76408, -4.89731", \
+            "25.091, 23.4084, 20.4623, 16.3552, 11.6675, 6.25595, 2.52422, -0.641375", \
+            "33.2215, 31.4813, 28.3408, 23.6609, 18.1198, 11.873, 7.83765, 4.58565", \
+            "44.1685, 42.539, 39.2527, 34.0874, 27.5277, 20.1721, 15.3292, 11.5941" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x13_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 140, 145, 150, 160, 200, 240, 320");
           values ( \
-            "7.43155, 5.91359, 2.69108, -3.63357, -12.7819, -3.06798, 0.265167", \
-            "8.45269, 6.97484, 3.89226, -2.40108, -11.4599, -1.7327, 1.47256", \
-            "10.3861, 8.96067, 5.91358, -0.169761, -9.14847, 0.340282, 3.62316", \
-            "14.3032, 12.7852, 9.80373, 3.95858, -4.79579, 2.77233, 6.69658", \
-            "20.9959, 19.5556, 16.3978, 10.7358, 2.28143, 2.92145, 9.89972", \
-            "31.029, 29.4459, 26.2486, 20.3847, 11.6864, 1.01807, 14.4766", \
-            "45.2473, 43.5998, 40.3034, 34.2327, 25.1551, 12.8358, 18.124" \
+            "7.43155, 5.91359, 2.69108, -3.63357, -12.7819, -19.2765, -5.12733, -4.30728, -3.80655, -3.06798, -1.65296, -0.861, 0.265167", \
+            "8.45269, 6.97484, 3.89226, -2.40108, -11.4599, -17.953, -3.56065, -2.81797, -2.36878, -1.7327, -0.361585, 0.412885, 1.47256", \
+            "10.3861, 8.96067, 5.91358, -0.169761, -9.14847, -15.5843, -1.33048, -0.686147, -0.263415, 0.340282, 1.72659, 2.50739, 3.62316", \
+            "14.3032, 12.7852, 9.80373, 3.95858, -4.79579, -11.138, -13.6461, 1.1802, 1.83662, 2.77233, 4.52274, 5.42607, 6.69658", \
+            "20.9959, 19.5556, 16.3978, 10.7358, 2.28143, -3.86911, -6.15335, -6.58614, -6.90461, 2.92145, 6.93116, 8.29519, 9.89972", \
+            "31.029, 29.4459, 26.2486, 20.3847, 11.6864, 5.44218, 2.98538, 2.37427, 1.88863, 1.01807, 8.84245, 12.0873, 14.4766", \
+            "45.2473, 43.5998, 40.3034, 34.2327, 25.1551, 18.3814, 15.4642, 14.7896, 14.142, 12.8358, 8.4282, 5.57417, 18.124" \
           );
         }
       }
@@ -301,17 +331,17 @@ library (ensettle_asap7_R_TT_pex_po5) {
             "-25.9066, -24.7013, -22.5231, -19.5994, -15.8794, -10.9249, -4.55669" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "12.6651, 14.1784, 17.0468, 22.7333, 30.8613, 42.1938, 57.1284", \
-            "11.2889, 12.7381, 15.6885, 21.3493, 29.5059, 41.0001, 55.9697", \
-            "9.41447, 10.8627, 13.8311, 19.5394, 27.7714, 39.243, 54.3424", \
-            "7.51645, 8.94782, 11.918, 17.6452, 25.9492, 37.465, 52.5668", \
-            "5.65979, 7.03314, 9.99281, 15.8772, 24.5712, 36.1744, 51.2599", \
-            "3.15294, 4.42265, 7.32232, 13.7523, 23.3311, 35.883, 51.421", \
-            "-0.781054, 0.26045, 2.76216, 9.67854, 20.7713, 35.2723, 52.3251" \
+            "12.6651, 14.1784, 17.0468, 22.7333, 30.8613, 37.1275, 42.1938, 50.48, 57.1284", \
+            "11.2889, 12.7381, 15.6885, 21.3493, 29.5059, 35.8252, 41.0001, 49.2824, 55.9697", \
+            "9.41447, 10.8627, 13.8311, 19.5394, 27.7714, 34.1353, 39.243, 47.6519, 54.3424", \
+            "7.51645, 8.94782, 11.918, 17.6452, 25.9492, 32.3063, 37.465, 45.8647, 52.5668", \
+            "5.65979, 7.03314, 9.99281, 15.8772, 24.5712, 30.9985, 36.1744, 44.5785, 51.2599", \
+            "3.15294, 4.42265, 7.32232, 13.7523, 23.3311, 30.2997, 35.883, 44.5872, 51.421", \
+            "-0.781054, 0.26045, 2.76216, 9.67854, 20.7713, 28.8571, 35.2723, 44.9748, 52.3251" \
           );
         }
       }
@@ -419,47 +449,47 @@ library (ensettle_asap7_R_TT_pex_po5) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x13_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 140, 150, 160, 180, 200, 240, 320");
           values ( \
-            "1.64026, -0.168432, -3.62045, -10.4315, -20.8617, -19.5716, -11.2318", \
-            "2.88388, 1.21227, -2.25796, -9.0037, -19.4047, -17.6386, -9.80678", \
-            "4.82267, 3.31501, 0.0512693, -6.73191, -17.1192, -11.9161, -7.56634", \
-            "8.29005, 6.79782, 3.76683, -2.69883, -13.0893, -6.51575, -4.28317", \
-            "14.1185, 12.6415, 9.64355, 3.4779, -6.58873, -6.823, -0.708412", \
-            "22.8765, 21.2321, 18.1202, 11.9906, 1.87539, -7.55197, 2.55793", \
-            "34.7361, 33.1285, 29.8991, 23.5126, 13.0116, -0.97842, 0.352701" \
+            "1.64026, -0.168432, -3.62045, -10.4315, -20.8617, -27.6522, -29.8434, -30.0425, -19.5716, -12.8058, -11.7582, -11.2318, -11.2318", \
+            "2.88388, 1.21227, -2.25796, -9.0037, -19.4047, -26.223, -28.3936, -28.5707, -17.6386, -11.2124, -10.3415, -9.80678, -9.80678", \
+            "4.82267, 3.31501, 0.0512693, -6.73191, -17.1192, -23.9298, -26.0896, -26.2599, -11.9161, -8.45489, -7.78152, -7.47634, -7.56634", \
+            "8.29005, 6.79782, 3.76683, -2.69883, -13.0893, -19.9834, -22.2586, -22.5084, -6.51575, -4.89755, -4.38938, -4.19317, -4.28317", \
+            "14.1185, 12.6415, 9.64355, 3.4779, -6.58873, -13.0643, -14.3423, -12.7406, -6.823, -2.83193, -1.65876, -0.924657, -0.708412", \
+            "22.8765, 21.2321, 18.1202, 11.9906, 1.87539, -5.04767, -7.2276, -7.69592, -7.55197, -4.28801, -1.19686, 1.4095, 2.55793", \
+            "34.7361, 33.1285, 29.8991, 23.5126, 13.0116, 5.13276, 1.87601, 0.439974, -0.97842, -3.38048, -5.28241, -6.75371, 0.352701" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
+        fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "10.7574, 9.41944, 7.38406, 4.00813, -1.02142, -8.17587, -18.0319", \
-            "11.9336, 10.5589, 8.48052, 5.28228, 0.242913, -6.99821, -17.0114", \
-            "14.1594, 12.7179, 10.5451, 7.30044, 2.32499, -4.93208, -15.0909", \
-            "18.2092, 16.7384, 14.3172, 10.6825, 5.64345, -1.52851, -11.7578", \
-            "24.378, 22.7873, 19.9046, 15.5386, 10.0249, 2.7254, -7.34011", \
-            "33.2448, 31.5175, 28.2288, 23.0368, 16.4701, 8.26149, -2.10401", \
-            "46.1118, 44.2335, 40.6027, 34.6871, 26.9418, 17.4926, 6.04111" \
+            "10.7574, 9.41944, 7.38406, 4.00813, -1.02142, -4.98133, -8.17587, -13.6018, -18.0319", \
+            "11.9336, 10.5589, 8.48052, 5.28228, 0.242913, -3.77335, -6.99821, -12.4392, -17.0114", \
+            "14.1594, 12.7179, 10.5451, 7.30044, 2.32499, -1.6841, -4.93208, -10.4682, -15.0909", \
+            "18.2092, 16.7384, 14.3172, 10.6825, 5.64345, 1.6855, -1.52851, -7.06651, -11.7578", \
+            "24.378, 22.7873, 19.9046, 15.5386, 10.0249, 6.02705, 2.7254, -2.72886, -7.34011", \
+            "33.2448, 31.5175, 28.2288, 23.0368, 16.4701, 11.8783, 8.26149, 2.51785, -2.10401", \
+            "46.1118, 44.2335, 40.6027, 34.6871, 26.9418, 21.6667, 17.4926, 11.0966, 6.04111" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (constraint_template_7x7) {
+        rise_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "12.4721, 13.9438, 16.9588, 23.0448, 32.9439, 46.8029, 65.3284", \
-            "10.924, 12.3982, 15.4209, 21.5537, 31.5391, 45.3918, 64.0122", \
-            "8.96638, 10.375, 13.3911, 19.5529, 29.6506, 43.6119, 62.3079", \
-            "6.7606, 8.18581, 11.149, 17.2283, 27.3946, 41.4835, 60.2561", \
-            "3.63177, 5.07034, 8.0574, 14.253, 24.8093, 39.1404, 58.0877", \
-            "-1.89284, -0.461745, 2.69192, 9.53568, 21.2917, 36.7477, 56.4932", \
-            "-9.60636, -8.16257, -5.1903, 1.31636, 14.2436, 32.5538, 55.0025" \
+            "12.4721, 13.9438, 16.9588, 23.0448, 32.9439, 40.4955, 46.8029, 56.9884, 65.3284", \
+            "10.924, 12.3982, 15.4209, 21.5537, 31.5391, 39.1233, 45.3918, 55.6667, 64.0122", \
+            "8.96638, 10.375, 13.3911, 19.5529, 29.6506, 37.2964, 43.6119, 53.9266, 62.3079", \
+            "6.7606, 8.18581, 11.149, 17.2283, 27.3946, 35.1096, 41.4835, 51.8025, 60.2561", \
+            "3.63177, 5.07034, 8.0574, 14.253, 24.8093, 32.6883, 39.1404, 49.5822, 58.0877", \
+            "-1.89284, -0.461745, 2.69192, 9.53568, 21.2917, 29.8866, 36.7477, 47.7073, 56.4932", \
+            "-9.60636, -8.16257, -5.1903, 1.31636, 14.2436, 24.4063, 32.5538, 45.1483, 55.0025" \
           );
         }
         fall_constraint (constraint_template_7x7) {

@@ -2,7 +2,31 @@
 
 ASAP7 R flavour, TT, 25 C, 0.7 V; both netlist kinds (pex = the kit's extracted .sp, cdl = plain), never blended. Setup/hold by clock-to-Q pushout at 10% (po10) and 5% (po5).
 
+## What the libraries hold (the gate)
+
+Each library is written with only the entries that passed their checks (the independent re-simulation; the clock-to-Q median against the kit's tables), then re-verified from the file. An entry is a (cell, arc, entry) with a value; a unit is what one miss takes out (an arc, an attribute or a whole cell). Every unit left out is a SHORTFALLS row.
+
+| library | entries written | worst margin written | entries left out | units left out |
+|---|---|---|---|---|
+| pex_po10 | 60 | 0.614 | 0 | 0 |
+| pex_po5 | 60 | 0.614 | 0 | 0 |
+| cdl_po10 | 8 | 0.647 | 54 | 3 |
+| cdl_po5 | 8 | 0.647 | 54 | 3 |
+
+Left out:
+
+| library | id | reason |
+|---|---|---|
+| cdl_po10 | out-cdl_po10-DFFHQNx1-cell | the cell left out: clock-to-Q cell_rise+cell_fall median against the kit's shipped tables: median 36.0 % (limit 25 %) |
+| cdl_po10 | out-cdl_po10-DFFHQNx2-cell | the cell left out: clock-to-Q cell_rise+cell_fall median against the kit's shipped tables: median 35.7 % (limit 25 %) |
+| cdl_po10 | out-cdl_po10-DFFLQNx1-cell | the cell left out: clock-to-Q cell_rise+cell_fall median against the kit's shipped tables: median 38.7 % (limit 25 %) |
+| cdl_po5 | out-cdl_po5-DFFHQNx1-cell | the cell left out: clock-to-Q cell_rise+cell_fall median against the kit's shipped tables: median 36.0 % (limit 25 %) |
+| cdl_po5 | out-cdl_po5-DFFHQNx2-cell | the cell left out: clock-to-Q cell_rise+cell_fall median against the kit's shipped tables: median 35.7 % (limit 25 %) |
+| cdl_po5 | out-cdl_po5-DFFLQNx1-cell | the cell left out: clock-to-Q cell_rise+cell_fall median against the kit's shipped tables: median 38.7 % (limit 25 %) |
+
 ## Against independent re-simulation (separate decks, points the tables never saw)
+
+Every entry measured (the candidate libraries, before the gate): the rows that fail here are what the gate left out (next section).
 
 worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows compare the declared and the simulated timing_sense.
 
@@ -12,41 +36,41 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.052 ps | 0.052 ps | 0.20 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.017 ps | 0.017 ps | 0.07 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.323 ps | 0.452 ps | 0.23 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.254 ps | 0.452 ps | 0.23 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.072 ps | 0.258 ps | 0.13 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0191 (ln of window) | 0.0191 (ln of window) | 0.09 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.059 ps | 0.059 ps | 0.23 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0114 (ln of window) | 0.0114 (ln of window) | 0.05 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.045 ps | 0.045 ps | 0.17 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.044 ps | 0.044 ps | 0.17 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.317 ps | 0.446 ps | 0.22 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.407 ps | 0.07 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.406 ps | 0.07 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.076 ps | 0.263 ps | 0.13 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0125 (ln of window) | 0.0125 (ln of window) | 0.06 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.000 ps | 0.000 ps | 0.00 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.032 ps | 0.032 ps | 0.13 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0139 (ln of window) | 0.0139 (ln of window) | 0.06 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.022 ps | 0.022 ps | 0.08 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.027 ps | 0.027 ps | 0.11 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.122 ps | 0.274 ps | 0.14 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.359 ps | 5.349 ps | 2.67 | 1 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.282 ps | 0.411 ps | 0.21 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.051 ps | 2.857 ps | 0.64 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.102 ps | 0.65 | 0 |
@@ -54,46 +78,46 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po10 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.310 ps | 2.658 ps | 0.47 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.231 ps | 3.018 ps | 0.55 | 0 |
-| cdl_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.014 ps | 0.014 ps | 0.05 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.025 ps | 0.025 ps | 0.10 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.052 ps | 0.052 ps | 0.20 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.017 ps | 0.017 ps | 0.07 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.346 ps | 0.821 ps | 0.41 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.081 ps | 0.280 ps | 0.14 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0191 (ln of window) | 0.0191 (ln of window) | 0.09 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.059 ps | 0.059 ps | 0.23 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0114 (ln of window) | 0.0114 (ln of window) | 0.05 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.045 ps | 0.045 ps | 0.17 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.044 ps | 0.044 ps | 0.17 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.335 ps | 0.456 ps | 0.23 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.407 ps | 0.07 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.406 ps | 0.07 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.091 ps | 0.311 ps | 0.16 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0125 (ln of window) | 0.0125 (ln of window) | 0.06 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.000 ps | 0.000 ps | 0.00 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.032 ps | 0.032 ps | 0.13 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0139 (ln of window) | 0.0139 (ln of window) | 0.06 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.022 ps | 0.022 ps | 0.08 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.027 ps | 0.027 ps | 0.11 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.118 ps | 0.268 ps | 0.13 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.220 ps | 0.412 ps | 0.21 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.051 ps | 2.857 ps | 0.64 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.102 ps | 0.65 | 0 |
@@ -101,99 +125,99 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po5 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.310 ps | 2.658 ps | 0.47 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.231 ps | 3.018 ps | 0.55 | 0 |
-| cdl_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.415 ps | 1.104 ps | 0.21 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0053 (ln of window) | 0.0053 (ln of window) | 0.02 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.074 ps | 0.074 ps | 0.11 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.057 ps | 0.057 ps | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.344 ps | 0.821 ps | 0.41 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.167 ps | 0.821 ps | 0.41 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.113 ps | 0.527 ps | 0.26 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.273 ps | 0.20 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0454 (ln of window) | 0.0454 (ln of window) | 0.20 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.067 ps | 0.067 ps | 0.09 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.154 ps | 0.154 ps | 0.23 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.272 ps | 0.20 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0460 (ln of window) | 0.0460 (ln of window) | 0.21 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.084 ps | 0.084 ps | 0.12 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.029 ps | 0.029 ps | 0.04 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.341 ps | 0.832 ps | 0.42 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.174 ps | 0.832 ps | 0.42 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.124 ps | 0.507 ps | 0.25 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.124 ps | 0.508 ps | 0.25 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.641 ps | 2.166 ps | 0.24 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.488 ps | 1.393 ps | 0.24 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.033 ps | 0.033 ps | 0.05 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | nan | 1 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.062 ps | 0.062 ps | 0.09 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | - | 1 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.085 ps | 0.444 ps | 0.22 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.128 ps | 0.444 ps | 0.22 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.581 ps | 0.674 ps | 0.34 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.033 ps | 0.673 ps | 0.34 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.054 ps | 0.61 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.291 ps | 2.652 ps | 0.43 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
-| pex_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.015 ps | 0.50 | 0 |
-| pex_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.014 ps | 0.50 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.415 ps | 1.104 ps | 0.21 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0088 (ln of window) | 0.0088 (ln of window) | 0.04 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.077 ps | 0.077 ps | 0.11 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.001 ps | 0.001 ps | 0.00 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0053 (ln of window) | 0.0053 (ln of window) | 0.02 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.074 ps | 0.074 ps | 0.11 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.057 ps | 0.057 ps | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.275 ps | 8.025 ps | 4.01 | 1 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.168 ps | 0.668 ps | 0.33 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.153 ps | 0.527 ps | 0.26 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.273 ps | 0.20 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0454 (ln of window) | 0.0454 (ln of window) | 0.20 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.067 ps | 0.067 ps | 0.09 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.154 ps | 0.154 ps | 0.23 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.272 ps | 0.20 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0460 (ln of window) | 0.0460 (ln of window) | 0.21 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.084 ps | 0.084 ps | 0.12 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.029 ps | 0.029 ps | 0.04 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.311 ps | 6.880 ps | 3.44 | 1 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.183 ps | 0.699 ps | 0.35 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.137 ps | 0.510 ps | 0.26 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.641 ps | 2.166 ps | 0.24 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.488 ps | 1.393 ps | 0.24 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.033 ps | 0.033 ps | 0.05 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | nan | 1 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.062 ps | 0.062 ps | 0.09 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | - | 1 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.137 ps | 0.481 ps | 0.24 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.130 ps | 0.481 ps | 0.24 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.536 ps | 7.049 ps | 3.52 | 1 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.067 ps | 0.625 ps | 0.31 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.054 ps | 0.61 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.291 ps | 2.652 ps | 0.43 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
-| pex_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.015 ps | 0.50 | 0 |
-| pex_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | nan | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.014 ps | 0.50 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 
 ![verify cdl_po10](figures/verify_cdl_po10.png)
 ![verify cdl_po5](figures/verify_cdl_po5.png)
@@ -217,7 +241,7 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 | cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 49 | 75.1% | 509.6% | 12.47 | 22.25 |
 | cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 46.1% | 1510.4% | 2.01 | 5.35 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_fall | 49 | 35.4% | 44.4% | 33.53 | 45.07 |
-| cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_rise | 49 | 36.0% | 47.9% | 32.30 | 45.09 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_rise | 49 | 36.0% | 47.9% | 32.31 | 45.09 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 20.0% | 39.1% | 10.28 | 12.08 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 13.4% | 34.1% | 7.30 | 9.22 |
 | cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 32.0% | 238.9% | 3.83 | 33.32 |
@@ -260,7 +284,7 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 | pex | DFFLQNx1_ASAP7_75t_R | setup_falling | rise_constraint | 49 | 9.1% | 206.9% | 1.18 | 6.92 |
 | pex | INVx1_ASAP7_75t_R | combinational | cell_fall | 49 | 3.0% | 23.4% | 1.46 | 7.78 |
 | pex | INVx1_ASAP7_75t_R | combinational | cell_rise | 49 | 2.2% | 5.4% | 1.05 | 12.78 |
-| pex | INVx1_ASAP7_75t_R | combinational | fall_transition | 49 | 4.0% | 8.6% | 1.85 | 15.47 |
+| pex | INVx1_ASAP7_75t_R | combinational | fall_transition | 49 | 4.0% | 8.6% | 1.85 | 15.46 |
 | pex | INVx1_ASAP7_75t_R | combinational | rise_transition | 49 | 2.2% | 10.2% | 2.15 | 16.37 |
 
 The gated figure, per flop and netlist kind:
@@ -304,18 +328,18 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 | kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | |dt-dt_meta| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11.0 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 73 |
-| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14.0 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 65 |
-| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.242 | 2.517e-10 | -119.5 | 35.9 | 14.0 | 1.8e-19..3.2e-16 | 0.079 / 0.139 | 5.8e-22 | ordering | 66 | 72 |
-| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.073 | 1.737e-10 | -117.5 | 32.2 | 13.0 | 3.2e-19..3.2e-16 | 0.143 / 0.283 | 5.8e-22 | ordering | 68 | 72 |
-| cdl | DFFLQNx1_ASAP7_75t_R | rise | 5.005 | 9.362e-10 | -107.5 | 33.0 | 16.0 | 1.8e-19..1.0e-15 | 0.080 / 0.200 | 4.7e-21 | ordering | 61 | 67 |
-| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.927 | 1.400e-10 | -115.2 | 31.8 | 13.0 | 1.8e-19..1.8e-16 | 0.034 / 0.075 | 2.3e-21 | ordering | 63 | 66 |
-| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11.0 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 141 |
-| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14.0 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 150 |
-| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.783 | 1.430e-10 | -322.0 | 65.2 | 12.0 | 1.8e-18..1.0e-15 | 0.174 / 0.358 | 9.3e-21 | ordering | 59 | 134 |
-| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.590 | 8.650e-11 | -324.3 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.430 / 1.070 | 5.8e-22 | ordering | 67 | 156 |
-| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.172 | 2.948e-10 | -298.2 | 64.5 | 17.0 | 1.8e-19..1.8e-15 | 0.159 / 0.425 | 2.3e-21 | ordering | 63 | 130 |
-| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | nan | nan | nan | nan | nan | nan | nan | FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 | 56 | 120 |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11.0 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 85 |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14.0 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 77 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.242 | 2.517e-10 | -119.5 | 35.9 | 14.0 | 1.8e-19..3.2e-16 | 0.079 / 0.139 | 5.8e-22 | ordering | 66 | 85 |
+| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.073 | 1.737e-10 | -117.5 | 32.2 | 13.0 | 3.2e-19..3.2e-16 | 0.143 / 0.283 | 5.8e-22 | ordering | 68 | 86 |
+| cdl | DFFLQNx1_ASAP7_75t_R | rise | 5.005 | 9.362e-10 | -107.5 | 33.0 | 16.0 | 1.8e-19..1.0e-15 | 0.080 / 0.200 | 4.7e-21 | ordering | 61 | 72 |
+| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.927 | 1.400e-10 | -115.2 | 31.8 | 13.0 | 1.8e-19..1.8e-16 | 0.034 / 0.075 | 2.3e-21 | ordering | 63 | 72 |
+| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11.0 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 146 |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14.0 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 154 |
+| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.783 | 1.430e-10 | -322.0 | 65.2 | 12.0 | 1.8e-18..1.0e-15 | 0.174 / 0.358 | 9.3e-21 | ordering | 59 | 142 |
+| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.590 | 8.650e-11 | -324.3 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.430 / 1.070 | 5.8e-22 | ordering | 67 | 161 |
+| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.172 | 2.948e-10 | -298.2 | 64.5 | 17.0 | 1.8e-19..1.8e-15 | 0.159 / 0.425 | 2.3e-21 | ordering | 63 | 140 |
+| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | - | - | - | - | - | - | - | FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 | 56 | 127 |
 
 ## Metastability, Method A (the keeper)
 
@@ -323,18 +347,18 @@ CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the 
 
 | kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | |dV| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 47 |
-| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 47 |
-| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 40 |
-| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 40 |
-| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 55 |
-| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 55 |
-| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 106 |
-| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 106 |
-| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 105 |
-| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 105 |
-| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 101 |
-| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 101 |
+| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 49 |
+| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 49 |
+| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 50 |
+| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 50 |
+| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 54 |
+| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 54 |
+| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 107 |
+| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 107 |
+| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 99 |
+| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 99 |
+| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 102 |
+| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 102 |
 
 ## Where the methods agree
 
@@ -342,17 +366,17 @@ Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D ed
 
 | kind | D edge | A sign | tau_a (ps) | tau_b (ps) | tau_direct (ps) | tau_a_direct (ps) | tau_b_heldout (ps) | a_vs_b | a_vs_direct | b_vs_direct | a_vs_a_direct | b_vs_b_heldout |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pex | rise | down | 13.840 | 13.100 | 13.099 | 13.653 | 13.122 | +5.6% (1.13) (SHORTFALLS) | +5.7% (1.13) (SHORTFALLS) | +0.0% (0.00) | +1.4% (0.27) | -0.2% (0.03) |
-| pex | fall | up | 13.768 | 13.052 | 13.033 | 13.793 | 13.034 | +5.5% (1.10) (SHORTFALLS) | +5.6% (1.13) (SHORTFALLS) | +0.1% (0.03) | -0.2% (0.04) | +0.1% (0.03) |
-| pex | rise | down | 14.601 | 13.783 | 13.629 | 14.360 | 13.711 | +5.9% (1.19) (SHORTFALLS) | +7.1% (1.43) (SHORTFALLS) | +1.1% (0.23) | +1.7% (0.34) | +0.5% (0.11) |
-| pex | fall | up | 14.478 | 13.590 | 13.445 | 14.645 | 13.622 | +6.5% (1.31) (SHORTFALLS) | +7.7% (1.54) (SHORTFALLS) | +1.1% (0.22) | -1.1% (0.23) | -0.2% (0.05) |
-| pex | rise | down | 13.788 | 13.172 | 13.197 | 13.818 | 13.126 | +4.7% (0.94) | +4.5% (0.90) | -0.2% (0.04) | -0.2% (0.04) | +0.4% (0.07) |
-| cdl | rise | down | 5.157 | 4.984 | 4.960 | 5.144 | 4.986 | +3.5% (0.69) | +4.0% (0.79) | +0.5% (0.10) | +0.2% (0.05) | -0.0% (0.01) |
-| cdl | fall | up | 5.164 | 4.932 | 4.894 | 5.204 | 4.961 | +4.7% (0.94) | +5.5% (1.10) (SHORTFALLS) | +0.8% (0.15) | -0.8% (0.15) | -0.6% (0.12) |
-| cdl | rise | down | 5.467 | 5.242 | 5.183 | 5.486 | 5.222 | +4.3% (0.86) | +5.5% (1.10) (SHORTFALLS) | +1.1% (0.23) | -0.3% (0.07) | +0.4% (0.08) |
-| cdl | fall | up | 5.468 | 5.073 | 4.955 | 5.439 | 5.062 | +7.8% (1.56) (SHORTFALLS) | +10.3% (2.07) (SHORTFALLS) | +2.4% (0.47) | +0.5% (0.11) | +0.2% (0.04) |
-| cdl | rise | down | 5.180 | 5.005 | 4.973 | 5.176 | 4.985 | +3.5% (0.70) | +4.2% (0.83) | +0.6% (0.13) | +0.1% (0.01) | +0.4% (0.08) |
-| cdl | fall | up | 5.141 | 4.927 | 4.874 | 5.188 | 4.974 | +4.3% (0.87) | +5.5% (1.09) (SHORTFALLS) | +1.1% (0.22) | -0.9% (0.18) | -1.0% (0.19) |
+| pex | rise | down | 13.840 | 13.100 | 13.157 | 13.653 | 13.122 | +5.6% (1.13) (SHORTFALLS) | +5.2% (1.04) (SHORTFALLS) | -0.4% (0.09) | +1.4% (0.27) | -0.2% (0.03) |
+| pex | fall | up | 13.768 | 13.052 | 13.059 | 13.793 | 13.034 | +5.5% (1.10) (SHORTFALLS) | +5.4% (1.09) (SHORTFALLS) | -0.1% (0.01) | -0.2% (0.04) | +0.1% (0.03) |
+| pex | rise | down | 14.601 | 13.783 | 13.812 | 14.360 | 13.711 | +5.9% (1.19) (SHORTFALLS) | +5.7% (1.14) (SHORTFALLS) | -0.2% (0.04) | +1.7% (0.34) | +0.5% (0.11) |
+| pex | fall | up | 14.478 | 13.590 | 13.516 | 14.645 | 13.622 | +6.5% (1.31) (SHORTFALLS) | +7.1% (1.42) (SHORTFALLS) | +0.5% (0.11) | -1.1% (0.23) | -0.2% (0.05) |
+| pex | rise | down | 13.788 | 13.172 | 13.235 | 13.818 | 13.126 | +4.7% (0.94) | +4.2% (0.84) | -0.5% (0.10) | -0.2% (0.04) | +0.4% (0.07) |
+| cdl | rise | down | 5.157 | 4.984 | 4.967 | 5.144 | 4.986 | +3.5% (0.69) | +3.8% (0.76) | +0.3% (0.07) | +0.2% (0.05) | -0.0% (0.01) |
+| cdl | fall | up | 5.164 | 4.932 | 4.909 | 5.204 | 4.961 | +4.7% (0.94) | +5.2% (1.04) (SHORTFALLS) | +0.5% (0.09) | -0.8% (0.15) | -0.6% (0.12) |
+| cdl | rise | down | 5.467 | 5.242 | 5.198 | 5.486 | 5.222 | +4.3% (0.86) | +5.2% (1.04) (SHORTFALLS) | +0.9% (0.17) | -0.3% (0.07) | +0.4% (0.08) |
+| cdl | fall | up | 5.468 | 5.073 | 4.988 | 5.439 | 5.062 | +7.8% (1.56) (SHORTFALLS) | +9.6% (1.92) (SHORTFALLS) | +1.7% (0.34) | +0.5% (0.11) | +0.2% (0.04) |
+| cdl | rise | down | 5.180 | 5.005 | 4.978 | 5.176 | 4.985 | +3.5% (0.70) | +4.1% (0.81) | +0.5% (0.11) | +0.1% (0.01) | +0.4% (0.08) |
+| cdl | fall | up | 5.141 | 4.927 | 4.890 | 5.188 | 4.974 | +4.3% (0.87) | +5.1% (1.03) (SHORTFALLS) | +0.8% (0.15) | -0.9% (0.18) | -1.0% (0.19) |
 
 Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B runs at 20 ps):
 
@@ -376,25 +400,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 4.981 | 93 (23) | 62 |
-| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.984 | 92 (23) | 62 |
+| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 4.981 | 93 (23) | 65 |
+| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.984 | 92 (23) | 69 |
 | 20 | 4.88 | 5.09 | 4.643 | 0.24 | 4.984 | 97 (84) | 3 |
-| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 103 (23) | 80 |
-| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 102 (23) | 90 |
-| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 106 (24) | 106 |
-| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 94 (25) | 118 |
+| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 103 (23) | 81 |
+| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 102 (23) | 95 |
+| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 106 (24) | 107 |
+| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 94 (25) | 117 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.931 | 101 (23) | 72 |
-| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.912 | 94 (23) | 64 |
-| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.932 | 97 (78) | 4 |
-| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 91 (23) | 59 |
+| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.931 | 101 (23) | 74 |
+| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.912 | 94 (23) | 69 |
+| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.932 | 97 (78) | 5 |
+| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 91 (23) | 67 |
 | 80 | -8.30 | 6.18 | -9.214 | 0.91 | 4.900 | 98 (23) | 78 |
-| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.913 | 104 (24) | 90 |
-| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.860 | 112 (24) | 149 |
+| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.913 | 104 (24) | 94 |
+| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.860 | 112 (25) | 137 |
 
 Fits against CLK slew:
 
@@ -411,7 +435,7 @@ Failures (no value written for these):
 
 - D fall, CLK slew 40 ps, tau: FitError: the log-linear run holds 2 points (indices 5..6), the fit needs at least 6
 
-cdl: 1384 ngspice runs (443 read from the run cache), 1038 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+cdl: 1384 ngspice runs (444 read from the run cache), 1060 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C cdl](figures/method_c_cdl.png)
 
@@ -421,25 +445,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.191 | 101 (23) | 143 |
-| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.159 | 91 (23) | 119 |
-| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.100 | 97 (86) | 4 |
-| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.298 | 104 (23) | 132 |
-| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.251 | 109 (23) | 169 |
-| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.202 | 88 (24) | 120 |
-| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.119 | 92 (25) | 175 |
+| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.191 | 101 (23) | 147 |
+| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.159 | 91 (23) | 128 |
+| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.100 | 97 (86) | 5 |
+| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.298 | 104 (23) | 165 |
+| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.251 | 109 (23) | 193 |
+| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.202 | 88 (24) | 152 |
+| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.119 | 92 (25) | 205 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.018 | 97 (23) | 127 |
-| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.004 | 99 (23) | 131 |
-| 20 | 0.79 | 5.63 | -2.594 | 3.38 | 13.052 | 102 (90) | 5 |
-| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 13.046 | 100 (23) | 130 |
-| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.079 | 101 (23) | 135 |
-| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 12.940 | 98 (24) | 157 |
-| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.120 | 118 (24) | 233 |
+| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.018 | 97 (23) | 139 |
+| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.004 | 99 (23) | 147 |
+| 20 | 0.79 | 5.63 | -2.594 | 3.38 | 13.052 | 102 (90) | 6 |
+| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 13.046 | 100 (23) | 153 |
+| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.079 | 101 (23) | 158 |
+| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 12.940 | 98 (24) | 174 |
+| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.120 | 118 (16) | 295 |
 
 Fits against CLK slew:
 
@@ -452,7 +476,7 @@ Fits against CLK slew:
 | fall | setup_po5 | 7 | -0.0071 ± 0.0257 | 3.77 ± 3.60 | +75.5% | 6.11 | 0.0104 | 97.7% |
 | fall | width | 7 | -0.0069 ± 0.0010 | 3.42 ± 0.13 | +237.7% | 0.23 | 0.0090 | 90.2% |
 
-pex: 1397 ngspice runs (457 read from the run cache), 1781 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+pex: 1397 ngspice runs (449 read from the run cache), 2066 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C pex](figures/method_c_pex.png)
 
@@ -460,48 +484,34 @@ pex: 1397 ngspice runs (457 read from the run cache), 1781 CPU-seconds (runs sim
 
 One curve (clock-to-Q against the offset) per (arc, D edge, D slew, CLK slew) gives both pushout settings: the undisturbed clock-to-Q once, then root finding on ln(c2q - c2q_0) in a bracket guessed from the neighbouring grid points and checked first, then the outward walk (procedures/constraint.py, search.find_crossings). Runs per value: the curve's transients (its reference included) over its two values.
 
-Transients per constraint value: cdl: median 4.5, mean 4.79 over 1176 values, pex: median 4.5, mean 5.26 over 1176 values.
+Transients per constraint value: cdl: median 5.0, mean 5.45 over 1470 values, pex: median 5.0, mean 6.06 over 1568 values.
 
 | kind | cell | arc | D edge | values | runs | median runs/value | mean runs/value | references / bracket / refine / walk | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 221 / 16 | 101 |
-| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 98 | 615 | 6.5 | 6.28 | 49 / 166 / 314 / 86 | 154 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 155 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 98 | 474 | 4.5 | 4.84 | 49 / 138 / 239 / 48 | 194 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 401 | 4.0 | 4.09 | 49 / 117 / 219 / 16 | 99 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 98 | 607 | 6.0 | 6.19 | 49 / 167 / 303 / 88 | 148 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 155 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 98 | 481 | 5.0 | 4.91 | 49 / 132 / 253 / 47 | 202 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 98 | 599 | 6.0 | 6.11 | 49 / 166 / 300 / 84 | 147 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 100 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 98 | 453 | 4.5 | 4.62 | 49 / 133 / 226 / 45 | 183 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 408 | 4.0 | 4.16 | 49 / 113 / 220 / 26 | 149 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 444 | 4.5 | 4.53 | 49 / 143 / 209 / 43 | 236 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 98 | 657 | 6.5 | 6.70 | 49 / 154 / 299 / 155 | 370 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 336 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 98 | 494 | 4.5 | 5.04 | 49 / 149 / 231 / 65 | 404 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 451 | 4.5 | 4.60 | 49 / 143 / 220 / 39 | 255 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 98 | 676 | 6.0 | 6.90 | 49 / 151 / 332 / 144 | 391 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 367 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 98 | 494 | 4.5 | 5.04 | 49 / 152 / 228 / 65 | 430 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 98 | 700 | 6.5 | 7.14 | 49 / 158 / 355 / 138 | 437 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 461 | 4.5 | 4.70 | 49 / 139 / 232 / 41 | 271 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 98 | 487 | 4.5 | 4.97 | 49 / 147 / 233 / 58 | 449 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 412 |
-
-### `ensettle bench`: the plain bisection and the curve search side by side
-
-One run, uncached: the curve search over whole tables, then the plain search (bracket-then-bisect per pushout setting with four outer checks, the search before issue 7) at the 3x3 points 10/40/160 ps of the same tables. Each phase has the whole pool; the curve phase's wall is its longest table's (a table's curves run one after another, each guessed from the last), the plain phase's small searches fill every worker.
-
-| method | values | runs | median runs/value | mean runs/value | CPU-s/value | wall-s/value |
-|---|---|---|---|---|---|---|
-| curve | 784 | 3900 | 4.5 | 4.97 | 2.069 | 0.444 |
-| curve, at plain's points | 144 | 685 | 4.5 | 4.76 | 1.793 | 0.384 |
-| plain | 144 | 2704 | 19.0 | 18.78 | 8.971 | 1.181 |
-
-Plain / curve per constraint value: median runs per value 4.22x, mean runs per value 3.77x, CPU per value 4.34x, wall per value 2.66x.
-
-Curve against plain at 144 common values: worst |difference| 0.090 ps; 0 outside setup/hold vs direct run: 2 ps.
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 221 / 16 | 117 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1338 | 7.0 | 7.35 | 91 / 305 / 715 / 227 | 416 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 173 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 112 | 563 | 5.0 | 5.03 | 56 / 152 / 304 / 51 | 273 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 401 | 4.0 | 4.09 | 49 / 117 / 219 / 16 | 113 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1321 | 7.0 | 7.26 | 91 / 307 / 683 / 240 | 425 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 177 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 112 | 564 | 5.0 | 5.04 | 56 / 146 / 313 / 49 | 269 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1274 | 6.5 | 7.00 | 91 / 309 / 669 / 205 | 355 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 106 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 112 | 541 | 4.5 | 4.83 | 56 / 147 / 292 / 46 | 253 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 408 | 4.0 | 4.16 | 49 / 113 / 220 / 26 | 181 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 112 | 529 | 4.5 | 4.72 | 56 / 157 / 266 / 50 | 288 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1509 | 8.0 | 8.29 | 91 / 274 / 822 / 322 | 830 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 333 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 126 | 647 | 5.0 | 5.13 | 63 / 180 / 325 / 79 | 541 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 112 | 527 | 4.5 | 4.71 | 56 / 157 / 268 / 46 | 308 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1502 | 8.5 | 8.25 | 91 / 271 / 797 / 343 | 917 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 357 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 126 | 656 | 5.0 | 5.21 | 63 / 182 / 328 / 83 | 569 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1539 | 8.5 | 8.46 | 91 / 284 / 821 / 343 | 1074 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 126 | 624 | 5.0 | 4.95 | 63 / 167 / 339 / 55 | 381 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 126 | 650 | 5.0 | 5.16 | 63 / 175 / 342 / 70 | 655 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 445 |
 
 ## CPU per cell
 
@@ -509,16 +519,16 @@ CPU-seconds of every ngspice run a cell's own characterization made (Method C ap
 
 | kind | cell | clk_to_q | keeper | metastability | pin_capacitance | setup_hold | total CPU-s | combinational |
 |---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | 47 | 48 | 138 | 1 | 604 | 838 | - |
-| cdl | DFFHQNx2_ASAP7_75t_R | 60 | 42 | 143 | 1 | 604 | 850 | - |
-| cdl | DFFLQNx1_ASAP7_75t_R | 52 | 57 | 133 | 1 | 578 | 821 | - |
-| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 4 | 4 |
-| pex | DFFHQNx1_ASAP7_75t_R | 92 | 109 | 291 | 2 | 1346 | 1839 | - |
-| pex | DFFHQNx2_ASAP7_75t_R | 114 | 108 | 290 | 1 | 1444 | 1957 | - |
-| pex | DFFLQNx1_ASAP7_75t_R | 123 | 104 | 250 | 1 | 1570 | 2049 | - |
-| pex | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 3 | 3 |
+| cdl | DFFHQNx1_ASAP7_75t_R | 51 | 51 | 162 | 1 | 979 | 1243 | - |
+| cdl | DFFHQNx2_ASAP7_75t_R | 60 | 52 | 172 | 1 | 984 | 1269 | - |
+| cdl | DFFLQNx1_ASAP7_75t_R | 52 | 57 | 143 | 1 | 895 | 1148 | - |
+| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 4 | 3 |
+| pex | DFFHQNx1_ASAP7_75t_R | 103 | 110 | 300 | 2 | 1992 | 2507 | - |
+| pex | DFFHQNx2_ASAP7_75t_R | 128 | 102 | 303 | 2 | 2151 | 2686 | - |
+| pex | DFFLQNx1_ASAP7_75t_R | 147 | 105 | 268 | 2 | 2555 | 3076 | - |
+| pex | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 5 | 5 |
 
-At this rate one flop costs 2785 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 19492 CPU-s, 41 minutes on 8 cores, before Method C, verify and the agreement runs.
+At this rate one flop costs 3976 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 27830 CPU-s, 58 minutes on 8 cores, before Method C, verify and the agreement runs.
 
 ## ngspice runs and CPU-seconds per arc class (characterization)
 
@@ -526,18 +536,18 @@ Runs count every probe of a search; a probe whose deck hash was already run is r
 
 | kind | arc class | ngspice runs | CPU-seconds |
 |---|---|---|---|
-| cdl | clk_to_q | 294 | 159 |
-| cdl | clock_slew | 1153 | 975 |
-| cdl | combinational | 49 | 4 |
-| cdl | keeper | 225 | 147 |
-| cdl | metastability | 378 | 414 |
+| cdl | clk_to_q | 294 | 163 |
+| cdl | clock_slew | 1153 | 996 |
+| cdl | combinational | 49 | 3 |
+| cdl | keeper | 225 | 159 |
+| cdl | metastability | 378 | 477 |
 | cdl | pin_capacitance | 13 | 2 |
-| cdl | setup_hold | 5633 | 1786 |
-| pex | clk_to_q | 294 | 329 |
-| pex | clock_slew | 1194 | 1678 |
-| pex | combinational | 49 | 3 |
-| pex | keeper | 230 | 321 |
-| pex | metastability | 379 | 831 |
-| pex | pin_capacitance | 13 | 4 |
-| pex | setup_hold | 6183 | 4360 |
+| cdl | setup_hold | 8005 | 2858 |
+| pex | clk_to_q | 294 | 377 |
+| pex | clock_slew | 1194 | 1949 |
+| pex | combinational | 49 | 5 |
+| pex | keeper | 230 | 317 |
+| pex | metastability | 379 | 870 |
+| pex | pin_capacitance | 13 | 5 |
+| pex | setup_hold | 9502 | 6699 |
 
