@@ -50,4 +50,4 @@ takes longer than the brief's 60 minutes: issue7-ci-wall).
 | issue7-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 6699 (pex), 2858 (cdl): the kit's 7x7 columns 4342 and 2004, the refinement's 2356 and 853; at 15526e9 (7x7 alone) 4360 and 1786 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | The tables hold 5.4x the values of the 3x3 (49 points, not 9) and, since issue 17, up to 6 refined CLK columns per table (21 on each kind's 3 flops: 196 curves pex, 147 cdl, +25 %). The 7x7 columns take 10.5 runs per curve (5.3 per value, as before); a refinement curve takes 16-17: its guess is the chord across a jump, so its bracket widens and its walk runs long. CPU per 7x7 value is as at 15526e9 (4342 against 4360 pex). Issue 18's sessions take the start off every run; a refinement guess from the nearer column's own side would cut its probes. |
 | issue7-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 2507 (pex), 1243 (cdl); 1839 and 838 at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | As issue7-setup-hold-cpu-7x7: setup/hold is 79 % of the cell's CPU (1992 of 2507 pex, 979 of 1243 cdl), its refinement included; Method A (keeper) was not in the 1085/605 it is measured against. |
 | issue7-main-job-wall | the main job (`bash run.sh characterize`: DFFHQNx1, DFFHQNx2, DFFLQNx1, INVx1, both kinds, TT, Methods A, B and C at seven CLK slews, the gate's verify of every candidate and of every written file, agreement) on 8 cores | 10 min | 55 min 15 s on 6 cores beside a CI run (315 CPU-min user); 33 min 50 s on 8 cores at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | CPU by arc class (pex / cdl): setup/hold 6699 / 2858 s (3 flops, 7x7 plus refinement), Method C 1949 / 996 s, Method B 870 / 477 s, Method A 317 / 159 s, clock-to-Q 377 / 163 s; verify and the agreement runs the rest. Seven brief cells at this rate: about 3980 CPU-s per flop on both kinds, 27800 CPU-s, 58 minutes on 8 cores before Method C, verify and the agreement (samples/report.md, CPU per cell). |
-| issue7-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min (issue 7); 60 min (the brief) | 70 min 33 s (4233 s, 538 tests, commit 15526e9) | `.ci/run` on a clean clone, commit 15526e9, 2026-12-17 | The session's characterization (DFFHQNx1, DFFLQNx1, INVx1, both kinds, Methods A, B and C at 5/10/20 ps, verify at three constraint points, agreement) took 57 min of it, its setup/hold tables on 7x7 3130 CPU-s of 4900. The machine ran slow: the session's Method B decks took 1.5x the CPU they took in a test session earlier the same day, and a pex probe deck 0.50 s against 0.25 s at the session's start, on a free core; at that earlier speed the run would be about 46 min (issue 6's took 41). What would bring it down: issue 8's sessions (the start of every run), and the shortfall rows above. |
+| issue7-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min (issue 7); 60 min (the brief) | 100 min 15 s (6015 s, 641 tests, commit ae5a7e3); 70 min 33 s at 15526e9 | `.ci/run` on a clean clone (empty HOME, CI=true, no stdin, `taskset -c 0,1`), commit ae5a7e3, 2026-12-17, beside the main job on cores 2-7 for its first 55 min | The session's pipeline (DFFHQNx1, DFFLQNx1, INVx1, both kinds, Methods A, B and C at 5/10/20 ps, the candidates' verify, the gate, the written files' verify, agreement) took 87 min of it (5240 s), the tests 12 min. Its setup/hold curves took 6127 CPU-s of 8370 characterization CPU-s: the kit's 7x7 columns 4050, the refinement issue 17 added 2077 (17 min on 2 cores). The run is CPU-bound (187 CPU-min user in 100 min on 2 cores), so a free machine saves little. What would bring it down: issue 18's sessions (the start of every run), and refinement guesses that cost fewer probes (issue7-setup-hold-cpu-7x7). |
