@@ -7,8 +7,9 @@ unit (README "What the gate leaves out"):
 
 - a table that misses (a constraint table: rise_constraint / fall_constraint) takes out its whole
   timing group, the arc (e.g. "CLK->D setup_rising"): a group holding one D edge and not the other
-  reads as a checked arc, while an absent group leaves the pin an unconstrained endpoint that
-  OpenSTA's check_setup reports;
+  reads as a checked arc. STA is silent either way (without the group the D pin is no endpoint, and
+  OpenSTA's check_setup -unconstrained_endpoints does not list it, measured), so the file names the
+  absence (ensettle_left_out) and sta/sync_mtbf.tcl stops naming the missing arc;
 - an output's delay arc (cell_rise, cell_fall, rise_transition, fall_transition, timing_sense, or the
   clock-to-Q median against the kit's tables) takes out the whole cell: every cell kind so far has one
   delay arc per output, and a cell whose output no arc reaches cannot be timed (STA would end paths
