@@ -87,7 +87,7 @@ miss:
 | miss | unit left out | why |
 |---|---|---|
 | a constraint table (`rise_constraint`, `fall_constraint`) | its timing group, e.g. `CLK->D setup_rising` | a group that holds one D edge and not the other reads as a checked arc. STA is silent either way: without the group the D pin is no timing endpoint at all, and OpenSTA's `check_setup -unconstrained_endpoints` does not list it (measured: sync2 on the pex sample with DFFHQNx1's `setup_rising` taken out lists `q` alone, and `report_checks` finds no path), so the file names the absence and `sync_mtbf.tcl` stops naming the missing arc |
-| a delay table or sense of an output's arc (`cell_rise` ... `fall_transition`, `timing_sense`), or the clock-to-Q median against the kit's tables | the whole cell | every cell kind so far has one delay arc per output: a cell whose output no arc reaches cannot be timed (STA would end paths at its inputs and start none at its output, silently), so its function cannot stand without it; Yosys then refuses to map onto a cell that is not there |
+| a delay table or sense of an output's arc (`cell_rise` ... `fall_transition`, `timing_sense`), or the clock-to-Q median against the kit's tables | the whole cell | every cell kind so far has one delay arc per output: a cell whose output no arc reaches cannot be timed (STA would end paths at its inputs and start none at its output, silently), so its function cannot stand without it. Yosys cannot map onto a cell that is not there: with no flop at all it refuses; with only the other edge's flop it maps onto that one behind a clock inverter, which the downstream check's flop count per edge catches |
 | a pin capacitance (`capacitance`, `rise_capacitance`, `fall_capacitance`) | the whole cell | without it STA loads the driving net with nothing |
 | `ensettle_tau_b` or `ensettle_t0_b` | both (the MTBF needs the pair); the note says so | the MTBF Tcl then stops with that note |
 | `ensettle_tau_a` | that attribute | |
