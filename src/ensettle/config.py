@@ -87,7 +87,7 @@ DELAY_LOAD_GRID_F = (0.72e-15, 1.44e-15, 2.88e-15, 5.76e-15, 11.52e-15, 23.04e-1
 # and routed ASAP7 design timed by OpenSTA put 53 of 70 hold and 26 of 70 setup lookups below the index
 # (its flops' D pins see 6.7-10.9 ps).
 CONSTRAINT_SLEW_GRID_S = DELAY_SLEW_GRID_S
-# Constraint tables refine their CLK index where linear interpolation cannot follow them (issue 17,
+# Constraint tables refine their CLK index where linear interpolation cannot follow them (README, Definitions;
 # procedures/constraint.py "index refinement"): an interval is cut while the error predicted at its
 # midpoint exceeds half of CONSTRAINT_TOL, at most REFINE_MAX_COLUMNS new columns per table (a count).
 # Measured on the main job's 7x7 tables: the outermost 5 % setup crossing of a falling D (a rising D on

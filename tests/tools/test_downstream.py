@@ -1,4 +1,4 @@
-"""Downstream check (issue 2, part 6; issue 6, item 5; issue 17, item 5) on the Liberty files this
+"""Downstream check (README "Downstream check") on the Liberty files this
 session's pipeline wrote. A written library holds only what passed its checks (the gate); what it
 leaves out it names itself: whole cells in ensettle_cells_left_out, a flop's setup timing group or its
 tau in the cell's ensettle_left_out, a recorded Method B failure as a cell without tau whose

@@ -7,7 +7,7 @@ interp.OFF_GRID_MIN_DECADES (0.05 decade, 12 % in the offset) from every grid va
 differs from the nearest fit point's by more than the held-out runs scatter about the fit, so the
 point is a measurement of its own. A point a fit measured is not held out, however the check is
 named: the old TAU_CHECK_EXPONENTS had -16.5 on Method B's walk and TAU_A_CHECK_EXPONENTS -6.5 on
-Method A's sweep (issue 17).
+Method A's sweep.
 """
 from __future__ import annotations
 
@@ -26,7 +26,7 @@ from ensettle.procedures.meta_pair import sweep_offsets_v
 
 B_GRID_S = tuple(walk_offsets())  # |dt - dt_meta| Method B's walk measures at
 A_GRID_V = tuple(sweep_offsets_v(config.TT.vdd_v / 2))  # |dV| Method A's sweep measures at (Vmeta ~ VDD/2)
-OLD_TAU_CHECK_EXPONENTS = (-15.6, -15.9, -16.2, -16.5, -16.8)  # before issue 17
+OLD_TAU_CHECK_EXPONENTS = (-15.6, -15.9, -16.2, -16.5, -16.8)  # the sets before they moved off the grids
 OLD_TAU_A_CHECK_EXPONENTS = (-4.9, -5.3, -5.7, -6.1, -6.5)
 
 

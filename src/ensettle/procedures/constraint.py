@@ -286,7 +286,7 @@ def predict(done: dict[tuple[int, int], float], i: int, j: int, prev: tuple[int,
     return None
 
 
-# -- index refinement (issue 17) ------------------------------------------------------------------
+# -- index refinement ------------------------------------------------------------------------------
 # STA interpolates a constraint table linearly between its index values. Where setup is strongly
 # curved or jumps in the CLK slew (the outermost 5 % crossing of a falling D moves from the steep part
 # of the curve to its shoulder between two columns), no interpolation on the kit's index follows it,
