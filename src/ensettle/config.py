@@ -83,7 +83,7 @@ NETLIST_KINDS = ("pex", "cdl")  # extracted .sp and plain .cdl, never blended
 # 3.4 ps on INVx1 (limit 2 ps; delay is curved in slew at light load), measured by `ensettle verify`.
 DELAY_SLEW_GRID_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 DELAY_LOAD_GRID_F = (0.72e-15, 1.44e-15, 2.88e-15, 5.76e-15, 11.52e-15, 23.04e-15, 46.08e-15)
-# Setup/hold on the kit's 7x7 constraint index (5-320 ps, issue 7): on the 3x3 (10/40/160 ps) a placed
+# Setup/hold on the kit's 7x7 constraint index (5-320 ps): on the 3x3 (10/40/160 ps) a placed
 # and routed ASAP7 design timed by OpenSTA put 53 of 70 hold and 26 of 70 setup lookups below the index
 # (its flops' D pins see 6.7-10.9 ps).
 CONSTRAINT_SLEW_GRID_S = DELAY_SLEW_GRID_S

@@ -455,7 +455,7 @@ def search_section(out: Path) -> list[str]:
         worst = max(b["agreement"], key=lambda a: abs(a["error_s"]))
         lines += ["### `ensettle bench`: the plain bisection and the curve search side by side", "",
                   "One run, uncached: the curve search over whole tables, then the plain search (bracket-then-bisect "
-                  "per pushout setting with four outer checks, the search before issue 7) at the 3x3 points "
+                  "per pushout setting with four outer checks, the search the curve search replaced) at the 3x3 points "
                   "10/40/160 ps of the same tables. Each phase has the whole pool; the curve phase's wall is its "
                   "longest table's (a table's curves run one after another, each guessed from the last), the "
                   "plain phase's small searches fill every worker.", "",

@@ -26,7 +26,7 @@ from .cells import FLOPS
 from .procedures.constraint import ConstraintPoint, ConstraintTable, constraint_task, table_task
 from .sim.pool import pmap
 
-PLAIN_SLEWS_S = (10e-12, 40e-12, 160e-12)  # the 3x3 grid the plain search wrote before issue 7
+PLAIN_SLEWS_S = (10e-12, 40e-12, 160e-12)  # the 3x3 grid the plain search wrote before the 7x7 index
 
 
 @dataclass

@@ -1,4 +1,4 @@
-"""The curve search (issue 7) against the plain bisection it replaced, and its shorter transients against
+"""The curve search against the plain bisection it replaced, and its shorter transients against
 the long ones, on the session's characterized setup/hold tables (DFFHQNx1, both netlist kinds).
 
 - The plain search (procedures/constraint.py `constraint_task`: bracket-then-bisect per pushout setting,
@@ -10,7 +10,7 @@ the long ones, on the session's characterized setup/hold tables (DFFHQNx1, both 
   ramp. Every probe of SHORT_CURVES is re-run with the long
   timeline: each must pass or fail both targets the same way, so the written value (a probe's offset)
   is the same offset, and clock-to-Q may move by no more than SHORT_C2Q_TOL_S.
-- Transients per value: the median over every table is at most 5 (issue 7's figure; 18.8 before).
+- Transients per value: the median over every table is at most 5 (the curve search's figure; 18.8 before).
 """
 import json
 from dataclasses import replace

@@ -93,7 +93,7 @@ def test_verify_points_are_off_every_grid_and_inside_it():
     for c in LOADS_F:
         assert not on_grid(config.DELAY_LOAD_GRID_F, c) and not outside(config.DELAY_LOAD_GRID_F, c)
     # (D slew, CLK slew): both indices off the grid
-    # (D slew, CLK slew): both indices off the grid, one D slew below 10 ps (issue 7)
+    # (D slew, CLK slew): both indices off the grid, one D slew below 10 ps
     assert [tuple(p) for p in CONSTRAINT_POINTS_S] == [pytest.approx((5 * 2 ** 0.5 * PS, 20 * 2 ** 0.5 * PS), rel=1e-12),
                                                       pytest.approx((160 * 2 ** 0.5 * PS, 5 * 2 ** 0.5 * PS), rel=1e-12),
                                                       pytest.approx((40 * 2 ** 0.5 * PS, 80 * 2 ** 0.5 * PS), rel=1e-12)]

@@ -44,7 +44,7 @@ def test_grids_are_kit_index_values():
     kit_loads_ff = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
     assert tuple(round(s * 1e12, 6) for s in config.DELAY_SLEW_GRID_S) == kit_slews_ps
     assert tuple(round(c * 1e15, 6) for c in config.DELAY_LOAD_GRID_F) == kit_loads_ff
-    assert tuple(round(s * 1e12, 6) for s in config.CONSTRAINT_SLEW_GRID_S) == kit_slews_ps  # issue 7: the kit's 7x7
+    assert tuple(round(s * 1e12, 6) for s in config.CONSTRAINT_SLEW_GRID_S) == kit_slews_ps  # the kit's 7x7
 
 
 def _sdc(kind: str) -> list[list[str]]:

@@ -67,7 +67,7 @@ SLEWS_S = midpoints(config.DELAY_SLEW_GRID_S)  # 7.1, 14, 28, 57, 113, 226 ps
 LOADS_F = midpoints(config.DELAY_LOAD_GRID_F)  # 1.02 ... 32.6 fF
 CONSTRAINT_SLEWS_S = midpoints(config.CONSTRAINT_SLEW_GRID_S)  # 7.1, 14, 28, 57, 113, 226 ps
 # (D slew, CLK slew), both indices off the grid:
-# - 7.1 / 28 ps: a D slew below 10 ps, where a routed design's flops see theirs (issue 7); setup and
+# - 7.1 / 28 ps: a D slew below 10 ps, where a routed design's flops see theirs; setup and
 #   hold differ there between D edges by more than CONSTRAINT_TOL (a rise/fall swap is caught);
 # - 226 / 7.1 ps: a slow D against a fast clock, where every constraint entry of every flop is more
 #   than twice CONSTRAINT_TOL from zero (measured: 5.2 ps and up), so a factor of 2 on any entry misses;

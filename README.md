@@ -24,7 +24,7 @@ error) and exits non-zero when a check could not run (a simulation, measurement 
 an entry no check covers, a report section missing, a table cell that is not a number), zero otherwise.
 `ensettle verify LIB...` re-simulates a written Liberty with independent decks and exits non-zero on
 any entry that misses, or that is absent without the file saying why. `ensettle bench --out out --main out` runs the plain
-setup/hold bisection (the search before issue 7) and the curve search side by side, uncached, on
+setup/hold bisection (the search the curve search replaced) and the curve search side by side, uncached, on
 DFFHQNx1's tables (the plain one at their 3x3 points 10/40/160 ps), prints transients, CPU and wall
 per constraint value and their ratios, the two within 2 ps at every common value, and the main job's
 runs and CPU-seconds per arc class; it writes `out/results/bench.json`, which the report shows.

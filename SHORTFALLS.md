@@ -16,7 +16,7 @@ row:
 
 Rows of cells CI does not characterize (DFFHQNx2: README "CI sample") and of Method C's slews beyond
 CI's name the main job that measured them; CI cannot measure them within its time (the CI run already
-takes longer than the brief's 60 minutes: issue7-ci-wall).
+takes longer than the brief's 60 minutes: cost-ci-wall).
 
 | id | figure | limit | measured | run | reason |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ takes longer than the brief's 60 minutes: issue7-ci-wall).
 | agree-DFFHQNx2-cdl-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 9.6% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Reference 4.99 ps, tau_A 5.47 ps, tau_B 5.07 ps (B within 1.7 % of the reference). Beyond the brief's figure: no class bound is claimed; the Liberty's MTBF figures are B's. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |
-| issue7-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 6699 (pex), 2858 (cdl): the kit's 7x7 columns 4342 and 2004, the refinement's 2356 and 853; at 15526e9 (7x7 alone) 4360 and 1786 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | The tables hold 5.4x the values of the 3x3 (49 points, not 9) and, since issue 17, up to 6 refined CLK columns per table (21 on each kind's 3 flops: 196 curves pex, 147 cdl, +25 %). The 7x7 columns take 10.5 runs per curve (5.3 per value, as before); a refinement curve takes 16-17: its guess is the chord across a jump, so its bracket widens and its walk runs long. CPU per 7x7 value is as at 15526e9 (4342 against 4360 pex). Issue 18's sessions take the start off every run; a refinement guess from the nearer column's own side would cut its probes. |
-| issue7-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 2507 (pex), 1243 (cdl); 1839 and 838 at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | As issue7-setup-hold-cpu-7x7: setup/hold is 79 % of the cell's CPU (1992 of 2507 pex, 979 of 1243 cdl), its refinement included; Method A (keeper) was not in the 1085/605 it is measured against. |
-| issue7-main-job-wall | the main job (`bash run.sh characterize`: DFFHQNx1, DFFHQNx2, DFFLQNx1, INVx1, both kinds, TT, Methods A, B and C at seven CLK slews, the gate's verify of every candidate and of every written file, agreement) on 8 cores | 10 min | 55 min 15 s on 6 cores beside a CI run (315 CPU-min user); 33 min 50 s on 8 cores at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | CPU by arc class (pex / cdl): setup/hold 6699 / 2858 s (3 flops, 7x7 plus refinement), Method C 1949 / 996 s, Method B 870 / 477 s, Method A 317 / 159 s, clock-to-Q 377 / 163 s; verify and the agreement runs the rest. Seven brief cells at this rate: about 3980 CPU-s per flop on both kinds, 27800 CPU-s, 58 minutes on 8 cores before Method C, verify and the agreement (samples/report.md, CPU per cell). |
-| issue7-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min (issue 7); 60 min (the brief) | 100 min 15 s (6015 s, 641 tests, commit ae5a7e3); 70 min 33 s at 15526e9 | `.ci/run` on a clean clone (empty HOME, CI=true, no stdin, `taskset -c 0,1`), commit ae5a7e3, 2026-12-17, beside the main job on cores 2-7 for its first 55 min | The session's pipeline (DFFHQNx1, DFFLQNx1, INVx1, both kinds, Methods A, B and C at 5/10/20 ps, the candidates' verify, the gate, the written files' verify, agreement) took 87 min of it (5240 s), the tests 12 min. Its setup/hold curves took 6127 CPU-s of 8370 characterization CPU-s: the kit's 7x7 columns 4050, the refinement issue 17 added 2077 (17 min on 2 cores). The run is CPU-bound (187 CPU-min user in 100 min on 2 cores), so a free machine saves little. What would bring it down: issue 18's sessions (the start of every run), and refinement guesses that cost fewer probes (issue7-setup-hold-cpu-7x7). |
+| cost-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 6699 (pex), 2858 (cdl): the kit's 7x7 columns 4342 and 2004, the refinement's 2356 and 853; at 15526e9 (7x7 alone) 4360 and 1786 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | The tables hold 5.4x the values of the 3x3 (49 points, not 9) and, since the gate, up to 6 refined CLK columns per table (21 on each kind's 3 flops: 196 curves pex, 147 cdl, +25 %). The 7x7 columns take 10.5 runs per curve (5.3 per value, as before); a refinement curve takes 16-17: its guess is the chord across a jump, so its bracket widens and its walk runs long. CPU per 7x7 value is as at 15526e9 (4342 against 4360 pex). One ngspice session per sweep would take the start off every run; a refinement guess from the nearer column's own side would cut its probes. |
+| cost-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 2507 (pex), 1243 (cdl); 1839 and 838 at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | As cost-setup-hold-cpu-7x7: setup/hold is 79 % of the cell's CPU (1992 of 2507 pex, 979 of 1243 cdl), its refinement included; Method A (keeper) was not in the 1085/605 it is measured against. |
+| cost-main-job-wall | the main job (`bash run.sh characterize`: DFFHQNx1, DFFHQNx2, DFFLQNx1, INVx1, both kinds, TT, Methods A, B and C at seven CLK slews, the gate's verify of every candidate and of every written file, agreement) on 8 cores | 10 min | 55 min 15 s on 6 cores beside a CI run (315 CPU-min user); 33 min 50 s on 8 cores at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | CPU by arc class (pex / cdl): setup/hold 6699 / 2858 s (3 flops, 7x7 plus refinement), Method C 1949 / 996 s, Method B 870 / 477 s, Method A 317 / 159 s, clock-to-Q 377 / 163 s; verify and the agreement runs the rest. Seven brief cells at this rate: about 3980 CPU-s per flop on both kinds, 27800 CPU-s, 58 minutes on 8 cores before Method C, verify and the agreement (samples/report.md, CPU per cell). |
+| cost-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min (the curve search's goal); 60 min (the brief) | 100 min 15 s (6015 s, 641 tests, commit ae5a7e3); 70 min 33 s at 15526e9 | `.ci/run` on a clean clone (empty HOME, CI=true, no stdin, `taskset -c 0,1`), commit ae5a7e3, 2026-12-17, beside the main job on cores 2-7 for its first 55 min | The session's pipeline (DFFHQNx1, DFFLQNx1, INVx1, both kinds, Methods A, B and C at 5/10/20 ps, the candidates' verify, the gate, the written files' verify, agreement) took 87 min of it (5240 s), the tests 12 min. Its setup/hold curves took 6127 CPU-s of 8370 characterization CPU-s: the kit's 7x7 columns 4050, the refinement the refinement added 2077 (17 min on 2 cores). The run is CPU-bound (187 CPU-min user in 100 min on 2 cores), so a free machine saves little. What would bring it down: one ngspice session per sweep (the start of every run), and refinement guesses that cost fewer probes (cost-setup-hold-cpu-7x7). |
