@@ -1,4 +1,4 @@
-"""The figures the brief and issue 2 fix, in one place and in SI units.
+"""The figures the brief and the specification fix, in one place and in SI units.
 
 Every tolerance, limit, corner and grid that a gate or a deck uses is read from here, and
 `tests/unit/test_spec_values.py` compares each one with the brief's own words.
@@ -128,7 +128,7 @@ META_A_DC_COARSE_V = 1e-3  # transfer-curve sweep over the rails: finds the one 
 META_A_DC_FINE_V = 1e-6  # fine sweep +/- 2 coarse steps around it; Vmeta by linear interpolation
 META_A_BRACKET_V = 1e-5  # the .ic bisection starts this far either side of the DC Vmeta (10 fine steps)
 META_A_RESOLUTION_V = 1e-18  # below a double's spacing at 0.35 V: only ordering, the float or the count end it
-META_A_K_START = 2.0  # sweep |dV| = 10**-k from k = 2 (issue 5) ...
+META_A_K_START = 2.0  # sweep |dV| = 10**-k from k = 2 ...
 META_A_PER_DECADE = 4  # ... in quarter decades (4 points per decade, as Method B's walk)
 # Fit window, upper end: |loop gain x dV| at most 2 % of VDD at the opened loop's output. Measured on
 # the loop node: the local slope is within 1 % of its plateau from 1e-4 V down (gain 2270, 2 % VDD =
@@ -161,8 +161,8 @@ WINDOW_LN_TOL = 0.22314355131420976  # ln(1.25)
 # Method B's D slew (META_D_SLEW_S) and QN load (META_LOAD_F), both D edges, both netlist kinds.
 # Method C is a study of how one flop's setup and window track its clock edge: it runs on these cells.
 METHOD_C_CELLS = ("DFFHQNx1_ASAP7_75t_R",)
-METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)  # issue 5: the kit's slew index
+METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)  # the kit's slew index
 # CI's subset: 20 ps is Method B's own (cached); 5 and 10 ps are the cheapest others (measured, both kinds
 # and D edges: 298 and 265 CPU-s per slew against 302, 354, 376, 495 at 40, 80, 160, 320 ps).
 METHOD_C_TEST_SLEWS_S = (5e-12, 10e-12, 20e-12)
-METHOD_C_DT_META_RESOLUTION_S = 1e-15  # issue 5: Method B's coarse bisection, to 1e-3 ps, is enough for the window
+METHOD_C_DT_META_RESOLUTION_S = 1e-15  # Method B's coarse bisection, to 1e-3 ps, is enough for the window
