@@ -1,4 +1,4 @@
-"""Method C: setup, the metastable window and tau against the CLK slew (issue 5).
+"""Method C: setup, the metastable window and tau against the CLK slew.
 
 At each CLK slew of config.METHOD_C_CLK_SLEWS_S, with Method B's D slew and QN load
 (config.META_D_SLEW_S, config.META_LOAD_F), for D rising and D falling separately:
