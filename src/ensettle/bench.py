@@ -55,11 +55,17 @@ class Context:
         return replace(self, kind=kind, overrides=())
 
     def run(self, deck: str, tstop_s: float) -> SimResult:
-        return self.sim.run(deck, tstop_s)
+        res = self.sim.run(deck, tstop_s)
+        self.note_run(res.cpu_s, res.cached)
+        return res
+
+    def note_run(self, cpu_s: float, cached: bool) -> None:
+        """Told of every run made through this context (a process, or a point of a live session);
+        a counting context (procedures/clock_slew.py) tallies them."""
 
     # -- decks -------------------------------------------------------------------------------
     def flop_deck(self, cell: str, clk: Waveform, d: Waveform, load_f: float, tstop_s: float,
-                  tmax_s: float, title: str) -> str:
+                  tmax_s: float, title: str, initial: str = "", save: str = "v(clk) v(d) v(qn)") -> str:
         c = flop(cell)
         sub = self.subckt(cell)
         nets = {c.clock: "clk", c.data: "d", c.out: "qn", "VDD": "vdd", "VSS": "vss"}
@@ -74,6 +80,8 @@ class Context:
             d_pwl=d.pwl(self.vdd_v, self.slew_fraction),
             dut=sub.instance("X1", nets),
             load_f=f"{load_f:.6e}",
+            initial=initial,
+            save=save,
             tstep_s=f"{tmax_s:.6e}",
             tstop_s=f"{tstop_s:.9e}",
             tmax_s=f"{tmax_s:.6e}",

@@ -26,6 +26,7 @@ from .procedures.clock_slew import clock_slew_tasks
 from .procedures.clock_slew import tau_task as slew_tau_task
 from .procedures.pin_cap import PinCap, pin_cap_task, pin_cap_tasks
 from .liberty.write import library_name
+from .progress import Progress, TaskError
 from .sim.pool import pmap
 
 
@@ -55,49 +56,66 @@ METHODS = ("A", "B", "C")  # metastability methods: A the keeper, B the cell its
 
 
 def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = METHODS,
-               slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S) -> list[tuple[str, tuple[Callable, Any]]]:
-    """(arc class, (task function, its argument)) for every small independent job on one netlist kind."""
+               slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S
+               ) -> list[tuple[str, str, tuple[Callable, Any]]]:
+    """(arc class, cell, (task function, its argument)) for every small independent job on one netlist kind."""
     unknown = set(methods) - set(METHODS)
     if unknown:
         raise KeyError(f"unknown metastability methods {sorted(unknown)}: known {', '.join(METHODS)}")
-    items: list[tuple[str, tuple[Callable, Any]]] = []
+    items: list[tuple[str, str, tuple[Callable, Any]]] = []
     for cell in cells:
         describe(cell)  # an unknown cell is an error that lists the known ones, before any task
     flops = [cell for cell in cells if cell in FLOPS]
     # the longest sequential jobs (a constraint table, one Method B D edge, one cell's Method A) go first
     # so the pool ends together
-    items += [("setup_hold", (table_task, a)) for cell in flops for a in table_tasks(ctx, cell)]
+    items += [("setup_hold", cell, (table_task, a)) for cell in flops for a in table_tasks(ctx, cell)]
     if "B" in methods:
-        items += [("metastability", (meta_edge_task, (ctx, MetaSpec(cell=cell, d_rising=r))))
+        items += [("metastability", cell, (meta_edge_task, (ctx, MetaSpec(cell=cell, d_rising=r))))
                   for cell in flops for r in (True, False)]
     if "A" in methods:
-        items += [("keeper", (pair_task, (ctx, PairSpec(cell)))) for cell in flops]
-    late: list[tuple[str, tuple[Callable, Any]]] = []
+        items += [("keeper", cell, (pair_task, (ctx, PairSpec(cell)))) for cell in flops]
+    late: list[tuple[str, str, tuple[Callable, Any]]] = []
     if "C" in methods:
         for cell in (c for c in flops if c in config.METHOD_C_CELLS):
             for fn, args in clock_slew_tasks(ctx, cell, slews_s):
                 # Method C's tau at Method B's own CLK slew is Method B's run: queued last, it reads
                 # the run cache instead of simulating the same decks beside Method B
                 shared = "B" in methods and fn is slew_tau_task and args[3] == config.META_CLK_SLEW_S
-                (late if shared else items).append(("clock_slew", (fn, args)))
+                (late if shared else items).append(("clock_slew", cell, (fn, args)))
     for cell in cells:
         if cell in FLOPS:
-            items += [("clk_to_q", (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
+            items += [("clk_to_q", cell, (c2q_task, a)) for a in c2q_tasks(ctx, cell)]
         if cell in COMBS:
-            items += [("combinational", (comb_task, a)) for a in comb_tasks(ctx, cell)]
-        items += [("pin_capacitance", (pin_cap_task, a)) for a in pin_cap_tasks(ctx, cell)]
+            items += [("combinational", cell, (comb_task, a)) for a in comb_tasks(ctx, cell)]
+        items += [("pin_capacitance", cell, (pin_cap_task, a)) for a in pin_cap_tasks(ctx, cell)]
     return items + late
 
 
 def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | None = None,
-                 methods: tuple[str, ...] = METHODS, slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S
-                 ) -> dict[str, KindResults]:
-    """Run every task of every netlist kind in one pool; merge per kind."""
-    labelled = [(ctx.kind, klass, item) for ctx in ctxs
-                for klass, item in cell_tasks(ctx, cells, methods, slews_s)]
-    results = pmap(_call, [item for _, _, item in labelled], n_workers)
+                 methods: tuple[str, ...] = METHODS, slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S,
+                 progress: Progress | None = None) -> dict[str, KindResults]:
+    """Run every task of every netlist kind in one pool; merge per kind.
+
+    `progress` is told each task's (netlist kind, cell, arc class) before the pool starts and each
+    result as it finishes. A task that raises ends the job with a TaskError naming its netlist kind,
+    cell, arc class, point and log, raised from the task's own exception."""
+    labelled = [(ctx.kind, klass, cell, item) for ctx in ctxs
+                for klass, cell, item in cell_tasks(ctx, cells, methods, slews_s)]
+
+    def failed(index: int, exc: Exception) -> None:
+        kind, klass, cell, (_, args) = labelled[index]
+        raise TaskError.of(kind, cell, klass, args, exc) from exc
+
+    if progress is not None:
+        progress.start([(kind, cell, klass) for kind, klass, cell, _ in labelled])
+    try:
+        results = pmap(_call, [item for *_, item in labelled], n_workers,
+                       on_done=progress.done if progress is not None else None, on_error=failed)
+    finally:
+        if progress is not None:
+            progress.finish()
     out = {ctx.kind: KindResults(ctx.kind) for ctx in ctxs}
-    for (kind, klass, _), res in zip(labelled, results):
+    for (kind, klass, _, _), res in zip(labelled, results):
         kr = out[kind]
         kr.cpu_s[klass] = kr.cpu_s.get(klass, 0.0) + getattr(res, "cpu_s", 0.0)
         runs = getattr(res, "runs", 1)

@@ -137,16 +137,22 @@ def cmd_characterize(ns: argparse.Namespace) -> int:
     workers, out = _workers(ns.workers), _out_folder(ns.out)
     _kit(kinds)
     from .pipeline import format_summary, run_characterize
+    from .progress import Progress, TaskError
 
-    job = run_characterize(
-        cells=cells,
-        out_dir=out,
-        kinds=kinds,
-        n_workers=workers,
-        use_cache=not ns.no_cache,
-        methods=methods,
-    )
-    print(format_summary(job))
+    try:
+        job = run_characterize(
+            cells=cells,
+            out_dir=out,
+            kinds=kinds,
+            n_workers=workers,
+            use_cache=not ns.no_cache,
+            methods=methods,
+            progress=Progress(sys.stderr, quiet=ns.quiet),
+        )
+    except TaskError as exc:  # a simulation that failed: its cell, arc, point and log, status 1
+        print(f"ensettle: error: {exc}", file=sys.stderr)
+        return 1
+    print(format_summary(job, out))
     return 0 if job.ok else 1
 
 
@@ -206,6 +212,9 @@ def build_parser() -> argparse.ArgumentParser:
                    help="metastability methods, separated by commas: A (the keeper: .ic on the resolving "
                         "loop), B (the cell through its clock path), C (clock slew sweep); '' for none "
                         "(default A,B,C)")
+    c.add_argument("--quiet", action="store_true",
+                   help="no progress on stderr (by default: a bar on a terminal, else one line per netlist "
+                        "kind, cell and arc class as it completes); the closing summary is still printed")
     c.set_defaults(fn=cmd_characterize)
 
     v = sub.add_parser("verify", help="re-simulate a written Liberty with independent decks; non-zero on a miss")

@@ -20,6 +20,8 @@ from .gate import GateResult
 from .liberty.area import cell_area_um2
 from .liberty.model import Library
 from .liberty.write import write_library
+from .progress import Progress
+from .shortfalls import ROOT, read_shortfalls
 
 
 def _jsonable(obj):
@@ -81,7 +83,8 @@ def _declared_match(key: str, gate: GateResult, table: pd.DataFrame) -> list[str
 def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ...] = config.NETLIST_KINDS,
                      n_workers: int | None = None, use_cache: bool = True, methods: tuple[str, ...] = METHODS,
                      corner: config.Corner = config.TT,
-                     slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S) -> MainJob:
+                     slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S,
+                     progress: Progress | None = None) -> MainJob:
     """Characterize `cells` on each netlist kind, check every entry, and write only what passed.
 
     Per netlist kind and pushout setting a candidate library holds every entry measured; it is checked
@@ -90,7 +93,9 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
     missed, and the rest is written, then re-verified from the file itself (its own units, the runs
     from the cache): every entry written must pass, and every unit left out must be declared in it.
     `methods` selects the metastability methods (A the keeper, B the cell, C clock slew); where A and
-    B both ran, their agreement with direct runs is measured too; Method C runs at `slews_s`."""
+    B both ran, their agreement with direct runs is measured too; Method C runs at `slews_s`.
+    `progress` reports the characterization's pool as it runs (progress.Progress); a task that fails
+    ends the job with progress.TaskError."""
     from .checks.verify import verify_library, verify_model
 
     out_dir = Path(out_dir)
@@ -98,7 +103,7 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
     res_dir = out_dir / "results"
     t0 = time.time()
     ctxs = [make_context(kind, out_dir / "runs", corner=corner, use_cache=use_cache) for kind in kinds]
-    results = characterize(ctxs, cells, n_workers, methods, slews_s)
+    results = characterize(ctxs, cells, n_workers, methods, slews_s, progress)
     areas = {cell: cell_area_um2(ctxs[0].kit, cell) for cell in cells}
     candidates: dict[str, Library] = {}
     for ctx in ctxs:
@@ -158,14 +163,54 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
     return job
 
 
-def format_summary(job: MainJob) -> str:
-    """What `ensettle characterize` prints at its end: per library, what was written and left out."""
-    lines = []
+def format_summary(job: MainJob, out_dir: Path | None = None,
+                   shortfalls_path: Path = ROOT / "SHORTFALLS.md") -> str:
+    """What `ensettle characterize` prints at its end: per library, what was written, its worst margin
+    against the limit, and what was left out; the recorded Method B failures (never written); the files
+    written (`out_dir`: the folder of the libraries unless given); the SHORTFALLS rows this run stands
+    behind and how many rows SHORTFALLS.md holds; the problems and the verdict."""
+    limit = 1.0  # a margin is |error| / limit of the entry's own gate: 1.0 is the limit itself
+    try:
+        rows = read_shortfalls(shortfalls_path) if Path(shortfalls_path).is_file() else None
+        unread = "" if rows is not None else f"SHORTFALLS.md: none at {shortfalls_path}"
+    except (OSError, ValueError) as exc:
+        rows, unread = None, f"SHORTFALLS.md: cannot read {shortfalls_path}: {exc}"
+
+    def listed(row_id: str) -> str:
+        if rows is None:
+            return ""
+        return " (in SHORTFALLS.md)" if row_id in rows else " (NOT in SHORTFALLS.md)"
+
+    lines, stands = [], []
     for key, s in job.summaries.items():
+        worst = s["worst_margin_written"]
         lines.append(f"{job.written[key]}: {s['entries_written']} entries written, worst margin "
-                     f"{s['worst_margin_written']:.3f}; {s['entries_left_out']} entries left out in "
-                     f"{s['units_left_out']} units")
+                     f"{worst:.3f}; {s['entries_left_out']} entries left out in {s['units_left_out']} units")
+        lines.append(f"  worst margin {worst:.3f} against limit {limit:.3f}: "
+                     f"{'met' if worst <= limit else 'NOT met'}")  # NaN is not met
         lines += [f"  left out {lo['id']}: {lo['reason']}" for lo in s["left_out"]]
+        stands += [lo["id"] for lo in s["left_out"]]
+    # a Method B edge that gave no tau is recorded, never written (README "What the gate leaves out"):
+    # once per netlist kind, whatever the pushout setting
+    recorded = {(lib.netlist_kind, c.name): c.meta_note for lib in job.candidates.values() for c in lib.cells
+                if c.ff is not None and c.tau_s is None and c.meta_note}
+    for (kind, cell), note in sorted(recorded.items()):
+        lines.append(f"not written, recorded: {cell} {kind} ensettle_tau_b/ensettle_t0_b: {note}")
+        prefix = f"method-b-{cell.split('_')[0]}-{kind}-"
+        found = sorted(r for r in rows or () if r.startswith(prefix))
+        stands += found if found else [prefix + "*"]
+    files = [Path(p) for p in job.written.values()]
+    out_dir = Path(out_dir) if out_dir is not None else (files[0].parent if files else None)
+    if out_dir is not None:
+        files += [p for p in (out_dir / "report.md", out_dir / "figures", out_dir / "results") if p.exists()]
+    if files:
+        lines.append("files written:")
+        lines += [f"  {p}/ ({sum(1 for f in p.iterdir() if f.is_file())} files)" if p.is_dir() else f"  {p}"
+                  for p in files]
+    if stands:
+        lines.append("SHORTFALLS rows this run stands behind:")
+        lines += [f"  {r}{listed(r)}" for r in stands]
+    lines.append(unread or f"SHORTFALLS.md: {len(rows)} rows stand")
     lines += [f"problem: {p}" for p in job.problems]
     lines.append("ensettle characterize: " + ("every written entry passed its check" if job.ok else
                                               f"{len(job.problems)} checks could not run or missed"))

@@ -33,10 +33,10 @@ def described(monkeypatch):
 def test_a_flop_joins_by_its_description_alone(described, tmp_path):
     ctx = make_context("cdl", tmp_path / "runs")
     assert ctx.subckt(NEW).ports  # the port check passed against the kit's netlist
-    classes = Counter(k for k, _ in cell_tasks(ctx, (NEW,), methods=("B",)))
+    classes = Counter(k for k, _, _ in cell_tasks(ctx, (NEW,), methods=("B",)))
     assert classes == {"metastability": 2, "setup_hold": 2 * 2, "clk_to_q": 2 * 7 * 7,
                        "pin_capacitance": 2}
-    loads = {args[3] for k, (_, args) in cell_tasks(ctx, (NEW,), methods=()) if k == "clk_to_q"}
+    loads = {args[3] for k, _, (_, args) in cell_tasks(ctx, (NEW,), methods=()) if k == "clk_to_q"}
     assert max(loads) == pytest.approx(92.16e-15)
     for out_rising in (True, False):
         point = c2q_task((ctx, NEW, CLK_SLEW_S, LOAD_F, out_rising, config.TMAX_S))

@@ -1,5 +1,6 @@
 * ensettle ${title}
-* A flip-flop driven on CLK and D by rail-to-rail PWL ramps, QN loaded by a capacitor.
+* A flip-flop driven on CLK and D by rail-to-rail PWL ramps, QN loaded by a capacitor; the .ic lines,
+* where there are any, are the snapshot a capture starts from (procedures/flop_capture.py).
 .include ${model_file}
 ${subckt}
 .temp ${temp_c}
@@ -10,6 +11,7 @@ VCLK clk 0 PWL(${clk_pwl})
 VD d 0 PWL(${d_pwl})
 ${dut}
 CLOAD qn 0 ${load_f}
-.save v(clk) v(d) v(qn)
+${initial}
+.save ${save}
 .tran ${tstep_s} ${tstop_s} 0 ${tmax_s}
 .end

@@ -31,7 +31,7 @@ def c2q_task(args: tuple[Context, str, float, float, bool, float]) -> C2QPoint:
     d_slew = config.CONSTRAINT_SLEW_GRID_S[0]
     spec = CaptureSpec(cell, clk_slew_s, d_slew, load_f, captured_high,
                        ref_offset_s(clk_slew_s, d_slew, ctx.slew_fraction), tail="table")
-    cap: Capture = capture(ctx, spec, tmax_s)
+    cap: Capture = capture(ctx, spec, tmax_s, f"{cell} {ctx.kind} clk_to_q")
     if cap.c2q_s is None or cap.transition_s is None:
         raise RuntimeError(f"{cell} {ctx.kind}: QN did not switch on an undisturbed capture "
                            f"(clk slew {clk_slew_s:.3e}, load {load_f:.3e}); run {cap.run_dir}")

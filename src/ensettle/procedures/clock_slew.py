@@ -35,7 +35,6 @@ import numpy as np
 from .. import config
 from ..bench import Context
 from ..search import bisect_boundary
-from ..sim.runner import SimResult
 from .constraint import curve_task
 from .flop_capture import fail_offset_s, ref_offset_s
 from .meta_cell import CaptureEvaluator, MetaSpec, measure_edge
@@ -50,7 +49,7 @@ _PS = 1e12  # scaling inside the least-squares problem only
 @dataclass
 class RunCount:
     runs: int = 0  # every run the task asked for, cached ones included
-    cached: int = 0  # runs read back from their run folder (deck hash already run)
+    cached: int = 0  # runs read back from the point cache or their run folder (already run)
     cpu_s: float = 0.0  # CPU-seconds of the runs this task simulated; a cached run costs nothing here
 
 
@@ -60,14 +59,12 @@ class CountingContext(Context):
 
     count: RunCount = field(default_factory=RunCount, compare=False, hash=False)
 
-    def run(self, deck: str, tstop_s: float) -> SimResult:
-        res = super().run(deck, tstop_s)
+    def note_run(self, cpu_s: float, cached: bool) -> None:
         self.count.runs += 1
-        if res.cached:  # its stored CPU was spent by whichever task ran it first
+        if cached:  # its stored CPU was spent by whichever task ran it first
             self.count.cached += 1
         else:
-            self.count.cpu_s += res.cpu_s
-        return res
+            self.count.cpu_s += cpu_s
 
 
 def counting(ctx: Context) -> CountingContext:

@@ -61,19 +61,27 @@ def _spec(cell: str, kind: str, d_rising: bool, d_slew_s: float, clk_slew_s: flo
                        hold_offset_s=offset_s, tail="search")
 
 
+def _label(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s: float, clk_slew_s: float,
+           search: str) -> str:
+    """Which search a probe belongs to, as the point cache records it."""
+    return (f"{cell} {ctx.kind} {kind} D {'rise' if d_rising else 'fall'} sd={d_slew_s:.3e} "
+            f"sc={clk_slew_s:.3e} {search}")
+
+
 def constraint_task(args: tuple[Context, str, str, bool, float, float, float, float]) -> ConstraintPoint:
     ctx, cell, kind, d_rising, d_slew_s, clk_slew_s, pushout, tmax_s = args
     frac = ctx.slew_fraction
     cpu = [0.0]
     ref_x = ref_offset_s(clk_slew_s, d_slew_s, frac)
-    ref = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, ref_x, frac), tmax_s)
+    label = _label(ctx, cell, kind, d_rising, d_slew_s, clk_slew_s, "plain")
+    ref = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, ref_x, frac), tmax_s, label)
     cpu[0] += ref.cpu_s
     if ref.c2q_s is None:
         raise RuntimeError(f"{cell} {ctx.kind} {kind}: no capture at the undisturbed offset; run {ref.run_dir}")
     target = (1.0 + pushout) * ref.c2q_s
 
     def evaluate(x_s: float, tmax: float):
-        cap = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, x_s, frac), tmax)
+        cap = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, x_s, frac), tmax, label)
         cpu[0] += cap.cpu_s
         ok = cap.c2q_s is not None and cap.c2q_s <= target
         return cap.c2q_s, ok, cap.tmax_s
@@ -188,7 +196,8 @@ def curve_task(args: tuple) -> ConstraintCurve:
     frac = ctx.slew_fraction
     cost = [0, 0.0]
     ref_x = ref_offset_s(clk_slew_s, d_slew_s, frac)
-    ref = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, ref_x, frac), tmax_s)
+    label = _label(ctx, cell, kind, d_rising, d_slew_s, clk_slew_s, "curve")
+    ref = capture(ctx, _spec(cell, kind, d_rising, d_slew_s, clk_slew_s, ref_x, frac), tmax_s, label)
     cost[0] += 1
     cost[1] += ref.cpu_s
     if ref.c2q_s is None or ref.transition_s is None:
@@ -208,7 +217,7 @@ def curve_task(args: tuple) -> ConstraintCurve:
     def evaluate(x_s: float, tmax: float):
         spec = replace(_spec(cell, kind, d_rising, d_slew_s, clk_slew_s, x_s, frac), tail_s=tail,
                        lead_s=None if lead is None else max(lead, x_s))
-        cap = capture(ctx, spec, tmax)
+        cap = capture(ctx, spec, tmax, label)
         cost[0] += 1
         cost[1] += cap.cpu_s
         return cap.c2q_s, cap.tmax_s

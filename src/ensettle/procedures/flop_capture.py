@@ -8,17 +8,36 @@ is inverted, so every "rise" of CLK below is its sampling edge:
   2. D moves to the captured value `setup_offset_s` before the measured CLK edge (50 % to 50 %).
   3. For a hold event, D leaves the captured value again `hold_offset_s` after the CLK edge.
   4. The measured CLK edge; clock-to-Q is CLK at its input threshold to QN at its output threshold.
-The capture counts only if QN ends at the captured value's rail (within 10 % of the swing) at tstop.
+The capture counts only if QN ends at the captured value's rail (within 10 % of the swing) at tstop,
+and QN must sit at its rail when the measured CLK ramp starts.
+
+The storing pulse ends at the same time in every capture (`snapshot_time_s`: D never moves before
+it), so it is simulated once per cell, netlist kind, captured value and load: that run's node
+voltages at that time (every node, the devices' internal ones too) are the snapshot every capture
+starts from, given to ngspice as `.ic` (the operating point is solved with every node held there,
+then released), with the rest of the timeline shifted by the snapshot time. Measured: clock-to-Q
+from the snapshot equals the whole run's within 3e-20 s (extracted DFFHQNx1, both D edges, near and
+far from the clock edge; tests/sim/test_constraint_search.py holds it), at about 0.55x its CPU: the
+pulse and the operating point's gmin stepping are no longer simulated per probe.
+
+Every capture of one cell, netlist kind, captured value and load is a point of ONE base circuit run
+in a live ngspice (sim/live.py): the point alters CLK's and D's PWL and runs its own `tran`; its
+measured figures are cached by the base's hash and the point. `capture_process` runs the whole
+timeline as a process of its own (as every capture ran before the live sessions): `ensettle bench`
+runs it beside the session, and a test holds the two to the same clock-to-Q.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import functools
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
+from .. import config
 from ..bench import Context
 from ..cells import flop
 from ..measure import crossing, transition_time
+from ..sim.live import Point, PointCache, session
 from ..stimuli import Ramp, Waveform
 
 INIT_SLEW_S = 10e-12  # the storing pulse's edges; not a characterized slew
@@ -26,6 +45,7 @@ INIT_WIDTH_S = 80e-12
 SETTLE_S = 100e-12  # margin between ramps that must not interact
 INIT_SETTLE_S = 150e-12
 INIT_SETTLE_S_PER_F = 25e-12 / 1e-15
+VECTORS = ("v(clk)", "v(qn)")
 TAIL_S = {"table": 700e-12, "search": 220e-12, "meta": 500e-12}  # extracted clock-to-Q reaches ~310 ps near the floor
 
 
@@ -72,8 +92,9 @@ class Capture:
     out_rising: bool
     t_clk_s: float
     tmax_s: float
-    cpu_s: float
-    run_dir: str
+    cpu_s: float  # what the run cost when it ran (a cached point keeps its figure)
+    run_dir: str  # the session folder and point, or the run folder
+    cached: bool = False  # read from the point cache
 
 
 def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float, float]:
@@ -81,7 +102,7 @@ def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float,
     full_i, full_c, full_d = INIT_SLEW_S / frac, spec.clk_slew_s / frac, spec.d_slew_s / frac
     t_init_rise = full_i / 2 + 5e-12
     t_init_fall = t_init_rise + INIT_WIDTH_S
-    t_free = t_init_fall + full_i / 2 + 20e-12  # D may start moving after this
+    t_free = t_init_fall + full_i / 2 + 20e-12  # D may start moving after this (snapshot_time_s)
     ref = spec.ref_offset_s(frac)
     # t_clk stays put while a search moves D inside [-, lead]
     lead = max(spec.setup_offset_s, ref if spec.lead_s is None else spec.lead_s)
@@ -112,35 +133,115 @@ def timeline(spec: CaptureSpec, frac: float) -> tuple[Waveform, Waveform, float,
     return clk, d, t_clk, tstop
 
 
-def capture(ctx: Context, spec: CaptureSpec, tmax_s: float) -> Capture:
+def snapshot_time_s(frac: float) -> float:
+    """When the storing pulse's timeline reaches the point D may start moving: the same for every capture."""
+    full_i = INIT_SLEW_S / frac
+    return full_i / 2 + 5e-12 + INIT_WIDTH_S + full_i / 2 + 20e-12
+
+
+def _after(w: Waveform, t_s: float) -> Waveform:
+    """The waveform from t_s on, with t_s as its new zero (every ramp wholly after t_s)."""
+    ramps = tuple(Ramp(r.t50_s - t_s, r.slew_s, r.rising) for r in w.ramps if r.t50_s > t_s)
+    skipped = w.ramps[:len(w.ramps) - len(ramps)]
+    level = skipped[-1].rising if skipped else w.initial_high
+    return Waveform(initial_high=level, ramps=ramps)
+
+
+def snapshot_ic(ctx: Context, cell: str, captured_high: bool, load_f: float) -> str:
+    """`.ic` lines of every node (the devices' internal nodes too) at `snapshot_time_s` of a capture's
+    timeline: the storing pulse has stored the other value, D still holds it. One run per (cell,
+    netlist kind, captured value, load), cached by its deck's hash (only those values are kept)."""
+    frac = ctx.slew_fraction
+    t_snap = snapshot_time_s(frac)
+    spec = CaptureSpec(cell, INIT_SLEW_S, INIT_SLEW_S, load_f, captured_high, 0.0)
+    clk, d, _, _ = timeline(spec, frac)
+    before = lambda w: Waveform(w.initial_high, tuple(r for r in w.ramps if r.t50_s < t_snap))
+    deck = ctx.flop_deck(cell, before(clk), before(d), load_f, t_snap, config.TMAX_S,
+                         f"snapshot D{'0' if captured_high else '1'} stored load={load_f:.3e}", save="all")
+    values, _, _ = ctx.sim.run_final(deck, t_snap)
+    driven = {"v(vdd)", "v(vss)", "v(clk)", "v(d)"}
+    nodes = [f"{name}={value!r}" for name, value in sorted(values.items())
+             if name.startswith("v(") and name not in driven]
+    return "\n".join(".ic " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
+
+
+@functools.lru_cache(maxsize=64)
+def live_base(ctx: Context, cell: str, captured_high: bool, load_f: float) -> str:
+    """The base circuit every capture of (cell, captured value, load) alters: the snapshot's .ic, CLK
+    and D idle at their snapshot levels, and a .tran that is never run (each point runs its own)."""
+    frac = ctx.slew_fraction
+    clk, d, _, _ = timeline(CaptureSpec(cell, INIT_SLEW_S, INIT_SLEW_S, load_f, captured_high, 0.0), frac)
+    idle = lambda w: Waveform(_after(w, snapshot_time_s(frac)).initial_high, ())
+    return ctx.flop_deck(cell, idle(clk), idle(d), load_f, 1e-9, config.TMAX_S,
+                         f"live base D{'1' if captured_high else '0'} captured load={load_f:.3e}",
+                         initial=snapshot_ic(ctx, cell, captured_high, load_f))
+
+
+def point_block(ctx: Context, clk: Waveform, d: Waveform, tstop_s: float, tmax_s: float) -> str:
+    """The ngspice commands of one capture from the snapshot: CLK's and D's PWL and its transient."""
+    v, frac = ctx.vdd_v, ctx.slew_fraction
+    return "\n".join([f"alter @vclk[pwl] = [ {clk.pwl(v, frac)} ]", f"alter @vd[pwl] = [ {d.pwl(v, frac)} ]",
+                      f"tran {tmax_s:.6e} {tstop_s:.9e} 0 {tmax_s:.6e}"])
+
+
+def capture(ctx: Context, spec: CaptureSpec, tmax_s: float, search: str = "") -> Capture:
+    """One capture as a point of its live session from the snapshot (cached by the base's hash and the
+    point); `search` labels the search it belongs to in the point cache."""
     frac = ctx.slew_fraction
     clk, d, t_clk, tstop = timeline(spec, frac)
+    t_snap = snapshot_time_s(frac)
+    base = live_base(ctx, spec.cell, spec.captured_high, spec.load_f)
+    point = Point(point_block(ctx, _after(clk, t_snap), _after(d, t_snap), tstop - t_snap, tmax_s),
+                  tstop - t_snap, VECTORS)
+    cache = PointCache(ctx.sim, base)
+    hit = cache.get(point)
+    if hit is not None:
+        cap = Capture(**{**hit["capture"], "cached": True})
+    else:
+        live = session(ctx.sim, base)
+        vectors, cpu_s = live.run(point)
+        cap = measure(ctx, spec, t_clk, tmax_s, vectors["time"] + t_snap, vectors["v(clk)"], vectors["v(qn)"],
+                      cpu_s, f"{live.folder} point {point.key}")
+        cache.put(point, {"capture": asdict(cap), "search": search})
+    ctx.note_run(cap.cpu_s, cap.cached)
+    return cap
+
+
+def capture_process(ctx: Context, spec: CaptureSpec, tmax_s: float) -> Capture:
+    """The same capture as a process of its own, the whole timeline in one run (the storing pulse
+    included, no .ic): as every capture ran before the live sessions."""
+    clk, d, t_clk, tstop = timeline(spec, ctx.slew_fraction)
     title = (f"capture D{'1' if spec.captured_high else '0'} setup={spec.setup_offset_s:.6e} "
              f"hold={spec.hold_offset_s} sc={spec.clk_slew_s:.3e} sd={spec.d_slew_s:.3e} "
              f"load={spec.load_f:.3e}")
-    deck = ctx.flop_deck(spec.cell, clk, d, spec.load_f, tstop, tmax_s, title)
-    res = ctx.run(deck, tstop)
+    res = ctx.run(ctx.flop_deck(spec.cell, clk, d, spec.load_f, tstop, tmax_s, title), tstop)
+    return measure(ctx, spec, t_clk, tmax_s, res.time, res.v("clk"), res.v("qn"), res.cpu_s, str(res.run_dir))
+
+
+def measure(ctx: Context, spec: CaptureSpec, t_clk: float, tmax_s: float, t: np.ndarray, v_clk: np.ndarray,
+            v_q: np.ndarray, cpu_s: float, where: str) -> Capture:
+    """Clock-to-Q and QN's transition of one capture from its waveforms."""
+    frac = ctx.slew_fraction
     cell = flop(spec.cell)
     out_high = spec.captured_high != cell.out_inverted
     h = ctx.header
-    t, v_clk, v_q = res.time, res.v("clk"), res.v("qn")
     clk_thr = h.input_threshold_pct_rise if cell.clock_rising else h.input_threshold_pct_fall
-    # from the measured edge's ramp start: the storing pulse's edges come before it
+    # from the measured edge's ramp start: a storing pulse's edges come before it
     t_c = crossing(t, v_clk, ctx.level(clk_thr), cell.clock_rising, t_clk - 0.5 * spec.clk_slew_s / frac)
     if t_c is None:
-        raise RuntimeError(f"CLK never crossed its threshold in {res.run_dir}")
+        raise RuntimeError(f"CLK never crossed its threshold in {where}")
     thr = h.output_threshold_pct_rise if out_high else h.output_threshold_pct_fall
     t_q = crossing(t, v_q, ctx.level(thr), out_high, t_c)
     final = v_q[-1]
     settled = final >= 0.9 * ctx.vdd_v if out_high else final <= 0.1 * ctx.vdd_v
     start = v_q[max(0, int(np.searchsorted(t, t_c - 0.5 * spec.clk_slew_s / frac)) - 1)]  # CLK ramp's start
     if (start > 0.02 * ctx.vdd_v) if out_high else (start < 0.98 * ctx.vdd_v):
-        raise RuntimeError(f"QN was not at its rail ({start:.3f} V) before the measured edge: {res.run_dir}")
+        raise RuntimeError(f"QN was not at its rail ({start:.3f} V) before the measured edge: {where}")
     if t_q is None or not settled:
-        return Capture(None, None, out_high, t_c, tmax_s, res.cpu_s, str(res.run_dir))
+        return Capture(None, None, out_high, t_c, tmax_s, cpu_s, where)
     lo_pct = h.slew_lower_threshold_pct_rise if out_high else h.slew_lower_threshold_pct_fall
     hi_pct = h.slew_upper_threshold_pct_rise if out_high else h.slew_upper_threshold_pct_fall
     tr = transition_time(t, v_q, ctx.level(lo_pct), ctx.level(hi_pct), out_high, t_c)
     if tr is not None:
         tr /= h.slew_derate_from_library
-    return Capture(t_q - t_c, tr, out_high, t_c, tmax_s, res.cpu_s, str(res.run_dir))
+    return Capture(t_q - t_c, tr, out_high, t_c, tmax_s, cpu_s, where)

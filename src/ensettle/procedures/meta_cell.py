@@ -79,7 +79,8 @@ class CaptureEvaluator:
         self.tally = tally if tally is not None else Tally()
 
     def __call__(self, offset_s: float, tmax_s: float) -> tuple[float | None, bool, float]:
-        cap = capture(self.ctx, self.spec.capture_spec(offset_s), tmax_s)
+        cap = capture(self.ctx, self.spec.capture_spec(offset_s), tmax_s,
+                      f"{self.spec.cell} {self.ctx.kind} Method B D {self.spec.edge} sc={self.spec.clk_slew_s:.3e}")
         self.tally.runs += 1
         self.tally.cpu_s += cap.cpu_s
         return cap.c2q_s, cap.c2q_s is not None, cap.tmax_s

@@ -203,24 +203,25 @@ class Simulator:
         if self.use_cache and (final / "result.npz").is_file():
             return _load(final)
         work, log_text, cpu_s = self._execute(deck, digest, ["-r", "out.raw"])
-        vectors: dict[str, np.ndarray] = {}
-        raw = work / "out.raw"
-        if raw.is_file() and raw.stat().st_size > 0:
-            rr = RawRead(str(raw), dialect="ngspice", verbose=False)
-            for name in rr.get_trace_names():
-                vectors[name.lower()] = np.asarray(rr.get_trace(name).get_wave(), dtype=float)
-            raw.unlink()
-        if tstop_s is not None:
-            t = vectors.get("time")
-            if t is None or len(t) < 2:
-                raise SimulationError("no time vector in the raw file", work)
-            if t[-1] < tstop_s * (1 - 1e-9):
-                raise SimulationError(f"run stopped at {t[-1]:.6e} s before tstop {tstop_s:.6e} s", work)
+        vectors = _read_raw(work, tstop_s)
         measures, failed = parse_measures(log_text)
         np.savez_compressed(work / "result.npz", cpu_s=cpu_s, **{f"vec:{k}": v for k, v in vectors.items()},
                             **{f"meas:{k}": v for k, v in measures.items()}, failed=np.array(failed, dtype=str))
         final = self._publish(work, digest)
         return SimResult(final, vectors, measures, failed, cpu_s, False, _last_lines(log_text))
+
+    def run_final(self, deck: str, tstop_s: float) -> tuple[dict[str, float], float, Path]:
+        """Waveform mode kept small: every saved vector's last value (the run checked to reach tstop),
+        not its waveform. (name -> value, CPU-seconds, run folder)."""
+        digest = self.deck_hash(deck, "final")
+        final = self._folder(digest)
+        if self.use_cache and (final / "final.json").is_file():
+            done = json.loads((final / "final.json").read_text())
+            return done["values"], done["cpu_s"], final
+        work, _, cpu_s = self._execute(deck, digest, ["-r", "out.raw"])
+        values = {k: float(v[-1]) for k, v in _read_raw(work, tstop_s).items()}
+        (work / "final.json").write_text(json.dumps({"values": values, "cpu_s": cpu_s}))
+        return values, cpu_s, self._publish(work, digest)
 
     def run_log(self, deck: str, mode: str = "session") -> tuple[Path, str, float, bool]:
         """Control mode: `ngspice -b` on a deck whose .control block runs its own analyses and prints
@@ -251,6 +252,24 @@ class Simulator:
         (work / "done.json").write_text(json.dumps({"cpu_s": cpu_s}))
         final = self._publish(work, digest)
         return SimResult(final, {}, measures, failed, cpu_s, False, _last_lines(log_text))
+
+
+def _read_raw(work: Path, tstop_s: float | None) -> dict[str, np.ndarray]:
+    """Every vector of the run's raw file (deleted once read), checked to reach tstop when given."""
+    vectors: dict[str, np.ndarray] = {}
+    raw = work / "out.raw"
+    if raw.is_file() and raw.stat().st_size > 0:
+        rr = RawRead(str(raw), dialect="ngspice", verbose=False)
+        for name in rr.get_trace_names():
+            vectors[name.lower()] = np.asarray(rr.get_trace(name).get_wave(), dtype=float)
+        raw.unlink()
+    if tstop_s is not None:
+        t = vectors.get("time")
+        if t is None or len(t) < 2:
+            raise SimulationError("no time vector in the raw file", work)
+        if t[-1] < tstop_s * (1 - 1e-9):
+            raise SimulationError(f"run stopped at {t[-1]:.6e} s before tstop {tstop_s:.6e} s", work)
+    return vectors
 
 
 def _load(run_dir: Path) -> SimResult:

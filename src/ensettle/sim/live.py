@@ -1,0 +1,196 @@
+"""One ngspice kept alive per base circuit, and a cache of measured points keyed by the base deck's
+hash and the point.
+
+A base deck is a whole circuit (sources, loads, an initial-state `.nodeset`, one placeholder `.tran`
+that is never run); a point is a short block of ngspice commands that `alter` the base's sources and
+loads and runs its own `tran`. The base is loaded once into `ngspice -p` (pipe mode: commands on
+stdin, everything ngspice prints on stdout) and serves every point a worker process sends it: a
+sequential search sends its probes one after the other, a grid sweeps its points. Each point's
+measured figures are cached at `points/<hh>/<base hash>/<point hash>.json` under the run root, as
+soon as that point is measured, with the label of the search it was measured for: a rerun runs no
+ngspice, a changed base or block misses, and a killed run loses only the points it had not
+finished. What ngspice printed for every point is appended to the session's `out.log`; waveforms
+are read from a `wrdata` file and deleted once measured, kept only for a point that failed.
+
+Every invariant of a process per point holds per point: a line of the log that says the run
+failed (runner.fatal_line) or a time vector that stops before the point's tstop is a
+SimulationError naming the session folder, the point and the log.
+"""
+from __future__ import annotations
+
+import atexit
+import hashlib
+import json
+import multiprocessing.util
+import os
+import shutil
+import subprocess
+from collections import OrderedDict
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .runner import NGSPICE, SimulationError, Simulator, fatal_line
+
+MAX_OPEN = 4  # live sessions per worker process (bases of one cell and kind: 2 captured values)
+_TICK_S = 1.0 / os.sysconf("SC_CLK_TCK")
+_OPEN: "OrderedDict[tuple[int, str], LiveSession]" = OrderedDict()  # (owner pid, base hash) -> session
+_CLEANUP_PIDS: set[int] = set()  # processes whose exit closes their sessions
+
+
+@dataclass(frozen=True)
+class Point:
+    """One point of a live session: its commands (alters and one analysis) and what it measures."""
+
+    block: str  # ngspice commands: `alter ...` lines and one `tran ...`
+    tstop_s: float
+    vectors: tuple[str, ...]  # e.g. ("v(clk)", "v(qn)"): written by wrdata, time first
+
+    @property
+    def key(self) -> str:
+        return hashlib.sha256((self.block + "\n" + " ".join(self.vectors)).encode()).hexdigest()[:24]
+
+
+def _cpu_s(pid: int) -> float:
+    """CPU-seconds (user + system) a live process has used so far."""
+    with open(f"/proc/{pid}/stat") as fh:
+        fields = fh.read().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) * _TICK_S
+
+
+class LiveSession:
+    """`ngspice -p` holding one base circuit, in a folder of its own."""
+
+    def __init__(self, sim: Simulator, base: str, digest: str):
+        self.sim, self.digest = sim, digest
+        self.folder = sim.runs_root / "sessions" / digest[:2] / f"{digest}.{os.getpid()}"
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / "base.sp").write_text(base)
+        (self.folder / ".spiceinit").write_text(sim.spiceinit())
+        self.log = open(self.folder / "out.log", "a")
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen([NGSPICE, "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        self.owner = os.getpid()
+        self._marks = 0
+        text = self._send("set numdgt=17\nsource base.sp")
+        fatal = fatal_line(text)
+        if fatal:
+            self.close()
+            raise SimulationError(f"ngspice could not load the base circuit: {fatal!r}", self.folder)
+
+    def _send(self, commands: str) -> str:
+        """Send commands, return everything ngspice printed for them."""
+        self._marks += 1
+        mark = f"ENSETTLE_DONE_{self._marks}"
+        self.log.write(commands + "\n")
+        try:
+            self.proc.stdin.write(f"{commands}\necho {mark}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice exited (status {self.proc.poll()})", self.folder) from None
+        lines = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise SimulationError(f"ngspice exited (status {self.proc.wait()}) before {mark}: "
+                                      f"{' | '.join(ln.strip() for ln in lines[-6:])}", self.folder)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.flush()
+        return text
+
+    def run(self, point: Point) -> tuple[dict[str, np.ndarray], float]:
+        """Run one point: (vectors by name, time first; CPU-seconds it took)."""
+        data = self.folder / f"{point.key}.data"
+        before = _cpu_s(self.proc.pid)
+        text = self._send(f"{point.block}\nwrdata {data.name} {' '.join(point.vectors)}\ndestroy all")
+        cpu_s = _cpu_s(self.proc.pid) - before
+        where = f"point {point.key} ({point.block.splitlines()[-1].strip()}); log {self.folder / 'out.log'}"
+        fatal = fatal_line(text)
+        if fatal:
+            raise SimulationError(f"ngspice log says {fatal!r} at {where}", self.folder)
+        if not data.is_file():
+            raise SimulationError(f"no data written at {where}", self.folder)
+        table = np.loadtxt(data, ndmin=2)
+        # wrdata writes (time, value) column pairs, one per vector
+        if table.shape[1] != 2 * len(point.vectors) or len(table) < 2:
+            raise SimulationError(f"wrdata wrote {table.shape} for {len(point.vectors)} vectors at {where}",
+                                  self.folder)
+        t = table[:, 0]
+        if t[-1] < point.tstop_s * (1 - 1e-9):
+            raise SimulationError(f"run stopped at {t[-1]:.6e} s before tstop {point.tstop_s:.6e} s at {where}",
+                                  self.folder)
+        data.unlink()
+        vectors = {"time": t}
+        vectors.update({name.lower(): table[:, 2 * i + 1] for i, name in enumerate(point.vectors)})
+        return vectors, cpu_s
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.proc.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.wait()
+        self.log.close()
+
+
+def session(sim: Simulator, base: str) -> LiveSession:
+    """This process's live session for `base` (started on first use; at most MAX_OPEN kept)."""
+    digest = sim.deck_hash(base, "live-base")
+    key = (os.getpid(), digest)
+    # a forked worker inherits its parent's sessions: never write into another process's ngspice
+    for stale in [k for k in _OPEN if k[0] != key[0]]:
+        del _OPEN[stale]
+    if key in _OPEN:
+        _OPEN.move_to_end(key)
+        return _OPEN[key]
+    while len(_OPEN) >= MAX_OPEN:
+        _OPEN.popitem(last=False)[1].close()
+    if key[0] not in _CLEANUP_PIDS:  # a pool worker ends through multiprocessing's finalizers, not atexit
+        _CLEANUP_PIDS.add(key[0])
+        atexit.register(close_all)
+        multiprocessing.util.Finalize(None, close_all, exitpriority=100)
+    _OPEN[key] = LiveSession(sim, base, digest)
+    return _OPEN[key]
+
+
+def close_all() -> None:
+    for k in [k for k in _OPEN if k[0] == os.getpid()]:
+        _OPEN.pop(k).close()
+
+
+class PointCache:
+    """Measured figures of points, by base hash and point key; written atomically as each is measured."""
+
+    def __init__(self, sim: Simulator, base: str):
+        digest = sim.deck_hash(base, "live-base")
+        self.sim = sim
+        self.folder = sim.runs_root / "points" / digest[:2] / digest
+
+    def get(self, point: Point) -> dict | None:
+        path = self.folder / f"{point.key}.json"
+        if self.sim.use_cache and path.is_file():
+            return json.loads(path.read_text())
+        return None
+
+    def put(self, point: Point, values: dict) -> None:
+        self.folder.mkdir(parents=True, exist_ok=True)
+        tmp = self.folder / f".{point.key}.{os.getpid()}.tmp"
+        tmp.write_text(json.dumps(values))
+        os.replace(tmp, self.folder / f"{point.key}.json")
+

@@ -17,11 +17,21 @@ bash run.sh test             # the tests: ngspice runs into out/test-session/ (C
 ```
 
 `bash run.sh characterize --help` lists the options (`--cells FILE|A,B`, `--kinds pex,cdl`,
-`--methods A,B,C`, `--workers N`, `--no-cache`). No option writes an unchecked library: the main job
-checks every entry it measured and writes only what passed (below, "What the gate leaves out"); it ends
-with a summary per library (entries written, their worst margin, each unit left out with its measured
-error) and exits non-zero when a check could not run (a simulation, measurement or search that failed,
-an entry no check covers, a report section missing, a table cell that is not a number), zero otherwise.
+`--methods A,B,C`, `--workers N`, `--no-cache`, `--quiet`). While it simulates, progress goes to
+stderr (`--quiet` silences it): on a terminal one redrawn bar (`[#####...] 103/412 pex
+DFFHQNx1_ASAP7_75t_R setup_hold 3/8, 4120 ngspice runs, elapsed 42 s`), otherwise one line per
+netlist kind, cell and arc class as its last task ends (`[ 17/412] pex DFFHQNx1_ASAP7_75t_R
+setup_hold: 8/8 tasks, 312 ngspice runs, 95.3 CPU-s; elapsed 42.0 s`) and a closing line. A
+simulation that fails stops the job with one line, `ensettle: error: <kind> <cell> <arc class> failed
+at point <its arguments>: <why>; log: <run folder>/out.log`, status 1. No option writes an unchecked
+library: the main job checks every entry it measured and writes only what passed (below, "What the
+gate leaves out"); it ends with a summary on stdout: per library the entries written and their worst
+margin against the limit 1.000, each unit left out with its measured error and its SHORTFALLS id, each
+recorded Method B failure (never written), the files written (libraries, `report.md`, `figures/`,
+`results/`), the SHORTFALLS rows this run stands behind (each marked in or NOT in `SHORTFALLS.md`) and
+how many rows `SHORTFALLS.md` holds; it exits non-zero when a check could not run (a simulation,
+measurement or search that failed, an entry no check covers, a report section missing, a table cell
+that is not a number), zero otherwise.
 `ensettle verify LIB...` re-simulates a written Liberty with independent decks and exits non-zero on
 any entry that misses, or that is absent without the file saying why. `ensettle bench --out out --main out` runs the plain
 setup/hold bisection (the search the curve search replaced) and the curve search side by side, uncached, on
