@@ -1,6 +1,8 @@
-"""Session fixtures: the pipeline runs ngspice afresh once per session (both netlist kinds, both
-pushout settings, Methods A, B and C, C at config.METHOD_C_TEST_SLEWS_S) and every test reads what it
-wrote. Committed samples are never used.
+"""Session fixtures: the pipeline runs ngspice afresh once per session on CI's sample of (netlist kind,
+cell) pairs, config.CI_SAMPLE (pex: DFFHQNx1 and INVx1; cdl: DFFLQNx1 and INVx1; README "CI sample"),
+both pushout settings, Methods A, B and C (C on DFFHQNx1, pex, at config.METHOD_C_TEST_SLEWS_S), and every
+test reads what it wrote. Each netlist kind's libraries hold that kind's own cells. Committed samples are
+never used.
 
 ENSETTLE_TEST_OUT names the output folder (default: out/test-session in the repo, gitignored); run
 folders are cached there by deck hash, so a second local session reuses runs; CI starts empty.
@@ -26,11 +28,12 @@ def session_out() -> Path:
 @pytest.fixture(scope="session")
 def pipeline_out():
     """(output folder, pipeline.MainJob): the gated libraries it wrote, the candidates they were cut
-    from, what the gate left out and every check that could not run."""
+    from, what the gate left out and every check that could not run; each netlist kind characterized
+    its own cells of config.CI_SAMPLE."""
     from ensettle.pipeline import run_characterize
 
     out = session_out()
-    job = run_characterize(cells=config.CI_SAMPLE_CELLS, out_dir=out, kinds=config.NETLIST_KINDS,
+    job = run_characterize(cells=(), out_dir=out, cells_by_kind=config.CI_SAMPLE,
                            slews_s=config.METHOD_C_TEST_SLEWS_S)
     return out, job
 
@@ -44,7 +47,7 @@ def _by_kind_po(items: dict) -> dict:
 @pytest.fixture(scope="session")
 def characterized_libs(pipeline_out) -> dict[tuple[str, str], Path]:
     """{(netlist kind, pushout name): Liberty path} of the four libraries this session WROTE: only
-    what passed its gates (the product)."""
+    what passed its gates (the product), each of its kind's own cells (config.CI_SAMPLE)."""
     return _by_kind_po(pipeline_out[1].written)
 
 

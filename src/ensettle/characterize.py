@@ -91,16 +91,19 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
     return items + late
 
 
-def characterize(ctxs: list[Context], cells: tuple[str, ...], n_workers: int | None = None,
+def characterize(ctxs: list[Context], cells: tuple[str, ...] | dict[str, tuple[str, ...]],
+                 n_workers: int | None = None,
                  methods: tuple[str, ...] = METHODS, slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S,
                  progress: Progress | None = None) -> dict[str, KindResults]:
-    """Run every task of every netlist kind in one pool; merge per kind.
+    """Run every task of every netlist kind in one pool; merge per kind. `cells` runs on every kind, or
+    maps each netlist kind to its own cells (CI's sample, config.CI_SAMPLE).
 
     `progress` is told each task's (netlist kind, cell, arc class) before the pool starts and each
     result as it finishes. A task that raises ends the job with a TaskError naming its netlist kind,
     cell, arc class, point and log, raised from the task's own exception."""
+    by_kind = cells if isinstance(cells, dict) else {ctx.kind: cells for ctx in ctxs}  # netlist kind -> its cells
     labelled = [(ctx.kind, klass, cell, item) for ctx in ctxs
-                for klass, cell, item in cell_tasks(ctx, cells, methods, slews_s)]
+                for klass, cell, item in cell_tasks(ctx, by_kind[ctx.kind], methods, slews_s)]
 
     def failed(index: int, exc: Exception) -> None:
         kind, klass, cell, (_, args) = labelled[index]

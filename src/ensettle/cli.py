@@ -176,22 +176,48 @@ def cmd_report(ns: argparse.Namespace) -> int:
     return 0
 
 
+BENCHES = ("searches", "sessions")
+
+
+def _benches(arg: str) -> tuple[str, ...]:
+    names = _names(arg)
+    unknown = [n for n in names if n not in BENCHES]
+    if not names or unknown:
+        raise UsageError(f"--what: {'unknown ' + ', '.join(map(repr, unknown)) if unknown else 'nothing given'}; "
+                         f"known: {', '.join(BENCHES)}")
+    return names
+
+
 def cmd_bench(ns: argparse.Namespace) -> int:
-    cells, kinds = _cells(ns.cells), _kinds(ns.kinds)
+    cells, kinds, what = _cells(ns.cells), _kinds(ns.kinds), _benches(ns.what)
     workers, out = _workers(ns.workers), _out_folder(ns.out)
     main_out = _out_folder(ns.main, "--main") if ns.main else None
     from .cells import FLOPS
 
-    if not any(c in FLOPS for c in cells):
+    flops = [c for c in cells if c in FLOPS]
+    if not flops:
         raise UsageError(f"--cells: no flip-flop among {', '.join(cells)}: the bench measures setup and hold")
     _kit(kinds)
-    from .search_bench import format_bench, main_job_costs, run_bench
-
-    res = run_bench(cells, kinds, out / "bench-runs", workers)
     (out / "results").mkdir(parents=True, exist_ok=True)
-    (out / "results" / "bench.json").write_text(json.dumps(res.as_dict(), indent=1))
-    print(format_bench(res, main_job_costs(main_out) if main_out else None))
-    return 0 if all(a.passed for a in res.agreement) else 1
+    status = 0
+    if "sessions" in what:
+        from .bench import make_context
+        from .pipeline import _jsonable
+        from .session_bench import format_session_bench, run_session_bench
+
+        runs = [run_session_bench(make_context(k, out / "bench-runs"), flops[0], out / "bench-runs" / f"session-{k}")
+                for k in kinds]
+        (out / "results" / "session_bench.json").write_text(json.dumps(_jsonable(runs), indent=1))
+        print(format_session_bench(runs))
+        status |= 0 if all(r.worst_c2q_difference_s() <= config.SESSION_C2Q_TOL_S for r in runs) else 1
+    if "searches" in what:
+        from .search_bench import format_bench, main_job_costs, run_bench
+
+        res = run_bench(cells, kinds, out / "bench-runs", workers)
+        (out / "results" / "bench.json").write_text(json.dumps(res.as_dict(), indent=1))
+        print(format_bench(res, main_job_costs(main_out) if main_out else None))
+        status |= 0 if all(a.passed for a in res.agreement) else 1
+    return status
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -223,9 +249,12 @@ def build_parser() -> argparse.ArgumentParser:
     v.add_argument("--workers", type=int, default=None, help="process-pool size (default: nproc)")
     v.set_defaults(fn=cmd_verify)
 
-    b = sub.add_parser("bench", help="the plain setup/hold bisection and the curve search side by side, uncached; "
-                                     "writes --out/results/bench.json; non-zero if they differ by more than "
-                                     "CONSTRAINT_TOL anywhere")
+    b = sub.add_parser("bench", help="side by side, uncached: the plain setup/hold bisection and the curve search "
+                                     "(--what searches: --out/results/bench.json; non-zero if they differ by more "
+                                     "than CONSTRAINT_TOL anywhere), and a live ngspice session against a process "
+                                     "per point (--what sessions: --out/results/session_bench.json; non-zero if "
+                                     "clock-to-Q differs by more than SESSION_C2Q_TOL_S)")
+    b.add_argument("--what", default=",".join(BENCHES), help="benches, separated by commas (default: both)")
     b.add_argument("--cells", default="DFFHQNx1_ASAP7_75t_R", help="flip-flops, separated by commas, or a file")
     b.add_argument("--kinds", default=",".join(config.NETLIST_KINDS), help="netlist kinds (default both)")
     b.add_argument("--out", default="out", help="output folder (default: out)")

@@ -69,12 +69,19 @@ CORNERS = {"TT": TT}
 
 FLAVOUR = "R"
 DEFAULT_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
-# What CI characterizes afresh (README "CI sample"): every cell kind with all of its arc types. The
-# edge flop twice: DFFHQNx1 (rising edge, the cell every method and fault was built on) and DFFLQNx1
-# (the falling edge: its clock waveforms, Liberty names and verify decks are their own code); INVx1
-# for the combinational kind. DFFHQNx2 is DFFHQNx1's topology with a doubled output stage: it runs
-# no code DFFHQNx1 does not; its committed sample is read by OpenSTA, liberty-parser and Yosys in CI.
-CI_SAMPLE_CELLS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+# What CI characterizes afresh (README "CI sample"): per netlist kind, its own cells; the main job runs
+# every DEFAULT_CELLS cell on both kinds. Every code path runs at least once, for far less than every
+# cell on both kinds. Both clock edges, the only thing that differs in code between the edge flops:
+# DFFHQNx1 (rising, the cell every method and fault was built on, Method C's cell) on the extracted
+# netlist, DFFLQNx1 (falling: its clock waveforms, Liberty names and verify decks are their own code) on
+# the plain one, where the gate also leaves a whole cell out (its clock-to-Q against the kit's tables).
+# INVx1, the combinational kind, on both: on pex because Yosys maps the synchronizer's QN inverters from
+# the same Liberty as its flop (~5 CPU-s). DFFHQNx2 is DFFHQNx1's topology with a doubled output stage: it
+# runs no code DFFHQNx1 does not; its committed sample is read by OpenSTA, liberty-parser and Yosys in CI.
+CI_SAMPLE: dict[str, tuple[str, ...]] = {
+    "pex": ("DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"),
+    "cdl": ("DFFLQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"),
+}
 NETLIST_KINDS = ("pex", "cdl")  # extracted .sp and plain .cdl, never blended
 
 # Grids, taken from the kit's own index values (SEQ RVT TT templates), in SI.
@@ -97,6 +104,15 @@ REFINE_TOL_S = 1e-12
 REFINE_MAX_COLUMNS = 6
 # Load on QN while constraints are searched (Liberty constraints have no load axis)
 CONSTRAINT_LOAD_F = 1.44e-15
+# The session bench (session_bench.py): the probes of one setup curve, each run as a process of its
+# own and as a point of a live session, side by side; 12 points x 3 ways cost ~10 CPU-s per kind
+SESSION_BENCH_SLEW_S = 20e-12
+SESSION_BENCH_POINTS = 12
+# A capture as a point of a live session from the snapshot and the same capture as a process of its own
+# (whole timeline, or the snapshot's deck whole) must give the same clock-to-Q: measured within 2.3e-17 s
+# (extracted DFFHQNx1, 12 offsets to the failing side), the text round trip of wrdata's 17 digits and
+# the restarted integration; a snapshot or an alter gone wrong moves it by picoseconds
+SESSION_C2Q_TOL_S = 1e-15
 
 # One max timestep for every transient; a search keeps it from first step to last.
 TMAX_S = 1e-12  # tables and setup/hold searches (measured: c2q moves < 0.01 ps from 0.1 ps to 1 ps)
@@ -162,7 +178,8 @@ WINDOW_LN_TOL = 0.22314355131420976  # ln(1.25)
 # Method C is a study of how one flop's setup and window track its clock edge: it runs on these cells.
 METHOD_C_CELLS = ("DFFHQNx1_ASAP7_75t_R",)
 METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)  # the kit's slew index
-# CI's subset: 20 ps is Method B's own (cached); 5 and 10 ps are the cheapest others (measured, both kinds
-# and D edges: 298 and 265 CPU-s per slew against 302, 354, 376, 495 at 40, 80, 160, 320 ps).
+# CI's subset, on the kinds whose CI_SAMPLE holds the cell (pex): 20 ps is Method B's own (cached); 5 and
+# 10 ps are the cheapest others (measured, both kinds and D edges: 298 and 265 CPU-s per slew against 302,
+# 354, 376, 495 at 40, 80, 160, 320 ps).
 METHOD_C_TEST_SLEWS_S = (5e-12, 10e-12, 20e-12)
 METHOD_C_DT_META_RESOLUTION_S = 1e-15  # Method B's coarse bisection, to 1e-3 ps, is enough for the window

@@ -80,12 +80,25 @@ def _declared_match(key: str, gate: GateResult, table: pd.DataFrame) -> list[str
     return problems
 
 
+def _cells_by_kind(cells: tuple[str, ...], kinds: tuple[str, ...],
+                   cells_by_kind: dict[str, tuple[str, ...]] | None) -> dict[str, tuple[str, ...]]:
+    """{netlist kind: the cells characterized on it}: `cells` on every one of `kinds`, or `cells_by_kind`."""
+    if cells_by_kind is None:
+        return {kind: tuple(cells) for kind in kinds}
+    if cells:
+        raise ValueError(f"cells {cells} and cells_by_kind {cells_by_kind}: give one or the other")
+    return {kind: tuple(kind_cells) for kind, kind_cells in cells_by_kind.items()}
+
+
 def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ...] = config.NETLIST_KINDS,
                      n_workers: int | None = None, use_cache: bool = True, methods: tuple[str, ...] = METHODS,
                      corner: config.Corner = config.TT,
                      slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S,
-                     progress: Progress | None = None) -> MainJob:
-    """Characterize `cells` on each netlist kind, check every entry, and write only what passed.
+                     progress: Progress | None = None,
+                     cells_by_kind: dict[str, tuple[str, ...]] | None = None) -> MainJob:
+    """Characterize `cells` on each of `kinds` (the main job), or, given `cells_by_kind` {netlist kind: its
+    cells} (CI's sample, config.CI_SAMPLE; `cells` then empty), each kind's own cells on that kind; check
+    every entry, and write only what passed.
 
     Per netlist kind and pushout setting a candidate library holds every entry measured; it is checked
     against its gates (checks.verify: independent decks at points the tables and fits never saw;
@@ -98,31 +111,33 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
     ends the job with progress.TaskError."""
     from .checks.verify import verify_library, verify_model
 
+    by_kind = _cells_by_kind(cells, kinds, cells_by_kind)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     res_dir = out_dir / "results"
     t0 = time.time()
-    ctxs = [make_context(kind, out_dir / "runs", corner=corner, use_cache=use_cache) for kind in kinds]
-    results = characterize(ctxs, cells, n_workers, methods, slews_s, progress)
-    areas = {cell: cell_area_um2(ctxs[0].kit, cell) for cell in cells}
+    ctxs = [make_context(kind, out_dir / "runs", corner=corner, use_cache=use_cache) for kind in by_kind]
+    results = characterize(ctxs, by_kind, n_workers, methods, slews_s, progress)
+    areas = {cell: cell_area_um2(ctxs[0].kit, cell) for kind_cells in by_kind.values() for cell in kind_cells}
     candidates: dict[str, Library] = {}
     for ctx in ctxs:
         res = results[ctx.kind]
         save_results(res, res_dir / f"{ctx.kind}.json")
+        (res_dir / f"method_c_{ctx.kind}.json").unlink(missing_ok=True)  # a reused folder keeps no earlier run's
         if res.slew:
             from .procedures.clock_slew import fit_points, merge_points
             from .report_slew import write_results
 
             points = merge_points(res.slew)
             write_results(res_dir / f"method_c_{ctx.kind}.json", points, fit_points(points))
-        for po_name, lib in build_libraries(ctx, res, cells, areas).items():
+        for po_name, lib in build_libraries(ctx, res, by_kind[ctx.kind], areas).items():
             candidates[f"{ctx.kind}_{po_name}"] = lib
     first_po = next(iter(config.PUSHOUT_SETTINGS))
     shipped = pd.concat([compare_with_shipped(candidates[f"{ctx.kind}_{first_po}"], ctxs[0].kit, corner)
                          for ctx in ctxs], ignore_index=True)
     shipped.to_csv(res_dir / "shipped_compare.csv", index=False)
     figures = clk_to_q_figures(shipped)
-    jobs = [(ctx, results[ctx.kind].pair[c], results[ctx.kind].meta[c]) for ctx in ctxs for c in cells
+    jobs = [(ctx, results[ctx.kind].pair[c], results[ctx.kind].meta[c]) for ctx in ctxs for c in by_kind[ctx.kind]
             if c in results[ctx.kind].pair and c in results[ctx.kind].meta]
     if jobs:
         from .checks.agreement import agreement_table, run_agreement
@@ -155,7 +170,12 @@ def run_characterize(cells: tuple[str, ...], out_dir: Path, kinds: tuple[str, ..
         job.problems += problems
     (res_dir / "gate.json").write_text(json.dumps(_jsonable({"libraries": job.summaries,
                                                               "problems": job.problems}), indent=1))
-    (res_dir / "wall.json").write_text(json.dumps({"wall_s": time.time() - t0}))
+    from .cells import FLOPS
+    from .sim.pool import workers
+
+    (res_dir / "wall.json").write_text(json.dumps({
+        "wall_s": time.time() - t0, "workers": n_workers or workers(),
+        "flop_kinds": sum(1 for kind_cells in by_kind.values() for c in kind_cells if c in FLOPS)}))
     from .report import check_report, write_report
 
     write_report(out_dir)

@@ -4,7 +4,8 @@ failed task named by its kind, cell, arc class, point and log.
 `Progress` is told every task's label before the pool starts and each task's result as it finishes
 (sim.pool.pmap's `on_done`, called in the parent). On a terminal it redraws one line with a bar; on
 anything else (a CI log, a file) it writes one line per (kind, cell, arc class) group when the group's
-last task finishes, and one line at the end. A quiet Progress writes nothing.
+last task finishes, a line of the whole pool each time another PLAIN_STEP of its tasks has finished
+(a table's group can take most of the job), and one line at the end. A quiet Progress writes nothing.
 """
 from __future__ import annotations
 
@@ -19,6 +20,8 @@ from .bench import Context
 Label = tuple[str, str, str]  # (netlist kind, cell, arc class)
 
 BAR_WIDTH = 20  # characters of the terminal bar
+PLAIN_STEP = 0.05  # off a terminal, a line of the whole pool each time this fraction more has finished
+# (pools of 40 tasks or more; a smaller one has its group lines)
 POINT_CHARS = 200  # a failed task's point, at most this long in its one-line message
 REASON_CHARS = 240  # the task's own error, at most this long in the message
 
@@ -86,6 +89,8 @@ class Progress:
             self._write("\r" + self._fit(self.bar_line(label)) + "\x1b[K")
         elif self.group_done[label] == self.group_total[label]:
             self._write(self.group_line(label) + "\n")
+        elif (step := int(PLAIN_STEP * len(self.labels))) >= 2 and self.done_count % step == 0:
+            self._write(self.pool_line() + "\n")
 
     def finish(self) -> None:
         """The closing line (on a terminal it replaces the bar)."""
@@ -94,6 +99,12 @@ class Progress:
         line = (f"{self.title}: {self.done_count}/{len(self.labels)} tasks, {self.runs} ngspice runs, "
                 f"{self.cpu_s:.1f} CPU-s; elapsed {self.elapsed_s:.1f} s")
         self._write(("\r" + self._fit(line) + "\x1b[K" if self.tty else line) + "\n")
+
+    def pool_line(self) -> str:
+        """e.g. `[ 42/826] 5% of the tasks: 1830 ngspice runs, 512.0 CPU-s; elapsed 80.1 s`."""
+        total = len(self.labels)
+        return (f"[{self.done_count:>{len(str(total))}}/{total}] {100 * self.done_count / total:.0f}% of the tasks: "
+                f"{self.runs} ngspice runs, {self.cpu_s:.1f} CPU-s; elapsed {self.elapsed_s:.1f} s")
 
     def group_line(self, label: Label) -> str:
         """e.g. `[ 17/412] pex DFFHQNx1_ASAP7_75t_R setup_hold: 8/8 tasks, 312 ngspice runs, 95.3 CPU-s;

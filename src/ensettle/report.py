@@ -376,7 +376,8 @@ def cell_cpu(data: dict) -> dict[str, dict[str, float]]:
 
 
 def cost_section(out: Path) -> list[str]:
-    """CPU per cell and kind, and what seven brief cells would take at that rate."""
+    """CPU per cell and kind, this run's wall time, and what the seven brief cells would take, at one
+    corner and at nine corner-flavours."""
     rows, flop_totals = [], {}
     for kind, data in _kind_results(out).items():
         for cell, classes in sorted(cell_cpu(data).items()):
@@ -391,12 +392,23 @@ def cost_section(out: Path) -> list[str]:
     per_flop = sum(np.mean(v) for v in flop_totals.values())  # both kinds
     lines = ["## CPU per cell", "",
              "CPU-seconds of every ngspice run a cell's own characterization made (Method C apart: a study of "
-             "one cell across seven CLK slews), per netlist kind. A run read from the run cache counts what it "
+             "one cell across seven CLK slews), per netlist kind. A point read from the cache counts what it "
              "cost when it ran.", "", _table(df), "",
              f"At this rate one flop costs {per_flop:.0f} CPU-s on both kinds; the seven brief cells (edge flops, "
              f"latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner "
              f"would take about {7 * per_flop:.0f} CPU-s, {7 * per_flop / 8 / 60:.0f} minutes on 8 cores, "
-             f"before Method C, verify and the agreement runs.", ""]
+             f"before Method C, verify and the agreement runs; at nine corner-flavours (TT, FF, SS x R, L, SL) "
+             f"{9 * 7 * per_flop / 8 / 3600:.1f} hours on 8 cores.", ""]
+    wall_path = out / "results" / "wall.json"
+    wall = json.loads(wall_path.read_text()) if wall_path.is_file() else {}
+    flops = wall.get("flop_kinds")
+    if wall.get("wall_s") and wall.get("workers") and flops:
+        per = wall["wall_s"] / flops  # a (flop, kind) pair's share of this run's wall, everything included
+        lines += [f"This run: {wall['wall_s'] / 60:.1f} minutes wall on {wall['workers']} workers for "
+                  f"{flops} (flop, netlist kind) pairs with everything after characterization (verify, the gate, "
+                  f"the agreement runs, Method C where it ran, the report). At that rate, everything included: the "
+                  f"seven brief cells on both kinds at one corner about {14 * per / 60:.0f} minutes on "
+                  f"{wall['workers']} workers, at nine corner-flavours about {9 * 14 * per / 3600:.1f} hours.", ""]
     return lines
 
 
@@ -412,7 +424,8 @@ def runs_section(out: Path) -> list[str]:
     if not rows:
         return []
     return ["## ngspice runs and CPU-seconds per arc class (characterization)", "",
-            "Runs count every probe of a search; a probe whose deck hash was already run is read from its run folder.",
+            "Runs count every probe of a search; a probe already measured is read from the point cache (or, for "
+            "a deck that runs as a process of its own, from its run folder).",
             "", _table(pd.DataFrame(rows)), ""]
 
 
@@ -501,6 +514,8 @@ def write_report(out: Path) -> Path:
     lines += search_section(out)
     lines += cost_section(out)
     lines += runs_section(out)
+    lines += session_bench_section(out)
+    lines += cache_section(out)
     path = out / "report.md"
     path.write_text("\n".join(lines) + "\n")
     return path

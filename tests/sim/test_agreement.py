@@ -23,9 +23,12 @@ def agreement(pipeline_out) -> pd.DataFrame:
 
 
 def test_every_cell_kind_and_edge_is_compared(pipeline_out, agreement):
-    """Every flop of the session, both kinds and D edges, except an edge Method B gave no tau for
-    (a recorded failure, listed in SHORTFALLS.md and checked in test_characterize)."""
+    """Every flop of the session on each netlist kind it runs on (config.CI_SAMPLE), both D edges, except
+    an edge Method B gave no tau for (a recorded failure, listed in SHORTFALLS.md and checked in
+    test_characterize)."""
     import json
+
+    from ensettle.cells import FLOPS
 
     out, _ = pipeline_out
     want = set()
@@ -33,7 +36,8 @@ def test_every_cell_kind_and_edge_is_compared(pipeline_out, agreement):
         meta = json.loads((out / "results" / f"{k}.json").read_text())["meta"]
         for cell, m in meta.items():
             want |= {(cell, k, e) for e, v in m["edges"].items() if "failed" not in v["summary"]}
-    assert {c for c, _, _ in want} == {c for c in config.CI_SAMPLE_CELLS if c.startswith("DFF")}
+    assert {(c, k) for c, k, _ in want} == {(c, k) for k, cells in config.CI_SAMPLE.items() for c in cells
+                                          if c in FLOPS}
     got = set(zip(agreement["cell"], agreement["kind"], agreement["d_edge"]))
     assert got == want
     assert {p[0] for p in PAIRS} == set(MUST_HOLD) | set(ACROSS)

@@ -15,9 +15,16 @@ from ensettle.sta import sta_read_check
 
 ROOT = Path(__file__).resolve().parents[2]
 DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
-SESSION_FLOPS = [c for c in config.CI_SAMPLE_CELLS if c in FLOPS]
-FLOP_KINDS = [(c, k) for c in SESSION_FLOPS for k in config.NETLIST_KINDS]
+# the session's flops, each on the netlist kind CI characterizes it on (config.CI_SAMPLE)
+FLOP_KINDS = [(c, k) for k, cells in config.CI_SAMPLE.items() for c in cells if c in FLOPS]
 FLOP_KIND_IDS = [f"{c.split('_')[0]}-{k}" for c, k in FLOP_KINDS]
+# the cells CI characterizes on both netlist kinds
+BOTH_KINDS = [c for c in config.CI_SAMPLE[config.NETLIST_KINDS[0]]
+              if all(c in config.CI_SAMPLE[k] for k in config.NETLIST_KINDS)]
+
+
+def _flops(kind: str) -> list[str]:
+    return [c for c in config.CI_SAMPLE[kind] if c in FLOPS]
 
 
 def _results(out: Path, kind: str) -> dict:
@@ -43,7 +50,7 @@ def test_every_search_held_one_timestep_and_resolved(pipeline_out, kind):
     # setup/hold x rise/fall per flop, each table at least the kit's 7x7 (plus the CLK columns its
     # refinement added), both pushout settings from each curve
     tables = data["constraint_tables"]
-    assert len(tables) == 2 * 2 * len(SESSION_FLOPS)
+    assert len(tables) == 2 * 2 * len(_flops(kind))
     assert all(len(t["curves"]) >= 49 and len(t["curves"]) % 7 == 0 for t in tables)
     assert len(cons) == 2 * sum(len(t["curves"]) for t in tables)
     for c in cons:
@@ -75,7 +82,7 @@ def test_po5_constraints_are_no_smaller_than_po10(candidate_libs, cell, kind):
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_delay_tables_grow_with_load_and_slew(candidate_libs, kind):
     lib = read_library(candidate_libs[(kind, "po10")])
-    arcs = [(c, FLOPS[c].out, FLOPS[c].delay_timing_type) for c in SESSION_FLOPS] + [(INV, "Y", "combinational")]
+    arcs = [(c, FLOPS[c].out, FLOPS[c].delay_timing_type) for c in _flops(kind)] + [(INV, "Y", "combinational")]
     for cell, pin, ttype in arcs:
         arc = _arc(lib, cell, pin, ttype)
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -86,14 +93,18 @@ def test_delay_tables_grow_with_load_and_slew(candidate_libs, kind):
             assert np.all(np.diff(arc.tables[name].values, axis=0) > 0), (cell, name)  # slower input
 
 
-@pytest.mark.parametrize("cell", SESSION_FLOPS)
-def test_parasitics_slow_the_flop(candidate_libs, cell):
-    desc = FLOPS[cell]
-    pex = _arc(read_library(candidate_libs[("pex", "po10")]), cell, desc.out, desc.delay_timing_type)
-    cdl = _arc(read_library(candidate_libs[("cdl", "po10")]), cell, desc.out, desc.delay_timing_type)
+def test_parasitics_slow_the_inverter(candidate_libs):
+    """The extracted netlist's wiring slows the same cell at every point of its delay tables. INVx1 is
+    the one cell CI runs on both kinds (config.CI_SAMPLE): pex / cdl 1.005-1.24, median 1.035, measured
+    by the main job (one stage, little wiring). The flops' own ratio (1.15-2.2, median 1.6-1.8 on each
+    flop, main job; checked > 1.1 at every point and median > 1.3 while CI ran a flop on both kinds) is
+    the main job's alone: no flop runs on both kinds in CI (README "CI sample")."""
+    assert BOTH_KINDS == [INV]
+    pex = _arc(read_library(candidate_libs[("pex", "po10")]), INV, "Y", "combinational")
+    cdl = _arc(read_library(candidate_libs[("cdl", "po10")]), INV, "Y", "combinational")
     for name in ("cell_rise", "cell_fall"):
         ratio = pex.tables[name].values / cdl.tables[name].values
-        assert np.all(ratio > 1.1) and np.median(ratio) > 1.3, ratio
+        assert np.all(ratio > 1.0) and np.median(ratio) > 1.02, ratio
 
 
 @pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
@@ -120,7 +131,7 @@ def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(candidate_lib
     from ensettle.kit import find_kit
 
     ours = read_library(candidate_libs[("pex", "po10")])
-    for cell in (*SESSION_FLOPS, INV):
+    for cell in config.CI_SAMPLE["pex"]:  # the kit's tables are the extracted netlist's
         theirs = shipped_library(find_kit(), cell)
         for pin in next(c for c in ours.cells if c.name == cell).pins:
             if pin.direction != "input":

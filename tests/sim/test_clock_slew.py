@@ -1,6 +1,8 @@
 """Method C on DFFHQNx1 through ngspice: setup (po10, po5), dt_meta, the metastable window width and
-Method B's tau at the CI subset of CLK slews (config.METHOD_C_TEST_SLEWS_S: 5, 10, 20 ps), both
-netlist kinds, both D edges, D slew 20 ps, QN load 1.44 fF.
+Method B's tau at the CI subset of CLK slews (config.METHOD_C_TEST_SLEWS_S: 5, 10, 20 ps), on the
+netlist kinds CI characterizes DFFHQNx1 on (config.CI_SAMPLE: the extracted netlist), both D edges, D
+slew 20 ps, QN load 1.44 fF. The plain netlist's Method C is the main job's (all seven slews; README
+"CI sample"); its rows below are kept as the measured reference.
 
 Runs go to the session's run folder (conftest `runs_root`): Method B at 20 ps is the pipeline's own
 run, read from the cache. Measured on the development machine (ngspice 45, TT), in ps, D rise / D fall:
@@ -15,9 +17,10 @@ run, read from the cache. Measured on the development machine (ngspice 45, TT), 
 
 Setup FALLS as the CLK edge slows (the seed paper's CML latch predicts it grows in proportion), and so
 does the kit's shipped setup table at D slew 20 ps; the window width barely moves; tau does not move
-beyond the tau tolerance. 113..125 ngspice runs per point. The whole module, two processes, with only
-Method B at 20 ps in the run cache (as after the pipeline): 803 new ngspice runs, 580 ngspice
-CPU-seconds, 5 min 20 s wall; Method B at 20 ps adds 254 runs and 243 CPU-seconds when not cached.
+beyond the tau tolerance. 113..125 ngspice runs per point. The whole module on both kinds, two
+processes, with only Method B at 20 ps in the run cache (as after the pipeline): 803 new ngspice runs,
+580 ngspice CPU-seconds, 5 min 20 s wall; Method B at 20 ps adds 254 runs and 243 CPU-seconds when not
+cached.
 """
 from __future__ import annotations
 
@@ -42,18 +45,20 @@ TAU_RANGE_S = {"cdl": (3e-12, 8e-12), "pex": (8e-12, 20e-12)}
 RUNS_PER_POINT_MAX = 150
 # The independent setup check runs at this test slew (not Method B's 20 ps).
 CHECK_SLEW_S = 10e-12
-KEYS = [(k, r) for k in ("cdl", "pex") for r in (True, False)]
+# the netlist kinds CI characterizes the cell on, Method C with it (config.CI_SAMPLE)
+KINDS = tuple(k for k, cells in config.CI_SAMPLE.items() if CELL in cells)
+KEYS = [(k, r) for k in KINDS for r in (True, False)]
 IDS = [f"{k}-D{'rise' if r else 'fall'}" for k, r in KEYS]
 
 
 @pytest.fixture(scope="module")
 def ctxs(runs_root):  # the session's run folder: the pipeline's Method B runs at 20 ps are the same decks
-    return {kind: make_context(kind, runs_root) for kind in config.NETLIST_KINDS}
+    return {kind: make_context(kind, runs_root) for kind in KINDS}
 
 
 @pytest.fixture(scope="module")
 def outcomes(ctxs):
-    tasks = [t for kind in config.NETLIST_KINDS for t in clock_slew_tasks(ctxs[kind], CELL, SLEWS_S)]
+    tasks = [t for kind in KINDS for t in clock_slew_tasks(ctxs[kind], CELL, SLEWS_S)]
     return flatten(pmap(_call, tasks, WORKERS))
 
 
@@ -74,7 +79,8 @@ def _series(points, kind, d_rising, name):
 def test_every_point_is_measured(points, outcomes):
     """At the test slews nothing failed (measured); one outcome per (slew, D edge, quantity) and a
     count budget per point (measured 113..125 runs, RUNS_PER_POINT_MAX 150)."""
-    assert len(outcomes) == len(config.NETLIST_KINDS) * len(SLEWS_S) * 2 * 4
+    assert KINDS and CELL in config.METHOD_C_CELLS
+    assert len(outcomes) == len(KINDS) * len(SLEWS_S) * 2 * 4
     assert set(points) == {(k, r, s) for k, r in KEYS for s in SLEWS_S}
     for p in points.values():
         assert p.failures == {}, p.failures
@@ -177,7 +183,7 @@ def _independent(args):
 
 def test_setup_agrees_with_the_independent_search(points, ctxs):
     """setup(po10) at 10 ps CLK slew re-found by the verifier's own deck and brentq search
-    (checks/resim_constraint.find_constraint), both kinds and D edges: within config.CONSTRAINT_TOL
+    (checks/resim_constraint.find_constraint), each kind and both D edges: within config.CONSTRAINT_TOL
     (2 ps). Measured differences -0.118 .. +0.009 ps; 12..19 runs per search."""
     jobs = [(ctxs[k], r) for k, r in KEYS]
     for (k, r), res in zip(KEYS, pmap(_independent, jobs, WORKERS)):

@@ -1,5 +1,6 @@
 """The curve search against the plain bisection it replaced, and its shorter transients against
-the long ones, on the session's characterized setup/hold tables (DFFHQNx1, both netlist kinds).
+the long ones, on the session's characterized setup/hold tables: each netlist kind's flop of the CI
+sample (config.CI_SAMPLE: DFFHQNx1 on the extracted netlist, DFFLQNx1 on the plain one).
 
 - The plain search (procedures/constraint.py `constraint_task`: bracket-then-bisect per pushout setting,
   four evenly spaced outer checks, every probe at the undisturbed lead and the 220 ps tail) is run here
@@ -21,13 +22,15 @@ import pytest
 
 from ensettle import config
 from ensettle.bench import make_context
+from ensettle.cells import FLOPS
 from ensettle.procedures.constraint import _spec, constraint_task
 from ensettle.procedures.flop_capture import capture
 
-DFF = "DFFHQNx1_ASAP7_75t_R"
+# the edge flop CI characterizes on each netlist kind
+FLOP = {k: next(c for c in cells if c in FLOPS) for k, cells in config.CI_SAMPLE.items()}
 PS = 1e-12
-# (D slew, CLK slew) per table: a fast clock, or a slow one where clock-to-Q is not monotonic (a falling
-# D's shoulder, setup; hold's rising D)
+# (D slew, CLK slew) per table: a fast clock, or a slow one where clock-to-Q is not monotonic (on
+# DFFHQNx1: a falling D's shoulder, setup; hold's rising D)
 PLAIN_POINTS = {("setup", True): (10 * PS, 40 * PS), ("setup", False): (40 * PS, 160 * PS),
                 ("hold", True): (40 * PS, 160 * PS), ("hold", False): (10 * PS, 40 * PS)}
 # (arc, D rising, D slew, CLK slew): a setup curve with a short lead and tail, a hold curve with a short
@@ -43,8 +46,8 @@ def _results(out: Path, kind: str) -> dict:
     return json.loads((out / "results" / f"{kind}.json").read_text())
 
 
-def _table_value(data: dict, arc: str, d_rising: bool, sd: float, sc: float, pushout: float) -> float:
-    hits = [c["value_s"] for c in data["constraints"] if c["cell"] == DFF and c["kind"] == arc
+def _table_value(data: dict, cell: str, arc: str, d_rising: bool, sd: float, sc: float, pushout: float) -> float:
+    hits = [c["value_s"] for c in data["constraints"] if c["cell"] == cell and c["kind"] == arc
             and c["d_rising"] == d_rising and np.isclose(c["d_slew_s"], sd, rtol=1e-9, atol=0)
             and np.isclose(c["clk_slew_s"], sc, rtol=1e-9, atol=0) and c["pushout"] == pushout]
     assert len(hits) == 1
@@ -56,15 +59,16 @@ def test_curve_search_matches_the_plain_bisection(pipeline_out, runs_root, kind)
     out, _ = pipeline_out
     data = _results(out, kind)
     ctx = make_context(kind, runs_root)
+    dff = FLOP[kind]
     worst = 0.0
     for (arc, r), (sd, sc) in PLAIN_POINTS.items():
         for po in config.PUSHOUT_SETTINGS.values():
-            plain = constraint_task((ctx, DFF, arc, r, sd, sc, po, config.TMAX_S))
-            table = _table_value(data, arc, r, sd, sc, po)
+            plain = constraint_task((ctx, dff, arc, r, sd, sc, po, config.TMAX_S))
+            table = _table_value(data, dff, arc, r, sd, sc, po)
             assert config.CONSTRAINT_TOL.passes(table, plain.value_s), (arc, r, sd, sc, po, table, plain.value_s)
             worst = max(worst, abs(table - plain.value_s))
     # both resolve to 0.1 ps and write a bracket's passing end: they differ by little more than that
-    # (measured by `ensettle bench` over the 3x3 points of all four tables, both kinds: 0.09 ps)
+    # (measured by `ensettle bench` over the 3x3 points of DFFHQNx1's four tables, both kinds: 0.09 ps)
     assert worst <= 0.2 * PS
 
 
@@ -82,10 +86,11 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
     out, _ = pipeline_out
     data = _results(out, kind)
     ctx = make_context(kind, runs_root)
+    dff = FLOP[kind]
     frac = ctx.slew_fraction
     moved = []
     for arc, r, sd, sc in SHORT_CURVES:
-        table = next(t for t in data["constraint_tables"] if t["cell"] == DFF and t["kind"] == arc
+        table = next(t for t in data["constraint_tables"] if t["cell"] == dff and t["kind"] == arc
                      and t["d_rising"] == r)
         curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9, atol=0)
                      and np.isclose(c["clk_slew_s"], sc, rtol=1e-9, atol=0))
@@ -97,7 +102,7 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
 
         def long_c2q(x: float) -> float | None:
             if x not in long:
-                long[x] = capture(ctx, replace(_spec(DFF, arc, r, sd, sc, x, frac), tail="search"),
+                long[x] = capture(ctx, replace(_spec(dff, arc, r, sd, sc, x, frac), tail="search"),
                                   config.TMAX_S).c2q_s
             return long[x]
         for name, target in curve["search"]["targets_s"].items():

@@ -2,12 +2,13 @@
 its tolerance on the faulted arc (a row with failure == "" and |error| > limit), never by a simulator
 error, and nothing else moved.
 
-DFFLQNx1 (samples on CLK falling: falling_edge, setup_falling, hold_falling) is in the session
-(config.CI_SAMPLE_CELLS): its faults are planted on the session's four CANDIDATE libraries (every
+DFFLQNx1 (samples on CLK falling: falling_edge, setup_falling, hold_falling) is in the session on the
+plain netlist (config.CI_SAMPLE): its faults are planted on that kind's two CANDIDATE libraries (every
 entry measured, before the gate leaves out what missed: tests/conftest.py) and verified with the
 same decks, so the runs come from the run cache, except the wrong edge's and the capacitive_load_unit's
-(72 new runs per netlist kind each: the decks drive the other edge, or loads read 1000x small), and
-Method B's on the faulted netlist (one D edge; the clean tau is the pipeline's own runs, cached).
+(72 new runs each: the decks drive the other edge, or loads read 1000x small), and Method B's on the
+faulted netlist (one D edge; the clean tau is the pipeline's own runs, cached). On the extracted netlist
+CI runs DFFHQNx1 instead, whose faults tests/sim/test_verify.py plants (README "CI sample").
 
 DFFHQNx2 (rising edge, doubled output stage) is not in the session. Its reference is the committed
 sample samples/ensettle_asap7_R_TT_pex_po10.lib (ENSETTLE_X2_REFERENCE names another file) cut down
@@ -43,8 +44,10 @@ from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
 
 ROOT = Path(__file__).resolve().parents[2]
 DFFL, DFFH2 = "DFFLQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"
-KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
+# the libraries of the netlist kinds CI characterizes DFFLQNx1 on (config.CI_SAMPLE: the plain netlist)
+KEYS = [(k, p) for k in config.NETLIST_KINDS if DFFL in config.CI_SAMPLE[k] for p in config.PUSHOUT_SETTINGS]
 IDS = ["_".join(k) for k in KEYS]
+PO10_KEYS = [key for key in KEYS if key[1] == "po10"]
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TIMED = DELAY_ENTRIES + ("rise_constraint", "fall_constraint", "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a")
 # The planted length fault: the master feedback inverter's pmos (cells/catalog.py: NMM11 in both new
@@ -174,9 +177,8 @@ def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repo
     0.005-0.32 ps index, and values and index shrink alike, so a lookup can land near the direct run by
     chance (measured, pex, once the hold table's index gained CLK 240 ps: hold_falling rise_constraint at
     D 7.1 / CLK 28 ps, 18.25 ps against 17.78 ps direct): every timed entry misses at one of its points
-    at least and nine in ten of its timed rows
-    miss, each by a value (as tests/sim/test_verify.py asks of DFFHQNx1). Capacitance and sense rows
-    are unchanged either way."""
+    at least and nine in ten of its timed rows miss, each by a value (as tests/sim/test_verify.py asks of
+    each whole library). Capacitance and sense rows are unchanged either way."""
     path = tmp_path / "unit.lib"
     path.write_text(faults.wrong_time_unit(read_text(candidate_libs[key]), factor))
     rep = verify_library(path, runs_root)
@@ -207,7 +209,7 @@ def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repo
               f"{r['limit_fault'] * 1e12:.4g} ps")
 
 
-@pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=[IDS[0], IDS[2]])
+@pytest.mark.parametrize("key", PO10_KEYS, ids=["_".join(k) for k in PO10_KEYS])
 def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, reports, runs_root, tmp_path, key):
     """fF values under a header that says 0.001 ff (what a reader gets from pF numbers under an fF
     header): DFFLQNx1's pin capacitances read 1000x small and miss by more than 10 times their limit.

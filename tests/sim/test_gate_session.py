@@ -1,7 +1,9 @@
 """The gate on this session's characterization (tests/conftest.py pipeline_out): every check ran, every
 written entry passed (tests/sim/test_verify.py re-simulates each written file), and every unit left out
 stands in SHORTFALLS.md by name with the error this session measured; a listed unit that is written now
-fails (its row must go)."""
+fails (its row must go). Rows are matched per (netlist kind, cell) pair: a row of a pair CI does not
+characterize (config.CI_SAMPLE, README "CI sample") is the main job's, and its run names the main job
+alone."""
 from __future__ import annotations
 
 import json
@@ -13,7 +15,29 @@ from ensettle.gate import CELL
 from ensettle.liberty.read import read_library
 from ensettle.shortfalls import read_shortfalls
 
-SESSION_STEMS = {c.split("_")[0] for c in config.CI_SAMPLE_CELLS}
+# (netlist kind, cell stem) of every pair the session characterizes
+SESSION_PAIRS = {(kind, c.split("_")[0]) for kind, cells in config.CI_SAMPLE.items() for c in cells}
+MAIN_JOB_RUN, CI_RUN = "bash run.sh characterize", "bash run.sh test"
+
+
+def _main_job_alone(run: str) -> bool:
+    """The run column names the main job, with its commit, and not the CI session."""
+    return MAIN_JOB_RUN in run and "commit" in run and CI_RUN not in run
+
+
+def row_pair(sid: str) -> tuple[str, str] | None:
+    """(netlist kind, cell stem) a SHORTFALLS row is about, from its id; None for a row of no one pair
+    (a cost, Method A's planted timestep switch, a downstream design: tests/tools/test_downstream.py)."""
+    parts = sid.split("-")
+    if parts[0] in ("out", "refine"):  # out-<kind>_<po>-<stem>-<unit>, refine-<kind>_<po>-<stem>-...
+        return parts[1].split("_", 1)[0], parts[2]
+    if sid.startswith("method-b-"):  # method-b-<stem>-<kind>-<edge>
+        return parts[3], parts[2]
+    if parts[0] == "agree":  # agree-<stem>-<kind>-<edge>-<pair>
+        return parts[2], parts[1]
+    if sid.startswith("method-c-"):  # method-c-<quantity>-<kind>-...: Method C's cell
+        return parts[3], config.METHOD_C_CELLS[0].split("_")[0]
+    return None
 
 
 def test_the_main_job_ran_every_check(pipeline_out):
@@ -52,19 +76,35 @@ def test_every_unit_left_out_is_listed_with_this_sessions_error(pipeline_out):
 
 
 def test_a_listed_unit_that_is_written_now_fails(pipeline_out):
-    """Rows out-<library>-<cell>-<unit> of this session's cells and libraries must name a unit the gate
-    left out this session; rows of cells CI does not characterize name the main job's run."""
+    """Rows out-<library>-<cell>-<unit> of a (netlist kind, cell) pair this session characterizes must name
+    a unit the gate left out this session; rows of pairs CI does not characterize (e.g.
+    out-cdl_po10-DFFHQNx1-cell) name the main job's run alone."""
     _, job = pipeline_out
     now = {lo.shortfall_id for g in job.gates.values() for lo in g.left_out}
     for sid, row in read_shortfalls().items():
         if not sid.startswith("out-"):
             continue
-        _, key, stem, _unit = sid.split("-", 3)
+        _, key, _stem, _unit = sid.split("-", 3)
         assert key in {f"{k}_{p}" for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS}, sid
-        if stem in SESSION_STEMS:
+        if row_pair(sid) in SESSION_PAIRS:
             assert sid in now, f"{sid} is listed but written now: remove its SHORTFALLS row"
         else:
-            assert "bash run.sh characterize" in row.run and "commit" in row.run, (sid, row.run)
+            assert _main_job_alone(row.run), (sid, row.run)
+
+
+def test_rows_of_pairs_ci_does_not_characterize_name_the_main_job_alone():
+    """Every row about one (netlist kind, cell) pair (out-, refine-, method-b-, agree-, method-c-) whose
+    pair is not in config.CI_SAMPLE was measured by the main job alone: CI cannot confirm or refute it,
+    so its run column must not name the CI session."""
+    assert row_pair("out-cdl_po5-DFFHQNx1-cell") == ("cdl", "DFFHQNx1")
+    assert row_pair("refine-pex_po5-DFFLQNx1-setup_falling-rise_constraint") == ("pex", "DFFLQNx1")
+    assert row_pair("method-b-DFFLQNx1-pex-fall") == row_pair("agree-DFFLQNx1-pex-rise-a_vs_b") == ("pex", "DFFLQNx1")
+    assert row_pair("method-c-tau-cdl-fall-40ps") == ("cdl", "DFFHQNx1") and row_pair("cost-ci-wall") is None
+    rows = read_shortfalls()
+    outside = {sid: row for sid, row in rows.items() if row_pair(sid) not in (None, *SESSION_PAIRS)}
+    for sid, row in outside.items():
+        print(f"{sid}: {row.run}")
+        assert _main_job_alone(row.run), (sid, row.run)
 
 
 def test_a_cell_left_out_is_absent_from_the_file_and_named_in_it(pipeline_out, characterized_libs):
@@ -125,5 +165,5 @@ def test_a_table_refinement_left_unresolved_is_listed(pipeline_out, characterize
         assert sid in rows, f"{sid}: refinement left {worst * 1e12:.2f} ps predicted; not listed"
         assert abs(rows[sid].measured_value() - worst) <= 0.5e-12, (sid, rows[sid].measured, worst)
     for sid in rows:
-        if sid.startswith("refine-") and sid.split("-")[2] in SESSION_STEMS:
+        if sid.startswith("refine-") and row_pair(sid) in SESSION_PAIRS:
             assert sid in want, f"{sid} is listed but resolved or not written now: remove its row"

@@ -1,10 +1,14 @@
 """Method B on DFFHQNx1 through ngspice: tau per D edge and netlist kind, its held-out check, the
 window check, and the planted faults that must move tau or be rejected by the ordering check.
 
-Runs go to the session's run folder (conftest `runs_root`), where the characterize pipeline's
-own Method B runs are the same decks. Measured on the development machine, fresh (ngspice 45, TT,
-tmax 0.25 ps): tau 4.98 / 4.93 ps (plain, D rise / fall), 13.10 / 13.05 ps (extracted); 522 ngspice
-runs, 552 CPU-seconds, 5.4 minutes wall for the whole module, two processes at a time.
+Runs go to the session's run folder (conftest `runs_root`). On the extracted netlist the characterize
+pipeline's own Method B runs are the same decks (read from the cache); on the plain netlist CI
+characterizes DFFLQNx1 instead (config.CI_SAMPLE, README "CI sample"), so this module makes DFFHQNx1's
+plain-netlist runs itself: its figures (the tau ranges, the planted faults' effects) are DFFHQNx1's
+(main job: both D edges 120 runs, 162 CPU-s, before the held-out checks). Measured on the development
+machine, fresh (ngspice 45, TT, tmax 0.25 ps): tau 4.98 / 4.93 ps (plain, D rise / fall), 13.10 /
+13.05 ps (extracted); 522 ngspice runs, 552 CPU-seconds, 5.4 minutes wall for the whole module, two
+processes at a time.
 """
 from __future__ import annotations
 
@@ -39,7 +43,7 @@ WORKERS = 2
 
 
 @pytest.fixture(scope="module")
-def ctxs(runs_root):  # the session's run folder (conftest): the pipeline's Method B runs are the same decks
+def ctxs(runs_root):  # the session's run folder (conftest): the pipeline's extracted-netlist runs are the same decks
     return {kind: make_context(kind, runs_root) for kind in config.NETLIST_KINDS}
 
 

@@ -2,6 +2,12 @@
 per sign and netlist kind, its check against direct runs at held-out offsets (own deck), and the
 planted faults.
 
+Runs go to the session's run folder (conftest `runs_root`): on the extracted netlist they are the
+characterize pipeline's own (read from the cache); on the plain netlist CI characterizes DFFLQNx1
+instead (config.CI_SAMPLE, README "CI sample"), so this module makes DFFHQNx1's plain-netlist runs
+itself (main job: 51 CPU-s for the Vmeta searches and the sweep), since its figures are DFFHQNx1's: the
+planted timestep switch's shift stands in SHORTFALLS.md as method-a-tmax-switch.
+
 Measured on the development machine (ngspice 45, TT, tmax 0.25 ps, fresh): Vmeta 0.3475256 V (DC)
 and 0.3475255500 V (.ic bisection) on the plain netlist, 0.3475245245 / 0.3475245292 V extracted;
 tau_A 5.20 / 5.28 ps (plain, sign up / down), 13.8 ps (extracted); floors 1e-9..5.6e-9 V; the sweep is

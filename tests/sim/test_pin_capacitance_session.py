@@ -18,10 +18,12 @@ from ensettle.cells import FLOPS, describe
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_results_json_holds_every_pin_and_held_state(pipeline_out, kind):
+    """Every input pin of every cell the kind runs (config.CI_SAMPLE), and no other cell's."""
     out, _ = pipeline_out
     caps = json.loads((out / "results" / f"{kind}.json").read_text())["caps"]
     by_pin = {(c["cell"], c["pin"]): c for c in caps}
-    for cell in config.CI_SAMPLE_CELLS:
+    assert {c for c, _ in by_pin} == set(config.CI_SAMPLE[kind])
+    for cell in config.CI_SAMPLE[kind]:
         desc = describe(cell)
         for pin in desc.inputs:
             c = by_pin[(cell, pin)]
@@ -40,7 +42,7 @@ def test_the_report_has_the_pin_capacitance_section(pipeline_out):
     out, _ = pipeline_out
     text = (out / "report.md").read_text()
     assert "## Input pin capacitance" in text
-    for kind in config.NETLIST_KINDS:
-        for cell in config.CI_SAMPLE_CELLS:
+    for kind, cells in config.CI_SAMPLE.items():
+        for cell in cells:
             for pin in describe(cell).inputs:
                 assert f"| {kind} | {cell} | {pin} |" in text

@@ -5,6 +5,13 @@ A clean library must pass every check; each planted fault must be caught by a va
 tolerance on the faulted arc and entry (failure == "": a value, not a simulator error), and nothing
 else may miss. The faulted files are verified with the same decks, so their runs come from the
 run-folder cache: the faults cost no new ngspice work.
+
+Each library holds its netlist kind's own cells (config.CI_SAMPLE): the flop faults are planted on the
+kind's flop under its own edge's names, DFFHQNx1 (rising_edge, setup_rising, hold_rising) on the
+extracted netlist, DFFLQNx1 (falling_edge, setup_falling, hold_falling) on the plain one; the
+inverter's on INVx1 on both. The table faults (swaps, setup for hold, a factor of two) were checked on
+DFFLQNx1's plain-netlist rows of the main job's verify tables before the sample moved them there: each
+lands outside its tolerance on the faulted entry, at one of its points at least.
 """
 from __future__ import annotations
 
@@ -22,14 +29,27 @@ from ensettle.liberty.write import write_library
 
 from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
 
-DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
-SESSION_FLOPS = [c for c in config.CI_SAMPLE_CELLS if c in FLOPS]
+INV = "INVx1_ASAP7_75t_R"
 KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
-C2Q_ARC = "CLK->QN rising_edge"
+# the edge flop CI characterizes on each netlist kind (config.CI_SAMPLE)
+FLOP = {k: next(c for c in cells if c in FLOPS) for k, cells in config.CI_SAMPLE.items()}
 INV_ARC = "A->Y combinational"
-SETUP_ARC, HOLD_ARC = "CLK->D setup_rising", "CLK->D hold_rising"
 DELAY_POINTS = [{"input_net_transition": s, "total_output_net_capacitance": c} for s in SLEWS_S for c in LOADS_F]
 CONSTRAINT_POINTS = [{"constrained_pin_transition": d, "related_pin_transition": c} for d, c in CONSTRAINT_POINTS_S]
+
+
+def c2q_arc(cell: str) -> str:
+    """verify's name of the flop's clock-to-output arc, e.g. "CLK->QN rising_edge"."""
+    d = FLOPS[cell]
+    return f"{d.clock}->{d.out} {d.delay_timing_type}"
+
+
+def constraint_arc(cell: str, kind: str) -> tuple[str, str]:
+    """(timing_type, verify's arc name) of the flop's setup or hold group, e.g. ("setup_falling",
+    "CLK->D setup_falling")."""
+    d = FLOPS[cell]
+    ttype = d.setup_timing_type if kind == "setup" else d.hold_timing_type
+    return ttype, f"{d.clock}->{d.data} {ttype}"
 
 
 @pytest.fixture(scope="module")
@@ -71,13 +91,13 @@ def test_every_entry_written_passes_and_every_absence_is_declared(pipeline_out, 
     assert rep.pushout_pct == pytest.approx(100 * config.PUSHOUT_SETTINGS[key[1]])
     lib = read_library(characterized_libs[key])
     present = {c.name for c in lib.cells}
-    assert present | set(lib.cells_left_out) == set(config.CI_SAMPLE_CELLS)
+    assert present | set(lib.cells_left_out) == set(config.CI_SAMPLE[key[0]])
     counts = valued.groupby(["cell", "arc", "entry"]).size().to_dict()
     if INV in present:
         for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert counts[(INV, INV_ARC, entry)] == len(DELAY_POINTS)
         assert counts[(INV, INV_ARC, "timing_sense")] == 1 and counts[(INV, "pin A", "capacitance")] == 1
-    for cell in (c for c in SESSION_FLOPS if c in present):  # each flop's arcs under its own edge's names
+    for cell in (c for c in config.CI_SAMPLE[key[0]] if c in FLOPS and c in present):  # its own edge's names
         desc = FLOPS[cell]
         c2q = f"{desc.clock}->{desc.out} {desc.delay_timing_type}"
         for entry in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -109,16 +129,18 @@ def _verify_model_fault(lib, runs_root: Path, tmp_path: Path, name: str) -> Veri
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_clk_to_q_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
     lib = read_library(candidate_libs[key])
+    dff = FLOP[key[0]]
+    d, arc = FLOPS[dff], c2q_arc(dff)
     # where the swap is visible: QN's rise and fall transitions differ by more than DELAY_TOL
-    diff = faults.edge_difference(lib, DFF, "QN", "rising_edge", ("rise_transition", "fall_transition"),
+    diff = faults.edge_difference(lib, dff, d.out, d.delay_timing_type, ("rise_transition", "fall_transition"),
                                   DELAY_POINTS, config.DELAY_TOL)
     print(diff.to_string())
     assert diff["beyond_tolerance"].any()
-    rep = _verify_model_fault(faults.swap_clk_to_q(lib), runs_root, tmp_path, "swap_c2q")
+    rep = _verify_model_fault(faults.swap_clk_to_q(lib, dff), runs_root, tmp_path, "swap_c2q")
     print(misses_text(rep))
     entries = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-    assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, e) for e in entries},
-                           {(DFF, C2Q_ARC, "rise_transition"), (DFF, C2Q_ARC, "fall_transition")})
+    assert_caught_only_on(rep, reports[key], {(dff, arc, e) for e in entries},
+                           {(dff, arc, "rise_transition"), (dff, arc, "fall_transition")})
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
@@ -126,13 +148,15 @@ def test_clk_to_q_delay_swap_alone_is_caught(candidate_libs, reports, runs_root,
     """cell_rise <-> cell_fall only: on the 7x7 grid the verify points reach 32.6 fF, where QN's rise
     and fall delays differ by more than DELAY_TOL."""
     lib = read_library(candidate_libs[key])
-    diff = faults.edge_difference(lib, DFF, "QN", "rising_edge", ("cell_rise", "cell_fall"), DELAY_POINTS,
+    dff = FLOP[key[0]]
+    d, arc = FLOPS[dff], c2q_arc(dff)
+    diff = faults.edge_difference(lib, dff, d.out, d.delay_timing_type, ("cell_rise", "cell_fall"), DELAY_POINTS,
                                   config.DELAY_TOL)
     assert diff["beyond_tolerance"].any()
-    rep = _verify_model_fault(faults.swap_edges(lib, DFF, "QN", "rising_edge", ("cell_rise", "cell_fall")),
+    rep = _verify_model_fault(faults.swap_edges(lib, dff, d.out, d.delay_timing_type, ("cell_rise", "cell_fall")),
                               runs_root, tmp_path, "swap_cell")
-    assert_caught_only_on(rep, reports[key], {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")},
-                           {(DFF, C2Q_ARC, "cell_rise"), (DFF, C2Q_ARC, "cell_fall")})
+    assert_caught_only_on(rep, reports[key], {(dff, arc, "cell_rise"), (dff, arc, "cell_fall")},
+                           {(dff, arc, "cell_rise"), (dff, arc, "cell_fall")})
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
@@ -147,28 +171,34 @@ def test_inverter_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, t
     assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, e) for e in pair}, {(INV, INV_ARC, e) for e in pair})
 
 
-@pytest.mark.parametrize("timing_type, arc", [("setup_rising", SETUP_ARC), ("hold_rising", HOLD_ARC)])
+@pytest.mark.parametrize("constraint", ["setup", "hold"])
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_constraint_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key, timing_type,
-                                             arc):
+def test_constraint_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key, constraint):
+    """Both D edges' tables of the kind's flop exchanged. Main job, before the sample changed: every
+    table caught at 2 or 3 of its 3 points (DFFLQNx1 plain netlist: margins 1.05-10.3)."""
     lib = read_library(candidate_libs[key])
+    dff = FLOP[key[0]]
+    timing_type, arc = constraint_arc(dff, constraint)
+    pin = FLOPS[dff].data
     pair = ("rise_constraint", "fall_constraint")
-    diff = faults.edge_difference(lib, DFF, "D", timing_type, pair, CONSTRAINT_POINTS, config.CONSTRAINT_TOL)
+    diff = faults.edge_difference(lib, dff, pin, timing_type, pair, CONSTRAINT_POINTS, config.CONSTRAINT_TOL)
     print(diff.to_string())
     assert diff["beyond_tolerance"].any()
-    rep = _verify_model_fault(faults.swap_edges(lib, DFF, "D", timing_type, pair), runs_root, tmp_path, "swap_con")
+    rep = _verify_model_fault(faults.swap_edges(lib, dff, pin, timing_type, pair), runs_root, tmp_path, "swap_con")
     print(misses_text(rep))
-    assert_caught_only_on(rep, reports[key], {(DFF, arc, e) for e in pair}, {(DFF, arc, e) for e in pair})
+    assert_caught_only_on(rep, reports[key], {(dff, arc, e) for e in pair}, {(dff, arc, e) for e in pair})
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_setup_for_hold_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
-    rep = _verify_model_fault(faults.setup_for_hold(read_library(candidate_libs[key])), runs_root, tmp_path,
+    dff = FLOP[key[0]]
+    (_, setup), (_, hold) = constraint_arc(dff, "setup"), constraint_arc(dff, "hold")
+    rep = _verify_model_fault(faults.setup_for_hold(read_library(candidate_libs[key]), dff), runs_root, tmp_path,
                               "min_for_max")
     print(misses_text(rep))
-    allowed = {(DFF, a, e) for a in (SETUP_ARC, HOLD_ARC) for e in ("rise_constraint", "fall_constraint")}
-    assert_caught_only_on(rep, reports[key], allowed, {(DFF, SETUP_ARC, "rise_constraint"),
-                                                       (DFF, HOLD_ARC, "fall_constraint")})
+    allowed = {(dff, a, e) for a in (setup, hold) for e in ("rise_constraint", "fall_constraint")}
+    assert_caught_only_on(rep, reports[key], allowed, {(dff, setup, "rise_constraint"),
+                                                       (dff, hold, "fall_constraint")})
 
 
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
@@ -210,26 +240,30 @@ def test_time_unit_off_by_1000_is_caught(candidate_libs, runs_root, tmp_path, ke
         assert (~t.loc[timed, "passed"]).mean() >= 0.9, format_report(rep)
 
 
-ENTRY_TYPES = [
-    (DFF, "QN", "rising_edge", C2Q_ARC, e) for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-] + [
-    (INV, "Y", "combinational", INV_ARC, e) for e in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-] + [
-    (DFF, "D", t, a, e) for t, a in (("setup_rising", SETUP_ARC), ("hold_rising", HOLD_ARC))
-    for e in ("rise_constraint", "fall_constraint")
-]
+def entry_types(dff: str) -> list[tuple[str, str, str, str, str]]:
+    """(cell, pin, timing_type, verify's arc name, entry) of every table entry type: the flop's clock-to-Q
+    and constraint tables under its own edge's names, and the inverter's delay tables."""
+    d = FLOPS[dff]
+    delays = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    return ([(dff, d.out, d.delay_timing_type, c2q_arc(dff), e) for e in delays]
+            + [(INV, "Y", "combinational", INV_ARC, e) for e in delays]
+            + [(dff, d.data, *constraint_arc(dff, k), e) for k in ("setup", "hold")
+               for e in ("rise_constraint", "fall_constraint")])
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 @pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
 def test_a_factor_of_two_is_caught_on_every_entry_type(candidate_libs, reports, runs_root, tmp_path, key,
                                                        factor):
+    """Main job, before the sample changed: each constraint entry of DFFLQNx1 (plain netlist) caught at
+    1-3 of its 3 points, as DFFHQNx1's (extracted)."""
     lib = read_library(candidate_libs[key])
-    for cell, pin, timing_type, arc, entry in ENTRY_TYPES:
+    dff = FLOP[key[0]]
+    for cell, pin, timing_type, arc, entry in entry_types(dff):
         rep = _verify_model_fault(faults.scale_table(lib, cell, pin, timing_type, entry, factor), runs_root,
                                   tmp_path, f"x{factor}_{entry}")
         assert_caught_only_on(rep, reports[key], {(cell, arc, entry)}, {(cell, arc, entry)})
-    for cell, pin in ((DFF, "CLK"), (DFF, "D"), (INV, "A")):
+    for cell, pin in ((dff, FLOPS[dff].clock), (dff, FLOPS[dff].data), (INV, "A")):
         rep = _verify_model_fault(faults.scale_capacitance(lib, cell, pin, factor), runs_root, tmp_path,
                                   f"x{factor}_{pin}")
         assert_caught_only_on(rep, reports[key], {(cell, f"pin {pin}", "capacitance")},
@@ -238,12 +272,12 @@ def test_a_factor_of_two_is_caught_on_every_entry_type(candidate_libs, reports, 
 
 
 
-def _keeper_arc(lib, cell: str = DFF) -> str:
+def _keeper_arc(lib, cell: str) -> str:
     note = next(c for c in lib.cells if c.name == cell).meta_a_note
     return "keeper sign up" if "sign up" in note else "keeper sign down"
 
 
-def _meta_arc(lib, cell: str = DFF) -> str:
+def _meta_arc(lib, cell: str) -> str:
     note = next(c for c in lib.cells if c.name == cell).meta_note
     if "no tau written" in note:  # a recorded Method B failure (verify: failure "recorded")
         return "metastability"
@@ -254,22 +288,24 @@ def _meta_arc(lib, cell: str = DFF) -> str:
 def test_tau_written_in_ns_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
     """ensettle_tau_b printed in ns under a header that says ps: read back 1000x small."""
     lib = read_library(candidate_libs[key])
-    arc = _meta_arc(lib)
-    rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
-    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
-                           {(DFF, arc, "ensettle_tau_b")})
+    dff = FLOP[key[0]]
+    arc = _meta_arc(lib, dff)
+    rep = _verify_model_fault(faults.scale_meta(lib, dff, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
+    assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_tau_b"), (dff, arc, "ensettle_t0_b")},
+                           {(dff, arc, "ensettle_tau_b")})
 
 
 @pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_a_factor_of_two_on_tau_or_t0_is_caught(candidate_libs, reports, runs_root, tmp_path, key, factor):
     lib = read_library(candidate_libs[key])
-    arc = _meta_arc(lib)
-    rep = _verify_model_fault(faults.scale_meta(lib, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
-    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_t0_b")}, {(DFF, arc, "ensettle_t0_b")})
-    rep = _verify_model_fault(faults.scale_meta(lib, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
-    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_b"), (DFF, arc, "ensettle_t0_b")},
-                           {(DFF, arc, "ensettle_tau_b")})
+    dff = FLOP[key[0]]
+    arc = _meta_arc(lib, dff)
+    rep = _verify_model_fault(faults.scale_meta(lib, dff, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
+    assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_t0_b")}, {(dff, arc, "ensettle_t0_b")})
+    rep = _verify_model_fault(faults.scale_meta(lib, dff, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
+    assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_tau_b"), (dff, arc, "ensettle_t0_b")},
+                           {(dff, arc, "ensettle_tau_b")})
 
 
 @pytest.mark.parametrize("factor", [1e-3, 2.0, 0.5], ids=["ns", "x2", "x0.5"])
@@ -278,9 +314,11 @@ def test_tau_a_written_wrong_is_caught(candidate_libs, reports, runs_root, tmp_p
     """ensettle_tau_a in ns under a ps header (read back 1000x small), doubled or halved: caught on the
     keeper row alone, by the slope of the direct .ic runs."""
     lib = read_library(candidate_libs[key])
-    arc = _keeper_arc(lib)
-    rep = _verify_model_fault(faults.scale_meta(lib, tau_a_factor=factor), runs_root, tmp_path, f"tau_a_{factor}")
-    assert_caught_only_on(rep, reports[key], {(DFF, arc, "ensettle_tau_a")}, {(DFF, arc, "ensettle_tau_a")})
+    dff = FLOP[key[0]]
+    arc = _keeper_arc(lib, dff)
+    rep = _verify_model_fault(faults.scale_meta(lib, dff, tau_a_factor=factor), runs_root, tmp_path,
+                              f"tau_a_{factor}")
+    assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_tau_a")}, {(dff, arc, "ensettle_tau_a")})
 
 
 # -- pin capacitance: rise, fall and their maximum -------------------------------------------------

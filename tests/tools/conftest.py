@@ -1,6 +1,7 @@
-"""A synthetic Liberty for the tool tests that need no ngspice: the cells of the session's library
-(config.CI_SAMPLE_CELLS: DFFHQNx1 samples on CLK rising, DFFLQNx1 on CLK falling, INVx1) with made-up
-tables, written by the project's own writer. Both flops get the same tables, so any timing difference
+"""A synthetic Liberty for the tool tests that need no ngspice: every cell of CI's sample
+(config.CI_SAMPLE: DFFHQNx1 samples on CLK rising, DFFLQNx1 on CLK falling, INVx1) in one library, as
+the main job's extracted-netlist library holds them (the session's libraries hold one flop per kind),
+with made-up tables, written by the project's own writer. Both flops get the same tables, so any timing difference
 between a design on one and on the other comes from the clock edge alone; their tau and T0 differ, so
 a figure read from the wrong cell shows.
 

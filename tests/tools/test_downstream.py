@@ -6,9 +6,19 @@ ensettle_meta_b_note says "no tau written". Each left-out unit stands in SHORTFA
 (`out-<kind>_<po>-<cell stem>-<unit>`, gate.shortfall_id; `method-b-<stem>-<kind>-<edge>`).
 
 Two designs, tests/cases/sync2.v (posedge, DFFHQNx1) and tests/cases/sync2n.v (negedge, DFFLQNx1),
-each on each of the four libraries. Nothing is skipped: each (design, library) has one outcome, read
-from the library itself (`outcome`), and each test asserts what that outcome must give:
+each on each of the four libraries. Each library holds its netlist kind's own cells of CI's sample
+(config.CI_SAMPLE: DFFHQNx1 and INVx1 on pex, DFFLQNx1 and INVx1 on cdl). Nothing is skipped: each
+(design, library) has one outcome, read from the library itself and the sample (`outcome`), and each
+test asserts what that outcome must give:
 
+* NOT_RUN, CI does not characterize the design's flop on the library's netlist kind (sync2 on cdl,
+  sync2n on pex): the flop is neither written nor named in the library, and Yosys refuses the mapping.
+  With no flop in the library (cdl) dfflibmap has nothing to map onto; with the other edge's flop
+  (sync2n on pex) Yosys maps the design onto DFFHQNx1 behind a clock inverter (three INVx1), which is
+  equivalent (the flop count per edge counts a flop behind a clock inverter for the other edge and
+  agrees with the RTL), and what refuses it is the asserted count of the design's own flop: both
+  asserted. No downstream figure is measured; a SHORTFALLS row about that flop and kind names the main
+  job alone (README "CI sample").
 * FLOP_OUT, the design's flop is left out of the library (the plain-netlist libraries this session:
   every flop's clock-to-Q misses the kit's shipped tables, the plain netlist has no wiring parasitics):
   Yosys refuses the mapping (no flop left: dfflibmap has nothing to map onto; another flop left: it
@@ -37,9 +47,9 @@ run); the MTBF window at STA's t_res is measured by direct runs (checks/verify_m
 gated with config.TAU_TOL. The SDC of each design and kind (tests/cases/<top>_<kind>.sdc) puts t_res
 inside the offsets Method B fitted for its flop.
 
-ngspice work: one path run per design and netlist kind, and the window checks (their dt_meta
-bisection is shared by both pushout settings of a kind through the run cache; Method B's own runs come
-from the pipeline's cache).
+ngspice work: one path run per design and netlist kind that maps (CI: sync2 on pex), and the window
+checks (their dt_meta bisection is shared by both pushout settings of a kind through the run cache;
+Method B's own runs come from the pipeline's cache).
 """
 from __future__ import annotations
 
@@ -70,15 +80,18 @@ DFFH = "DFFHQNx1_ASAP7_75t_R"
 DFFL = "DFFLQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
 
-# the outcomes a (design, library) can have, read from the library (module docstring)
-FLOP_OUT, SETUP_OUT, NO_TAU, MTBF = "flop left out", "setup arc left out", "no tau", "mtbf"
+# the outcomes a (design, library) can have, read from the library and CI's sample (module docstring)
+NOT_RUN, FLOP_OUT, SETUP_OUT, NO_TAU, MTBF = ("flop not characterized on the kind in CI", "flop left out",
+                                             "setup arc left out", "no tau", "mtbf")
+NO_FLOP = (NOT_RUN, FLOP_OUT)  # no netlist: Yosys refuses the mapping, nothing downstream runs
+MAIN_JOB_RUN, CI_RUN = "bash run.sh characterize", "bash run.sh test"
 
 
 @dataclass(frozen=True)
 class Design:
     top: str
     flop: str  # the cell both flops map onto
-    other: str  # the other edge's flop: in the same Liberty, never used by this design
+    other: str  # the other edge's flop, never used by this design (where a Liberty holds both)
     edge: str  # the CLK edge both flops sample on
 
     @property
@@ -126,9 +139,13 @@ def shortfalls():
 
 
 def outcome(lib: Library, d: Design) -> str:
-    """What the library declares for the design's flop (module docstring). A flop that is neither
-    written nor named as left out is an error, not an outcome."""
+    """What the library declares for the design's flop (module docstring). A flop CI characterizes on
+    the library's kind (config.CI_SAMPLE) that is neither written nor named as left out is an error,
+    not an outcome; one it does not characterize there must be neither."""
     cells = {c.name: c for c in lib.cells}
+    if d.flop not in config.CI_SAMPLE[lib.netlist_kind]:
+        assert d.flop not in cells and d.flop not in lib.cells_left_out, (lib.name, d.flop)
+        return NOT_RUN
     if d.flop in lib.cells_left_out:
         assert d.flop not in cells, f"{lib.name}: {d.flop} both written and left out"
         return FLOP_OUT
@@ -147,7 +164,13 @@ def assert_listed(run, libs, shortfalls) -> str:
     d, lib = DESIGNS[top], libs[(kind, po)]
     o = outcome(lib, d)
     key = f"{kind}_{po}"
-    if o == FLOP_OUT:
+    if o == NOT_RUN:
+        rows = [r for r in shortfalls if r.startswith(f"out-{key}-{d.stem}-")
+                or r.startswith(f"method-b-{d.stem}-{kind}-") or r == f"downstream-{top}-{kind}"]
+        for row in rows:
+            run = shortfalls[row].run
+            assert MAIN_JOB_RUN in run and CI_RUN not in run, f"{row}: CI does not run {d.flop} on {kind}: {run}"
+    elif o == FLOP_OUT:
         assert lib.cells_left_out[d.flop].strip(), lib.cells_left_out
         for row in (shortfall_id(key, d.flop, CELL), f"downstream-{top}-{kind}"):
             assert row in shortfalls, f"{d.flop} is left out of {lib.name}: SHORTFALLS.md needs row {row}"
@@ -169,15 +192,17 @@ def assert_listed(run, libs, shortfalls) -> str:
 # -- the libraries and their rows -------------------------------------------------------------------
 @pytest.mark.parametrize("key", KEYS, ids=IDS)
 def test_session_library_holds_or_names_each_cell(libs, key):
-    """Every session cell is written or named, with its reason, in ensettle_cells_left_out (never
-    both, never neither); the inverter every mapping needs is written; each written flop is clocked
-    on its catalog edge."""
+    """Every cell the session characterizes on the library's netlist kind (config.CI_SAMPLE) is written
+    or named, with its reason, in ensettle_cells_left_out (never both, never neither), and no other
+    cell is either; the inverter every mapping needs is written; each written flop is clocked on its
+    catalog edge."""
     lib = libs[key]
+    sample = config.CI_SAMPLE[key[0]]
     cells = {c.name: c for c in lib.cells}
-    assert set(lib.cells_left_out) <= set(config.CI_SAMPLE_CELLS), lib.cells_left_out
-    for name in config.CI_SAMPLE_CELLS:
+    assert set(lib.cells_left_out) <= set(sample), lib.cells_left_out
+    for name in sample:
         assert (name in cells) != (name in lib.cells_left_out), (name, list(cells), lib.cells_left_out)
-    assert list(cells) == [c for c in config.CI_SAMPLE_CELLS if c in cells]
+    assert list(cells) == [c for c in sample if c in cells]
     assert INV in cells and cells[INV].ff is None, f"{lib.name} holds no {INV}: no design can map"
     for name in (DFFH, DFFL):
         if name in cells:
@@ -190,6 +215,8 @@ def test_shortfall_rows_follow_the_library(libs, shortfalls, run):
     flop back in the library, a setup arc or tau written again, must take its row with it."""
     top, kind, po = run
     d, lib = DESIGNS[top], libs[(kind, po)]
+    if assert_listed(run, libs, shortfalls) == NOT_RUN:  # the main job's rows, if any: asserted there
+        return
     key = f"{kind}_{po}"
     cells = {c.name: c for c in lib.cells}
     cell = cells.get(d.flop)
@@ -230,13 +257,21 @@ def refusal(lib: Library, d: Design) -> str:
 
 
 @pytest.mark.parametrize("run", RUNS, ids=RUN_IDS)
-def test_yosys_maps_each_synchronizer_onto_its_edges_flop(mapped, libs, shortfalls, run):
+def test_yosys_maps_each_synchronizer_onto_its_edges_flop(mapped, libs, shortfalls, characterized_libs, tmp_path,
+                                                          run):
     top, kind, po = run
     d = DESIGNS[top]
     res = mapped[run]
-    if assert_listed(run, libs, shortfalls) == FLOP_OUT:
-        assert isinstance(res, YosysError), f"{d.flop} is left out of {libs[(kind, po)].name}, yet it mapped"
+    if assert_listed(run, libs, shortfalls) in NO_FLOP:
+        assert isinstance(res, YosysError), f"{libs[(kind, po)].name} holds no {d.flop}, yet it mapped"
         assert any(refusal(libs[(kind, po)], d) in p for p in res.problems), res.problems
+        if d.other in {c.name for c in libs[(kind, po)].cells}:
+            # what the refusal stopped: the design on the other edge's flop behind a clock inverter, an
+            # equivalent netlist whose flops the per-edge count reads as the design's edge
+            sub = map_design(d.rtl, characterized_libs[(kind, po)], top, tmp_path / f"{top}_other.v",
+                             {d.other: 2, INV: 3, d.flop: 0})
+            counted = "P 2 N 0" if d.edge == "rise" else "P 0 N 2"
+            assert sub.equivalence_proven and f"ensettle_map: flops by clock edge {counted}" in sub.output
         return
     assert isinstance(res, MapResult), res
     assert res.equivalence_proven
@@ -249,19 +284,30 @@ def test_yosys_maps_each_synchronizer_onto_its_edges_flop(mapped, libs, shortfal
     assert not re.search(r"\\\$|\$_", res.netlist.read_text())  # no internal cell left
 
 
-def first_mapped(mapped, libs, d: Design) -> tuple[str, str]:
-    """The first library (KEYS order) the design mapped on; none at all is a failure: the session's
-    product would hold the flop nowhere."""
+def first_mapped(mapped, libs, shortfalls, d: Design) -> tuple[str, str] | None:
+    """The first library (KEYS order) the design mapped on. None only where every library declares why
+    its flop is not there (asserted with their rows: assert_listed): CI does not characterize it on that
+    kind, or the gate left it out (sync2n: DFFLQNx1 runs on cdl alone, where it is left out)."""
     keys = [k for k in KEYS if isinstance(mapped[(d.top, *k)], MapResult)]
-    assert keys, f"no session library holds {d.flop}: {[libs[k].cells_left_out.get(d.flop) for k in KEYS]}"
+    if not keys:
+        outcomes = {k: assert_listed((d.top, *k), libs, shortfalls) for k in KEYS}
+        print(f"{d.top}: no session library holds {d.flop}: {outcomes}")
+        assert set(outcomes.values()) <= set(NO_FLOP), outcomes
+        return None
     return keys[0]
 
 
 @pytest.mark.parametrize("top", DESIGNS)
-def test_equivalence_proof_rejects_a_wrong_netlist(mapped, libs, characterized_libs, tmp_path, top):
-    """One cycle too early (q after the first flop) and the other edge's flop, each refused."""
+def test_equivalence_proof_rejects_a_wrong_netlist(mapped, libs, shortfalls, characterized_libs, tmp_path, top):
+    """One cycle too early (q after the first flop) and the other edge's flop, each refused. The other
+    edge's flop is refused by the flop count per edge where the library holds it, and for want of its
+    model where it does not (CI's libraries hold one flop per kind: config.CI_SAMPLE); the flop count's
+    refusal runs on a library holding both in tests/tools/test_sync_negedge_synthetic.py. A design no
+    session library maps (first_mapped says why) has no netlist here: sync2n's proof runs there too."""
     d = DESIGNS[top]
-    key = first_mapped(mapped, libs, d)
+    key = first_mapped(mapped, libs, shortfalls, d)
+    if key is None:
+        return
     lib, good = characterized_libs[key], mapped[(top, *key)].netlist
     text = good.read_text()
     one_stage = tmp_path / "one_stage.v"
@@ -275,13 +321,22 @@ def test_equivalence_proof_rejects_a_wrong_netlist(mapped, libs, characterized_l
     assert any("unproven $equiv" in p for p in err.value.problems)
     with pytest.raises(YosysError) as err:
         prove_equivalent(d.rtl, lib, top, other_edge)
-    assert any("flops by clock edge (P rising, N falling)" in p for p in err.value.problems)
+    if d.other in {c.name for c in libs[key].cells}:
+        assert any("flops by clock edge (P rising, N falling)" in p for p in err.value.problems), err.value.problems
+    else:  # Yosys has no functional model of a cell the Liberty does not hold
+        assert any(f"({d.other})" in p for p in err.value.problems), err.value.problems
 
 
 @pytest.mark.parametrize("top", DESIGNS)
-def test_flop_count_assertion_fails_on_a_wrong_count(mapped, libs, characterized_libs, tmp_path, top):
+def test_flop_count_assertion_fails_on_a_wrong_count(mapped, libs, shortfalls, characterized_libs, tmp_path, top):
+    """A count of 3, and of 0, of the design's own flop is refused. A design no session library maps
+    (first_mapped says why) is refused already (test_yosys_...); sync2n's zero count runs on the
+    synthetic library (tests/tools/test_sync_negedge_synthetic.py)."""
     d = DESIGNS[top]
-    lib = characterized_libs[first_mapped(mapped, libs, d)]
+    key = first_mapped(mapped, libs, shortfalls, d)
+    if key is None:
+        return
+    lib = characterized_libs[key]
     with pytest.raises(YosysError) as err:
         map_design(d.rtl, lib, top, tmp_path / "three.v", {d.flop: 3})
     assert any("instead of the asserted 3" in p for p in err.value.problems)
@@ -317,7 +372,7 @@ def path_of(sta_results, libs, shortfalls, run) -> StaPath | None:
     its setup arc left out (asserted here, with the rows)."""
     o = assert_listed(run, libs, shortfalls)
     s = sta_results.get(run)
-    if o == FLOP_OUT:
+    if o in NO_FLOP:
         assert s is None
         return None
     if o == SETUP_OUT:
@@ -374,7 +429,7 @@ def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, libs, shortfalls, run):
     cells = {c.name: c for c in lib.cells}
     o = assert_listed(run, libs, shortfalls)
     s = sta_results.get(run)
-    if o == FLOP_OUT:  # no netlist to time: the mapping was refused (test_yosys_...)
+    if o in NO_FLOP:  # no netlist to time: the mapping was refused (test_yosys_...)
         assert s is None
         return
     if o == SETUP_OUT:  # no setup check on the path: the script names the missing arc and stops

@@ -1,6 +1,6 @@
 """OpenSTA reads every Liberty file the writer produces with no error and no warning; a broken file
 fails the check. Synthetic values from the model dataclasses (the measured ones come from the
-pipeline), with the session library's cells (tests/tools/conftest.py: DFFHQNx1 on CLK rising,
+pipeline), with the cells of CI's sample in one library (tests/tools/conftest.py: DFFHQNx1 on CLK rising,
 DFFLQNx1 on CLK falling, INVx1); no ngspice.
 """
 from __future__ import annotations
@@ -18,7 +18,7 @@ from ensettle.sta import STA, StaReadError, sta_read_check
 DFF = "DFFHQNx1_ASAP7_75t_R"
 DFFL = "DFFLQNx1_ASAP7_75t_R"
 INV = "INVx1_ASAP7_75t_R"
-N_CELLS = 3  # DFFHQNx1, DFFLQNx1, INVx1: what config.CI_SAMPLE_CELLS puts in the session's library
+N_CELLS = 3  # DFFHQNx1, DFFLQNx1, INVx1: every cell of CI's sample (config.CI_SAMPLE), in one library
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +29,7 @@ def written(synthetic_library, tmp_path_factory):
 
 
 def test_the_synthetic_library_holds_the_session_cells(written):
-    assert set(config.CI_SAMPLE_CELLS) == {DFF, DFFL, INV}
+    assert {c for cells in config.CI_SAMPLE.values() for c in cells} == {DFF, DFFL, INV}
     text = written[0].read_text()
     assert [c for c in (DFF, DFFL, INV) if f"cell ({c})" in text] == [DFF, DFFL, INV]
 

@@ -16,7 +16,6 @@ from ensettle.kit import extract_subckt, find_kit
 def test_every_brief_cell_so_far_is_described_once():
     assert [c.name for c in CATALOG] == list(KNOWN)
     assert set(config.DEFAULT_CELLS) <= set(KNOWN)
-    assert set(config.CI_SAMPLE_CELLS) <= set(config.DEFAULT_CELLS)
     assert set(FLOPS) == {DFFHQNx1.name, DFFHQNx2.name, DFFLQNx1.name}
 
 

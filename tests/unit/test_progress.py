@@ -102,6 +102,23 @@ def test_plain_lines_one_per_group():
     assert "\r" not in stream.getvalue()
 
 
+def test_plain_pool_lines_every_step_of_a_long_group():
+    """A pool of 100 tasks in one group: a pool line at every 5 tasks (5 %), the group's line at the
+    end instead of the 20th: a long table's group is not silent until it ends."""
+    clock, stream = Clock(), io.StringIO()
+    p = Progress(stream, clock=clock)
+    p.start([("pex", "DFFHQNx1_ASAP7_75t_R", "setup_hold")] * 100)
+    for i in range(100):
+        clock.now_s += 1.0
+        p.done(i, Result(2, 0.5))
+    lines = stream.getvalue().splitlines()[1:]
+    assert len(lines) == 20
+    assert lines[0] == "[  5/100] 5% of the tasks: 10 ngspice runs, 2.5 CPU-s; elapsed 5.0 s"
+    assert lines[18].startswith("[ 95/100] 95% of the tasks: 190 ngspice runs")
+    assert lines[19] == ("[100/100] pex DFFHQNx1_ASAP7_75t_R setup_hold: 100/100 tasks, 200 ngspice runs, "
+                         "50.0 CPU-s; elapsed 100.0 s")
+
+
 def test_result_without_counts_is_one_run():
     """A result that does not count its runs is one ngspice run and no CPU."""
     stream = io.StringIO()

@@ -37,7 +37,7 @@ from .. import config
 from ..bench import Context
 from ..cells import flop
 from ..measure import crossing, transition_time
-from ..sim.live import Point, PointCache, session
+from ..sim.live import Point, measured
 from ..stimuli import Ramp, Waveform
 
 INIT_SLEW_S = 10e-12  # the storing pulse's edges; not a characterized slew
@@ -147,6 +147,7 @@ def _after(w: Waveform, t_s: float) -> Waveform:
     return Waveform(initial_high=level, ramps=ramps)
 
 
+@functools.lru_cache(maxsize=64)
 def snapshot_ic(ctx: Context, cell: str, captured_high: bool, load_f: float) -> str:
     """`.ic` lines of every node (the devices' internal nodes too) at `snapshot_time_s` of a capture's
     timeline: the storing pulse has stored the other value, D still holds it. One run per (cell,
@@ -193,29 +194,30 @@ def capture(ctx: Context, spec: CaptureSpec, tmax_s: float, search: str = "") ->
     base = live_base(ctx, spec.cell, spec.captured_high, spec.load_f)
     point = Point(point_block(ctx, _after(clk, t_snap), _after(d, t_snap), tstop - t_snap, tmax_s),
                   tstop - t_snap, VECTORS)
-    cache = PointCache(ctx.sim, base)
-    hit = cache.get(point)
-    if hit is not None:
-        cap = Capture(**{**hit["capture"], "cached": True})
-    else:
-        live = session(ctx.sim, base)
-        vectors, cpu_s = live.run(point)
-        cap = measure(ctx, spec, t_clk, tmax_s, vectors["time"] + t_snap, vectors["v(clk)"], vectors["v(qn)"],
-                      cpu_s, f"{live.folder} point {point.key}")
-        cache.put(point, {"capture": asdict(cap), "search": search})
+    figures, cached = measured(ctx.sim, base, point, lambda v, cpu_s, where: asdict(measure(
+        ctx, spec, t_clk, tmax_s, v["time"] + t_snap, v["v(clk)"], v["v(qn)"], cpu_s, where)), search)
+    cap = Capture(**{**figures, "cached": cached})
     ctx.note_run(cap.cpu_s, cap.cached)
     return cap
 
 
-def capture_process(ctx: Context, spec: CaptureSpec, tmax_s: float) -> Capture:
-    """The same capture as a process of its own, the whole timeline in one run (the storing pulse
-    included, no .ic): as every capture ran before the live sessions."""
-    clk, d, t_clk, tstop = timeline(spec, ctx.slew_fraction)
+def capture_process(ctx: Context, spec: CaptureSpec, tmax_s: float, from_snapshot: bool = False) -> Capture:
+    """The same capture as a process of its own: the whole timeline in one run (the storing pulse
+    included, no .ic), as every capture ran before the live sessions; or, `from_snapshot`, the live
+    session's point as a deck of its own (the snapshot's .ic, the shifted timeline)."""
+    frac = ctx.slew_fraction
+    clk, d, t_clk, tstop = timeline(spec, frac)
+    t0, initial = 0.0, ""
+    if from_snapshot:
+        t0, initial = snapshot_time_s(frac), snapshot_ic(ctx, spec.cell, spec.captured_high, spec.load_f)
+        clk, d = _after(clk, t0), _after(d, t0)
     title = (f"capture D{'1' if spec.captured_high else '0'} setup={spec.setup_offset_s:.6e} "
              f"hold={spec.hold_offset_s} sc={spec.clk_slew_s:.3e} sd={spec.d_slew_s:.3e} "
-             f"load={spec.load_f:.3e}")
-    res = ctx.run(ctx.flop_deck(spec.cell, clk, d, spec.load_f, tstop, tmax_s, title), tstop)
-    return measure(ctx, spec, t_clk, tmax_s, res.time, res.v("clk"), res.v("qn"), res.cpu_s, str(res.run_dir))
+             f"load={spec.load_f:.3e}{' from snapshot' if from_snapshot else ''}")
+    res = ctx.run(ctx.flop_deck(spec.cell, clk, d, spec.load_f, tstop - t0, tmax_s, title, initial=initial),
+                  tstop - t0)
+    return measure(ctx, spec, t_clk, tmax_s, res.time + t0, res.v("clk"), res.v("qn"), res.cpu_s,
+                   str(res.run_dir))
 
 
 def measure(ctx: Context, spec: CaptureSpec, t_clk: float, tmax_s: float, t: np.ndarray, v_clk: np.ndarray,

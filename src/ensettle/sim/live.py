@@ -28,6 +28,7 @@ import subprocess
 from collections import OrderedDict
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -37,6 +38,7 @@ MAX_OPEN = 4  # live sessions per worker process (bases of one cell and kind: 2 
 _TICK_S = 1.0 / os.sysconf("SC_CLK_TCK")
 _OPEN: "OrderedDict[tuple[int, str], LiveSession]" = OrderedDict()  # (owner pid, base hash) -> session
 _CLEANUP_PIDS: set[int] = set()  # processes whose exit closes their sessions
+_STARTED = 0  # sessions this process started
 
 
 @dataclass(frozen=True)
@@ -64,7 +66,9 @@ class LiveSession:
 
     def __init__(self, sim: Simulator, base: str, digest: str):
         self.sim, self.digest = sim, digest
-        self.folder = sim.runs_root / "sessions" / digest[:2] / f"{digest}.{os.getpid()}"
+        global _STARTED
+        _STARTED += 1  # a failed session's folder (its log) stays; the next one of this base gets its own
+        self.folder = sim.runs_root / "sessions" / digest[:2] / f"{digest}.{os.getpid()}.{_STARTED}"
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.folder.mkdir(parents=True)
@@ -109,7 +113,21 @@ class LiveSession:
         return text
 
     def run(self, point: Point) -> tuple[dict[str, np.ndarray], float]:
-        """Run one point: (vectors by name, time first; CPU-seconds it took)."""
+        """Run one point: (vectors by name, time first; CPU-seconds it took). A point that fails ends
+        the session (the next point of this base starts a new one): no point runs after a failure in
+        a circuit that failure may have left changed."""
+        try:
+            return self._run(point)
+        except SimulationError:
+            self.close()
+            for key in [k for k, v in _OPEN.items() if v is self]:
+                del _OPEN[key]
+            raise
+
+    def _run(self, point: Point) -> tuple[dict[str, np.ndarray], float]:
+        if self.proc.poll() is not None:
+            raise SimulationError(f"ngspice exited (status {self.proc.returncode}) before point {point.key}",
+                                  self.folder)
         data = self.folder / f"{point.key}.data"
         before = _cpu_s(self.proc.pid)
         text = self._send(f"{point.block}\nwrdata {data.name} {' '.join(point.vectors)}\ndestroy all")
@@ -135,6 +153,8 @@ class LiveSession:
         return vectors, cpu_s
 
     def close(self) -> None:
+        if self.log.closed:
+            return
         if self.proc.poll() is None:
             try:
                 self.proc.stdin.write("quit\n")
@@ -194,3 +214,19 @@ class PointCache:
         tmp.write_text(json.dumps(values))
         os.replace(tmp, self.folder / f"{point.key}.json")
 
+
+
+def measured(sim: Simulator, base: str, point: Point, measure: Callable[[dict, float, str], dict],
+             search: str = "") -> tuple[dict, bool]:
+    """(the point's figures, whether they came from the cache): read from the point cache, or run in
+    this process's live session of `base`, measured by `measure(vectors, cpu_s, where)` and cached
+    at once with the label of the `search` it belongs to."""
+    cache = PointCache(sim, base)
+    hit = cache.get(point)
+    if hit is not None:
+        return hit["figures"], True
+    live = session(sim, base)
+    vectors, cpu_s = live.run(point)
+    figures = measure(vectors, cpu_s, f"{live.folder} point {point.key}")
+    cache.put(point, {"figures": figures, "search": search})
+    return figures, False

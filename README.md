@@ -97,7 +97,7 @@ miss:
 | miss | unit left out | why |
 |---|---|---|
 | a constraint table (`rise_constraint`, `fall_constraint`) | its timing group, e.g. `CLK->D setup_rising` | a group that holds one D edge and not the other reads as a checked arc. STA is silent either way: without the group the D pin is no timing endpoint at all, and OpenSTA's `check_setup -unconstrained_endpoints` does not list it (measured: sync2 on the pex sample with DFFHQNx1's `setup_rising` taken out lists `q` alone, and `report_checks` finds no path), so the file names the absence and `sync_mtbf.tcl` stops naming the missing arc |
-| a delay table or sense of an output's arc (`cell_rise` ... `fall_transition`, `timing_sense`), or the clock-to-Q median against the kit's tables | the whole cell | every cell kind so far has one delay arc per output: a cell whose output no arc reaches cannot be timed (STA would end paths at its inputs and start none at its output, silently), so its function cannot stand without it. Yosys cannot map onto a cell that is not there: with no flop at all it refuses; with only the other edge's flop it maps onto that one behind a clock inverter, which the downstream check's flop count per edge catches |
+| a delay table or sense of an output's arc (`cell_rise` ... `fall_transition`, `timing_sense`), or the clock-to-Q median against the kit's tables | the whole cell | every cell kind so far has one delay arc per output: a cell whose output no arc reaches cannot be timed (STA would end paths at its inputs and start none at its output, silently), so its function cannot stand without it. Yosys cannot map onto a cell that is not there: with no flop at all it refuses; with only the other edge's flop it maps onto that one behind a clock inverter (equivalent, and counted as a flop of the design's edge), which the downstream check's asserted count of the design's own flop refuses |
 | a pin capacitance (`capacitance`, `rise_capacitance`, `fall_capacitance`) | the whole cell | without it STA loads the driving net with nothing |
 | `ensettle_tau_b` or `ensettle_t0_b` | both (the MTBF needs the pair); the note says so | the MTBF Tcl then stops with that note |
 | `ensettle_tau_a` | that attribute | |
@@ -167,10 +167,41 @@ driven as rising).
   stretch to one step per ps or more; a test re-runs probes with the long timeline and finds the same pass or fail on both
   targets. Not taken: a hold curve's D edge to the captured value moved from twice the undisturbed
   offset to the undisturbed offset itself moved hold by up to 0.3 ps (pex, measured against the plain
-  search), more than the 0.05 ps a table may move; and the storing pulse replaced by an initial
-  state saves ~5 % of a run (measured: flat stretches cost little; ngspice's start, ~0.08 s of a
-  ~0.25 s extracted run, and the switching edges cost the rest).
+  search), more than the 0.05 ps a table may move; and a capture started from the cell's DC state
+  (a `.nodeset` of the stored state, no storing pulse) instead of the pulse's own aftermath: it moved
+  setup of a falling D by 1.7 ps (extracted DFFHQNx1, 20/20 ps: -0.90 ps against 0.79 ps), because
+  nodes the pulse left charged have not reached their DC values when D moves; the snapshot below keeps
+  the pulse's aftermath exactly.
   `ensettle bench` runs the plain bisection this replaced beside it (below).
+- **Captures: a live ngspice per base circuit, from a snapshot** (`sim/live.py`,
+  `procedures/flop_capture.py`). Every capture of a flop (clock-to-Q tables, every setup/hold probe,
+  Method B and C) starts with the same storing pulse, which ends before D may move at the same time in
+  every capture. It is simulated once per (cell, netlist kind, captured value, QN load): that run's
+  voltages of every node at that time (the devices' internal nodes too) are the snapshot, given to
+  each capture as `.ic` (the operating point is solved with every node held there, then released),
+  with the rest of the timeline shifted by the snapshot time. Measured: clock-to-Q equals the whole
+  run's within 2.3e-17 s (`config.SESSION_C2Q_TOL_S` = 1e-15 s is the test's bound, on both CI pairs),
+  at about 0.6x its CPU: the pulse and the operating point's gmin stepping (the flop's bistable
+  nodes) were most of a probe, ngspice's start about 0.02 s of it. The circuit with the snapshot is
+  the base deck (`flop_tran.sp` with CLK and D idle and a `.tran` never run); it is loaded once into
+  `ngspice -p` per worker process and serves every capture of that base: a point `alter`s CLK's and
+  D's PWL and runs its own `tran`, its waveforms come back through `wrdata` (17 digits) and are
+  deleted once measured. Per point, exactly as a process: a log line that says the run failed or a
+  time vector short of tstop is an error naming the session folder, the point and its log, and it ends
+  that session (the next point of that base starts a new one). A rerun of the same point in another
+  session gives the same bits (tested: the killed-run test below writes the same libraries byte for
+  byte).
+- **The point cache.** Each capture's measured figures (clock-to-Q, transition, the clock's threshold
+  time, the max timestep, the CPU it cost) are written, as soon as it is measured, to
+  `runs/points/<hh>/<base hash>/<point hash>.json` with the label of the search it was measured for;
+  the base hash covers the base deck (the snapshot included) and what every run's hash covers (model
+  card, OSDI library, `.spiceinit`, ngspice version); the point hash its block (both PWLs, tstop, the
+  max timestep). A rerun reads them and runs no ngspice; a changed base or point misses; a killed run
+  loses only the points it had not finished (`tests/sim/test_point_cache.py`). Decks that still run
+  as a process of their own (verify's independent decks, pin capacitance, the inverter's table,
+  Method A's DC sweeps, the snapshots) are cached by their deck hash in run folders, as before, and
+  keep only what they measured (a snapshot keeps its final voltages, not its waveforms). Method A's
+  `.ic` sweep was already one batch session per sign with its points cached the same way.
 - **Each constraint table on its own CLK index.** STA interpolates a table linearly between its index
   values. Where setup bends or jumps in the CLK slew (the outermost 5 % crossing of a falling D, a
   rising D on DFFLQNx1, moves from the steep part of the curve to its shoulder between CLK 80 and
@@ -220,7 +251,7 @@ driven as rising).
   window width barely moves, and tau does not move beyond TAU_TOL. Method B's T0 grows with the CLK
   slew (1.1e-10 s at 5 ps to 3.1e-9 s at 320 ps, extracted, D rise): the Liberty's T0 holds at the
   20 ps clock transition it was fitted at, which the synchronizer's SDC states. The main job runs all
-  seven slews; CI runs 5, 10 and 20 ps.
+  seven slews on both netlist kinds; CI runs 5, 10 and 20 ps on the extracted netlist ("CI sample").
 - **MTBF convention.** `MTBF = exp(t_res / tau) / (T0 * f_clk * f_data)`, with `t_res` counted from
   the CLK edge (50 %) of the flop that samples to the time its QN must have crossed 50 %. The window
   of offsets whose clock-to-Q exceeds t_res is `w(t_res) = 2 * exp((t_a - t_res) / tau)`: both sides
@@ -239,8 +270,9 @@ driven as rising).
 ## Downstream check
 
 `tests/cases/sync2.v` is a two-flop synchronizer on the rising clock edge, `tests/cases/sync2n.v` the
-same on the falling edge. Yosys maps each with one written Liberty alone (the session's Liberty holds
-DFFHQNx1, DFFLQNx1 and INVx1; `dfflibmap` picks the flop whose `clocked_on` matches the edge):
+same on the falling edge. Yosys maps each with one written Liberty alone (the main job's extracted-netlist
+Liberty holds DFFHQNx1, DFFHQNx2, DFFLQNx1 and INVx1; `dfflibmap` picks the flop whose `clocked_on`
+matches the edge):
 `dfflibmap -liberty` maps the flops, and `extract -map` maps the inverters dfflibmap inserts at QN,
 matched against the Liberty's own cell functions (`abc -liberty` refuses a Liberty with one
 combinational cell). The structure is asserted (sync2: 2 DFFHQNx1; sync2n: 2 DFFLQNx1; 2 INVx1, no
@@ -263,11 +295,16 @@ the OSDI model, `.temp`, `.options klu`, a D stimulus that switches the first fl
 as load, the SDC's wire capacitance) and ngspice checks the arrival at the second flop's D within 10 %
 for every synchronizer, both pushout settings, tau or not; the metastability window at STA's t_res
 within the tau tolerance (a direct search in the Method B check deck) wherever the flop carries a tau.
-Every (design, library) pair ends in one asserted outcome (`tests/tools/test_downstream.py`): the
-whole check; the path checked and the MTBF stopped with the library's note (sync2n on the extracted
-netlist: DFFLQNx1 has no Method B tau, SHORTFALLS `method-b-DFFLQNx1-pex-fall`); or, on the plain
-netlist, whose libraries hold no flop, Yosys refusing to map and the rows `out-cdl_*-<flop>-cell` and
-`downstream-<design>-cdl` standing.
+Every (design, library) pair of the CI session ends in one asserted outcome
+(`tests/tools/test_downstream.py`): the whole check (sync2 on the extracted netlist); the path checked
+and the MTBF stopped with the library's note (a flop without tau; none in the CI session today, while
+the main job's extracted-netlist DFFLQNx1 is one: SHORTFALLS `method-b-DFFLQNx1-pex-fall`); Yosys
+refusing to map a flop the gate left out, the rows `out-cdl_*-<flop>-cell` and
+`downstream-<design>-cdl` standing (sync2n on the plain netlist); or, for a flop CI does not
+characterize on that netlist ("CI sample"), Yosys refusing to map: sync2 on the plain netlist (no flop
+at all) and sync2n on the extracted one, which Yosys maps onto DFFHQNx1 behind a clock inverter (three
+INVx1, proven equivalent: the flop count per edge counts a flop behind a clock inverter for the other
+edge) until the asserted count of DFFLQNx1 refuses it; the test asserts both.
 
 The SDC (`tests/cases/sync2_<kind>.sdc`, and `sync2n_<kind>.sdc` with the same values, units of the
 Liberty: ps, fF), one per netlist kind:
@@ -286,21 +323,65 @@ confirm the window; at a product clock (t_res near 1 ns) no transient run could 
 
 ## CI sample
 
-CI (`.ci/run`) characterizes afresh, into an empty folder, `config.CI_SAMPLE_CELLS`: DFFHQNx1,
-DFFLQNx1 and INVx1, both netlist kinds, both pushout settings, every arc type each has (clock-to-Q
-and transitions, setup and hold on the kit's 7x7 index and its refinement, pin capacitance
-rise/fall, Methods A and B; Method C on DFFHQNx1 at 5, 10 and 20 ps), verifies all of it with the
-independent decks, gates it and writes what passed, exactly as the main job does
-(`tests/conftest.py` calls the main job's own `run_characterize`). Why this is enough: it covers
-every cell kind characterized so far (edge flop, combinational) with all of its arc types, and
-both clock edges, the only thing that differs in code between the edge flops (DFFLQNx1's inverted
-clock waveforms, `falling_edge`/`setup_falling`/`hold_falling` names, verify's falling-edge decks,
-Method A's CLK-low hold state). DFFHQNx2 runs exactly DFFHQNx1's code on a larger output stage; its
-committed samples (`samples/*.lib`, never trusted for values) are read in CI by OpenSTA (no warning),
-liberty-parser and Yosys (it maps both synchronizers with each `pex` sample alone; a `cdl` sample,
-which holds no flop, is refused and says why), and its planted faults run fresh on a small reference
-cut from the `pex_po10` sample and re-verified first (`tests/sim/test_faults_new_cells_session.py`).
-The main job measures DFFHQNx2's figures; its SHORTFALLS rows name that run.
+CI (`.ci/run`) characterizes afresh, into an empty folder, a fixed sample of (netlist kind, cell)
+pairs, `config.CI_SAMPLE`:
+
+| netlist kind | cells |
+|---|---|
+| `pex` (extracted) | DFFHQNx1 (samples on CLK rising), INVx1 |
+| `cdl` (plain) | DFFLQNx1 (samples on CLK falling), INVx1 |
+
+each with both pushout settings and every arc type it has (clock-to-Q and transitions, setup and
+hold on the kit's 7x7 index and its refinement, pin capacitance rise/fall, Methods A and B; Method C
+on DFFHQNx1, extracted netlist, at `config.METHOD_C_TEST_SLEWS_S`: 5, 10 and 20 ps), verifies all of
+it with the independent decks, gates it and writes what passed, exactly as the main job does
+(`tests/conftest.py` calls the main job's own `run_characterize` with `cells_by_kind=config.CI_SAMPLE`:
+each kind characterizes, checks and writes its own cells). The main job keeps every default cell on
+both kinds. Why this covers every code path:
+
+- Both clock edges, the only thing that differs in code between the edge flops: DFFHQNx1 on the
+  extracted netlist, DFFLQNx1 on the plain one (its inverted clock waveforms, the
+  `falling_edge`/`setup_falling`/`hold_falling` names, verify's falling-edge decks, Method A's CLK-low
+  hold state). Each kind's flop carries the planted faults under its own edge's names
+  (`tests/sim/test_verify.py`); DFFLQNx1's own (the wrong edge written, the capacitance unit) run on
+  the plain netlist (`tests/sim/test_faults_new_cells_session.py`).
+- Both netlist kinds, each with an edge flop and the combinational kind with all their arc types:
+  the extracted netlist's sub-nodes (Method A's `N_M6_g` ...) and the plain netlist's named nodes,
+  the shipped comparison's two limits (10 %, 25 %).
+- The gate both ways: the `pex` libraries write every entry; the `cdl` libraries leave a whole cell
+  out (DFFLQNx1's clock-to-Q against the kit's tables, SHORTFALLS `out-cdl_*-DFFLQNx1-cell`) and write
+  INVx1.
+- INVx1 on `pex` as well: Yosys maps the synchronizer's QN inverters from the same Liberty as its flop
+  (about 5 CPU-s).
+- DFFHQNx2 runs exactly DFFHQNx1's code on a larger output stage; its committed samples
+  (`samples/*.lib`, never trusted for values) are read in CI by OpenSTA (no warning), liberty-parser
+  and Yosys (it maps both synchronizers with each `pex` sample alone; a `cdl` sample, which holds no
+  flop, is refused and says why), and its planted faults run fresh on a small reference cut from the
+  `pex_po10` sample and re-verified first (`tests/sim/test_faults_new_cells_session.py`).
+
+What the main job alone measures (its report and `out/results/`; a SHORTFALLS row of a pair CI does
+not run names the main job alone, and `tests/sim/test_gate_session.py` fails on one that names CI):
+
+- DFFHQNx2 on both kinds.
+- DFFHQNx1 on the plain netlist: its tables, its clock-to-Q against the kit's (`out-cdl_*-DFFHQNx1-cell`),
+  its agreement figures (`agree-DFFHQNx1-cdl-fall-a_vs_direct`), and Method C on the plain netlist
+  (`method-c-tau-cdl-fall-40ps`). Methods A's and B's own tests (`tests/sim/test_meta_pair.py`,
+  `test_meta_cell.py`) still run DFFHQNx1 on both kinds themselves, since their figures are that
+  cell's (`method-a-tmax-switch`): on the plain netlist those runs are now theirs, not the pipeline's
+  (main job: 51 CPU-s for Method A, 162 for Method B's two D edges, before their held-out checks).
+- DFFLQNx1 on the extracted netlist: its tables and their refinement
+  (`refine-pex_po5-DFFLQNx1-setup_falling-rise_constraint`), its Method B failure
+  (`method-b-DFFLQNx1-pex-fall`), its pin capacitance against the kit's, its planted faults there.
+- One flop on both kinds: how much the wiring slows a flop's clock-to-Q (pex over cdl 1.15-2.2,
+  median 1.6-1.8, on each flop). CI checks the same on INVx1, the cell it runs on both kinds
+  (1.005-1.24, median 1.035).
+- sync2n on measured tables: no CI library holds DFFLQNx1 (the `cdl` ones leave it out, the `pex` ones
+  do not run it), so Yosys refuses sync2n on every CI library ("Downstream check"), and STA's path on
+  DFFLQNx1's measured tables, its ngspice arrival and the MTBF step are not run in CI. What stands in
+  for them: sync2n mapped and proven with DFFLQNx1's measured tables on the committed `pex` samples
+  (`tests/tools/test_samples_read.py`); its falling-edge path through STA, the stop without tau and
+  ngspice on the exported deck on the synthetic library (`tests/tools/test_sync_negedge_synthetic.py`);
+  and the main job's DFFLQNx1 tables passing `ensettle verify` against ngspice.
 
 ## Checks (each one a test; a miss fails CI)
 
@@ -324,18 +405,21 @@ The main job measures DFFHQNx2's figures; its SHORTFALLS rows name that run.
   0.2 ps, that figure stands in SHORTFALLS with its measured value and the measured reason.
 - Clock-to-Q against the shipped tables at the same points: median within 10 % (pex), 25 % (cdl); a
   flop that misses is left out of that kind's libraries (the gate).
-- Planted faults must land outside their tolerances (tau in ns, rise/fall swapped, a unit off by
-  1000, INVx1's sense flipped, a doubled fin length in the master feedback inverter (moves tau_B and
-  tau_A), a search that changes its timestep midway). On DFFLQNx1 and DFFHQNx2 too
+- Planted faults must land outside their tolerances: in the Liberty (tau in ns, rise/fall swapped, a
+  unit off by 1000, a factor of 2, setup for hold, INVx1's sense flipped) on each netlist kind's flop
+  of the CI sample under its own edge's names (`tests/sim/test_verify.py`: DFFHQNx1 extracted,
+  DFFLQNx1 plain); in the netlist or the search (a doubled fin length in the master feedback inverter,
+  which moves tau_B and tau_A; a search that changes its timestep midway) on DFFHQNx1, both kinds
+  (`tests/sim/test_meta_cell.py`, `test_meta_pair.py`). On DFFLQNx1 (plain netlist) and DFFHQNx2 too
   (`tests/sim/test_faults_new_cells_session.py`): rise/fall swapped, the wrong clock edge written
   (`rising_edge` for `falling_edge` and the reverse: clock-to-Q ~141 ps late at every point), the time
   unit off by 1000 both ways, the capacitance unit off by 1000, the doubled fin length moving tau_B;
   pin capacitance scaled by 2 on each of its three entries.
 - The setup/hold search (`tests/sim/test_constraint_search.py`): the session's tables against the
-  plain bisection run afresh at 10/40 and 40/160 ps on every table of DFFHQNx1, both kinds, within
-  2 ps; probes of three curves re-run with the long timeline pass or fail both targets the same way
-  (so the shorter transients move no table value); the median transients per constraint value is at
-  most 5. The search on synthetic curves (`tests/unit/test_crossings.py`): both crossings inside
+  plain bisection run afresh at 10/40 and 40/160 ps on every table of each kind's CI flop (DFFHQNx1
+  extracted, DFFLQNx1 plain), within 2 ps; probes of three curves re-run with the long timeline pass
+  or fail both targets the same way (so the shorter transients move no table value); the median
+  transients per constraint value is at most 5. The search on synthetic curves (`tests/unit/test_crossings.py`): both crossings inside
   their 0.1 ps brackets, the bracket checked first and widened, an outer crossing on a shoulder found
   by the walk, a probe at another max timestep refused, counts as limits.
 - Cell descriptions against the netlists (`tests/unit/test_cells.py`), and a cell added by its
@@ -349,7 +433,8 @@ The main job measures DFFHQNx2's figures; its SHORTFALLS rows name that run.
 
 `src/ensettle/`: `kit.py` (kit, netlists, shipped header), `cells/` (each cell described once, one
 module per kind, the entries in `catalog.py`), `decks/` (`*.sp` templates + renderer),
-`sim/` (ngspice runner with hash-named run folders, one-session point sweeps with a per-point cache,
+`sim/` (ngspice runner with hash-named run folders, live ngspice sessions with a point cache,
+one-session batch sweeps (Method A),
 process pool), `stimuli.py`, `measure.py`,
 `search.py`, `procedures/` (one characterization procedure per file), `fit.py`, `liberty/`
 (model, writer, reader, checks), `checks/` (independent verification, shipped comparison, faults),

@@ -7,36 +7,39 @@ row:
 - `out-<library>-<cell>-<unit>`: a unit the gate left out of a written library (README "What the gate
   leaves out"), with the error that took it out. Accuracy gates never stand here as met-by-listing: a
   written entry passes its gate, or it is absent from the library and named here. For the cells CI
-  characterizes (`config.CI_SAMPLE_CELLS`) `tests/sim/test_gate_session.py` compares each row with the
-  session's measurement and fails on a unit left out without a row, or a row whose unit is written now.
+  characterizes, per (netlist kind, cell) pair (`config.CI_SAMPLE`), `tests/sim/test_gate_session.py`
+  compares each row with the session's measurement and fails on a unit left out without a row, or a row
+  whose unit is written now.
 - every other row: a figure of the study or of an issue not met yet (the two methods' agreement, a
   cost, a fit that could not be made), with today's value; the test that measures it fails when the
   value no longer matches or the figure is met (`tests/sim/test_agreement.py`, `test_meta_pair.py`,
   `test_characterize.py`, `test_gate_session.py`, `tests/tools/test_downstream.py`).
 
-Rows of cells CI does not characterize (DFFHQNx2: README "CI sample") and of Method C's slews beyond
-CI's name the main job that measured them; CI cannot measure them within its time (the CI run already
-takes longer than the brief's 60 minutes: cost-ci-wall).
+Rows of (netlist kind, cell) pairs CI does not characterize (README "CI sample": DFFHQNx2 on both kinds,
+DFFHQNx1 on the plain netlist, DFFLQNx1 on the extracted one) and of Method C beyond CI's (the plain
+netlist, slews beyond 5, 10 and 20 ps) name the main job alone, which measured them; CI cannot measure
+them within its time (the CI run took longer than the brief's 60 minutes: cost-ci-wall), and
+`tests/sim/test_gate_session.py` fails on such a row that names the CI session.
 
 | id | figure | limit | measured | run | reason |
 |---|---|---|---|---|---|
-| out-cdl_po10-DFFHQNx1-cell | DFFHQNx1_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po10.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 36.0% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (4.8 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.26). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
-| out-cdl_po5-DFFHQNx1-cell | DFFHQNx1_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po5.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 36.0% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (4.8 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.26). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
+| out-cdl_po10-DFFHQNx1-cell | DFFHQNx1_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po10.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 36.0% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (4.8 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.26). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
+| out-cdl_po5-DFFHQNx1-cell | DFFHQNx1_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po5.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 36.0% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (4.8 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.26). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
 | out-cdl_po10-DFFLQNx1-cell | DFFLQNx1_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po10.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 38.7% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (3.7 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.25). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
 | out-cdl_po5-DFFLQNx1-cell | DFFLQNx1_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po5.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 38.7% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (3.7 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.25). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
 | out-cdl_po10-DFFHQNx2-cell | DFFHQNx2_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po10.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 35.7% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (5.1 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.24). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
 | out-cdl_po5-DFFHQNx2-cell | DFFHQNx2_ASAP7_75t_R left out of ensettle_asap7_R_TT_cdl_po5.lib: clock-to-Q (CLK->QN cell_rise+cell_fall, 98 points of the 7x7 grid) against the kit's shipped tables, plain netlist, median abs error | 25% | 35.7% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The plain netlist carries no wiring parasitics: its clock-to-Q runs 35-40 % below the kit's tables, which were characterized with them; the extracted netlist of the same cell meets its 10 % (5.1 %). Our decks are not the cause: the same decks on the extracted netlist meet the kit, and verify's own decks agree with the plain-netlist tables within their gate (worst margin 0.24). A flop's function cannot stand without its only output arc (README "What the gate leaves out"), so the whole cell is left out of both cdl libraries; its setup, hold, tau and capacitance, measured and verified, are in the report and out/results/. |
-| downstream-sync2-cdl | the downstream check of tests/cases/sync2.v on the plain-netlist libraries (Yosys mapping, OpenSTA t_res and MTBF, write_path_spice and the ngspice arrival, the MTBF window) | 10 % on the whole path | not run | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The cdl libraries hold no flop (DFFHQNx1 is left out: out-cdl_po10-DFFHQNx1-cell, out-cdl_po5-DFFHQNx1-cell), so Yosys has nothing to map the synchronizer's flops onto; tests/tools/test_downstream.py asserts that refusal. The extracted-netlist libraries run the whole check. |
-| downstream-sync2n-cdl | the downstream check of tests/cases/sync2n.v on the plain-netlist libraries (Yosys mapping, OpenSTA t_res and MTBF, write_path_spice and the ngspice arrival, the MTBF window) | 10 % on the whole path | not run | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The cdl libraries hold no flop (DFFLQNx1 is left out: out-cdl_po10-DFFLQNx1-cell, out-cdl_po5-DFFLQNx1-cell), so Yosys has nothing to map the synchronizer's flops onto; tests/tools/test_downstream.py asserts that refusal. The extracted-netlist libraries run the whole check. |
+| downstream-sync2-cdl | the downstream check of tests/cases/sync2.v on the plain-netlist libraries (Yosys mapping, OpenSTA t_res and MTBF, write_path_spice and the ngspice arrival, the MTBF window) | 10 % on the whole path | not run | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The cdl libraries hold no flop (DFFHQNx1 is left out: out-cdl_po10-DFFHQNx1-cell, out-cdl_po5-DFFHQNx1-cell), so Yosys has nothing to map the synchronizer's flops onto. In CI, which runs DFFHQNx1 on the extracted netlist alone (README "CI sample"), the cdl libraries hold no flop either and tests/tools/test_downstream.py asserts the same refusal. The extracted-netlist libraries run the whole check. |
+| downstream-sync2n-cdl | the downstream check of tests/cases/sync2n.v on the plain-netlist libraries (Yosys mapping, OpenSTA t_res and MTBF, write_path_spice and the ngspice arrival, the MTBF window) | 10 % on the whole path | not run | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The cdl libraries hold no flop (DFFLQNx1 is left out: out-cdl_po10-DFFLQNx1-cell, out-cdl_po5-DFFLQNx1-cell), so Yosys has nothing to map the synchronizer's flops onto; tests/tools/test_downstream.py asserts that refusal. The main job's extracted-netlist libraries hold DFFLQNx1 (without tau: method-b-DFFLQNx1-pex-fall); CI does not characterize it on that netlist, so sync2n's downstream check on characterized tables runs on neither kind in CI (README "CI sample"). |
 | refine-pex_po5-DFFHQNx1-setup_rising-fall_constraint | DFFHQNx1 setup_rising fall_constraint, extracted netlist, 5 % pushout: the worst predicted midpoint interpolation error of any interval after refinement | 1 ps (predicted) | 8.42 ps | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Setup at 5 % pushout jumps along a line across the table: the outermost crossing moves from the steep part of the clock-to-Q curve to its shoulder at a CLK slew that grows with the D slew (D 5-20 ps: between CLK 100 and 120 ps, D 40 ps: 125-130, D 80 ps: 130-140, D 160 ps: 160-240, D 320 ps: 240-320). Refinement (README "Each constraint table on its own CLK index") added its 6 columns (100, 120, 125, 130, 140, 240 ps); one interval per D row straddles the jump, so STA's interpolation there can be off by up to the jump (6-12 ps). Verify's fixed points pass (D 56.6 / CLK 113 ps: table -7.27 ps, direct -6.94 ps, margin 0.16); the kit's 7x7 index missed there by 8.02 ps before. The po10 table of the same curves bends smoothly (predicted within 1 ps). |
-| refine-pex_po5-DFFLQNx1-setup_falling-rise_constraint | DFFLQNx1 setup_falling rise_constraint, extracted netlist, 5 % pushout: the worst predicted midpoint interpolation error of any interval after refinement | 1 ps (predicted) | 9.12 ps | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Setup at 5 % pushout jumps along a line across the table: the outermost crossing moves from the steep part of the clock-to-Q curve to its shoulder at a CLK slew that grows with the D slew (D 5-40 ps: between CLK 150 and 160 ps, D 80 ps: 140-160, D 160 ps and 320 ps beyond). Refinement (README "Each constraint table on its own CLK index") added its 6 columns (120, 140, 150, 180, 200, 240 ps); one interval per D row straddles the jump, so STA's interpolation there can be off by up to the jump (6-12 ps). Verify's fixed points pass (D 56.6 / CLK 113 ps: table -15.96 ps, direct -15.89 ps, margin 0.04); the kit's 7x7 index missed there by 7.05 ps before. The po10 table of the same curves bends smoothly (predicted within 1 ps). |
+| refine-pex_po5-DFFLQNx1-setup_falling-rise_constraint | DFFLQNx1 setup_falling rise_constraint, extracted netlist, 5 % pushout: the worst predicted midpoint interpolation error of any interval after refinement | 1 ps (predicted) | 9.12 ps | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Setup at 5 % pushout jumps along a line across the table: the outermost crossing moves from the steep part of the clock-to-Q curve to its shoulder at a CLK slew that grows with the D slew (D 5-40 ps: between CLK 150 and 160 ps, D 80 ps: 140-160, D 160 ps and 320 ps beyond). Refinement (README "Each constraint table on its own CLK index") added its 6 columns (120, 140, 150, 180, 200, 240 ps); one interval per D row straddles the jump, so STA's interpolation there can be off by up to the jump (6-12 ps). Verify's fixed points pass (D 56.6 / CLK 113 ps: table -15.96 ps, direct -15.89 ps, margin 0.04); the kit's 7x7 index missed there by 7.05 ps before. The po10 table of the same curves bends smoothly (predicted within 1 ps). |
 | refine-pex_po5-DFFHQNx2-setup_rising-fall_constraint | DFFHQNx2 setup_rising fall_constraint, extracted netlist, 5 % pushout: the worst predicted midpoint interpolation error of any interval after refinement (main job) | 1 ps (predicted) | 12.36 ps | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Setup at 5 % pushout jumps along a line across the table: the outermost crossing moves from the steep part of the clock-to-Q curve to its shoulder at a CLK slew that grows with the D slew (D 5-20 ps: between CLK 120 and 140 ps, D 40 ps: 140-145, D 80 ps: 150-160, D 160 ps: 160-200, D 320 ps: 240-320). Refinement (README "Each constraint table on its own CLK index") added its 6 columns (120, 140, 145, 150, 200, 240 ps); one interval per D row straddles the jump, so STA's interpolation there can be off by up to the jump (6-12 ps). Verify's fixed points pass (D 56.6 / CLK 113 ps: table -7.05 ps, direct -6.80 ps, margin 0.13); the kit's 7x7 index missed there by 6.88 ps before. The po10 table of the same curves bends smoothly (predicted within 1 ps). |
-| method-b-DFFLQNx1-pex-fall | Method B's tau, DFFLQNx1, extracted netlist, D fall (CLK 20 ps falling, D 20 ps, QN 1.44 fF, one max timestep 0.25 ps) | a fitted tau | no fit | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The fine search ends by ordering at 5.8e-22 s, but the walk toward dt_meta turns noisy at 1e-16 s (local slopes 11.8, 15.7, 5.3, 20.8 ps against a median of 12.2 ps): the log-linear run from 6 tau above the undisturbed clock-to-Q holds 5 points, 6 needed. With one max timestep of 0.1 ps for the whole search and walk the same edge walks cleanly down to 1e-19 s (local slope 12.1-13.1 ps), so the noise is the 0.25 ps step's, not the cell's; the project keeps one max step (0.25 ps) for every Method B run. Recorded, no value: the pex Liberty carries no ensettle_tau_b/ensettle_t0_b for DFFLQNx1 (the D rise tau alone, 13.17 ps, might be the smaller), only the note saying why; Method A's tau (ensettle_tau_a 13.79 ps) is written. |
+| method-b-DFFLQNx1-pex-fall | Method B's tau, DFFLQNx1, extracted netlist, D fall (CLK 20 ps falling, D 20 ps, QN 1.44 fF, one max timestep 0.25 ps) | a fitted tau | no fit | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The fine search ends by ordering at 5.8e-22 s, but the walk toward dt_meta turns noisy at 1e-16 s (local slopes 11.8, 15.7, 5.3, 20.8 ps against a median of 12.2 ps): the log-linear run from 6 tau above the undisturbed clock-to-Q holds 5 points, 6 needed. With one max timestep of 0.1 ps for the whole search and walk the same edge walks cleanly down to 1e-19 s (local slope 12.1-13.1 ps), so the noise is the 0.25 ps step's, not the cell's; the project keeps one max step (0.25 ps) for every Method B run. Recorded, no value: the pex Liberty carries no ensettle_tau_b/ensettle_t0_b for DFFLQNx1 (the D rise tau alone, 13.17 ps, might be the smaller), only the note saying why; Method A's tau (ensettle_tau_a 13.79 ps) is written. |
 | agree-DFFHQNx1-pex-rise-a_vs_b | Method A's tau (keeper, sign down) against Method B's (the cell through its clock edge), extracted netlist, D rise | 5 % or 0.2 ps | 5.6% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Both methods agree with their own direct runs within 1.4 % (A: .ic runs at held-out dV, B: clock-path runs at held-out dt), so neither fit is off: the two measure different things. A's local slope is flat (13.6-13.9 ps) from 1e-4 to 1e-7 V: the loop regenerating from a DC-settled state, CLK held high for ever. B's local slope is still rising across its whole fit range (12.5 ps at 5.6e-15 s to 13.2 ps at 1e-17 s, clock-to-Q 124-207 ps after the edge) when the simulator's floor stops it: after a real clock edge the loop has not reached that settled state yet. Holding D at VDD instead of 0 in Method A moves tau_A by 0.7 % (plain: 5.16 to 5.20 ps), so the input stage's bias is not the cause. A is the larger (the conservative one for MTBF); the Liberty's MTBF figures are B's, the edge STA times. |
 | agree-DFFHQNx1-pex-fall-a_vs_b | Method A's tau (sign up) against Method B's, extracted netlist, D fall | 5 % or 0.2 ps | 5.5% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | As agree-DFFHQNx1-pex-rise-a_vs_b: B's local slope rises from 12.1 to 13.2 ps across its fit range, A's is flat at 13.6-13.9 ps. |
 | agree-DFFHQNx1-pex-rise-a_vs_direct | Method A's tau against the clock-path direct runs `ensettle verify` uses (fixed held-out offsets), extracted netlist, D rise | 5 % or 0.2 ps | 5.2% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The clock-path reference (13.16 ps) measures what Method B measures (B within 0.4 %); A (13.84 ps) differs from it for the reason given in agree-DFFHQNx1-pex-rise-a_vs_b. A agrees with its own direct .ic runs within 1.4 %. |
 | agree-DFFHQNx1-pex-fall-a_vs_direct | Method A's tau against the clock-path direct runs, extracted netlist, D fall | 5 % or 0.2 ps | 5.4% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | As agree-DFFHQNx1-pex-rise-a_vs_direct: reference 13.06 ps, tau_A 13.77 ps; A agrees with its own direct .ic runs within 0.2 %. |
-| agree-DFFHQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.2% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | As agree-DFFHQNx1-pex-rise-a_vs_direct on the plain netlist: reference 4.91 ps, tau_A 5.16 ps; A's local slope is flat at 5.15-5.18 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.7 % here (met). A agrees with its own direct .ic runs within 0.8 %. |
+| agree-DFFHQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, plain netlist, D fall | 5 % or 0.2 ps | 5.2% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | As agree-DFFHQNx1-pex-rise-a_vs_direct on the plain netlist: reference 4.91 ps, tau_A 5.16 ps; A's local slope is flat at 5.15-5.18 ps, B's rises from 4.34 to 4.98 ps across its fit range; A against B itself is 4.7 % here (met). A agrees with its own direct .ic runs within 0.8 %. |
 | agree-DFFLQNx1-cdl-fall-a_vs_direct | Method A's tau against the clock-path direct runs, DFFLQNx1, plain netlist, D fall | 5 % or 0.2 ps | 5.1% | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | As agree-DFFHQNx1-pex-rise-a_vs_direct: reference 4.89 ps, tau_A 5.14 ps; A against B itself is 4.3 % here (met); each method agrees with its own direct runs within 1 %. |
 | agree-DFFHQNx2-pex-rise-a_vs_b | Method A's tau against Method B's, DFFHQNx2, extracted netlist, D rise (main job) | 5 % or 0.2 ps | 5.9% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | As agree-DFFHQNx1-pex-rise-a_vs_b: tau_A 14.60 ps, tau_B 13.78 ps; each agrees with its own direct runs (A 1.7 %, B 0.5 %). |
 | agree-DFFHQNx2-pex-fall-a_vs_b | as above, D fall (main job) | 5 % or 0.2 ps | 6.5% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | tau_A 14.48 ps, tau_B 13.59 ps; each within 1.2 % of its own direct runs. |
