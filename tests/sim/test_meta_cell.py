@@ -1,14 +1,11 @@
-"""Method B on DFFHQNx1 through ngspice: tau per D edge and netlist kind, its held-out check, the
-window check, and the planted faults that must move tau or be rejected by the ordering check.
+"""Method B through ngspice on each netlist kind's flop of the CI sample (config.CI_SAMPLE: DFFHQNx1 on
+the extracted netlist, DFFLQNx1 on the plain one): tau per D edge and netlist kind, its held-out
+check, the window check, and the planted faults that must move tau or be rejected by the ordering
+check.
 
-Runs go to the session's run folder (conftest `runs_root`). On the extracted netlist the characterize
-pipeline's own Method B runs are the same decks (read from the cache); on the plain netlist CI
-characterizes DFFLQNx1 instead (config.CI_SAMPLE, README "CI sample"), so this module makes DFFHQNx1's
-plain-netlist runs itself: its figures (the tau ranges, the planted faults' effects) are DFFHQNx1's
-(main job: both D edges 120 runs, 162 CPU-s, before the held-out checks). Measured on the development
-machine, fresh (ngspice 45, TT, tmax 0.25 ps): tau 4.98 / 4.93 ps (plain, D rise / fall), 13.10 /
-13.05 ps (extracted); 522 ngspice runs, 552 CPU-seconds, 5.4 minutes wall for the whole module, two
-processes at a time.
+Runs go to the session's run folder (conftest `runs_root`): the characterize pipeline's own Method B
+runs are the same decks (read from the cache). Measured (main job, ngspice 45, TT, tmax 0.25 ps):
+tau 13.10 / 13.05 ps (DFFHQNx1 extracted, D rise / fall), 5.01 / 4.93 ps (DFFLQNx1 plain).
 """
 from __future__ import annotations
 
@@ -18,6 +15,7 @@ import pytest
 
 from ensettle import config
 from ensettle.bench import make_context
+from ensettle.cells import FLOPS
 from ensettle.checks.faults import MASTER_FEEDBACK_INVERTER, double_length, switching_tmax, tau_in_ns
 from ensettle.checks.verify_meta import check_window, verify_heldout
 from ensettle.liberty.model import Cell
@@ -25,7 +23,7 @@ from ensettle.procedures.meta_cell import (CaptureEvaluator, MetaSpec, check_flo
                                            search_edge)
 from ensettle.sim.pool import pmap
 
-CELL = "DFFHQNx1_ASAP7_75t_R"
+CELLS = {kind: next(c for c in config.CI_SAMPLE[kind] if c in FLOPS) for kind in config.NETLIST_KINDS}
 # Physically plausible tau, bracketing what was measured (plain: ~5 ps, the "few ps" of an ASAP7
 # latch; extracted: ~13 ps, the master latch's nodes carry the layout's wire capacitance).
 TAU_RANGE_S = {"cdl": (3e-12, 8e-12), "pex": (8e-12, 20e-12)}
@@ -49,7 +47,7 @@ def ctxs(runs_root):  # the session's run folder (conftest): the pipeline's extr
 
 @pytest.fixture(scope="module")
 def meta(ctxs):
-    return {kind: run_meta(ctx, CELL, n_workers=WORKERS) for kind, ctx in ctxs.items()}
+    return {kind: run_meta(ctx, CELLS[kind], n_workers=WORKERS) for kind, ctx in ctxs.items()}
 
 
 def _heldout(args):
@@ -99,7 +97,7 @@ def test_floor_found_by_the_ordering_check(meta, kind, edge):
 def test_worse_edge_feeds_the_liberty_cell(meta):
     for kind, m in meta.items():
         assert m.tau_s == max(e.tau_s for e in m.edges.values())
-        cell = Cell(name=CELL, area_um2=0.0, pins=[])
+        cell = Cell(name=CELLS[kind], area_um2=0.0, pins=[])
         m.apply_to(cell)
         assert cell.tau_s == m.tau_s and cell.t0_s == m.t0_s
         assert f"D {m.worse.edge}" in cell.meta_note and kind in cell.meta_note
@@ -145,16 +143,16 @@ def test_window_at_a_resolution_time(ctxs, meta):
     e = meta["cdl"].worse
     d_mid = math.sqrt(min(e.fit.d_s) * max(e.fit.d_s) / 10)
     t_res = e.fit.c2q_at(d_mid)
-    w = check_window(ctxs["cdl"], CELL, e, t_res)
+    w = check_window(ctxs["cdl"], CELLS["cdl"], e, t_res)
     assert w.passed, f"tau-equivalent {w.tau_equivalent_s:.4e} s vs tau {w.tau_s:.4e} s"
     assert 0.5 < w.window_ratio < 2.0
 
 
 def test_doubled_length_in_master_feedback_inverter_moves_tau(ctxs, meta):
-    assert PLANTED_DEVICE in MASTER_FEEDBACK_INVERTER[CELL]["cdl"]
+    assert PLANTED_DEVICE in MASTER_FEEDBACK_INVERTER[CELLS["cdl"]]["cdl"]
     ctx = ctxs["cdl"]
     clean = meta["cdl"].worse
-    faulted_ctx = ctx.with_override(double_length(ctx.subckt(CELL), PLANTED_DEVICE))
+    faulted_ctx = ctx.with_override(double_length(ctx.subckt(CELLS["cdl"]), PLANTED_DEVICE))
     faulted = measure_edge(faulted_ctx, clean.spec)
     assert faulted.floor_check.passed  # a measured value, not a simulator error
     assert not config.TAU_TOL.passes(faulted.tau_s, clean.tau_s), \

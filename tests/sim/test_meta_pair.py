@@ -1,17 +1,16 @@
-"""Method A on DFFHQNx1 through ngspice: the keeper's Vmeta two ways, the one-session .ic sweep, tau_A
-per sign and netlist kind, its check against direct runs at held-out offsets (own deck), and the
-planted faults.
+"""Method A through ngspice on each netlist kind's flop of the CI sample (config.CI_SAMPLE: DFFHQNx1 on
+the extracted netlist, DFFLQNx1 on the plain one): the keeper's Vmeta two ways, the one-session .ic
+sweep, tau_A per sign and netlist kind, its check against direct runs at held-out offsets (own deck),
+and the planted faults.
 
-Runs go to the session's run folder (conftest `runs_root`): on the extracted netlist they are the
-characterize pipeline's own (read from the cache); on the plain netlist CI characterizes DFFLQNx1
-instead (config.CI_SAMPLE, README "CI sample"), so this module makes DFFHQNx1's plain-netlist runs
-itself (main job: 51 CPU-s for the Vmeta searches and the sweep), since its figures are DFFHQNx1's: the
-planted timestep switch's shift stands in SHORTFALLS.md as method-a-tmax-switch.
+Runs go to the session's run folder (conftest `runs_root`): they are the characterize pipeline's own
+(read from the cache). The planted timestep switch's shift stands in SHORTFALLS.md as
+method-a-tmax-switch.
 
-Measured on the development machine (ngspice 45, TT, tmax 0.25 ps, fresh): Vmeta 0.3475256 V (DC)
-and 0.3475255500 V (.ic bisection) on the plain netlist, 0.3475245245 / 0.3475245292 V extracted;
-tau_A 5.20 / 5.28 ps (plain, sign up / down), 13.8 ps (extracted); floors 1e-9..5.6e-9 V; the sweep is
-one session of ~75 points, ~30 CPU-s plain and ~60 CPU-s extracted.
+Measured (main job, ngspice 45, TT, tmax 0.25 ps): Vmeta 0.347524525 V (DC) and 0.347524529 V (.ic
+bisection) on DFFHQNx1 extracted, 0.347525511 / 0.347525549 V on DFFLQNx1 plain; tau_A 13.77 / 13.84 ps
+(DFFHQNx1 extracted, sign up / down), 5.14 / 5.18 ps (DFFLQNx1 plain); floors 5.6e-10..3.2e-9 V; the
+sweep is one session of ~57 points a sign.
 """
 from __future__ import annotations
 
@@ -21,7 +20,7 @@ import pytest
 
 from ensettle import config
 from ensettle.bench import make_context
-from ensettle.cells import DFFHQNx1
+from ensettle.cells import FLOPS
 from ensettle.checks.faults import double_length, switching_tmax_pair, tau_in_ns
 from ensettle.checks.verify_pair import verify_pair_heldout
 from ensettle.fit import FitError
@@ -31,7 +30,7 @@ from ensettle.sim.pool import pmap
 from ensettle.shortfalls import read_shortfalls
 from ensettle.sim.session import SessionTally
 
-CELL = DFFHQNx1.name
+CELLS = {kind: next(c for c in config.CI_SAMPLE[kind] if c in FLOPS) for kind in config.NETLIST_KINDS}
 SIGNS = ("up", "down")
 KS = [(k, s) for k in ("cdl", "pex") for s in SIGNS]
 # Physically plausible tau_A: the same ranges as Method B's test (the same loop resolves).
@@ -58,7 +57,7 @@ def ctxs(runs_root):
 
 @pytest.fixture(scope="module")
 def pair(ctxs):
-    results = pmap(_measure, [(ctxs[k], PairSpec(CELL)) for k in config.NETLIST_KINDS], WORKERS)
+    results = pmap(_measure, [(ctxs[k], PairSpec(CELLS[k])) for k in config.NETLIST_KINDS], WORKERS)
     return {r.kind: r for r in results}
 
 
@@ -138,15 +137,16 @@ def test_tau_a_written_in_ns_fails_the_heldout_check(ctxs, pair, heldout):
 
 def _faulted(args):
     ctx, device = args
-    faulted = ctx.with_override(double_length(ctx.subckt(CELL), device))
-    return ctx.kind, device, measure_pair(faulted, PairSpec(CELL))
+    cell = CELLS[ctx.kind]
+    faulted = ctx.with_override(double_length(ctx.subckt(cell), device))
+    return ctx.kind, device, measure_pair(faulted, PairSpec(cell))
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
 def test_doubled_length_in_master_feedback_inverter_moves_tau_a(ctxs, pair, kind):
     """The feedback inverter's pmos (cdl NMM11, pex NM17) with its fin length doubled: tau_A leaves
     TAU_TOL on both signs, by a value, with the floor and Vmeta gates still passing."""
-    pmos = DFFHQNx1.feedback_inverter[kind][1]
+    pmos = FLOPS[CELLS[kind]].feedback_inverter[kind][1]
     _, _, faulted = _faulted((ctxs[kind], pmos))
     clean = pair[kind]
     for sign in SIGNS:
@@ -164,7 +164,7 @@ def test_a_timestep_switch_midway_is_rejected(ctxs, pair):
     left is too short to fit, on both signs."""
     ctx = ctxs["cdl"]
     clean = pair["cdl"]
-    bench = switching_tmax_pair(PairBench(ctx, PairSpec(CELL)), SWITCH_AFTER_POINTS, SWITCH_TMAX_S)
+    bench = switching_tmax_pair(PairBench(ctx, PairSpec(CELLS["cdl"])), SWITCH_AFTER_POINTS, SWITCH_TMAX_S)
     sweeps = sweep_signs(bench, clean.vmeta_v, SessionTally())
     check_one_tmax(sweeps, config.TMAX_META_S)  # the lie passes the timestep bookkeeping
     shifts = []

@@ -21,7 +21,8 @@ bash run.sh test             # the tests: ngspice runs into out/test-session/ (C
 stderr (`--quiet` silences it): on a terminal one redrawn bar (`[#####...] 103/412 pex
 DFFHQNx1_ASAP7_75t_R setup_hold 3/8, 4120 ngspice runs, elapsed 42 s`), otherwise one line per
 netlist kind, cell and arc class as its last task ends (`[ 17/412] pex DFFHQNx1_ASAP7_75t_R
-setup_hold: 8/8 tasks, 312 ngspice runs, 95.3 CPU-s; elapsed 42.0 s`) and a closing line. A
+setup_hold: 8/8 tasks, 312 ngspice runs, 95.3 CPU-s; elapsed 42.0 s`), a line of the whole pool
+each time another 5 % of its tasks has ended (`[ 42/826] 5% of the tasks: ...`), and a closing line. A
 simulation that fails stops the job with one line, `ensettle: error: <kind> <cell> <arc class> failed
 at point <its arguments>: <why>; log: <run folder>/out.log`, status 1. No option writes an unchecked
 library: the main job checks every entry it measured and writes only what passed (below, "What the
@@ -33,11 +34,16 @@ how many rows `SHORTFALLS.md` holds; it exits non-zero when a check could not ru
 measurement or search that failed, an entry no check covers, a report section missing, a table cell
 that is not a number), zero otherwise.
 `ensettle verify LIB...` re-simulates a written Liberty with independent decks and exits non-zero on
-any entry that misses, or that is absent without the file saying why. `ensettle bench --out out --main out` runs the plain
-setup/hold bisection (the search the curve search replaced) and the curve search side by side, uncached, on
-DFFHQNx1's tables (the plain one at their 3x3 points 10/40/160 ps), prints transients, CPU and wall
-per constraint value and their ratios, the two within 2 ps at every common value, and the main job's
-runs and CPU-seconds per arc class; it writes `out/results/bench.json`, which the report shows.
+any entry that misses, or that is absent without the file saying why. `ensettle bench --out out --main out`
+runs two benches side by side, uncached (`--what searches,sessions`, default both). `searches`: the plain
+setup/hold bisection (the search the curve search replaced) and the curve search on DFFHQNx1's tables
+(the plain one at their 3x3 points 10/40/160 ps): transients, CPU and wall per constraint value and
+their ratios, the two within 2 ps at every common value, and the main job's runs and CPU-seconds per
+arc class (`out/results/bench.json`). `sessions`: the probes of one setup curve each run as a process of
+its own (the whole timeline, and from the snapshot) and as a point of a live session, in turn
+(`session_bench.py`): CPU and wall of each way and their ratios, clock-to-Q the same within
+`config.SESSION_C2Q_TOL_S` (`out/results/session_bench.json`). The report shows both;
+`ensettle report --out out` rewrites it after a bench.
 
 ## What comes out
 
@@ -366,9 +372,9 @@ not run names the main job alone, and `tests/sim/test_gate_session.py` fails on 
 - DFFHQNx1 on the plain netlist: its tables, its clock-to-Q against the kit's (`out-cdl_*-DFFHQNx1-cell`),
   its agreement figures (`agree-DFFHQNx1-cdl-fall-a_vs_direct`), and Method C on the plain netlist
   (`method-c-tau-cdl-fall-40ps`). Methods A's and B's own tests (`tests/sim/test_meta_pair.py`,
-  `test_meta_cell.py`) still run DFFHQNx1 on both kinds themselves, since their figures are that
-  cell's (`method-a-tmax-switch`): on the plain netlist those runs are now theirs, not the pipeline's
-  (main job: 51 CPU-s for Method A, 162 for Method B's two D edges, before their held-out checks).
+  `test_meta_cell.py`) run on each kind's flop of the sample (DFFLQNx1 on the plain netlist), whose
+  runs the pipeline has already made: the planted timestep switch's shift (`method-a-tmax-switch`) is
+  DFFLQNx1's on the plain netlist.
 - DFFLQNx1 on the extracted netlist: its tables and their refinement
   (`refine-pex_po5-DFFLQNx1-setup_falling-rise_constraint`), its Method B failure
   (`method-b-DFFLQNx1-pex-fall`), its pin capacitance against the kit's, its planted faults there.
