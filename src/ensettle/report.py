@@ -545,6 +545,9 @@ REQUIRED_SECTIONS = (
     ("## Setup, metastable window and tau against CLK slew (Method C)", _has("method_c_*.json")),
     ("## Setup and hold: the searches", _kind_results_hold("constraint_tables")),
     ("## ngspice runs and CPU-seconds per arc class", _kind_results_hold("runs")),
+    ("## CPU per cell", _kind_results_hold("runs")),
+    ("## ngspice sessions against a process per point", _has("session_bench.json")),
+    ("## The cache", lambda out: any((out / "runs" / "points").glob("*/*/*.json"))),
 )
 
 
