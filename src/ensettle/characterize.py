@@ -55,6 +55,17 @@ class KindResults:
 METHODS = ("A", "B", "C")  # metastability methods: A the keeper, B the cell itself, C clock slew
 
 
+QUEUE_RANK = {"setup_hold": 0, "metastability": 1, "keeper": 2, "clock_slew": 3}  # the rest after these
+LATE_RANK = len(QUEUE_RANK) + 1
+
+
+def _shares_method_b(klass: str, item: tuple[Callable, Any], methods: tuple[str, ...]) -> bool:
+    """Method C's tau at Method B's own CLK slew: Method B's own decks, read from the cache when queued last."""
+    fn, args = item
+    return (klass == "clock_slew" and "B" in methods and fn is slew_tau_task
+            and args[3] == config.META_CLK_SLEW_S)
+
+
 def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = METHODS,
                slews_s: tuple[float, ...] = config.METHOD_C_CLK_SLEWS_S
                ) -> list[tuple[str, str, tuple[Callable, Any]]]:
@@ -79,8 +90,8 @@ def cell_tasks(ctx: Context, cells: tuple[str, ...], methods: tuple[str, ...] = 
         for cell in (c for c in flops if c in config.METHOD_C_CELLS):
             for fn, args in clock_slew_tasks(ctx, cell, slews_s):
                 # Method C's tau at Method B's own CLK slew is Method B's run: queued last, it reads
-                # the run cache instead of simulating the same decks beside Method B
-                shared = "B" in methods and fn is slew_tau_task and args[3] == config.META_CLK_SLEW_S
+                # the point cache instead of simulating the same decks beside Method B
+                shared = _shares_method_b("clock_slew", (fn, args), methods)
                 (late if shared else items).append(("clock_slew", cell, (fn, args)))
     for cell in cells:
         if cell in FLOPS:
@@ -104,6 +115,11 @@ def characterize(ctxs: list[Context], cells: tuple[str, ...] | dict[str, tuple[s
     by_kind = cells if isinstance(cells, dict) else {ctx.kind: cells for ctx in ctxs}  # netlist kind -> its cells
     labelled = [(ctx.kind, klass, cell, item) for ctx in ctxs
                 for klass, cell, item in cell_tasks(ctx, by_kind[ctx.kind], methods, slews_s)]
+    # the pool runs the longest sequential jobs of every kind first (a constraint table takes minutes,
+    # a clock-to-Q point a second), so the pool ends together; Method C's tau at Method B's own CLK
+    # slew last of all (cell_tasks: it reads Method B's points)
+    labelled.sort(key=lambda t: LATE_RANK if _shares_method_b(t[1], t[3], methods)
+                  else QUEUE_RANK.get(t[1], len(QUEUE_RANK)))
 
     def failed(index: int, exc: Exception) -> None:
         kind, klass, cell, (_, args) = labelled[index]
