@@ -12,9 +12,9 @@ The capture counts only if QN ends at the captured value's rail (within 10 % of 
 and QN must sit at its rail when the measured CLK ramp starts.
 
 The storing pulse ends at the same time in every capture (`snapshot_time_s`: D never moves before
-it), so it is simulated once per cell, netlist kind, captured value and load: that run's node
-voltages at that time (every node, the devices' internal ones too) are the snapshot every capture
-starts from, given to ngspice as `.ic` (the operating point is solved with every node held there,
+it), so it is simulated once per cell, netlist kind, captured value and load: that run's voltages of
+every circuit node at that time are the snapshot every capture starts from, given to ngspice as `.ic`
+(the operating point is solved with every node held there, the devices' internal nodes with them,
 then released), with the rest of the timeline shifted by the snapshot time. Measured: clock-to-Q
 from the snapshot equals the whole run's within 3e-20 s (extracted DFFHQNx1, both D edges, near and
 far from the clock edge; tests/sim/test_constraint_search.py holds it), at about 0.55x its CPU: the
@@ -149,7 +149,7 @@ def _after(w: Waveform, t_s: float) -> Waveform:
 
 @functools.lru_cache(maxsize=64)
 def snapshot_ic(ctx: Context, cell: str, captured_high: bool, load_f: float) -> str:
-    """`.ic` lines of every node (the devices' internal nodes too) at `snapshot_time_s` of a capture's
+    """`.ic` lines of every circuit node at `snapshot_time_s` of a capture's
     timeline: the storing pulse has stored the other value, D still holds it. One run per (cell,
     netlist kind, captured value, load), cached by its deck's hash (only those values are kept)."""
     frac = ctx.slew_fraction
@@ -161,8 +161,10 @@ def snapshot_ic(ctx: Context, cell: str, captured_high: bool, load_f: float) -> 
                          f"snapshot D{'0' if captured_high else '1'} stored load={load_f:.3e}", save="all")
     values, _, _ = ctx.sim.run_final(deck, t_snap)
     driven = {"v(vdd)", "v(vss)", "v(clk)", "v(d)"}
+    # a device's internal nodes (the OSDI model's `#` nodes) cannot be held: ngspice ignores an .ic on
+    # them, and the operating point solves them with every circuit node held
     nodes = [f"{name}={value!r}" for name, value in sorted(values.items())
-             if name.startswith("v(") and name not in driven]
+             if name.startswith("v(") and name not in driven and "#" not in name]
     return "\n".join(".ic " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
 
 

@@ -62,55 +62,64 @@ def _cpu_s(pid: int) -> float:
 
 
 class LiveSession:
-    """`ngspice -p` holding one base circuit, in a folder of its own."""
+    """`ngspice -p` holding one base circuit. The base deck is written once per base hash
+    (`sessions/<hh>/<base hash>/base.sp`), each session works in a folder of its own below it, whose
+    `out.log` holds what ngspice printed while loading, one line per point measured, and, for a point
+    that failed, its commands and everything ngspice printed for them (a whole log of every point
+    would hold ~1 kB a point)."""
 
     def __init__(self, sim: Simulator, base: str, digest: str):
         self.sim, self.digest = sim, digest
         global _STARTED
         _STARTED += 1  # a failed session's folder (its log) stays; the next one of this base gets its own
-        self.folder = sim.runs_root / "sessions" / digest[:2] / f"{digest}.{os.getpid()}.{_STARTED}"
+        shared = sim.runs_root / "sessions" / digest[:2] / digest
+        shared.mkdir(parents=True, exist_ok=True)
+        if not (shared / "base.sp").is_file():
+            tmp = shared / f".base.{os.getpid()}.tmp"
+            tmp.write_text(base)
+            os.replace(tmp, shared / "base.sp")
+        self.folder = shared / f"{os.getpid()}.{_STARTED}"
         if self.folder.exists():
             shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
-        (self.folder / "base.sp").write_text(base)
+        self.folder.mkdir()
         (self.folder / ".spiceinit").write_text(sim.spiceinit())
         self.log = open(self.folder / "out.log", "a")
         env = dict(os.environ, OMP_NUM_THREADS="1")
         self.proc = subprocess.Popen([NGSPICE, "-p"], cwd=self.folder, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
-        self.owner = os.getpid()
         self._marks = 0
-        text = self._send("set numdgt=17\nsource base.sp")
+        commands = "set numdgt=17\nsource ../base.sp"
+        text = self._send(commands)
+        self._write(commands + "\n" + text)
         fatal = fatal_line(text)
         if fatal:
             self.close()
             raise SimulationError(f"ngspice could not load the base circuit: {fatal!r}", self.folder)
 
+    def _write(self, text: str) -> None:
+        self.log.write(text if text.endswith("\n") else text + "\n")
+        self.log.flush()
+
     def _send(self, commands: str) -> str:
         """Send commands, return everything ngspice printed for them."""
         self._marks += 1
         mark = f"ENSETTLE_DONE_{self._marks}"
-        self.log.write(commands + "\n")
         try:
             self.proc.stdin.write(f"{commands}\necho {mark}\n")
             self.proc.stdin.flush()
         except BrokenPipeError:
+            self._write(commands)
             raise SimulationError(f"ngspice exited (status {self.proc.poll()})", self.folder) from None
         lines = []
         while True:
             line = self.proc.stdout.readline()
             if not line:
-                self.log.write("".join(lines))
-                self.log.flush()
+                self._write(commands + "\n" + "".join(lines))
                 raise SimulationError(f"ngspice exited (status {self.proc.wait()}) before {mark}: "
                                       f"{' | '.join(ln.strip() for ln in lines[-6:])}", self.folder)
             if line.strip() == mark:
-                break
+                return "".join(lines)
             lines.append(line)
-        text = "".join(lines)
-        self.log.write(text)
-        self.log.flush()
-        return text
 
     def run(self, point: Point) -> tuple[dict[str, np.ndarray], float]:
         """Run one point: (vectors by name, time first; CPU-seconds it took). A point that fails ends
@@ -129,25 +138,29 @@ class LiveSession:
             raise SimulationError(f"ngspice exited (status {self.proc.returncode}) before point {point.key}",
                                   self.folder)
         data = self.folder / f"{point.key}.data"
+        commands = f"{point.block}\nwrdata {data.name} {' '.join(point.vectors)}\ndestroy all"
         before = _cpu_s(self.proc.pid)
-        text = self._send(f"{point.block}\nwrdata {data.name} {' '.join(point.vectors)}\ndestroy all")
+        text = self._send(commands)
         cpu_s = _cpu_s(self.proc.pid) - before
         where = f"point {point.key} ({point.block.splitlines()[-1].strip()}); log {self.folder / 'out.log'}"
+
+        def failed(reason: str) -> SimulationError:
+            self._write(f"point {point.key} FAILED: {reason}\n{commands}\n{text}")
+            return SimulationError(f"{reason} at {where}", self.folder)
         fatal = fatal_line(text)
         if fatal:
-            raise SimulationError(f"ngspice log says {fatal!r} at {where}", self.folder)
+            raise failed(f"ngspice log says {fatal!r}")
         if not data.is_file():
-            raise SimulationError(f"no data written at {where}", self.folder)
+            raise failed("no data written")
         table = np.loadtxt(data, ndmin=2)
         # wrdata writes (time, value) column pairs, one per vector
         if table.shape[1] != 2 * len(point.vectors) or len(table) < 2:
-            raise SimulationError(f"wrdata wrote {table.shape} for {len(point.vectors)} vectors at {where}",
-                                  self.folder)
+            raise failed(f"wrdata wrote {table.shape} for {len(point.vectors)} vectors")
         t = table[:, 0]
         if t[-1] < point.tstop_s * (1 - 1e-9):
-            raise SimulationError(f"run stopped at {t[-1]:.6e} s before tstop {point.tstop_s:.6e} s at {where}",
-                                  self.folder)
+            raise failed(f"run stopped at {t[-1]:.6e} s before tstop {point.tstop_s:.6e} s")
         data.unlink()
+        self._write(f"point {point.key} {len(t)} time points {cpu_s:.2f} CPU-s")
         vectors = {"time": t}
         vectors.update({name.lower(): table[:, 2 * i + 1] for i, name in enumerate(point.vectors)})
         return vectors, cpu_s

@@ -183,8 +183,9 @@ driven as rising).
   `procedures/flop_capture.py`). Every capture of a flop (clock-to-Q tables, every setup/hold probe,
   Method B and C) starts with the same storing pulse, which ends before D may move at the same time in
   every capture. It is simulated once per (cell, netlist kind, captured value, QN load): that run's
-  voltages of every node at that time (the devices' internal nodes too) are the snapshot, given to
-  each capture as `.ic` (the operating point is solved with every node held there, then released),
+  voltages of every circuit node at that time are the snapshot, given to each capture as `.ic` (the
+  operating point is solved with every node held there, the devices' internal nodes with them, then
+  released),
   with the rest of the timeline shifted by the snapshot time. Measured: clock-to-Q equals the whole
   run's within 2.3e-17 s (`config.SESSION_C2Q_TOL_S` = 1e-15 s is the test's bound, on both CI pairs),
   at about 0.6x its CPU: the pulse and the operating point's gmin stepping (the flop's bistable
