@@ -412,6 +412,92 @@ def cost_section(out: Path) -> list[str]:
     return lines
 
 
+def session_bench_section(out: Path) -> list[str]:
+    """A live session against a process per point, side by side (session_bench.py, `ensettle bench`)."""
+    path = out / "results" / "session_bench.json"
+    if not path.is_file():
+        return []
+    rows = []
+    for b in json.loads(path.read_text()):
+        r = b["summary"]
+        rows.append({"kind": b["kind"], "cell": b["cell"], "points": r["points"],
+                     **{f"CPU-s {w}": f"{b['cpu_s'][w]:.2f}" for w in ("process", "snapshot", "session")},
+                     **{f"wall-s {w}": f"{b['wall_s'][w]:.2f}" for w in ("process", "snapshot", "session")},
+                     "CPU process / session": f"{r['cpu_process_over_session']:.2f}",
+                     "CPU snapshot / session": f"{r['cpu_snapshot_over_session']:.2f}",
+                     "wall process / session": f"{r['wall_process_over_session']:.2f}",
+                     "worst c2q difference (ps)": f"{r['worst_c2q_difference_s'] * 1e12:.2g}"})
+    return ["## ngspice sessions against a process per point", "",
+            "The probes of one setup curve (D falling, D and CLK 20 ps, QN 1.44 fF, offsets from the undisturbed one "
+            "to the failing side), each run three ways in turn by `ensettle bench --what sessions`, uncached: "
+            "`process` = a process per point with the whole timeline (the storing pulse in every run: how every "
+            "capture ran before), `snapshot` = a process per point starting from the snapshot (`.ic` of every "
+            "circuit node at the pulse's end), `session` = points of one live ngspice from the snapshot (its start "
+            "and circuit load counted). CPU-seconds are ngspice's own.", "",
+            _table(pd.DataFrame(rows)), ""]
+
+
+def _cell_kind_of_label(label: str) -> tuple[str, str]:
+    parts = label.split()
+    return (parts[0], parts[1]) if len(parts) >= 2 else ("?", "?")
+
+
+def _deck_owner(title: list[str]) -> tuple[tuple[str, str], str]:
+    """((cell, kind), what) from a deck's title words (`* ensettle [verify...] CELL KIND ...`): the run
+    folders of verify's decks apart from characterization's own."""
+    words = title[2:]
+    what = "verify" if words and words[0].startswith("verify") else "run"
+    if what == "verify":
+        words = words[1:]
+    return ((words[0], words[1]) if len(words) >= 2 else ("?", "?")), what
+
+
+def cache_sizes(runs: Path) -> pd.DataFrame:
+    """Per cell and netlist kind: the point cache (files, bytes), characterization's process-run folders
+    and verify's (folders, bytes), read from the run root."""
+    acc: dict[tuple[str, str], dict[str, int]] = {}
+
+    def add(key: tuple[str, str], what: str, size: int) -> None:
+        d = acc.setdefault(key, {f"{w} {c}": 0 for w in ("point", "run", "verify") for c in ("files", "bytes")})
+        d[f"{what} files"] += 1
+        d[f"{what} bytes"] += size
+    for f in (runs / "points").glob("*/*/*.json"):
+        try:
+            label = json.loads(f.read_text()).get("search", "")
+        except (OSError, ValueError):
+            label = ""
+        add(_cell_kind_of_label(label) if label else ("Method A", "-"), "point", f.stat().st_size)
+    for d in runs.glob("??/*"):
+        if not d.is_dir():
+            continue
+        deck = d / "deck.sp"
+        key, what = _deck_owner(deck.open().readline().split() if deck.is_file() else [])
+        add(key, what, sum(f.stat().st_size for f in d.rglob("*") if f.is_file()))
+    return pd.DataFrame([{"cell": c, "kind": k, **v} for (c, k), v in sorted(acc.items())])
+
+
+def cache_section(out: Path) -> list[str]:
+    runs = out / "runs"
+    if not runs.is_dir():
+        return []
+    df = cache_sizes(runs)
+    if df.empty:
+        return []
+    sessions = (sum(f.stat().st_size for f in (runs / "sessions").rglob("*") if f.is_file())
+                if (runs / "sessions").is_dir() else 0)
+    show = df.assign(**{f"{w} MB": (df[f"{w} bytes"] / 1e6).map(lambda x: f"{x:.2f}") for w in ("point", "run", "verify")})
+    show = show.rename(columns={"point files": "points", "run files": "run folders", "verify files": "verify folders"})
+    show = show[["cell", "kind", "points", "point MB", "run folders", "run MB", "verify folders", "verify MB"]]
+    return ["## The cache", "",
+            "Per cell and netlist kind: measured points of the live sessions (each a small JSON under "
+            "`runs/points/`, keyed by the base deck's hash and the point: its figures and the search it was "
+            "measured for; Method A's `.ic` sweep points carry no search label), the run folders of the "
+            "characterization decks that run as a process of their own (pin capacitance, Method A's DC sweeps "
+            "and searches, the snapshots) and those of verify's independent decks (each keeps its deck, log and "
+            "measures). A rerun reads all of it and runs no ngspice. "
+            f"The live sessions' base decks and logs: {sessions / 1e6:.1f} MB.", "", _table(show), ""]
+
+
 def runs_section(out: Path) -> list[str]:
     rows = []
     for f in sorted((out / "results").glob("*.json")):
