@@ -10,7 +10,11 @@ sample (config.CI_SAMPLE: DFFHQNx1 on the extracted netlist, DFFLQNx1 on the pla
   and every probe stops 1.5x the undisturbed clock-to-Q plus three output transitions after the clock
   ramp. Every probe of SHORT_CURVES is re-run with the long
   timeline: each must pass or fail both targets the same way, so the written value (a probe's offset)
-  is the same offset, and clock-to-Q may move by no more than SHORT_C2Q_TOL_S.
+  is the same offset; a bracket's passing end (the written value) may move its clock-to-Q by no more
+  than SHORT_C2Q_TOL_S, its failing end by no more than SHORT_C2Q_TOL_S or by no more than the
+  clock-to-Q change SHORT_C2Q_TOL_S of offset makes along the bracket (a failing end can sit on a
+  cliff: DFFLQNx1 plain, D fall 20/320 ps, clock-to-Q 65.08 against 65.09 ps, 0.014 ps apart, where
+  the bracket climbs 31 ps in 0.1 ps: 4e-5 ps of offset); every crossing may move by no more than 0.05 ps.
 - Transients per value: the median over every table is at most 5 (the curve search's figure; 18.8 before).
 """
 import json
@@ -81,7 +85,8 @@ def _crossing(x_fail: float, v_fail: float, x_pass: float, v_pass: float, target
 def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
     """Each crossing's bracket (its failing and passing probe, 0.1 ps apart) re-run with the long
     timeline: the crossing, interpolated between the two, moves by no more than 0.05 ps (the issue's
-    bound), and every probe's clock-to-Q by no more than SHORT_C2Q_TOL_S. Pass or fail alone cannot be
+    bound), the passing end's clock-to-Q by no more than SHORT_C2Q_TOL_S and the failing end's by no
+    more than that or than SHORT_C2Q_TOL_S of offset along the bracket's slope (module docstring). Pass or fail alone cannot be
     compared: a probe can sit within 0.001 ps of its target (measured: 5e-4 ps, cdl, D fall 20/320 ps)."""
     out, _ = pipeline_out
     data = _results(out, kind)
@@ -114,9 +119,13 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
                 continue
             moved.append(abs(_crossing(xf, short[xf], xp, short[xp], target)
                              - _crossing(xf, long_c2q(xf), xp, long_c2q(xp), target)))
-        for x, c2q in long.items():
-            if c2q is not None:
-                assert abs(short[x] - c2q) <= SHORT_C2Q_TOL_S, (arc, r, sd, sc, x, short[x], c2q)
+            # a passing end (the written value) by its clock-to-Q; a failing end, past the target where
+            # the curve may climb a cliff (DFFLQNx1 plain, D fall 20/320 ps: 33.6 to 65.1 ps within the
+            # 0.1 ps bracket), by the offset its clock-to-Q change moves along the bracket's own slope
+            assert abs(short[xp] - long_c2q(xp)) <= SHORT_C2Q_TOL_S, (arc, r, sd, sc, xp, short[xp], long_c2q(xp))
+            slope = abs(short[xf] - short[xp]) / abs(xf - xp)
+            change = abs(short[xf] - long_c2q(xf))
+            assert min(change, change / slope) <= SHORT_C2Q_TOL_S, (arc, r, sd, sc, xf, short[xf], long_c2q(xf), slope)
     assert len(moved) >= 4
     assert max(moved) <= 0.05 * PS, moved
 

@@ -74,7 +74,7 @@ def _copy_runs(out: Path, dest: Path) -> Path:
 
 def test_a_changed_base_or_point_misses(pipeline_out, tmp_path):
     out, _ = pipeline_out
-    ctx = make_context("pex", _copy_runs(out, tmp_path))
+    ctx = make_context("pex", _copy_runs(out, tmp_path / "out"))
     frac = ctx.slew_fraction
     # a point of the clock-to-Q table (procedures/clk_to_q.py): in the session's cache
     d_slew = config.CONSTRAINT_SLEW_GRID_S[0]

@@ -48,7 +48,8 @@ them within its time (the CI run took longer than the brief's 60 minutes: cost-c
 | agree-DFFHQNx2-cdl-fall-a_vs_b | Method A's tau against Method B's, DFFHQNx2, plain netlist, D fall (main job) | 5 % or 0.2 ps | 7.8% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | tau_A 5.47 ps (its own direct runs 5.44 ps), tau_B 5.07 ps (its own held-out runs 5.06 ps): each method agrees with itself, the two measure different things (as agree-DFFHQNx1-pex-rise-a_vs_b). DFFHQNx2's tau_A is 6 % above DFFHQNx1's (5.47 against 5.16 ps) while its tau_B is 3 % above: the methods part further on this cell. |
 | agree-DFFHQNx2-cdl-rise-a_vs_direct | Method A's tau against the clock-path direct runs, DFFHQNx2, plain netlist, D rise (main job) | 5 % or 0.2 ps | 5.2% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Reference 5.20 ps, tau_A 5.47 ps; A against B itself 4.3 % (met). |
 | agree-DFFHQNx2-cdl-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 9.6% | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Reference 4.99 ps, tau_A 5.47 ps, tau_B 5.07 ps (B within 1.7 % of the reference). Beyond the brief's figure: no class bound is claimed; the Liberty's MTBF figures are B's. |
-| method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | CI session `bash run.sh test` (tests/conftest.py) and the main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
+| fault-tau-a-DFFLQNx1-cdl-NMM11 | a doubled fin length in DFFLQNx1's master feedback pmos (NMM11), plain netlist, caught by Method A's tau_A leaving TAU_TOL on both signs (a planted fault caught by a value) | a fitted tau_A outside 5 % or 0.2 ps | no fit: the log-linear run holds 4 points (indices 0..3), the fit needs at least 6 | CI session `bash run.sh test` (tests/sim/test_meta_pair.py) and a direct run of the same fault, commit 07e70a8, 2026-12-17 | Found when Method A's test moved to the CI sample's plain-netlist flop (DFFLQNx1; it ran DFFHQNx1 before, whose faulted pmos gives a value outside TAU_TOL). On DFFLQNx1 the faulted keeper's settling times leave the log-linear run after 4 points of the sweep, so Method A gives no tau_A at all (no value is written for such a cell: the fit fails loudly), but the fault is not caught by a value. The same cell's nmos (NMM8) doubled moves tau_A by +17 % (6.04 / 6.01 ps against 5.14 / 5.18 ps, signs up / down) and is caught by value (the same test); Method B's test catches the pmos fault on DFFLQNx1 by value. Why the faulted loop's settling leaves the log-linear run so early has not been analysed. |
+| method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | CI session `bash run.sh test` (tests/sim/test_meta_pair.py: DFFLQNx1, plain netlist), commit 07e70a8, 2026-12-17; the same shifts (-1.77 / -1.49 ps) on DFFHQNx1 plain at ae5a7e3 | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | main job `bash run.sh characterize`, commit ae5a7e3, 2026-12-17 | The walk toward dt_meta breaks ordering at 3.2e-17 s, far above the fine search's floor (2.2e-20 s), and its local slope climbs from 4.3 to 6.1 ps on the way: the log-linear run within 10 % of its median holds 2 points (6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.86-5.02 ps plain, 12.94-13.30 ps extracted). |
 | cost-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 6699 (pex), 2858 (cdl): the kit's 7x7 columns 4342 and 2004, the refinement's 2356 and 853; at 15526e9 (7x7 alone) 4360 and 1786 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | The tables hold 5.4x the values of the 3x3 (49 points, not 9) and, since the gate, up to 6 refined CLK columns per table (21 on each kind's 3 flops: 196 curves pex, 147 cdl, +25 %). The 7x7 columns take 10.5 runs per curve (5.3 per value, as before); a refinement curve takes 16-17: its guess is the chord across a jump, so its bracket widens and its walk runs long. CPU per 7x7 value is as at 15526e9 (4342 against 4360 pex). One ngspice session per sweep would take the start off every run; a refinement guess from the nearer column's own side would cut its probes. |
 | cost-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 2507 (pex), 1243 (cdl); 1839 and 838 at 15526e9 | main job `bash run.sh characterize --workers 6` (taskset -c 2-7, empty out/, beside a CI run on cores 0-1), commit ae5a7e3, 2026-12-17 | As cost-setup-hold-cpu-7x7: setup/hold is 79 % of the cell's CPU (1992 of 2507 pex, 979 of 1243 cdl), its refinement included; Method A (keeper) was not in the 1085/605 it is measured against. |
