@@ -91,9 +91,9 @@ library (ensettle_asap7_R_TT_pex_po5) {
   }
   cell (DFFHQNx1_ASAP7_75t_R) {
     area : 0.2916;
-    ensettle_tau_b : 13.1005;
-    ensettle_t0_b : 144.05;
-    ensettle_meta_b_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 11 points, |dt-dt_meta| 5.6e-18..1.8e-15 s, residual rms 0.078 ps max 0.121 ps; floor 5.8e-22 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_b : 13.1754;
+    ensettle_t0_b : 134.205;
+    ensettle_meta_b_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 13 points, |dt-dt_meta| 1.8e-18..1.8e-15 s, residual rms 0.157 ps max 0.383 ps; floor 1.2e-21 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
     ensettle_tau_a : 13.8399;
     ensettle_meta_a_note : "Method A, pex netlist: .ic on N_M6_g (partner N_M5_g), CLK=1VDD D=0VDD, sign down (D rise; larger tau of both signs), Vmeta 0.347524529240 V, tmax 0.25 ps; settling to the far slew threshold, fit over 11 points, |dV| 1.8e-08..5.6e-06 V, residual rms 0.318 ps; floor 1.0e-09 V";
     pg_pin (VDD) {
@@ -129,11 +129,11 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "12.7776, 10.9524, 8.26755, 4.92483, 0.717865, -4.54586, -8.29105, -11.4092", \
+            "12.7776, 10.9524, 8.26755, 4.92483, 0.717866, -4.54586, -8.29105, -11.4092", \
             "14.0687, 12.2406, 9.5355, 6.21807, 2.04223, -3.21108, -7.01739, -10.154", \
             "16.3188, 14.4284, 11.6813, 8.30061, 4.10654, -1.14989, -4.98095, -8.13545", \
             "20.2102, 18.4497, 15.5871, 11.6801, 7.36454, 2.05232, -1.7753, -4.93111", \
-            "26.0002, 24.2681, 21.2242, 16.8295, 11.8949, 6.26114, 2.45616, -0.699552", \
+            "26.0002, 24.2681, 21.2243, 16.8295, 11.8949, 6.26117, 2.45616, -0.699551", \
             "34.1404, 32.4424, 29.1707, 24.1924, 18.3073, 11.9819, 7.78283, 4.46208", \
             "45.0759, 43.437, 40.0608, 34.6607, 27.8732, 20.2002, 15.3468, 11.54" \
           );
@@ -142,13 +142,13 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 100, 120, 125, 130, 140, 160, 240, 320");
           values ( \
-            "7.09654, 5.61971, 2.4306, -3.99005, -13.1844, -16.6711, -4.95152, -3.54651, -2.85286, -2.01775, -1.14514, 0.604135, 1.64859", \
-            "8.15848, 6.77532, 3.64943, -2.77148, -11.9421, -15.4119, -3.05253, -2.01089, -1.51162, -0.679801, 0.160405, 1.86365, 2.86979", \
-            "10.1333, 8.73346, 5.65901, -0.461897, -9.54907, -13.0016, -0.874487, 0.0755435, 0.557455, 1.37606, 2.24537, 3.9377, 5.00254", \
-            "13.9446, 12.5312, 9.47908, 3.65515, -5.04542, -8.4532, -11.3317, -12.0459, 2.43501, 3.65413, 4.85306, 6.89567, 8.09763", \
-            "20.7173, 19.2656, 16.1144, 10.4565, 2.05593, -1.11631, -3.86959, -4.40806, -4.83055, 2.28748, 6.62277, 9.92088, 11.4113", \
-            "30.596, 29.0304, 25.8067, 19.9584, 11.4336, 8.16462, 5.2728, 4.64024, 4.05415, 2.93423, 1.5171, 14.1182, 16.1734", \
-            "44.7908, 43.1589, 39.8758, 33.8057, 24.7802, 21.1804, 18.039, 17.2529, 16.5401, 15.1699, 12.6035, 6.43697, 20.6606" \
+            "7.0934, 5.62044, 2.43049, -3.99003, -13.1844, -16.6711, -4.95152, -3.54652, -2.85275, -2.01868, -1.14516, 0.60413, 1.64859", \
+            "8.15854, 6.77538, 3.6494, -2.77147, -11.9421, -15.4119, -3.05254, -2.01089, -1.51163, -0.6798, 0.16035, 1.86363, 2.87038", \
+            "10.1342, 8.73354, 5.65901, -0.461866, -9.54906, -13.0016, -0.874511, 0.0755384, 0.557454, 1.37606, 2.24536, 3.9377, 5.00252", \
+            "13.9447, 12.5312, 9.47909, 3.65515, -5.04533, -8.4532, -11.3317, -12.0459, 2.435, 3.65413, 4.85305, 6.89567, 8.09776", \
+            "20.7172, 19.2656, 16.1144, 10.4565, 2.05602, -1.11631, -3.86959, -4.40806, -4.83055, 2.28744, 6.62277, 9.92088, 11.4113", \
+            "30.596, 29.0304, 25.8067, 19.9584, 11.4336, 8.16462, 5.2728, 4.64023, 4.05415, 2.93423, 1.51711, 14.1182, 16.1734", \
+            "44.7907, 43.1589, 39.8758, 33.8057, 24.7802, 21.1804, 18.039, 17.2529, 16.5401, 15.1699, 12.6035, 6.43697, 20.6606" \
           );
         }
       }
@@ -159,11 +159,11 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.71859, -2.62859, -0.875751, 1.64387, 4.92674, 9.63444, 15.6955", \
-            "-4.8448, -3.86173, -2.11278, 0.339146, 3.79323, 8.42065, 14.6331", \
+            "-3.71859, -2.62859, -0.875752, 1.64387, 4.92674, 9.63444, 15.6955", \
+            "-4.8448, -3.86173, -2.11278, 0.339145, 3.79323, 8.42065, 14.6331", \
             "-6.87169, -5.82908, -4.10973, -1.64145, 1.81644, 6.54877, 12.7766", \
-            "-9.75736, -8.70256, -6.9171, -4.45509, -1.09002, 3.55426, 9.81872", \
-            "-13.9159, -12.6973, -10.6118, -8.03615, -4.62782, -0.0598437, 6.03816", \
+            "-9.75736, -8.70256, -6.9171, -4.45509, -1.09002, 3.55427, 9.81872", \
+            "-13.9159, -12.6973, -10.6118, -8.03616, -4.62782, -0.0598436, 6.03816", \
             "-19.3805, -18.1208, -15.9475, -12.9802, -9.33721, -4.53174, 1.49868", \
             "-26.6139, -25.3888, -23.1816, -20.1745, -16.3456, -11.2401, -4.75968" \
           );
@@ -176,9 +176,9 @@ library (ensettle_asap7_R_TT_pex_po5) {
             "11.2146, 12.6572, 15.5979, 21.2318, 29.4637, 35.6903, 40.88, 49.2377, 55.9135", \
             "9.36068, 10.8017, 13.755, 19.4383, 27.7482, 34.0177, 39.1361, 47.5555, 54.3012", \
             "7.50031, 8.92146, 11.8734, 17.5668, 25.9452, 32.2795, 37.4869, 45.8684, 52.5651", \
-            "5.7347, 7.07821, 10.0084, 15.8538, 24.5323, 30.914, 36.2356, 44.6127, 51.3252", \
-            "3.35204, 4.58366, 7.41605, 13.8548, 23.3967, 30.4027, 35.8975, 44.7218, 51.5877", \
-            "-0.424064, 0.571281, 2.9909, 9.79281, 20.8361, 29.0684, 35.3696, 45.1887, 52.638" \
+            "5.7347, 7.0782, 10.0084, 15.8538, 24.5323, 30.914, 36.2356, 44.6127, 51.3252", \
+            "3.35203, 4.58366, 7.41605, 13.8548, 23.3967, 30.4027, 35.8975, 44.7218, 51.5877", \
+            "-0.424063, 0.571281, 2.9909, 9.79281, 20.8361, 29.0684, 35.3696, 45.1887, 52.638" \
           );
         }
       }
@@ -254,9 +254,9 @@ library (ensettle_asap7_R_TT_pex_po5) {
   }
   cell (DFFHQNx2_ASAP7_75t_R) {
     area : 0.30618;
-    ensettle_tau_b : 13.7834;
-    ensettle_t0_b : 143.038;
-    ensettle_meta_b_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 12 points, |dt-dt_meta| 1.8e-18..1.0e-15 s, residual rms 0.174 ps max 0.358 ps; floor 9.3e-21 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
+    ensettle_tau_b : 13.7258;
+    ensettle_t0_b : 151.048;
+    ensettle_meta_b_note : "Method B, pex netlist, D rise (larger tau of both D edges), CLK slew 20 ps, D slew 20 ps, QN load 1.44 fF, tmax 0.25 ps; fit over 11 points, |dt-dt_meta| 3.2e-18..1.0e-15 s, residual rms 0.109 ps max 0.160 ps; floor 4.7e-21 s; t_res from CLK threshold to QN threshold, both sides of dt_meta";
     ensettle_tau_a : 14.6008;
     ensettle_meta_a_note : "Method A, pex netlist: .ic on N_M6_g (partner N_M5_g), CLK=1VDD D=0VDD, sign down (D rise; larger tau of both signs), Vmeta 0.347524533865 V, tmax 0.25 ps; settling to the far slew threshold, fit over 10 points, |dV| 3.2e-08..5.6e-06 V, residual rms 0.130 ps; floor 1.8e-09 V";
     pg_pin (VDD) {
@@ -292,26 +292,26 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 240, 320");
           values ( \
-            "11.9162, 10.2164, 7.77149, 4.59753, 0.582472, -4.53753, -8.26762, -11.3759", \
-            "13.1837, 11.4854, 9.05248, 5.87963, 1.94989, -3.20137, -6.98804, -10.1168", \
-            "15.3413, 13.6628, 11.1808, 7.95422, 4.01406, -1.13217, -4.93772, -8.09184", \
+            "11.9162, 10.2164, 7.77149, 4.59753, 0.582471, -4.53754, -8.26762, -11.3758", \
+            "13.1837, 11.4854, 9.05248, 5.87963, 1.94989, -3.20137, -6.98807, -10.1168", \
+            "15.3413, 13.6628, 11.1808, 7.95422, 4.01406, -1.13217, -4.93773, -8.09179", \
             "19.3312, 17.6691, 14.9996, 11.3831, 7.26202, 2.07419, -1.76408, -4.89731", \
-            "25.091, 23.4084, 20.4623, 16.3552, 11.6675, 6.25595, 2.52422, -0.641375", \
-            "33.2215, 31.4813, 28.3408, 23.6609, 18.1198, 11.873, 7.83765, 4.58565", \
-            "44.1685, 42.539, 39.2527, 34.0874, 27.5277, 20.1721, 15.3292, 11.5941" \
+            "25.0911, 23.4084, 20.4623, 16.3552, 11.6675, 6.25595, 2.52422, -0.641376", \
+            "33.2215, 31.4813, 28.3408, 23.6609, 18.1198, 11.873, 7.83765, 4.58566", \
+            "44.1685, 42.539, 39.2527, 34.0874, 27.5277, 20.1721, 15.3292, 11.5953" \
           );
         }
         fall_constraint (constraint_template_7x13_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 120, 140, 145, 150, 160, 200, 240, 320");
           values ( \
-            "7.43155, 5.91359, 2.69108, -3.63357, -12.7819, -19.2765, -5.12733, -4.30728, -3.80655, -3.06798, -1.65296, -0.861, 0.265167", \
-            "8.45269, 6.97484, 3.89226, -2.40108, -11.4599, -17.953, -3.56065, -2.81797, -2.36878, -1.7327, -0.361585, 0.412885, 1.47256", \
-            "10.3861, 8.96067, 5.91358, -0.169761, -9.14847, -15.5843, -1.33048, -0.686147, -0.263415, 0.340282, 1.72659, 2.50739, 3.62316", \
-            "14.3032, 12.7852, 9.80373, 3.95858, -4.79579, -11.138, -13.6461, 1.1802, 1.83662, 2.77233, 4.52274, 5.42607, 6.69658", \
-            "20.9959, 19.5556, 16.3978, 10.7358, 2.28143, -3.86911, -6.15335, -6.58614, -6.90461, 2.92145, 6.93116, 8.29519, 9.89972", \
-            "31.029, 29.4459, 26.2486, 20.3847, 11.6864, 5.44218, 2.98538, 2.37427, 1.88863, 1.01807, 8.84245, 12.0873, 14.4766", \
-            "45.2473, 43.5998, 40.3034, 34.2327, 25.1551, 18.3814, 15.4642, 14.7896, 14.142, 12.8358, 8.4282, 5.57417, 18.124" \
+            "7.43081, 5.9136, 2.69108, -3.63357, -12.7819, -19.2765, -5.12733, -4.30729, -3.80656, -3.06799, -1.65296, -0.861015, 0.26517", \
+            "8.45275, 6.97484, 3.89227, -2.40108, -11.4599, -17.953, -3.56065, -2.81797, -2.36878, -1.73271, -0.361517, 0.412879, 1.47268", \
+            "10.3861, 8.96065, 5.91359, -0.169762, -9.14847, -15.5843, -1.33048, -0.686149, -0.263414, 0.340281, 1.72659, 2.50738, 3.62316", \
+            "14.3032, 12.7852, 9.80373, 3.95858, -4.79579, -11.138, -13.6461, 1.1802, 1.83662, 2.77233, 4.52274, 5.42607, 6.69662", \
+            "20.9953, 19.5558, 16.3978, 10.7358, 2.28144, -3.86911, -6.15335, -6.58614, -6.90461, 2.92143, 6.93116, 8.29519, 9.89972", \
+            "31.0291, 29.4459, 26.2486, 20.3847, 11.6864, 5.44218, 2.98538, 2.37427, 1.88863, 1.01808, 8.84245, 12.0873, 14.4766", \
+            "45.2472, 43.5999, 40.3034, 34.2327, 25.1551, 18.3814, 15.4642, 14.7896, 14.142, 12.8363, 8.4282, 5.57417, 18.122" \
           );
         }
       }
@@ -322,13 +322,13 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.50852, -2.32821, -0.623171, 1.86898, 5.15867, 9.7673, 15.8629", \
-            "-4.70553, -3.64533, -1.89515, 0.567254, 4.01561, 8.67019, 14.7189", \
+            "-3.50852, -2.32821, -0.623172, 1.86897, 5.15867, 9.7673, 15.8629", \
+            "-4.70553, -3.64534, -1.89515, 0.567254, 4.01561, 8.67019, 14.7189", \
             "-6.66368, -5.63863, -3.87057, -1.39452, 2.04098, 6.74739, 12.9469", \
             "-9.58361, -8.47295, -6.65161, -4.19161, -0.863493, 3.74483, 10.0077", \
-            "-13.5385, -12.352, -10.3506, -7.72564, -4.35044, 0.167472, 6.21639", \
-            "-18.8901, -17.6403, -15.4815, -12.6186, -9.0227, -4.25922, 1.71904", \
-            "-25.9066, -24.7013, -22.5231, -19.5994, -15.8794, -10.9249, -4.55669" \
+            "-13.5385, -12.352, -10.3506, -7.72564, -4.35044, 0.167473, 6.2164", \
+            "-18.8901, -17.6403, -15.4815, -12.6186, -9.02271, -4.25915, 1.71904", \
+            "-25.9066, -24.7013, -22.5231, -19.5994, -15.8794, -10.9249, -4.55675" \
           );
         }
         fall_constraint (constraint_template_7x9) {
@@ -341,7 +341,7 @@ library (ensettle_asap7_R_TT_pex_po5) {
             "7.51645, 8.94782, 11.918, 17.6452, 25.9492, 32.3063, 37.465, 45.8647, 52.5668", \
             "5.65979, 7.03314, 9.99281, 15.8772, 24.5712, 30.9985, 36.1744, 44.5785, 51.2599", \
             "3.15294, 4.42265, 7.32232, 13.7523, 23.3311, 30.2997, 35.883, 44.5872, 51.421", \
-            "-0.781054, 0.26045, 2.76216, 9.67854, 20.7713, 28.8571, 35.2723, 44.9748, 52.3251" \
+            "-0.781053, 0.26045, 2.76216, 9.67854, 20.7713, 28.8571, 35.2723, 44.9748, 52.3251" \
           );
         }
       }
@@ -360,7 +360,7 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16");
           values ( \
-            "56.4978, 62.4452, 71.7329, 86.4793, 111.693, 159.186, 252.901", \
+            "56.4978, 62.4452, 71.7329, 86.4793, 111.694, 159.186, 252.901", \
             "57.9855, 63.9313, 73.2169, 87.9633, 113.179, 160.669, 254.385", \
             "60.999, 66.9438, 76.2255, 90.9714, 116.186, 163.678, 257.393", \
             "66.6693, 72.6152, 81.8936, 96.6394, 121.854, 169.346, 263.061", \
@@ -388,7 +388,7 @@ library (ensettle_asap7_R_TT_pex_po5) {
           values ( \
             "22.215, 29.8352, 42.8687, 67.1442, 115.741, 215.151, 417.924", \
             "22.2232, 29.8466, 42.8723, 67.1443, 115.743, 215.153, 417.923", \
-            "22.2128, 29.8419, 42.8651, 67.1453, 115.741, 215.153, 417.924", \
+            "22.2128, 29.8419, 42.865, 67.1453, 115.741, 215.153, 417.924", \
             "22.2204, 29.847, 42.8697, 67.146, 115.743, 215.154, 417.924", \
             "22.2264, 29.8499, 42.874, 67.1527, 115.747, 215.155, 417.925", \
             "22.2603, 29.8597, 42.8921, 67.1516, 115.75, 215.155, 417.924", \
@@ -417,7 +417,7 @@ library (ensettle_asap7_R_TT_pex_po5) {
   }
   cell (DFFLQNx1_ASAP7_75t_R) {
     area : 0.2916;
-    ensettle_meta_b_note : "Method B, pex netlist: no tau written; D fall: FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 (fitted alone, not written: D rise tau 13.172 ps)";
+    ensettle_meta_b_note : "Method B, pex netlist: no tau written; D fall: FitError: the log-linear run holds 4 points (indices 4..7), the fit needs at least 6 (fitted alone, not written: D rise tau 13.202 ps)";
     ensettle_tau_a : 13.7883;
     ensettle_meta_a_note : "Method A, pex netlist: .ic on N_M6_g (partner N_M5_g), CLK=0VDD D=0VDD, sign down (D rise; larger tau of both signs), Vmeta 0.347524559896 V, tmax 0.25 ps; settling to the far slew threshold, fit over 9 points, |dV| 5.6e-08..5.6e-06 V, residual rms 0.038 ps; floor 3.2e-09 V";
     pg_pin (VDD) {
@@ -453,26 +453,26 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 120, 140, 150, 160, 180, 200, 240, 320");
           values ( \
-            "1.64026, -0.168432, -3.62045, -10.4315, -20.8617, -27.6522, -29.8434, -30.0425, -19.5716, -12.8058, -11.7582, -11.2318, -11.2318", \
-            "2.88388, 1.21227, -2.25796, -9.0037, -19.4047, -26.223, -28.3936, -28.5707, -17.6386, -11.2124, -10.3415, -9.80678, -9.80678", \
-            "4.82267, 3.31501, 0.0512693, -6.73191, -17.1192, -23.9298, -26.0896, -26.2599, -11.9161, -8.45489, -7.78152, -7.47634, -7.56634", \
-            "8.29005, 6.79782, 3.76683, -2.69883, -13.0893, -19.9834, -22.2586, -22.5084, -6.51575, -4.89755, -4.38938, -4.19317, -4.28317", \
-            "14.1185, 12.6415, 9.64355, 3.4779, -6.58873, -13.0643, -14.3423, -12.7406, -6.823, -2.83193, -1.65876, -0.924657, -0.708412", \
-            "22.8765, 21.2321, 18.1202, 11.9906, 1.87539, -5.04767, -7.2276, -7.69592, -7.55197, -4.28801, -1.19686, 1.4095, 2.55793", \
-            "34.7361, 33.1285, 29.8991, 23.5126, 13.0116, 5.13276, 1.87601, 0.439974, -0.97842, -3.38048, -5.28241, -6.75371, 0.352701" \
+            "1.64024, -0.168424, -3.62046, -10.4315, -20.8617, -27.6522, -29.8434, -30.0425, -19.5716, -12.8058, -11.7582, -11.2318, -11.2318", \
+            "2.88386, 1.21228, -2.25796, -9.00369, -19.4046, -26.223, -28.3936, -28.5707, -17.6382, -11.2124, -10.3415, -9.80679, -9.80679", \
+            "4.82306, 3.31513, 0.051297, -6.73193, -17.1192, -23.9298, -26.0896, -26.2599, -11.9162, -8.45463, -7.78328, -7.47632, -7.56632", \
+            "8.29017, 6.79783, 3.76683, -2.69884, -13.0893, -19.9834, -22.2586, -22.5084, -6.51575, -4.89755, -4.3895, -4.19249, -4.28249", \
+            "14.1185, 12.6415, 9.64355, 3.47789, -6.58874, -13.0643, -14.3423, -12.7407, -6.82306, -2.83192, -1.65876, -0.924671, -0.708428", \
+            "22.8765, 21.2321, 18.1202, 11.9906, 1.87539, -5.04767, -7.2276, -7.69592, -7.55196, -4.28802, -1.1969, 1.40949, 2.55796", \
+            "34.7364, 33.1284, 29.8991, 23.5126, 13.0116, 5.13276, 1.87601, 0.439984, -0.978419, -3.38049, -5.28242, -6.75372, 0.352695" \
           );
         }
         fall_constraint (constraint_template_7x9) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "10.7574, 9.41944, 7.38406, 4.00813, -1.02142, -4.98133, -8.17587, -13.6018, -18.0319", \
-            "11.9336, 10.5589, 8.48052, 5.28228, 0.242913, -3.77335, -6.99821, -12.4392, -17.0114", \
-            "14.1594, 12.7179, 10.5451, 7.30044, 2.32499, -1.6841, -4.93208, -10.4682, -15.0909", \
-            "18.2092, 16.7384, 14.3172, 10.6825, 5.64345, 1.6855, -1.52851, -7.06651, -11.7578", \
-            "24.378, 22.7873, 19.9046, 15.5386, 10.0249, 6.02705, 2.7254, -2.72886, -7.34011", \
-            "33.2448, 31.5175, 28.2288, 23.0368, 16.4701, 11.8783, 8.26149, 2.51785, -2.10401", \
-            "46.1118, 44.2335, 40.6027, 34.6871, 26.9418, 21.6667, 17.4926, 11.0966, 6.04111" \
+            "10.7574, 9.41944, 7.38406, 4.00813, -1.02142, -4.98133, -8.17589, -13.6019, -18.0318", \
+            "11.9336, 10.5589, 8.48052, 5.28228, 0.242912, -3.77334, -6.99821, -12.4392, -17.0114", \
+            "14.1595, 12.7177, 10.5451, 7.30045, 2.32499, -1.6841, -4.93208, -10.4682, -15.0909", \
+            "18.2092, 16.7384, 14.3172, 10.6825, 5.64347, 1.6855, -1.52855, -7.0671, -11.7576", \
+            "24.3781, 22.7873, 19.9046, 15.5386, 10.0249, 6.02705, 2.72541, -2.72875, -7.33998", \
+            "33.2449, 31.5175, 28.2289, 23.0368, 16.4701, 11.8783, 8.26123, 2.51865, -2.10417", \
+            "46.1118, 44.2335, 40.6027, 34.6871, 26.9418, 21.6667, 17.4926, 11.0966, 5.95506" \
           );
         }
       }
@@ -483,26 +483,26 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           values ( \
-            "12.4721, 13.9438, 16.9588, 23.0448, 32.9439, 40.4955, 46.8029, 56.9884, 65.3284", \
-            "10.924, 12.3982, 15.4209, 21.5537, 31.5391, 39.1233, 45.3918, 55.6667, 64.0122", \
+            "12.4721, 13.9438, 16.9588, 23.0448, 32.9439, 40.4955, 46.8029, 56.9884, 65.3283", \
+            "10.924, 12.3982, 15.4209, 21.5537, 31.5391, 39.1233, 45.3918, 55.6666, 64.0122", \
             "8.96638, 10.375, 13.3911, 19.5529, 29.6506, 37.2964, 43.6119, 53.9266, 62.3079", \
             "6.7606, 8.18581, 11.149, 17.2283, 27.3946, 35.1096, 41.4835, 51.8025, 60.2561", \
-            "3.63177, 5.07034, 8.0574, 14.253, 24.8093, 32.6883, 39.1404, 49.5822, 58.0877", \
-            "-1.89284, -0.461745, 2.69192, 9.53568, 21.2917, 29.8866, 36.7477, 47.7073, 56.4932", \
-            "-9.60636, -8.16257, -5.1903, 1.31636, 14.2436, 24.4063, 32.5538, 45.1483, 55.0025" \
+            "3.63178, 5.07034, 8.0574, 14.253, 24.8093, 32.6883, 39.1404, 49.5822, 58.0877", \
+            "-1.89283, -0.461747, 2.69192, 9.53568, 21.2917, 29.8866, 36.7477, 47.7073, 56.4932", \
+            "-9.60635, -8.16257, -5.1903, 1.31636, 14.2436, 24.4063, 32.5538, 45.1483, 55.0025" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-3.87972, -2.77341, -0.577112, 2.65564, 6.81043, 12.865, 21.6016", \
+            "-3.87972, -2.77341, -0.577109, 2.65564, 6.81043, 12.865, 21.6016", \
             "-5.0227, -3.98211, -1.86809, 1.36049, 5.62427, 11.7125, 20.5677", \
-            "-7.01099, -5.95732, -3.91301, -0.719586, 3.57152, 9.7982, 18.8348", \
-            "-9.91664, -8.84465, -6.82316, -3.74874, 0.381738, 6.51099, 15.6608", \
+            "-7.01098, -5.95732, -3.91301, -0.719586, 3.57152, 9.7982, 18.8348", \
+            "-9.91664, -8.84465, -6.82316, -3.74874, 0.381751, 6.51099, 15.6608", \
             "-13.705, -12.513, -10.3095, -7.07739, -3.03092, 2.74236, 11.4416", \
-            "-18.9821, -17.8696, -15.4831, -11.926, -7.73293, -1.82511, 6.63615", \
-            "-27.0461, -25.8998, -23.6423, -19.9308, -15.6404, -9.56768, -0.716417" \
+            "-18.9821, -17.8696, -15.4831, -11.926, -7.73293, -1.82511, 6.63616", \
+            "-27.0461, -25.8998, -23.6423, -19.9308, -15.6404, -9.56768, -0.716416" \
           );
         }
       }
@@ -524,7 +524,7 @@ library (ensettle_asap7_R_TT_pex_po5) {
             "48.6873, 53.8668, 62.2165, 75.938, 100.229, 147.157, 240.485", \
             "50.2136, 55.3932, 63.7418, 77.4637, 101.754, 148.682, 242.011", \
             "53.3168, 58.4978, 66.8454, 80.5668, 104.858, 151.786, 245.114", \
-            "59.5594, 64.7399, 73.0868, 86.8081, 111.101, 158.029, 251.357", \
+            "59.5594, 64.7399, 73.0868, 86.8086, 111.101, 158.029, 251.357", \
             "70.6292, 75.8032, 84.1429, 97.8652, 122.161, 169.094, 262.426", \
             "87.0508, 92.2251, 100.561, 114.295, 138.603, 185.544, 278.882", \
             "109.789, 114.977, 123.317, 137.056, 161.376, 208.332, 301.683" \
@@ -537,9 +537,9 @@ library (ensettle_asap7_R_TT_pex_po5) {
             "54.509, 59.9285, 68.5352, 81.4663, 103.053, 143.138, 221.94", \
             "56.0252, 61.445, 70.051, 82.9834, 104.57, 144.656, 223.458", \
             "59.1305, 64.5496, 73.1563, 86.0881, 107.675, 147.762, 226.564", \
-            "65.364, 70.7841, 79.3907, 92.3222, 113.908, 153.996, 232.798", \
-            "76.1673, 81.5903, 90.1966, 103.129, 124.716, 164.804, 243.606", \
-            "91.6817, 97.096, 105.698, 118.625, 140.212, 180.3, 259.104", \
+            "65.364, 70.7841, 79.3907, 92.3222, 113.909, 153.996, 232.798", \
+            "76.1673, 81.5903, 90.1966, 103.129, 124.717, 164.804, 243.607", \
+            "91.6817, 97.096, 105.698, 118.625, 140.212, 180.301, 259.104", \
             "112.597, 117.992, 126.585, 139.518, 161.109, 201.201, 280.001" \
           );
         }
@@ -547,11 +547,11 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.9, 25.9133, 38.4074, 62.3922, 111.091, 210.668, 413.049", \
+            "18.9, 25.9133, 38.4074, 62.3922, 111.091, 210.669, 413.049", \
             "18.8906, 25.9266, 38.4071, 62.3947, 111.087, 210.668, 413.05", \
             "18.8788, 25.9184, 38.411, 62.3956, 111.09, 210.669, 413.05", \
-            "18.9152, 25.9257, 38.4179, 62.4003, 111.095, 210.67, 413.05", \
-            "18.935, 25.9441, 38.439, 62.4134, 111.098, 210.67, 413.05", \
+            "18.9152, 25.9257, 38.4179, 62.4008, 111.095, 210.67, 413.05", \
+            "18.935, 25.9441, 38.439, 62.4134, 111.098, 210.671, 413.05", \
             "19.1322, 26.1276, 38.5625, 62.4953, 111.139, 210.689, 413.055", \
             "19.5293, 26.4485, 38.7995, 62.6436, 111.216, 210.725, 413.073" \
           );
@@ -560,12 +560,12 @@ library (ensettle_asap7_R_TT_pex_po5) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.3493, 25.7779, 36.1883, 55.0401, 92.2382, 168.818, 326.334", \
+            "19.3493, 25.7779, 36.1883, 55.0401, 92.2385, 168.818, 326.334", \
             "19.3627, 25.7872, 36.1786, 55.0418, 92.2421, 168.822, 326.335", \
-            "19.3547, 25.7762, 36.1849, 55.0432, 92.24, 168.821, 326.335", \
-            "19.3499, 25.7787, 36.1879, 55.0412, 92.2399, 168.822, 326.336", \
-            "19.353, 25.7915, 36.1862, 55.0395, 92.2477, 168.825, 326.337", \
-            "19.2984, 25.7401, 36.1566, 55.0298, 92.2344, 168.819, 326.335", \
+            "19.3547, 25.7762, 36.1849, 55.0432, 92.24, 168.822, 326.335", \
+            "19.3499, 25.7787, 36.1879, 55.0412, 92.2403, 168.822, 326.336", \
+            "19.353, 25.7915, 36.1862, 55.0395, 92.2482, 168.826, 326.337", \
+            "19.2984, 25.7401, 36.1566, 55.0298, 92.2339, 168.819, 326.335", \
             "19.1982, 25.6487, 36.1063, 55.0073, 92.2336, 168.817, 326.331" \
           );
         }

@@ -390,6 +390,37 @@ not run names the main job alone, and `tests/sim/test_gate_session.py` fails on 
   ngspice on the exported deck on the synthetic library (`tests/tools/test_sync_negedge_synthetic.py`);
   and the main job's DFFLQNx1 tables passing `ensettle verify` against ngspice.
 
+## What a run costs
+
+Measured by the main job `bash run.sh characterize` on an empty `out/`, 8 cores, commit 3954736,
+2026-12-17 (its report, `samples/report.md`: "CPU per cell", "ngspice runs and CPU-seconds per arc
+class", "ngspice sessions against a process per point", "The cache"):
+
+- **Wall**: 28 min 34 s (characterization 19 min 28 s, 21738 ngspice points and runs, 9059 CPU-s,
+  7.8 cores busy on average; then verify of every candidate and of every written file, the gate, the
+  agreement runs and the report, 9 min). The same job at ae5a7e3 (a process per probe, the storing
+  pulse in every run) took 55 min 15 s on 6 cores beside a CI run, 14880 characterization CPU-s.
+- **CPU per arc class** (pex / cdl, CPU-s, 3 flops): setup/hold 4008 / 1575, Method C 1260 / 677,
+  Method B 482 / 290, Method A 257 / 145, clock-to-Q 221 / 131; INVx1's table 3 / 3. Per flop on both
+  kinds 2372 CPU-s (DFFHQNx1: 1605 pex, 768 cdl).
+- **Sessions against a process per point** (`ensettle bench --what sessions --out out`, the probes
+  of one setup curve, three ways in turn in one run): a process per point with the whole timeline
+  takes 1.50x (pex) and 1.60x (cdl) the CPU of the live session's points; a process per point from
+  the snapshot 1.06x and 1.10x. Starting from the snapshot saves the most (the storing pulse and the
+  operating point's gmin stepping); keeping ngspice alive saves its start and the circuit load (6-10 %).
+  Clock-to-Q agrees within 2.3e-5 ps.
+- **The cache per cell** (MB: points + characterization run folders + verify's run folders):
+  DFFHQNx1 pex 1.6 + 3.5 + 28.8 = 33.9 (322.5 at ae5a7e3, a run folder with deck, log and waveforms
+  per probe), cdl 1.4 + 0.6 + 3.6 = 5.6 (107.7); DFFHQNx2 pex 35.2 (242.7), cdl 5.4 (61.9); DFFLQNx1
+  pex 30.1 (241.5), cdl 5.2 (58.5); INVx1 0.3 and 0.2 (1.8 and 1.5); the whole run root 116 MB
+  (1038 MB). What remains is verify's: its independent decks run as a process each and keep deck and
+  log (pex decks carry the extracted netlist, ~24 kB).
+- **At this rate** (report, "CPU per cell"): the seven brief cells at one corner about 16600 CPU-s of
+  characterization, 35 min on 8 cores before Method C, verify and the agreement runs; everything
+  included, scaled from this run's wall per (flop, kind) pair, about 66 min on 8 cores, and 9.9 hours
+  at nine corner-flavours (TT, FF, SS x R, L, SL).
+- **CI** (`.ci/run`, 2 cores): see "CI sample".
+
 ## Checks (each one a test; a miss fails CI)
 
 - OpenSTA reads every written Liberty with no error and no warning; our own attributes are checked

@@ -35,35 +35,35 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0064 (ln of window) | 0.0064 (ln of window) | 0.03 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.052 ps | 0.052 ps | 0.20 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.017 ps | 0.017 ps | 0.07 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.012 ps | 0.012 ps | 0.05 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.254 ps | 0.452 ps | 0.23 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.072 ps | 0.258 ps | 0.13 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.081 ps | 0.264 ps | 0.13 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0114 (ln of window) | 0.0114 (ln of window) | 0.05 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0107 (ln of window) | 0.0107 (ln of window) | 0.05 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.045 ps | 0.045 ps | 0.17 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.044 ps | 0.044 ps | 0.17 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.048 ps | 0.048 ps | 0.18 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.317 ps | 0.446 ps | 0.22 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.406 ps | 0.07 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.076 ps | 0.263 ps | 0.13 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.083 ps | 0.263 ps | 0.13 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0139 (ln of window) | 0.0139 (ln of window) | 0.06 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0096 (ln of window) | 0.0096 (ln of window) | 0.04 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.022 ps | 0.022 ps | 0.08 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.027 ps | 0.027 ps | 0.11 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.122 ps | 0.274 ps | 0.14 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
@@ -82,35 +82,35 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0079 (ln of window) | 0.0079 (ln of window) | 0.04 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0064 (ln of window) | 0.0064 (ln of window) | 0.03 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.052 ps | 0.052 ps | 0.20 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.017 ps | 0.017 ps | 0.07 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.012 ps | 0.012 ps | 0.05 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.346 ps | 0.821 ps | 0.41 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.081 ps | 0.280 ps | 0.14 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.093 ps | 0.285 ps | 0.14 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0114 (ln of window) | 0.0114 (ln of window) | 0.05 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0107 (ln of window) | 0.0107 (ln of window) | 0.05 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.045 ps | 0.045 ps | 0.17 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.044 ps | 0.044 ps | 0.17 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.048 ps | 0.048 ps | 0.18 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.335 ps | 0.456 ps | 0.23 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.406 ps | 0.07 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.091 ps | 0.311 ps | 0.16 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.091 ps | 0.310 ps | 0.16 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0139 (ln of window) | 0.0139 (ln of window) | 0.06 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0096 (ln of window) | 0.0096 (ln of window) | 0.04 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.022 ps | 0.022 ps | 0.08 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.027 ps | 0.027 ps | 0.11 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.118 ps | 0.268 ps | 0.13 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
@@ -129,9 +129,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0053 (ln of window) | 0.0053 (ln of window) | 0.02 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0129 (ln of window) | 0.0129 (ln of window) | 0.06 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.074 ps | 0.074 ps | 0.11 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.057 ps | 0.057 ps | 0.09 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.018 ps | 0.018 ps | 0.03 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.167 ps | 0.821 ps | 0.41 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
@@ -142,9 +142,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.272 ps | 0.20 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0460 (ln of window) | 0.0460 (ln of window) | 0.21 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0405 (ln of window) | 0.0405 (ln of window) | 0.18 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.084 ps | 0.084 ps | 0.12 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.029 ps | 0.029 ps | 0.04 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.086 ps | 0.086 ps | 0.13 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.174 ps | 0.832 ps | 0.42 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
@@ -162,7 +162,7 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.033 ps | 0.673 ps | 0.34 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.394 ps | 0.18 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
@@ -175,9 +175,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0053 (ln of window) | 0.0053 (ln of window) | 0.02 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0129 (ln of window) | 0.0129 (ln of window) | 0.06 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.074 ps | 0.074 ps | 0.11 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.057 ps | 0.057 ps | 0.09 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.018 ps | 0.018 ps | 0.03 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.168 ps | 0.668 ps | 0.33 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
@@ -188,9 +188,9 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.272 ps | 0.20 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0460 (ln of window) | 0.0460 (ln of window) | 0.21 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0405 (ln of window) | 0.0405 (ln of window) | 0.18 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.084 ps | 0.084 ps | 0.12 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.029 ps | 0.029 ps | 0.04 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.086 ps | 0.086 ps | 0.13 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.183 ps | 0.699 ps | 0.35 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
@@ -208,7 +208,7 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.067 ps | 0.625 ps | 0.31 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.393 ps | 0.18 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.394 ps | 0.18 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
@@ -237,7 +237,7 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | fall_transition | 49 | 16.9% | 40.6% | 7.60 | 9.75 |
 | cdl | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 10.9% | 36.4% | 6.49 | 7.55 |
 | cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 32.7% | 291.9% | 3.96 | 34.01 |
-| cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 52.1% | 2859.4% | 5.74 | 15.27 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 51.6% | 2877.3% | 5.72 | 15.28 |
 | cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | fall_constraint | 49 | 75.1% | 509.6% | 12.47 | 22.25 |
 | cdl | DFFHQNx2_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 46.1% | 1510.4% | 2.01 | 5.35 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | cell_fall | 49 | 35.4% | 44.4% | 33.53 | 45.07 |
@@ -245,7 +245,7 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 20.0% | 39.1% | 10.28 | 12.08 |
 | cdl | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 13.4% | 34.1% | 7.30 | 9.22 |
 | cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 32.0% | 238.9% | 3.83 | 33.32 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 49.3% | 2518.6% | 5.47 | 12.38 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 49.3% | 2525.8% | 5.48 | 12.40 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 40.7% | 51.9% | 33.82 | 57.02 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_rise | 49 | 36.6% | 50.1% | 28.83 | 49.91 |
 | cdl | DFFLQNx1_ASAP7_75t_R | falling_edge | fall_transition | 49 | 16.8% | 40.2% | 7.41 | 9.44 |
@@ -273,7 +273,7 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 | pex | DFFHQNx2_ASAP7_75t_R | rising_edge | fall_transition | 49 | 3.9% | 4.2% | 2.22 | 12.66 |
 | pex | DFFHQNx2_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.5% | 3.7% | 1.62 | 8.92 |
 | pex | DFFHQNx2_ASAP7_75t_R | setup_rising | fall_constraint | 49 | 19.6% | 263.1% | 1.78 | 8.75 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 13.9% | 6871.6% | 1.56 | 8.34 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 13.9% | 6871.7% | 1.56 | 8.34 |
 | pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_fall | 49 | 4.4% | 5.8% | 4.37 | 13.28 |
 | pex | DFFLQNx1_ASAP7_75t_R | falling_edge | cell_rise | 49 | 2.7% | 4.2% | 2.71 | 9.09 |
 | pex | DFFLQNx1_ASAP7_75t_R | falling_edge | fall_transition | 49 | 3.9% | 4.5% | 2.01 | 12.61 |
@@ -328,18 +328,18 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 | kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | |dt-dt_meta| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.984 | 2.595e-10 | -113.5 | 32.5 | 11.0 | 1.0e-18..3.2e-16 | 0.028 / 0.052 | 2.3e-21 | ordering | 63 | 85 |
-| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.932 | 2.745e-10 | -112.0 | 30.6 | 14.0 | 3.2e-19..5.6e-16 | 0.062 / 0.141 | 1.9e-20 | ordering | 57 | 77 |
-| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.242 | 2.517e-10 | -119.5 | 35.9 | 14.0 | 1.8e-19..3.2e-16 | 0.079 / 0.139 | 5.8e-22 | ordering | 66 | 85 |
-| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.073 | 1.737e-10 | -117.5 | 32.2 | 13.0 | 3.2e-19..3.2e-16 | 0.143 / 0.283 | 5.8e-22 | ordering | 68 | 86 |
-| cdl | DFFLQNx1_ASAP7_75t_R | rise | 5.005 | 9.362e-10 | -107.5 | 33.0 | 16.0 | 1.8e-19..1.0e-15 | 0.080 / 0.200 | 4.7e-21 | ordering | 61 | 72 |
-| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.927 | 1.400e-10 | -115.2 | 31.8 | 13.0 | 1.8e-19..1.8e-16 | 0.034 / 0.075 | 2.3e-21 | ordering | 63 | 72 |
-| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.100 | 1.441e-10 | -305.9 | 58.2 | 11.0 | 5.6e-18..1.8e-15 | 0.078 / 0.121 | 5.8e-22 | ordering | 65 | 146 |
-| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.052 | 1.362e-10 | -305.5 | 58.4 | 14.0 | 1.0e-18..1.8e-15 | 0.204 / 0.433 | 7.3e-23 | ordering | 69 | 154 |
-| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.783 | 1.430e-10 | -322.0 | 65.2 | 12.0 | 1.8e-18..1.0e-15 | 0.174 / 0.358 | 9.3e-21 | ordering | 59 | 142 |
-| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.590 | 8.650e-11 | -324.3 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.430 / 1.070 | 5.8e-22 | ordering | 67 | 161 |
-| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.172 | 2.948e-10 | -298.2 | 64.5 | 17.0 | 1.8e-19..1.8e-15 | 0.159 / 0.425 | 2.3e-21 | ordering | 63 | 140 |
-| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | - | - | - | - | - | - | - | FitError: the log-linear run holds 5 points (indices 4..8), the fit needs at least 6 | 56 | 127 |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.979 | 2.634e-10 | -113.3 | 32.5 | 14.0 | 1.8e-19..3.2e-16 | 0.035 / 0.073 | 4.7e-21 | ordering | 61 | 46 |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.931 | 2.752e-10 | -112.0 | 30.6 | 13.0 | 5.6e-19..5.6e-16 | 0.072 / 0.141 | 2.3e-21 | ordering | 63 | 45 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.245 | 2.488e-10 | -119.6 | 35.9 | 15.0 | 1.0e-19..3.2e-16 | 0.094 / 0.239 | 7.3e-23 | ordering | 71 | 57 |
+| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.076 | 1.723e-10 | -117.6 | 32.2 | 14.0 | 1.8e-19..3.2e-16 | 0.124 / 0.267 | 9.3e-21 | ordering | 59 | 46 |
+| cdl | DFFLQNx1_ASAP7_75t_R | rise | 4.994 | 9.684e-10 | -107.1 | 33.0 | 15.0 | 3.2e-19..1.0e-15 | 0.063 / 0.149 | 4.7e-21 | ordering | 61 | 52 |
+| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.950 | 1.307e-10 | -116.1 | 31.8 | 12.0 | 3.2e-19..1.8e-16 | 0.053 / 0.101 | 4.7e-21 | ordering | 61 | 44 |
+| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.175 | 1.342e-10 | -308.6 | 58.2 | 13.0 | 1.8e-18..1.8e-15 | 0.157 / 0.383 | 1.2e-21 | ordering | 64 | 81 |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.022 | 1.402e-10 | -304.5 | 58.4 | 13.0 | 1.8e-18..1.8e-15 | 0.182 / 0.374 | 3.7e-20 | ordering | 54 | 66 |
+| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.726 | 1.510e-10 | -319.9 | 65.2 | 11.0 | 3.2e-18..1.0e-15 | 0.109 / 0.160 | 4.7e-21 | ordering | 61 | 83 |
+| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.512 | 9.342e-11 | -321.4 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.270 / 0.607 | 9.3e-21 | ordering | 59 | 80 |
+| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.202 | 2.854e-10 | -299.3 | 64.5 | 16.0 | 3.2e-19..1.8e-15 | 0.156 / 0.397 | 9.3e-21 | ordering | 59 | 79 |
+| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | - | - | - | - | - | - | - | FitError: the log-linear run holds 4 points (indices 4..7), the fit needs at least 6 | 72 | 92 |
 
 ## Metastability, Method A (the keeper)
 
@@ -347,18 +347,18 @@ CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the 
 
 | kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | |dV| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 49 |
-| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 49 |
-| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 50 |
-| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 50 |
-| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 54 |
-| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 54 |
-| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 107 |
-| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 107 |
-| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 99 |
-| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 99 |
-| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 102 |
-| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 102 |
+| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 50 |
+| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 50 |
+| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 40 |
+| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 40 |
+| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 49 |
+| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 49 |
+| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 87 |
+| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 87 |
+| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 89 |
+| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 89 |
+| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 75 |
+| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 75 |
 
 ## Where the methods agree
 
@@ -366,26 +366,26 @@ Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D ed
 
 | kind | D edge | A sign | tau_a (ps) | tau_b (ps) | tau_direct (ps) | tau_a_direct (ps) | tau_b_heldout (ps) | a_vs_b | a_vs_direct | b_vs_direct | a_vs_a_direct | b_vs_b_heldout |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pex | rise | down | 13.840 | 13.100 | 13.157 | 13.653 | 13.122 | +5.6% (1.13) (SHORTFALLS) | +5.2% (1.04) (SHORTFALLS) | -0.4% (0.09) | +1.4% (0.27) | -0.2% (0.03) |
-| pex | fall | up | 13.768 | 13.052 | 13.059 | 13.793 | 13.034 | +5.5% (1.10) (SHORTFALLS) | +5.4% (1.09) (SHORTFALLS) | -0.1% (0.01) | -0.2% (0.04) | +0.1% (0.03) |
-| pex | rise | down | 14.601 | 13.783 | 13.812 | 14.360 | 13.711 | +5.9% (1.19) (SHORTFALLS) | +5.7% (1.14) (SHORTFALLS) | -0.2% (0.04) | +1.7% (0.34) | +0.5% (0.11) |
-| pex | fall | up | 14.478 | 13.590 | 13.516 | 14.645 | 13.622 | +6.5% (1.31) (SHORTFALLS) | +7.1% (1.42) (SHORTFALLS) | +0.5% (0.11) | -1.1% (0.23) | -0.2% (0.05) |
-| pex | rise | down | 13.788 | 13.172 | 13.235 | 13.818 | 13.126 | +4.7% (0.94) | +4.2% (0.84) | -0.5% (0.10) | -0.2% (0.04) | +0.4% (0.07) |
-| cdl | rise | down | 5.157 | 4.984 | 4.967 | 5.144 | 4.986 | +3.5% (0.69) | +3.8% (0.76) | +0.3% (0.07) | +0.2% (0.05) | -0.0% (0.01) |
-| cdl | fall | up | 5.164 | 4.932 | 4.909 | 5.204 | 4.961 | +4.7% (0.94) | +5.2% (1.04) (SHORTFALLS) | +0.5% (0.09) | -0.8% (0.15) | -0.6% (0.12) |
-| cdl | rise | down | 5.467 | 5.242 | 5.198 | 5.486 | 5.222 | +4.3% (0.86) | +5.2% (1.04) (SHORTFALLS) | +0.9% (0.17) | -0.3% (0.07) | +0.4% (0.08) |
-| cdl | fall | up | 5.468 | 5.073 | 4.988 | 5.439 | 5.062 | +7.8% (1.56) (SHORTFALLS) | +9.6% (1.92) (SHORTFALLS) | +1.7% (0.34) | +0.5% (0.11) | +0.2% (0.04) |
-| cdl | rise | down | 5.180 | 5.005 | 4.978 | 5.176 | 4.985 | +3.5% (0.70) | +4.1% (0.81) | +0.5% (0.11) | +0.1% (0.01) | +0.4% (0.08) |
-| cdl | fall | up | 5.141 | 4.927 | 4.890 | 5.188 | 4.974 | +4.3% (0.87) | +5.1% (1.03) (SHORTFALLS) | +0.8% (0.15) | -0.9% (0.18) | -1.0% (0.19) |
+| pex | rise | down | 13.840 | 13.175 | 13.157 | 13.653 | 13.135 | +5.0% (1.01) (SHORTFALLS) | +5.2% (1.04) (SHORTFALLS) | +0.1% (0.03) | +1.4% (0.27) | +0.3% (0.06) |
+| pex | fall | up | 13.768 | 13.022 | 13.059 | 13.793 | 13.033 | +5.7% (1.15) (SHORTFALLS) | +5.4% (1.09) (SHORTFALLS) | -0.3% (0.06) | -0.2% (0.04) | -0.1% (0.02) |
+| pex | rise | down | 14.601 | 13.726 | 13.812 | 14.360 | 13.695 | +6.4% (1.27) (SHORTFALLS) | +5.7% (1.14) (SHORTFALLS) | -0.6% (0.13) | +1.7% (0.34) | +0.2% (0.05) |
+| pex | fall | up | 14.478 | 13.512 | 13.516 | 14.645 | 13.521 | +7.2% (1.43) (SHORTFALLS) | +7.1% (1.42) (SHORTFALLS) | -0.0% (0.01) | -1.1% (0.23) | -0.1% (0.01) |
+| pex | rise | down | 13.788 | 13.202 | 13.235 | 13.818 | 13.121 | +4.4% (0.89) | +4.2% (0.84) | -0.3% (0.05) | -0.2% (0.04) | +0.6% (0.12) |
+| cdl | rise | down | 5.157 | 4.979 | 4.967 | 5.144 | 5.024 | +3.6% (0.71) | +3.8% (0.76) | +0.2% (0.05) | +0.2% (0.05) | -0.9% (0.18) |
+| cdl | fall | up | 5.164 | 4.931 | 4.909 | 5.204 | 4.941 | +4.7% (0.95) | +5.2% (1.04) (SHORTFALLS) | +0.4% (0.09) | -0.8% (0.15) | -0.2% (0.04) |
+| cdl | rise | down | 5.467 | 5.245 | 5.198 | 5.486 | 5.237 | +4.2% (0.85) | +5.2% (1.04) (SHORTFALLS) | +0.9% (0.18) | -0.3% (0.07) | +0.2% (0.03) |
+| cdl | fall | up | 5.468 | 5.076 | 4.988 | 5.439 | 5.098 | +7.7% (1.55) (SHORTFALLS) | +9.6% (1.92) (SHORTFALLS) | +1.8% (0.35) | +0.5% (0.11) | -0.4% (0.09) |
+| cdl | rise | down | 5.180 | 4.994 | 4.978 | 5.176 | 4.974 | +3.7% (0.75) | +4.1% (0.81) | +0.3% (0.06) | +0.1% (0.01) | +0.4% (0.08) |
+| cdl | fall | up | 5.141 | 4.950 | 4.890 | 5.188 | 4.959 | +3.8% (0.77) | +5.1% (1.03) (SHORTFALLS) | +1.2% (0.25) | -0.9% (0.18) | -0.2% (0.03) |
 
 Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B runs at 20 ps):
 
 | kind | D edge | tau_C at 20 ps (ps) | tau_B (ps) |
 |---|---|---|---|
-| cdl | rise | 4.984 | 4.984 |
-| cdl | fall | 4.932 | 4.932 |
-| pex | rise | 13.100 | 13.100 |
-| pex | fall | 13.052 | 13.052 |
+| cdl | rise | 4.979 | 4.979 |
+| cdl | fall | 4.931 | 4.931 |
+| pex | rise | 13.175 | 13.175 |
+| pex | fall | 13.022 | 13.022 |
 
 ![methods A and B, cdl](figures/agreement_cdl.png)
 ![methods A and B, pex](figures/agreement_pex.png)
@@ -400,25 +400,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 4.981 | 93 (23) | 65 |
-| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.984 | 92 (23) | 69 |
-| 20 | 4.88 | 5.09 | 4.643 | 0.24 | 4.984 | 97 (84) | 3 |
-| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 5.016 | 103 (23) | 81 |
-| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.998 | 102 (23) | 95 |
-| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.997 | 106 (24) | 107 |
-| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.924 | 94 (25) | 117 |
+| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 5.005 | 102 (23) | 46 |
+| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.952 | 90 (23) | 41 |
+| 20 | 4.88 | 5.09 | 4.643 | 0.24 | 4.979 | 95 (82) | 1 |
+| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 4.989 | 88 (23) | 40 |
+| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.982 | 93 (23) | 48 |
+| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.986 | 93 (24) | 60 |
+| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.976 | 107 (21) | 108 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.931 | 101 (23) | 74 |
-| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.912 | 94 (23) | 69 |
-| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.932 | 97 (78) | 5 |
-| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 91 (23) | 67 |
-| 80 | -8.30 | 6.18 | -9.214 | 0.91 | 4.900 | 98 (23) | 78 |
-| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.913 | 104 (24) | 94 |
-| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.860 | 112 (25) | 137 |
+| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.913 | 94 (23) | 44 |
+| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.954 | 98 (23) | 46 |
+| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.931 | 103 (84) | 2 |
+| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 98 (23) | 45 |
+| 80 | -8.30 | 6.18 | -9.214 | 0.91 | 4.912 | 109 (23) | 59 |
+| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.934 | 109 (24) | 64 |
+| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.847 | 103 (19) | 106 |
 
 Fits against CLK slew:
 
@@ -435,7 +435,7 @@ Failures (no value written for these):
 
 - D fall, CLK slew 40 ps, tau: FitError: the log-linear run holds 2 points (indices 5..6), the fit needs at least 6
 
-cdl: 1384 ngspice runs (444 read from the run cache), 1060 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+cdl: 1382 ngspice runs (438 read from the run cache), 709 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C cdl](figures/method_c_cdl.png)
 
@@ -445,25 +445,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.191 | 101 (23) | 147 |
-| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.159 | 91 (23) | 128 |
-| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.100 | 97 (86) | 5 |
-| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.298 | 104 (23) | 165 |
-| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.251 | 109 (23) | 193 |
-| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.202 | 88 (24) | 152 |
-| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.119 | 92 (25) | 205 |
+| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.196 | 110 (23) | 107 |
+| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.197 | 87 (23) | 89 |
+| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.175 | 96 (85) | 3 |
+| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.178 | 90 (23) | 87 |
+| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.215 | 103 (23) | 108 |
+| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.218 | 93 (24) | 109 |
+| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.104 | 89 (19) | 149 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.018 | 97 (23) | 139 |
-| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.004 | 99 (23) | 147 |
-| 20 | 0.79 | 5.63 | -2.594 | 3.38 | 13.052 | 102 (90) | 6 |
-| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 13.046 | 100 (23) | 153 |
-| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.079 | 101 (23) | 158 |
-| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 12.940 | 98 (24) | 174 |
-| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.120 | 118 (16) | 295 |
+| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.048 | 106 (23) | 102 |
+| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.079 | 104 (23) | 96 |
+| 20 | 0.79 | 5.63 | -2.595 | 3.38 | 13.022 | 87 (75) | 2 |
+| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 12.991 | 89 (23) | 76 |
+| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.091 | 101 (23) | 109 |
+| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 13.021 | 95 (24) | 104 |
+| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.076 | 111 (16) | 183 |
 
 Fits against CLK slew:
 
@@ -476,7 +476,7 @@ Fits against CLK slew:
 | fall | setup_po5 | 7 | -0.0071 ± 0.0257 | 3.77 ± 3.60 | +75.5% | 6.11 | 0.0104 | 97.7% |
 | fall | width | 7 | -0.0069 ± 0.0010 | 3.42 ± 0.13 | +237.7% | 0.23 | 0.0090 | 90.2% |
 
-pex: 1397 ngspice runs (449 read from the run cache), 2066 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+pex: 1361 ngspice runs (427 read from the run cache), 1324 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C pex](figures/method_c_pex.png)
 
@@ -488,66 +488,93 @@ Transients per constraint value: cdl: median 5.0, mean 5.45 over 1470 values, pe
 
 | kind | cell | arc | D edge | values | runs | median runs/value | mean runs/value | references / bracket / refine / walk | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 221 / 16 | 117 |
-| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1338 | 7.0 | 7.35 | 91 / 305 / 715 / 227 | 416 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 173 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 112 | 563 | 5.0 | 5.03 | 56 / 152 / 304 / 51 | 273 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 401 | 4.0 | 4.09 | 49 / 117 / 219 / 16 | 113 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1321 | 7.0 | 7.26 | 91 / 307 / 683 / 240 | 425 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 177 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 112 | 564 | 5.0 | 5.04 | 56 / 146 / 313 / 49 | 269 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1274 | 6.5 | 7.00 | 91 / 309 / 669 / 205 | 355 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 106 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 112 | 541 | 4.5 | 4.83 | 56 / 147 / 292 / 46 | 253 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 408 | 4.0 | 4.16 | 49 / 113 / 220 / 26 | 181 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 112 | 529 | 4.5 | 4.72 | 56 / 157 / 266 / 50 | 288 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1509 | 8.0 | 8.29 | 91 / 274 / 822 / 322 | 830 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 333 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 126 | 647 | 5.0 | 5.13 | 63 / 180 / 325 / 79 | 541 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 112 | 527 | 4.5 | 4.71 | 56 / 157 / 268 / 46 | 308 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1502 | 8.5 | 8.25 | 91 / 271 / 797 / 343 | 917 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 357 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 126 | 656 | 5.0 | 5.21 | 63 / 182 / 328 / 83 | 569 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1539 | 8.5 | 8.46 | 91 / 284 / 821 / 343 | 1074 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 126 | 624 | 5.0 | 4.95 | 63 / 167 / 339 / 55 | 381 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 126 | 650 | 5.0 | 5.16 | 63 / 175 / 342 / 70 | 655 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 445 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 407 | 4.0 | 4.15 | 49 / 119 / 223 / 16 | 56 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1338 | 7.0 | 7.35 | 91 / 305 / 715 / 227 | 228 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 124 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 112 | 563 | 5.0 | 5.03 | 56 / 152 / 304 / 51 | 175 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 406 | 4.0 | 4.14 | 49 / 119 / 222 / 16 | 60 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1321 | 7.0 | 7.26 | 91 / 307 / 683 / 240 | 213 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 97 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 112 | 564 | 5.0 | 5.04 | 56 / 146 / 313 / 49 | 147 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1275 | 6.5 | 7.01 | 91 / 309 / 670 / 205 | 174 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 56 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 112 | 541 | 4.5 | 4.83 | 56 / 147 / 292 / 46 | 147 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 409 | 4.0 | 4.17 | 49 / 114 / 220 / 26 | 99 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 112 | 529 | 4.5 | 4.72 | 56 / 157 / 266 / 50 | 172 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1509 | 8.0 | 8.29 | 91 / 274 / 822 / 322 | 489 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 247 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 126 | 647 | 5.0 | 5.13 | 63 / 180 / 325 / 79 | 390 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 112 | 527 | 4.5 | 4.71 | 56 / 157 / 268 / 46 | 178 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1502 | 8.5 | 8.25 | 91 / 271 / 797 / 343 | 549 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 237 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 126 | 656 | 5.0 | 5.21 | 63 / 182 / 328 / 83 | 417 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1539 | 8.5 | 8.46 | 91 / 284 / 821 / 343 | 515 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 126 | 624 | 5.0 | 4.95 | 63 / 167 / 339 / 55 | 197 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 126 | 650 | 5.0 | 5.16 | 63 / 175 / 342 / 70 | 371 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 245 |
 
 ## CPU per cell
 
-CPU-seconds of every ngspice run a cell's own characterization made (Method C apart: a study of one cell across seven CLK slews), per netlist kind. A run read from the run cache counts what it cost when it ran.
+CPU-seconds of every ngspice run a cell's own characterization made (Method C apart: a study of one cell across seven CLK slews), per netlist kind. A point read from the cache counts what it cost when it ran.
 
 | kind | cell | clk_to_q | keeper | metastability | pin_capacitance | setup_hold | total CPU-s | combinational |
 |---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | 51 | 51 | 162 | 1 | 979 | 1243 | - |
-| cdl | DFFHQNx2_ASAP7_75t_R | 60 | 52 | 172 | 1 | 984 | 1269 | - |
-| cdl | DFFLQNx1_ASAP7_75t_R | 52 | 57 | 143 | 1 | 895 | 1148 | - |
-| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 4 | 3 |
-| pex | DFFHQNx1_ASAP7_75t_R | 103 | 110 | 300 | 2 | 1992 | 2507 | - |
-| pex | DFFHQNx2_ASAP7_75t_R | 128 | 102 | 303 | 2 | 2151 | 2686 | - |
-| pex | DFFLQNx1_ASAP7_75t_R | 147 | 105 | 268 | 2 | 2555 | 3076 | - |
-| pex | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 5 | 5 |
+| cdl | DFFHQNx1_ASAP7_75t_R | 42 | 51 | 91 | 1 | 582 | 768 | - |
+| cdl | DFFHQNx2_ASAP7_75t_R | 50 | 42 | 103 | 1 | 518 | 714 | - |
+| cdl | DFFLQNx1_ASAP7_75t_R | 39 | 51 | 96 | 1 | 475 | 662 | - |
+| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 3 | 3 |
+| pex | DFFHQNx1_ASAP7_75t_R | 68 | 89 | 148 | 1 | 1299 | 1605 | - |
+| pex | DFFHQNx2_ASAP7_75t_R | 86 | 91 | 163 | 1 | 1380 | 1722 | - |
+| pex | DFFLQNx1_ASAP7_75t_R | 67 | 77 | 172 | 1 | 1329 | 1645 | - |
+| pex | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 3 | 3 |
 
-At this rate one flop costs 3976 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 27830 CPU-s, 58 minutes on 8 cores, before Method C, verify and the agreement runs.
+At this rate one flop costs 2372 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 16603 CPU-s, 35 minutes on 8 cores, before Method C, verify and the agreement runs; at nine corner-flavours (TT, FF, SS x R, L, SL) 5.2 hours on 8 cores.
+
+This run: 28.2 minutes wall on 8 workers for 6 (flop, netlist kind) pairs with everything after characterization (verify, the gate, the agreement runs, Method C where it ran, the report). At that rate, everything included: the seven brief cells on both kinds at one corner about 66 minutes on 8 workers, at nine corner-flavours about 9.9 hours.
 
 ## ngspice runs and CPU-seconds per arc class (characterization)
 
-Runs count every probe of a search; a probe whose deck hash was already run is read from its run folder.
+Runs count every probe of a search; a probe already measured is read from the point cache (or, for a deck that runs as a process of its own, from its run folder).
 
 | kind | arc class | ngspice runs | CPU-seconds |
 |---|---|---|---|
-| cdl | clk_to_q | 294 | 163 |
-| cdl | clock_slew | 1153 | 996 |
+| cdl | clk_to_q | 294 | 131 |
+| cdl | clock_slew | 1151 | 677 |
 | cdl | combinational | 49 | 3 |
-| cdl | keeper | 225 | 159 |
-| cdl | metastability | 378 | 477 |
+| cdl | keeper | 225 | 145 |
+| cdl | metastability | 376 | 290 |
 | cdl | pin_capacitance | 13 | 2 |
-| cdl | setup_hold | 8005 | 2858 |
-| pex | clk_to_q | 294 | 377 |
-| pex | clock_slew | 1194 | 1949 |
-| pex | combinational | 49 | 5 |
-| pex | keeper | 230 | 317 |
-| pex | metastability | 379 | 870 |
-| pex | pin_capacitance | 13 | 5 |
-| pex | setup_hold | 9502 | 6699 |
+| cdl | setup_hold | 8015 | 1575 |
+| pex | clk_to_q | 294 | 221 |
+| pex | clock_slew | 1158 | 1260 |
+| pex | combinational | 49 | 3 |
+| pex | keeper | 230 | 257 |
+| pex | metastability | 369 | 482 |
+| pex | pin_capacitance | 13 | 4 |
+| pex | setup_hold | 9502 | 4008 |
+
+## ngspice sessions against a process per point
+
+The probes of one setup curve (D falling, D and CLK 20 ps, QN 1.44 fF, offsets from the undisturbed one to the failing side), each run three ways in turn by `ensettle bench --what sessions`, uncached: `process` = a process per point with the whole timeline (the storing pulse in every run: how every capture ran before), `snapshot` = a process per point starting from the snapshot (`.ic` of every circuit node at the pulse's end), `session` = points of one live ngspice from the snapshot (its start and circuit load counted). CPU-seconds are ngspice's own.
+
+| kind | cell | points | CPU-s process | CPU-s snapshot | CPU-s session | wall-s process | wall-s snapshot | wall-s session | CPU process / session | CPU snapshot / session | wall process / session | worst c2q difference (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pex | DFFHQNx1_ASAP7_75t_R | 12 | 5.29 | 3.74 | 3.52 | 5.41 | 3.85 | 3.61 | 1.50 | 1.06 | 1.50 | 2.3e-05 |
+| cdl | DFFHQNx1_ASAP7_75t_R | 12 | 3.02 | 2.08 | 1.89 | 3.08 | 2.14 | 1.95 | 1.60 | 1.10 | 1.58 | 1.2e-05 |
+
+## The cache
+
+Per cell and netlist kind: measured points of the live sessions (each a small JSON under `runs/points/`, keyed by the base deck's hash and the point: its figures and the search it was measured for; Method A's `.ic` sweep points carry no search label), the run folders of the characterization decks that run as a process of their own (pin capacitance, Method A's DC sweeps and searches, the snapshots) and those of verify's independent decks (each keeps its deck, log and measures). A rerun reads all of it and runs no ngspice. The live sessions' base decks and logs: 3.5 MB.
+
+| cell | kind | points | point MB | run folders | run MB | verify folders | verify MB |
+|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | cdl | 3848 | 1.42 | 37 | 0.58 | 674 | 3.62 |
+| DFFHQNx1_ASAP7_75t_R | pex | 4240 | 1.57 | 40 | 3.54 | 623 | 28.75 |
+| DFFHQNx2_ASAP7_75t_R | cdl | 2914 | 1.09 | 38 | 0.59 | 689 | 3.76 |
+| DFFHQNx2_ASAP7_75t_R | pex | 3332 | 1.25 | 37 | 3.51 | 636 | 30.40 |
+| DFFLQNx1_ASAP7_75t_R | cdl | 2845 | 1.07 | 37 | 0.59 | 654 | 3.56 |
+| DFFLQNx1_ASAP7_75t_R | pex | 3500 | 1.32 | 38 | 3.44 | 546 | 25.33 |
+| INVx1_ASAP7_75t_R | cdl | 49 | 0.01 | 1 | 0.01 | 37 | 0.17 |
+| INVx1_ASAP7_75t_R | pex | 49 | 0.01 | 1 | 0.01 | 37 | 0.28 |
+| Method A | - | 809 | 0.07 | 0 | 0.00 | 0 | 0.00 |
 
