@@ -390,6 +390,13 @@ not run names the main job alone, and `tests/sim/test_gate_session.py` fails on 
   ngspice on the exported deck on the synthetic library (`tests/tools/test_sync_negedge_synthetic.py`);
   and the main job's DFFLQNx1 tables passing `ensettle verify` against ngspice.
 
+**What it costs.** `.ci/run` on a clean clone, 2 cores (`taskset -c 0,1`), empty HOME, CI=true, commit
+3954736, 2026-12-17: 45 min 35 s, 643 tests; the session's pipeline 31 min 37 s of it (characterization
+2495 CPU-s, then verify, the gate and the agreement runs about 1300 CPU-s), the tests after it 13 min.
+The figure wanted was 30 minutes; it stands in SHORTFALLS (`cost-ci-wall`) with the extrapolation for
+this sample once a latch, the clock gate and the scan flop join it on the plain netlist, from the
+CPU-seconds per arc class measured here: about 90 minutes, against the 60 it must stay under.
+
 ## What a run costs
 
 Measured by the main job `bash run.sh characterize` on an empty `out/`, 8 cores, commit 3954736,
@@ -419,7 +426,7 @@ class", "ngspice sessions against a process per point", "The cache"):
   characterization, 35 min on 8 cores before Method C, verify and the agreement runs; everything
   included, scaled from this run's wall per (flop, kind) pair, about 66 min on 8 cores, and 9.9 hours
   at nine corner-flavours (TT, FF, SS x R, L, SL).
-- **CI** (`.ci/run`, 2 cores): see "CI sample".
+- **CI** (`.ci/run`, 2 cores): 45 min 35 s ("CI sample").
 
 ## Checks (each one a test; a miss fails CI)
 
