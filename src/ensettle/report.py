@@ -33,6 +33,11 @@ def _table(df: pd.DataFrame) -> str:
     return "\n".join(lines)
 
 
+def _section(heading: str, text: str, df: pd.DataFrame) -> list[str]:
+    """A report section: its heading, what it shows and how, and its table."""
+    return [f"## {heading}", "", text, "", _table(df), ""]
+
+
 def _hist(values: np.ndarray, title: str, xlabel: str, path: Path) -> None:
     fig, ax = plt.subplots(figsize=(5, 3))
     ax.hist(values, bins=min(30, max(5, len(values) // 2)), color="#4477aa")
@@ -203,12 +208,12 @@ def pin_cap_section(out: Path) -> list[str]:
                          "every held state, rise / fall (fF)": states})
     if not rows:
         return []
-    return ["## Input pin capacitance", "",
-            "Charge on the pin's own edge / VDD (source current integrated over the edge; the pin ramps up, "
-            "then down). Each other input is held at VSS or VDD, every combination in its own run; "
-            "rise_capacitance and fall_capacitance are each the largest over those states (the state named "
-            "beside it, also in the Liberty's ensettle_cap_held), capacitance the larger of the two.", "",
-            _table(pd.DataFrame(rows)), ""]
+    return _section("Input pin capacitance",
+                    "Charge on the pin's own edge / VDD (source current integrated over the edge; the pin ramps up, "
+                    "then down). Each other input is held at VSS or VDD, every combination in its own run; "
+                    "rise_capacitance and fall_capacitance are each the largest over those states (the state named "
+                    "beside it, also in the Liberty's ensettle_cap_held), capacitance the larger of the two.",
+                    pd.DataFrame(rows))
 
 
 def _kind_results(out: Path) -> dict[str, dict]:
@@ -427,14 +432,14 @@ def session_bench_section(out: Path) -> list[str]:
                      "CPU snapshot / session": f"{r['cpu_snapshot_over_session']:.2f}",
                      "wall process / session": f"{r['wall_process_over_session']:.2f}",
                      "worst c2q difference (ps)": f"{r['worst_c2q_difference_s'] * 1e12:.2g}"})
-    return ["## ngspice sessions against a process per point", "",
-            "The probes of one setup curve (D falling, D and CLK 20 ps, QN 1.44 fF, offsets from the undisturbed one "
-            "to the failing side), each run three ways in turn by `ensettle bench --what sessions`, uncached: "
-            "`process` = a process per point with the whole timeline (the storing pulse in every run: how every "
-            "capture ran before), `snapshot` = a process per point starting from the snapshot (`.ic` of every "
-            "circuit node at the pulse's end), `session` = points of one live ngspice from the snapshot (its start "
-            "and circuit load counted). CPU-seconds are ngspice's own.", "",
-            _table(pd.DataFrame(rows)), ""]
+    return _section("ngspice sessions against a process per point",
+                    "The probes of one setup curve (D falling, D and CLK 20 ps, QN 1.44 fF, offsets from the undisturbed "
+                    "one to the failing side), each run three ways in turn by `ensettle bench --what sessions`, "
+                    "uncached: `process` = a process per point with the whole timeline (the storing pulse in every "
+                    "run: how every capture ran before), `snapshot` = a process per point starting from the snapshot "
+                    "(`.ic` of every circuit node at the pulse's end), `session` = points of one live ngspice from the "
+                    "snapshot (its start and circuit load counted). CPU-seconds are ngspice's own.",
+                    pd.DataFrame(rows))
 
 
 def _cell_kind_of_label(label: str) -> tuple[str, str]:
