@@ -16,9 +16,10 @@ it), so it is simulated once per cell, netlist kind, captured value and load: th
 every circuit node at that time are the snapshot every capture starts from, given to ngspice as `.ic`
 (the operating point is solved with every node held there, the devices' internal nodes with them,
 then released), with the rest of the timeline shifted by the snapshot time. Measured: clock-to-Q
-from the snapshot equals the whole run's within 3e-20 s (extracted DFFHQNx1, both D edges, near and
-far from the clock edge; tests/sim/test_constraint_search.py holds it), at about 0.55x its CPU: the
-pulse and the operating point's gmin stepping are no longer simulated per probe.
+from the snapshot equals the whole run's within 2.3e-17 s (`ensettle bench --what sessions`: 12
+offsets of a setup curve, extracted and plain; tests/sim/test_point_cache.py holds it within
+config.SESSION_C2Q_TOL_S on both CI pairs), at 0.63-0.67x its CPU: the pulse and the operating
+point's gmin stepping are no longer simulated per probe.
 
 Every capture of one cell, netlist kind, captured value and load is a point of ONE base circuit run
 in a live ngspice (sim/live.py): the point alters CLK's and D's PWL and runs its own `tran`; its

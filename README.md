@@ -188,7 +188,7 @@ driven as rising).
   released),
   with the rest of the timeline shifted by the snapshot time. Measured: clock-to-Q equals the whole
   run's within 2.3e-17 s (`config.SESSION_C2Q_TOL_S` = 1e-15 s is the test's bound, on both CI pairs),
-  at about 0.6x its CPU: the pulse and the operating point's gmin stepping (the flop's bistable
+  at 0.63-0.67x its CPU: the pulse and the operating point's gmin stepping (the flop's bistable
   nodes) were most of a probe, ngspice's start about 0.02 s of it. The circuit with the snapshot is
   the base deck (`flop_tran.sp` with CLK and D idle and a `.tran` never run); it is loaded once into
   `ngspice -p` per worker process and serves every capture of that base: a point `alter`s CLK's and
