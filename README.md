@@ -208,7 +208,10 @@ driven as rising).
   as a process of their own (verify's independent decks, pin capacitance, the inverter's table,
   Method A's DC sweeps, the snapshots) are cached by their deck hash in run folders, as before, and
   keep only what they measured (a snapshot keeps its final voltages, not its waveforms). Method A's
-  `.ic` sweep was already one batch session per sign with its points cached the same way.
+  `.ic` sweep was already one batch session per sign with its points cached the same way. Pin
+  capacitance stays a process per held state: a flop's latches start where the operating point
+  settles (its stimulus does not set them), and in a live session the operating point would start
+  from the previous point's solution, so the state could depend on which point ran before.
 - **Each constraint table on its own CLK index.** STA interpolates a table linearly between its index
   values. Where setup bends or jumps in the CLK slew (the outermost 5 % crossing of a falling D, a
   rising D on DFFLQNx1, moves from the steep part of the curve to its shoulder between CLK 80 and
