@@ -393,9 +393,10 @@ not run names the main job alone, and `tests/sim/test_gate_session.py` fails on 
   ngspice on the exported deck on the synthetic library (`tests/tools/test_sync_negedge_synthetic.py`);
   and the main job's DFFLQNx1 tables passing `ensettle verify` against ngspice.
 
-**What it costs.** `.ci/run` on a clean clone, 2 cores (`taskset -c 0,1`), empty HOME, CI=true, commit
-3954736, 2026-12-17: 45 min 35 s, 643 tests; the session's pipeline 31 min 37 s of it (characterization
-2495 CPU-s, then verify, the gate and the agreement runs about 1300 CPU-s), the tests after it 13 min.
+**What it costs.** `.ci/run` on a clean clone, 2 cores (`taskset -c 0,1`), empty HOME, CI=true,
+2026-12-17: 38 min 40 s (commit 65047c0, the machine otherwise idle) to 45 min 35 s (3954736, other work
+on cores 2-7), 643 tests; the session's pipeline 28-32 min of it (characterization 2495 CPU-s, then
+verify, the gate and the agreement runs about 1300 CPU-s), the tests after it 10-13 min.
 The figure wanted was 30 minutes; it stands in SHORTFALLS (`cost-ci-wall`) with the extrapolation for
 this sample once a latch, the clock gate and the scan flop join it on the plain netlist, from the
 CPU-seconds per arc class measured here: about 90 minutes, against the 60 it must stay under.
@@ -429,7 +430,7 @@ class", "ngspice sessions against a process per point", "The cache"):
   characterization, 35 min on 8 cores before Method C, verify and the agreement runs; everything
   included, scaled from this run's wall per (flop, kind) pair, about 66 min on 8 cores, and 9.9 hours
   at nine corner-flavours (TT, FF, SS x R, L, SL).
-- **CI** (`.ci/run`, 2 cores): 45 min 35 s ("CI sample").
+- **CI** (`.ci/run`, 2 cores): 38 min 40 s to 45 min 35 s ("CI sample").
 
 ## Checks (each one a test; a miss fails CI)
 
