@@ -84,7 +84,7 @@ def clock_slew_section(points: list[ClockSlewPoint], fits: list[SlewFit], figure
              f"D slew {config.META_D_SLEW_S * 1e12:g} ps, QN load {config.META_LOAD_F * 1e15:g} fF, both D edges. "
              "Setup by clock-to-Q pushout (po10, po5; search as for the Liberty tables); dt_meta by Method B's "
              f"coarse bisection to {config.METHOD_C_DT_META_RESOLUTION_S * 1e12:g} ps; width = setup(po10) - "
-             "dt_meta; tau by Method B at each CLK slew. The seed paper (CML latch, seeds/002) predicts setup "
+             "dt_meta; tau by Method B at each CLK slew. Usama and Kwasniewski's paper on CMOS current mode logic latches predicts setup "
              "and the window width proportional to the clock's transition time: each is fitted (lmfit) with "
              "`a * slew + b`; the departure from proportional is the intercept as a fraction of the value at "
              "the largest slew, and the rms residual of the best line through the origin over the rms of the data.",

@@ -1,4 +1,4 @@
-"""A cell joins by its description alone (issue 6): DFFLQNx2_ASAP7_75t_R, described as DFFLQNx1 with
+"""A cell joins by its description alone: DFFLQNx2_ASAP7_75t_R, described as DFFLQNx1 with
 the kit's x2 load index and nothing else, gets every characterization task of its kind, passes the
 port check against the netlist, and its clock-to-Q at the falling edge from the characterizer's deck
 agrees with the verifier's own deck (the verifier driving the wrong edge sees the flop answer late).

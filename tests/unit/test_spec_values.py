@@ -75,7 +75,7 @@ def test_synchronizer_sdc_matches_the_stated_values(kind):
 
 
 def test_method_a_and_c_settings_are_the_issues():
-    """Issue 5: Method C at CLK slews 5..320 ps (D slew 20 ps, QN load 1.44 fF), CI at three or more of
+    """The settings asked of Methods A and C: Method C at CLK slews 5..320 ps (D slew 20 ps, QN load 1.44 fF), CI at three or more of
     them; Method A with CLK held at its post-edge level (VDD) and the same timestep and load as
     Method B, sweeping |dV| = 10**-k from k = 2."""
     from ensettle.cells import DFFHQNx1

@@ -18,8 +18,9 @@ joins the outcomes into one `ClockSlewPoint` per (kind, cell, D edge, slew). A t
 resolving) is a recorded failure of that quantity, kept with its reason; it never becomes a value.
 
 `fit_points` fits setup(po10), setup(po5) and width against the CLK slew with lmfit, `a * s + b`,
-and says how far that is from proportional (the seed paper's prediction, seeds/002: setup and the
-window width proportional to the clock's transition time): the intercept as a fraction of the value
+and says how far that is from proportional (the prediction of Usama and Kwasniewski's paper on CMOS
+current mode logic latches: setup and the window width proportional to the clock's transition
+time): the intercept as a fraction of the value
 measured at the largest slew, and the rms residual of the best line through the origin relative to
 the rms of the data.
 """

@@ -392,7 +392,7 @@ Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B run
 
 ## Setup, metastable window and tau against CLK slew (Method C)
 
-D slew 20 ps, QN load 1.44 fF, both D edges. Setup by clock-to-Q pushout (po10, po5; search as for the Liberty tables); dt_meta by Method B's coarse bisection to 0.001 ps; width = setup(po10) - dt_meta; tau by Method B at each CLK slew. The seed paper (CML latch, seeds/002) predicts setup and the window width proportional to the clock's transition time: each is fitted (lmfit) with `a * slew + b`; the departure from proportional is the intercept as a fraction of the value at the largest slew, and the rms residual of the best line through the origin over the rms of the data.
+D slew 20 ps, QN load 1.44 fF, both D edges. Setup by clock-to-Q pushout (po10, po5; search as for the Liberty tables); dt_meta by Method B's coarse bisection to 0.001 ps; width = setup(po10) - dt_meta; tau by Method B at each CLK slew. Usama and Kwasniewski's paper on CMOS current mode logic latches predicts setup and the window width proportional to the clock's transition time: each is fitted (lmfit) with `a * slew + b`; the departure from proportional is the intercept as a fraction of the value at the largest slew, and the rms residual of the best line through the origin over the rms of the data.
 
 ### cdl, DFFHQNx1_ASAP7_75t_R
 
