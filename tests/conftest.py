@@ -16,6 +16,13 @@ import pytest
 
 from ensettle import config
 
+# pytest.approx keeps an absolute tolerance of 1e-12 beside any `rel` given alone: on SI values (seconds,
+# farads) that is 1 ps or 1 pF, wider than every figure this project checks, so `approx(tau, rel=1e-3)` would
+# pass a tau 20 % off. Every approx here is relative unless the test names its own `abs`.
+type(pytest.approx(1.0)).DEFAULT_ABSOLUTE_TOLERANCE = 0.0
+if 1.5e-12 == pytest.approx(1e-12, rel=1e-3):
+    raise RuntimeError("tests/conftest.py: pytest.approx still holds an absolute tolerance of its own")
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"

@@ -170,10 +170,13 @@ def cmd_report(ns: argparse.Namespace) -> int:
     if not (out / "results").is_dir():
         raise UsageError(f"--out: no results in {out} (no {out / 'results'} folder): report rewrites the "
                          f"report of an `ensettle characterize --out {out}` run")
-    from .report import write_report
+    from .report import check_report, write_report
 
     write_report(out)
-    return 0
+    problems = check_report(out)
+    for problem in problems:
+        print(f"ensettle: report: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 BENCHES = ("searches", "sessions")

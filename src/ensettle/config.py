@@ -183,3 +183,28 @@ METHOD_C_CLK_SLEWS_S = (5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
 # 354, 376, 495 at 40, 80, 160, 320 ps).
 METHOD_C_TEST_SLEWS_S = (5e-12, 10e-12, 20e-12)
 METHOD_C_DT_META_RESOLUTION_S = 1e-15  # Method B's coarse bisection, to 1e-3 ps, is enough for the window
+
+# `ensettle verify`'s library rows: the file's nom_voltage / nom_temperature against the corner it
+# re-simulates. Both are decimal figures carried over as text (the kit's header, config.TT), read back to
+# the same double (measured: the kit's SEQ header and the four committed samples give 0.7 V and 25 C
+# bit-equal to config.TT); any real difference is another corner
+# (0.63 V, 0 C, ...), so the figure only absorbs float rounding of a converted unit.
+HEADER_REL_TOL = 1e-9
+
+# Guard against an ngspice that never answers (sim/runner.py, sim/live.py): not a gate and no search
+# limit, it only turns a hang into a SimulationError naming the run, so the point fails. Each process
+# run (`ngspice -b`, `ngspice -v`) must end, and each live-session command batch (loading a base, one
+# point) must answer, within this many wall seconds, else the process and its children are killed.
+# Measured longest, over the run folders of five full and CI outputs (56,000 process runs, 28,000 live
+# points): one process run 80.7 CPU-s (DFFHQNx1 pex Method A settling sweep, one session of many
+# points; median run 0.54 CPU-s), one live point 3.4 CPU-s (median 0.31). One ngspice thread per run,
+# so wall is CPU-time unless the cores are oversubscribed: 1800 s is 22x the longest run, room for a
+# machine shared several times over, and still ends a hung job within the half hour.
+NGSPICE_HANG_S = 1800.0
+
+# Held-out runs behind a metastability check (checks/verify_meta.py, checks/verify_pair.py): a slope or a
+# worst window error is taken over at least this many direct runs, every one finite. It is the count of
+# geometric midpoints of the shortest fit Method A or B may make (META_FIT_MIN_POINTS - 1), and the count
+# of TAU_CHECK_EXPONENTS and TAU_A_CHECK_EXPONENTS (one decade and 1.5 decades, quarter-decade off-grid
+# points); a run lost to a failed .meas or a garbled value fails the check instead of a slope over fewer.
+HELDOUT_MIN_RUNS = META_FIT_MIN_POINTS - 1

@@ -96,8 +96,11 @@ def fit_log(d_s, c2q_s, min_points: int = 3) -> LogFit:
         raise FitError("d and c2q must be 1-D arrays of the same length")
     if len(d) < min_points:
         raise FitError(f"{len(d)} points, the fit needs at least {min_points}")
-    if not (np.all(d > 0) and np.all(np.isfinite(d)) and np.all(np.isfinite(c))):
-        raise FitError("every offset must be positive and every clock-to-Q finite")
+    bad = np.nonzero(~((d > 0) & np.isfinite(d) & np.isfinite(c)))[0]
+    if len(bad):
+        k = int(bad[0])
+        raise FitError(f"point {k} (offset {float(d[k])!r}, clock-to-Q {float(c[k])!r}): every offset "
+                       "must be positive and every clock-to-Q finite")
     x = np.log(d)
     x_mid = float(np.mean(x))
     u = x - x_mid  # centred, so the two parameters are uncorrelated
@@ -150,8 +153,15 @@ def select_log_regime(d_s, c2q_s, c2q_ref_s: float, excess_tau: float, slope_tol
     """Pick the log-linear run of a walk (d strictly decreasing, c2q strictly increasing)."""
     d = np.asarray(d_s, dtype=float)
     c = np.asarray(c2q_s, dtype=float)
+    if d.shape != c.shape or d.ndim != 1:
+        raise FitError(f"the walk has {d.size} offsets and {c.size} clock-to-Q values")
     if len(d) < min_points:
         raise FitError(f"the walk has {len(d)} points, the fit needs at least {min_points}")
+    bad = np.nonzero(~((d > 0) & np.isfinite(d) & np.isfinite(c)))[0]
+    if len(bad):  # NaN compares false: it would pass the ordering test below and poison tau0
+        k = int(bad[0])
+        raise FitError(f"walk point {k} (offset {float(d[k])!r}, clock-to-Q {float(c[k])!r}): every "
+                       "offset must be positive and every clock-to-Q finite")
     if np.any(np.diff(d) >= 0) or np.any(np.diff(c) <= 0):
         raise FitError("walk points must move toward dt_meta with clock-to-Q growing")
     s = local_slopes(d, c)

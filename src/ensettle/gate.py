@@ -43,6 +43,7 @@ TAU_A = "ensettle_tau_a"
 CONSTRAINT_ENTRIES = ("rise_constraint", "fall_constraint")
 DELAY_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense")
 CAP_ENTRIES = ("capacitance", "rise_capacitance", "fall_capacitance")
+MAX_CAP = "max_capacitance"  # an output's limit against its tables' largest load (checks/resim_maxcap.py)
 
 
 class GateError(RuntimeError):
@@ -78,7 +79,7 @@ class Miss:
         if self.entry == "ensettle_t0_b":
             return f"window off by a factor {math.exp(min(abs(self.error), 700.0)):.3g} " \
                    f"(limit {math.exp(self.limit):.3g})"
-        if self.entry in CAP_ENTRIES:
+        if self.entry in CAP_ENTRIES + (MAX_CAP,):
             return f"{abs(self.error) * 1e15:.4g} fF (limit {self.limit * 1e15:.4g} fF)"
         if self.entry == "timing_sense":
             return "wrong sense"
@@ -140,13 +141,33 @@ def unit_of(arc: str, entry: str) -> str:
     return CELL  # delay tables, timing_sense, pin capacitance, and what no procedure checks
 
 
+# entries whose row holds a value, an error and a limit (timing_sense is a word, the library rows too)
+NUMERIC = CONSTRAINT_ENTRIES + tuple(e for e in DELAY_ENTRIES if e != "timing_sense") + CAP_ENTRIES + (
+    MAX_CAP, TAU_B, "ensettle_t0_b", TAU_A)
+
+
+def _unsound(r) -> str:
+    """Why a numeric row that ran (no failure, not absent) cannot be read as checked, else "": its error,
+    limit or margin is not a finite number (a NaN passes nothing), or it says passed at a margin past 1."""
+    if r["entry"] not in NUMERIC or r["failure"] or "absent" in str(r["detail"]):
+        return ""
+    values = {k: float(r[k]) for k in ("error", "limit", "margin")}
+    bad = [k for k, v in values.items() if not math.isfinite(v)]
+    if bad:
+        return f"{'/'.join(bad)} not a number: " + ", ".join(f"{k} {v}" for k, v in values.items())
+    if bool(r["passed"]) and values["margin"] > 1.0:
+        return f"marked passed at margin {values['margin']:.4g}"
+    return ""
+
+
 def decide(library_key: str, verify_table: pd.DataFrame, shipped: list = ()) -> GateResult:
     """What to leave out of one candidate library. `verify_table` is checks.verify's table of the
     candidate; `shipped` the checks.compare.ShippedFigure list of the library's netlist kind."""
     result = GateResult(library_key)
     found: dict[tuple[str, str], list[Miss]] = {}
     for _, r in verify_table.iterrows():
-        if bool(r["passed"]) or r["failure"] in DECLARED_ABSENT:
+        unsound = _unsound(r)
+        if (bool(r["passed"]) and not unsound) or r["failure"] in DECLARED_ABSENT:
             continue
         if not r["cell"]:
             raise GateError(f"{library_key}: {r['arc']} {r['entry']} fails ({r['detail']}): the library is not "
@@ -154,11 +175,13 @@ def decide(library_key: str, verify_table: pd.DataFrame, shipped: list = ()) -> 
         miss = Miss("verify", r["arc"], r["entry"], r["point"], float(r["error"]), float(r["limit"]),
                     r["failure"], r["detail"])
         unit = unit_of(r["arc"], r["entry"])
-        known = r["entry"] in CONSTRAINT_ENTRIES + DELAY_ENTRIES + CAP_ENTRIES + (
-            "ensettle_tau_b", "ensettle_t0_b", "ensettle_tau_a")
+        known = r["entry"] in NUMERIC + ("timing_sense",)
         if r["failure"] or not known or "absent" in str(r["detail"]):
             result.problems.append(f"{library_key} {r['cell']} {r['arc']} {r['entry']} {r['point']}: "
                                    f"the check could not run ({r['failure'] or r['detail']})".strip())
+        elif unsound:
+            result.problems.append(f"{library_key} {r['cell']} {r['arc']} {r['entry']} {r['point']}: "
+                                   f"the row cannot be trusted ({unsound})".strip())
         found.setdefault((r["cell"], unit), []).append(miss)
     for fig in shipped:
         if fig.passes:

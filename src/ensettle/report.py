@@ -6,6 +6,7 @@ and writes OUT/report.md with error histograms in OUT/figures/.
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +17,7 @@ import numpy as np  # noqa: E402
 import pandas as pd  # noqa: E402
 
 from . import config  # noqa: E402
-from .checks.agreement import agreement_id  # noqa: E402
+from .checks.agreement import agreement_id, misses, read_agreement  # noqa: E402
 
 
 def _fmt(x, scale=1e12, nd=2) -> str:
@@ -25,12 +26,22 @@ def _fmt(x, scale=1e12, nd=2) -> str:
     return f"{x * scale:.{nd}f}"
 
 
+def _cell(value) -> str:
+    """A table cell's text: a pipe in it ('median |error|') is escaped, else it splits the cell."""
+    return str(value).replace("|", "\\|")
+
+
 def _table(df: pd.DataFrame) -> str:
     cols = list(df.columns)
-    lines = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+    lines = ["| " + " | ".join(map(_cell, cols)) + " |", "|" + "---|" * len(cols)]
     for _, row in df.iterrows():
-        lines.append("| " + " | ".join(str(row[c]) for c in cols) + " |")
+        lines.append("| " + " | ".join(_cell(row[c]) for c in cols) + " |")
     return "\n".join(lines)
+
+
+def _row_cells(line: str) -> list[str]:
+    """The cells of a markdown table line (split at pipes that are not escaped)."""
+    return [c.strip() for c in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
 
 
 def _section(heading: str, text: str, df: pd.DataFrame) -> list[str]:
@@ -301,21 +312,22 @@ def agreement_section(out: Path) -> list[str]:
         return []
     from .shortfalls import read_shortfalls
 
-    df = pd.read_csv(csv)
+    df = read_agreement(csv)  # a garbled file raises one line naming the row and column
     agree = json.loads((out / "results" / "agreement.json").read_text())
     listed = read_shortfalls()
+    missed = set(misses(df))
     rows = []
     for _, r in df.iterrows():
-        row = {"kind": r["kind"], "D edge": r["d_edge"], "A sign": r["a_sign"]}
+        row = {"kind": r["kind"], "cell": r["cell"], "D edge": r["d_edge"], "A sign": r["a_sign"]}
         for name in ("tau_a", "tau_b", "tau_direct", "tau_a_direct", "tau_b_heldout"):
             row[f"{name} (ps)"] = f"{r[f'{name}_ps']:.3f}"
         for name in ("a_vs_b", "a_vs_direct", "b_vs_direct", "a_vs_a_direct", "b_vs_b_heldout"):
-            ok = r[f"{name}_margin"] <= 1.0
-            mark = "" if ok else (" (SHORTFALLS)" if agreement_id(r['cell'], r['kind'], r['d_edge'], name) in listed else " MISS")
+            sid = agreement_id(r["cell"], r["kind"], r["d_edge"], name)
+            mark = "" if sid not in missed else (" (SHORTFALLS)" if sid in listed else " MISS")
             row[name] = f"{r[f'{name}_pct']:+.1f}% ({r[f'{name}_margin']:.2f}){mark}"
         rows.append(row)
     lines = ["## Where the methods agree", "",
-             "Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D edge), tau_B, and "
+             "Per netlist kind, cell and D edge: tau_A (Method A's sign that resolves like that D edge), tau_B, and "
              "three direct references in decks of their own: tau_direct (clock-to-Q slope at fixed held-out "
              "offsets through the clock path, as `ensettle verify` measures), tau_a_direct (`.ic` runs at the "
              "midpoints of A's fit offsets), tau_b_heldout (clock-path runs at the midpoints of B's fit "
@@ -643,17 +655,29 @@ REQUIRED_SECTIONS = (
 
 
 def check_report(out: Path) -> list[str]:
-    """What makes the report unusable: a section missing although its results exist, or a number that
-    is not one (nan, inf) in any table row. Each is a problem of the main job."""
+    """What makes the report unusable: a section missing although its results exist, a table row whose
+    cells do not match its header's (a stray pipe: markdown then shows no table), or a number that is
+    not one (nan, inf) in any table row. Each is a problem of the main job."""
     out = Path(out)
     path = out / "report.md"
     if not path.is_file():
         return [f"{path}: no report"]
     text = path.read_text()
+    headings = [line for line in text.splitlines() if line.startswith("## ")]  # a heading, not a mention
     problems = [f"{path.name}: section {heading!r} missing although its results exist"
-                for heading, required in REQUIRED_SECTIONS if required(out) and heading not in text]
+                for heading, required in REQUIRED_SECTIONS
+                if required(out) and not any(h.startswith(heading) for h in headings)]
+    width = None  # the header's cell count of the table being read
     for n, line in enumerate(text.splitlines(), 1):
-        if line.startswith("|") and any(c.strip().lower() in ("nan", "inf", "-inf", "nan%", "nan ps")
-                                         for c in line.strip().strip("|").split("|")):
+        if not line.startswith("|"):
+            width = None
+            continue
+        cells = _row_cells(line)
+        if width is None:
+            width = len(cells)
+        elif len(cells) != width:
+            problems.append(f"{path.name}:{n}: a table row of {len(cells)} cells under a header of {width}: "
+                            f"{line.strip()[:120]}")
+        if any(c.lower() in ("nan", "inf", "-inf", "nan%", "nan ps") for c in cells):
             problems.append(f"{path.name}:{n}: a table cell that is not a number: {line.strip()[:120]}")
     return problems

@@ -204,6 +204,8 @@ class _Curve:
         if not math.isclose(used, self.tmax_s, rel_tol=1e-12):
             raise SearchError(f"probe at {x:.6e} s ran with max timestep {used:.3e} s, "
                               f"the search holds {self.tmax_s:.3e} s")
+        if value is not None and not math.isfinite(value):  # None is no capture; NaN is no measure
+            raise SearchError(f"{target}: probe at {x:.6e} s measured {value}: not a value")
         self.values[x] = value
         self.order.append(x)
         self.steps.append((target, phase, x))
@@ -353,7 +355,7 @@ def find_crossings(evaluate: ValueEvaluator, ref_x_s: float, ref_value_s: float,
     reasons: dict[str, str] = {}
     for name in order:  # the roots, largest target first: its probes bracket the smaller ones
         t = targets_s[name]
-        if t <= ref_value_s:
+        if not (math.isfinite(t) and t > ref_value_s):  # a NaN reference or target is refused too
             raise SearchError(f"{name}: target {t:.6e} s is not above the reference value {ref_value_s:.6e} s")
         br, g = curve.bracket(t), guesses.get(name)
         if br is None or (g is not None and br[1] - br[0] > 2 * g.half_width_s):
@@ -370,7 +372,10 @@ def find_crossings(evaluate: ValueEvaluator, ref_x_s: float, ref_value_s: float,
         for name in order:
             _walk_out(curve, name, targets_s[name], (settled_s or {}).get(name, 0.0), walk_first_step_s,
                       walk_max_step_s, walk_steps)
-        moved = [n for n in order if curve.bracket(targets_s[n]) != before[n]]
+        # moved by this round's walks, or by another target's refinement in the round before (a
+        # failing refine probe of po5 above po10's passing end widens po10's bracket)
+        now = {n: curve.bracket(targets_s[n]) for n in order}
+        moved = [n for n in order if now[n] != before[n] or now[n][1] - now[n][0] > resolution_s]
         if not moved:
             break
         for name in moved:

@@ -8,6 +8,7 @@ import pytest
 from ensettle import config
 from ensettle.checks.agreement import PAIRS, agreement_id
 from ensettle.shortfalls import read_shortfalls
+from limits import MARGIN_MAX, MARGIN_RECOMPUTE_REL, check_listed_fraction, check_margins, check_rel_close
 
 # Each method against its own held-out direct runs, and B against the clock-path reference
 # `ensettle verify` uses: these are the brief's proof figures and must hold.
@@ -47,8 +48,8 @@ def test_every_cell_kind_and_edge_is_compared(pipeline_out, agreement):
 def test_each_method_agrees_with_direct_runs_at_held_out_points(agreement, pair):
     """tau_A against `.ic` runs at held-out dV (verify_pair.sp), tau_B against clock-path runs at
     held-out dt (verify_meta.sp) and at the fixed offsets `ensettle verify` uses: within TAU_TOL."""
-    for _, r in agreement.iterrows():
-        assert r[f"{pair}_margin"] <= 1.0, (r["cell"], r["kind"], r["d_edge"], r[f"{pair}_pct"])
+    labels = [f"{r['cell']} {r['kind']} D {r['d_edge']}: {r[f'{pair}_pct']:+.2f} %" for _, r in agreement.iterrows()]
+    check_margins(agreement[f"{pair}_margin"].tolist(), labels, where=pair)
 
 
 @pytest.mark.parametrize("pair", ACROSS)
@@ -58,11 +59,11 @@ def test_method_a_against_method_b_is_met_or_listed(agreement, pair):
     listed = read_shortfalls()
     for _, r in agreement.iterrows():
         sid = agreement_id(r["cell"], r["kind"], r["d_edge"], pair)
-        if r[f"{pair}_margin"] <= 1.0:
+        if r[f"{pair}_margin"] <= MARGIN_MAX:
             assert sid not in listed, f"{sid} is met ({r[f'{pair}_pct']:+.2f} %): remove its SHORTFALLS row"
         else:
             assert sid in listed, f"{sid}: {r[f'{pair}_pct']:+.2f} % (margin {r[f'{pair}_margin']:.2f}) is not listed"
-            assert abs(abs(listed[sid].measured_value()) - abs(r[f"{pair}_pct"]) / 100) <= 0.01
+            check_listed_fraction(listed[sid].measured_value(), r[f"{pair}_pct"], where=sid)
 
 
 @pytest.mark.parametrize("method,reference", [("tau_a", "tau_a_direct"), ("tau_b", "tau_b_heldout"),
@@ -77,5 +78,5 @@ def test_the_tau_gate_fails_just_past_its_limit_on_each_side(agreement, method, 
             assert not config.TAU_TOL.passes(ref + sign * 1.01 * lim, ref)
             assert config.TAU_TOL.passes(ref + sign * 0.99 * lim, ref)
         tau = r[f"{method}_ps"] * 1e-12
-        assert config.TAU_TOL.margin(tau, ref) == pytest.approx(r[f"{method[4:]}_vs_{reference[4:]}_margin"],
-                                                                rel=1e-6)
+        check_rel_close(config.TAU_TOL.margin(tau, ref), r[f"{method[4:]}_vs_{reference[4:]}_margin"],
+                        MARGIN_RECOMPUTE_REL, "margin", where=f"{r['cell']} {r['kind']} D {r['d_edge']}")

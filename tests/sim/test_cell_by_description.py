@@ -17,6 +17,7 @@ from ensettle.characterize import cell_tasks
 from ensettle.checks.resim_flop import HIGH_S, FlopProbe, max_setup_s, run_probe
 from ensettle.checks.verify import VERIFY_TMAX_S
 from ensettle.procedures.clk_to_q import c2q_task
+from limits import FORMULA_REL, check_rel_close
 
 NEW = "DFFLQNx2_ASAP7_75t_R"
 CLK_SLEW_S, LOAD_F, D_SLEW_S = 20e-12, 2.88e-15, 10e-12
@@ -37,7 +38,7 @@ def test_a_flop_joins_by_its_description_alone(described, tmp_path):
     assert classes == {"metastability": 2, "setup_hold": 2 * 2, "clk_to_q": 2 * 7 * 7,
                        "pin_capacitance": 2}
     loads = {args[3] for k, _, (_, args) in cell_tasks(ctx, (NEW,), methods=()) if k == "clk_to_q"}
-    assert max(loads) == pytest.approx(92.16e-15)
+    check_rel_close(max(loads), 92.16e-15, FORMULA_REL, "largest load")  # the kit's x2 load index
     for out_rising in (True, False):
         point = c2q_task((ctx, NEW, CLK_SLEW_S, LOAD_F, out_rising, config.TMAX_S))
         captured = out_rising != described.out_inverted

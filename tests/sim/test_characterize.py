@@ -2,7 +2,6 @@
 import json
 from pathlib import Path
 
-import numpy as np
 import pandas as pd
 import pytest
 
@@ -12,6 +11,8 @@ from ensettle.checks.compare import clk_to_q_figure
 from ensettle.liberty.read import read_library
 from ensettle.shortfalls import read_shortfalls
 from ensettle.sta import sta_read_check
+from limits import (LIBERTY_ROUNDING_S, PIN_CAP_KIT_REL, READ_BACK_REL, check_parasitics_slow,
+                    check_po5_not_below_po10, check_rel_close, check_table_grows, check_tau_in_ps)
 
 ROOT = Path(__file__).resolve().parents[2]
 DFF, INV = "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"
@@ -76,7 +77,7 @@ def test_po5_constraints_are_no_smaller_than_po10(candidate_libs, cell, kind):
         for name in ("rise_constraint", "fall_constraint"):
             a = _arc(po10, cell, desc.data, ttype).tables[name].values
             b = _arc(po5, cell, desc.data, ttype).tables[name].values
-            assert np.all(b >= a - config.SEARCH_RESOLUTION_S - 1e-15), (ttype, name)
+            check_po5_not_below_po10(b, a, rounding_s=LIBERTY_ROUNDING_S, where=f"{cell} {kind} {ttype} {name}")
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
@@ -86,11 +87,9 @@ def test_delay_tables_grow_with_load_and_slew(candidate_libs, kind):
     for cell, pin, ttype in arcs:
         arc = _arc(lib, cell, pin, ttype)
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            v = arc.tables[name].values
-            assert np.all(np.diff(v, axis=1) > 0), (cell, name)  # more load, slower
-            assert np.all(v > 0)
-        for name in ("cell_rise", "cell_fall"):
-            assert np.all(np.diff(arc.tables[name].values, axis=0) > 0), (cell, name)  # slower input
+            # more load, slower (axis 1); a delay also grows with a slower input (axis 0)
+            axes = (1, 0) if name.startswith("cell_") else (1,)
+            check_table_grows(arc.tables[name].values, axes, where=f"{cell} {kind} {name}")
 
 
 def test_parasitics_slow_the_inverter(candidate_libs):
@@ -103,8 +102,7 @@ def test_parasitics_slow_the_inverter(candidate_libs):
     pex = _arc(read_library(candidate_libs[("pex", "po10")]), INV, "Y", "combinational")
     cdl = _arc(read_library(candidate_libs[("cdl", "po10")]), INV, "Y", "combinational")
     for name in ("cell_rise", "cell_fall"):
-        ratio = pex.tables[name].values / cdl.tables[name].values
-        assert np.all(ratio > 1.0) and np.median(ratio) > 1.02, ratio
+        check_parasitics_slow(pex.tables[name].values / cdl.tables[name].values, where=f"{INV} {name}")
 
 
 @pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
@@ -126,7 +124,8 @@ def test_clock_to_q_against_shipped_tables(pipeline_out, characterized_libs, cel
 
 
 def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(candidate_libs):
-    """Not a gate of the brief: a sanity check that charge integration measures the same pin."""
+    """Not a gate of the brief: a sanity check that charge integration measures the same pin, within
+    PIN_CAP_KIT_REL (5 %) of the kit's value (tests/limits.py: measured within 1.05 %)."""
     from ensettle.checks.compare import shipped_library
     from ensettle.kit import find_kit
 
@@ -137,7 +136,7 @@ def test_pin_capacitance_of_the_extracted_netlist_is_near_the_kits(candidate_lib
             if pin.direction != "input":
                 continue
             ref = next(p for p in theirs.cells[0].pins if p.name == pin.name).capacitance_f
-            assert pin.capacitance_f == pytest.approx(ref, rel=0.05), (cell, pin.name)
+            check_rel_close(pin.capacitance_f, ref, PIN_CAP_KIT_REL, "pin capacitance", where=f"{cell} {pin.name}")
 
 
 @pytest.mark.parametrize("cell,kind", FLOP_KINDS, ids=FLOP_KIND_IDS)
@@ -167,7 +166,7 @@ def test_tau_and_t0_reach_the_liberty_as_declared_attributes(pipeline_out, candi
             assert f"define ({name}, {group}, {typ});" in text
             assert text.index(f"define ({name},") < text.index(f"{name} :")
         c = next(c for c in read_library(path).cells if c.name == cell)
-        assert c.tau_s == pytest.approx(worse["tau_ps"] * 1e-12, rel=1e-5)
-        assert c.t0_s == pytest.approx(worse["t0_s"], rel=1e-5)
+        check_rel_close(c.tau_s, worse["tau_ps"] * 1e-12, READ_BACK_REL, "tau read back", where=f"{cell} {po}")
+        check_rel_close(c.t0_s, worse["t0_s"], READ_BACK_REL, "T0 read back", where=f"{cell} {po}")
         assert f"D {worse['d_edge']}" in c.meta_note and f"{kind} netlist" in c.meta_note
-        assert 1e-12 < c.tau_s < 50e-12  # ps, not ns
+        check_tau_in_ps(c.tau_s, where=f"{cell} {po}")  # ps, not ns

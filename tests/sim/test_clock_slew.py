@@ -35,14 +35,14 @@ from ensettle.checks.resim_constraint import find_constraint
 from ensettle.procedures.clock_slew import clock_slew_tasks, fit_points, flatten, merge_points
 from ensettle.procedures.meta_cell import run_meta
 from ensettle.sim.pool import pmap
+from limits import (RUNS_PER_POINT_MAX, SETUP_FALL_MIN_S, check_departs_from_proportional, check_falls_each_step,
+                    check_po5_not_below_po10, check_run_budget, check_tau_plausible, check_width_ratio)
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 SLEWS_S = tuple(config.METHOD_C_TEST_SLEWS_S)
 WORKERS = 2  # what CI has
-# Physically plausible tau, as tests/sim/test_meta_cell.py bounds it (plain ~5 ps, extracted ~13 ps).
-TAU_RANGE_S = {"cdl": (3e-12, 8e-12), "pex": (8e-12, 20e-12)}
-# A count budget per point (Method B, two setup searches, the dt_meta bisection): measured 113..125.
-RUNS_PER_POINT_MAX = 150
+# The plausible tau range (Method B's) and the run budget per point are tests/limits.py's (TAU_RANGE_S,
+# RUNS_PER_POINT_MAX), beside their measured reasons; so are this module's other bounds.
 # The independent setup check runs at this test slew (not Method B's 20 ps).
 CHECK_SLEW_S = 10e-12
 # the netlist kinds CI characterizes the cell on, Method C with it (config.CI_SAMPLE)
@@ -78,14 +78,14 @@ def _series(points, kind, d_rising, name):
 
 def test_every_point_is_measured(points, outcomes):
     """At the test slews nothing failed (measured); one outcome per (slew, D edge, quantity) and a
-    count budget per point (measured 113..125 runs, RUNS_PER_POINT_MAX 150)."""
+    count budget per point (measured 87..125 runs, RUNS_PER_POINT_MAX 150)."""
     assert KINDS and CELL in config.METHOD_C_CELLS
     assert len(outcomes) == len(KINDS) * len(SLEWS_S) * 2 * 4
     assert set(points) == {(k, r, s) for k, r in KEYS for s in SLEWS_S}
     for p in points.values():
         assert p.failures == {}, p.failures
         assert None not in (p.setup_po10_s, p.setup_po5_s, p.dt_meta_s, p.width_s, p.tau_s)
-        assert 0 < p.runs <= RUNS_PER_POINT_MAX
+        check_run_budget(p.runs, RUNS_PER_POINT_MAX, where=f"{p.kind} D rising {p.d_rising} CLK {p.clk_slew_s:g} s")
         assert p.width_s == p.setup_po10_s - p.dt_meta_s
 
 
@@ -93,8 +93,8 @@ def test_every_point_is_measured(points, outcomes):
 def test_setup_po5_is_not_below_po10(points, kind, d_rising):
     """A 5 % pushout is reached farther from the clock than 10 %: setup(po5) >= setup(po10), less the
     searches' 0.1 ps resolution. Measured po5 - po10: 0.24 (cdl D rise, 20 ps) .. 4.87 ps (pex D fall)."""
-    for p5, p10 in zip(_series(points, kind, d_rising, "setup_po5_s"), _series(points, kind, d_rising, "setup_po10_s")):
-        assert p5 >= p10 - config.SEARCH_RESOLUTION_S, (p5, p10)
+    check_po5_not_below_po10(_series(points, kind, d_rising, "setup_po5_s"),
+                             _series(points, kind, d_rising, "setup_po10_s"), where=f"{kind} D rising {d_rising}")
 
 
 @pytest.mark.parametrize("kind,d_rising", KEYS, ids=IDS)
@@ -123,16 +123,14 @@ def test_setup_falls_as_the_clock_edge_slows(points, ctxs, kind, d_rising):
     so D may come later. The direction is the cell's, not our decks': the kit's shipped setup table
     at D slew 20 ps falls over the same CLK slews too (rise 16.72, 11.79, 9.99 ps; fall 7.31, 5.89, 3.14)."""
     for name in ("setup_po10_s", "setup_po5_s"):
-        v = _series(points, kind, d_rising, name)
-        for a, b in zip(v, v[1:]):
-            assert b < a - 2 * config.SEARCH_RESOLUTION_S, (name, v)
+        check_falls_each_step(_series(points, kind, d_rising, name), SETUP_FALL_MIN_S, where=f"{kind} {name}")
     shipped = shipped_library(ctxs[kind].kit, CELL)
     pin = next(p for c in shipped.cells for p in c.pins if p.name == "D")
     arc = next(a for a in pin.timings if a.timing_type == "setup_rising")
     table = arc.tables["rise_constraint" if d_rising else "fall_constraint"]
     i = _index(table.index_1, config.META_D_SLEW_S)  # constrained_pin_transition (D)
     ref = [table.values[i, _index(table.index_2, s)] for s in SLEWS_S]  # related_pin_transition (CLK)
-    assert all(b < a for a, b in zip(ref, ref[1:])), ref
+    check_falls_each_step(ref, 0.0, where="shipped setup")
 
 
 @pytest.mark.parametrize("kind,d_rising", KEYS, ids=IDS)
@@ -144,11 +142,8 @@ def test_fit_departs_from_proportional(fits, points, kind, d_rising):
     width ratio below 2, half the proportional prediction."""
     f = fits[(kind, d_rising, "setup_po10")]
     assert f.error is None and len(f.slews_s) == len(SLEWS_S)
-    assert f.slope < -0.05, f.slope
-    assert f.intercept_s > 0 and f.intercept_frac > 1, (f.intercept_s, f.intercept_frac)
-    assert f.line_rms_s < 0.5e-12  # measured 0.008 .. 0.139 ps: a line holds over 5..20 ps
-    w = _series(points, kind, d_rising, "width_s")
-    assert w[-1] / w[0] < 2.0, w
+    check_departs_from_proportional(f.slope, f.intercept_s, f.intercept_frac, f.line_rms_s, where=f"{kind} setup_po10")
+    check_width_ratio(_series(points, kind, d_rising, "width_s"), where=kind)
     assert fits[(kind, d_rising, "width")].error is None
 
 
@@ -158,9 +153,8 @@ def test_tau_is_plausible_and_does_not_move_with_clk_slew(points, kind, d_rising
     13.00..13.19 ps), and within config.TAU_TOL of its 20 ps value at 5 and 10 ps (measured at most
     0.09 ps apart, the tolerance is 0.25 ps plain / 0.66 ps extracted): the latch regenerates after
     the CLK edge has settled, so the edge's slew does not set tau."""
-    lo, hi = TAU_RANGE_S[kind]
     taus = _series(points, kind, d_rising, "tau_s")
-    assert all(lo < t < hi for t in taus), taus
+    check_tau_plausible(kind, taus, where=f"{kind} D rising {d_rising}")
     tau_20 = points[(kind, d_rising, config.META_CLK_SLEW_S)].tau_s
     assert all(config.TAU_TOL.passes(t, tau_20) for t in taus), taus
 

@@ -29,6 +29,8 @@ from ensettle.bench import make_context
 from ensettle.cells import FLOPS
 from ensettle.procedures.constraint import _spec, constraint_task
 from ensettle.procedures.flop_capture import capture
+from limits import (check_crossings_moved, check_curve_vs_plain, check_failing_end, check_median_runs_per_value,
+                    check_passing_end, check_same_c2q, check_tail)
 
 # the edge flop CI characterizes on each netlist kind
 FLOP = {k: next(c for c in cells if c in FLOPS) for k, cells in config.CI_SAMPLE.items()}
@@ -41,9 +43,8 @@ PLAIN_POINTS = {("setup", True): (10 * PS, 40 * PS), ("setup", False): (40 * PS,
 # tail, a slow clock
 SHORT_CURVES = (("setup", True, 10 * PS, 40 * PS), ("hold", False, 160 * PS, 10 * PS),
                 ("setup", False, 20 * PS, 320 * PS))
-# Clock-to-Q of the same probe with the CLK edge elsewhere in time: measured 3e-5 ps (a 223 ps shift).
-SHORT_C2Q_TOL_S = 0.01 * PS
-RUNS_PER_VALUE_MAX = 5.0
+# SHORT_C2Q_TOL_S (0.01 ps), the 0.05 ps crossing bound, the 0.2 ps curve-vs-plain bound and the median
+# of 5 transients per value are tests/limits.py's, beside their measured reasons.
 
 
 def _results(out: Path, kind: str) -> dict:
@@ -64,16 +65,15 @@ def test_curve_search_matches_the_plain_bisection(pipeline_out, runs_root, kind)
     data = _results(out, kind)
     ctx = make_context(kind, runs_root)
     dff = FLOP[kind]
-    worst = 0.0
+    diffs = []
     for (arc, r), (sd, sc) in PLAIN_POINTS.items():
         for po in config.PUSHOUT_SETTINGS.values():
             plain = constraint_task((ctx, dff, arc, r, sd, sc, po, config.TMAX_S))
             table = _table_value(data, dff, arc, r, sd, sc, po)
             assert config.CONSTRAINT_TOL.passes(table, plain.value_s), (arc, r, sd, sc, po, table, plain.value_s)
-            worst = max(worst, abs(table - plain.value_s))
+            diffs.append(table - plain.value_s)
     # both resolve to 0.1 ps and write a bracket's passing end: they differ by little more than that
-    # (measured by `ensettle bench` over the 3x3 points of DFFHQNx1's four tables, both kinds: 0.09 ps)
-    assert worst <= 0.2 * PS
+    check_curve_vs_plain(diffs, where=f"{dff} {kind}")
 
 
 def _crossing(x_fail: float, v_fail: float, x_pass: float, v_pass: float, target: float) -> float:
@@ -99,7 +99,7 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
                      and t["d_rising"] == r)
         curve = next(c for c in table["curves"] if np.isclose(c["d_slew_s"], sd, rtol=1e-9, atol=0)
                      and np.isclose(c["clk_slew_s"], sc, rtol=1e-9, atol=0))
-        assert curve["tail_s"] <= 220 * PS
+        check_tail(curve["tail_s"], where=f"{arc} D rising {r} {sd:g}/{sc:g} s")
         if arc == "setup":  # the lead is shortened wherever there is a guess: all but a table's first curve
             assert curve["lead_s"] is not None and curve["lead_s"] < curve["search"]["ref_x_s"]
         short = {p["x_s"]: p["value_s"] for p in curve["search"]["probes"]}
@@ -113,7 +113,7 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
         for name, target in curve["search"]["targets_s"].items():
             res = curve["search"]["crossings"][name]
             xf, xp = res["fail_x_s"], res["pass_x_s"]
-            assert (long_c2q(xp) is not None and long_c2q(xp) <= target + SHORT_C2Q_TOL_S), (name, xp)
+            check_passing_end(long_c2q(xp), target, where=f"{name} at {xp:.6g} s")
             if short[xf] is None or long_c2q(xf) is None:  # the failing end does not capture at all
                 assert short[xf] is None and long_c2q(xf) is None, (name, xf, short[xf], long_c2q(xf))
                 continue
@@ -122,12 +122,11 @@ def test_shorter_transients_move_no_table_value(pipeline_out, runs_root, kind):
             # a passing end (the written value) by its clock-to-Q; a failing end, past the target where
             # the curve may climb a cliff (DFFLQNx1 plain, D fall 20/320 ps: 33.6 to 65.1 ps within the
             # 0.1 ps bracket), by the offset its clock-to-Q change moves along the bracket's own slope
-            assert abs(short[xp] - long_c2q(xp)) <= SHORT_C2Q_TOL_S, (arc, r, sd, sc, xp, short[xp], long_c2q(xp))
+            where = f"{arc} D rising {r} {sd:g}/{sc:g} s"
+            check_same_c2q(short[xp], long_c2q(xp), where=f"{where}, passing end {xp:.6g} s")
             slope = abs(short[xf] - short[xp]) / abs(xf - xp)
-            change = abs(short[xf] - long_c2q(xf))
-            assert min(change, change / slope) <= SHORT_C2Q_TOL_S, (arc, r, sd, sc, xf, short[xf], long_c2q(xf), slope)
-    assert len(moved) >= 4
-    assert max(moved) <= 0.05 * PS, moved
+            check_failing_end(short[xf], long_c2q(xf), slope, where=f"{where}, failing end {xf:.6g} s")
+    check_crossings_moved(moved, where=kind)
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
@@ -137,4 +136,4 @@ def test_median_transients_per_constraint_value(pipeline_out, kind):
     n_po = len(config.PUSHOUT_SETTINGS)
     per_value = [c["runs"] / n_po for t in data["constraint_tables"] for c in t["curves"]]
     assert len(per_value) == len(data["constraints"]) / n_po
-    assert np.median(per_value) <= RUNS_PER_VALUE_MAX
+    check_median_runs_per_value(per_value, where=kind)

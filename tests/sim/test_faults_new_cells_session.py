@@ -17,6 +17,9 @@ plain netlist's DFFHQNx2 is left out of the cdl samples: its clock-to-Q misses t
 the clean cut-down library must first pass on every row of that arc, so the sample is not trusted
 blindly; the faults planted on it reuse those runs, except the wrong edge's. Its Method B reference is
 one D edge measured fresh. A reference file without DFFHQNx2 fails these tests (nothing is skipped).
+A clock-to-Q table's fault may also move its max_capacitance corner rows (the arc's own, under "<arc> at
+max_capacitance": checks/resim_maxcap.py, one direct run per QN edge at 320 ps and the pin's
+max_capacitance), so those are allowed to change with it, and a wrong edge or unit must catch them too.
 Each test prints the runs and CPU-seconds it cost (measured fresh on the development machine, plain
 netlist: reference 76 runs 26 CPU-s, wrong edge 72 runs 43 CPU-s, Method B clean and faulted 131 runs
 95 CPU-s; the swap and the unit faults are cache hits).
@@ -40,7 +43,7 @@ from ensettle.liberty.write import write_library
 from ensettle.procedures.meta_cell import EdgeResult, MetaSpec, measure_edge, run_meta
 from ensettle.sim.pool import pmap
 
-from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
+from verify_faults import ROW_KEY, assert_caught_only_on, at_max_cap, misses_text
 
 ROOT = Path(__file__).resolve().parents[2]
 DFFL, DFFH2 = "DFFLQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"
@@ -132,7 +135,8 @@ def test_dfflqn_clk_to_q_rise_fall_swap_is_caught(candidate_libs, reports, runs_
     _cost(f"DFFLQNx1 swap {key}", rep)
     arc = _arc(DFFL)
     required = {(DFFL, arc, e) for name in beyond for e in faults.SWAP_PAIRS[name]}
-    new = assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES}, required)
+    allowed = {(DFFL, a, e) for a in (arc, at_max_cap(arc)) for e in DELAY_ENTRIES}
+    new = assert_caught_only_on(rep, reports[key], allowed, required)
     _print_catch(new, f"swap {key}")
 
 
@@ -152,12 +156,13 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(candidate_libs, r
     arc = _arc(DFFL)
     points = _delay_points(lib, DFFL)
     absent = {(DFFL, "falling_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
-    new = assert_caught_only_on(rep, reports[key], {(DFFL, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
-                                 {(DFFL, arc, "cell_rise"), (DFFL, arc, "cell_fall")},
-                                 renamed=(DFFL, _arc(DFFL, "rising_edge"), arc), absent=absent)
+    allowed = {(DFFL, a, e) for a in (arc, at_max_cap(arc)) for e in DELAY_ENTRIES} | {(DFFL, arc, "timing_sense")}
+    late = {(DFFL, a, e) for a in (arc, at_max_cap(arc)) for e in ("cell_rise", "cell_fall")}
+    new = assert_caught_only_on(rep, reports[key], allowed, late, renamed=(DFFL, _arc(DFFL, "rising_edge"), arc),
+                                 absent=absent)
     _print_catch(new, f"wrong edge {key}")
     delays = new[new["entry"].isin(["cell_rise", "cell_fall"])]
-    assert len(delays) == 2 * len(points)  # every point of both tables, by a value
+    assert len(delays) == 2 * len(points) + 2  # every point of both tables and the corner, by a value
     assert (delays["error_fault"] < -100e-12).all()  # the simulated clock-to-Q is the late one
 
 
@@ -244,7 +249,13 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repor
     for _, r in caps.iterrows():
         print(f"caught cap unit {key}: {r['arc']} {r['entry']}: Liberty {r['liberty'] * 1e15:.5f} fF, simulated "
               f"{r['simulated'] * 1e15:.4f} fF, limit {r['limit'] * 1e15:.4f} fF")
-    rest = t[~t["arc"].str.startswith("pin ") & (t["arc"] != _arc(DFFL))]
+    # the corner: max_capacitance and the load index read 1000x small alike (the bound holds), and the
+    # run at 46 aF is an unloaded QN against the loaded lookup at the index's end
+    corner = t[t["arc"] == at_max_cap(_arc(DFFL))].set_index("entry")
+    assert corner.loc["max_capacitance", "passed"], misses_text(rep)
+    late = corner.loc[["cell_rise", "cell_fall"]]
+    assert (~late["passed"]).all() and (late["failure"] == "").all() and (late["error"] > late["limit"]).all()
+    rest = t[~t["arc"].str.startswith("pin ") & ~t["arc"].isin([_arc(DFFL), at_max_cap(_arc(DFFL))])]
     both = clean.merge(rest, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
     assert len(both) == len(rest)
     assert (both["passed_clean"] == both["passed_fault"]).all(), misses_text(rep)
@@ -286,7 +297,9 @@ def test_dffhqnx2_reference_passes_verify_on_its_arc(x2_lib, x2_clean):
     assert len(rows) == 4 * len(_delay_points(read_library(x2_lib), DFFH2)) + 1
     assert rows["passed"].all() and (rows["failure"] == "").all(), misses_text(x2_clean)
     assert not rows["extrapolated"].any()
-    others = t[(t["arc"] != _arc(DFFH2)) & (t["cell"] == DFFH2)]
+    corner = t[t["arc"] == at_max_cap(_arc(DFFH2))]  # max_capacitance: the cut keeps the output pin
+    assert len(corner) == 5 and corner["passed"].all() and (corner["failure"] == "").all(), misses_text(x2_clean)
+    others = t[~t["arc"].isin([_arc(DFFH2), at_max_cap(_arc(DFFH2))]) & (t["cell"] == DFFH2)]
     assert others["detail"].str.endswith("absent from the library").all() and not others["passed"].any()
 
 
@@ -301,7 +314,8 @@ def test_dffhqnx2_clk_to_q_rise_fall_swap_is_caught(x2_lib, x2_clean, runs_root,
     _cost("DFFHQNx2 swap", rep)
     arc = _arc(DFFH2)
     required = {(DFFH2, arc, e) for name in beyond for e in faults.SWAP_PAIRS[name]}
-    new = assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES}, required)
+    allowed = {(DFFH2, a, e) for a in (arc, at_max_cap(arc)) for e in DELAY_ENTRIES}
+    new = assert_caught_only_on(rep, x2_clean, allowed, required)
     _print_catch(new, "swap DFFHQNx2")
 
 
@@ -314,12 +328,13 @@ def test_dffhqnx2_falling_edge_written_for_rising_edge_is_caught(x2_lib, x2_clea
     arc = _arc(DFFH2)
     absent = {(DFFH2, "rising_edge", e) for e in DELAY_ENTRIES + ("timing_sense",)}
     points = _delay_points(lib, DFFH2)
-    new = assert_caught_only_on(rep, x2_clean, {(DFFH2, arc, e) for e in DELAY_ENTRIES + ("timing_sense",)},
-                                 {(DFFH2, arc, "cell_rise"), (DFFH2, arc, "cell_fall")},
-                                 renamed=(DFFH2, _arc(DFFH2, "falling_edge"), arc), absent=absent)
+    allowed = {(DFFH2, a, e) for a in (arc, at_max_cap(arc)) for e in DELAY_ENTRIES} | {(DFFH2, arc, "timing_sense")}
+    late = {(DFFH2, a, e) for a in (arc, at_max_cap(arc)) for e in ("cell_rise", "cell_fall")}
+    new = assert_caught_only_on(rep, x2_clean, allowed, late, renamed=(DFFH2, _arc(DFFH2, "falling_edge"), arc),
+                                 absent=absent)
     _print_catch(new, "wrong edge DFFHQNx2")
     delays = new[new["entry"].isin(["cell_rise", "cell_fall"])]
-    assert len(delays) == 2 * len(points)
+    assert len(delays) == 2 * len(points) + 2  # and the max_capacitance corner
     assert (delays["error_fault"] < -100e-12).all()
 
 
@@ -330,15 +345,15 @@ def test_dffhqnx2_time_unit_off_by_1000_is_caught(x2_lib, x2_clean, runs_root, t
     rep = verify_library(path, runs_root)
     _cost(f"DFFHQNx2 time unit x{factor}", rep)
     t = rep.table
-    rows = t[t["arc"] == _arc(DFFH2)]
+    rows = t[t["arc"].isin([_arc(DFFH2), at_max_cap(_arc(DFFH2))])]  # the arc's points and its corner
     timed = rows["entry"].isin(DELAY_ENTRIES)
-    assert timed.sum() == 4 * len(_delay_points(read_library(x2_lib), DFFH2))
+    assert timed.sum() == 4 * len(_delay_points(read_library(x2_lib), DFFH2)) + 4
     assert (~rows.loc[timed, "passed"]).all() and (rows.loc[timed, "failure"] == "").all(), misses_text(rep)
     times = 100 if factor > 1 else 1
     assert (rows.loc[timed, "error"].abs() > times * rows.loc[timed, "limit"]).all()
-    assert rows.loc[~timed, "passed"].all()  # the sense
+    assert rows.loc[~timed, "passed"].all()  # the sense and max_capacitance against the load index
     both = x2_clean.table.merge(t, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
-    rest = both[both["arc"] != _arc(DFFH2)]
+    rest = both[~both["arc"].isin([_arc(DFFH2), at_max_cap(_arc(DFFH2))])]
     assert (rest["passed_clean"] == rest["passed_fault"]).all()
 
 

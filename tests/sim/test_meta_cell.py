@@ -22,16 +22,13 @@ from ensettle.liberty.model import Cell
 from ensettle.procedures.meta_cell import (CaptureEvaluator, MetaSpec, check_floor, measure_edge, run_meta,
                                            search_edge)
 from ensettle.sim.pool import pmap
+from limits import (FORMULA_REL, RUNS_PER_EDGE_MAX, check_fit_residuals, check_floor_blown_up, check_miss_side,
+                    check_miss_tau, check_rel_close, check_run_budget, check_tau_plausible, check_unit_fault_margin,
+                    check_window_ratio)
 
 CELLS = {kind: next(c for c in config.CI_SAMPLE[kind] if c in FLOPS) for kind in config.NETLIST_KINDS}
-# Physically plausible tau, bracketing what was measured (plain: ~5 ps, the "few ps" of an ASAP7
-# latch; extracted: ~13 ps, the master latch's nodes carry the layout's wire capacitance).
-TAU_RANGE_S = {"cdl": (3e-12, 8e-12), "pex": (8e-12, 20e-12)}
-# Fit residuals, as a fraction of tau (measured: rms <= 1.6 %, max <= 3.3 %).
-FIT_RMS_MAX_TAU = 0.03
-FIT_MAX_ABS_TAU = 0.06
-# A count budget per edge (measured 57..69 runs for the search, walk and fit of one edge).
-RUNS_PER_EDGE_MAX = 100
+# The plausible tau range, the fit's residual bounds and the run budget per edge are tests/limits.py's
+# (TAU_RANGE_S, FIT_RMS_MAX_TAU, FIT_MAX_ABS_TAU, RUNS_PER_EDGE_MAX), each beside its measured reason.
 # The planted length fault: the feedback inverter's pmos (measured tau +25 %; its nmos NMM8: +13 %).
 PLANTED_DEVICE = "NMM11"
 # The timestep fault: switch after this many fine-search probes (about half of a clean search's).
@@ -68,9 +65,8 @@ EDGES = [(k, e) for k in ("cdl", "pex") for e in ("rise", "fall")]
 @pytest.mark.parametrize("kind,edge", EDGES)
 def test_tau_is_physically_plausible(meta, kind, edge):
     e = meta[kind].edges[edge]
-    lo, hi = TAU_RANGE_S[kind]
-    assert lo < e.tau_s < hi, f"tau {e.tau_s:.4e} s"
-    assert e.t0_s == pytest.approx(2 * math.exp(e.t_a_s / e.tau_s))
+    check_tau_plausible(kind, e.tau_s, where=f"{kind} D {edge}")
+    check_rel_close(e.t0_s, 2 * math.exp(e.t_a_s / e.tau_s), FORMULA_REL, "T0", where=f"{kind} D {edge}")
     assert e.c2q_ref_s < e.fit.c2q_s[0]  # the fit sits above the undisturbed clock-to-Q
 
 
@@ -78,8 +74,7 @@ def test_tau_is_physically_plausible(meta, kind, edge):
 def test_fit_residual_is_small(meta, kind, edge):
     fit = meta[kind].edges[edge].fit
     assert fit.n_points >= config.META_FIT_MIN_POINTS
-    assert fit.rms_s <= FIT_RMS_MAX_TAU * fit.tau_s, f"rms {fit.rms_s:.3e} s"
-    assert fit.max_abs_s <= FIT_MAX_ABS_TAU * fit.tau_s, f"max {fit.max_abs_s:.3e} s"
+    check_fit_residuals(fit.rms_s, fit.max_abs_s, fit.tau_s, where=f"{kind} D {edge}")
 
 
 @pytest.mark.parametrize("kind,edge", EDGES)
@@ -91,7 +86,7 @@ def test_floor_found_by_the_ordering_check(meta, kind, edge):
     assert len(e.search.probes) < e.spec.max_iter  # the count did not end it
     assert {p.tmax_s for p in e.coarse.probes + e.search.probes} == {config.TMAX_META_S}
     assert min(e.fit.d_s) >= config.META_FIT_FLOOR_FACTOR * e.floor_s
-    assert e.runs <= RUNS_PER_EDGE_MAX
+    check_run_budget(e.runs, RUNS_PER_EDGE_MAX, where=f"{kind} D {edge}")
 
 
 def test_worse_edge_feeds_the_liberty_cell(meta):
@@ -125,17 +120,16 @@ def test_miss_side_never_reaches_the_output_threshold(heldout, ctxs, kind, edge)
     vdd = ctxs[kind].vdd_v
     h = ctxs[kind].header
     th = ctxs[kind].level(h.output_threshold_pct_fall if edge == "rise" else h.output_threshold_pct_rise)
-    for v in c.miss_extreme_v:
-        assert (v > th) if edge == "rise" else (v < th)
-        assert 0.0 - 0.05 * vdd < v < 1.05 * vdd
-    assert c.miss_tau_s is not None and 0.5 * c.tau_heldout_s < c.miss_tau_s < 1.5 * c.tau_heldout_s
+    check_miss_side(c.miss_extreme_v, vdd, th, qn_high=edge == "rise", where=f"{kind} D {edge}")
+    check_miss_tau(c.miss_tau_s, c.tau_heldout_s, where=f"{kind} D {edge}")
 
 
 def test_tau_written_in_ns_fails_the_heldout_check(ctxs, meta, heldout):
     """Tau divided by 1000 (a writer printing ns under a ps header), T0 as written."""
     e = meta["cdl"].worse
     c = verify_heldout(ctxs["cdl"], e, tau_s=tau_in_ns(e.tau_s), t0_s=e.t0_s)  # same decks: cached runs
-    assert not c.tau_passed and c.tau_margin > 10
+    assert not c.tau_passed
+    check_unit_fault_margin(c.tau_margin)
     assert not c.c2q_passed
 
 
@@ -145,7 +139,7 @@ def test_window_at_a_resolution_time(ctxs, meta):
     t_res = e.fit.c2q_at(d_mid)
     w = check_window(ctxs["cdl"], CELLS["cdl"], e, t_res)
     assert w.passed, f"tau-equivalent {w.tau_equivalent_s:.4e} s vs tau {w.tau_s:.4e} s"
-    assert 0.5 < w.window_ratio < 2.0
+    check_window_ratio(w.window_ratio)
 
 
 def test_doubled_length_in_master_feedback_inverter_moves_tau(ctxs, meta):
@@ -170,4 +164,4 @@ def test_timestep_switch_midway_is_rejected(ctxs, meta, tmax_after_s):
     assert not gate.passed, gate.reason
     assert {p.tmax_s for p in fine.probes} == {clean.spec.tmax_s}  # the lie went through the search
     if fine.stop_reason == "ordering":
-        assert fine.floor_s > 100 * clean.floor_s
+        check_floor_blown_up(fine.floor_s, clean.floor_s)

@@ -29,15 +29,14 @@ from ensettle.procedures.meta_pair import (PairBench, PairSpec, check_one_tmax, 
 from ensettle.sim.pool import pmap
 from ensettle.shortfalls import read_shortfalls
 from ensettle.sim.session import SessionTally
+from limits import (check_fit_residuals, check_listed_shift, check_loop_gain, check_tau_plausible,
+                    check_unit_fault_margin, check_vmeta_inside)
 
 CELLS = {kind: next(c for c in config.CI_SAMPLE[kind] if c in FLOPS) for kind in config.NETLIST_KINDS}
 SIGNS = ("up", "down")
 KS = [(k, s) for k in ("cdl", "pex") for s in SIGNS]
-# Physically plausible tau_A: the same ranges as Method B's test (the same loop resolves).
-TAU_RANGE_S = {"cdl": (3e-12, 8e-12), "pex": (8e-12, 20e-12)}
-# Fit residuals as a fraction of tau (measured: rms <= 1 %, max <= 2 %), the same bounds as Method B's.
-FIT_RMS_MAX_TAU = 0.03
-FIT_MAX_ABS_TAU = 0.06
+# Physically plausible tau_A and the fit's residual bounds: Method B's (the same loop resolves), in
+# tests/limits.py (TAU_RANGE_S, FIT_RMS_MAX_TAU, FIT_MAX_ABS_TAU) beside their measured reasons.
 # The planted timestep switch: after 14 points of each sign (|dV| = 1e-5.5 V, inside the fit range),
 # to 20x the sweep's step (at 10x, 2.5 ps, sign down still fits, tau 3 % low: inside TAU_TOL).
 SWITCH_AFTER_POINTS = 14
@@ -73,15 +72,15 @@ def heldout(ctxs, pair):
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
-def test_vmeta_from_the_transfer_curve_and_from_the_ic_bisection_agree(pair, kind):
+def test_vmeta_from_the_transfer_curve_and_from_the_ic_bisection_agree(ctxs, pair, kind):
     """Vout = Vin on the opened loop and the .ic bisection on the closed one: within
     config.META_A_VMETA_AGREE_V. The bisection ends by its ordering check, at the simulator's floor."""
     r = pair[kind]
     assert r.vmeta.passed, f"DC {r.transfer.vmeta_v!r} V, .ic {r.vmeta_v!r} V"
-    assert 0.3 * 0.7 < r.vmeta_v < 0.7 * 0.7
+    check_vmeta_inside(r.vmeta_v, ctxs[kind].vdd_v, where=kind)
     assert r.bisection.stop_reason == "ordering" and 0 < r.bisection.floor_s <= config.META_A_FLOOR_MAX_V
     assert {p.tmax_s for p in r.bisection.probes} == {config.TMAX_META_S}
-    assert r.transfer.gain > 100  # the loop's gain at Vmeta: it regenerates (measured ~2270)
+    check_loop_gain(r.transfer.gain, where=kind)  # the loop's gain at Vmeta: it regenerates
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
@@ -110,11 +109,10 @@ def test_each_sign_ends_at_the_floor_by_ordering(pair, kind, sign):
 @pytest.mark.parametrize("kind,sign", KS)
 def test_tau_a_is_plausible_and_the_fit_is_tight(pair, kind, sign):
     sf = pair[kind].signs[sign]
-    lo, hi = TAU_RANGE_S[kind]
-    assert lo < sf.tau_s < hi
+    check_tau_plausible(kind, sf.tau_s, where=f"{kind} sign {sign}")
     f = sf.fit
     assert f.n_points >= config.META_FIT_MIN_POINTS
-    assert f.rms_s <= FIT_RMS_MAX_TAU * f.tau_s and f.max_abs_s <= FIT_MAX_ABS_TAU * f.tau_s
+    check_fit_residuals(f.rms_s, f.max_abs_s, f.tau_s, where=f"{kind} sign {sign}")
 
 
 @pytest.mark.parametrize("kind,sign", KS)
@@ -132,7 +130,8 @@ def test_tau_a_written_in_ns_fails_the_heldout_check(ctxs, pair, heldout):
     r = pair["cdl"]
     sign = r.worse.sweep.sign
     c = verify_pair_heldout(ctxs["cdl"], r, sign, tau_in_ns(r.signs[sign].tau_s))  # same decks: cached
-    assert not c.passed and c.margin > 10
+    assert not c.passed
+    check_unit_fault_margin(c.margin)
 
 
 def _faulted(args):
@@ -191,5 +190,4 @@ def test_a_timestep_switch_midway_is_rejected(ctxs, pair):
         k = SWITCH_AFTER_POINTS
         shifts.append(s.settle_s[k] - clean.signs[name].sweep.settle_s[k])
     row = read_shortfalls()["method-a-tmax-switch"]
-    worst = min(shifts)
-    assert worst < 0 and abs(worst - row.measured_value()) <= 0.1e-12, (shifts, row.measured)
+    check_listed_shift(shifts, row.measured_value(), where=f"listed {row.measured}")

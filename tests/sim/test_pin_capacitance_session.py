@@ -14,6 +14,7 @@ import pytest
 
 from ensettle import config
 from ensettle.cells import FLOPS, describe
+from limits import check_transparent_state_wins
 
 
 @pytest.mark.parametrize("kind", config.NETLIST_KINDS)
@@ -35,7 +36,8 @@ def test_results_json_holds_every_pin_and_held_state(pipeline_out, kind):
                 transparent = f"{desc.clock}={'VSS' if desc.clock_rising else 'VDD'}"
                 assert c["rise_held"] == c["fall_held"] == transparent, c
                 other = next(s for s in c["states"] if s["held"] != transparent)
-                assert c["rise_f"] > 1.1 * other["rise_f"] and c["fall_f"] > 1.1 * other["fall_f"], c
+                check_transparent_state_wins(c["rise_f"], c["fall_f"], other["rise_f"], other["fall_f"],
+                                             where=f"{kind} {cell} {pin}")
 
 
 def test_the_report_has_the_pin_capacitance_section(pipeline_out):

@@ -31,6 +31,7 @@ from ensettle.procedures.flop_capture import (CaptureSpec, capture, capture_proc
                                               ref_offset_s)
 from ensettle.sim import live
 from ensettle.sim.runner import SimulationError
+from limits import check_reaches_stop, check_tmax_halved
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 DFFL = "DFFLQNx1_ASAP7_75t_R"
@@ -83,7 +84,8 @@ def test_a_changed_base_or_point_misses(pipeline_out, tmp_path):
     cached = capture(ctx, spec, config.TMAX_S)
     assert cached.cached
     other_point = capture(ctx, spec, config.TMAX_S / 2)
-    assert not other_point.cached and abs(other_point.c2q_s - cached.c2q_s) < 0.05 * PS
+    assert not other_point.cached
+    check_tmax_halved(cached.c2q_s, other_point.c2q_s)
     sub = ctx.subckt(DFF)
     changed = ctx.with_override(dataclasses.replace(sub, text=sub.text + "\n* a comment changes the deck"))
     assert live_base(changed, DFF, True, load) != live_base(ctx, DFF, True, load)
@@ -106,7 +108,7 @@ def test_a_failed_point_names_itself_and_its_log(tmp_path):
     again = live.session(ctx.sim, base)
     assert again is not session and again.folder != session.folder and (session.folder / "out.log").is_file()
     vectors, _ = again.run(live.Point("tran 1e-12 1e-10 0 1e-12", 1e-10, ("v(clk)", "v(qn)")))
-    assert vectors["time"][-1] >= 1e-10 * (1 - 1e-9)
+    check_reaches_stop(vectors["time"][-1], 1e-10)
     live.close_all()
 
 

@@ -12,6 +12,11 @@ extracted netlist, DFFLQNx1 (falling_edge, setup_falling, hold_falling) on the p
 inverter's on INVx1 on both. The table faults (swaps, setup for hold, a factor of two) were checked on
 DFFLQNx1's plain-netlist rows of the main job's verify tables before the sample moved them there: each
 lands outside its tolerance on the faulted entry, at one of its points at least.
+
+A delay table's fault may also move that table's row at the max_capacitance corner (its own arc, "<arc>
+at max_capacitance": checks/resim_maxcap.py), so those rows are allowed to change with it. A planted
+fault that cannot be caught by a value stands in SHORTFALLS.md under its id with the measured figure;
+its test then holds that figure, and otherwise asks for the catch (verify_faults.listed_or_caught).
 """
 from __future__ import annotations
 
@@ -27,7 +32,8 @@ from ensettle.checks.verify import (CONSTRAINT_POINTS_S, LOADS_F, SLEWS_S, Verif
 from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import write_library
 
-from verify_faults import ROW_KEY, assert_caught_only_on, misses_text
+from verify_faults import (ROW_KEY, assert_caught_only_on, at_max_cap, keeper_arc, listed_or_caught, meta_arc,
+                           misses_text)
 
 INV = "INVx1_ASAP7_75t_R"
 KEYS = [(k, p) for k in config.NETLIST_KINDS for p in config.PUSHOUT_SETTINGS]
@@ -139,7 +145,7 @@ def test_clk_to_q_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, t
     rep = _verify_model_fault(faults.swap_clk_to_q(lib, dff), runs_root, tmp_path, "swap_c2q")
     print(misses_text(rep))
     entries = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-    assert_caught_only_on(rep, reports[key], {(dff, arc, e) for e in entries},
+    assert_caught_only_on(rep, reports[key], {(dff, a, e) for a in (arc, at_max_cap(arc)) for e in entries},
                            {(dff, arc, "rise_transition"), (dff, arc, "fall_transition")})
 
 
@@ -155,20 +161,27 @@ def test_clk_to_q_delay_swap_alone_is_caught(candidate_libs, reports, runs_root,
     assert diff["beyond_tolerance"].any()
     rep = _verify_model_fault(faults.swap_edges(lib, dff, d.out, d.delay_timing_type, ("cell_rise", "cell_fall")),
                               runs_root, tmp_path, "swap_cell")
-    assert_caught_only_on(rep, reports[key], {(dff, arc, "cell_rise"), (dff, arc, "cell_fall")},
-                           {(dff, arc, "cell_rise"), (dff, arc, "cell_fall")})
+    delays = ("cell_rise", "cell_fall")
+    assert_caught_only_on(rep, reports[key], {(dff, a, e) for a in (arc, at_max_cap(arc)) for e in delays},
+                           {(dff, arc, e) for e in delays})
 
 
+@pytest.mark.parametrize("pair", ["cell", "transition"])
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
-def test_inverter_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
+def test_inverter_rise_fall_swap_is_caught(candidate_libs, reports, runs_root, tmp_path, key, pair):
+    """cell_rise <-> cell_fall, or rise_transition <-> fall_transition, of INVx1's A->Y arc: Y's rise and
+    fall differ by more than DELAY_TOL at the verify points (the transitions at all 36: Y's pmos is the
+    weaker), so both swapped tables miss by a value, on that arc alone (and its max_capacitance corner)."""
     lib = read_library(candidate_libs[key])
-    pair = ("cell_rise", "cell_fall")
-    diff = faults.edge_difference(lib, INV, "Y", "combinational", pair, DELAY_POINTS, config.DELAY_TOL)
+    tables = faults.SWAP_PAIRS[pair]
+    diff = faults.edge_difference(lib, INV, "Y", "combinational", tables, DELAY_POINTS, config.DELAY_TOL)
     print(diff.to_string())
     assert diff["beyond_tolerance"].any()
-    rep = _verify_model_fault(faults.swap_edges(lib, INV, "Y", "combinational", pair), runs_root, tmp_path, "swap_inv")
+    rep = _verify_model_fault(faults.swap_edges(lib, INV, "Y", "combinational", tables), runs_root, tmp_path,
+                              f"swap_inv_{pair}")
     print(misses_text(rep))
-    assert_caught_only_on(rep, reports[key], {(INV, INV_ARC, e) for e in pair}, {(INV, INV_ARC, e) for e in pair})
+    assert_caught_only_on(rep, reports[key], {(INV, a, e) for a in (INV_ARC, at_max_cap(INV_ARC)) for e in tables},
+                           {(INV, INV_ARC, e) for e in tables})
 
 
 @pytest.mark.parametrize("constraint", ["setup", "hold"])
@@ -252,17 +265,22 @@ def entry_types(dff: str) -> list[tuple[str, str, str, str, str]]:
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-@pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_a_factor_of_two_is_caught_on_every_entry_type(candidate_libs, reports, runs_root, tmp_path, key,
                                                        factor):
-    """Main job, before the sample changed: each constraint entry of DFFLQNx1 (plain netlist) caught at
-    1-3 of its 3 points, as DFFHQNx1's (extracted)."""
+    """Every table entry type of the kind's flop and of INVx1, and every input pin's capacitance, on both
+    pushout settings (the po5 tables are their own measurements: DFFHQNx1's hold_rising fall_constraint
+    is 2.26 ps at the 226 / 7.1 ps point at po5, so halving it moves it by less than CONSTRAINT_TOL there
+    and the catch is at another point). Main job, before the sample changed: each constraint entry of
+    DFFLQNx1 (plain netlist) caught at 1-3 of its 3 points, as DFFHQNx1's (extracted). A delay table's
+    max_capacitance corner row may move with it."""
     lib = read_library(candidate_libs[key])
     dff = FLOP[key[0]]
     for cell, pin, timing_type, arc, entry in entry_types(dff):
         rep = _verify_model_fault(faults.scale_table(lib, cell, pin, timing_type, entry, factor), runs_root,
                                   tmp_path, f"x{factor}_{entry}")
-        assert_caught_only_on(rep, reports[key], {(cell, arc, entry)}, {(cell, arc, entry)})
+        assert_caught_only_on(rep, reports[key], {(cell, arc, entry), (cell, at_max_cap(arc), entry)},
+                               {(cell, arc, entry)})
     for cell, pin in ((dff, FLOPS[dff].clock), (dff, FLOPS[dff].data), (INV, "A")):
         rep = _verify_model_fault(faults.scale_capacitance(lib, cell, pin, factor), runs_root, tmp_path,
                                   f"x{factor}_{pin}")
@@ -270,37 +288,23 @@ def test_a_factor_of_two_is_caught_on_every_entry_type(candidate_libs, reports, 
                                {(cell, f"pin {pin}", "capacitance")})
 
 
-
-
-def _keeper_arc(lib, cell: str) -> str:
-    note = next(c for c in lib.cells if c.name == cell).meta_a_note
-    return "keeper sign up" if "sign up" in note else "keeper sign down"
-
-
-def _meta_arc(lib, cell: str) -> str:
-    note = next(c for c in lib.cells if c.name == cell).meta_note
-    if "no tau written" in note:  # a recorded Method B failure (verify: failure "recorded")
-        return "metastability"
-    return "metastability D rise" if "D rise" in note else "metastability D fall"
-
-
 @pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_tau_written_in_ns_is_caught(candidate_libs, reports, runs_root, tmp_path, key):
     """ensettle_tau_b printed in ns under a header that says ps: read back 1000x small."""
     lib = read_library(candidate_libs[key])
     dff = FLOP[key[0]]
-    arc = _meta_arc(lib, dff)
+    arc = meta_arc(lib, dff)
     rep = _verify_model_fault(faults.scale_meta(lib, dff, tau_factor=1e-3), runs_root, tmp_path, "tau_ns")
     assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_tau_b"), (dff, arc, "ensettle_t0_b")},
                            {(dff, arc, "ensettle_tau_b")})
 
 
-@pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_a_factor_of_two_on_tau_or_t0_is_caught(candidate_libs, reports, runs_root, tmp_path, key, factor):
     lib = read_library(candidate_libs[key])
     dff = FLOP[key[0]]
-    arc = _meta_arc(lib, dff)
+    arc = meta_arc(lib, dff)
     rep = _verify_model_fault(faults.scale_meta(lib, dff, t0_factor=factor), runs_root, tmp_path, f"t0x{factor}")
     assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_t0_b")}, {(dff, arc, "ensettle_t0_b")})
     rep = _verify_model_fault(faults.scale_meta(lib, dff, tau_factor=factor), runs_root, tmp_path, f"taux{factor}")
@@ -309,13 +313,13 @@ def test_a_factor_of_two_on_tau_or_t0_is_caught(candidate_libs, reports, runs_ro
 
 
 @pytest.mark.parametrize("factor", [1e-3, 2.0, 0.5], ids=["ns", "x2", "x0.5"])
-@pytest.mark.parametrize("key", KEYS[:1] + KEYS[2:3], ids=["pex_po10", "cdl_po10"])
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_tau_a_written_wrong_is_caught(candidate_libs, reports, runs_root, tmp_path, key, factor):
     """ensettle_tau_a in ns under a ps header (read back 1000x small), doubled or halved: caught on the
     keeper row alone, by the slope of the direct .ic runs."""
     lib = read_library(candidate_libs[key])
     dff = FLOP[key[0]]
-    arc = _keeper_arc(lib, dff)
+    arc = keeper_arc(lib, dff)
     rep = _verify_model_fault(faults.scale_meta(lib, dff, tau_a_factor=factor), runs_root, tmp_path,
                               f"tau_a_{factor}")
     assert_caught_only_on(rep, reports[key], {(dff, arc, "ensettle_tau_a")}, {(dff, arc, "ensettle_tau_a")})
@@ -377,10 +381,13 @@ def _cap_swap_caught(rep: VerifyReport, lib, cell: str, pin: str) -> set[tuple[s
 
 @pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
 def test_pin_capacitance_rise_fall_swap(candidate_libs, reports, runs_root, tmp_path, key):
-    """rise_capacitance <-> fall_capacitance on each input pin. Where they differ by more than CAP_TOL
-    the swap must miss on that entry by a value and nowhere else; where they do not (every pin measured
-    so far: D's rise and fall are 2-3 % apart, CLK's and A's < 0.1 %) it lies inside the gate and must
-    not miss at all. The differences are printed."""
+    """rise_capacitance <-> fall_capacitance on each input pin, re-simulated (the pin capacitances are the
+    same in both pushout settings' files). Where they differ by more than CAP_TOL the swap must miss on
+    that entry by a value and nowhere else; where they do not it lies inside the gate, must not miss at
+    all, and stands in SHORTFALLS.md as fault-cap-swap-<kind> with the largest error a swapped entry
+    shows against its direct run (measured: D's swapped rise_capacitance 3.34 % from its direct run on
+    DFFHQNx1 pex, 2.63 % on DFFLQNx1 cdl, against CAP_TOL's 5 %; CLK's and A's <= 0.07 %). The
+    differences are printed."""
     from ensettle.checks import faults_cap
 
     lib = read_library(candidate_libs[key])
@@ -388,6 +395,7 @@ def test_pin_capacitance_rise_fall_swap(candidate_libs, reports, runs_root, tmp_
     print(diff.to_string())
     assert len(diff) == sum(len(c.pins) - 1 for c in lib.cells)  # every input pin (each cell has one output)
     clean = reports[key]
+    uncaught = []
     for _, d in diff.iterrows():
         rep = _verify_model_fault(faults_cap.swap_pin_capacitance(lib, d["cell"], d["pin"]), runs_root, tmp_path,
                                   f"capswap_{d['pin']}")
@@ -395,13 +403,21 @@ def test_pin_capacitance_rise_fall_swap(candidate_libs, reports, runs_root, tmp_
         allowed = {(d["cell"], f"pin {d['pin']}", e) for e in ("rise_capacitance", "fall_capacitance")}
         if required:
             assert_caught_only_on(rep, clean, allowed, required)
-        else:
-            both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
-            assert (both["passed_clean"] == both["passed_fault"]).all(), misses_text(rep)
+            continue
+        both = clean.table.merge(rep.table, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
+        assert (both["passed_clean"] == both["passed_fault"]).all(), misses_text(rep)
+        for entry in ("rise_capacitance", "fall_capacitance"):
+            r = _cap_row(rep, d["cell"], d["pin"], entry)
+            uncaught.append(abs(r["error"]) / r["simulated"])
+            print(f"not caught: {d['cell']} {d['pin']} {entry}: swapped {r['liberty'] * 1e15:.4f} fF against "
+                  f"{r['simulated'] * 1e15:.4f} fF simulated, {100 * uncaught[-1]:.2f} % (limit "
+                  f"{100 * config.CAP_TOL.rel:g} %)")
+    listed_or_caught(f"fault-cap-swap-{key[0]}", not uncaught, max(uncaught, default=0.0), 5e-5,
+                     f"the pin-capacitance rise/fall swap on {key[0]}")
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-@pytest.mark.parametrize("key", [KEYS[0], KEYS[2]], ids=["pex_po10", "cdl_po10"])
+@pytest.mark.parametrize("key", KEYS, ids=["_".join(k) for k in KEYS])
 def test_a_factor_of_two_on_each_pin_capacitance_entry_is_caught(candidate_libs, reports, runs_root, tmp_path,
                                                                  key, factor):
     """rise_capacitance, fall_capacitance or capacitance of one input pin doubled (halved): a miss by a

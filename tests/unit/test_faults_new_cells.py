@@ -13,6 +13,7 @@ import pytest
 from ensettle import config
 from ensettle.cells import flop
 from ensettle.checks import faults_liberty as faults
+from ensettle.checks.resim_maxcap import maxcap_tasks
 from ensettle.checks.verify import SLEWS_S, CapTask, FlopDelayTask, _flop_arc, _Plan, midpoints
 from ensettle.liberty.model import CONSTRAINT_VARS, DELAY_VARS, Cell, FlipFlop, Library, Pin, Table, TimingArc
 from ensettle.liberty.read import read_library, read_text
@@ -134,13 +135,14 @@ def test_only_arc_keeps_one_cell_and_one_arc(lib, cell, tmp_path):
     assert set(_arc_types(back.cells[0])) == {(d.out, d.delay_timing_type)}
     # verify plans the arc's slews x load midpoints for both QN edges and, as it does for every flop
     # whether or not the file carries a capacitance, one capacitance task per input pin (2 runs each,
-    # one per held state of the other input; their rows are not written for a pin without one)
+    # one per held state of the other input; their rows are not written for a pin without one), and the
+    # output's max_capacitance corner (checks/resim_maxcap.py)
     plan = _Plan(back, 0.1)
     plan.plan()
     delay = [t for t in plan.tasks if isinstance(t, FlopDelayTask)]
     assert len(delay) == len(SLEWS_S) * (len(L) - 1) * 2
     assert all(t.clock_rising == d.clock_rising for t in delay)
-    assert set(plan.tasks) - set(delay) == {CapTask(cell, p) for p in d.inputs}
+    assert set(plan.tasks) - set(delay) == {CapTask(cell, p) for p in d.inputs} | set(maxcap_tasks(back.cells[0]))
 
 
 def test_only_cell_keeps_one_cell_whole(lib):

@@ -15,7 +15,10 @@ measured value (`agreement_id`), nothing is widened.
 """
 from __future__ import annotations
 
+import csv
+import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import pandas as pd
 
@@ -101,3 +104,56 @@ def run_agreement(jobs: list[tuple[Context, PairResult, MetaResult]], n_workers:
 
 def agreement_table(rows: list[EdgeAgreement]) -> pd.DataFrame:
     return pd.DataFrame([r.row() for r in rows])
+
+
+# agreement.csv's columns (EdgeAgreement.row), the words first
+TEXT_COLUMNS = ("kind", "cell", "d_edge", "a_sign")
+NUMBER_COLUMNS = (tuple(f"{n}_ps" for n in ("tau_a", "tau_b", "tau_direct", "tau_b_heldout", "tau_a_direct"))
+                  + tuple(f"{p}_{s}" for p, _, _ in PAIRS for s in ("pct", "margin")) + ("runs", "cpu_s"))
+
+
+class AgreementReadError(ValueError):
+    """agreement.csv is missing, empty, lacks a column or holds a value that is not one."""
+
+
+def read_agreement(path) -> pd.DataFrame:
+    """agreement.csv as agreement_table wrote it, checked: every column present, at least one row, each
+    line as many fields as the header, every word column filled and every number column a finite number.
+    Anything else raises AgreementReadError in one line naming the file, and the line and column where
+    it applies."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise AgreementReadError(f"{path}: no such file") from None
+    table = list(csv.reader(lines))
+    if not table or not any(f.strip() for f in table[0]):
+        raise AgreementReadError(f"{path}: empty (no header, no rows)")
+    header = table[0]
+    missing = [c for c in TEXT_COLUMNS + NUMBER_COLUMNS if c not in header]
+    if missing:
+        raise AgreementReadError(f"{path}: no column {', '.join(missing)}")
+    if len(table) == 1:
+        raise AgreementReadError(f"{path}: a header and no rows")
+    for n, fields in enumerate(table[1:], 2):
+        if len(fields) != len(header):
+            raise AgreementReadError(f"{path}: line {n} has {len(fields)} fields, the header {len(header)}")
+        r = dict(zip(header, fields))
+        where = f"{path}: line {n} ({r['cell']} {r['kind']} {r['d_edge']})"
+        for c in TEXT_COLUMNS:
+            if not r[c].strip():
+                raise AgreementReadError(f"{where}: {c} is empty")
+        for c in NUMBER_COLUMNS:
+            try:
+                value = float(r[c])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise AgreementReadError(f"{where}: {c} {r[c]!r} is not a finite number")
+    df = pd.DataFrame(table[1:], columns=header)
+    return df.astype({c: float for c in NUMBER_COLUMNS})
+
+
+def misses(df: pd.DataFrame) -> list[str]:
+    """The agreement_id of every pair past TAU_TOL (margin above 1, or not a number), row by row."""
+    return [agreement_id(r["cell"], r["kind"], r["d_edge"], name) for _, r in df.iterrows()
+            for name, _, _ in PAIRS if not r[f"{name}_margin"] <= 1.0]

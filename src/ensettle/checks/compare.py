@@ -50,8 +50,14 @@ def _lookup(table, x1: float, x2: float) -> float | None:
     return float(table.values[i[0], j[0]])
 
 
+class ShippedCompareError(ValueError):
+    """The kit's library lacks a gated clock-to-Q table or point that ours holds."""
+
+
 def compare_with_shipped(ours: Library, kit: Kit, corner: config.Corner = config.TT) -> pd.DataFrame:
-    """One row per table point that both libraries hold."""
+    """One row per table point that both libraries hold. Every gated (clock-to-Q) point of ours must be
+    in the kit's table (our grid is its index): one that is not raises ShippedCompareError, never a
+    median over fewer points. A shipped library that cannot be read raises LibertyReadError."""
     rows = []
     shipped = {}
     for cell in ours.cells:
@@ -59,16 +65,21 @@ def compare_with_shipped(ours: Library, kit: Kit, corner: config.Corner = config
     for cell_name, pin, arc in _arcs(ours):
         ref_arcs = [a for c, p, a in _arcs(shipped[cell_name])
                     if p == pin and a.related_pin == arc.related_pin and a.timing_type == arc.timing_type]
-        if not ref_arcs:
-            continue
-        ref = ref_arcs[0]
         for name, table in arc.tables.items():
-            if name not in ref.tables:
+            gated = _gated(cell_name, pin, arc.timing_type, name)
+            where = f"{shipped[cell_name].name}: {cell_name} {arc.related_pin}->{pin} {arc.timing_type} {name}"
+            ref = ref_arcs[0].tables.get(name) if ref_arcs else None
+            if ref is None:
+                if gated:
+                    raise ShippedCompareError(f"{where}: no such table in the kit's library to compare clock-to-Q with")
                 continue
             for a, x1 in enumerate(table.index_1):
                 for b, x2 in enumerate(table.index_2):
-                    theirs = _lookup(ref.tables[name], x1, x2)
+                    theirs = _lookup(ref, x1, x2)
                     if theirs is None:
+                        if gated:
+                            raise ShippedCompareError(f"{where}: the kit's table has no point at index_1 "
+                                                      f"{x1:.6g}, index_2 {x2:.6g} (SI)")
                         continue
                     mine = float(table.values[a, b])
                     rows.append({
@@ -76,7 +87,7 @@ def compare_with_shipped(ours: Library, kit: Kit, corner: config.Corner = config
                         "timing_type": arc.timing_type, "table": name, "index_1": x1, "index_2": x2,
                         "ours_s": mine, "shipped_s": theirs, "error_s": mine - theirs,
                         "rel_error": (mine - theirs) / abs(theirs) if theirs != 0 else np.nan,
-                        "gated": _gated(cell_name, pin, arc.timing_type, name),
+                        "gated": gated,
                     })
     return pd.DataFrame(rows)
 
@@ -101,7 +112,9 @@ def clk_to_q_figure(df: pd.DataFrame, kind: str, cell: str) -> ShippedFigure:
     if g.empty:
         raise ValueError(f"no clock-to-Q points to compare for {cell} on {kind}")
     err = g["rel_error"].abs()
-    return ShippedFigure(kind, cell, len(g), float(err.median()), float(err.max()),
+    # NaN (a shipped value of 0, a value that is not a number) is kept: the median and the worst are
+    # then NaN, which passes nothing (pandas would skip it by default and judge the rest)
+    return ShippedFigure(kind, cell, len(g), float(err.median(skipna=False)), float(err.max(skipna=False)),
                          config.SHIPPED_MEDIAN_REL[kind])
 
 

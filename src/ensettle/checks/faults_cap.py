@@ -3,7 +3,9 @@ values) and returns a changed deep copy, for proving that `verify` catches it by
 
   - swap_pin_capacitance: one pin's rise_capacitance and fall_capacitance exchanged (`capacitance`,
     the larger of the two, is unchanged);
-  - scale_pin_capacitance: one of a pin's rise_capacitance, fall_capacitance or capacitance multiplied.
+  - scale_pin_capacitance: one of a pin's rise_capacitance, fall_capacitance or capacitance multiplied;
+  - scale_max_capacitance: an output pin's max_capacitance multiplied (x2: a load twice the largest
+    the delay tables were characterized at allowed), or with `factor` None removed.
 `rise_fall_difference` says where a swap is visible: |rise - fall| against CAP_TOL's limit at each.
 """
 from __future__ import annotations
@@ -48,6 +50,16 @@ def scale_pin_capacitance(lib: Library, cell: str, pin: str, entry: str, factor:
     if value is None:
         raise FaultError(f"{cell}/{pin} has no {entry}")
     setattr(p, ENTRY_FIELDS[entry], value * factor)
+    return out
+
+
+def scale_max_capacitance(lib: Library, cell: str, pin: str, factor: float | None) -> Library:
+    """An output pin's max_capacitance times `factor`; `factor` None removes the attribute."""
+    out = copy.deepcopy(lib)
+    p = find_pin(out, cell, pin)
+    if p.max_capacitance_f is None:
+        raise FaultError(f"{cell}/{pin} has no max_capacitance")
+    p.max_capacitance_f = None if factor is None else p.max_capacitance_f * factor
     return out
 
 

@@ -10,7 +10,13 @@ Liberty text itself, the way a wrong unit would really reach a file:
     falling_edge belongs, or the reverse), optionally its setup/hold arcs too, tables untouched;
   - wrong_time_unit: the header's time_unit changed by a factor while the numbers stay, e.g. values
     written in ps under a header that says 1ns (factor 1000) or the reverse (factor 1/1000);
-  - wrong_cap_unit: the same for capacitive_load_unit (fF values under a header that says 1pf).
+  - wrong_cap_unit: the same for capacitive_load_unit (fF values under a header that says 1pf);
+  - swap_meta_edge / swap_tau_a_sign: ensettle_meta_b_note naming the other D edge, ensettle_meta_a_note
+    the other sign, the figures untouched (verify re-simulates the edge or sign the note names);
+  - exchange_constraints: one cell's setup and hold tables taken from another library of the same
+    cell (the other pushout setting's), everything else kept;
+  - wrong_pushout_pct: the text's ensettle_pushout_pct changed, the tables untouched (a po5 file
+    labelled 10 %).
 `only_cell` and `only_arc` are no faults: they cut a library down to one cell (and one of its arcs), so
 that verify re-simulates only what a fault on that cell moves, or a cheap fresh reference for a cell
 the session did not characterize.
@@ -98,13 +104,16 @@ OTHER_EDGE = {"rising_edge": "falling_edge", "falling_edge": "rising_edge",
               "hold_rising": "hold_falling", "hold_falling": "hold_rising"}
 
 
-def wrong_edge(lib: Library, cell: str, constraints: bool = False) -> Library:
+def wrong_edge(lib: Library, cell: str, constraints: bool = False, clock_to_q: bool = True) -> Library:
     """The flop's CLK -> output arc named with the other CLK edge (falling_edge -> rising_edge, or the
     reverse), its tables and the ff group untouched; with `constraints`, its setup and hold arcs too
-    (setup_falling -> setup_rising, ...)."""
+    (setup_falling -> setup_rising, ...); `clock_to_q` False leaves the CLK -> output arc as it is (the
+    constraint arcs alone renamed)."""
     desc = FLOPS[cell]
     out = copy.deepcopy(lib)
-    arcs = [(desc.out, desc.delay_timing_type)]
+    arcs = [(desc.out, desc.delay_timing_type)] if clock_to_q else []
+    if not (constraints or clock_to_q):
+        raise FaultError("wrong_edge with neither the clock-to-output arc nor the constraint arcs renames nothing")
     if constraints:
         arcs += [(desc.data, desc.setup_timing_type), (desc.data, desc.hold_timing_type)]
     for pin, timing_type in arcs:
@@ -211,3 +220,59 @@ def scale_meta(lib: Library, cell: str = "DFFHQNx1_ASAP7_75t_R", tau_factor: flo
             raise ValueError(f"{cell} carries no ensettle_tau_a")
         c.tau_a_s *= tau_a_factor
     return out
+
+
+_META_EDGE = re.compile(r"\bD (rise|fall)\b")
+_PAIR_SIGN = re.compile(r"\bsign (up|down)\b")
+_OTHER_WORD = {"rise": "fall", "fall": "rise", "up": "down", "down": "up"}
+
+
+def _swap_note(lib: Library, cell: str, figure: str, note: str, pattern: re.Pattern, what: str) -> Library:
+    """The cell's `note` attribute with every `pattern` word swapped for the other one, `figure` kept."""
+    out = copy.deepcopy(lib)
+    c = next((c for c in out.cells if c.name == cell), None)
+    if c is None or getattr(c, figure) is None:
+        raise FaultError(f"{cell} carries no {'ensettle_tau_b' if figure == 'tau_s' else 'ensettle_tau_a'}")
+    text = getattr(c, note)
+    if not text or pattern.search(text) is None:
+        raise FaultError(f"the note names no {what}: {text!r}")
+    setattr(c, note, pattern.sub(lambda m: m.group(0).replace(m.group(1), _OTHER_WORD[m.group(1)]), text))
+    return out
+
+
+def swap_meta_edge(lib: Library, cell: str) -> Library:
+    """ensettle_meta_b_note naming the other D edge ("D rise" <-> "D fall", every mention), ensettle_tau_b
+    and ensettle_t0_b untouched: the figures of one edge written under the other's name."""
+    return _swap_note(lib, cell, "tau_s", "meta_note", _META_EDGE, "D edge")
+
+
+def swap_tau_a_sign(lib: Library, cell: str) -> Library:
+    """ensettle_meta_a_note naming the other sign ("sign up" <-> "sign down"), ensettle_tau_a untouched."""
+    return _swap_note(lib, cell, "tau_a_s", "meta_a_note", _PAIR_SIGN, "sign")
+
+
+def exchange_constraints(lib: Library, other: Library, cell: str) -> Library:
+    """`lib` with `cell`'s setup and hold tables (both D edges) taken from `other`: e.g. the po5
+    library holding the po10 library's constraint tables, its header and its ensettle_pushout_pct kept."""
+    desc = FLOPS[cell]
+    out = copy.deepcopy(lib)
+    for timing_type in (desc.setup_timing_type, desc.hold_timing_type):
+        mine = find_arc(out, cell, desc.data, timing_type)
+        theirs = find_arc(other, cell, desc.data, timing_type)
+        if set(mine.tables) != set(theirs.tables):
+            raise FaultError(f"{cell} {timing_type}: tables {sorted(mine.tables)} against {sorted(theirs.tables)}")
+        mine.tables = copy.deepcopy(theirs.tables)
+    return out
+
+
+_PUSHOUT_PCT = re.compile(r"(^\s*ensettle_pushout_pct\s*:\s*)([^;\s]+)(\s*;)", re.M)
+
+
+def wrong_pushout_pct(text: str, pct: float) -> str:
+    """Liberty text whose ensettle_pushout_pct says `pct`, the tables and every other line untouched."""
+    m = _PUSHOUT_PCT.search(text)
+    if m is None:
+        raise FaultError("no ensettle_pushout_pct attribute in the text")
+    if float(m.group(2)) == pct:
+        raise FaultError(f"ensettle_pushout_pct is already {pct:g}")
+    return text[: m.start(2)] + f"{pct:g}" + text[m.end(2):]

@@ -25,6 +25,8 @@ def segment(index: Sequence[float], x: float) -> tuple[int, float]:
         raise InterpError("empty index")
     if not math.isfinite(x):
         raise InterpError(f"lookup at {x}")
+    if not all(math.isfinite(v) for v in idx):
+        raise InterpError(f"index holds a value that is not finite: {idx}")
     if len(idx) == 1:
         return 0, 0.0
     if any(b <= a for a, b in zip(idx, idx[1:])):
@@ -67,8 +69,15 @@ def off_grid(index: Sequence[float], x: float, min_decades: float = OFF_GRID_MIN
 
 
 def lookup(table: Table, x1: float, x2: float) -> float:
-    """The table's value at (index_1 = x1, index_2 = x2)."""
+    """The table's value at (index_1 = x1, index_2 = x2). A table whose values do not fill its indices
+    or hold a value that is not finite raises InterpError (a Table can be changed after it was made)."""
     v = np.asarray(table.values, dtype=float)
+    if v.shape != (len(table.index_1), len(table.index_2)):
+        raise InterpError(f"table values {v.shape} do not fill its indices "
+                          f"({len(table.index_1)}, {len(table.index_2)})")
+    if not np.all(np.isfinite(v)):
+        at = tuple(int(k) for k in np.argwhere(~np.isfinite(v))[0])
+        raise InterpError(f"table holds a value that is not finite at {at}")
     i, wi = segment(table.index_1, x1)
     j, wj = segment(table.index_2, x2)
     i1 = min(i + 1, v.shape[0] - 1)
@@ -80,6 +89,8 @@ def lookup(table: Table, x1: float, x2: float) -> float:
 
 def lookup_by_variable(table: Table, values: dict[str, float]) -> float:
     """Look up by Liberty variable name, whatever order the table's template declares them in."""
+    if len(set(table.variables)) != 2:
+        raise InterpError(f"a table needs two different variables, not {table.variables}")
     missing = [name for name in table.variables if name not in values]
     if missing:
         raise InterpError(f"no value for table variable(s) {missing} (table has {table.variables})")

@@ -27,6 +27,7 @@ from dataclasses import dataclass
 from ..bench import Context
 from ..cells import describe
 from ..decks.render import render
+from ..sim.runner import SimResult
 
 from .resim_common import END_MARGIN_S, edge_points, end_at, meas, pwl_text
 
@@ -97,6 +98,11 @@ class PinCapCheck:
     states: tuple[CapOutcome, ...]
 
     def worst(self, edge: str) -> CapOutcome:
+        """The held state with the largest value on `edge`; a state without a finite value is refused
+        (max() would keep or skip a NaN by its place in the list)."""
+        values = [getattr(s, f"{edge}_f") for s in self.states]
+        if not values or not all(math.isfinite(v) for v in values):
+            raise CapMethodError(f"{self.cell}.{self.pin} {edge}: no finite value in every held state: {values}")
         return max(self.states, key=lambda s: getattr(s, f"{edge}_f"))
 
     @property
@@ -161,20 +167,32 @@ def run_caps(ctx: Context, cell: str, pin: str) -> PinCapCheck:
 def run_cap(ctx: Context, cell: str, pin: str, held: tuple[tuple[str, bool], ...] = ()) -> CapOutcome:
     deck = cap_deck(ctx, cell, pin, held)
     res = ctx.sim.run_meas(deck, "pin_end")
-    vdd = ctx.vdd_v
+    return cap_outcome(res, cell, pin, held, ctx.vdd_v)
+
+
+def check_settled(drop_v: float, where: str) -> None:
+    """The drop across R at a window's end must be at most SETTLED_V either way (a NaN is refused)."""
+    if not abs(drop_v) <= SETTLED_V:
+        raise CapMethodError(f"{where}: {drop_v:.3e} V still across R at the window's end (limit {SETTLED_V:.1e} V)")
+
+
+def check_reference(name: str, recovered_f: float, where: str) -> None:
+    """C_REF_F as the method recovered it must be within REF_CHECK_REL of C_REF_F either way (a NaN is
+    refused)."""
+    if not abs(recovered_f - C_REF_F) <= REF_CHECK_REL * C_REF_F:
+        raise CapMethodError(f"reference capacitor recovered as {recovered_f:.4e} F, not {C_REF_F:.4e} F "
+                             f"(limit {REF_CHECK_REL:.1%}, {name}); {where}")
+
+
+def cap_outcome(res: SimResult, cell: str, pin: str, held: tuple[tuple[str, bool], ...], vdd: float) -> CapOutcome:
+    """One held state's figures from its run's .meas results, after both checks of the method."""
     q = {}
     for edge in ("rise", "fall"):
-        end = meas(res, f"drop_{edge}_end")
-        if abs(end) > SETTLED_V:
-            raise CapMethodError(f"{cell}.{pin} {edge}, held {held_text(held)}: {end:.3e} V still across R "
-                                 f"at the window's end; "
-                                 f"run {res.run_dir}")
+        check_settled(meas(res, f"drop_{edge}_end"), f"{cell}.{pin} {edge}, held {held_text(held)}; run {res.run_dir}")
         q[f"pin_{edge}"] = abs(meas(res, f"area_pin_{edge}")) / (R_OHM * vdd)
         q[f"ref_{edge}"] = abs(meas(res, f"area_ref_{edge}")) / (R_OHM * vdd)
     for name in ("ref_rise", "ref_fall"):
-        if abs(q[name] - C_REF_F) > REF_CHECK_REL * C_REF_F:
-            raise CapMethodError(f"reference capacitor recovered as {q[name]:.4e} F, not {C_REF_F:.4e} F "
-                                 f"({name}); run {res.run_dir}")
+        check_reference(name, q[name], f"run {res.run_dir}")
     k = R_OHM * math.log(2.0)
     return CapOutcome(cell, pin, held_text(held), q["pin_rise"], q["pin_fall"], q["ref_rise"], q["ref_fall"],
                       meas(res, "t50_pin_rise") / k, meas(res, "t50_pin_fall") / k,

@@ -16,7 +16,9 @@ restarts outside any step that is past the target. Every probe of one search use
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
+from typing import Callable
 
 from scipy.optimize import brentq
 
@@ -32,6 +34,12 @@ SETTLED_FRACTION = 0.5  # clock-to-Q within half the pushout of its reference: t
 OUTER_ROUNDS = 4
 PASS_MARGIN_S = 40e-12  # undisturbed end of the bracket: D's and CLK's ramps this far apart
 RTOL = 1e-15  # relative part of brentq's tolerance: negligible at picosecond offsets
+# A bracket end that fails its sign check moves outward by the bracket's width, doubling, at most this many
+# times (a count) before the search gives up. A flop that samples at the other CLK edge (an arc written with
+# the wrong edge) answers at the deck's return edge, HIGH_S (120 ps) and a CLK ramp later: the first bracket
+# (the ramps plus 50 ps) does not reach it for a fast D, three steps reach 7 widths. A library whose arcs
+# name the edge the flop samples at never moves an end (its first bracket holds the crossing).
+WIDEN_MAX_STEPS = 4
 
 
 class ConstraintSearchError(RuntimeError):
@@ -89,15 +97,7 @@ def find_constraint(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s
     pass_x = full_d / 2 + full_c / 2 + PASS_MARGIN_S
     fail_x = -(full_d / 2 + full_c / 2 + 10e-12)
 
-    seen: dict[float, float] = {}
-
     def f(x_s: float) -> float:
-        if x_s in seen:  # brentq re-evaluates the bracket ends
-            return seen[x_s]
-        seen[x_s] = value = _f(x_s)
-        return value
-
-    def _f(x_s: float) -> float:
         out = run_probe(ctx, _probe(cell, kind, d_rising, d_slew_s, clk_slew_s, load_f, x_s, h, clock_rising),
                         tmax_s)
         tally.add(out.cached, out.cpu_s)
@@ -108,20 +108,53 @@ def find_constraint(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s
         # size of the target keeps its interpolation steps inside the bracket.
         return target
 
-    f_pass, f_fail = f(pass_x), f(fail_x)
-    if not f_pass < 0:
-        raise ConstraintSearchError(f"{kind} d_rising={d_rising}: the undisturbed end {pass_x:.4e} s "
-                                    f"does not meet the criterion (f={f_pass:.3e})")
-    if not f_fail > 0:
-        raise ConstraintSearchError(f"{kind} d_rising={d_rising}: the failing end {fail_x:.4e} s meets "
-                                    f"the criterion (f={f_fail:.3e})")
-    lo_pass, hi_fail = pass_x, fail_x
     settled = (1.0 + pushout * SETTLED_FRACTION) * ref.c2q_s - target  # f below this: undisturbed
-    for _ in range(OUTER_ROUNDS):
-        root, info = brentq(f, lo_pass, hi_fail, xtol=XTOL_S, rtol=RTOL, maxiter=MAX_ITER, full_output=True)
-        result.iterations += info.iterations
+    found = outermost_root(f, pass_x, fail_x, settled, f"{kind} d_rising={d_rising}")
+    result.value_s, result.iterations = found.root_s, found.iterations
+    return result
+
+
+@dataclass
+class OuterRoot:
+    """The outermost root of f and how it was found."""
+
+    root_s: float
+    iterations: int  # brentq's, summed over its rounds
+    rounds: int  # brentq runs: 1 when the first root was already the outermost
+    trace: list[tuple[float, float]]  # (x, f(x)) of every evaluation, in the order made
+
+
+def outermost_root(f: Callable[[float], float], pass_x: float, fail_x: float, settled: float,
+                   what: str) -> OuterRoot:
+    """The largest x (pass_x > fail_x) at which f(x) turns from positive (past the target) to negative.
+
+    f(pass_x) must be negative and f(fail_x) positive; an end that is not moves outward (_widened). brentq
+    finds a root in the bracket; from it the
+    search walks outward in OUTER_STEP_S steps until f is below `settled` (undisturbed) or pass_x is
+    reached; a step with f > 0 starts brentq again between the last such step and the first step
+    outside it that is not positive. f is evaluated once per x; a value that is not finite is refused.
+    """
+    seen: dict[float, float] = {}
+    trace: list[tuple[float, float]] = []
+
+    def g(x_s: float) -> float:
+        if x_s in seen:  # brentq re-evaluates the bracket ends
+            return seen[x_s]
+        value = float(f(x_s))
+        if not math.isfinite(value):
+            raise ConstraintSearchError(f"{what}: the criterion at {x_s:.4e} s is {value} (a failed measure)")
+        seen[x_s] = value
+        trace.append((x_s, value))
+        return value
+
+    pass_x, fail_x = _widened(g, pass_x, fail_x, what)
+    lo_pass, hi_fail = pass_x, fail_x
+    iterations = 0
+    for rounds in range(1, OUTER_ROUNDS + 1):
+        root, info = brentq(g, lo_pass, hi_fail, xtol=XTOL_S, rtol=RTOL, maxiter=MAX_ITER, full_output=True)
+        iterations += info.iterations
         if not info.converged:
-            raise ConstraintSearchError(f"{kind} d_rising={d_rising}: brentq stopped: {info.flag}")
+            raise ConstraintSearchError(f"{what}: brentq stopped: {info.flag}")
         # The constraint is the outermost crossing. Clock-to-Q is not monotonic everywhere (a
         # shoulder can come close to the target away from the clock), so walk outward from the root
         # in OUTER_STEP_S steps until clock-to-Q is back near its undisturbed value; a step past the
@@ -129,7 +162,7 @@ def find_constraint(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s
         x, over, inside = root, None, root
         for _ in range(OUTER_MAX_STEPS):
             x = min(x + OUTER_STEP_S, pass_x)
-            value = f(x)
+            value = g(x)
             if value > 0:
                 over = x
             elif over is None and value < settled:
@@ -140,11 +173,30 @@ def find_constraint(ctx: Context, cell: str, kind: str, d_rising: bool, d_slew_s
             if x >= pass_x:
                 break
         else:
-            raise ConstraintSearchError(f"{kind} d_rising={d_rising}: clock-to-Q did not settle within "
+            raise ConstraintSearchError(f"{what}: clock-to-Q did not settle within "
                                         f"{OUTER_MAX_STEPS} steps outside the root {root:.4e} s")
         if over is None:
-            result.value_s = float(root)
-            return result
+            return OuterRoot(float(root), iterations, rounds, trace)
         hi_fail, lo_pass = over, inside
-    raise ConstraintSearchError(f"{kind} d_rising={d_rising}: clock-to-Q still past the target outside the "
+    raise ConstraintSearchError(f"{what}: clock-to-Q still past the target outside the "
                                 f"root after {OUTER_ROUNDS} rounds")
+
+
+def _widened(g: Callable[[float], float], pass_x: float, fail_x: float, what: str) -> tuple[float, float]:
+    """(pass_x, fail_x) with g(pass_x) < 0 and g(fail_x) > 0: an end that fails its sign moves outward (pass_x
+    up, fail_x down) by the bracket's width, doubling, at most WIDEN_MAX_STEPS times."""
+    ends = {"pass": pass_x, "fail": fail_x}
+    for name, sign, wanted in (("pass", 1.0, lambda v: v < 0), ("fail", -1.0, lambda v: v > 0)):
+        step = pass_x - fail_x
+        for n in range(WIDEN_MAX_STEPS + 1):
+            value = g(ends[name])
+            if wanted(value):
+                break
+            if n == WIDEN_MAX_STEPS:
+                end = "the undisturbed end" if name == "pass" else "the failing end"
+                meets = "does not meet" if name == "pass" else "meets"
+                raise ConstraintSearchError(f"{what}: {end} {ends[name]:.4e} s {meets} the criterion "
+                                            f"(f={value:.3e}), also after {WIDEN_MAX_STEPS} steps outward")
+            ends[name] += sign * step
+            step *= 2
+    return ends["pass"], ends["fail"]

@@ -48,6 +48,7 @@ from .resim_comb import CombOutcome, run_comb
 from .resim_common import MeasureFailed, RunTally
 from .resim_constraint import ConstraintResult, ConstraintSearchError, find_constraint
 from .resim_flop import FlopOutcome, FlopProbe, max_setup_s, run_probe
+from .resim_maxcap import MaxCapTask, maxcap_rows, maxcap_tasks, run_maxcap
 from .verify_meta import TauCheck, VerifyMetaError, verify_tau
 from .verify_pair import PairTauCheck, VerifyPairError, verify_tau_a
 
@@ -147,7 +148,7 @@ class PairTask:
     tau_s: float
 
 
-Task = FlopDelayTask | CombTask | CapTask | ConstraintTask | MetaTask | PairTask
+Task = FlopDelayTask | CombTask | CapTask | ConstraintTask | MetaTask | PairTask | MaxCapTask
 
 
 @dataclass
@@ -182,12 +183,13 @@ def run_task(item: tuple[Context, Task]) -> TaskResult:
                 tally.add(state.cached, state.cpu_s)
         elif isinstance(task, MetaTask):
             out = verify_tau(ctx, task.cell, task.d_rising, task.tau_s, task.t0_s)
-            tally.runs += out.runs
-            tally.cpu_s += out.cpu_s
+            tally.merge(RunTally(out.runs, out.cached, out.cpu_s))
         elif isinstance(task, PairTask):
             out = verify_tau_a(ctx, task.cell, task.up, task.tau_s)
-            tally.runs += out.runs
-            tally.cpu_s += out.cpu_s
+            tally.merge(RunTally(out.runs, out.cached, out.cpu_s))
+        elif isinstance(task, MaxCapTask):  # max_capacitance: direct runs at it (resim_maxcap.py)
+            out = run_maxcap(ctx, task, VERIFY_TMAX_S)
+            tally.merge(out.tally)
         else:
             out = find_constraint(ctx, task.cell, task.kind, task.d_rising, task.d_slew_s, task.clk_slew_s,
                                   config.CONSTRAINT_LOAD_F, task.pushout, VERIFY_TMAX_S, task.clock_rising)
@@ -248,10 +250,18 @@ def _fmt_point(names: tuple[str, str], x: tuple[float, float]) -> str:
 def _row(cell: str, arc: str, entry: str, point: str = "", index: tuple[float, float] = (math.nan, math.nan),
          extrapolated: bool = False, liberty: float = math.nan, simulated: float = math.nan,
          passed: bool = False, failure: str = "", detail: str = "") -> dict:
+    """One row of the table. An entry with a tolerance passes only with a finite margin: a NaN value,
+    error or limit (a garbled or missing input) is never a pass, whatever the caller says; a zero
+    limit (a capacitance simulated as 0) gives an infinite margin, or NaN when the error is 0 too."""
     error = liberty - simulated if not (math.isnan(liberty) or math.isnan(simulated)) else math.nan
     tol = TOLERANCES.get(entry)
     limit = tol.limit(simulated) if tol is not None and not math.isnan(simulated) else math.nan
-    margin = abs(error) / limit if not (math.isnan(error) or math.isnan(limit)) else math.nan
+    if math.isnan(error) or math.isnan(limit):
+        margin = math.nan
+    else:
+        margin = abs(error) / limit if limit > 0 else (math.inf if error != 0 else math.nan)
+    if tol is not None:
+        passed = bool(passed) and margin <= 1.0
     return dict(cell=cell, arc=arc, entry=entry, point=point, index_1=index[0], index_2=index[1],
                 extrapolated=extrapolated, liberty=liberty, simulated=simulated, error=error, limit=limit,
                 margin=margin, passed=passed, failure=failure, detail=detail)
@@ -328,11 +338,15 @@ class _Plan:
                 continue
             for pin in inputs:
                 self.need(CapTask(cell.name, pin))
+            for maxcap in maxcap_tasks(cell):  # each output's max_capacitance (resim_maxcap.py)
+                self.need(maxcap)
 
     def compare(self, results: dict[Task, TaskResult]) -> None:
         for name, reason in self.lib.cells_left_out.items():
             self.rows.append(_row(name, "", "cell", failure="left out", detail=reason))
         for cell in self.lib.cells:
+            if cell.name in FLOPS or cell.name in COMBS:  # each output's max_capacitance (resim_maxcap.py)
+                self.rows += maxcap_rows(cell, results, _row)
             if cell.name in FLOPS:
                 self._flop(cell, results)
             elif cell.name in COMBS:
@@ -382,11 +396,18 @@ class _Plan:
 
     def _meta_a(self, cell, results) -> None:
         """ensettle_tau_a against the slope of direct .ic runs at held-out offsets (TAU_TOL). Method A
-        is optional (ensettle characterize --methods): a cell without it gets no row."""
+        is optional (ensettle characterize --methods): the characterizer writes ensettle_tau_a and
+        ensettle_meta_a_note together when it ran, neither when it did not (then no row), and a failed
+        Method A stops the job (no recorded failure). A cell whose note says Method A ran but which
+        holds no tau and no ensettle_left_out entry for it is a miss, "absent from the library"."""
         sign = _pair_sign(cell)
         if sign is None and "ensettle_tau_a" in cell.left_out:
             self.rows.append(_row(cell.name, "keeper", "ensettle_tau_a", failure="left out",
                                   detail=cell.left_out["ensettle_tau_a"]))
+        elif sign is None and cell.meta_a_note is not None:
+            self.rows.append(_row(cell.name, "keeper", "ensettle_tau_a",
+                                  detail=f"ensettle_tau_a absent from the library; ensettle_meta_a_note says "
+                                         f"Method A ran: {cell.meta_a_note}"))
         if sign is None:
             return
         res = results[PairTask(cell.name, sign, cell.tau_a_s)]
@@ -648,7 +669,7 @@ def verify_model(lib: Library, pushout_pct: float, runs_root: Path, n_workers: i
     plan.plan()
     # longest first: searches, then flop runs, then the rest
     order = sorted(plan.tasks, key=lambda t: {MetaTask: 0, PairTask: 0, ConstraintTask: 1, CapTask: 2,
-                                              FlopDelayTask: 3, CombTask: 4}[type(t)])
+                                              FlopDelayTask: 3, MaxCapTask: 3, CombTask: 4}[type(t)])
     todo = [t for t in order if (ctx, t) not in _DONE]
     done = pmap(run_task, [(ctx, t) for t in todo], n_workers) if todo else []
     for r in done:
@@ -670,11 +691,12 @@ def verify_model(lib: Library, pushout_pct: float, runs_root: Path, n_workers: i
 
 
 def _header_rows(plan: _Plan, lib: Library, ctx: Context) -> None:
-    """The corner the file claims must be the one re-simulated."""
+    """The corner the file claims must be the one re-simulated (config.HEADER_REL_TOL; a NaN fails)."""
     h = lib.header
     for entry, declared, actual in (("nom_voltage", h.nom_voltage_v, ctx.corner.vdd_v),
                                     ("nom_temperature", h.nom_temperature_c, ctx.corner.temp_c)):
-        plan.rows.append(_row("", "library", entry, passed=math.isclose(declared, actual, rel_tol=1e-9),
+        same = math.isclose(declared, actual, rel_tol=config.HEADER_REL_TOL)
+        plan.rows.append(_row("", "library", entry, passed=same,
                               detail=f"declared {declared:g}, re-simulated at {actual:g}"))
 
 
@@ -705,7 +727,7 @@ def format_report(rep: VerifyReport) -> str:
     lines = [f"verify {rep.library}: netlist {rep.netlist_kind}, pushout {rep.pushout_pct:g}%, "
              f"{len(t)} checks, {int((~t['passed']).sum())} misses; {rep.runs} ngspice runs "
              f"({rep.cached_runs} cached), {rep.cpu_s:.1f} CPU-s"]
-    scale = {e: (1e15, "fF") for e in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    scale = {e: (1e15, "fF") for e in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")}
     for _, r in t.iterrows():
         k, unit = scale.get(r["entry"], (1e12, "ps"))
         status = "ok  " if r["passed"] else "out " if r["failure"] in DECLARED_ABSENT else "MISS"

@@ -30,6 +30,7 @@ from ..cells import flop
 from ..decks.render import render
 from ..fit import intercept_from_t0
 from ..procedures.meta_cell import EdgeResult
+from .resim_common import RunTally
 
 CLK_TD_S = 10e-12  # the storing pulse starts here
 CLK_PW_S = 80e-12  # its high time
@@ -44,12 +45,6 @@ MAX_COUNT = 120  # a count, never seconds
 
 class VerifyMetaError(RuntimeError):
     pass
-
-
-@dataclass
-class Tally:
-    runs: int = 0
-    cpu_s: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -76,7 +71,7 @@ class Bench:
     def __init__(self, ctx: Context, edge: EdgeResult):
         self.ctx, self.edge = ctx, edge
         self.spec = edge.spec
-        self.tally = Tally()
+        self.tally = RunTally()
         self.clk_ramp = _ramp_full_s(ctx, self.spec.clk_slew_s, True)
         self.d_ramp = _ramp_full_s(ctx, self.spec.d_slew_s, self.spec.d_rising)
         self.store_ramp = _ramp_full_s(ctx, STORE_SLEW_S, True)  # its fall uses the same ramp
@@ -144,8 +139,7 @@ class Bench:
 
     def shot(self, dt_s: float) -> Shot:
         res = self.ctx.sim.run_meas(self.deck(dt_s), "qn_end")
-        self.tally.runs += 1
-        self.tally.cpu_s += res.cpu_s
+        self.tally.add(res.cached, res.cpu_s)  # a cached run costs no CPU now
         out_high = self.spec.d_rising != flop(self.spec.cell).out_inverted
         for name in ("t_clk", "qn_start", "qn_end", "qn_peak", "t_peak"):
             if name not in res.measures:
@@ -226,10 +220,11 @@ class HeldoutCheck:
     c2q_worst_margin: float  # DELAY_TOL margin (1.0 = on the limit)
     tau_margin: float  # TAU_TOL margin of tau against tau_heldout
     runs: int
-    cpu_s: float
+    cpu_s: float  # of the runs made now (a cached run costs none)
     miss_d_s: tuple[float, ...] = ()
     miss_extreme_t_s: tuple[float, ...] = ()  # QN's largest excursion, after the CLK threshold
     miss_extreme_v: tuple[float, ...] = ()
+    cached: int = 0  # of `runs`, found in the run cache
     miss_tau_s: float | None = None  # slope of the miss side's excursion time on ln|dt - dt_meta|
     notes: list[str] = field(default_factory=list)
 
@@ -269,30 +264,64 @@ def slope_tau(d_s, c2q_s) -> float:
     return float(-np.polyfit(np.log(np.asarray(d_s)), np.asarray(c2q_s), 1)[0])
 
 
+def heldout_runs(d_s, t_s, what: str, error: type[Exception] = VerifyMetaError) -> tuple[np.ndarray, np.ndarray]:
+    """The held-out runs (offsets, times) as arrays, refused (`error`, one line) when there are fewer
+    than config.HELDOUT_MIN_RUNS, not one time per offset, or an offset or time is not positive/finite:
+    a lost or garbled run fails the check, never a slope over the runs that are left."""
+    d = np.asarray(d_s, dtype=float)
+    t = np.asarray(t_s, dtype=float)
+    if d.shape != t.shape or d.ndim != 1:
+        raise error(f"{what}: {t.size} held-out runs for {d.size} offsets")
+    if len(d) < config.HELDOUT_MIN_RUNS:
+        raise error(f"{what}: {len(d)} held-out runs, the check needs at least {config.HELDOUT_MIN_RUNS}")
+    bad = np.nonzero(~((d > 0) & np.isfinite(d) & np.isfinite(t)))[0]
+    if len(bad):
+        k = int(bad[0])
+        raise error(f"{what}: held-out run {k} at offset {float(d[k])!r} gave time {float(t[k])!r}")
+    return d, t
+
+
+def positive_figures(what: str, error: type[Exception] = VerifyMetaError, **figures: float) -> None:
+    """Each figure under test (tau, T0) must be positive and finite (`error`, one line, otherwise): a
+    negative tau would turn every error divided by it into a negative margin, a pass."""
+    bad = [f"{k} = {v!r}" for k, v in figures.items() if not (math.isfinite(v) and v > 0)]
+    if bad:
+        raise error(f"{what}: {', '.join(bad)}, must be positive and finite")
+
+
+def worst_heldout(pred_s, meas_s) -> tuple[int, float, float]:
+    """(index, predicted - measured clock-to-Q, DELAY_TOL margin) of the held-out point with the largest
+    margin (the margin, not the error: 5 % or 2 ps of each point's own measured value)."""
+    margins = [config.DELAY_TOL.margin(p, m) for p, m in zip(pred_s, meas_s)]
+    k = int(np.argmax(margins))
+    return k, float(pred_s[k] - meas_s[k]), float(margins[k])
+
+
 def verify_heldout(ctx: Context, edge: EdgeResult, tau_s: float | None = None, t0_s: float | None = None,
                    miss_side: bool = True) -> HeldoutCheck:
     """Direct runs at held-out offsets against the fit (or against tau_s/t0_s, e.g. as read back
     from a Liberty file; t0_s gives the intercept through fit.intercept_from_t0)."""
     tau = edge.tau_s if tau_s is None else tau_s
+    where = f"{edge.cell} {ctx.kind} D {edge.edge}"
+    positive_figures(where, tau_s=tau, **({} if t0_s is None else {"t0_s": t0_s}))
     t_a = edge.t_a_s if t0_s is None else intercept_from_t0(t0_s, tau)
     bench = Bench(ctx, edge)
     ds = heldout_offsets(edge)
+    heldout_runs(ds, ds, where)  # too few offsets: refused before any run
     point = find_dt_meta(bench, min(ds) / DT_META_WIDTH_FACTOR)
     shots = [bench.shot(point.dt_meta_s + d) for d in ds]
     missing = [s.dt_s for s in shots if s.c2q_s is None]
     if missing:
         raise VerifyMetaError(f"no capture at held-out offsets {missing} (capture side)")
-    meas = np.array([s.c2q_s for s in shots])
+    _, meas = heldout_runs(ds, [s.c2q_s for s in shots], where)
     pred = t_a - tau * np.log(np.asarray(ds))
-    errs = pred - meas
-    margins = [config.DELAY_TOL.margin(p, m) for p, m in zip(pred, meas)]
-    k = int(np.argmax(margins))
+    _, worst_err, worst_margin = worst_heldout(pred, meas)
     tau_ho = slope_tau(ds, meas)
     check = HeldoutCheck(
         cell=edge.cell, kind=ctx.kind, edge=edge.edge, tau_s=tau, t_a_s=t_a,
         dt_meta_fit_s=edge.dt_meta_s, dt_meta_check_s=point.dt_meta_s, d_s=tuple(ds),
         c2q_measured_s=tuple(float(v) for v in meas), c2q_predicted_s=tuple(float(v) for v in pred),
-        tau_heldout_s=tau_ho, c2q_worst_err_s=float(errs[k]), c2q_worst_margin=float(margins[k]),
+        tau_heldout_s=tau_ho, c2q_worst_err_s=worst_err, c2q_worst_margin=worst_margin,
         tau_margin=config.TAU_TOL.margin(tau, tau_ho), runs=0, cpu_s=0.0,
     )
     if miss_side:
@@ -306,7 +335,7 @@ def verify_heldout(ctx: Context, edge: EdgeResult, tau_s: float | None = None, t
         check.miss_extreme_v = tuple(s.qn_extreme_v for s in ms)
         if len(md) >= 2:
             check.miss_tau_s = slope_tau(md, check.miss_extreme_t_s)
-    check.runs, check.cpu_s = bench.tally.runs, bench.tally.cpu_s
+    check.runs, check.cpu_s, check.cached = bench.tally.runs, bench.tally.cpu_s, bench.tally.cached
     return check
 
 
@@ -361,21 +390,8 @@ def check_window(ctx: Context, cell: str, edge: EdgeResult, t_res_s: float, tau_
     if c_lo is None or c_hi is None or not (c_hi < t_res_s < c_lo):
         raise VerifyMetaError(f"t_res {t_res_s:.4e} s not between the check deck's clock-to-Q "
                               f"{c_hi} s and {c_lo} s at the fit's end offsets")
-    for _ in range(MAX_COUNT):
-        if hi_ln - lo_ln <= WINDOW_LN_RESOLUTION:
-            break
-        mid = 0.5 * (lo_ln + hi_ln)
-        c = bench.shot(point.dt_meta_s + math.exp(mid)).c2q_s
-        if c is None:
-            raise VerifyMetaError(f"no capture at {math.exp(mid):.3e} s from dt_meta on the capture side")
-        if c > t_res_s:
-            lo_ln, c_lo = mid, c
-        else:
-            hi_ln, c_hi = mid, c
-    else:
-        raise VerifyMetaError("window search did not converge within the count")
-    # linear in ln d inside the last bracket
-    ln_w = lo_ln + (hi_ln - lo_ln) * (c_lo - t_res_s) / (c_lo - c_hi)
+    ln_w = window_ln(lambda ln_d: bench.shot(point.dt_meta_s + math.exp(ln_d)).c2q_s,
+                     lo_ln, hi_ln, c_lo, c_hi, t_res_s)
     d_meas = math.exp(ln_w)
     tau_eq = (t_res_s - c_anchor) / math.log(d_anchor / d_meas)
     return WindowCheck(
@@ -384,6 +400,27 @@ def check_window(ctx: Context, cell: str, edge: EdgeResult, t_res_s: float, tau_
         tau_equivalent_s=tau_eq, margin=config.TAU_TOL.margin(tau, tau_eq),
         runs=bench.tally.runs, cpu_s=bench.tally.cpu_s,
     )
+
+
+def window_ln(c2q_at, lo_ln: float, hi_ln: float, c_lo: float, c_hi: float, t_res_s: float) -> float:
+    """ln|dt - dt_meta| at which clock-to-Q equals t_res_s. Bisects ln d between lo_ln (clock-to-Q c_lo,
+    above t_res_s) and hi_ln (c_hi, below it) to WINDOW_LN_RESOLUTION with c2q_at(ln d) (None: no
+    capture), then interpolates linearly in ln d inside the last bracket: clock-to-Q is linear in
+    ln d in the log regime, so the answer is exact there and off the bisection's grid."""
+    for _ in range(MAX_COUNT):
+        if hi_ln - lo_ln <= WINDOW_LN_RESOLUTION:
+            break
+        mid = 0.5 * (lo_ln + hi_ln)
+        c = c2q_at(mid)
+        if c is None or not math.isfinite(c):
+            raise VerifyMetaError(f"clock-to-Q {c!r} at {math.exp(mid):.3e} s from dt_meta on the capture side")
+        if c > t_res_s:
+            lo_ln, c_lo = mid, c
+        else:
+            hi_ln, c_hi = mid, c
+    else:
+        raise VerifyMetaError("window search did not converge within the count")
+    return lo_ln + (hi_ln - lo_ln) * (c_lo - t_res_s) / (c_lo - c_hi)
 
 
 # -- tau and T0 as a Liberty file states them (ensettle verify) -------------------------------------
@@ -438,6 +475,8 @@ def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: floa
     from ..procedures.flop_capture import fail_offset_s, ref_offset_s
     from ..procedures.meta_cell import MetaSpec
 
+    where = f"{cell} {ctx.kind} D {'rise' if d_rising else 'fall'}"
+    positive_figures(where, tau_s=tau_s, t0_s=t0_s)
     spec = MetaSpec(cell=cell, d_rising=d_rising)
     frac = ctx.slew_fraction
     bench = Bench(ctx, _Anchor(cell, spec, 0.0))
@@ -451,14 +490,23 @@ def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: floa
     missing = [s.dt_s for s in shots if s.c2q_s is None]
     if missing:
         raise VerifyMetaError(f"no capture at held-out offsets {missing} (capture side)")
-    c2q = np.array([s.c2q_s for s in shots])
-    lnd = np.log(np.asarray(ds))
-    tau_ho = slope_tau(ds, c2q)
-    # the window the runs show at the Liberty's tau, and the worst window error at any offset
-    t_a_runs = float(np.mean(c2q + tau_s * lnd))
-    t_a_lib = intercept_from_t0(t0_s, tau_s)
-    pred = t_a_lib - tau_s * lnd
-    window_ln_err = float(np.max(np.abs(pred - c2q)) / tau_s)
-    t0_runs = 2.0 * math.exp(min(t_a_runs / tau_s, 700.0)) if tau_s > 0 else math.inf
+    c2q = [s.c2q_s for s in shots]
+    tau_ho, t0_runs, window_ln_err = window_figures(ds, c2q, tau_s, t0_s, where)
     return TauCheck(cell, ctx.kind, d_rising, tau_s, t0_s, tau_ho, t0_runs,
                     window_ln_err, tuple(ds), tuple(float(v) for v in c2q), bench.tally.runs, bench.tally.cpu_s)
+
+
+def window_figures(d_s, c2q_s, tau_s: float, t0_s: float, what: str) -> tuple[float, float, float]:
+    """From held-out runs (offsets d, clock-to-Q) and a Liberty's tau and T0: (the tau the runs show,
+    the T0 they show at the Liberty's tau, the worst window error over the runs). The window error at
+    one offset is |ln(window predicted / window measured)| = |c2q predicted - c2q measured| / tau, and
+    the gate takes its largest over every offset (TauCheck.window_margin)."""
+    positive_figures(what, tau_s=tau_s, t0_s=t0_s)
+    d, c2q = heldout_runs(d_s, c2q_s, what)
+    lnd = np.log(d)
+    tau_ho = slope_tau(d, c2q)
+    t_a_runs = float(np.mean(c2q + tau_s * lnd))
+    pred = intercept_from_t0(t0_s, tau_s) - tau_s * lnd
+    window_ln_err = float(np.max(np.abs(pred - c2q)) / tau_s)
+    t0_runs = 2.0 * math.exp(min(t_a_runs / tau_s, 700.0))
+    return tau_ho, t0_runs, window_ln_err

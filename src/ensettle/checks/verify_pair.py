@@ -18,13 +18,11 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from .. import config
 from ..bench import Context
 from ..cells import flop
 from ..decks.render import render
-from .verify_meta import slope_tau
+from .verify_meta import heldout_runs, positive_figures, slope_tau
 
 OUT_NET = "qn"
 BRACKET_FRACTION = (0.3, 0.7)  # the Vmeta bisection starts from these fractions of VDD
@@ -62,7 +60,8 @@ class PairCheckBench:
         self.hi_v = ctx.level(h.slew_upper_threshold_pct_rise)
         self.lo_v = ctx.level(h.slew_lower_threshold_pct_fall)
         self.runs = 0
-        self.cpu_s = 0.0
+        self.cached = 0
+        self.cpu_s = 0.0  # of the runs made now (a cached run costs none)
 
     def deck(self, vic_v: float) -> str:
         ctx, c = self.ctx, self.cell
@@ -80,7 +79,8 @@ class PairCheckBench:
     def shot(self, vic_v: float) -> PairShot:
         res = self.ctx.sim.run_meas(self.deck(vic_v), "node_end")
         self.runs += 1
-        self.cpu_s += res.cpu_s
+        self.cached += int(res.cached)
+        self.cpu_s += 0.0 if res.cached else res.cpu_s
         m = res.measures
         end = m["node_end"]
         went_up = True if end >= self.hi_v else False if end <= self.lo_v else None
@@ -118,7 +118,8 @@ class PairTauCheck:
     dv_v: tuple[float, ...]
     settle_s: tuple[float, ...]
     runs: int
-    cpu_s: float
+    cpu_s: float  # of the runs made now (a cached run costs none)
+    cached: int = 0  # of `runs`, found in the run cache
 
     @property
     def margin(self) -> float:
@@ -130,16 +131,19 @@ class PairTauCheck:
 
 
 def _check(ctx: Context, cell: str, up: bool, tau_s: float, dvs: list[float]) -> PairTauCheck:
+    where = f"{cell} {ctx.kind} sign {'up' if up else 'down'}"
+    positive_figures(where, VerifyPairError, tau_s=tau_s)
+    heldout_runs(dvs, dvs, where, VerifyPairError)  # too few offsets: refused before any run
     bench = PairCheckBench(ctx, cell)
     vm, _ = find_vmeta(bench, min(dvs) / WIDTH_FACTOR)
     shots = [bench.shot(vm + d if up else vm - d) for d in dvs]
     bad = [s.vic_v for s in shots if s.settle_s is None or s.went_up is not up]
     if bad:
         raise VerifyPairError(f"{cell} {ctx.kind}: no settling the expected way at .ic {bad}")
-    t = np.array([s.settle_s for s in shots])
+    _, t = heldout_runs(dvs, [s.settle_s for s in shots], where, VerifyPairError)
     tau_direct = slope_tau(dvs, t)
     return PairTauCheck(cell, ctx.kind, "up" if up else "down", tau_s, tau_direct, vm, tuple(dvs),
-                        tuple(float(v) for v in t), bench.runs, bench.cpu_s)
+                        tuple(float(v) for v in t), bench.runs, bench.cpu_s, bench.cached)
 
 
 def heldout_offsets_v(fit_dv_v) -> list[float]:

@@ -4,8 +4,8 @@ OpenSTA accepts undeclared attributes silently, so this check covers what it doe
 attribute and group is one the writer uses (a misspelt Liberty name is a problem), every
 user-defined attribute is declared with `define (name, group, type)` before its first use, in the
 group it sits in and with a value of its type, and every table names a declared template, has the
-template's shape, strictly increasing indices and finite values. Optionally the header must equal
-a given (kit) header.
+template's shape, strictly increasing indices and finite values. Every header value is a finite
+number, and optionally equals a given (kit) header within config.HEADER_REL_TOL.
 """
 from __future__ import annotations
 
@@ -16,6 +16,7 @@ from pathlib import Path
 
 from liberty.types import EscapedString, Group
 
+from .. import config
 from ..kit import KitError, LibertyHeader, header_from_group
 from .read import LibertyReadError, number_rows, parse_text, text_of, read_text
 from .schema import (CONSTRAINT_TIMING_TYPES, DELAY_TIMING_TYPES, TABLE_KINDS, USER_ATTRIBUTES,
@@ -48,6 +49,12 @@ SCHEMA: dict[str, tuple[frozenset[str], frozenset[str]]] = {
 }
 
 DEFINE_TYPES = ("string", "float", "integer", "boolean")
+
+# the header's plain-number attributes (the units are quoted text, read by kit.parse_unit)
+HEADER_NUMBERS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                  "nom_process", "nom_temperature", "nom_voltage")
 
 
 class LibertyCheckError(ValueError):
@@ -128,18 +135,32 @@ class _Checker:
     def check_header(self) -> None:
         if text_of(self.lib.get("delay_model", "")) != "table_lookup":
             self.problem("library", "delay_model is not table_lookup")
+        # a plain-number header attribute that is text (nan, a quoted number, a word) is named here;
+        # the header reader's own error would not say which attribute it read
+        not_numbers = [(key, self.lib[key]) for key in HEADER_NUMBERS if self.lib.get(key) is not None
+                       and not _value_has_type(self.lib[key], "float")]
+        for key, value in not_numbers:
+            self.problem("library header", f"{key} : {value} is not a finite number")
+        if not_numbers:
+            return
         try:
             header = header_from_group(self.lib, self.source)
         except (KitError, ValueError, TypeError) as exc:
             self.problem("library header", str(exc))
             return
-        if self.expected_header is not None:
-            for f in dataclasses.fields(LibertyHeader):
-                if f.name == "source":
-                    continue
-                got, want = getattr(header, f.name), getattr(self.expected_header, f.name)
-                if not math.isclose(got, want, rel_tol=1e-9, abs_tol=0.0):
-                    self.problem("library header", f"{f.name} is {got}, the kit header ({self.expected_header.source}) says {want}")
+        for f in dataclasses.fields(LibertyHeader):
+            if f.name == "source":
+                continue
+            got = getattr(header, f.name)
+            if not math.isfinite(got):
+                self.problem("library header", f"{f.name} is {got}, not a finite number")
+                continue
+            if self.expected_header is None:
+                continue
+            want = getattr(self.expected_header, f.name)
+            if not math.isclose(got, want, rel_tol=config.HEADER_REL_TOL, abs_tol=0.0):
+                self.problem("library header",
+                             f"{f.name} is {got}, the kit header ({self.expected_header.source}) says {want}")
         ocs = self.lib.get_groups("operating_conditions")
         default = self.lib.get("default_operating_conditions")
         if default is None or text_of(default) not in {text_of(g.args[0]) for g in ocs}:

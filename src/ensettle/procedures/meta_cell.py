@@ -138,12 +138,23 @@ def walk_toward(evaluate: Evaluator, dt_meta_s: float, floor_s: float, tmax_s: f
         if not passed:
             stop, stop_d = "miss", d
             break
+        if not math.isfinite(value):  # NaN compares false: it would be kept as a point of the walk
+            raise MetaError(f"walk probe at |dt - dt_meta| = {d:.3e} s captured with clock-to-Q {value!r}")
         if c_kept and value <= c_kept[-1]:
             stop, stop_d, stop_v = "ordering", d, value
             break
         d_kept.append(d)
         c_kept.append(value)
     return Walk(tuple(d_kept), tuple(c_kept), stop, stop_d, stop_v)
+
+
+def fit_walk(walk: Walk, c2q_ref_s: float) -> tuple[Selection, LogFit]:
+    """The walk's log-linear run (fit.select_log_regime with config's META_FIT_* figures, c2q_ref_s the
+    undisturbed clock-to-Q) and the fit over it."""
+    sel = select_log_regime(walk.d_s, walk.c2q_s, c2q_ref_s, config.META_FIT_EXCESS_TAU,
+                            config.META_FIT_SLOPE_TOL, config.META_FIT_MIN_POINTS)
+    idx = list(sel.indices)
+    return sel, fit_log([walk.d_s[i] for i in idx], [walk.c2q_s[i] for i in idx], config.META_FIT_MIN_POINTS)
 
 
 # -- one edge -------------------------------------------------------------------------------------
@@ -253,10 +264,7 @@ def measure_edge(ctx: Context, spec: MetaSpec, fine_wrap: Wrap | None = None) ->
             raise MetaError(f"{spec.cell} {ctx.kind} D {spec.edge}: {gate.reason}", search=fine)
         walk = walk_toward(evaluate, fine.boundary_s, fine.floor_s, spec.tmax_s)
         c2q_ref = coarse.probes[0].value_s
-        sel = select_log_regime(walk.d_s, walk.c2q_s, c2q_ref, config.META_FIT_EXCESS_TAU,
-                                config.META_FIT_SLOPE_TOL, config.META_FIT_MIN_POINTS)
-        idx = list(sel.indices)
-        fit = fit_log([walk.d_s[i] for i in idx], [walk.c2q_s[i] for i in idx], config.META_FIT_MIN_POINTS)
+        sel, fit = fit_walk(walk, c2q_ref)
     except (MetaError, FitError) as exc:
         exc.runs, exc.cpu_s, exc.walk = tally.runs, tally.cpu_s, walk
         raise
@@ -283,16 +291,18 @@ class MetaResult:
 
     @property
     def worse(self) -> EdgeResult:
-        """The edge with the larger tau: the one a synchronizer must be sized for."""
+        """The edge with the larger tau: the one a synchronizer must be sized for. On equal tau, the
+        one with the larger T0 (the wider window, the shorter MTBF), whichever edge came first."""
         if not self.complete:
             raise MetaError(f"{self.cell} {self.kind}: {self.failure_note}")
-        return max(self.edges.values(), key=lambda e: e.tau_s)
+        return max(self.edges.values(), key=lambda e: (e.tau_s, e.t_a_s))
 
     @property
     def failure_note(self) -> str:
         """Why no tau is written: which edge gave none, and why; the other edge's tau alone could
         be the smaller one, so it is not written either."""
-        parts = [f"D {f.edge}: {f.reason}" for f in self.failures]
+        parts = [f"D {e}: not measured" for e in ("rise", "fall") if e not in self.edges]
+        parts += [f"D {f.edge}: {f.reason}" for f in self.failures]
         fitted = [f"D {e.edge} tau {e.tau_s * 1e12:.3f} ps" for e in self.edges.values()
                   if not isinstance(e, EdgeFailure)]
         return (f"Method B, {self.kind} netlist: no tau written; " + "; ".join(parts)

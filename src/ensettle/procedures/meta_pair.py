@@ -199,6 +199,9 @@ def _settled(bench: PairBench, fig: dict, up: bool) -> tuple[float | None, str]:
     'settled' (crossed its far threshold that way), 'beyond' (past it at t = 0), 'wrong' (resolved the
     other way), 'unresolved' (neither rail by tstop)."""
     tstop = bench.spec.tstop_s
+    bad = [k for k in FIGURES if not math.isfinite(fig[k])]
+    if bad:  # NaN compares false: the point would read as unresolved, a floor, not an error
+        raise PairError(f"a Method A point printed non-finite {', '.join(f'{k} = {fig[k]!r}' for k in bad)}")
     if fig["t_end"] < tstop * (1 - 1e-9):
         raise PairError(f"a Method A point stopped at {fig['t_end']:.6e} s before tstop {tstop:.6e} s")
     t = fig["t_up"] if up else fig["t_down"]
@@ -375,7 +378,9 @@ class PairResult:
 
     @property
     def worse(self) -> SignFit:
-        return max(self.signs.values(), key=lambda f: f.tau_s)
+        """The sign with the larger tau; on equal tau, the one that settles later at every offset (the
+        larger intercept), whichever sign came first."""
+        return max(self.signs.values(), key=lambda f: (f.tau_s, f.fit.t_a_s))
 
     @property
     def tau_s(self) -> float:

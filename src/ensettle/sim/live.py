@@ -14,7 +14,9 @@ are read from a `wrdata` file and deleted once measured, kept only for a point t
 
 Every invariant of a process per point holds per point: a line of the log that says the run
 failed (runner.fatal_line) or a time vector that stops before the point's tstop is a
-SimulationError naming the session folder, the point and the log.
+SimulationError naming the session folder, the point and the log. So is a session that does not
+answer a batch of commands (loading the base, one point) within config.NGSPICE_HANG_S: it is killed
+with everything it started.
 """
 from __future__ import annotations
 
@@ -23,8 +25,10 @@ import hashlib
 import json
 import multiprocessing.util
 import os
+import select
 import shutil
 import subprocess
+import time
 from collections import OrderedDict
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,7 +36,8 @@ from typing import Callable
 
 import numpy as np
 
-from .runner import NGSPICE, SimulationError, Simulator, fatal_line
+from .. import config
+from .runner import SimulationError, Simulator, cannot_start, fatal_line, hung, kill, start, wait
 
 MAX_OPEN = 4  # live sessions per worker process (bases of one cell and kind: 2 captured values)
 _TICK_S = 1.0 / os.sysconf("SC_CLK_TCK")
@@ -84,12 +89,20 @@ class LiveSession:
         self.folder.mkdir()
         (self.folder / ".spiceinit").write_text(sim.spiceinit())
         self.log = open(self.folder / "out.log", "a")
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        self.proc = subprocess.Popen([NGSPICE, "-p"], cwd=self.folder, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env)
+        try:
+            self.proc = start(["-p"], self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT)
+        except OSError as exc:
+            self.log.close()
+            raise SimulationError(cannot_start(exc), self.folder) from None
         self._marks = 0
+        self._pending = b""  # read from ngspice's stdout, not yet a whole line
         commands = "set numdgt=17\nsource ../base.sp"
-        text = self._send(commands)
+        try:
+            text = self._send(commands, f"loading the base circuit {shared / 'base.sp'}")
+        except SimulationError:
+            self.close()
+            raise
         self._write(commands + "\n" + text)
         fatal = fatal_line(text)
         if fatal:
@@ -100,26 +113,50 @@ class LiveSession:
         self.log.write(text if text.endswith("\n") else text + "\n")
         self.log.flush()
 
-    def _send(self, commands: str) -> str:
-        """Send commands, return everything ngspice printed for them."""
+    def _send(self, commands: str, what: str) -> str:
+        """Send commands, return everything ngspice printed for them. No answer (the echoed mark)
+        within config.NGSPICE_HANG_S kills the session; `what` names the commands in the error."""
         self._marks += 1
         mark = f"ENSETTLE_DONE_{self._marks}"
         try:
-            self.proc.stdin.write(f"{commands}\necho {mark}\n")
+            self.proc.stdin.write(f"{commands}\necho {mark}\n".encode())
             self.proc.stdin.flush()
         except BrokenPipeError:
             self._write(commands)
-            raise SimulationError(f"ngspice exited (status {self.proc.poll()})", self.folder) from None
+            raise SimulationError(f"ngspice exited (status {self.proc.poll()}) on {what}", self.folder) from None
         lines = []
+        deadline = time.monotonic() + config.NGSPICE_HANG_S
         while True:
-            line = self.proc.stdout.readline()
-            if not line:
+            line = self._readline(deadline)
+            if not line:  # None: no answer in time; "": ngspice closed its output
                 self._write(commands + "\n" + "".join(lines))
-                raise SimulationError(f"ngspice exited (status {self.proc.wait()}) before {mark}: "
-                                      f"{' | '.join(ln.strip() for ln in lines[-6:])}", self.folder)
+                tail = " | ".join(ln.strip() for ln in lines[-6:]) or "nothing printed"
+                if line is None:
+                    kill(self.proc)
+                    raise SimulationError(f"{hung('ngspice -p')} on {what}; log {self.folder / 'out.log'}: "
+                                          f"{tail}", self.folder)
+                wait(self.proc)  # an ngspice that closed its output but does not end is killed too
+                raise SimulationError(f"ngspice exited (status {self.proc.returncode}) on {what}: {tail}",
+                                      self.folder)
             if line.strip() == mark:
                 return "".join(lines)
             lines.append(line)
+
+    def _readline(self, deadline: float) -> str | None:
+        """ngspice's next output line; "" at the end of its output, None if none came by `deadline`
+        (time.monotonic)."""
+        fd = self.proc.stdout.fileno()
+        while b"\n" not in self._pending:
+            left = deadline - time.monotonic()
+            if left <= 0 or not select.select([fd], [], [], left)[0]:
+                return None
+            chunk = os.read(fd, 1 << 16)
+            if not chunk:
+                line, self._pending = self._pending, b""
+                return line.decode(errors="replace")
+            self._pending += chunk
+        line, _, self._pending = self._pending.partition(b"\n")
+        return line.decode(errors="replace") + "\n"
 
     def run(self, point: Point) -> tuple[dict[str, np.ndarray], float]:
         """Run one point: (vectors by name, time first; CPU-seconds it took). A point that fails ends
@@ -139,10 +176,11 @@ class LiveSession:
                                   self.folder)
         data = self.folder / f"{point.key}.data"
         commands = f"{point.block}\nwrdata {data.name} {' '.join(point.vectors)}\ndestroy all"
+        name = f"point {point.key} ({point.block.splitlines()[-1].strip()})"
         before = _cpu_s(self.proc.pid)
-        text = self._send(commands)
+        text = self._send(commands, name)
         cpu_s = _cpu_s(self.proc.pid) - before
-        where = f"point {point.key} ({point.block.splitlines()[-1].strip()}); log {self.folder / 'out.log'}"
+        where = f"{name}; log {self.folder / 'out.log'}"
 
         def failed(reason: str) -> SimulationError:
             self._write(f"point {point.key} FAILED: {reason}\n{commands}\n{text}")
@@ -170,15 +208,14 @@ class LiveSession:
             return
         if self.proc.poll() is None:
             try:
-                self.proc.stdin.write("quit\n")
+                self.proc.stdin.write(b"quit\n")
                 self.proc.stdin.close()
             except (BrokenPipeError, ValueError):
                 pass
             try:
                 self.proc.wait(timeout=30)
             except subprocess.TimeoutExpired:
-                self.proc.kill()
-                self.proc.wait()
+                kill(self.proc)
         self.log.close()
 
 

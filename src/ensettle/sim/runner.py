@@ -13,6 +13,11 @@ Two modes:
   caller (`failed_measures`), while the deck's end measure (a FIND ... AT=tstop) must have a value,
   or the run stopped early.
 Any other failure raises SimulationError: a failed run is never turned into a default value.
+
+Every ngspice this package starts goes through `start` and is waited for at most
+config.NGSPICE_HANG_S (a guard against a hung process, not a gate): past it the process and every
+process it started are killed and the run is a SimulationError naming the limit, the deck and the
+log. A killed run's folder stays `<hash>.work-<pid>` (for its log) and is never published.
 """
 from __future__ import annotations
 
@@ -23,6 +28,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -111,9 +117,87 @@ def fatal_line(log_text: str) -> str | None:
     return m.group(0) if m else None
 
 
+def start(args: list[str], cwd: Path | None, **streams) -> subprocess.Popen:
+    """`ngspice *args` started in `cwd` with one OpenMP thread; OSError if it cannot start
+    (`cannot_start` words it). It stays in this process's group, so whatever kills the job kills it."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.Popen([NGSPICE, *args], cwd=cwd, env=env, **streams)
+
+
+def cannot_start(exc: OSError) -> str:
+    """One line for an ngspice that could not be started (not installed, not executable)."""
+    why = "not found on PATH or at that path" if isinstance(exc, FileNotFoundError) else exc.strerror
+    return f"cannot start ngspice {NGSPICE!r}: {why}; install ngspice or set ENSETTLE_NGSPICE to its path"
+
+
+def hung(what: str) -> str:
+    """The words for `what` (a process, a session) outliving the guard, with the limit."""
+    return f"{what} gave no answer within config.NGSPICE_HANG_S = {config.NGSPICE_HANG_S:g} s and was killed"
+
+
+def _descendants(pid: int) -> list[int]:
+    """Every process below `pid` (children, their children, ...), from /proc."""
+    children: dict[int, list[int]] = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            ppid = int(stat.read_text().rsplit(")", 1)[1].split()[1])
+        except (OSError, IndexError, ValueError):  # ended while read
+            continue
+        children.setdefault(ppid, []).append(int(stat.parent.name))
+    found, todo = [], [pid]
+    while todo:
+        kids = children.get(todo.pop(), [])
+        found += kids
+        todo += kids
+    return found
+
+
+def kill(proc: subprocess.Popen) -> None:
+    """SIGKILL `proc` and every process it started, reap it and close its pipes (not read to their
+    end: a process that escaped the kill would hold them open). Stopped first, so it starts no new
+    process while its tree is read."""
+    try:
+        os.kill(proc.pid, signal.SIGSTOP)
+    except ProcessLookupError:
+        pass
+    for pid in [*_descendants(proc.pid), proc.pid]:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    proc.wait()
+    for pipe in (proc.stdin, proc.stdout, proc.stderr):
+        if pipe is not None:
+            try:
+                pipe.close()
+            except OSError:  # unsent commands to a killed process
+                pass
+
+
+def wait(proc: subprocess.Popen) -> str | None:
+    """What `proc` printed to its stdout pipe ("" if none), once it ended; None if it did not end
+    within config.NGSPICE_HANG_S, after `kill`. Interrupted (Ctrl-C), it is killed too."""
+    try:
+        out, _ = proc.communicate(timeout=config.NGSPICE_HANG_S)
+    except subprocess.TimeoutExpired:
+        kill(proc)
+        return None
+    except BaseException:
+        kill(proc)
+        raise
+    return out or ""
+
+
 @functools.lru_cache(maxsize=None)
 def ngspice_version() -> str:
-    out = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, check=False).stdout
+    try:
+        proc = start(["-v"], None, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                     text=True)
+    except OSError as exc:
+        raise RuntimeError(cannot_start(exc)) from None
+    out = wait(proc)
+    if out is None:
+        raise RuntimeError(hung(f"`{NGSPICE} -v`"))
     m = re.search(r"ngspice-\S+", out)
     if not m:
         raise RuntimeError(f"cannot read the ngspice version from {NGSPICE!r}")
@@ -173,14 +257,20 @@ class Simulator:
         work.mkdir(parents=True)
         (work / "deck.sp").write_text(deck)
         (work / ".spiceinit").write_text(self.spiceinit())
-        env = dict(os.environ, OMP_NUM_THREADS="1")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(work / "out.log", "w") as log:
-            proc = subprocess.run([NGSPICE, "-b", *args, "deck.sp"], cwd=work, stdout=log,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+            try:
+                proc = start(["-b", *args, "deck.sp"], work, stdout=log, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL)
+            except OSError as exc:
+                raise SimulationError(cannot_start(exc), work) from None
+            ended = wait(proc) is not None
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         log_text = (work / "out.log").read_text(errors="replace")
+        if not ended:
+            raise SimulationError(f"{hung('ngspice -b')} on deck {work / 'deck.sp'}; log {work / 'out.log'}: "
+                                  f"{_last_lines(log_text) or 'empty'}", work)
         if proc.returncode != 0:
             raise SimulationError(f"ngspice exit {proc.returncode}: {_last_lines(log_text)}", work)
         fatal = fatal_line(log_text)
