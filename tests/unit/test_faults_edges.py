@@ -29,26 +29,29 @@ def lib(header) -> Library:
                    [_flop_cell(DFFL, 0), _flop_cell(DFFH2, 100)], comment="synthetic test values")
 
 
-@pytest.mark.parametrize("start", ["rise", "fall"])
-def test_swap_meta_edge_names_the_other_d_edge_in_both_orders(lib, start):
-    """D rise -> D fall and D fall -> D rise, every mention; tau and T0 kept; verify reads the other edge."""
-    c = _cell(lib, DFFL)
-    c.meta_note = f"Method B, cdl netlist, D {start} (larger tau of both D edges), D {start} again"
-    other = {"rise": "fall", "fall": "rise"}[start]
-    out = _cell(faults.swap_meta_edge(lib, DFFL), DFFL)
-    assert out.meta_note == f"Method B, cdl netlist, D {other} (larger tau of both D edges), D {other} again"
-    assert (out.tau_s, out.t0_s) == (c.tau_s, c.t0_s) and _meta_edge(out) is (other == "rise")
-    assert c.meta_note.count(f"D {start}") == 2  # the input library is not changed
+NOTE_SWAPS = {  # fault: (note field, note with {w} for the word, the two words, figure fields, verify's reader)
+    "meta_edge": (faults.swap_meta_edge, "meta_note",
+                  "Method B, cdl netlist, D {w} (larger tau of both D edges), D {w} again", ("rise", "fall"),
+                  ("tau_s", "t0_s"), _meta_edge),
+    "tau_a_sign": (faults.swap_tau_a_sign, "meta_a_note", "Method A, cdl netlist: sign {w} (D rise; larger tau "
+                   "of both signs)", ("up", "down"), ("tau_a_s",), _pair_sign),
+}
 
 
-@pytest.mark.parametrize("start", ["up", "down"])
-def test_swap_tau_a_sign_names_the_other_sign_in_both_orders(lib, start):
+@pytest.mark.parametrize("which", NOTE_SWAPS)
+@pytest.mark.parametrize("first", [True, False], ids=["rise-or-up", "fall-or-down"])
+def test_a_note_swap_names_the_other_edge_or_sign_in_both_orders(lib, which, first):
+    """D rise <-> D fall (Method B's note), sign up <-> down (Method A's), every mention; the figures
+    kept; verify then reads the other edge or sign; the input library is not changed."""
+    fault, field, note, words, figures, reader = NOTE_SWAPS[which]
+    start, other = words if first else words[::-1]
     c = _cell(lib, DFFL)
-    c.meta_a_note = f"Method A, cdl netlist: sign {start} (D rise; larger tau of both signs)"
-    other = {"up": "down", "down": "up"}[start]
-    out = _cell(faults.swap_tau_a_sign(lib, DFFL), DFFL)
-    assert out.meta_a_note == f"Method A, cdl netlist: sign {other} (D rise; larger tau of both signs)"
-    assert out.tau_a_s == c.tau_a_s and _pair_sign(out) is (other == "up")
+    setattr(c, field, note.format(w=start))
+    out = _cell(fault(lib, DFFL), DFFL)
+    assert getattr(out, field) == note.format(w=other)
+    assert [getattr(out, f) for f in figures] == [getattr(c, f) for f in figures]
+    assert reader(out) is (other == words[0])
+    assert getattr(c, field) == note.format(w=start)
 
 
 @pytest.mark.parametrize("fault,field,value,says", [

@@ -89,13 +89,17 @@ def flip_sense(lib: Library, cell: str = "INVx1_ASAP7_75t_R", to: str = "positiv
 _TIME_UNIT = re.compile(r'(^\s*time_unit\s*:\s*")([^"]+)(")', re.M)
 
 
+def _with_value(text: str, pattern: re.Pattern, name: str, new_value) -> str:
+    """`text` with the value (group 2) of its one `name` attribute replaced by new_value(old value text)."""
+    m = pattern.search(text)
+    if m is None:
+        raise FaultError(f"no {name} attribute in the text")
+    return text[: m.start(2)] + new_value(m.group(2)) + text[m.end(2):]
+
+
 def wrong_time_unit(text: str, factor: float) -> str:
     """Liberty text whose time_unit is `factor` times the true one, numbers untouched."""
-    m = _TIME_UNIT.search(text)
-    if m is None:
-        raise FaultError("no time_unit attribute in the text")
-    wrong = unit_text(parse_unit(m.group(2), "s") * factor, "s")
-    return text[: m.start()] + m.group(1) + wrong + m.group(3) + text[m.end():]
+    return _with_value(text, _TIME_UNIT, "time_unit", lambda old: unit_text(parse_unit(old, "s") * factor, "s"))
 
 
 # Liberty's name for the same arc at the other CLK edge
@@ -270,9 +274,9 @@ _PUSHOUT_PCT = re.compile(r"(^\s*ensettle_pushout_pct\s*:\s*)([^;\s]+)(\s*;)", r
 
 def wrong_pushout_pct(text: str, pct: float) -> str:
     """Liberty text whose ensettle_pushout_pct says `pct`, the tables and every other line untouched."""
-    m = _PUSHOUT_PCT.search(text)
-    if m is None:
-        raise FaultError("no ensettle_pushout_pct attribute in the text")
-    if float(m.group(2)) == pct:
-        raise FaultError(f"ensettle_pushout_pct is already {pct:g}")
-    return text[: m.start(2)] + f"{pct:g}" + text[m.end(2):]
+    def relabelled(old: str) -> str:
+        if float(old) == pct:
+            raise FaultError(f"ensettle_pushout_pct is already {pct:g}")
+        return f"{pct:g}"
+
+    return _with_value(text, _PUSHOUT_PCT, "ensettle_pushout_pct", relabelled)

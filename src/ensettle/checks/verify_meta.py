@@ -457,7 +457,8 @@ class TauCheck:
     d_s: tuple[float, ...]
     c2q_s: tuple[float, ...]
     runs: int
-    cpu_s: float
+    cpu_s: float  # of the runs made now (a cached run costs none)
+    cached: int = 0  # of `runs`, found in the run cache
 
     @property
     def tau_margin(self) -> float:
@@ -493,7 +494,8 @@ def verify_tau(ctx: Context, cell: str, d_rising: bool, tau_s: float, t0_s: floa
     c2q = [s.c2q_s for s in shots]
     tau_ho, t0_runs, window_ln_err = window_figures(ds, c2q, tau_s, t0_s, where)
     return TauCheck(cell, ctx.kind, d_rising, tau_s, t0_s, tau_ho, t0_runs,
-                    window_ln_err, tuple(ds), tuple(float(v) for v in c2q), bench.tally.runs, bench.tally.cpu_s)
+                    window_ln_err, tuple(ds), tuple(float(v) for v in c2q), bench.tally.runs, bench.tally.cpu_s,
+                    bench.tally.cached)
 
 
 def window_figures(d_s, c2q_s, tau_s: float, t0_s: float, what: str) -> tuple[float, float, float]:

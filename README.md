@@ -448,6 +448,7 @@ class", "ngspice sessions against a process per point", "The cache"):
   | `ensettle_tau_b` | clock-path runs in `verify_meta.sp` at held-out offsets 10^-15.875 ... 10^-16.875 s (each halfway between two points of the fit walk) from a dt_meta that deck finds for itself | 5 % or 0.2 ps |
   | `ensettle_t0_b` | the window those same runs show at the Liberty's tau | a factor 1.25 |
   | `ensettle_tau_a` | `.ic` runs in `verify_pair.sp` (Method A's own kind of run) at held-out dV 10^-5.375 ... 10^-6.875 V (each halfway between two sweep points) from a Vmeta that deck finds for itself | 5 % or 0.2 ps |
+  | `max_capacitance` (each output) | the least of its delay tables' largest load index; and the four delay tables at (320 ps, max_capacitance) against a direct run in `verify_flop.sp` / `verify_comb.sp` (`checks/resim_maxcap.py`) | not above the index (print rounding 1e-5); 5 % or 2 ps |
 - Where the methods agree (`checks/agreement.py`, report section) is the study's result, not a gate of
   a written entry: per kind and D edge, tau_A and tau_B each against direct runs at held-out points in
   decks of their own, and against each other; while the two methods differ by more than 5 % or
@@ -463,7 +464,27 @@ class", "ngspice sessions against a process per point", "The cache"):
   (`tests/sim/test_faults_new_cells_session.py`): rise/fall swapped, the wrong clock edge written
   (`rising_edge` for `falling_edge` and the reverse: clock-to-Q ~141 ps late at every point), the time
   unit off by 1000 both ways, the capacitance unit off by 1000, the doubled fin length moving tau_B;
-  pin capacitance scaled by 2 on each of its three entries.
+  pin capacitance scaled by 2 on each of its three entries. And (`tests/sim/test_faults_edges_session.py`,
+  `test_verify.py`): a factor of 2 and 0.5 on every entry type of all four libraries (po5 too); the setup
+  and hold arcs written with the other CLK edge (verify's search moves the end that does not bracket out
+  to the deck's return edge: every row 110-207 ps off, a value); INVx1's transitions swapped;
+  max_capacitance doubled (92.16 fF against a 46.08 fF index) or removed; the po5 and po10 constraint
+  tables exchanged, and a file labelled with the other percent. Three faults no value can catch, because
+  the two figures they exchange lie within one tolerance of each other, stand in SHORTFALLS with their
+  measured figures: pin rise/fall capacitance swapped (D's differ 2.1-2.9 %, CAP_TOL 5 %), Method B's
+  note naming the other D edge on the extracted netlist (taus 0.75 % apart), Method A's note naming
+  the other sign (0.16-0.18 % apart).
+- Every gate at its edges: [`tests/GATES.md`](tests/GATES.md) lists each gate, its limit and the tests
+  that hold it just past and just inside its limit (each side, each term of a `max(5 %, 2 ps)`), with one
+  item failing among many, on a max or median given in both orders, and fed a removed or garbled input;
+  `tests/unit/test_gates_doc.py` checks that each test it names exists. The sim tests' own bounds are
+  named checks in `tests/limits.py`, tested the same way. `pytest.approx` is relative only in every test
+  (`tests/conftest.py`: its default absolute 1e-12 would be 1 ps on a time in seconds).
+- A hung ngspice fails its run: every start (a process per deck, the version query, a live session,
+  per batch of commands) is killed with its children after `config.NGSPICE_HANG_S` (1800 s, 22 times the
+  longest run measured, 80.7 CPU-s) and raises an error naming the deck or point and its log; nothing
+  of it reaches the run or point cache (`tests/unit/test_hung_ngspice.py`, with stand-in ngspice
+  scripts in `tests/fixtures/`). A guard, not a gate: no figure is chosen by it.
 - The setup/hold search (`tests/sim/test_constraint_search.py`): the session's tables against the
   plain bisection run afresh at 10/40 and 40/160 ps on every table of each kind's CI flop (DFFHQNx1
   extracted, DFFLQNx1 plain), within 2 ps; probes of three curves re-run with the long timeline pass
@@ -489,7 +510,8 @@ process pool), `stimuli.py`, `measure.py`,
 (model, writer, reader, checks), `checks/` (independent verification, shipped comparison, faults),
 `sta/` and `yosys/` (Tcl and scripts with thin wrappers), `report.py`, `cli.py`.
 Tests: `tests/unit` (no ngspice), `tests/sim` (ngspice), `tests/tools` (sta, yosys); inputs the
-project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+project writes in `tests/cases/`, files from elsewhere and stand-in programs in `tests/fixtures/`;
+the gates and their edge tests in `tests/GATES.md`.
 
 ## Libraries
 

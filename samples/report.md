@@ -289,7 +289,7 @@ Gated: clock-to-Q (cell_rise, cell_fall of each flop's CLK->QN edge arc), median
 
 The gated figure, per flop and netlist kind:
 
-| kind | cell | points | median |error| | worst |error| | limit | met |
+| kind | cell | points | median \|error\| | worst \|error\| | limit | met |
 |---|---|---|---|---|---|---|
 | cdl | DFFHQNx1_ASAP7_75t_R | 98 | 36.0% | 51.7% | 25% | no (SHORTFALLS) |
 | cdl | DFFHQNx2_ASAP7_75t_R | 98 | 35.7% | 47.9% | 25% | no (SHORTFALLS) |
@@ -326,7 +326,7 @@ Charge on the pin's own edge / VDD (source current integrated over the edge; the
 
 Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau); the floor is the bracket width where the ordering check stopped the bisection (the simulator's precision limit). The Liberty carries the worse (larger-tau) edge.
 
-| kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | |dt-dt_meta| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
+| kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | \|dt-dt_meta\| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.979 | 2.634e-10 | -113.3 | 32.5 | 14.0 | 1.8e-19..3.2e-16 | 0.035 / 0.073 | 4.7e-21 | ordering | 61 | 46 |
 | cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.931 | 2.752e-10 | -112.0 | 30.6 | 13.0 | 5.6e-19..5.6e-16 | 0.072 / 0.141 | 2.3e-21 | ordering | 63 | 45 |
@@ -345,7 +345,7 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the master latch. Vmeta solves Vout = Vin on the loop opened at the perturbed node (DC), and again by bisecting `.ic` on the closed loop between its two outcomes (ordering-checked). The sweep offsets the node by `.ic` = Vmeta +/- 10^-k V in quarter decades, all points in one ngspice session (sessions and points counted; a point is cached by the hash of its own block). Settling time: release to the perturbed node crossing the far slew threshold (90 % / 10 % VDD). tau_A = -slope of settling time on ln|dV| over the small-signal run (|loop gain x dV| <= 2% VDD, 16 floors above the floor). Sign up pushes the node up; it resolves like a captured D fall.
 
-| kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | |dV| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
+| kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | \|dV\| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 50 |
 | cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 50 |
@@ -362,21 +362,21 @@ CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the 
 
 ## Where the methods agree
 
-Per netlist kind and D edge: tau_A (Method A's sign that resolves like that D edge), tau_B, and three direct references in decks of their own: tau_direct (clock-to-Q slope at fixed held-out offsets through the clock path, as `ensettle verify` measures), tau_a_direct (`.ic` runs at the midpoints of A's fit offsets), tau_b_heldout (clock-path runs at the midpoints of B's fit offsets). Each pair: difference in % of the second, and (margin) = |difference| / TAU_TOL (5 % or 0.2 ps); a margin above 1 is a figure not met, listed in SHORTFALLS.md.
+Per netlist kind, cell and D edge: tau_A (Method A's sign that resolves like that D edge), tau_B, and three direct references in decks of their own: tau_direct (clock-to-Q slope at fixed held-out offsets through the clock path, as `ensettle verify` measures), tau_a_direct (`.ic` runs at the midpoints of A's fit offsets), tau_b_heldout (clock-path runs at the midpoints of B's fit offsets). Each pair: difference in % of the second, and (margin) = |difference| / TAU_TOL (5 % or 0.2 ps); a margin above 1 is a figure not met, listed in SHORTFALLS.md.
 
-| kind | D edge | A sign | tau_a (ps) | tau_b (ps) | tau_direct (ps) | tau_a_direct (ps) | tau_b_heldout (ps) | a_vs_b | a_vs_direct | b_vs_direct | a_vs_a_direct | b_vs_b_heldout |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pex | rise | down | 13.840 | 13.175 | 13.157 | 13.653 | 13.135 | +5.0% (1.01) (SHORTFALLS) | +5.2% (1.04) (SHORTFALLS) | +0.1% (0.03) | +1.4% (0.27) | +0.3% (0.06) |
-| pex | fall | up | 13.768 | 13.022 | 13.059 | 13.793 | 13.033 | +5.7% (1.15) (SHORTFALLS) | +5.4% (1.09) (SHORTFALLS) | -0.3% (0.06) | -0.2% (0.04) | -0.1% (0.02) |
-| pex | rise | down | 14.601 | 13.726 | 13.812 | 14.360 | 13.695 | +6.4% (1.27) (SHORTFALLS) | +5.7% (1.14) (SHORTFALLS) | -0.6% (0.13) | +1.7% (0.34) | +0.2% (0.05) |
-| pex | fall | up | 14.478 | 13.512 | 13.516 | 14.645 | 13.521 | +7.2% (1.43) (SHORTFALLS) | +7.1% (1.42) (SHORTFALLS) | -0.0% (0.01) | -1.1% (0.23) | -0.1% (0.01) |
-| pex | rise | down | 13.788 | 13.202 | 13.235 | 13.818 | 13.121 | +4.4% (0.89) | +4.2% (0.84) | -0.3% (0.05) | -0.2% (0.04) | +0.6% (0.12) |
-| cdl | rise | down | 5.157 | 4.979 | 4.967 | 5.144 | 5.024 | +3.6% (0.71) | +3.8% (0.76) | +0.2% (0.05) | +0.2% (0.05) | -0.9% (0.18) |
-| cdl | fall | up | 5.164 | 4.931 | 4.909 | 5.204 | 4.941 | +4.7% (0.95) | +5.2% (1.04) (SHORTFALLS) | +0.4% (0.09) | -0.8% (0.15) | -0.2% (0.04) |
-| cdl | rise | down | 5.467 | 5.245 | 5.198 | 5.486 | 5.237 | +4.2% (0.85) | +5.2% (1.04) (SHORTFALLS) | +0.9% (0.18) | -0.3% (0.07) | +0.2% (0.03) |
-| cdl | fall | up | 5.468 | 5.076 | 4.988 | 5.439 | 5.098 | +7.7% (1.55) (SHORTFALLS) | +9.6% (1.92) (SHORTFALLS) | +1.8% (0.35) | +0.5% (0.11) | -0.4% (0.09) |
-| cdl | rise | down | 5.180 | 4.994 | 4.978 | 5.176 | 4.974 | +3.7% (0.75) | +4.1% (0.81) | +0.3% (0.06) | +0.1% (0.01) | +0.4% (0.08) |
-| cdl | fall | up | 5.141 | 4.950 | 4.890 | 5.188 | 4.959 | +3.8% (0.77) | +5.1% (1.03) (SHORTFALLS) | +1.2% (0.25) | -0.9% (0.18) | -0.2% (0.03) |
+| kind | cell | D edge | A sign | tau_a (ps) | tau_b (ps) | tau_direct (ps) | tau_a_direct (ps) | tau_b_heldout (ps) | a_vs_b | a_vs_direct | b_vs_direct | a_vs_a_direct | b_vs_b_heldout |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pex | DFFHQNx1_ASAP7_75t_R | rise | down | 13.840 | 13.175 | 13.157 | 13.653 | 13.135 | +5.0% (1.01) (SHORTFALLS) | +5.2% (1.04) (SHORTFALLS) | +0.1% (0.03) | +1.4% (0.27) | +0.3% (0.06) |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | up | 13.768 | 13.022 | 13.059 | 13.793 | 13.033 | +5.7% (1.15) (SHORTFALLS) | +5.4% (1.09) (SHORTFALLS) | -0.3% (0.06) | -0.2% (0.04) | -0.1% (0.02) |
+| pex | DFFHQNx2_ASAP7_75t_R | rise | down | 14.601 | 13.726 | 13.812 | 14.360 | 13.695 | +6.4% (1.27) (SHORTFALLS) | +5.7% (1.14) (SHORTFALLS) | -0.6% (0.13) | +1.7% (0.34) | +0.2% (0.05) |
+| pex | DFFHQNx2_ASAP7_75t_R | fall | up | 14.478 | 13.512 | 13.516 | 14.645 | 13.521 | +7.2% (1.43) (SHORTFALLS) | +7.1% (1.42) (SHORTFALLS) | -0.0% (0.01) | -1.1% (0.23) | -0.1% (0.01) |
+| pex | DFFLQNx1_ASAP7_75t_R | rise | down | 13.788 | 13.202 | 13.235 | 13.818 | 13.121 | +4.4% (0.89) | +4.2% (0.84) | -0.3% (0.05) | -0.2% (0.04) | +0.6% (0.12) |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | down | 5.157 | 4.979 | 4.967 | 5.144 | 5.024 | +3.6% (0.71) | +3.8% (0.76) | +0.2% (0.05) | +0.2% (0.05) | -0.9% (0.18) |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | up | 5.164 | 4.931 | 4.909 | 5.204 | 4.941 | +4.7% (0.95) | +5.2% (1.04) (SHORTFALLS) | +0.4% (0.09) | -0.8% (0.15) | -0.2% (0.04) |
+| cdl | DFFHQNx2_ASAP7_75t_R | rise | down | 5.467 | 5.245 | 5.198 | 5.486 | 5.237 | +4.2% (0.85) | +5.2% (1.04) (SHORTFALLS) | +0.9% (0.18) | -0.3% (0.07) | +0.2% (0.03) |
+| cdl | DFFHQNx2_ASAP7_75t_R | fall | up | 5.468 | 5.076 | 4.988 | 5.439 | 5.098 | +7.7% (1.55) (SHORTFALLS) | +9.6% (1.92) (SHORTFALLS) | +1.8% (0.35) | +0.5% (0.11) | -0.4% (0.09) |
+| cdl | DFFLQNx1_ASAP7_75t_R | rise | down | 5.180 | 4.994 | 4.978 | 5.176 | 4.974 | +3.7% (0.75) | +4.1% (0.81) | +0.3% (0.06) | +0.1% (0.01) | +0.4% (0.08) |
+| cdl | DFFLQNx1_ASAP7_75t_R | fall | up | 5.141 | 4.950 | 4.890 | 5.188 | 4.959 | +3.8% (0.77) | +5.1% (1.03) (SHORTFALLS) | +1.2% (0.25) | -0.9% (0.18) | -0.2% (0.03) |
 
 Method C's tau at CLK slew 20 ps beside Method B's (the same decks: Method B runs at 20 ps):
 
