@@ -2,9 +2,10 @@
 
 config.py holds the product's gates (what decides what a library holds); these are the tests' own
 bounds on what a session measured: plausible ranges, fit residuals, run budgets, the agreement of two
-searches or two timelines. Each bound is a named constant beside its measured reason (main job or CI
-session, ngspice 45, TT) and each check raises AssertionError with one line that names the limit and the
-value. None, NaN, infinity, a string or an empty series is a failure, never a pass.
+searches or two timelines, how far a planted fault misses, a SHORTFALLS row against this session, and
+the downstream check's reading of STA's figures. Each bound is a named constant beside its measured
+reason (main job or CI session, ngspice 45, TT) and each check raises AssertionError with one line that
+names the limit and the value. None, NaN, infinity, a string or an empty series is a failure, never a pass.
 tests/unit/test_test_limits.py tries each check just past and just inside its limit on each side, one
 item among passing ones, and max/min/median inputs in both orders.
 
@@ -198,7 +199,8 @@ def check_miss_tau(miss_tau_s, tau_heldout_s, where: str = "") -> None:
 
 # A tau planted 1000x small (ns printed under a ps header) misses its held-out check by 0.999 tau against
 # a limit of 0.05 tau: margin ~20 (measured 19.98 on Methods A and B, both kinds). 10 is half of that:
-# the fault must be caught by far, not on the limit.
+# the fault must be caught by far, not on the limit. A pin capacitance read 1000x small (fF under a
+# 0.001 ff header) misses CAP_TOL's 5 % the same way: 0.999 / 0.05 (measured 19.9 on DFFLQNx1's pins).
 UNIT_FAULT_MARGIN_MIN = 10.0
 
 
@@ -580,3 +582,178 @@ def check_transparent_state_wins(rise_f, fall_f, other_rise_f, other_fall_f, whe
         if not a > TRANSPARENT_CAP_RATIO_MIN * b:
             _fail(where, f"{edge}: transparent state {a:.4e} F not above {TRANSPARENT_CAP_RATIO_MIN:g} x "
                          f"the other state's {b:.4e} F")
+
+
+# == planted faults caught by a value ===================================================================
+
+# A planted fault is caught where a row that passed clean misses now by a value: its error beyond `times`
+# x its own limit (margin above `times`), strictly. For a plain miss `times` is MARGIN_MAX: the gate's
+# own limit, from the other side. At least MIN_CAUGHT_ROWS rows must be caught: a fault that moved no row
+# was not caught.
+MIN_CAUGHT_ROWS = 1
+# ps values under a header that says 1ns: every time value reads 1000x large, so each time row misses by
+# about 999 x its value against a limit of max(5 %, 2 ps) (2 ps for a constraint, max(5 %, 0.2 ps) for a
+# tau). Measured (CI session, every time row but T0's, tests/sim/test_verify.py and
+# test_faults_new_cells_session.py): smallest margin 496 (cdl po10: DFFLQNx1's rise_constraint at D 57 /
+# CLK 113 ps, 980 ps read against -11.2 ps direct), 613 (cdl po5), 1168 (pex po10), 1887 (pex po5), 1.17e4
+# (DFFHQNx2's arc). 100 limits is a fifth of the smallest and above what a factor of 2 makes (a 300 ps
+# delay doubled misses by 20 limits).
+UNIT_NS_FAULT_TIMES = 100.0
+# The setup and hold arcs written with the other CLK edge: verify re-finds each constraint at the edge the
+# arc names, where the flop does not sample; it samples HIGH_S (120 ps) later, so every constraint moves
+# by about that. Measured (CI session, the 12 rows of each kind, D 7.1..226 ps, CLK 7.1..113 ps): |error|
+# 132.6..196.5 ps on pex against CONSTRAINT_TOL's 2 ps, smallest margin 66.3 (pex) and 69.1 (cdl); 50
+# limits (100 ps) is most of HIGH_S and holds each with room.
+WRONG_EDGE_CONSTRAINT_TIMES = 50.0
+# The clock-to-Q arc written with the other CLK edge: QN answers at the return edge, HIGH_S (120 ps) after
+# the edge verify drives, while the table holds the prompt answer: Liberty - simulated below -100 ps at
+# every point and corner. Measured (CI session, every point and the corner): -305.4 .. -140.6 ps
+# (DFFLQNx1 cdl), -288.3 .. -140.9 ps (DFFHQNx2 pex): HIGH_S and the return edge's own clock-to-Q. 100 ps
+# is less than HIGH_S alone: the answer must come after most of the high time.
+WRONG_EDGE_LATE_S = 100 * PS
+# ps values under a header that says 1fs: the lookup extrapolates from a 0.005-0.32 ps index and values
+# shrink alike, so a lookup may land near the direct run by chance (measured: DFFHQNx1's hold
+# fall_constraint at 7.1 / 28 ps, pex, 0.6 ps from its direct run): at least 90 % of the timed rows miss.
+# Measured (CI session): every timed row misses, 311 of 311 in each library, 163 of 163 of DFFLQNx1's; a
+# lucky row like the one above would leave 310 of 311 (99.7 %).
+MISSED_FRACTION_MIN = 0.9
+
+
+def check_caught(n_caught, where: str = "") -> None:
+    """At least MIN_CAUGHT_ROWS rows caught (inclusive)."""
+    n = _number(n_caught, "rows caught", where)
+    if n < MIN_CAUGHT_ROWS:
+        _fail(where, f"{n:g} rows caught, fewer than {MIN_CAUGHT_ROWS}: the fault was not caught")
+
+
+def check_missed_by(errors, limits, times, sign: int = 0, labels=None, where: str = "") -> None:
+    """Every row's error strictly beyond `times` x its own limit: |error| > times x limit (sign 0), error >
+    times x limit (sign +1: the value written is the larger one) or error < -times x limit (sign -1).
+    Errors and limits are series of one shape, every limit positive; an empty series fails."""
+    e = _series(errors, "error", where)
+    lim = _series(limits, "limit", where)
+    k = _number(times, "times", where)
+    if sign not in (-1, 0, 1) or isinstance(sign, bool):
+        _fail(where, f"sign is {sign!r}, not -1, 0 or +1")
+    if e.shape != lim.shape:
+        _fail(where, f"{e.size} errors against {lim.size} limits")
+    if (lim <= 0).any():
+        i = _first(lim <= 0)
+        _fail(where, f"limit {lim[i]:.4e} at item {list(i)} is not positive")
+    beyond = {0: np.abs(e), 1: e, -1: -e}[sign]
+    short = ~(beyond > k * lim)
+    if short.any():
+        i = _first(short)
+        label = f" ({labels[i[0]]})" if labels is not None else ""
+        side = {0: "|error|", 1: "error", -1: "-error"}[sign]
+        _fail(where, f"{side} {beyond[i]:.4e} at item {list(i)}{label} is {beyond[i] / lim[i]:.7g} x its limit "
+                     f"{lim[i]:.4e}, not above {k:g} x")
+
+
+def check_answers_late(errors_s, labels=None, where: str = "") -> None:
+    """Every error (Liberty - simulated) strictly below -WRONG_EDGE_LATE_S."""
+    e = _series(errors_s, "error", where)
+    early = ~(e < -WRONG_EDGE_LATE_S)
+    if early.any():
+        i = _first(early)
+        label = f" ({labels[i[0]]})" if labels is not None else ""
+        _fail(where, f"error {_ps(e[i])} at item {list(i)}{label}, not below -{_ps(WRONG_EDGE_LATE_S)}")
+
+
+def check_missed_fraction(missed, where: str = "") -> None:
+    """The fraction of True among the rows' missed flags >= MISSED_FRACTION_MIN (inclusive); a flag that is
+    not True or False fails."""
+    m = _series(missed, "missed flag", where)
+    odd = (m != 0) & (m != 1)
+    if odd.any():
+        i = _first(odd)
+        _fail(where, f"missed flag {m[i]:g} at item {list(i)}, not True or False")
+    frac = float(np.mean(m))
+    if frac < MISSED_FRACTION_MIN:
+        _fail(where, f"{int(m.sum())} of {m.size} rows missed ({100 * frac:.2f} %), "
+                     f"fewer than {100 * MISSED_FRACTION_MIN:g} %")
+
+
+# == SHORTFALLS rows against this session ===============================================================
+
+# A listed unit's measured column against this session's value, each as a magnitude:
+# - a clock-to-Q median against the kit's tables: 2 points of a fraction. The row prints one decimal of a
+#   percent (0.05 point); measured: DFFLQNx1 cdl, listed 38.7 %, this session 38.688 % (0.012 point).
+#   2 points is under a tenth of the gate's own 25 % and tells a different median apart;
+LISTED_MEDIAN_TOL = 0.02
+# - a time (an entry's error, a refinement's predicted error): 0.5 ps. The rows print 0.01 ps; measured:
+#   refine-pex_po5-DFFHQNx1 listed 8.42 ps, this session 8.42 ps. 0.5 ps is a quarter of CONSTRAINT_TOL
+#   and half the refinement's own REFINE_TOL_S (1 ps).
+LISTED_ERROR_TOL_S = 0.5 * PS
+
+
+def check_listed_near(listed, measured, tol, what: str, where: str = "") -> None:
+    """| listed - |measured| | <= tol (inclusive): the row's measured column (a magnitude) against this
+    session's value (either sign)."""
+    a = _number(listed, f"listed {what}", where)
+    b = abs(_number(measured, f"measured {what}", where))
+    t = _number(tol, "tolerance", where)
+    if abs(a - b) > t:
+        _fail(where, f"listed {what} {a:.6g} vs measured {b:.6g}: {abs(a - b):.7g} apart, more than {t:g}")
+
+
+# == STA's figures (the downstream check) ===============================================================
+
+# sync_mtbf.tcl prints every figure with %.12e (13 significant digits: 5e-13 relative). A figure it read
+# from a decimal text (the SDC's period, a Liberty float) or computed in double from others it printed
+# (f_clk = 1 / period, t_res = slack + clock-to-Q) agrees with the same reading or sum here to that
+# rounding (the SDC's 210 ps period is exact in OpenSTA's float too): 1e-9 is far above it and far below
+# any figure's tolerance.
+STA_PRINT_REL = 1e-9
+# A time OpenSTA holds in single precision (its delays and slews are floats: 2^-24 = 6e-8 relative), e.g.
+# the SDC's 20 ps clock transition as STA reports it (measured 19.99999992 ps, 4e-9 off): FORMULA_REL
+# (1e-6) holds it. On a falling-edge path each time is a float arrival past half a period (105 ps) less the
+# clock's arrival: the difference keeps the float's absolute rounding there (2^-24 x 170 ps = 1e-17 s), so
+# the negedge design's times are compared with the posedge one's within FORMULA_REL or NEGEDGE_ABS_S, the
+# larger. Measured (synthetic library, tests/tools/test_sync_negedge_synthetic.py): 4e-18 s (clock-to-Q,
+# t_res), 1.1e-17 s (arrival), 0 (slack, slew); 1e-16 s (1e-4 ps) is nine times the largest and a
+# thousandth of the searches' resolution.
+NEGEDGE_ABS_S = 1e-16
+# The launching CLK edge's arrival: 0 on a rising edge, half the period on a falling one (an ideal clock,
+# the SDC's waveform). Measured exact (0 s off) on both edges with the SDC's 210 ps; 1e-18 s holds a
+# last-bit rounding of a double (2e-26 s at 105 ps) and is a millionth of a picosecond. (The synthetic
+# falling-edge test holds the same arrival to FORMULA_REL of it, as it did before it moved here.)
+CLK_ARRIVAL_ABS_S = 1e-18
+# ln(MTBF) recomputed here from the Liberty's tau and T0 against the script's: an absolute 1e-6, what
+# FORMULA_REL (1e-6 relative) of the MTBF itself makes of its log.
+LN_MTBF_ABS = FORMULA_REL
+
+
+def check_close(value, expected, rel, abs_tol, what: str, where: str = "") -> None:
+    """|value - expected| <= max(rel x |expected|, abs_tol) (inclusive), either sign; expected may be zero
+    where abs_tol > 0."""
+    v = _number(value, what, where)
+    e = _number(expected, f"expected {what}", where)
+    r = _number(rel, "relative tolerance", where)
+    a = _number(abs_tol, "absolute tolerance", where)
+    tol = max(r * abs(e), a)
+    if abs(v - e) > tol:
+        _fail(where, f"{what} {v:.9g} vs expected {e:.9g}: {abs(v - e):.7g} apart, more than {tol:.6g}")
+
+
+def check_told_apart(values, others, rel, what: str, where: str = "") -> None:
+    """At least one pair differs by more than rel x |other| (strict): two cells' figures a wrong reading
+    could not hide behind."""
+    a = _series(values, what, where)
+    b = _series(others, f"other {what}", where)
+    r = _number(rel, "relative tolerance", where)
+    if a.shape != b.shape:
+        _fail(where, f"{a.size} {what} against {b.size} others")
+    if not (np.abs(a - b) > r * np.abs(b)).any():
+        _fail(where, f"every {what} within {r:g} of the other's: the two cannot be told apart")
+
+
+def check_increasing(values, names, where: str = "") -> None:
+    """values strictly increasing, in the order named (e.g. 0 < clock-to-Q < arrival < period)."""
+    v = _series(values, "value", where)
+    if v.ndim != 1 or v.size < 2 or len(names) != v.size:
+        _fail(where, f"need 2 or more values with one name each, got {v.size} values and {len(names)} names")
+    flat = ~(v[1:] > v[:-1])
+    if flat.any():
+        i = _first(flat)[0]
+        _fail(where, f"{names[i]} {v[i]:.6g} is not below {names[i + 1]} {v[i + 1]:.6g}")

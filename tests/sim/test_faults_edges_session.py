@@ -44,6 +44,7 @@ from ensettle.checks.verify import CONSTRAINT_ENTRIES, VerifyReport, gate, verif
 from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import write_library
 
+from limits import FORMULA_REL, WRONG_EDGE_CONSTRAINT_TIMES, check_margins, check_missed_by, check_rel_close
 from verify_faults import (ROW_KEY, assert_caught_only_on, at_max_cap, keeper_arc, listed_or_caught, meta_arc,
                            misses_text, rename_arcs, split_absent)
 
@@ -108,7 +109,8 @@ def test_max_capacitance_of_every_output_passes_on_the_clean_library(candidate_l
         bound = rows.loc["max_capacitance"]
         assert bound["liberty"] == pin.max_capacitance_f == load_bound_f(delay_arc(pin)) == bound["simulated"]
         corner = rows.loc[list(DELAY_ENTRIES)]
-        assert (corner["margin"] <= 1.0).all() and not corner["extrapolated"].any()
+        check_margins(corner["margin"], labels=list(corner.index), where=f"{key} {cell.name} {arc}")
+        assert not corner["extrapolated"].any()
         for entry, r in corner.iterrows():
             print(f"{key} {cell.name} {arc} {entry} at {r['point']}: lib {r['liberty'] * 1e12:.3f} ps, direct "
                   f"{r['simulated'] * 1e12:.3f} ps, margin {r['margin']:.3f}")
@@ -133,7 +135,8 @@ def test_max_capacitance_doubled_is_caught_on_that_pin_alone(candidate_libs, rep
         r = new.set_index("entry").loc["max_capacitance"]
         print(f"caught {key} {cell.name}: max_capacitance {r['liberty_fault'] * 1e15:.2f} fF against the tables' "
               f"{r['simulated_fault'] * 1e15:.2f} fF")
-        assert r["error_fault"] == pytest.approx(pin.max_capacitance_f)
+        check_rel_close(r["error_fault"], pin.max_capacitance_f, FORMULA_REL, "max_capacitance error",
+                        where=f"{key} {cell.name}")
 
 
 def test_max_capacitance_removed_is_a_miss_saying_so(candidate_libs, reports, runs_root, tmp_path):
@@ -193,7 +196,9 @@ def test_constraint_arcs_at_the_other_clock_edge_are_caught_by_value(candidate_l
                 if r["failure_fault"] == "" else f"[{r['failure_fault']}] {r['detail_fault']}")
         print(f"{key} {r['arc']} {r['entry']} at {r['point']}: {what}")
     assert set(zip(by_value["arc"], by_value["entry"])) == {(a, e) for a in arcs.values() for e in CONSTRAINT_ENTRIES}
-    assert (by_value["error_fault"].abs() > 50 * by_value["limit_fault"]).all()
+    print(f"{key}: smallest margin {by_value['margin_fault'].min():.4g} of {len(by_value)} rows")
+    check_missed_by(by_value["error_fault"], by_value["limit_fault"], WRONG_EDGE_CONSTRAINT_TIMES,
+                    labels=list(zip(by_value["arc"], by_value["entry"], by_value["point"])))
     assert failed.empty and len(by_value) == len(con), misses_text(rep)
 
 

@@ -43,6 +43,8 @@ from ensettle.liberty.write import write_library
 from ensettle.procedures.meta_cell import EdgeResult, MetaSpec, measure_edge, run_meta
 from ensettle.sim.pool import pmap
 
+from limits import (MARGIN_MAX, UNIT_FAULT_MARGIN_MIN, UNIT_NS_FAULT_TIMES, check_answers_late, check_missed_by,
+                    check_missed_fraction)
 from verify_faults import ROW_KEY, assert_caught_only_on, at_max_cap, misses_text
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -161,9 +163,18 @@ def test_dfflqn_rising_edge_written_for_falling_edge_is_caught(candidate_libs, r
     new = assert_caught_only_on(rep, reports[key], allowed, late, renamed=(DFFL, _arc(DFFL, "rising_edge"), arc),
                                  absent=absent)
     _print_catch(new, f"wrong edge {key}")
+    _assert_late(new, points, f"DFFLQNx1 wrong edge {key}")
+
+
+def _assert_late(new: pd.DataFrame, points: list, what: str) -> None:
+    """Every point of cell_rise and cell_fall and their max_capacitance corner caught by a value, each
+    Liberty - simulated below -WRONG_EDGE_LATE_S: the simulated clock-to-Q is the late one."""
     delays = new[new["entry"].isin(["cell_rise", "cell_fall"])]
     assert len(delays) == 2 * len(points) + 2  # every point of both tables and the corner, by a value
-    assert (delays["error_fault"] < -100e-12).all()  # the simulated clock-to-Q is the late one
+    print(f"{what}: Liberty - simulated {delays['error_fault'].min() * 1e12:.1f} .. "
+          f"{delays['error_fault'].max() * 1e12:.1f} ps")
+    check_answers_late(delays["error_fault"], labels=list(zip(delays["arc"], delays["entry"], delays["point"])),
+                       where=what)
 
 
 def _against_clean(rep: VerifyReport, clean: VerifyReport, cell: str) -> pd.DataFrame:
@@ -201,10 +212,12 @@ def test_dfflqn_time_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repo
         assert lucky.empty, misses_text(rep)
     else:
         assert (~hit["passed_fault"]).groupby([hit["arc"], hit["entry"]]).any().all(), misses_text(rep)
-        assert (~hit["passed_fault"]).mean() >= 0.9, misses_text(rep)
-    times = 100 if factor > 1 else 1
+        print(f"time unit x{factor} {key}: {(~hit['passed_fault']).sum()} of {len(hit)} DFFLQNx1 timed rows missed")
+        check_missed_fraction(~hit["passed_fault"], where=f"time unit x{factor} {key}")
     in_time = hit[(hit["entry"] != "ensettle_t0_b") & ~hit["passed_fault"]]  # T0's row: a log of a window
-    assert (in_time["error_fault"].abs() > times * in_time["limit_fault"]).all()
+    print(f"time unit x{factor} {key}: smallest margin {in_time['margin_fault'].min():.4g} of {len(in_time)}")
+    check_missed_by(in_time["error_fault"], in_time["limit_fault"], UNIT_NS_FAULT_TIMES if factor > 1 else MARGIN_MAX,
+                    labels=list(zip(in_time["arc"], in_time["entry"], in_time["point"])))
     rest = t[~timed]
     assert (rest["passed_clean"] == rest["passed_fault"]).all(), misses_text(rep)
     worst = in_time.loc[in_time.groupby("entry")["margin_fault"].idxmin()]
@@ -236,12 +249,12 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repor
     caps = t[t["arc"].str.startswith("pin ")]
     assert len(caps) == 3 * len(flop(DFFL).inputs)
     assert (~caps["passed"]).all() and (caps["failure"] == "").all(), misses_text(rep)
-    assert (caps["error"].abs() > 10 * caps["limit"]).all()
+    check_missed_by(caps["error"], caps["limit"], UNIT_FAULT_MARGIN_MIN, labels=list(zip(caps["arc"], caps["entry"])))
     delay = t[t["arc"] == _arc(DFFL)]
     assert (delay["failure"] == "").all(), misses_text(rep)
     missed = delay[~delay["passed"] & delay["entry"].isin(DELAY_ENTRIES)]
     assert {"cell_rise", "cell_fall"} <= set(missed["entry"])
-    assert (missed["error"].abs() > missed["limit"]).all()
+    check_missed_by(missed["error"], missed["limit"], MARGIN_MAX, labels=list(zip(missed["entry"], missed["point"])))
     for _, r in missed.nlargest(2, "margin").iterrows():
         print(f"caught cap unit {key}: {r['entry']} at {r['point']}: Liberty {r['liberty'] * 1e12:.3f} ps, "
               f"simulated {r['simulated'] * 1e12:.3f} ps, limit {r['limit'] * 1e12:.3f} ps "
@@ -254,7 +267,8 @@ def test_dfflqn_cap_unit_off_by_1000_is_caught_on_its_rows(candidate_libs, repor
     corner = t[t["arc"] == at_max_cap(_arc(DFFL))].set_index("entry")
     assert corner.loc["max_capacitance", "passed"], misses_text(rep)
     late = corner.loc[["cell_rise", "cell_fall"]]
-    assert (~late["passed"]).all() and (late["failure"] == "").all() and (late["error"] > late["limit"]).all()
+    assert (~late["passed"]).all() and (late["failure"] == "").all()
+    check_missed_by(late["error"], late["limit"], MARGIN_MAX, sign=1, labels=list(late.index))
     rest = t[~t["arc"].str.startswith("pin ") & ~t["arc"].isin([_arc(DFFL), at_max_cap(_arc(DFFL))])]
     both = clean.merge(rest, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
     assert len(both) == len(rest)
@@ -333,9 +347,7 @@ def test_dffhqnx2_falling_edge_written_for_rising_edge_is_caught(x2_lib, x2_clea
     new = assert_caught_only_on(rep, x2_clean, allowed, late, renamed=(DFFH2, _arc(DFFH2, "falling_edge"), arc),
                                  absent=absent)
     _print_catch(new, "wrong edge DFFHQNx2")
-    delays = new[new["entry"].isin(["cell_rise", "cell_fall"])]
-    assert len(delays) == 2 * len(points) + 2  # and the max_capacitance corner
-    assert (delays["error_fault"] < -100e-12).all()
+    _assert_late(new, points, "DFFHQNx2 wrong edge")
 
 
 @pytest.mark.parametrize("factor", [1000.0, 1e-3], ids=["ps_values_ns_header", "ps_values_fs_header"])
@@ -349,8 +361,10 @@ def test_dffhqnx2_time_unit_off_by_1000_is_caught(x2_lib, x2_clean, runs_root, t
     timed = rows["entry"].isin(DELAY_ENTRIES)
     assert timed.sum() == 4 * len(_delay_points(read_library(x2_lib), DFFH2)) + 4
     assert (~rows.loc[timed, "passed"]).all() and (rows.loc[timed, "failure"] == "").all(), misses_text(rep)
-    times = 100 if factor > 1 else 1
-    assert (rows.loc[timed, "error"].abs() > times * rows.loc[timed, "limit"]).all()
+    hit = rows[timed]
+    print(f"DFFHQNx2 time unit x{factor}: smallest margin {hit['margin'].min():.4g} of {len(hit)}")
+    check_missed_by(hit["error"], hit["limit"], UNIT_NS_FAULT_TIMES if factor > 1 else MARGIN_MAX,
+                    labels=list(zip(hit["arc"], hit["entry"], hit["point"])))
     assert rows.loc[~timed, "passed"].all()  # the sense and max_capacitance against the load index
     both = x2_clean.table.merge(t, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
     rest = both[~both["arc"].isin([_arc(DFFH2), at_max_cap(_arc(DFFH2))])]

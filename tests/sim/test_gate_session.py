@@ -14,6 +14,7 @@ from ensettle import config
 from ensettle.gate import CELL
 from ensettle.liberty.read import read_library
 from ensettle.shortfalls import read_shortfalls
+from limits import LISTED_ERROR_TOL_S, LISTED_MEDIAN_TOL, check_listed_near
 
 # (netlist kind, cell stem) of every pair the session characterizes
 SESSION_PAIRS = {(kind, c.split("_")[0]) for kind, cells in config.CI_SAMPLE.items() for c in cells}
@@ -50,11 +51,15 @@ def test_the_main_job_ran_every_check(pipeline_out):
     assert "## What the libraries hold (the gate)" in (out / "report.md").read_text()
 
 
-def _listed_error_matches(row, miss) -> bool:
-    """The row's measured value against this session's: 2 points for a median, 0.5 ps for a time."""
-    if miss.gate == "shipped":
-        return abs(row.measured_value() - abs(miss.error)) <= 0.02
-    return abs(row.measured_value() - abs(miss.error)) <= 0.5e-12
+def _listed_error_off(sid: str, row, miss) -> str | None:
+    """The row's measured value against this session's (check_listed_near: LISTED_MEDIAN_TOL for a median,
+    LISTED_ERROR_TOL_S for a time): None where it holds, else the check's one line."""
+    tol, what = (LISTED_MEDIAN_TOL, "median") if miss.gate == "shipped" else (LISTED_ERROR_TOL_S, "error")
+    try:
+        check_listed_near(row.measured_value(), miss.error, tol, what, where=sid)
+    except AssertionError as err:
+        return str(err)
+    return None
 
 
 def test_every_unit_left_out_is_listed_with_this_sessions_error(pipeline_out):
@@ -67,8 +72,8 @@ def test_every_unit_left_out_is_listed_with_this_sessions_error(pipeline_out):
             print(f"{lo.shortfall_id}: {lo.reason()}")
             if row is None:
                 missing.append(f"{lo.shortfall_id}: {lo.reason()}")
-            elif not _listed_error_matches(row, lo.primary):
-                off.append(f"{lo.shortfall_id}: listed {row.measured}, measured now {lo.primary.value_text()}")
+            elif problem := _listed_error_off(lo.shortfall_id, row, lo.primary):
+                off.append(f"{problem} (listed {row.measured}, measured now {lo.primary.value_text()})")
             elif not row.run.strip():
                 off.append(f"{lo.shortfall_id}: no run named")
     assert not missing, "left out but not listed in SHORTFALLS.md:\n" + "\n".join(missing)
@@ -163,7 +168,7 @@ def test_a_table_refinement_left_unresolved_is_listed(pipeline_out, characterize
     for sid, worst in want.items():
         print(f"{sid}: {worst * 1e12:.2f} ps")
         assert sid in rows, f"{sid}: refinement left {worst * 1e12:.2f} ps predicted; not listed"
-        assert abs(rows[sid].measured_value() - worst) <= 0.5e-12, (sid, rows[sid].measured, worst)
+        check_listed_near(rows[sid].measured_value(), worst, LISTED_ERROR_TOL_S, "predicted error", where=sid)
     for sid in rows:
         if sid.startswith("refine-") and row_pair(sid) in SESSION_PAIRS:
             assert sid in want, f"{sid} is listed but resolved or not written now: remove its row"

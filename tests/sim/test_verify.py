@@ -32,6 +32,7 @@ from ensettle.checks.verify import (CONSTRAINT_POINTS_S, LOADS_F, SLEWS_S, Verif
 from ensettle.liberty.read import read_library, read_text
 from ensettle.liberty.write import write_library
 
+from limits import UNIT_NS_FAULT_TIMES, check_margins, check_missed_by, check_missed_fraction
 from verify_faults import (ROW_KEY, assert_caught_only_on, at_max_cap, keeper_arc, listed_or_caught, meta_arc,
                            misses_text)
 
@@ -85,7 +86,8 @@ def test_every_entry_written_passes_and_every_absence_is_declared(pipeline_out, 
     valued = t[~t["failure"].isin(["recorded", "left out"])]
     assert valued["passed"].all() and (valued["failure"] == "").all(), misses_text(rep)
     numeric = valued[valued["entry"] != "timing_sense"].dropna(subset=["liberty", "simulated"])
-    assert (numeric["margin"] <= 1.0).all() and not numeric["extrapolated"].any()
+    check_margins(numeric["margin"], labels=list(zip(numeric["cell"], numeric["arc"], numeric["entry"])))
+    assert not numeric["extrapolated"].any()
     assert numeric["margin"].max() == pytest.approx(job.summaries["_".join(key)]["worst_margin_written"])
     gate = job.gates["_".join(key)]
     declared = t[t["failure"] == "left out"]
@@ -246,11 +248,15 @@ def test_time_unit_off_by_1000_is_caught(candidate_libs, runs_root, tmp_path, ke
     in_time = timed & (t["entry"] != "ensettle_t0_b")  # T0's row holds a log of a window, not a time
     if factor > 1:
         assert (~t.loc[timed, "passed"]).all(), format_report(rep)
-        assert (t.loc[in_time, "error"].abs() > 100 * t.loc[in_time, "limit"]).all()
+        rows = t[in_time]
+        print(f"time unit x{factor} {key}: smallest margin {rows['margin'].min():.4g} of {len(rows)} time rows")
+        check_missed_by(rows["error"], rows["limit"], UNIT_NS_FAULT_TIMES,
+                        labels=list(zip(rows["cell"], rows["arc"], rows["entry"], rows["point"])))
     else:
         missed = (~t[timed]["passed"]).groupby([t[timed]["cell"], t[timed]["arc"], t[timed]["entry"]]).any()
         assert missed.all(), format_report(rep)
-        assert (~t.loc[timed, "passed"]).mean() >= 0.9, format_report(rep)
+        print(f"time unit x{factor} {key}: {(~t.loc[timed, 'passed']).sum()} of {timed.sum()} timed rows missed")
+        check_missed_fraction(~t.loc[timed, "passed"], where=f"time unit x{factor} {key}")
 
 
 def entry_types(dff: str) -> list[tuple[str, str, str, str, str]]:
@@ -365,7 +371,8 @@ def test_every_input_pin_carries_rise_and_fall_capacitance_and_verify_passes_the
                 row = _cap_row(rep, cell.name, name, entry)
                 print(f"{key} {cell.name} {name} {entry}: lib {row['liberty'] * 1e15:.4f} fF sim "
                       f"{row['simulated'] * 1e15:.4f} fF margin {row['margin']:.3f} | {row['detail']}")
-                assert row["passed"] and row["failure"] == "" and row["margin"] <= 1.0, row.to_dict()
+                assert row["passed"] and row["failure"] == "", row.to_dict()
+                check_margins([row["margin"]], where=f"{key} {cell.name} {name} {entry}")
 
 
 def _cap_swap_caught(rep: VerifyReport, lib, cell: str, pin: str) -> set[tuple[str, str, str]]:

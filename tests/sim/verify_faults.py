@@ -9,6 +9,7 @@ import pytest
 from ensettle.checks.resim_maxcap import ARC_SUFFIX
 from ensettle.checks.verify import VerifyReport, format_report
 from ensettle.shortfalls import read_shortfalls
+from limits import MARGIN_MAX, check_caught, check_missed_by
 
 ROW_KEY = ["cell", "arc", "entry", "point"]
 
@@ -88,10 +89,12 @@ def assert_caught_only_on(rep: VerifyReport, clean: VerifyReport, allowed: set[t
     both = clean.table.merge(fault, on=ROW_KEY, suffixes=("_clean", "_fault"), validate="one_to_one")
     assert len(both) == len(clean.table) == len(fault)
     new = both[both["passed_clean"] & ~both["passed_fault"]]
-    assert len(new) > 0, "the fault was not caught"
+    check_caught(len(new))
     assert (new["failure_fault"] == "").all(), misses_text(rep)
-    numeric = new[new["entry"] != "timing_sense"]
-    assert (numeric["error_fault"].abs() > numeric["limit_fault"]).all()
+    numeric = new[new["entry"] != "timing_sense"]  # a sense row is a declaration against a simulation: no error
+    if len(numeric):
+        check_missed_by(numeric["error_fault"], numeric["limit_fault"], MARGIN_MAX,
+                        labels=list(zip(numeric["arc"], numeric["entry"], numeric["point"])))
     caught = set(zip(new["cell"], new["arc"], new["entry"]))
     assert required <= caught, misses_text(rep)
     on_fault = [(c, a, e) in allowed for c, a, e in zip(both["cell"], both["arc"], both["entry"])]

@@ -74,6 +74,8 @@ from ensettle.sta.mtbf import (SYNC_F_DATA_HZ, PathSpiceFiles, StaMtbf, StaMtbfE
 from ensettle.sta.path_spice import (PathSpiceError, check_path, check_port_order, exported_files,
                                      lib_subckt_text, path_gate, write_lib_subckts)
 from ensettle.yosys import MapResult, YosysError, map_design, netlist_cells, prove_equivalent
+from limits import (CLK_ARRIVAL_ABS_S, FORMULA_REL, LN_MTBF_ABS, READ_BACK_REL, STA_PRINT_REL, check_close,
+                    check_increasing, check_rel_close, check_told_apart)
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 DFFH = "DFFHQNx1_ASAP7_75t_R"
@@ -408,14 +410,15 @@ def assert_path(s: StaPath, lib: Library, top: str, kind: str) -> None:
     assert [p.pin.split("/")[1] for p in s.points] == ["QN", "A", "Y", "D"]
     assert s.points[-1].arrival_s == s.arrival_s and s.points[0].arrival_s == s.c2q_s
     # f_clk is the SDC's, f_data the stated one; a falling edge arrives half a period in
-    assert s.period_s == pytest.approx(sdc_period_s(top, kind), rel=1e-9)
-    assert s.f_clk_hz == pytest.approx(1 / s.period_s, rel=1e-9)
+    check_rel_close(s.period_s, sdc_period_s(top, kind), STA_PRINT_REL, "period")
+    check_rel_close(s.f_clk_hz, 1 / s.period_s, STA_PRINT_REL, "f_clk")
     assert s.f_data_hz == SYNC_F_DATA_HZ
-    assert s.clk_slew_s == pytest.approx(20e-12, rel=1e-6)
-    assert s.clk_arrival_s == pytest.approx(0.0 if d.edge == "rise" else s.period_s / 2, abs=1e-18)
-    # t_res = slack + clock-to-Q; both positive and t_res inside the period
-    assert 0 < s.c2q_s < s.arrival_s < s.period_s and s.slack_s > 0
-    assert s.t_res_s == pytest.approx(s.slack_s + s.c2q_s, rel=1e-9)
+    check_rel_close(s.clk_slew_s, 20e-12, FORMULA_REL, "CLK slew")  # the SDC's set_clock_transition, in floats
+    check_close(s.clk_arrival_s, 0.0 if d.edge == "rise" else s.period_s / 2, 0.0, CLK_ARRIVAL_ABS_S, "CLK arrival")
+    # t_res = slack + clock-to-Q; both positive and the arrival inside the period
+    check_increasing([0.0, s.c2q_s, s.arrival_s, s.period_s], ["0", "clock-to-Q", "arrival", "period"])
+    check_increasing([0.0, s.slack_s], ["0", "slack"])
+    check_rel_close(s.t_res_s, s.slack_s + s.c2q_s, STA_PRINT_REL, "t_res")
     # the path deck was written in the path step, before any tau was read
     assert s.spice_file is not None and all(p.is_file() for p in exported_files(s.spice_file))
     assert "ensettle_mtbf: path_done" in s.output
@@ -451,14 +454,15 @@ def test_sta_dcalc_slack_t_res_and_mtbf(sta_results, libs, shortfalls, run):
     assert_path(s, lib, top, kind)
     # tau and T0: the script's own reading of the Liberty text equals liberty-parser's for this
     # design's flop, not the other flop in the same file
-    assert s.tau_s == pytest.approx(cell.tau_s, rel=1e-6) and s.t0_s == pytest.approx(cell.t0_s, rel=1e-6)
+    check_rel_close(s.tau_s, cell.tau_s, STA_PRINT_REL, "tau")
+    check_rel_close(s.t0_s, cell.t0_s, STA_PRINT_REL, "T0")
     other = cells.get(d.other)
     if other is not None and other.tau_s is not None:  # the two flops' figures differ: a wrong reading shows
-        assert other.tau_s != pytest.approx(cell.tau_s, rel=1e-6) or other.t0_s != pytest.approx(cell.t0_s, rel=1e-6)
+        check_told_apart([other.tau_s, other.t0_s], [cell.tau_s, cell.t0_s], STA_PRINT_REL, "tau and T0")
     # MTBF recomputed here from read_library's tau and T0 equals the Tcl's
     mtbf = math.exp(s.t_res_s / cell.tau_s) / (cell.t0_s * s.f_clk_hz * s.f_data_hz)
-    assert s.mtbf_s == pytest.approx(mtbf, rel=1e-6)
-    assert s.ln_mtbf == pytest.approx(math.log(mtbf), abs=1e-6)
+    check_rel_close(s.mtbf_s, mtbf, FORMULA_REL, "MTBF")
+    check_close(s.ln_mtbf, math.log(mtbf), 0.0, LN_MTBF_ABS, "ln MTBF")
 
 
 def test_sta_run_fails_without_a_declared_tau(characterized_libs, libs, mapped, tmp_path):
@@ -542,7 +546,7 @@ def test_ngspice_confirms_the_path_arrival(path_checks, sta_results, libs, short
     # the deck is the one write_path_spice wrote, made runnable: OSDI via the runner, .temp, stimulus
     assert f".temp {config.TT.temp_c:g}" in deck.text and ".options klu" in deck.text
     assert f"x{s.capture} " in deck.text and f"{s.launch_d_pin} 0 PWL(" in deck.text
-    assert 0 < sim.c2q_s < sim.arrival_s
+    check_increasing([0.0, sim.c2q_s, sim.arrival_s], ["0", "ngspice clock-to-Q", "ngspice arrival"], where=str(run))
     # the launching CLK edge ngspice measured from is STA's: the source PWL starts low for a rising
     # launch, high for a falling one (the same timeline at the other level)
     clk_pwl = re.search(rf"^v\S*\s+{re.escape(deck.clk_node)}\s+0\s+PWL\(\s*(\S+)\s+(\S+)", deck.text, re.M)
@@ -611,7 +615,9 @@ def test_window_at_sta_t_res(sta_results, windows, libs, shortfalls, run):
         return
     edge, w = windows[run]
     assert edge.cell == s.launch_cell == DESIGNS[run[0]].flop
-    assert s.tau_s == pytest.approx(edge.tau_s, rel=1e-4) and s.t0_s == pytest.approx(edge.t0_s, rel=1e-4)
+    # the Liberty's tau and T0 (six digits) against the fit's own
+    check_rel_close(s.tau_s, edge.tau_s, READ_BACK_REL, "tau", where=str(run))
+    check_rel_close(s.t0_s, edge.t0_s, READ_BACK_REL, "T0", where=str(run))
     assert w.t_res_s == s.t_res_s and w.tau_s == s.tau_s
     assert w.passed, (f"{run}: window at t_res {s.t_res_s * 1e12:.2f} ps measured {w.half_window_measured_s:.3e} s, "
                       f"predicted {w.half_window_predicted_s:.3e} s; tau-equivalent "

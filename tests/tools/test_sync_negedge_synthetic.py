@@ -33,6 +33,8 @@ from ensettle.sta.mtbf import (SYNC_F_DATA_HZ, PathSpiceFiles, StaMtbf, StaMtbfE
                                StaNoTauError, StaPath, sta_mtbf)
 from ensettle.sta.path_spice import check_path, exported_files, write_lib_subckts
 from ensettle.yosys import YosysError, map_design, prove_equivalent
+from limits import (FORMULA_REL, LN_MTBF_ABS, NEGEDGE_ABS_S, STA_PRINT_REL, check_close, check_increasing,
+                    check_rel_close)
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
 DFFH = "DFFHQNx1_ASAP7_75t_R"
@@ -105,12 +107,12 @@ def test_the_negedge_path_launches_on_clk_fall(sta_both):
     assert "CLK v -> QN ^" in neg.dcalc and "CLK v -> QN v" in neg.dcalc and "CLK ^" not in neg.dcalc
     # the ideal clock falls half a period in: the launching edge's arrival, not CLK's rise at 0
     assert pos.clk_arrival_s == 0.0
-    assert neg.clk_arrival_s == pytest.approx(neg.period_s / 2, rel=1e-6)
+    check_rel_close(neg.clk_arrival_s, neg.period_s / 2, FORMULA_REL, "CLK arrival")
     # same tables on both flops: the same path timing, measured from each design's own launching edge
     for attr in ("c2q_s", "arrival_s", "slack_s", "t_res_s", "clk_slew_s"):
-        assert getattr(neg, attr) == pytest.approx(getattr(pos, attr), rel=1e-6, abs=1e-16), attr
+        check_close(getattr(neg, attr), getattr(pos, attr), FORMULA_REL, NEGEDGE_ABS_S, attr)
     assert [p.edge for p in neg.points] == [p.edge for p in pos.points]
-    assert 0 < neg.c2q_s < neg.arrival_s < neg.period_s / 2
+    check_increasing([0.0, neg.c2q_s, neg.arrival_s, neg.period_s / 2], ["0", "clock-to-Q", "arrival", "half period"])
 
 
 @pytest.mark.parametrize("order", [(DFFH, DFFL, INV), (DFFL, DFFH, INV), (INV, DFFH, DFFL)],
@@ -123,10 +125,10 @@ def test_tau_and_t0_are_the_instantiated_cells(synthetic_library, mapped, tmp_pa
     for top, (flop, _, _) in DESIGNS.items():
         s = sta_mtbf(path, mapped[top].netlist, SDC, SYNC_F_DATA_HZ, top)
         assert s.launch_cell == flop
-        assert s.tau_s == pytest.approx(cells[flop].tau_s, rel=1e-9)
-        assert s.t0_s == pytest.approx(cells[flop].t0_s, rel=1e-9)
+        check_rel_close(s.tau_s, cells[flop].tau_s, STA_PRINT_REL, "tau", where=top)
+        check_rel_close(s.t0_s, cells[flop].t0_s, STA_PRINT_REL, "T0", where=top)
         mtbf = math.exp(s.t_res_s / cells[flop].tau_s) / (cells[flop].t0_s * s.f_clk_hz * s.f_data_hz)
-        assert s.ln_mtbf == pytest.approx(math.log(mtbf), abs=1e-6)
+        check_close(s.ln_mtbf, math.log(mtbf), 0.0, LN_MTBF_ABS, "ln MTBF", where=top)
 
 
 @pytest.fixture(scope="module")
@@ -163,7 +165,8 @@ def test_a_cell_without_tau_names_its_note_after_its_path(no_tau, sta_both, mapp
         assert getattr(s, attr) == getattr(neg, attr), attr
     assert s.wire_f == neg.wire_f and s.points == neg.points
     h = sta_mtbf(path, mapped["sync2"].netlist, SDC, SYNC_F_DATA_HZ, "sync2")
-    assert h.launch_cell == DFFH and h.tau_s == pytest.approx(3.2e-12, rel=1e-9)
+    assert h.launch_cell == DFFH
+    check_rel_close(h.tau_s, 3.2e-12, STA_PRINT_REL, "tau")
 
 
 def test_a_cell_without_tau_still_has_its_path_checked_by_ngspice(no_tau, tmp_path):
@@ -176,7 +179,8 @@ def test_a_cell_without_tau_still_has_its_path_checked_by_ngspice(no_tau, tmp_pa
     assert deck.is_file() and sub.is_file()
     check, sim, runnable = check_path(make_context("pex", tmp_path), err.path)
     assert check.sta_arrival_s == err.path.arrival_s and check.sim_arrival_s == sim.arrival_s
-    assert 0 < sim.c2q_s < sim.arrival_s and math.isfinite(check.margin)
+    check_increasing([0.0, sim.c2q_s, sim.arrival_s], ["0", "ngspice clock-to-Q", "ngspice arrival"])
+    assert math.isfinite(check.margin)
     assert f"x{err.path.capture} " in runnable.text and f"{err.path.launch_d_pin} 0 PWL(" in runnable.text
 
 

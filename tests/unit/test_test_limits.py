@@ -79,6 +79,32 @@ TOL = L.SHORT_C2Q_TOL_S
 TARGET = 50 * PS
 STOP = 1e-10
 STOP_EDGE = STOP * (1 - L.STOP_TIME_REL)
+LIM = 2 * PS  # a row's limit (CONSTRAINT_TOL's)
+# a plain miss, a unit 1000x small, the constraint arcs at the other edge, a time unit 1000x large
+MISS_TIMES = (L.MARGIN_MAX, L.UNIT_FAULT_MARGIN_MIN, L.WRONG_EDGE_CONSTRAINT_TIMES, L.UNIT_NS_FAULT_TIMES)
+
+
+def _flags(n_missed: int, n: int = 1000) -> list[bool]:
+    """n rows' missed flags, the first n_missed True."""
+    return [True] * n_missed + [False] * (n - n_missed)
+
+
+FLAGS_899 = _flags(899)
+
+
+def _allowed(ref: float, rel: float, abs_tol: float) -> float:
+    return max(rel * abs(ref), abs_tol)
+
+
+# (name, rel, abs, expected, the term that decides there): the negedge times near 20 ps (NEGEDGE_ABS_S
+# decides) and at 1 us (FORMULA_REL decides); the CLK arrival about 0; ln MTBF about 40
+CLOSE_TERMS = [("negedge", L.FORMULA_REL, L.NEGEDGE_ABS_S, 20 * PS, "abs"),
+               ("negedge", L.FORMULA_REL, L.NEGEDGE_ABS_S, 1e-6, "rel"),
+               ("clk-arrival-rise", 0.0, L.CLK_ARRIVAL_ABS_S, 0.0, "abs"),
+               ("clk-arrival-fall", 0.0, L.CLK_ARRIVAL_ABS_S, 105 * PS, "abs"),
+               ("ln-mtbf", 0.0, L.LN_MTBF_ABS, 40.0, "abs")]
+PATH_TIMES = [0.0, 20 * PS, 30 * PS, 210 * PS]
+PATH_NAMES = ("0", "clock-to-Q", "arrival", "period")
 
 EDGES = [
     # -- tau per netlist kind: both ends of both kinds; one tau of a series past
@@ -286,7 +312,8 @@ EDGES = [
     case("at", L.check_listed_fraction, None, 0.0, 100 * L.LISTED_FRACTION_TOL),  # exact: inclusive
     # -- relative agreement with no absolute floor, on fF and ps values, either side
     *[c for name, rel in (("pin-cap", L.PIN_CAP_KIT_REL), ("read-back", L.READ_BACK_REL),
-                          ("formula", L.FORMULA_REL), ("margin", L.MARGIN_RECOMPUTE_REL))
+                          ("formula", L.FORMULA_REL), ("margin", L.MARGIN_RECOMPUTE_REL),
+                          ("sta-print", L.STA_PRINT_REL))
       for ref in (0.5e-15, 13 * PS)
       for c in (case(f"{name}-{ref:g}-above-past", L.check_rel_close, "relative", ref * (1 + rel * UP), ref, rel, "x"),
                 case(f"{name}-{ref:g}-above-inside", L.check_rel_close, None, ref * (1 + rel * DOWN), ref, rel, "x"),
@@ -302,6 +329,87 @@ EDGES = [
     case("fall-past", L.check_transparent_state_wins, "fall", 2e-16, 1.1e-16 * DOWN, 1e-16, 1e-16),
     case("fall-inside", L.check_transparent_state_wins, None, 2e-16, 1.1e-16 * UP, 1e-16, 1e-16),
     case("orders-exchanged", L.check_transparent_state_wins, "rise", 1e-16, 1e-16, 1.25e-16, 1.25e-16),
+    # -- planted faults: at least one row caught
+    case("none", L.check_caught, "the fault was not caught", 0),
+    case("one", L.check_caught, None, L.MIN_CAUGHT_ROWS),
+    # -- missed by `times` x the limit: each figure, either sign of error; the signed forms; one row of
+    #    many; each row against its own limit (limits exchanged between rows fail)
+    *[c for times in MISS_TIMES for sgn, side in ((1, "above"), (-1, "below"))
+      for c in (case(f"x{times:g}-{side}-past", L.check_missed_by, "not above", [sgn * times * LIM * DOWN], [LIM],
+                     times),
+                case(f"x{times:g}-{side}-at", L.check_missed_by, "not above", [sgn * times * LIM], [LIM], times),
+                case(f"x{times:g}-{side}-inside", L.check_missed_by, None, [sgn * times * LIM * UP], [LIM], times))],
+    *[c for sgn in (1, -1)
+      for c in (case(f"signed{sgn:+d}-inside", L.check_missed_by, None, [sgn * LIM * UP], [LIM], 1.0, sgn),
+                case(f"signed{sgn:+d}-past", L.check_missed_by, "not above", [sgn * LIM * DOWN], [LIM], 1.0, sgn),
+                case(f"signed{sgn:+d}-other-sign", L.check_missed_by, "not above", [-sgn * 3 * LIM], [LIM], 1.0, sgn))],
+    *[case(f"one-of-many-{at}-past", L.check_missed_by, f"item [{at}] (row {at})",
+           _planted(6, 3 * LIM, LIM * DOWN, at), [LIM] * 6, 1.0, 0, [f"row {k}" for k in range(6)]) for at in (0, 5)],
+    case("one-of-many-inside", L.check_missed_by, None, _planted(6, 3 * LIM, LIM * UP, 2), [LIM] * 6, 1.0),
+    case("orders-own-limits", L.check_missed_by, None, [3 * PS, 30 * PS], [2 * PS, 20 * PS], 1.0),
+    case("orders-limits-exchanged", L.check_missed_by, "item [0]", [3 * PS, 30 * PS], [20 * PS, 2 * PS], 1.0),
+    case("limit-zero", L.check_missed_by, "not positive", [3 * PS], [0.0], 1.0),
+    case("shapes-differ", L.check_missed_by, "2 errors against 1 limits", [3 * PS, 3 * PS], [LIM], 1.0),
+    case("sign-bad", L.check_missed_by, "not -1, 0 or +1", [3 * PS], [LIM], 1.0, 2),
+    # -- the wrong clock edge answers late: every point below -100 ps, the largest one decides (both orders)
+    case("past", L.check_answers_late, "not below", [-L.WRONG_EDGE_LATE_S * DOWN]),
+    case("at", L.check_answers_late, "not below", [-L.WRONG_EDGE_LATE_S]),
+    case("inside", L.check_answers_late, None, [-L.WRONG_EDGE_LATE_S * UP]),
+    case("early", L.check_answers_late, "not below", [L.WRONG_EDGE_LATE_S * UP]),
+    *[case(f"one-of-many-{at}", L.check_answers_late, f"item [{at}] (p{at})",
+           _planted(5, -120 * PS, -L.WRONG_EDGE_LATE_S * DOWN, at), [f"p{k}" for k in range(5)]) for at in (0, 4)],
+    case("orders-latest-first", L.check_answers_late, "item [1]", [-150 * PS, -99 * PS]),
+    case("orders-latest-last", L.check_answers_late, "item [0]", [-99 * PS, -150 * PS]),
+    # -- at least 90 % of the timed rows miss: at the fraction, one row short, one over; in either order
+    case("past", L.check_missed_fraction, "899 of 1000", FLAGS_899),
+    case("at", L.check_missed_fraction, None, _flags(900)),
+    case("inside", L.check_missed_fraction, None, _flags(901)),
+    case("orders-reversed-past", L.check_missed_fraction, "899 of 1000", FLAGS_899[::-1]),
+    case("orders-reversed-at", L.check_missed_fraction, None, _flags(900)[::-1]),
+    case("not-a-flag", L.check_missed_fraction, "not True or False", [1.0, 0.5]),
+    # -- a SHORTFALLS row against this session: the median's 2 points and a time's 0.5 ps, either side,
+    #    either sign of the measured error
+    *[c for name, tol, ref in (("median", L.LISTED_MEDIAN_TOL, 0.387), ("time", L.LISTED_ERROR_TOL_S, 8.42 * PS))
+      for c in (case(f"{name}-above-past", L.check_listed_near, "apart", ref + tol * UP, ref, tol, name),
+                case(f"{name}-above-inside", L.check_listed_near, None, ref + tol * DOWN, ref, tol, name),
+                case(f"{name}-below-past", L.check_listed_near, "apart", ref - tol * UP, ref, tol, name),
+                case(f"{name}-below-inside", L.check_listed_near, None, ref - tol * DOWN, ref, tol, name),
+                case(f"{name}-negative-error", L.check_listed_near, None, ref, -ref, tol, name),
+                case(f"{name}-negative-error-past", L.check_listed_near, "apart", ref + tol * UP, -ref, tol, name))],
+    case("at", L.check_listed_near, None, 0.5, 0.0, 0.5, "x"),  # exact in binary: inclusive
+    # -- STA's figures: max(rel, abs), each term deciding in turn, either side; an absolute figure about 0
+    *[c for name, rel, tol, ref, decides in CLOSE_TERMS
+      for c in (case(f"{name}-{decides}-above-past", L.check_close, "apart", ref + _allowed(ref, rel, tol) * UP, ref,
+                     rel, tol, "x"),
+                case(f"{name}-{decides}-above-inside", L.check_close, None, ref + _allowed(ref, rel, tol) * DOWN, ref,
+                     rel, tol, "x"),
+                case(f"{name}-{decides}-below-past", L.check_close, "apart", ref - _allowed(ref, rel, tol) * UP, ref,
+                     rel, tol, "x"),
+                case(f"{name}-{decides}-below-inside", L.check_close, None, ref - _allowed(ref, rel, tol) * DOWN, ref,
+                     rel, tol, "x"))],
+    case("at", L.check_close, None, 1.5, 1.0, 0.0, 0.5, "x"),  # exact in binary: inclusive
+    # -- two flops told apart: by tau or by T0 (either of the pair), not when both agree
+    case("tau-apart", L.check_told_apart, None, [13 * PS * (1 + L.STA_PRINT_REL * UP), 1e-10], [13 * PS, 1e-10],
+         L.STA_PRINT_REL, "tau and T0"),
+    case("t0-apart", L.check_told_apart, None, [13 * PS, 1e-10 * (1 - L.STA_PRINT_REL * UP)], [13 * PS, 1e-10],
+         L.STA_PRINT_REL, "tau and T0"),
+    case("both-inside", L.check_told_apart, "cannot be told apart",
+         [13 * PS * (1 + L.STA_PRINT_REL * DOWN), 1e-10 * (1 - L.STA_PRINT_REL * DOWN)], [13 * PS, 1e-10],
+         L.STA_PRINT_REL, "tau and T0"),
+    case("same", L.check_told_apart, "cannot be told apart", [13 * PS, 1e-10], [13 * PS, 1e-10], L.STA_PRINT_REL, "x"),
+    case("shapes-differ", L.check_told_apart, "against", [13 * PS], [13 * PS, 1e-10], L.STA_PRINT_REL, "x"),
+    # -- 0 < clock-to-Q < arrival < period: each neighbour pair exchanged, equal, just apart
+    case("ordered", L.check_increasing, None, PATH_TIMES, PATH_NAMES),
+    case("c2q-arrival-exchanged", L.check_increasing, "clock-to-Q 3e-11 is not below arrival 2e-11",
+         [0.0, 30 * PS, 20 * PS, 210 * PS], PATH_NAMES),
+    case("arrival-period-exchanged", L.check_increasing, "arrival 2.1e-10 is not below period",
+         [0.0, 20 * PS, 210 * PS, 30 * PS], PATH_NAMES),
+    case("equal", L.check_increasing, "arrival 3e-11 is not below period", [0.0, 20 * PS, 30 * PS, 30 * PS],
+         PATH_NAMES),
+    case("zero-slack", L.check_increasing, "0 0 is not below slack", [0.0, 0.0], ("0", "slack")),
+    case("negative-slack", L.check_increasing, "is not below slack", [0.0, -JUST * PS], ("0", "slack")),
+    case("just-positive-slack", L.check_increasing, None, [0.0, JUST * PS], ("0", "slack")),
+    case("names-short", L.check_increasing, "one name each", PATH_TIMES, PATH_NAMES[:3]),
 ]
 
 
@@ -352,6 +460,14 @@ GOOD = {
     L.check_listed_fraction: (0.05, 5.0),
     L.check_rel_close: (1.0, 1.0, L.FORMULA_REL, "x"),
     L.check_transparent_state_wins: (1.25e-16, 1.25e-16, 1e-16, 1e-16),
+    L.check_caught: (1,),
+    L.check_missed_by: ([3 * PS, -30 * PS], [2 * PS, 20 * PS], L.MARGIN_MAX),
+    L.check_answers_late: ([-120 * PS, -130 * PS],),
+    L.check_missed_fraction: (_flags(950),),
+    L.check_listed_near: (0.387, 0.38688, L.LISTED_MEDIAN_TOL, "median"),
+    L.check_close: (20 * PS, 20 * PS, L.FORMULA_REL, L.NEGEDGE_ABS_S, "x"),
+    L.check_told_apart: ([13 * PS, 1e-10], [13.1 * PS, 1e-10], L.STA_PRINT_REL, "x"),
+    L.check_increasing: (PATH_TIMES, PATH_NAMES),
 }
 NOT_DATA = (str, tuple)  # a netlist kind, a name, a table's axes: not measured values
 
@@ -417,6 +533,16 @@ def test_bounds_are_the_moved_ones():
     assert (L.MARGIN_MAX, L.LISTED_FRACTION_TOL) == (1.0, 0.01)
     assert (L.PIN_CAP_KIT_REL, L.READ_BACK_REL, L.FORMULA_REL, L.MARGIN_RECOMPUTE_REL) == (0.05, 1e-5, 1e-6, 1e-6)
     assert L.TRANSPARENT_CAP_RATIO_MIN == 1.1
+    # the fault tests' catches (tests/sim/verify_faults.py, test_verify.py, test_faults_*_session.py)
+    assert (L.MIN_CAUGHT_ROWS, L.UNIT_NS_FAULT_TIMES, L.WRONG_EDGE_CONSTRAINT_TIMES) == (1, 100.0, 50.0)
+    assert (L.WRONG_EDGE_LATE_S, L.MISSED_FRACTION_MIN) == (100e-12, 0.9)
+    # the gate session's SHORTFALLS rows (tests/sim/test_gate_session.py)
+    assert (L.LISTED_MEDIAN_TOL, L.LISTED_ERROR_TOL_S) == (0.02, 0.5e-12)
+    # the downstream check (tests/tools/): held as before, except two the same reading holds tighter
+    # elsewhere: the script's tau and T0 against liberty-parser's (1e-6 in test_downstream.py, 1e-9 in
+    # test_sync_negedge_synthetic.py: now STA_PRINT_REL in both) and the Liberty's tau and T0 against the
+    # fit's (1e-4: now READ_BACK_REL, six digits' rounding)
+    assert (L.STA_PRINT_REL, L.NEGEDGE_ABS_S, L.CLK_ARRIVAL_ABS_S, L.LN_MTBF_ABS) == (1e-9, 1e-16, 1e-18, 1e-6)
 
 
 def test_pytest_approx_would_not_hold_these_bounds():

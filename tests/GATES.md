@@ -74,6 +74,9 @@ does not apply. `tests/unit/test_gates_doc.py` checks that every test named here
 |---|---|---|---|---|---|
 | a hung ngspice (process, version query, live session) | NGSPICE_HANG_S 1800 s (a guard, not a gate) | unit/test_hung_ngspice.py::test_a_hung_process_run_fails_and_publishes_nothing; unit/test_hung_ngspice.py::test_a_live_session_that_stops_answering_fails | unit/test_hung_ngspice.py::test_a_hang_in_a_pool_worker_fails_that_item | n/a | unit/test_hung_ngspice.py::test_no_usable_ngspice_is_one_line |
 | the sim tests' own limits (fit residuals, tau range, runs per edge, median transients, curve against plain, shorter transients, po5 against po10, ...: `tests/limits.py`) | each named there | unit/test_test_limits.py::test_limit_edges | the same | the same | unit/test_test_limits.py::test_garbled_input_fails_with_one_line |
+| the fault tests' catches (`tests/limits.py`: check_caught, check_missed_by, check_answers_late, check_missed_fraction; used by sim/verify_faults.py, sim/test_verify.py, sim/test_faults_new_cells_session.py, sim/test_faults_edges_session.py) | at least 1 row caught; \|error\| > MARGIN_MAX (1), UNIT_FAULT_MARGIN_MIN (10, a capacitance 1000x small), WRONG_EDGE_CONSTRAINT_TIMES (50), UNIT_NS_FAULT_TIMES (100) x its limit; Liberty - simulated < -100 ps (wrong clock edge); >= 90 % of timed rows missed (fs header) | unit/test_test_limits.py::test_limit_edges | the same (one row of six; each row against its own limit) | the same (the latest of two points first or last; limits exchanged between rows) | unit/test_test_limits.py::test_garbled_input_fails_with_one_line |
+| a SHORTFALLS row's measured column against this session's (check_listed_near; sim/test_gate_session.py) | LISTED_MEDIAN_TOL 2 points, LISTED_ERROR_TOL_S 0.5 ps | unit/test_test_limits.py::test_limit_edges | n/a: one row per call (the session test gathers every row off) | n/a: no max | unit/test_test_limits.py::test_garbled_input_fails_with_one_line |
+| STA's figures in the downstream check (check_rel_close, check_close, check_told_apart, check_increasing; tools/test_downstream.py, tools/test_sync_negedge_synthetic.py) | STA_PRINT_REL 1e-9; FORMULA_REL 1e-6 or NEGEDGE_ABS_S 1e-16 s; CLK_ARRIVAL_ABS_S 1e-18 s; LN_MTBF_ABS 1e-6; READ_BACK_REL 1e-5 (tau, T0 against the fit); 0 < clock-to-Q < arrival < period, slack > 0 | unit/test_test_limits.py::test_limit_edges (each term of max(rel, abs) deciding in turn) | the same (tau or T0 told apart) | the same (clock-to-Q and arrival exchanged, arrival and period exchanged) | unit/test_test_limits.py::test_garbled_input_fails_with_one_line |
 | `pytest.approx` in every test | relative only, unless a test names its own `abs` (`tests/conftest.py`) | unit/test_test_limits.py::test_pytest_approx_would_not_hold_these_bounds | n/a | n/a | n/a |
 
 ## Planted faults caught by a value in a simulation of their own
