@@ -396,7 +396,10 @@ not run names the main job alone, and `tests/sim/test_gate_session.py` fails on 
 **What it costs.** `.ci/run` on a clean clone, 2 cores (`taskset -c 0,1`), empty HOME, CI=true,
 2026-12-17: 38 min 40 s (commit 65047c0, the machine otherwise idle) to 45 min 35 s (3954736, other work
 on cores 2-7), 643 tests; the session's pipeline 28-32 min of it (characterization 2495 CPU-s, then
-verify, the gate and the agreement runs about 1300 CPU-s), the tests after it 10-13 min.
+verify, the gate and the agreement runs about 1300 CPU-s), the tests after it 10-13 min. 2026-12-18,
+commit 034f967 (every gate tested at its edges): 36 min 29 s, 2327 tests, the pipeline 23 min 15 s of it,
+the tests after it 13 min (the constraint arcs written with the other CLK edge, re-found out to the
+return edge, 140 s of that; the 1684 new unit tests about 40 s).
 The figure wanted was 30 minutes; it stands in SHORTFALLS (`cost-ci-wall`) with the extrapolation for
 this sample once a latch, the clock gate and the scan flop join it on the plain netlist, from the
 CPU-seconds per arc class measured here: about 90 minutes, against the 60 it must stay under.
@@ -430,7 +433,7 @@ class", "ngspice sessions against a process per point", "The cache"):
   characterization, 35 min on 8 cores before Method C, verify and the agreement runs; everything
   included, scaled from this run's wall per (flop, kind) pair, about 66 min on 8 cores, and 9.9 hours
   at nine corner-flavours (TT, FF, SS x R, L, SL).
-- **CI** (`.ci/run`, 2 cores): 38 min 40 s to 45 min 35 s ("CI sample").
+- **CI** (`.ci/run`, 2 cores): 36 min 29 s to 45 min 35 s ("CI sample").
 
 ## Checks (each one a test; a miss fails CI)
 
