@@ -399,7 +399,8 @@ on cores 2-7), 643 tests; the session's pipeline 28-32 min of it (characterizati
 verify, the gate and the agreement runs about 1300 CPU-s), the tests after it 10-13 min. 2026-12-18,
 commit 034f967 (every gate tested at its edges): 36 min 29 s, 2327 tests, the pipeline 23 min 15 s of it,
 the tests after it 13 min (the constraint arcs written with the other CLK edge, re-found out to the
-return edge, 140 s of that; the 1684 new unit tests about 40 s).
+return edge, 140 s of that; the 1684 new unit tests about 40 s); commit 30d0953: 38 min 53 s, 2509
+tests, beside a fresh main job on cores 2-7.
 The figure wanted was 30 minutes; it stands in SHORTFALLS (`cost-ci-wall`) with the extrapolation for
 this sample once a latch, the clock gate and the scan flop join it on the plain netlist, from the
 CPU-seconds per arc class measured here: about 90 minutes, against the 60 it must stay under.
@@ -407,8 +408,12 @@ CPU-seconds per arc class measured here: about 90 minutes, against the 60 it mus
 ## What a run costs
 
 Measured by the main job `bash run.sh characterize` on an empty `out/`, 8 cores, commit 3954736,
-2026-12-17 (its report, `samples/report.md`: "CPU per cell", "ngspice runs and CPU-seconds per arc
-class", "ngspice sessions against a process per point", "The cache"):
+2026-12-17 (its report's sections "CPU per cell", "ngspice runs and CPU-seconds per arc class", "ngspice
+sessions against a process per point", "The cache"). `samples/report.md` now comes from the same job on
+an empty output folder at commit 30d0953, 2026-12-18, on 6 workers (cores 2-7, beside a CI run on
+cores 0-1): 27 min 25 s wall, characterization 19 min 7 s and 6667 CPU-s, the four libraries byte-equal
+to the 3954736 ones, and verify's rows now include each output's max_capacitance. The figures below are
+3954736's:
 
 - **Wall**: 28 min 34 s (characterization 19 min 28 s, 21738 ngspice points and runs, 9059 CPU-s,
   7.8 cores busy on average; then verify of every candidate and of every written file, the gate, the

@@ -59,4 +59,4 @@ them within its time (cost-ci-wall), and
 | cost-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 4008 (pex), 1575 (cdl); 6699 and 2858 at ae5a7e3 (a process per probe) | main job `bash run.sh characterize` on an empty out/, 8 cores, commit 3954736, 2026-12-17 | The tables hold 5.4x the values of the 3x3 (49 points, not 9) and up to 6 refined CLK columns per table (21 on each kind's 3 flops). The 7x7 columns take 10.5 runs per curve (5.3 per value); a refinement curve takes 16-17: its guess is the chord across a jump, so its bracket widens and its walk runs long. Captures now start from a snapshot of the storing pulse in a live ngspice (README "Captures"): 1.67x (pex) and 1.81x (cdl) less CPU for the same 9502 and 8015 probes. What would bring it down further: a refinement guess from the nearer column's own side (fewer probes per refined curve). |
 | cost-cpu-per-cell-DFFHQNx1 | CPU-seconds for DFFHQNx1's whole characterization (setup/hold, Methods A and B, clock-to-Q, pin capacitance), per netlist kind (main job) | 2.5x below 1085 (pex), 605 (cdl): 434, 242 | 1605 (pex), 768 (cdl); 2507 and 1243 at ae5a7e3 | main job `bash run.sh characterize` on an empty out/, 8 cores, commit 3954736, 2026-12-17 | As cost-setup-hold-cpu-7x7: setup/hold is 81 % of the cell's CPU (1299 of 1605 pex, 582 of 768 cdl), its refinement included; Method A (keeper) was not in the 1085/605 it is measured against. |
 | cost-main-job-wall | the main job (`bash run.sh characterize`: DFFHQNx1, DFFHQNx2, DFFLQNx1, INVx1, both kinds, TT, Methods A, B and C at seven CLK slews, the gate's verify of every candidate and of every written file, agreement) on 8 cores | 10 min | 28 min 34 s on 8 cores (characterization 19 min 28 s, 9059 CPU-s, 7.8 cores busy; verify, gate, agreement and report 9 min); 55 min 15 s on 6 cores beside a CI run at ae5a7e3 | main job `bash run.sh characterize` on an empty out/, 8 cores, commit 3954736, 2026-12-17 | CPU by arc class (pex / cdl): setup/hold 4008 / 1575 s (3 flops, 7x7 plus refinement), Method C 1260 / 677 s, Method B 482 / 290 s, Method A 257 / 145 s, clock-to-Q 221 / 131 s; verify of every candidate and every written file and the agreement runs take the other 9 minutes (their independent decks run as a process each, with the storing pulse). Seven brief cells at this rate: about 2370 CPU-s per flop on both kinds, 16600 CPU-s, 35 minutes on 8 cores before Method C, verify and the agreement (samples/report.md, CPU per cell); everything included about 66 minutes. 10 minutes would need about 3x less CPU again. |
-| cost-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min with today's kinds; 60 min once a latch, the clock gate and the scan flop join the sample | 36 min 29 s to 45 min 35 s over four clean-clone runs (034f967: 36 min 29 s, 2327 tests, the pipeline 23 min 15 s of it, other work on cores 2-7; 643 tests each before: 3954736: 45 min 35 s, other work on cores 2-7; 38e4ec3: 44 min 54 s; 65047c0: 38 min 40 s, the machine otherwise idle); about 90 min extrapolated with DHLx1, ICGx1 and SDFHx1 on the plain netlist; 100 min 15 s at ae5a7e3 (the old sample, a process per probe) | `.ci/run` on a clean clone (empty HOME, CI=true, no stdin, `taskset -c 0,1`), commit 034f967, 2026-12-18; commits 3954736, 38e4ec3 and 65047c0, 2026-12-17 | The session's pipeline (pex: DFFHQNx1 and INVx1; cdl: DFFLQNx1 and INVx1; both pushout settings, Methods A, B and C at 5/10/20 ps, the candidates' verify, the gate, the written files' verify, agreement) took 31 min 37 s (1897 s) at 3954736 and 27 min 42 s at 65047c0, the tests after it 13 min and 10 min. Characterization 2495 CPU-s (pex 1821: setup/hold 1123, Method C 375, Method B 154, Method A 89, clock-to-Q 76; cdl 674: setup/hold 470, Method B 104, Method A 54, clock-to-Q 42); verify, agreement, gate and report about 1300 CPU-s more (0.52 per characterization CPU-s: verify's independent decks still run as a process each with the storing pulse). The extrapolation, from these CPU-seconds per arc class on the plain netlist (DFFLQNx1's), each cell's arcs counted like a flop's and its verify at 0.52 per CPU-s: a latch (a second delay table for D->Q, setup/hold at the closing edge, Methods A and B) about 1080 CPU-s, the clock gate (CLK->GCLK, setup/hold on its enable, Methods A and B) about 1020, the scan flop (setup/hold on D, SI and SE: three table sets) about 2450; +38 min on 2 cores, and their tests (faults, verify) perhaps +7 min: about 90 min. What would bring it down: verify's decks started from a snapshot of their own (verify may not share characterization's code), a refinement guess from the nearer column's own side (cost-setup-hold-cpu-7x7), and the scan flop's SI/SE tables run where they differ from D's. |
+| cost-ci-wall | `.ci/run` on a clean clone of main, 2 cores (`taskset -c 0,1`), empty HOME, CI=true | 30 min with today's kinds; 60 min once a latch, the clock gate and the scan flop join the sample | 36 min 29 s to 45 min 35 s over five clean-clone runs (034f967: 36 min 29 s, 2327 tests, the pipeline 23 min 15 s of it, other work on cores 2-7; 30d0953: 38 min 53 s, 2509 tests, a fresh main job on cores 2-7; 643 tests each before: 3954736: 45 min 35 s, other work on cores 2-7; 38e4ec3: 44 min 54 s; 65047c0: 38 min 40 s, the machine otherwise idle); about 90 min extrapolated with DHLx1, ICGx1 and SDFHx1 on the plain netlist; 100 min 15 s at ae5a7e3 (the old sample, a process per probe) | `.ci/run` on a clean clone (empty HOME, CI=true, no stdin, `taskset -c 0,1`), commits 034f967 and 30d0953, 2026-12-18; commits 3954736, 38e4ec3 and 65047c0, 2026-12-17 | The session's pipeline (pex: DFFHQNx1 and INVx1; cdl: DFFLQNx1 and INVx1; both pushout settings, Methods A, B and C at 5/10/20 ps, the candidates' verify, the gate, the written files' verify, agreement) took 31 min 37 s (1897 s) at 3954736 and 27 min 42 s at 65047c0, the tests after it 13 min and 10 min. Characterization 2495 CPU-s (pex 1821: setup/hold 1123, Method C 375, Method B 154, Method A 89, clock-to-Q 76; cdl 674: setup/hold 470, Method B 104, Method A 54, clock-to-Q 42); verify, agreement, gate and report about 1300 CPU-s more (0.52 per characterization CPU-s: verify's independent decks still run as a process each with the storing pulse). The extrapolation, from these CPU-seconds per arc class on the plain netlist (DFFLQNx1's), each cell's arcs counted like a flop's and its verify at 0.52 per CPU-s: a latch (a second delay table for D->Q, setup/hold at the closing edge, Methods A and B) about 1080 CPU-s, the clock gate (CLK->GCLK, setup/hold on its enable, Methods A and B) about 1020, the scan flop (setup/hold on D, SI and SE: three table sets) about 2450; +38 min on 2 cores, and their tests (faults, verify) perhaps +7 min: about 90 min. What would bring it down: verify's decks started from a snapshot of their own (verify may not share characterization's code), a refinement guess from the nearer column's own side (cost-setup-hold-cpu-7x7), and the scan flop's SI/SE tables run where they differ from D's. |

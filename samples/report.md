@@ -8,10 +8,10 @@ Each library is written with only the entries that passed their checks (the inde
 
 | library | entries written | worst margin written | entries left out | units left out |
 |---|---|---|---|---|
-| pex_po10 | 60 | 0.614 | 0 | 0 |
-| pex_po5 | 60 | 0.614 | 0 | 0 |
-| cdl_po10 | 8 | 0.647 | 54 | 3 |
-| cdl_po5 | 8 | 0.647 | 54 | 3 |
+| pex_po10 | 80 | 0.614 | 0 | 0 |
+| pex_po5 | 80 | 0.614 | 0 | 0 |
+| cdl_po10 | 13 | 0.647 | 69 | 3 |
+| cdl_po5 | 13 | 0.647 | 69 | 3 |
 
 Left out:
 
@@ -33,190 +33,206 @@ worst_margin = worst |error| / allowed limit (1.0 = on the limit). Sense rows co
 | library | cell | entry | points | median_err | worst_err | worst_margin | failed |
 |---|---|---|---|---|---|---|---|
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 37 | 0.302 ps | 0.661 ps | 0.25 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 37 | 0.275 ps | 0.614 ps | 0.26 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0064 (ln of window) | 0.0064 (ln of window) | 0.03 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.052 ps | 0.052 ps | 0.20 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.012 ps | 0.012 ps | 0.05 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.254 ps | 0.452 ps | 0.23 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 37 | 0.066 ps | 0.447 ps | 0.08 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.081 ps | 0.264 ps | 0.13 | 0 |
-| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
+| cdl_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 37 | 0.069 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 37 | 0.347 ps | 0.695 ps | 0.23 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 37 | 0.304 ps | 0.658 ps | 0.24 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0107 (ln of window) | 0.0107 (ln of window) | 0.05 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.045 ps | 0.045 ps | 0.17 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.048 ps | 0.048 ps | 0.18 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.317 ps | 0.446 ps | 0.22 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.406 ps | 0.07 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 37 | 0.075 ps | 0.406 ps | 0.07 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.083 ps | 0.263 ps | 0.13 | 0 |
-| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
+| cdl_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 37 | 0.065 ps | 0.235 ps | 0.04 | 0 |
 | cdl_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 37 | 0.329 ps | 0.662 ps | 0.25 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 37 | 0.334 ps | 0.691 ps | 0.25 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0096 (ln of window) | 0.0096 (ln of window) | 0.04 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.022 ps | 0.022 ps | 0.08 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.122 ps | 0.274 ps | 0.14 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 37 | 0.075 ps | 0.272 ps | 0.04 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.282 ps | 0.411 ps | 0.21 | 0 |
-| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
+| cdl_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 37 | 0.081 ps | 0.279 ps | 0.04 | 0 |
 | cdl_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
-| cdl_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.051 ps | 2.857 ps | 0.64 | 0 |
-| cdl_po10 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.102 ps | 0.65 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | cell_fall | 37 | 0.033 ps | 2.857 ps | 0.64 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | cell_rise | 37 | 0.128 ps | 3.102 ps | 0.65 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
-| cdl_po10 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.310 ps | 2.658 ps | 0.47 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | fall_transition | 37 | 0.285 ps | 2.658 ps | 0.47 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
-| cdl_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.231 ps | 3.018 ps | 0.55 | 0 |
+| cdl_po10 | INVx1_ASAP7_75t_R | rise_transition | 37 | 0.198 ps | 3.018 ps | 0.55 | 0 |
 | cdl_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.311 ps | 0.661 ps | 0.25 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.276 ps | 0.614 ps | 0.26 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 37 | 0.302 ps | 0.661 ps | 0.25 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 37 | 0.275 ps | 0.614 ps | 0.26 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0064 (ln of window) | 0.0064 (ln of window) | 0.03 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.052 ps | 0.052 ps | 0.20 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.012 ps | 0.012 ps | 0.05 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.346 ps | 0.821 ps | 0.41 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.079 ps | 0.447 ps | 0.08 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 37 | 0.066 ps | 0.447 ps | 0.08 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.093 ps | 0.285 ps | 0.14 | 0 |
-| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.065 ps | 0.268 ps | 0.03 | 0 |
+| cdl_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 37 | 0.069 ps | 0.268 ps | 0.03 | 0 |
 | cdl_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.356 ps | 0.695 ps | 0.23 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.305 ps | 0.658 ps | 0.24 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 37 | 0.347 ps | 0.695 ps | 0.23 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 37 | 0.304 ps | 0.658 ps | 0.24 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0107 (ln of window) | 0.0107 (ln of window) | 0.05 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.045 ps | 0.045 ps | 0.17 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.048 ps | 0.048 ps | 0.18 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0025 fF | 0.16 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.335 ps | 0.456 ps | 0.23 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.076 ps | 0.406 ps | 0.07 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 37 | 0.075 ps | 0.406 ps | 0.07 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.091 ps | 0.310 ps | 0.16 | 0 |
-| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.062 ps | 0.201 ps | 0.04 | 0 |
+| cdl_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 37 | 0.065 ps | 0.235 ps | 0.04 | 0 |
 | cdl_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.335 ps | 0.662 ps | 0.25 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.334 ps | 0.691 ps | 0.25 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 37 | 0.329 ps | 0.662 ps | 0.25 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 37 | 0.334 ps | 0.691 ps | 0.25 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0096 (ln of window) | 0.0096 (ln of window) | 0.04 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.022 ps | 0.022 ps | 0.08 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.016 ps | 0.016 ps | 0.06 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.16 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.118 ps | 0.268 ps | 0.13 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.071 ps | 0.272 ps | 0.04 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 37 | 0.075 ps | 0.272 ps | 0.04 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0010 fF | 0.0018 fF | 0.12 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.220 ps | 0.412 ps | 0.21 | 0 |
-| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.076 ps | 0.279 ps | 0.04 | 0 |
+| cdl_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 37 | 0.081 ps | 0.279 ps | 0.04 | 0 |
 | cdl_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
-| cdl_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.051 ps | 2.857 ps | 0.64 | 0 |
-| cdl_po5 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.102 ps | 0.65 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | cell_fall | 37 | 0.033 ps | 2.857 ps | 0.64 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | cell_rise | 37 | 0.128 ps | 3.102 ps | 0.65 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
-| cdl_po5 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.310 ps | 2.658 ps | 0.47 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | fall_transition | 37 | 0.285 ps | 2.658 ps | 0.47 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
-| cdl_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.231 ps | 3.018 ps | 0.55 | 0 |
+| cdl_po5 | INVx1_ASAP7_75t_R | rise_transition | 37 | 0.198 ps | 3.018 ps | 0.55 | 0 |
 | cdl_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_fall | 37 | 0.530 ps | 1.202 ps | 0.22 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | cell_rise | 37 | 0.402 ps | 1.104 ps | 0.21 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0129 (ln of window) | 0.0129 (ln of window) | 0.06 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.074 ps | 0.074 ps | 0.11 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.018 ps | 0.018 ps | 0.03 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.167 ps | 0.821 ps | 0.41 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | fall_transition | 37 | 0.178 ps | 1.757 ps | 0.17 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.113 ps | 0.527 ps | 0.26 | 0 |
-| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
+| pex_po10 | DFFHQNx1_ASAP7_75t_R | rise_transition | 37 | 0.147 ps | 0.333 ps | 0.07 | 0 |
 | pex_po10 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.272 ps | 0.20 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_fall | 37 | 0.639 ps | 1.692 ps | 0.21 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | cell_rise | 37 | 0.422 ps | 1.272 ps | 0.20 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0405 (ln of window) | 0.0405 (ln of window) | 0.18 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.084 ps | 0.084 ps | 0.12 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.086 ps | 0.086 ps | 0.13 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.174 ps | 0.832 ps | 0.42 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | fall_transition | 37 | 0.237 ps | 2.359 ps | 0.23 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.124 ps | 0.508 ps | 0.25 | 0 |
-| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
+| pex_po10 | DFFHQNx2_ASAP7_75t_R | rise_transition | 37 | 0.176 ps | 0.559 ps | 0.11 | 0 |
 | pex_po10 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.641 ps | 2.166 ps | 0.24 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.488 ps | 1.393 ps | 0.24 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_fall | 37 | 0.618 ps | 2.166 ps | 0.24 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | cell_rise | 37 | 0.479 ps | 1.393 ps | 0.24 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.062 ps | 0.062 ps | 0.09 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | - | 1 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.128 ps | 0.444 ps | 0.22 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | fall_transition | 37 | 0.184 ps | 2.707 ps | 0.23 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.033 ps | 0.673 ps | 0.34 | 0 |
-| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.394 ps | 0.18 | 0 |
+| pex_po10 | DFFLQNx1_ASAP7_75t_R | rise_transition | 37 | 0.143 ps | 1.394 ps | 0.18 | 0 |
 | pex_po10 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
-| pex_po10 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
-| pex_po10 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.054 ps | 0.61 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | cell_fall | 37 | 0.016 ps | 2.787 ps | 0.61 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | cell_rise | 37 | 0.151 ps | 3.054 ps | 0.61 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
-| pex_po10 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.291 ps | 2.652 ps | 0.43 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | fall_transition | 37 | 0.250 ps | 2.652 ps | 0.43 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
-| pex_po10 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.014 ps | 0.50 | 0 |
+| pex_po10 | INVx1_ASAP7_75t_R | rise_transition | 37 | 0.163 ps | 3.014 ps | 0.50 | 0 |
 | pex_po10 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 36 | 0.531 ps | 1.202 ps | 0.22 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 36 | 0.416 ps | 1.104 ps | 0.21 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_fall | 37 | 0.530 ps | 1.202 ps | 0.22 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | cell_rise | 37 | 0.402 ps | 1.104 ps | 0.21 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0129 (ln of window) | 0.0129 (ln of window) | 0.06 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.074 ps | 0.074 ps | 0.11 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | 0.018 ps | 0.018 ps | 0.03 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.168 ps | 0.668 ps | 0.33 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 36 | 0.176 ps | 1.757 ps | 0.17 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | fall_transition | 37 | 0.178 ps | 1.757 ps | 0.17 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.153 ps | 0.527 ps | 0.26 | 0 |
-| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 36 | 0.147 ps | 0.333 ps | 0.07 | 0 |
+| pex_po5 | DFFHQNx1_ASAP7_75t_R | rise_transition | 37 | 0.147 ps | 0.333 ps | 0.07 | 0 |
 | pex_po5 | DFFHQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 36 | 0.673 ps | 1.692 ps | 0.21 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 36 | 0.461 ps | 1.272 ps | 0.20 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_fall | 37 | 0.639 ps | 1.692 ps | 0.21 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | cell_rise | 37 | 0.422 ps | 1.272 ps | 0.20 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_t0_b | 1 | 0.0405 (ln of window) | 0.0405 (ln of window) | 0.18 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_a | 1 | 0.084 ps | 0.084 ps | 0.12 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | ensettle_tau_b | 1 | 0.086 ps | 0.086 ps | 0.13 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_capacitance | 2 | 0.0020 fF | 0.0039 fF | 0.14 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_constraint | 6 | 0.183 ps | 0.699 ps | 0.35 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 36 | 0.219 ps | 2.359 ps | 0.23 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | fall_transition | 37 | 0.237 ps | 2.359 ps | 0.23 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_capacitance | 2 | 0.0013 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_constraint | 6 | 0.137 ps | 0.510 ps | 0.26 | 0 |
-| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 36 | 0.189 ps | 0.559 ps | 0.11 | 0 |
+| pex_po5 | DFFHQNx2_ASAP7_75t_R | rise_transition | 37 | 0.176 ps | 0.559 ps | 0.11 | 0 |
 | pex_po5 | DFFHQNx2_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 36 | 0.641 ps | 2.166 ps | 0.24 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 36 | 0.488 ps | 1.393 ps | 0.24 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_fall | 37 | 0.618 ps | 2.166 ps | 0.24 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | cell_rise | 37 | 0.479 ps | 1.393 ps | 0.24 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_a | 1 | 0.062 ps | 0.062 ps | 0.09 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | ensettle_tau_b | 1 | - | - | - | 1 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_capacitance | 2 | 0.0021 fF | 0.0040 fF | 0.15 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_constraint | 6 | 0.130 ps | 0.481 ps | 0.24 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 36 | 0.184 ps | 2.707 ps | 0.23 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | fall_transition | 37 | 0.184 ps | 2.707 ps | 0.23 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_capacitance | 2 | 0.0014 fF | 0.0026 fF | 0.09 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_constraint | 6 | 0.067 ps | 0.625 ps | 0.31 | 0 |
-| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 36 | 0.142 ps | 1.394 ps | 0.18 | 0 |
+| pex_po5 | DFFLQNx1_ASAP7_75t_R | rise_transition | 37 | 0.143 ps | 1.394 ps | 0.18 | 0 |
 | pex_po5 | DFFLQNx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | capacitance | 1 | 0.0001 fF | 0.0001 fF | 0.00 | 0 |
-| pex_po5 | INVx1_ASAP7_75t_R | cell_fall | 36 | 0.034 ps | 2.787 ps | 0.61 | 0 |
-| pex_po5 | INVx1_ASAP7_75t_R | cell_rise | 36 | 0.157 ps | 3.054 ps | 0.61 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | cell_fall | 37 | 0.016 ps | 2.787 ps | 0.61 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | cell_rise | 37 | 0.151 ps | 3.054 ps | 0.61 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | fall_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
-| pex_po5 | INVx1_ASAP7_75t_R | fall_transition | 36 | 0.291 ps | 2.652 ps | 0.43 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | fall_transition | 37 | 0.250 ps | 2.652 ps | 0.43 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | max_capacitance | 1 | 0.0000 fF | 0.0000 fF | 0.00 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | rise_capacitance | 1 | 0.0002 fF | 0.0002 fF | 0.01 | 0 |
-| pex_po5 | INVx1_ASAP7_75t_R | rise_transition | 36 | 0.170 ps | 3.014 ps | 0.50 | 0 |
+| pex_po5 | INVx1_ASAP7_75t_R | rise_transition | 37 | 0.163 ps | 3.014 ps | 0.50 | 0 |
 | pex_po5 | INVx1_ASAP7_75t_R | timing_sense | 1 | - | - | - | 0 |
 
 ![verify cdl_po10](figures/verify_cdl_po10.png)
@@ -328,18 +344,18 @@ Fit `c2q = t_a - tau ln|dt - dt_meta|` on the capture side; T0 = 2 exp(t_a/tau);
 
 | kind | cell | D edge | tau (ps) | T0 (s) | t_a (ps) | undisturbed c2q (ps) | fit points | \|dt-dt_meta\| (s) | rms / max resid (ps) | floor (s) | stop | runs | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.979 | 2.634e-10 | -113.3 | 32.5 | 14.0 | 1.8e-19..3.2e-16 | 0.035 / 0.073 | 4.7e-21 | ordering | 61 | 46 |
-| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.931 | 2.752e-10 | -112.0 | 30.6 | 13.0 | 5.6e-19..5.6e-16 | 0.072 / 0.141 | 2.3e-21 | ordering | 63 | 45 |
-| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.245 | 2.488e-10 | -119.6 | 35.9 | 15.0 | 1.0e-19..3.2e-16 | 0.094 / 0.239 | 7.3e-23 | ordering | 71 | 57 |
-| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.076 | 1.723e-10 | -117.6 | 32.2 | 14.0 | 1.8e-19..3.2e-16 | 0.124 / 0.267 | 9.3e-21 | ordering | 59 | 46 |
-| cdl | DFFLQNx1_ASAP7_75t_R | rise | 4.994 | 9.684e-10 | -107.1 | 33.0 | 15.0 | 3.2e-19..1.0e-15 | 0.063 / 0.149 | 4.7e-21 | ordering | 61 | 52 |
-| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.950 | 1.307e-10 | -116.1 | 31.8 | 12.0 | 3.2e-19..1.8e-16 | 0.053 / 0.101 | 4.7e-21 | ordering | 61 | 44 |
-| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.175 | 1.342e-10 | -308.6 | 58.2 | 13.0 | 1.8e-18..1.8e-15 | 0.157 / 0.383 | 1.2e-21 | ordering | 64 | 81 |
-| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.022 | 1.402e-10 | -304.5 | 58.4 | 13.0 | 1.8e-18..1.8e-15 | 0.182 / 0.374 | 3.7e-20 | ordering | 54 | 66 |
-| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.726 | 1.510e-10 | -319.9 | 65.2 | 11.0 | 3.2e-18..1.0e-15 | 0.109 / 0.160 | 4.7e-21 | ordering | 61 | 83 |
-| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.512 | 9.342e-11 | -321.4 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.270 / 0.607 | 9.3e-21 | ordering | 59 | 80 |
-| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.202 | 2.854e-10 | -299.3 | 64.5 | 16.0 | 3.2e-19..1.8e-15 | 0.156 / 0.397 | 9.3e-21 | ordering | 59 | 79 |
-| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | - | - | - | - | - | - | - | FitError: the log-linear run holds 4 points (indices 4..7), the fit needs at least 6 | 72 | 92 |
+| cdl | DFFHQNx1_ASAP7_75t_R | rise | 4.979 | 2.634e-10 | -113.3 | 32.5 | 14.0 | 1.8e-19..3.2e-16 | 0.035 / 0.073 | 4.7e-21 | ordering | 61 | 38 |
+| cdl | DFFHQNx1_ASAP7_75t_R | fall | 4.931 | 2.752e-10 | -112.0 | 30.6 | 13.0 | 5.6e-19..5.6e-16 | 0.072 / 0.141 | 2.3e-21 | ordering | 63 | 39 |
+| cdl | DFFHQNx2_ASAP7_75t_R | rise | 5.245 | 2.488e-10 | -119.6 | 35.9 | 15.0 | 1.0e-19..3.2e-16 | 0.094 / 0.239 | 7.3e-23 | ordering | 71 | 44 |
+| cdl | DFFHQNx2_ASAP7_75t_R | fall | 5.076 | 1.723e-10 | -117.6 | 32.2 | 14.0 | 1.8e-19..3.2e-16 | 0.124 / 0.267 | 9.3e-21 | ordering | 59 | 37 |
+| cdl | DFFLQNx1_ASAP7_75t_R | rise | 4.994 | 9.684e-10 | -107.1 | 33.0 | 15.0 | 3.2e-19..1.0e-15 | 0.063 / 0.149 | 4.7e-21 | ordering | 61 | 38 |
+| cdl | DFFLQNx1_ASAP7_75t_R | fall | 4.950 | 1.307e-10 | -116.1 | 31.8 | 12.0 | 3.2e-19..1.8e-16 | 0.053 / 0.101 | 4.7e-21 | ordering | 61 | 38 |
+| pex | DFFHQNx1_ASAP7_75t_R | rise | 13.175 | 1.342e-10 | -308.6 | 58.2 | 13.0 | 1.8e-18..1.8e-15 | 0.157 / 0.383 | 1.2e-21 | ordering | 64 | 72 |
+| pex | DFFHQNx1_ASAP7_75t_R | fall | 13.022 | 1.402e-10 | -304.5 | 58.4 | 13.0 | 1.8e-18..1.8e-15 | 0.182 / 0.374 | 3.7e-20 | ordering | 54 | 59 |
+| pex | DFFHQNx2_ASAP7_75t_R | rise | 13.726 | 1.510e-10 | -319.9 | 65.2 | 11.0 | 3.2e-18..1.0e-15 | 0.109 / 0.160 | 4.7e-21 | ordering | 61 | 71 |
+| pex | DFFHQNx2_ASAP7_75t_R | fall | 13.512 | 9.342e-11 | -321.4 | 61.0 | 16.0 | 1.8e-19..1.0e-15 | 0.270 / 0.607 | 9.3e-21 | ordering | 59 | 68 |
+| pex | DFFLQNx1_ASAP7_75t_R | rise | 13.202 | 2.854e-10 | -299.3 | 64.5 | 16.0 | 3.2e-19..1.8e-15 | 0.156 / 0.397 | 9.3e-21 | ordering | 59 | 64 |
+| pex | DFFLQNx1_ASAP7_75t_R | fall | no fit | - | - | - | - | - | - | - | FitError: the log-linear run holds 4 points (indices 4..7), the fit needs at least 6 | 72 | 77 |
 
 ## Metastability, Method A (the keeper)
 
@@ -347,18 +363,18 @@ CLK held at VDD and D at 0 (the post-edge state); the loop that resolves is the 
 
 | kind | cell | sign | D edge | tau_A (ps) | Vmeta DC (V) | Vmeta .ic (V) | loop gain | fit points | \|dV\| (V) | rms / max resid (ps) | floor (V) | stop | sweep sessions / points | all sessions / points run / cached | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 50 |
-| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 50 |
-| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 40 |
-| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 40 |
-| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 49 |
-| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 49 |
-| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 87 |
-| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 87 |
-| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 89 |
-| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 89 |
-| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 75 |
-| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 75 |
+| cdl | DFFHQNx1_ASAP7_75t_R | up | fall | 5.164 | 0.347525556 | 0.347525550 | 2273 | 9 | 5.6e-08..5.6e-06 | 0.037 / 0.072 | 3.2e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 34 |
+| cdl | DFFHQNx1_ASAP7_75t_R | down | rise | 5.157 | 0.347525556 | 0.347525550 | 2273 | 8 | 1.0e-07..5.6e-06 | 0.066 / 0.140 | 5.6e-10 | wrong | 1 / 57 | 17 / 73 / 0 | 34 |
+| cdl | DFFHQNx2_ASAP7_75t_R | up | fall | 5.468 | 0.347525515 | 0.347525557 | 2284 | 9 | 5.6e-08..5.6e-06 | 0.026 / 0.056 | 3.2e-09 | wrong | 1 / 55 | 18 / 72 / 0 | 34 |
+| cdl | DFFHQNx2_ASAP7_75t_R | down | rise | 5.467 | 0.347525515 | 0.347525557 | 2284 | 10 | 3.2e-08..5.6e-06 | 0.069 / 0.155 | 1.8e-09 | ordering | 1 / 55 | 18 / 72 / 0 | 34 |
+| cdl | DFFLQNx1_ASAP7_75t_R | up | fall | 5.141 | 0.347525511 | 0.347525549 | 2287 | 11 | 1.8e-08..5.6e-06 | 0.067 / 0.143 | 1.0e-09 | ordering | 1 / 58 | 17 / 74 / 0 | 35 |
+| cdl | DFFLQNx1_ASAP7_75t_R | down | rise | 5.180 | 0.347525511 | 0.347525549 | 2287 | 9 | 5.6e-08..5.6e-06 | 0.055 / 0.134 | 1.0e-09 | wrong | 1 / 58 | 17 / 74 / 0 | 35 |
+| pex | DFFHQNx1_ASAP7_75t_R | up | fall | 13.768 | 0.347524525 | 0.347524529 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.057 / 0.129 | 1.0e-09 | ordering | 1 / 58 | 20 / 77 / 0 | 64 |
+| pex | DFFHQNx1_ASAP7_75t_R | down | rise | 13.840 | 0.347524525 | 0.347524529 | 2276 | 11 | 1.8e-08..5.6e-06 | 0.318 / 0.732 | 1.0e-09 | wrong | 1 / 58 | 20 / 77 / 0 | 64 |
+| pex | DFFHQNx2_ASAP7_75t_R | up | fall | 14.478 | 0.347524530 | 0.347524534 | 2276 | 9 | 5.6e-08..5.6e-06 | 0.105 / 0.208 | 1.0e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 63 |
+| pex | DFFHQNx2_ASAP7_75t_R | down | rise | 14.601 | 0.347524530 | 0.347524534 | 2276 | 10 | 3.2e-08..5.6e-06 | 0.130 / 0.297 | 1.8e-09 | ordering | 1 / 57 | 17 / 73 / 0 | 63 |
+| pex | DFFLQNx1_ASAP7_75t_R | up | fall | 13.657 | 0.347524562 | 0.347524560 | 2274 | 12 | 1.0e-08..5.6e-06 | 0.267 / 0.647 | 5.6e-10 | wrong | 1 / 57 | 18 / 74 / 0 | 62 |
+| pex | DFFLQNx1_ASAP7_75t_R | down | rise | 13.788 | 0.347524562 | 0.347524560 | 2274 | 9 | 5.6e-08..5.6e-06 | 0.038 / 0.077 | 3.2e-09 | ordering | 1 / 57 | 18 / 74 / 0 | 62 |
 
 ## Where the methods agree
 
@@ -400,25 +416,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 5.005 | 102 (23) | 46 |
-| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.952 | 90 (23) | 41 |
+| 5 | 6.69 | 7.15 | 6.278 | 0.41 | 5.005 | 102 (23) | 36 |
+| 10 | 5.82 | 6.20 | 5.530 | 0.29 | 4.952 | 90 (23) | 31 |
 | 20 | 4.88 | 5.09 | 4.643 | 0.24 | 4.979 | 95 (82) | 1 |
-| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 4.989 | 88 (23) | 40 |
-| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.982 | 93 (23) | 48 |
-| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.986 | 93 (24) | 60 |
-| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.976 | 107 (21) | 108 |
+| 40 | 3.63 | 3.72 | 3.486 | 0.14 | 4.989 | 88 (23) | 32 |
+| 80 | 1.97 | 2.08 | 1.898 | 0.07 | 4.982 | 93 (23) | 39 |
+| 160 | -0.15 | -0.15 | -0.247 | 0.10 | 4.986 | 93 (24) | 47 |
+| 320 | -2.94 | -2.94 | -2.991 | 0.05 | 4.976 | 107 (25) | 79 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.913 | 94 (23) | 44 |
-| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.954 | 98 (23) | 46 |
-| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.931 | 103 (84) | 2 |
-| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 98 (23) | 45 |
-| 80 | -8.30 | 6.18 | -9.214 | 0.91 | 4.912 | 109 (23) | 59 |
-| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.934 | 109 (24) | 64 |
-| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.847 | 103 (19) | 106 |
+| 5 | 5.33 | 6.59 | 4.167 | 1.16 | 4.913 | 94 (23) | 33 |
+| 10 | 3.76 | 5.22 | 2.739 | 1.02 | 4.954 | 98 (23) | 33 |
+| 20 | 1.16 | 2.97 | 0.110 | 1.05 | 4.931 | 103 (84) | 1 |
+| 40 | -2.88 | 5.01 | -3.876 | 1.00 | failed | 98 (23) | 34 |
+| 80 | -8.30 | 6.18 | -9.214 | 0.91 | 4.912 | 109 (23) | 46 |
+| 160 | -15.19 | 7.33 | -15.900 | 0.71 | 4.934 | 109 (24) | 52 |
+| 320 | -1.49 | 9.58 | -24.163 | 22.68 | 4.847 | 103 (20) | 73 |
 
 Fits against CLK slew:
 
@@ -435,7 +451,7 @@ Failures (no value written for these):
 
 - D fall, CLK slew 40 ps, tau: FitError: the log-linear run holds 2 points (indices 5..6), the fit needs at least 6
 
-cdl: 1382 ngspice runs (438 read from the run cache), 709 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+cdl: 1382 ngspice runs (443 read from the run cache), 537 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C cdl](figures/method_c_cdl.png)
 
@@ -445,25 +461,25 @@ D rise:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.196 | 110 (23) | 107 |
-| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.197 | 87 (23) | 89 |
-| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.175 | 96 (85) | 3 |
-| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.178 | 90 (23) | 87 |
-| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.215 | 103 (23) | 108 |
-| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.218 | 93 (24) | 109 |
-| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.104 | 89 (19) | 149 |
+| 5 | 13.68 | 16.30 | 10.552 | 3.13 | 13.196 | 110 (23) | 78 |
+| 10 | 12.17 | 14.43 | 9.559 | 2.61 | 13.197 | 87 (23) | 56 |
+| 20 | 10.00 | 11.75 | 7.949 | 2.05 | 13.175 | 96 (85) | 2 |
+| 40 | 7.07 | 8.28 | 5.570 | 1.50 | 13.178 | 90 (23) | 62 |
+| 80 | 3.23 | 4.09 | 2.138 | 1.09 | 13.215 | 103 (23) | 85 |
+| 160 | -1.89 | -1.16 | -2.696 | 0.80 | 13.218 | 93 (24) | 85 |
+| 320 | -8.74 | -8.20 | -9.266 | 0.53 | 13.104 | 89 (25) | 99 |
 
 D fall:
 
 | CLK slew (ps) | setup po10 (ps) | setup po5 (ps) | dt_meta (ps) | width (ps) | tau (ps) | runs (cached) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.048 | 106 (23) | 102 |
-| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.079 | 104 (23) | 96 |
+| 5 | 5.31 | 10.23 | 1.690 | 3.62 | 13.048 | 106 (23) | 72 |
+| 10 | 3.84 | 8.78 | 0.328 | 3.51 | 13.079 | 104 (23) | 72 |
 | 20 | 0.79 | 5.63 | -2.595 | 3.38 | 13.022 | 87 (75) | 2 |
-| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 12.991 | 89 (23) | 76 |
-| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.091 | 101 (23) | 109 |
-| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 13.021 | 95 (24) | 104 |
-| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.076 | 111 (16) | 183 |
+| 40 | -5.28 | -0.47 | -8.327 | 3.05 | 12.991 | 89 (23) | 58 |
+| 80 | -14.61 | -9.51 | -17.159 | 2.55 | 13.091 | 101 (23) | 76 |
+| 160 | -27.32 | 2.24 | -29.297 | 1.97 | 13.021 | 95 (24) | 82 |
+| 320 | -43.96 | 4.99 | -45.395 | 1.44 | 13.076 | 111 (25) | 121 |
 
 Fits against CLK slew:
 
@@ -476,7 +492,7 @@ Fits against CLK slew:
 | fall | setup_po5 | 7 | -0.0071 ± 0.0257 | 3.77 ± 3.60 | +75.5% | 6.11 | 0.0104 | 97.7% |
 | fall | width | 7 | -0.0069 ± 0.0010 | 3.42 ± 0.13 | +237.7% | 0.23 | 0.0090 | 90.2% |
 
-pex: 1361 ngspice runs (427 read from the run cache), 1324 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
+pex: 1361 ngspice runs (442 read from the run cache), 949 CPU-seconds (runs simulated for Method C; a cache hit costs none here).
 
 ![Method C pex](figures/method_c_pex.png)
 
@@ -488,30 +504,30 @@ Transients per constraint value: cdl: median 5.0, mean 5.45 over 1470 values, pe
 
 | kind | cell | arc | D edge | values | runs | median runs/value | mean runs/value | references / bracket / refine / walk | CPU-s |
 |---|---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 407 | 4.0 | 4.15 | 49 / 119 / 223 / 16 | 56 |
-| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1338 | 7.0 | 7.35 | 91 / 305 / 715 / 227 | 228 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 124 |
-| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 112 | 563 | 5.0 | 5.03 | 56 / 152 / 304 / 51 | 175 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 406 | 4.0 | 4.14 | 49 / 119 / 222 / 16 | 60 |
-| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1321 | 7.0 | 7.26 | 91 / 307 / 683 / 240 | 213 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 97 |
-| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 112 | 564 | 5.0 | 5.04 | 56 / 146 / 313 / 49 | 147 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1275 | 6.5 | 7.01 | 91 / 309 / 670 / 205 | 174 |
-| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 56 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 112 | 541 | 4.5 | 4.83 | 56 / 147 / 292 / 46 | 147 |
-| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 409 | 4.0 | 4.17 | 49 / 114 / 220 / 26 | 99 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 112 | 529 | 4.5 | 4.72 | 56 / 157 / 266 / 50 | 172 |
-| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1509 | 8.0 | 8.29 | 91 / 274 / 822 / 322 | 489 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 247 |
-| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 126 | 647 | 5.0 | 5.13 | 63 / 180 / 325 / 79 | 390 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 112 | 527 | 4.5 | 4.71 | 56 / 157 / 268 / 46 | 178 |
-| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1502 | 8.5 | 8.25 | 91 / 271 / 797 / 343 | 549 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 237 |
-| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 126 | 656 | 5.0 | 5.21 | 63 / 182 / 328 / 83 | 417 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1539 | 8.5 | 8.46 | 91 / 284 / 821 / 343 | 515 |
-| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 126 | 624 | 5.0 | 4.95 | 63 / 167 / 339 / 55 | 197 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 126 | 650 | 5.0 | 5.16 | 63 / 175 / 342 / 70 | 371 |
-| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 245 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | rise | 98 | 407 | 4.0 | 4.15 | 49 / 119 / 223 / 16 | 40 |
+| cdl | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1338 | 7.0 | 7.35 | 91 / 305 / 715 / 227 | 162 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 388 | 4.0 | 3.96 | 49 / 111 / 206 / 22 | 80 |
+| cdl | DFFHQNx1_ASAP7_75t_R | hold | fall | 112 | 563 | 5.0 | 5.03 | 56 / 152 / 304 / 51 | 125 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | rise | 98 | 406 | 4.0 | 4.14 | 49 / 119 / 222 / 16 | 40 |
+| cdl | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1321 | 7.0 | 7.26 | 91 / 307 / 683 / 240 | 172 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 399 | 4.0 | 4.07 | 49 / 114 / 214 / 22 | 83 |
+| cdl | DFFHQNx2_ASAP7_75t_R | hold | fall | 112 | 564 | 5.0 | 5.04 | 56 / 146 / 313 / 49 | 130 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1275 | 6.5 | 7.01 | 91 / 309 / 670 / 205 | 151 |
+| cdl | DFFLQNx1_ASAP7_75t_R | setup | fall | 98 | 404 | 4.0 | 4.12 | 49 / 118 / 225 / 12 | 43 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | rise | 112 | 541 | 4.5 | 4.83 | 56 / 147 / 292 / 46 | 127 |
+| cdl | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 409 | 4.0 | 4.17 | 49 / 114 / 220 / 26 | 88 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | rise | 112 | 529 | 4.5 | 4.72 | 56 / 157 / 266 / 50 | 118 |
+| pex | DFFHQNx1_ASAP7_75t_R | setup | fall | 182 | 1509 | 8.0 | 8.29 | 91 / 274 / 822 / 322 | 350 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | rise | 98 | 424 | 4.5 | 4.33 | 49 / 136 / 203 / 36 | 160 |
+| pex | DFFHQNx1_ASAP7_75t_R | hold | fall | 126 | 647 | 5.0 | 5.13 | 63 / 180 / 325 / 79 | 269 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | rise | 112 | 527 | 4.5 | 4.71 | 56 / 157 / 268 / 46 | 126 |
+| pex | DFFHQNx2_ASAP7_75t_R | setup | fall | 182 | 1502 | 8.5 | 8.25 | 91 / 271 / 797 / 343 | 379 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | rise | 98 | 433 | 4.5 | 4.42 | 49 / 132 / 214 / 38 | 172 |
+| pex | DFFHQNx2_ASAP7_75t_R | hold | fall | 126 | 656 | 5.0 | 5.21 | 63 / 182 / 328 / 83 | 287 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | rise | 182 | 1539 | 8.5 | 8.46 | 91 / 284 / 821 / 343 | 378 |
+| pex | DFFLQNx1_ASAP7_75t_R | setup | fall | 126 | 624 | 5.0 | 4.95 | 63 / 167 / 339 / 55 | 136 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | rise | 126 | 650 | 5.0 | 5.16 | 63 / 175 / 342 / 70 | 266 |
+| pex | DFFLQNx1_ASAP7_75t_R | hold | fall | 98 | 462 | 4.5 | 4.71 | 49 / 136 / 233 / 44 | 174 |
 
 ## CPU per cell
 
@@ -519,18 +535,18 @@ CPU-seconds of every ngspice run a cell's own characterization made (Method C ap
 
 | kind | cell | clk_to_q | keeper | metastability | pin_capacitance | setup_hold | total CPU-s | combinational |
 |---|---|---|---|---|---|---|---|---|
-| cdl | DFFHQNx1_ASAP7_75t_R | 42 | 51 | 91 | 1 | 582 | 768 | - |
-| cdl | DFFHQNx2_ASAP7_75t_R | 50 | 42 | 103 | 1 | 518 | 714 | - |
-| cdl | DFFLQNx1_ASAP7_75t_R | 39 | 51 | 96 | 1 | 475 | 662 | - |
-| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 3 | 3 |
-| pex | DFFHQNx1_ASAP7_75t_R | 68 | 89 | 148 | 1 | 1299 | 1605 | - |
-| pex | DFFHQNx2_ASAP7_75t_R | 86 | 91 | 163 | 1 | 1380 | 1722 | - |
-| pex | DFFLQNx1_ASAP7_75t_R | 67 | 77 | 172 | 1 | 1329 | 1645 | - |
+| cdl | DFFHQNx1_ASAP7_75t_R | 27 | 35 | 77 | 1 | 406 | 545 | - |
+| cdl | DFFHQNx2_ASAP7_75t_R | 33 | 35 | 81 | 0 | 425 | 574 | - |
+| cdl | DFFLQNx1_ASAP7_75t_R | 26 | 37 | 75 | 1 | 409 | 548 | - |
+| cdl | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 2 | 2 |
+| pex | DFFHQNx1_ASAP7_75t_R | 47 | 66 | 132 | 1 | 898 | 1143 | - |
+| pex | DFFHQNx2_ASAP7_75t_R | 62 | 64 | 139 | 1 | 964 | 1230 | - |
+| pex | DFFLQNx1_ASAP7_75t_R | 48 | 64 | 141 | 1 | 954 | 1208 | - |
 | pex | INVx1_ASAP7_75t_R | - | - | - | 0 | - | 3 | 3 |
 
-At this rate one flop costs 2372 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 16603 CPU-s, 35 minutes on 8 cores, before Method C, verify and the agreement runs; at nine corner-flavours (TT, FF, SS x R, L, SL) 5.2 hours on 8 cores.
+At this rate one flop costs 1749 CPU-s on both kinds; the seven brief cells (edge flops, latches, a clock gate, a scan flop, each with one D table pair or its equivalent) at one corner would take about 12245 CPU-s, 26 minutes on 8 cores, before Method C, verify and the agreement runs; at nine corner-flavours (TT, FF, SS x R, L, SL) 3.8 hours on 8 cores.
 
-This run: 28.2 minutes wall on 8 workers for 6 (flop, netlist kind) pairs with everything after characterization (verify, the gate, the agreement runs, Method C where it ran, the report). At that rate, everything included: the seven brief cells on both kinds at one corner about 66 minutes on 8 workers, at nine corner-flavours about 9.9 hours.
+This run: 27.4 minutes wall on 6 workers for 6 (flop, netlist kind) pairs with everything after characterization (verify, the gate, the agreement runs, Method C where it ran, the report). At that rate, everything included: the seven brief cells on both kinds at one corner about 64 minutes on 6 workers, at nine corner-flavours about 9.6 hours.
 
 ## ngspice runs and CPU-seconds per arc class (characterization)
 
@@ -538,20 +554,20 @@ Runs count every probe of a search; a probe already measured is read from the po
 
 | kind | arc class | ngspice runs | CPU-seconds |
 |---|---|---|---|
-| cdl | clk_to_q | 294 | 131 |
-| cdl | clock_slew | 1151 | 677 |
-| cdl | combinational | 49 | 3 |
-| cdl | keeper | 225 | 145 |
-| cdl | metastability | 376 | 290 |
+| cdl | clk_to_q | 294 | 85 |
+| cdl | clock_slew | 1151 | 512 |
+| cdl | combinational | 49 | 2 |
+| cdl | keeper | 225 | 107 |
+| cdl | metastability | 376 | 234 |
 | cdl | pin_capacitance | 13 | 2 |
-| cdl | setup_hold | 8015 | 1575 |
-| pex | clk_to_q | 294 | 221 |
-| pex | clock_slew | 1158 | 1260 |
+| cdl | setup_hold | 8015 | 1240 |
+| pex | clk_to_q | 294 | 156 |
+| pex | clock_slew | 1158 | 902 |
 | pex | combinational | 49 | 3 |
-| pex | keeper | 230 | 257 |
-| pex | metastability | 369 | 482 |
-| pex | pin_capacitance | 13 | 4 |
-| pex | setup_hold | 9502 | 4008 |
+| pex | keeper | 230 | 194 |
+| pex | metastability | 369 | 412 |
+| pex | pin_capacitance | 13 | 3 |
+| pex | setup_hold | 9502 | 2815 |
 
 ## ngspice sessions against a process per point
 
@@ -559,8 +575,8 @@ The probes of one setup curve (D falling, D and CLK 20 ps, QN 1.44 fF, offsets f
 
 | kind | cell | points | CPU-s process | CPU-s snapshot | CPU-s session | wall-s process | wall-s snapshot | wall-s session | CPU process / session | CPU snapshot / session | wall process / session | worst c2q difference (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pex | DFFHQNx1_ASAP7_75t_R | 12 | 5.29 | 3.74 | 3.52 | 5.41 | 3.85 | 3.61 | 1.50 | 1.06 | 1.50 | 2.3e-05 |
-| cdl | DFFHQNx1_ASAP7_75t_R | 12 | 3.02 | 2.08 | 1.89 | 3.08 | 2.14 | 1.95 | 1.60 | 1.10 | 1.58 | 1.2e-05 |
+| pex | DFFHQNx1_ASAP7_75t_R | 12 | 3.61 | 2.33 | 2.15 | 3.87 | 2.66 | 2.23 | 1.68 | 1.09 | 1.74 | 2.3e-05 |
+| cdl | DFFHQNx1_ASAP7_75t_R | 12 | 2.03 | 1.40 | 1.20 | 2.33 | 1.73 | 1.24 | 1.69 | 1.17 | 1.88 | 1.2e-05 |
 
 ## The cache
 
@@ -568,13 +584,13 @@ Per cell and netlist kind: measured points of the live sessions (each a small JS
 
 | cell | kind | points | point MB | run folders | run MB | verify folders | verify MB |
 |---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | cdl | 3848 | 1.42 | 37 | 0.58 | 674 | 3.62 |
-| DFFHQNx1_ASAP7_75t_R | pex | 4240 | 1.57 | 40 | 3.54 | 623 | 28.75 |
-| DFFHQNx2_ASAP7_75t_R | cdl | 2914 | 1.09 | 38 | 0.59 | 689 | 3.76 |
-| DFFHQNx2_ASAP7_75t_R | pex | 3332 | 1.25 | 37 | 3.51 | 636 | 30.40 |
-| DFFLQNx1_ASAP7_75t_R | cdl | 2845 | 1.07 | 37 | 0.59 | 654 | 3.56 |
-| DFFLQNx1_ASAP7_75t_R | pex | 3500 | 1.32 | 38 | 3.44 | 546 | 25.33 |
-| INVx1_ASAP7_75t_R | cdl | 49 | 0.01 | 1 | 0.01 | 37 | 0.17 |
-| INVx1_ASAP7_75t_R | pex | 49 | 0.01 | 1 | 0.01 | 37 | 0.28 |
+| DFFHQNx1_ASAP7_75t_R | cdl | 3848 | 1.46 | 37 | 0.58 | 676 | 3.61 |
+| DFFHQNx1_ASAP7_75t_R | pex | 4240 | 1.62 | 40 | 3.54 | 627 | 28.91 |
+| DFFHQNx2_ASAP7_75t_R | cdl | 2914 | 1.12 | 38 | 0.59 | 691 | 3.75 |
+| DFFHQNx2_ASAP7_75t_R | pex | 3332 | 1.29 | 37 | 3.51 | 640 | 30.57 |
+| DFFLQNx1_ASAP7_75t_R | cdl | 2845 | 1.10 | 37 | 0.59 | 656 | 3.55 |
+| DFFLQNx1_ASAP7_75t_R | pex | 3500 | 1.35 | 38 | 3.43 | 550 | 25.48 |
+| INVx1_ASAP7_75t_R | cdl | 49 | 0.01 | 1 | 0.01 | 38 | 0.17 |
+| INVx1_ASAP7_75t_R | pex | 49 | 0.01 | 1 | 0.01 | 38 | 0.29 |
 | Method A | - | 809 | 0.07 | 0 | 0.00 | 0 | 0.00 |
 
