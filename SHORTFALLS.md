@@ -49,11 +49,11 @@ them within its time (cost-ci-wall), and
 | agree-DFFHQNx2-cdl-rise-a_vs_direct | Method A's tau against the clock-path direct runs, DFFHQNx2, plain netlist, D rise (main job) | 5 % or 0.2 ps | 5.2% | main job `bash run.sh characterize`, commit 3954736, 2026-12-17 | Reference 5.20 ps, tau_A 5.47 ps; A against B itself 4.2 % (met). |
 | agree-DFFHQNx2-cdl-fall-a_vs_direct | as above, D fall (main job) | 5 % or 0.2 ps | 9.6% | main job `bash run.sh characterize`, commit 3954736, 2026-12-17 | Reference 4.99 ps, tau_A 5.47 ps, tau_B 5.08 ps (B within 1.8 % of the reference). Beyond the brief's figure: no class bound is claimed; the Liberty's MTBF figures are B's. |
 | fault-tau-a-DFFLQNx1-cdl-NMM11 | a doubled fin length in DFFLQNx1's master feedback pmos (NMM11), plain netlist, caught by Method A's tau_A leaving TAU_TOL on both signs (a planted fault caught by a value) | a fitted tau_A outside 5 % or 0.2 ps | no fit: the log-linear run holds 4 points (indices 0..3), the fit needs at least 6 | CI session `bash run.sh test` (tests/sim/test_meta_pair.py) and a direct run of the same fault, commit 07e70a8, 2026-12-17 | Found when Method A's test moved to the CI sample's plain-netlist flop (DFFLQNx1; it ran DFFHQNx1 before, whose faulted pmos gives a value outside TAU_TOL). On DFFLQNx1 the faulted keeper's settling times leave the log-linear run after 4 points of the sweep, so Method A gives no tau_A at all (no value is written for such a cell: the fit fails loudly), but the fault is not caught by a value. The same cell's nmos (NMM8) doubled moves tau_A by +17 % (6.04 / 6.01 ps against 5.14 / 5.18 ps, signs up / down) and is caught by value (the same test); Method B's test catches the pmos fault on DFFLQNx1 by value. Why the faulted loop's settling leaves the log-linear run so early has not been analysed. |
-| fault-cap-swap-pex | rise_capacitance and fall_capacitance exchanged on one input pin (each in turn), extracted netlist (DFFHQNx1 CLK and D, INVx1 A), caught by verify's pin-capacitance rows by a value | 5 % (CAP_TOL) | 3.34 % (DFFHQNx1 D: the swapped rise_capacitance 0.5434 fF against 0.5622 fF direct; CLK and A 0.02 % or less) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | Rise and fall differ by less than CAP_TOL on every input pin (D 2.9 %, CLK and A under 0.05 %): each swapped value lies within the gate of the other edge's direct run, so no value can catch the swap. CAP_TOL is the delay figure's 5 % and is not tightened to catch it. |
-| fault-cap-swap-cdl | as fault-cap-swap-pex, plain netlist (DFFLQNx1 CLK and D, INVx1 A) | 5 % (CAP_TOL) | 2.63 % (DFFLQNx1 D: the swapped rise_capacitance 0.3090 fF against 0.3174 fF direct; CLK and A 0.07 % or less) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | As fault-cap-swap-pex: D's rise and fall 2.1 % apart. |
-| fault-tau-b-edge-swap-pex | DFFHQNx1's ensettle_meta_b_note naming D fall where its ensettle_tau_b and ensettle_t0_b are D rise's, extracted netlist, caught by verify's Method B rows by a value | 5 % or 0.2 ps (TAU_TOL); the T0 window within a factor 1.25 | 0.89 % (tau_b 13.175 ps against the D fall direct runs' 13.059 ps; T0 window a factor 1.15) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | The two D edges' direct taus are 0.75 % apart (13.157 / 13.059 ps) and the windows a factor 1.15: the other edge's runs pass both gates. On the plain netlist the same swap is caught by the T0 window (a factor 8.6). |
-| fault-tau-a-sign-swap-pex | DFFHQNx1's ensettle_meta_a_note naming sign up where ensettle_tau_a is sign down's, extracted netlist, caught by verify's Method A row by a value | 5 % or 0.2 ps (TAU_TOL) | 0.35 % (tau_a 13.840 ps against sign up's direct runs 13.792 ps) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | The two signs' direct taus are 0.18 % apart (13.792 / 13.766 ps): one loop regenerates either way, so the note's sign cannot be told from tau. |
-| fault-tau-a-sign-swap-cdl | as fault-tau-a-sign-swap-pex, DFFLQNx1, plain netlist | 5 % or 0.2 ps (TAU_TOL) | 0.27 % (tau_a 5.180 ps against sign up's direct runs 5.194 ps) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | The two signs' direct taus are 0.16 % apart (5.194 / 5.202 ps). |
+| fault-cap-swap-pex | rise_capacitance and fall_capacitance exchanged on one input pin (each in turn), extracted netlist (DFFHQNx1 CLK and D, INVx1 A), caught by verify's pin-capacitance rows by a value | 5 % (CAP_TOL) | 3.34 % (DFFHQNx1 D: the swapped rise_capacitance 0.5434 fF against 0.5622 fF direct; CLK and A 0.02 % or less) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | Rise and fall differ by less than CAP_TOL on every input pin (D 2.9 %, CLK and A under 0.05 %): each swapped value lies within the gate of the other edge's direct run, so no value can catch the swap. CAP_TOL is the delay figure's 5 % and is not tightened to catch it. The brief plants a swap on an arc where the two figures differ by more than the tolerance; these differ by less, so no gate of the specification's tolerances can tell them apart: the row keeps this planted fault and its measured figure in view. |
+| fault-cap-swap-cdl | as fault-cap-swap-pex, plain netlist (DFFLQNx1 CLK and D, INVx1 A) | 5 % (CAP_TOL) | 2.63 % (DFFLQNx1 D: the swapped rise_capacitance 0.3090 fF against 0.3174 fF direct; CLK and A 0.07 % or less) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | As fault-cap-swap-pex: D's rise and fall 2.1 % apart. The brief plants a swap on an arc where the two figures differ by more than the tolerance; these differ by less, so no gate of the specification's tolerances can tell them apart: the row keeps this planted fault and its measured figure in view. |
+| fault-tau-b-edge-swap-pex | DFFHQNx1's ensettle_meta_b_note naming D fall where its ensettle_tau_b and ensettle_t0_b are D rise's, extracted netlist, caught by verify's Method B rows by a value | 5 % or 0.2 ps (TAU_TOL); the T0 window within a factor 1.25 | 0.89 % (tau_b 13.175 ps against the D fall direct runs' 13.059 ps; T0 window a factor 1.15) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | The two D edges' direct taus are 0.75 % apart (13.157 / 13.059 ps) and the windows a factor 1.15: the other edge's runs pass both gates. On the plain netlist the same swap is caught by the T0 window (a factor 8.6). The brief plants a swap on an arc where the two figures differ by more than the tolerance; these differ by less, so no gate of the specification's tolerances can tell them apart: the row keeps this planted fault and its measured figure in view. |
+| fault-tau-a-sign-swap-pex | DFFHQNx1's ensettle_meta_a_note naming sign up where ensettle_tau_a is sign down's, extracted netlist, caught by verify's Method A row by a value | 5 % or 0.2 ps (TAU_TOL) | 0.35 % (tau_a 13.840 ps against sign up's direct runs 13.792 ps) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | The two signs' direct taus are 0.18 % apart (13.792 / 13.766 ps): one loop regenerates either way, so the note's sign cannot be told from tau. The brief plants a swap on an arc where the two figures differ by more than the tolerance; these differ by less, so no gate of the specification's tolerances can tell them apart: the row keeps this planted fault and its measured figure in view. |
+| fault-tau-a-sign-swap-cdl | as fault-tau-a-sign-swap-pex, DFFLQNx1, plain netlist | 5 % or 0.2 ps (TAU_TOL) | 0.27 % (tau_a 5.180 ps against sign up's direct runs 5.194 ps) | CI session `bash run.sh test` (tests/sim/test_verify.py, tests/sim/test_faults_edges_session.py), commit da6ae37, 2026-12-18 | The two signs' direct taus are 0.16 % apart (5.194 / 5.202 ps). The brief plants a swap on an arc where the two figures differ by more than the tolerance; these differ by less, so no gate of the specification's tolerances can tell them apart: the row keeps this planted fault and its measured figure in view. |
 | method-a-tmax-switch | a Method A sweep whose max timestep switches midway (0.25 ps to 5 ps after 14 points of each sign, at dV = 3.2e-6 V) rejected by Method A's ordering check | an ordering break | -1.77 ps | CI session `bash run.sh test` (tests/sim/test_meta_pair.py: DFFLQNx1, plain netlist), commit 07e70a8, 2026-12-17; the same shifts (-1.77 / -1.49 ps) on DFFHQNx1 plain at ae5a7e3 | Method A offsets a voltage, not a time: the switch lowers the settling time by 1.77 ps (sign down; 1.49 ps up) against a quarter-decade step of 2.98 ps, so settling still grows and the ordering holds. The sweep is rejected all the same, by the log-linear gate: at the switch the local slope leaves the window's median by more than 10 % and the run left is too short to fit, on both signs (tests/sim/test_meta_pair.py). Smaller switches do little: to 2.5 ps settling moves 0.40/0.36 ps, sign up is rejected by the same gate and sign down fits 3 % low (inside TAU_TOL); to 1 ps it moves 0.08 ps and tau < 0.5 %. |
 | method-c-tau-cdl-fall-40ps | Method C: Method B's tau at CLK slew 40 ps, plain netlist, D fall (main job only; CI runs 5, 10 and 20 ps) | a fitted tau | no fit | main job `bash run.sh characterize`, commit 3954736, 2026-12-17 | The walk toward dt_meta turns noisy far above the fine search's floor: the log-linear run within 10 % of its median holds 2 points (indices 5..6; 6 needed). Recorded as a failure with that reason in the report and results/method_c_cdl.json; no value is written. Every other slew, kind and edge fits (tau 4.85-4.98 ps plain, 13.0-13.2 ps extracted). |
 | cost-setup-hold-cpu-7x7 | CPU-seconds of the setup/hold tables on the kit's 7x7 index against the 3x3 tables they replace (main job, 3 flops, goal: no more) | no more than the 3x3: 1625 (pex), 885 (cdl) | 4008 (pex), 1575 (cdl); 6699 and 2858 at ae5a7e3 (a process per probe) | main job `bash run.sh characterize` on an empty out/, 8 cores, commit 3954736, 2026-12-17 | The tables hold 5.4x the values of the 3x3 (49 points, not 9) and up to 6 refined CLK columns per table (21 on each kind's 3 flops). The 7x7 columns take 10.5 runs per curve (5.3 per value); a refinement curve takes 16-17: its guess is the chord across a jump, so its bracket widens and its walk runs long. Captures now start from a snapshot of the storing pulse in a live ngspice (README "Captures"): 1.67x (pex) and 1.81x (cdl) less CPU for the same 9502 and 8015 probes. What would bring it down further: a refinement guess from the nearer column's own side (fewer probes per refined curve). |
