@@ -37,7 +37,7 @@ does not apply. `tests/unit/test_gates_doc.py` checks that every test named here
 | Floor gates META_FLOOR_MAX_S, META_A_FLOOR_MAX_V; Vmeta agreement | 1e-18 s; 1.2e-8 V; 1e-6 V | unit/test_fit.py::test_floor_gate_limit_each_side; unit/test_meta_pair_decks.py::test_floor_gate_and_vmeta_agreement_just_past_their_limits | n/a | n/a | n/a |
 | T0 window (`verify_meta.window_figures`) | WINDOW_LN_TOL = ln 1.25 | unit/test_meta_worse_orders.py::test_t0_window_gate_edges_each_side | unit/test_meta_worse_orders.py::test_one_held_out_offset_decides_the_window_gate_in_either_place | unit/test_meta_worse_orders.py::test_verify_tau_hands_the_runs_to_the_window_gate_in_order | unit/test_meta_worse_orders.py::test_garbled_or_missing_held_out_runs_fail_with_one_line; unit/test_meta_worse_orders.py::test_a_garbled_liberty_tau_or_t0_is_refused_before_any_run |
 | held-out worst point (`verify_meta.worst_heldout`) | DELAY_TOL | unit/test_meta_worse_orders.py::test_one_held_out_point_just_past_delay_tol_fails_the_check | the same | unit/test_meta_worse_orders.py::test_the_worst_held_out_point_is_the_largest_margin_in_either_order; unit/test_meta_worse_orders.py::test_verify_heldout_reports_the_worst_point_and_brackets_to_the_smallest_offset | as above |
-| HELDOUT_MIN_RUNS | 5 runs | unit/test_meta_worse_orders.py::test_method_a_check_refuses_too_few_offsets_and_a_garbled_run | n/a | n/a | unit/test_meta_worse_orders.py::test_five_held_out_runs_are_enough |
+| HELDOUT_MIN_RUNS | 5 runs | unit/test_meta_worse_orders.py::test_method_a_check_refuses_too_few_offsets_and_a_garbled_run (4 runs); unit/test_meta_worse_orders.py::test_five_held_out_runs_are_enough | n/a: a count | n/a | unit/test_meta_worse_orders.py::test_garbled_or_missing_held_out_runs_fail_with_one_line |
 | `MetaResult.worse`, `PairResult.worse` | the larger tau (tie: the larger T0) | n/a | n/a | unit/test_meta_worse_orders.py::test_method_b_writes_the_edge_with_the_larger_tau_in_either_order; unit/test_meta_worse_orders.py::test_method_a_writes_the_sign_with_the_larger_tau_in_either_order | unit/test_meta_worse_orders.py::test_method_b_writes_no_tau_when_one_edge_failed_or_is_missing |
 | Vmeta interpolation, window in ln\|dt\| | known answers | unit/test_meta_interp.py::test_vmeta_is_interpolated_between_the_fine_samples; unit/test_meta_interp.py::test_the_window_is_interpolated_in_ln_d_inside_the_last_bracket | unit/test_meta_interp.py::test_vmeta_over_the_rails_is_the_middle_crossing | n/a | unit/test_meta_interp.py::test_a_transfer_without_exactly_one_unstable_crossing_is_refused; unit/test_meta_interp.py::test_a_lost_or_garbled_probe_in_the_window_search_raises |
 | Agreement of the two methods (`checks/agreement.py`) | TAU_TOL per pair | unit/test_agreement_edges.py::test_one_pair_just_past_among_rows_just_inside | the same (one pair of 20) | n/a | unit/test_agreement_edges.py::test_a_missing_column_fails; unit/test_agreement_edges.py::test_a_value_that_is_not_a_finite_number_fails; unit/test_agreement_edges.py::test_an_empty_file_fails; unit/test_agreement_edges.py::test_the_report_fails_on_a_garbled_file |
